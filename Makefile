@@ -1,0 +1,52 @@
+# Jurtex build
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+export PDK_ROOT
+export PYTHONPATH := $(CURDIR)/model
+
+BUILD := build
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+CORNERS := tt slow fast
+HEADERS := $(CORNERS:%=$(BUILD)/corners/%.spice)
+CHANNELS := $(BUILD)/channel/channel14.spice $(BUILD)/channel/channel18.spice
+
+# xschem wants a .xschem folder in HOME, so give it one of its own
+XHOME := $(CURDIR)/$(BUILD)/xhome
+XSCHEM := HOME=$(XHOME) xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc \
+	--tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all netlists corners channel test lane signoff clean
+all: netlists corners channel
+
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(XHOME)/.xschem $(@D)
+	$(XSCHEM) -o $(CURDIR)/$(@D) -N $(@F) $(CURDIR)/$<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+corners: $(HEADERS)
+
+$(BUILD)/corners/%.spice: model/jurtex/spice.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m jurtex.spice header $* > $@
+
+channel: $(CHANNELS)
+
+$(BUILD)/channel/channel%.spice: model/jurtex/channel.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m jurtex.channel netlist $* > $@
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+lane: all
+	$(PYTHON) benches/lane.py --corner tt --plot doc/eye_tt.png
+
+signoff: all
+	signoff run signoff/jurtex.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,116 @@
+"""Corner headers and ngspice runs"""
+
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "jurtex.limits.toml"
+STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+MODEL_FILES = [
+    "continuous/models_global.spice",
+    "continuous/models_fet.spice",
+    "continuous/models_bjt.spice",
+    "continuous/models_diodes.spice",
+    "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice",
+]
+
+RESISTOR_FILE = {"typ": "nom", "high": "high", "low": "low"}
+RESCAP_FILE = {"typ": "typical", "high": "high", "low": "low"}
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def corners():
+    """Corners of the locked limits, keyed by name"""
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    result = {}
+    for corner in table["corner"]:
+        entry = dict(corner)
+        entry.setdefault("res", "typ")
+        entry.setdefault("cap", "typ")
+        result[entry["name"]] = entry
+    return result
+
+
+def header(name, temp=None, vdd=None):
+    """Model includes, temperature and supply of one corner, as signoff writes them"""
+    corner = corners()[name]
+    combined = pdk_root() / "sky130A/libs.tech/combined"
+    process = corner["process"]
+    res = corner["res"]
+    cap = corner["cap"]
+    temp = corner["temp"] if temp is None else temp
+    vdd = corner["vdd"] if vdd is None else vdd
+    lines = [f"* {name}"]
+    lines += [f".param {p}={v}" for p, v in (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0),
+                                              ("corner_factor", 1), ("process_mc_factor", 1),
+                                              ("mismatch_factor", 1))]
+    parameters = [f"continuous/parameters_fet_{process}.spice",
+                  f"continuous/parameters_res_{RESISTOR_FILE[res]}.spice",
+                  f"continuous/parameters_cap_{RESISTOR_FILE[cap]}.spice"]
+    rescap = f"rescap/res_{RESCAP_FILE[res]}__cap_{RESCAP_FILE[cap]}"
+    legacy = [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"{rescap}.spice", f"{rescap}__lin.spice"]
+    lines += [f".include {combined / part}" for part in parameters + MODEL_FILES + legacy]
+    lines += [f".temp {temp}", f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+def stdcells(names):
+    """Only the named kit standard cells, since expanding the whole library costs minutes"""
+    text = (pdk_root() / STDCELLS).read_text()
+    found = {}
+    for block in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends.*?$", text, re.M | re.S | re.I):
+        name = block.group(1)
+        if name in names:
+            found[name] = block.group(0)
+    missing = sorted(set(names) - set(found))
+    if missing:
+        raise RuntimeError(f"kit standard cells not found: {', '.join(missing)}")
+    return "\n".join(found[name] for name in names) + "\n"
+
+
+def fast_expansion(folder):
+    """Let ngspice expand the kit's subcircuits in its HSPICE mode
+
+    Plain ngspice expands the kit's binned transistor subcircuits in a time that grows
+    with the square of their count, about four minutes for a lane. The HSPICE mode takes
+    seconds and gives the same operating points.
+    """
+    (Path(folder) / ".spiceinit").write_text("set ngbehavior=hs\n")
+
+
+def run(deck, folder, timeout=3600):
+    """Run one ngspice deck in batch mode; raise with the log's tail when it fails"""
+    folder = Path(folder)
+    log = folder / (Path(deck).stem + ".log")
+    with open(log, "w") as out:
+        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT, timeout=timeout)
+    text = log.read_text(errors="replace")
+    failed = proc.returncode != 0 or "simulation(s) aborted" in text or "Error:" in text
+    if failed:
+        tail = "\n".join(text.splitlines()[-30:])
+        raise RuntimeError(f"ngspice failed on {deck} (exit {proc.returncode}):\n{tail}")
+    return text
+
+
+def main(argv):
+    if len(argv) >= 2 and argv[0] == "header":
+        sys.stdout.write(header(argv[1]))
+        return 0
+    print("usage: python -m jurtex.spice header CORNER", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
