@@ -17,7 +17,7 @@ XHOME := $(CURDIR)/$(BUILD)/xhome
 XSCHEM := HOME=$(XHOME) xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists corners channel test lane signoff clean
+.PHONY: all netlists corners channel test lane blocks signoff clean
 all: netlists corners channel
 
 netlists: $(NETLISTS)
@@ -44,6 +44,17 @@ test: all
 
 lane: all
 	$(PYTHON) benches/lane.py --corner tt --plot doc/eye_tt.png
+
+# Block testbenches at the typical corner, one log each
+BLOCK_BENCHES := $(wildcard benches/*_tb.sp benches/*_dc.sp)
+blocks: all
+	@mkdir -p $(BUILD)/benches
+	@for deck in $(BLOCK_BENCHES); do \
+		name=$$(basename $$deck .sp); \
+		echo "blocks: $$name"; \
+		ngspice -b $$deck > $(BUILD)/benches/$$name.log 2>&1 || { echo "blocks: $$name failed"; exit 1; }; \
+		grep -E '^[a-z0-9_]+ += ' $(BUILD)/benches/$$name.log | head -40; \
+	done
 
 signoff: all
 	signoff run signoff/jurtex.toml

@@ -94,7 +94,7 @@ cwirew wclk vss 40f
 .control
 set num_threads=1
 echo "clkbuf: transient"
-tran 1p 16n
+tran 5p 16n
 
 let half = vecmax(v(vdd))/2
 let low = vecmax(v(vdd))*0.2

@@ -8,6 +8,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
@@ -248,6 +250,16 @@ def analyse(mode, raw_path, bits, vdd):
     return t, far, start + first * UI, result, energy, swing
 
 
+def plot_eye(t, far, start, result, path, corner):
+    """Fold the measured bits only, with the sampling phase in the middle of the plot"""
+    first = start + result.phase - UI
+    last = start + result.bits * UI
+    low = max(int(np.searchsorted(t, first)) - 1, 0)
+    high = int(np.searchsorted(t, last)) + 1
+    measure.plot_eye(t[low:high], far[low:high], first, UI, path,
+                     f"Far-end eye, 8-tap FFE, {corner}, {result.bits} bits, transistors")
+
+
 def main():
     args, folder, header, netlists, vdd, temp = setting()
     modes = [mode for mode in args.modes.split(",") if mode]
@@ -255,7 +267,6 @@ def main():
         runs = dict(zip(modes, pool.map(
             lambda mode: simulate(mode, folder, header, netlists, vdd, temp), modes)))
 
-    failures = 0
     for mode, (raw_path, bits, seconds) in runs.items():
         t, far, start, result, energy, swing = analyse(mode, raw_path, bits, vdd)
         simulated = word_count() * WORD_BITS
@@ -269,13 +280,11 @@ def main():
             print(f"eye_width_ui = {result.width_ui:.4f}")
             print(f"energy_pj_per_bit = {energy:.3f}")
             if args.plot:
-                measure.plot_eye(t, far, start, UI, args.plot,
-                                 f"Far-end eye, 8-tap FFE, {args.corner}, transistor lane")
+                plot_eye(t, far, start, result, args.plot, args.corner)
         else:
             print(f"eye_height_ffe_off_mv = {result.height * 1e3:.2f}")
             print(f"energy_ffe_off_pj_per_bit = {energy:.3f}")
             print(f"swing_ffe_off_vppd = {swing:.4f}")
-        failures += result.errors
     return 0
 
 

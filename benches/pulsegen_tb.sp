@@ -58,7 +58,7 @@ cwirep90 ckp90 vss 20f
 cwirep180 ckp180 vss 20f
 cwirep270 ckp270 vss 20f
 
-* retiming clock loads
+* retiming clock loads, ckr0 also carries the word clock generator
 xflop0 ckr0 vddc vss flop_clock m=6
 xflop90 ckr90 vddc vss flop_clock m=4
 xflop180 ckr180 vddc vss flop_clock m=20

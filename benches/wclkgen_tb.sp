@@ -59,7 +59,8 @@ cwirer270 ckr270 vss 30f
 vreset reset_src vss pwl(0 0 5.5n 0 5.55n {vdd} 30.7n {vdd} 30.75n 0 34.3n 0 34.35n {vdd})
 xreset reset_src vss vss vddc vddc rst_n sky130_fd_sc_hd__buf_2
 
-* device under test
+* device under test, started in s2 so that reset has to pull it to s0
+.ic v(xwclkgen.slave_a_b)=0 v(xwclkgen.slave_a)={vdd} v(xwclkgen.slave_b_b)=0 v(xwclkgen.slave_b)={vdd}
 xwclkgen ckr0 rst_n wclk sel0 sel1 sel2 sel3 vdd vss wclkgen
 
 * select loads, sixteen AOI22 inputs and wire each
@@ -80,7 +81,7 @@ cwirew wclk vss 40f
 .control
 set num_threads=1
 echo "wclkgen: transient"
-tran 2p 40n
+tran 5p 40n
 
 let half = vecmax(v(vdd))/2
 let failures = 0

@@ -385,6 +385,12 @@ def element_count(text):
 # ngspice runs
 
 
+def terminated(key):
+    """The channel between 50 ohm source and load ends, fed from nodes sp and sn"""
+    return ["Rsp sp inp 50", "Rsn sn inn 50", f"Xchannel inp inn outp outn channel{key}",
+            "Rlp outp 0 50", "Rln outn 0 50"]
+
+
 def ac_deck(variant, start, stop, points):
     key = parse_variant(variant)
     return "\n".join([
@@ -392,11 +398,7 @@ def ac_deck(variant, start, stop, points):
         ".include channel.spice",
         "Vp sp 0 dc 0 ac 1",
         "Vn sn 0 dc 0 ac 1 180",
-        "Rsp sp inp 50",
-        "Rsn sn inn 50",
-        f"Xchannel inp inn outp outn channel{key}",
-        "Rlp outp 0 50",
-        "Rln outn 0 50",
+        *terminated(key),
         ".control",
         "set num_threads=1",
         f"ac lin {points} {start} {stop}",
@@ -415,11 +417,7 @@ def transient_deck(variant, ui, edge, stop, step):
         ".include channel.spice",
         f"Vp sp 0 pulse(0 1 0 {pulse})",
         f"Vn sn 0 pulse(0 -1 0 {pulse})",
-        "Rsp sp inp 50",
-        "Rsn sn inn 50",
-        f"Xchannel inp inn outp outn channel{key}",
-        "Rlp outp 0 50",
-        "Rln outn 0 50",
+        *terminated(key),
         ".control",
         "set num_threads=1",
         f"tran {value(step)} {value(stop)} 0 {value(step)}",
