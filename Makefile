@@ -12,12 +12,15 @@ CORNERS := tt slow fast
 HEADERS := $(CORNERS:%=$(BUILD)/corners/%.spice)
 CHANNELS := $(BUILD)/channel/channel14.spice $(BUILD)/channel/channel18.spice
 
+# xschem runs that start in the same second can pick the same scratch folder, so run serially
+.NOTPARALLEL:
+
 # xschem wants a .xschem folder in HOME, so give it one of its own
 XHOME := $(CURDIR)/$(BUILD)/xhome
 XSCHEM := HOME=$(XHOME) xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists corners channel test lane blocks signoff clean
+.PHONY: all netlists corners channel test lane blocks clock-schematics signoff clean
 all: netlists corners channel
 
 netlists: $(NETLISTS)
@@ -26,6 +29,10 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(XHOME)/.xschem $(@D)
 	$(XSCHEM) -o $(CURDIR)/$(@D) -N $(@F) $(CURDIR)/$<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+# Rewrite the clock cells from the sizes kept in their generator
+clock-schematics:
+	$(PYTHON) xschem/generator/clock_cells.py
 
 corners: $(HEADERS)
 

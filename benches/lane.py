@@ -38,6 +38,12 @@ LEAF_CELLS = ["clkbuf", "wclkgen", "codereg", "pulsegen", "mux16to4", "mux4",
               "predriver", "sst_leg"]
 
 
+def report(line):
+    """Print whole lines, since the two modes run side by side"""
+    sys.stdout.write(line + "\n")
+    sys.stdout.flush()
+
+
 def first_window():
     """Opening of word 0's select window s0: the fourth ck0 edge after reset release"""
     first_edge = (int(RESET_RELEASE / PERIOD) + 1) * PERIOD
@@ -215,13 +221,12 @@ def simulate(mode, folder, header, netlists, vdd, temp):
     spice.fast_expansion(run_folder)
     (run_folder / "lane.sp").write_text(
         deck(mode, words, pu_codes, pd_codes, code_change, stop, header, netlists, vdd, temp))
-    print(f"lane: simulating FFE {mode}, {words_total * WORD_BITS} bits, to {stop * 1e9:.1f} ns",
-          flush=True)
+    report(f"lane: simulating FFE {mode}, {words_total * WORD_BITS} bits, to {stop * 1e9:.1f} ns")
     begin = time.process_time()
     started = time.time()
     spice.run(run_folder / "lane.sp", run_folder)
     wall = time.time() - started
-    print(f"lane: FFE {mode} done in {wall:.0f} s", flush=True)
+    report(f"lane: FFE {mode} done in {wall:.0f} s")
     return run_folder / "lane.raw", bits, wall + (time.process_time() - begin)
 
 

@@ -21,7 +21,7 @@ The plan of the lane was reviewed before design work by reviewers who had no par
      - Trim range runs out at the temperature ends, and a code at a rail is taken as a failure. With a 25 % switch share the pull-down needs code 14.6 at slow and 0.9 at fast, the search ends on a rail, cal_error fires and the reset code gives about 60 Ω.
      - serious
      - The resistor carries at least 90 % of each finger. The fixed finger is about 78 % of the unit conductance and a trim unit about 3 %, so codes 0 to 15 span 0.78 to 1.23 around the kit's spread. Codes 0 and 15 are legal, and cal_error needs four more majorities past a rail.
-     - ``benches/sst_leg_dc.sp`` gives the code table at each corner and temperature end (built, see the datasheet section of the README). The logic bench case with a code held at a rail is not built yet.
+     - ``benches/sst_leg_dc.sp`` gives the code table at each corner and temperature end (built, see "Driver codes" in the README). The logic bench case with a code held at a rail is not built yet.
    * - 3
      - An open or shorted board resistor after lock walks both codes to a rail before any error is raised, leaving the driver at 63.9 Ω.
      - moderate

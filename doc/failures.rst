@@ -23,3 +23,21 @@ Slow rising edge of the pull-down trim gates
 
 Minutes of netlist expansion in the lane
    A lane of about 2,800 transistors spent 267 s expanding subcircuits before its first time step, because ngspice's expansion of the kit's binned transistor subcircuits grows with the square of their count. The lane bench runs ngspice in its HSPICE compatibility mode, which expands the same lane in about 20 s and gives identical operating points.
+
+Serialiser delay depended on the slot
+   The delay from a pulse edge to s was 199, 233, 264 and 290 ps for slots 0 to 3. The lower a branch sat in the series stack of the summing NAND4, the more stack nodes the output had to charge. The NAND4 is now four parallel stacks with the inputs in rotated order, and the spread is under 1.5 ps.
+
+Serialiser true and complement outputs 60 ps apart
+   The s-to-sb skew reached 72 ps at the typical corner. A rising s and a falling sb are launched by different pulse edges, through the reset path and the discharge path, which were unbalanced, and a large inverter loaded the NAND4 output. A three-inverter buffer with skewed sizes now makes the discharge path about one pulse overlap slower than the reset path, and the skew is 6 ps.
+
+Kit models that fail at the fast corner
+   ngspice stopped at the fast corner with "Pclm is not positive" for nfet_01v8_lvt of W = 4 µm in two fingers, and with "u0 not positive" for nfet_01v8 of 5.5 to 7.5 µm in several fingers at −20 °C. These bins of the kit are broken at ff. The cells avoid those sizes, and every size in the serialiser and clock cells was run at all three corners.
+
+Low-Vt PMOS with no model at minimum length
+   pfet_01v8_lvt at L = 0.15 µm gave "could not find a valid modelname", because the kit's low-Vt PMOS starts at L = 0.35 µm, where it drives less per micron than the standard PMOS. The pulse generator uses the standard PMOS.
+
+Word clock counting freely under reset
+   wclkgen came up in state s2 with rst_n held low and then counted. One reset PMOS on the true slave node lost to the cross-coupled hold loop through the minimum pass gate. Both slave nodes are now reset, and the bench starts the flops in s2 so that reset has to pull them back to s0.
+
+Select windows late for the first retiming rank
+   The first wclkgen gave select delays of 450 to 690 ps at the typical corner, beyond the 400 ps that keeps the AND-OR outputs settled before the first rank samples them on ck180. A lane run with slower select windows lost every first group of four. The slave NOR drove the whole decode and the ckr0 edge was about 100 ps. A dual-rail slave, ck0 on the pass gates directly and a stronger ckr0 driver bring the delay to 221 to 273 ps.

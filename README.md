@@ -18,30 +18,57 @@ Each stream takes bit k of the sixteen symbols of a word. The static AND-OR stag
 
 ## Results
 
-Every figure comes from a transistor-level simulation of the schematics, with junction areas and estimated wire loads. No block is drawn yet, so nothing here is extracted.
+Every figure below comes from `signoff run signoff/jurtex.toml` on commit 9f4e200, whose lane bench simulates the whole lane on transistors at each corner, from the schematics with junction areas and estimated wire loads. No block is drawn yet, so nothing here is extracted. Each mode sends 208 bits of PRBS7 and compares the 127 bits after a 64-bit pre-roll at the far end of the 14 dB channel. The impedance codes are held at the typical corner's 7 at every corner, because calibration is not built yet, and are moved to 8 at a word boundary in the 8-tap run.
 
-| Figure | Value | Limit | Corner | Source | Run |
-|---|---|---|---|---|---|
-| Bit errors, PRBS7, FFE off and 8-tap | | 0 | typical | schematic | |
-| Bits compared in each mode | | ≥ 127 | typical | schematic | |
-| Far-end eye height, 8-tap | | ≥ 90 mVppd | typical | schematic | |
-| Far-end eye width, 8-tap | | ≥ 0.55 UI | typical | schematic | |
-| Far-end swing, FFE off | | ≥ 0.9 Vppd | typical | schematic | |
-| Energy per bit, 8-tap | | ≤ 30 pJ/bit | typical | schematic | |
-| CPU time per simulated bit | | | typical | schematic | |
+| Figure | Typical | Slow | Fast | Limit |
+|---|---|---|---|---|
+| Bit errors, 8-tap and FFE off | 0 and 0 | 0 and 0 | 0 and 0 | 0 |
+| Bits compared in each mode | 127 | 127 | 127 | ≥ 127 |
+| Far-end eye height, 8-tap | 217.3 mVppd | 189.4 mVppd | 251.6 mVppd | ≥ 90 mVppd |
+| Far-end eye width, 8-tap | 0.70 UI | 0.68 UI | 0.75 UI | ≥ 0.55 UI |
+| Far-end swing, FFE off | 1.236 Vppd | 1.073 Vppd | 1.423 Vppd | ≥ 0.9 Vppd |
+| Energy per bit, 8-tap | 25.3 pJ/bit | 21.3 pJ/bit | 30.5 pJ/bit | ≤ 30 pJ/bit at typical |
+| Energy per bit, FFE off | 20.6 pJ/bit | 18.0 pJ/bit | 23.7 pJ/bit | |
+| CPU time per simulated bit, 8-tap | 4.1 s | 4.2 s | 5.8 s | |
+
+The energy counts every block of the lane from its own supply (clock buffers, word clock, code register, pulse generators, serialisers, predrivers and legs, with the driver's current into the far-end terminations). It doesn't yet hold the replica's duty-averaged share, because the replica is not built. A run of 208 bits is far too short to show a low error rate, and ngspice's devices carry no noise in a transient, so the zero error counts say only that these 127 bits arrived intact. The whole CI run, with both modes at three corners side by side on 8 cores, took 1,219 s.
 
 ![Far-end eye at the typical corner](doc/eye_tt.png)
+
+The eye plot comes from `make lane`, a run of the same bench at the typical corner on the same netlists, which printed the same eye height, width and energy.
 
 ## Getting started
 
 You need the SKY130 PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, GNU make, Python 3.11 with NumPy, and `signoff`, the project's sign-off tool. Two commands do the rest on a fresh machine:
 
 ```
-make test            # installs nothing; builds the netlists and channel, then runs the tests
-make lane            # runs the transistor lane at the typical corner and writes doc/eye_tt.png
+python3 -m pip install pytest matplotlib && make test   # builds the netlists and the channel, then runs the tests
+make lane                                              # the transistor lane at the typical corner, writes doc/eye_tt.png
 ```
 
-`python3 -m pip install pytest matplotlib` brings the two Python packages that the tests and plots import. `.ci/run` does that and then everything above, followed by `signoff run signoff/jurtex.toml`.
+`make blocks` runs every block testbench at the typical corner, and `make signoff` runs the sign-off. `.ci/run` installs the packages, builds from source, runs the tests and then `signoff run` on each configuration in `signoff/`.
+
+## Driver codes
+
+Each side of the driver is 15 unit legs of 750 Ω. A unit leg's fixed finger carries 78 % of its conductance at the typical corner and one trim unit 3 %, with at least 91 % of every finger's resistance in its res_high_po resistor at every corner. The table gives the code that brings 15 legs closest to 50 Ω, from `benches/sst_leg_dc.sp` run with each corner's header and temperature (schematic). Codes 0 and 15 bracket 50 Ω everywhere.
+
+| Process, temperature | Pull-up code, R_pu | Pull-down code, R_pd |
+|---|---|---|
+| tt, −20 °C | 7, 49.2 Ω | 6, 50.4 Ω |
+| tt, 27 °C | 7, 50.2 Ω | 7, 50.2 Ω |
+| tt, 105 °C | 9, 49.4 Ω | 9, 49.9 Ω |
+| ss, 1.71 V, −20 °C | 11, 49.9 Ω | 11, 49.5 Ω |
+| ss, 1.71 V, 105 °C (slow) | 13, 50.3 Ω | 14, 49.6 Ω |
+| ff, 1.89 V, −20 °C (fast) | 2, 49.8 Ω | 1, 50.8 Ω |
+| ff, 1.89 V, 105 °C | 4, 49.4 Ω | 4, 50.3 Ω |
+
+Until calibration is built, the lane bench holds both codes at the typical corner's 7 at every corner, and moves them to 8 at a word boundary during the 8-tap run.
+
+## Channel
+
+The bench channel is the project's own model of a host-board line: two uncoupled 50 Ω striplines, 127 µm of 35 µm copper between planes 374 µm apart in a laminate of Dk 4.0 and Df 0.020 at 1 GHz, 1.859 m long for 14 dB and 2.390 m for 18 dB of differential loss at 1 GHz. At 1 GHz the 14 dB line loses 7.17 dB in the conductor and 6.83 dB in the dielectric, and its DC resistance is 7.21 Ω per line. Each line is a six-section fitted ladder plus a lossless delay line. These figures are printed by `python3 -m jurtex.channel summary` (with `PYTHONPATH=model`), which also gives the line's own estimate of the FFE-off swing at 1.71 V behind 55 Ω, 1.088 Vppd. No compliance with a standard is claimed.
+
+![Channel loss](doc/channel_loss.png)
 
 ## Sign-off
 
