@@ -66,9 +66,11 @@ Until calibration is built, the lane bench holds both codes at the typical corne
 
 ## Channel
 
-The bench channel is the project's own model of a host-board line: two uncoupled 50 Ω striplines, 127 µm of 35 µm copper between planes 374 µm apart in a laminate of Dk 4.0 and Df 0.020 at 1 GHz, 1.859 m long for 14 dB and 2.390 m for 18 dB of differential loss at 1 GHz. At 1 GHz the 14 dB line loses 7.17 dB in the conductor and 6.83 dB in the dielectric, and its DC resistance is 7.21 Ω per line. Each line is a six-section fitted ladder plus a lossless delay line. These figures are printed by `python3 -m jurtex.channel summary` (with `PYTHONPATH=model`), which also gives the line's own estimate of the FFE-off swing at 1.71 V behind 55 Ω, 1.088 Vppd. No compliance with a standard is claimed.
+The bench channel is the project's own model of a host-board line: two uncoupled 50 Ω striplines, 127 µm of 35 µm copper between planes 374 µm apart in a laminate of Dk 4.0 and Df 0.020 at 1 GHz, 1.859 m long for 14 dB and 2.390 m for 18 dB of differential loss at 1 GHz. At 1 GHz the 14 dB line loses 7.17 dB in the conductor and 6.83 dB in the dielectric, and its DC resistance is 7.21 Ω per line. Each line is a six-section fitted ladder plus a lossless delay line. These figures are printed by `python3 -m jurtex.channel summary` (with `PYTHONPATH=model`), which also gives the line's own estimate of the FFE-off swing at 1.71 V behind 55 Ω, 1.088 Vppd. Above about 2.5 GHz the fitted ladder loses less than the line, as the plot shows, where the pulse carries very little energy. No compliance with a standard is claimed.
 
 ![Channel loss](doc/channel_loss.png)
+
+The plot is written by `python3 -m jurtex.channel plot doc/channel_loss.png` from ngspice AC runs of both netlists.
 
 ## Sign-off
 
