@@ -1,6 +1,9 @@
 """Raw file reader tests"""
 
 import math
+import shutil
+import subprocess
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -9,12 +12,22 @@ import pytest
 from jurtex import rawfile
 from jurtex.rawfile import RawFileError
 
-# rc_binary.raw and rc_ascii.raw were written by tests/cases/rawfile_rc.sp
 CASES = Path(__file__).parent / "cases"
-BINARY = CASES / "rc_binary.raw"
-ASCII = CASES / "rc_ascii.raw"
 RESISTANCE = 1e3
 CAPACITANCE = 1e-12
+
+
+def write_raw_files():
+    """Run the case deck in a scratch folder, where it writes one binary and one ascii raw file"""
+    folder = Path(tempfile.mkdtemp(prefix="rawfile_"))
+    shutil.copy(CASES / "rawfile_rc.sp", folder)
+    print(f"rawfile: running the RC case deck in {folder}")
+    subprocess.run(["ngspice", "-b", "rawfile_rc.sp"], cwd=folder, check=True,
+                   stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    return folder / "rc_binary.raw", folder / "rc_ascii.raw"
+
+
+BINARY, ASCII = write_raw_files()
 
 
 def rc_step(t):

@@ -1,6 +1,6 @@
 rawfile test case
 * Writes rc_binary.raw and rc_ascii.raw, each a transient and an AC plot of one RC.
-* Run it from tests/cases with ngspice -b rawfile_rc.sp
+* tests/test_rawfile.py runs it in a scratch folder.
 .option num_threads=1
 
 * Step an RC of 1 ns through a 100 ps edge
