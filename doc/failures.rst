@@ -22,7 +22,7 @@ Slow rising edge of the pull-down trim gates
    The NOR gates that drive the pull-down trim switches rose in 57 to 65 ps because their static PMOS was the size of the data PMOS in series with it. The static PMOS is now four times larger.
 
 Minutes of netlist expansion in the lane
-   A lane of about 2,800 transistors spent 267 s expanding subcircuits before its first time step, because ngspice's expansion of the kit's binned transistor subcircuits grows with the square of their count. The lane bench runs ngspice in its HSPICE compatibility mode, which expands the same lane in about 20 s and gives identical operating points.
+   A lane of about 2,800 transistors spent 267 s expanding subcircuits before its first time step, because ngspice's expansion of the kit's binned transistor subcircuits grows with the square of their count. The lane bench runs ngspice in its HSPICE compatibility mode, which expands the same lane in about 20 s. An operating point of an inverter, a kit buffer and 15 legs came out identical in both modes.
 
 Serialiser delay depended on the slot
    The delay from a pulse edge to s was 199, 233, 264 and 290 ps for slots 0 to 3. The lower a branch sat in the series stack of the summing NAND4, the more stack nodes the output had to charge. The NAND4 is now four parallel stacks with the inputs in rotated order, and the spread is under 1.5 ps.

@@ -84,7 +84,7 @@ def fast_expansion(folder):
 
     Plain ngspice expands the kit's binned transistor subcircuits in a time that grows
     with the square of their count, about four minutes for a lane. The HSPICE mode takes
-    seconds and gives the same operating points.
+    seconds, and an inverter, a kit buffer and 15 legs gave identical operating points in both.
     """
     (Path(folder) / ".spiceinit").write_text("set ngbehavior=hs\n")
 
