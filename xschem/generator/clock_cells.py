@@ -178,6 +178,16 @@ def wclkgen(p):
     return c
 
 
+def storage_loop(c, p, drive, keeper, gate, node, on_high, on_low, drive_reason, loop_reason):
+    """Latch node with its forward inverter, minimum keeper and the pass gate that closes the loop"""
+    c.inv(drive, node, node + "_b", p["rinv_p"], p["rinv_n"],
+          "W %gu: %s" % (p["rinv_p"], drive_reason), "W %gu: half the PMOS" % p["rinv_n"])
+    c.inv(keeper, node + "_b", node + "_keep", p["rkeep_p"], p["rkeep_n"],
+          "W %gu: minimum keeper" % p["rkeep_p"], "W %gu: minimum keeper" % p["rkeep_n"])
+    c.tg(gate, node + "_keep", node, on_high, on_low, p["rtg_p"], p["rtg_n"],
+         "W %gu: %s" % (p["rtg_p"], loop_reason), "W %gu: %s" % (p["rtg_n"], loop_reason))
+
+
 def plain_flop(c, p, bit, d, q):
     master, slave = "master_" + bit, "slave_" + bit
     c.group("Register %s into %s" % (d, q))
@@ -185,20 +195,12 @@ def plain_flop(c, p, bit, d, q):
           "W %gu: light load on the logic" % p["rin_p"], "W %gu: half the PMOS" % p["rin_n"])
     c.tg("T%sin" % bit, d + "_b", master, "ckb", "ckd", p["rtg_p"], p["rtg_n"],
          "W %gu: small pass gate, no fight" % p["rtg_p"], "W %gu: small pass gate, no fight" % p["rtg_n"])
-    c.inv("M" + bit, master, master + "_b", p["rinv_p"], p["rinv_n"],
-          "W %gu: drives the slave pass gate" % p["rinv_p"], "W %gu: half the PMOS" % p["rinv_n"])
-    c.inv("K" + bit, master + "_b", master + "_keep", p["rkeep_p"], p["rkeep_n"],
-          "W %gu: minimum keeper" % p["rkeep_p"], "W %gu: minimum keeper" % p["rkeep_n"])
-    c.tg("T%skeep" % bit, master + "_keep", master, "ckd", "ckb", p["rtg_p"], p["rtg_n"],
-         "W %gu: closes the master loop" % p["rtg_p"], "W %gu: closes the master loop" % p["rtg_n"])
+    storage_loop(c, p, "M" + bit, "K" + bit, "T%skeep" % bit, master, "ckd", "ckb",
+                 "drives the slave pass gate", "closes the master loop")
     c.tg("T%sout" % bit, master + "_b", slave, "ckd", "ckb", p["rtg_p"], p["rtg_n"],
          "W %gu: small pass gate, no fight" % p["rtg_p"], "W %gu: small pass gate, no fight" % p["rtg_n"])
-    c.inv("S" + bit, slave, slave + "_b", p["rinv_p"], p["rinv_n"],
-          "W %gu: drives the 13u output stage" % p["rinv_p"], "W %gu: half the PMOS" % p["rinv_n"])
-    c.inv("L" + bit, slave + "_b", slave + "_keep", p["rkeep_p"], p["rkeep_n"],
-          "W %gu: minimum keeper" % p["rkeep_p"], "W %gu: minimum keeper" % p["rkeep_n"])
-    c.tg("T%sslave" % bit, slave + "_keep", slave, "ckb", "ckd", p["rtg_p"], p["rtg_n"],
-         "W %gu: closes the slave loop" % p["rtg_p"], "W %gu: closes the slave loop" % p["rtg_n"])
+    storage_loop(c, p, "S" + bit, "L" + bit, "T%sslave" % bit, slave, "ckb", "ckd",
+                 "drives the 13u output stage", "closes the slave loop")
     c.inv("O" + bit, slave + "_b", q, p["rout_p"], p["rout_n"],
           "W %gu: thirty predriver inputs and 50 fF" % p["rout_p"], "W %gu: fall delay equal to the rise" % p["rout_n"])
 
