@@ -20,7 +20,7 @@ XHOME := $(CURDIR)/$(BUILD)/xhome
 XSCHEM := HOME=$(XHOME) xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists corners channel test lane blocks clock-schematics signoff clean
+.PHONY: all netlists corners channel test lane blocks driver-codes clock-schematics signoff clean
 all: netlists corners channel
 
 netlists: $(NETLISTS)
@@ -61,6 +61,18 @@ blocks: all
 		echo "blocks: $$name"; \
 		ngspice -b $$deck > $(BUILD)/benches/$$name.log 2>&1 || { echo "blocks: $$name failed"; exit 1; }; \
 		grep -E '^[a-z0-9_]+ += ' $(BUILD)/benches/$$name.log | head -40; \
+	done
+
+# Driver code table: every process corner at both temperature ends and its own
+DRIVER_POINTS := tt:-20 tt:27 tt:105 slow:-20 slow:105 fast:-20 fast:105
+driver-codes: all
+	@mkdir -p $(BUILD)/driver
+	@for point in $(DRIVER_POINTS); do \
+		corner=$${point%%:*}; temp=$${point##*:}; run=$(BUILD)/driver/$${corner}_$${temp}; \
+		$(PYTHON) -m jurtex.spice header $$corner $$temp > $$run.header.spice; \
+		sed "s|build/corners/tt.spice|$$run.header.spice|" benches/sst_leg_dc.sp > $$run.sp; \
+		ngspice -b $$run.sp > $$run.log 2>&1 || { echo "driver-codes: $$point failed"; exit 1; }; \
+		echo "driver-codes: $$corner at $$temp C"; grep -E '^r_p[ud]_[0-9]+ = ' $$run.log | tr '\n' ' '; echo; \
 	done
 
 signoff: all

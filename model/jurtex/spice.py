@@ -105,10 +105,11 @@ def run(deck, folder, timeout=3600):
 
 
 def main(argv):
-    if len(argv) >= 2 and argv[0] == "header":
-        sys.stdout.write(header(argv[1]))
+    if len(argv) in (2, 3) and argv[0] == "header":
+        temp = float(argv[2]) if len(argv) == 3 else None
+        sys.stdout.write(header(argv[1], temp=temp))
         return 0
-    print("usage: python -m jurtex.spice header CORNER", file=sys.stderr)
+    print("usage: python -m jurtex.spice header CORNER [TEMP]", file=sys.stderr)
     return 2
 
 

@@ -46,11 +46,11 @@ python3 -m pip install pytest matplotlib && make test   # builds the netlists an
 make lane                                              # the transistor lane at the typical corner, writes doc/eye_tt.png
 ```
 
-`make blocks` runs every block testbench at the typical corner, and `make signoff` runs the sign-off. `.ci/run` installs the packages, builds from source, runs the tests and then `signoff run` on each configuration in `signoff/`.
+`make blocks` runs every block testbench at the typical corner, `make driver-codes` writes the driver code table, and `make signoff` runs the sign-off. `.ci/run` installs the packages, builds from source, runs the tests and then `signoff run` on each configuration in `signoff/`.
 
 ## Driver codes
 
-Each side of the driver is 15 unit legs of 750 Ω. A unit leg's fixed finger carries 78 % of its conductance at the typical corner and one trim unit 3 %, with at least 91 % of every finger's resistance in its res_high_po resistor at every corner. The table gives the code that brings 15 legs closest to 50 Ω, from `benches/sst_leg_dc.sp` run with each corner's header and temperature (schematic). Codes 0 and 15 bracket 50 Ω everywhere.
+Each side of the driver is 15 unit legs of 750 Ω. A unit leg's fixed finger carries 78 % of its conductance at the typical corner and one trim unit 3 %, with at least 91 % of every finger's resistance in its res_high_po resistor at every corner. The table gives the code that brings 15 legs closest to 50 Ω, from `make driver-codes`, which runs `benches/sst_leg_dc.sp` at each process corner and temperature end (schematic). Codes 0 and 15 bracket 50 Ω everywhere.
 
 | Process, temperature | Pull-up code, R_pu | Pull-down code, R_pd |
 |---|---|---|
