@@ -222,12 +222,10 @@ def simulate(mode, folder, header, netlists, vdd, temp):
     (run_folder / "lane.sp").write_text(
         deck(mode, words, pu_codes, pd_codes, code_change, stop, header, netlists, vdd, temp))
     report(f"lane: simulating FFE {mode}, {words_total * WORD_BITS} bits, to {stop * 1e9:.1f} ns")
-    begin = time.process_time()
     started = time.time()
-    spice.run(run_folder / "lane.sp", run_folder)
-    wall = time.time() - started
-    report(f"lane: FFE {mode} done in {wall:.0f} s")
-    return run_folder / "lane.raw", bits, wall + (time.process_time() - begin)
+    _, cpu_seconds = spice.run(run_folder / "lane.sp", run_folder)
+    report(f"lane: FFE {mode} done in {time.time() - started:.0f} s, {cpu_seconds:.0f} CPU s")
+    return run_folder / "lane.raw", bits, cpu_seconds
 
 
 def analyse(mode, raw_path, bits, vdd):

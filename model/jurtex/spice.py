@@ -89,19 +89,23 @@ def fast_expansion(folder):
     (Path(folder) / ".spiceinit").write_text("set ngbehavior=hs\n")
 
 
-def run(deck, folder, timeout=3600):
-    """Run one ngspice deck in batch mode; raise with the log's tail when it fails"""
+def run(deck, folder):
+    """Run one ngspice deck in batch mode; return its log and the CPU seconds it used"""
     folder = Path(folder)
     log = folder / (Path(deck).stem + ".log")
     with open(log, "w") as out:
-        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out,
-                              stderr=subprocess.STDOUT, timeout=timeout)
+        proc = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT)
+
+        # Reap the child here, since only wait4 gives its own CPU time
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
     failed = proc.returncode != 0 or "simulation(s) aborted" in text or "Error:" in text
     if failed:
         tail = "\n".join(text.splitlines()[-30:])
         raise RuntimeError(f"ngspice failed on {deck} (exit {proc.returncode}):\n{tail}")
-    return text
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def main(argv):

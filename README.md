@@ -50,7 +50,7 @@ make lane                                              # the transistor lane at 
 
 ## Driver codes
 
-Each side of the driver is 15 unit legs of 750 Ω. A unit leg's fixed finger carries 78 % of its conductance at the typical corner and one trim unit 3 %, with at least 91 % of every finger's resistance in its res_high_po resistor at every corner. The table gives the code that brings 15 legs closest to 50 Ω, from `make driver-codes`, which runs `benches/sst_leg_dc.sp` at each process corner and temperature end (schematic). Codes 0 and 15 bracket 50 Ω everywhere.
+Each side of the driver is 15 unit legs of 750 Ω. A unit leg's fixed finger carries 78 % of its conductance at the typical corner and one trim unit 3 %, and each finger is mostly res_high_po: in the sizing runs of the leg at every corner and temperature end, a switch held at most 8.8 % of its finger's resistance. No committed bench prints that share yet. The table gives the code that brings 15 legs closest to 50 Ω, from `make driver-codes`, which runs `benches/sst_leg_dc.sp` at each process corner and temperature end (schematic). Codes 0 and 15 bracket 50 Ω everywhere.
 
 | Process, temperature | Pull-up code, R_pu | Pull-down code, R_pd |
 |---|---|---|
