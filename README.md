@@ -18,7 +18,7 @@ Each stream takes bit k of the sixteen symbols of a word. The static AND-OR stag
 
 ## Results
 
-Every figure below comes from `signoff run signoff/jurtex.toml` on commit 9f4e200, whose lane bench simulates the whole lane on transistors at each corner, from the schematics with junction areas and estimated wire loads. No block is drawn yet, so nothing here is extracted. Each mode sends 208 bits of PRBS7 and compares the 127 bits after a 64-bit pre-roll at the far end of the 14 dB channel. The impedance codes are held at the typical corner's 7 at every corner, because calibration is not built yet, and are moved to 8 at a word boundary in the 8-tap run.
+Every figure below comes from `signoff run signoff/jurtex.toml` on commit 31a7f05 in a clean clone, whose lane bench simulates the whole lane on transistors at each corner, from the schematics with junction areas and estimated wire loads. No block is drawn yet, so nothing here is extracted. Each mode sends 208 bits of PRBS7 and compares the 127 bits after a 64-bit pre-roll at the far end of the 14 dB channel. The impedance codes are held at the typical corner's 7 at every corner, because calibration is not built yet, and are moved to 8 at a word boundary in the 8-tap run.
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
@@ -29,9 +29,9 @@ Every figure below comes from `signoff run signoff/jurtex.toml` on commit 9f4e20
 | Far-end swing, FFE off | 1.236 Vppd | 1.073 Vppd | 1.423 Vppd | ≥ 0.9 Vppd |
 | Energy per bit, 8-tap | 25.3 pJ/bit | 21.3 pJ/bit | 30.5 pJ/bit | ≤ 30 pJ/bit at typical |
 | Energy per bit, FFE off | 20.6 pJ/bit | 18.0 pJ/bit | 23.7 pJ/bit | |
-| CPU time per simulated bit, 8-tap | 4.1 s | 4.2 s | 5.8 s | |
+| ngspice CPU time per simulated bit, 8-tap | 4.3 s | 4.2 s | 5.9 s | |
 
-The energy counts every block of the lane from its own supply (clock buffers, word clock, code register, pulse generators, serialisers, predrivers and legs, with the driver's current into the far-end terminations). It doesn't yet hold the replica's duty-averaged share, because the replica is not built. A run of 208 bits is far too short to show a low error rate, and ngspice's devices carry no noise in a transient, so the zero error counts say only that these 127 bits arrived intact. The whole CI run, with both modes at three corners side by side on 8 cores, took 1,219 s.
+The energy counts every block of the lane from its own supply (clock buffers, word clock, code register, pulse generators, serialisers, predrivers and legs, with the driver's current into the far-end terminations). It doesn't yet hold the replica's duty-averaged share, because the replica is not built. A run of 208 bits is far too short to show a low error rate, and ngspice's devices carry no noise in a transient, so the zero error counts say only that these 127 bits arrived intact. The whole CI run, with both modes at three corners side by side on 8 cores, took 1,250 s.
 
 ![Far-end eye at the typical corner](doc/eye_tt.png)
 
