@@ -1,0 +1,446 @@
+# mux4 layout
+
+# Scratch folder for the generated device views
+set root [pwd]
+set scratch $root/build/layout/mux4_devices
+file delete -force $scratch
+file mkdir $scratch
+addpath $scratch
+puts "mux4: generating devices"
+
+# Internal units of 5 nm
+proc u {microns} {expr {round($microns * 200)}}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+
+proc pad {layer x y hx hy} {
+    rect $layer [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]
+}
+
+# Via stacks, each metal widened along its own wire direction
+proc via1 {x y} {
+    pad via1 $x $y 26 26
+    pad m1 $x $y 26 36
+    pad m2 $x $y 36 28
+}
+
+proc via2 {x y} {
+    pad via2 $x $y 28 28
+    pad m2 $x $y 38 28
+    pad m3 $x $y 33 33
+}
+
+# Wires: m1 and m3 vertical, m2 horizontal
+proc wire1 {x y1 y2} {rect m1 [expr {$x-26}] $y1 [expr {$x+26}] $y2}
+proc wire2 {y x1 x2} {rect m2 [expr {min($x1,$x2)-36}] [expr {$y-28}] [expr {max($x1,$x2)+36}] [expr {$y+28}]}
+proc wire3 {x y1 y2} {rect m3 [expr {$x-33}] [expr {min($y1,$y2)-33}] [expr {$x+33}] [expr {max($y1,$y2)+33}]}
+
+# Generate one device view and read its contacts back from the saved file
+proc device_cell {key generator params} {
+    global cell scratch
+    set name [magic::gencell_makecell $generator {*}$params]
+    load $name
+    save $scratch/$name
+    set layer ""
+    set contacts {}
+    set handle [open $scratch/$name.mag]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {continue}
+        if {$layer eq "viali" && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            lappend contacts [list [expr {($x1+$x2)/2}] $y1 $y2]
+        }
+        if {[regexp {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            set cell($key,ring) [list $x1 $y1 $x2 $y2]
+        }
+    }
+    close $handle
+    set cell($key,name) $name
+
+    # Drop the ring's own contacts
+    lassign $cell($key,ring) rx1 ry1 rx2 ry2
+    set inner {}
+    foreach contact $contacts {
+        if {[lindex $contact 0] != $rx1 && [lindex $contact 0] != $rx2} {lappend inner $contact}
+    }
+
+    # Split a resistor's heads (bottom first), or a transistor's columns (the common span) from its gate
+    if {[string match *res* $generator]} {
+        set cell($key,columns) [lsort -integer -index 1 $inner]
+        set cell($key,gates) {}
+        return
+    }
+    set spans {}
+    foreach contact $inner {dict incr spans [lrange $contact 1 2]}
+    set best ""
+    dict for {span count} $spans {
+        if {$best eq "" || $count > [dict get $spans $best]} {set best $span}
+    }
+    set columns {}
+    set gates {}
+    foreach contact $inner {
+        lassign $contact x y1 y2
+        if {[list $y1 $y2] eq $best} {
+            lappend columns [list $x $y1 $y2]
+        } else {
+            lappend gates [list $x [expr {($y1+$y2)/2}] $y1 $y2]
+        }
+    }
+    set cell($key,columns) [lsort -integer -index 0 $columns]
+    set cell($key,gates) $gates
+}
+
+# Device views by type and size, each made once
+set ring {guard 1 viagl 100}
+proc device_view {type w l} {
+    global cell ring
+    set key ${type}_${w}_${l}
+    if {[info exists cell($key,name)]} {return $key}
+    if {$type eq "res"} {
+        set generator sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+        device_cell $key $generator [concat [list w $w l $l] $ring]
+    } else {
+        device_cell $key sky130::sky130_fd_pr__${type}_01v8 [concat [list w $w l $l nf 1 topc 0] $ring]
+    }
+    return $key
+}
+
+# Device table: name, type, W, L, nets (left, right, gate; a resistor's head towards its row's channel, then the other)
+proc device {name type w l nets} {
+    global devices
+    set devices($name) [list [device_view $type $w $l] $type $nets]
+}
+
+# Place a row of devices from x0: the edge y faces the row's channel (up +1, down -1),
+# each device aligned there by its ring, gap after each device
+proc row {edge direction x0 channel far items} {
+    global cell devices placed
+    set x $x0
+    set reach 0
+    foreach {name gap} $items {
+        lassign $devices($name) key type nets
+        lassign $cell($key,ring) x1 y1 x2 y2
+        set x [expr {$x - $x1}]
+        # The generated view has its gate below: flip when the channel is below
+        if {$direction > 0} {
+            set y [expr {$edge - $y2}]
+            box values $x $y $x $y
+            getcell $cell($key,name) child 0 0
+            set sign 1
+        } else {
+            set y [expr {$edge + $y2}]
+            box values $x $y $x $y
+            getcell $cell($key,name) v child 0 0
+            set sign -1
+        }
+        identify $name
+        set placed($name) [list $key $type $nets $x $y $sign $channel $far]
+        set reach [expr {max($reach, $y2-$y1)}]
+        set x [expr {$x + $x2 + [u $gap]}]
+    }
+    return [list [expr {$edge - $direction*$reach}] $x]
+}
+
+# Channel tracks: slot k lies (0.42 k + 0.45) um from the edge, each slot a list of nets
+proc channel {name edge direction slots} {
+    global track
+    set k 0
+    foreach slot $slots {
+        set y [expr {$edge + $direction*([u 0.45] + $k*[u 0.42])}]
+        foreach net $slot {set track($name,$net) $y}
+        incr k
+    }
+    return [expr {$edge + $direction*([u 0.45] + $k*[u 0.42] + [u 0.2])}]
+}
+
+proc mark {channel net x} {
+    global points
+    lappend points($channel,$net) $x
+}
+
+# m1 stub from one contact to its net's track, with its via
+proc stub {channel net x y} {
+    global track
+    if {$net eq "-"} {return}
+    if {![info exists track($channel,$net)]} {error "no track for $net in $channel"}
+    set yt $track($channel,$net)
+    wire1 $x $y $yt
+    via1 $x $yt
+    mark $channel $net $x
+}
+
+# Hook every placed device to its tracks: columns and ring towards the row's channel, gate away
+proc hook {name} {
+    global placed cell
+    lassign $placed($name) key type nets x y sign channel far
+    lassign $cell($key,ring) x1 y1 x2 y2
+    if {$type eq "res"} {
+        lassign $nets near away
+        set heads $cell($key,columns)
+        lassign [lindex $heads 1] cx hy1 hy2
+        stub $channel $near [expr {$x+$cx}] [expr {$y+$sign*($hy1+$hy2)/2}]
+        lassign [lindex $heads 0] cx hy1 hy2
+        stub $far $away [expr {$x+$cx}] [expr {$y+$sign*($hy1+$hy2)/2}]
+        set tie vss
+    } else {
+        lassign $nets left right gate
+        foreach column $cell($key,columns) net [list $left $right] {
+            lassign $column cx cy1 cy2
+            stub $channel $net [expr {$x+$cx}] [expr {$y+$sign*($cy1+$cy2)/2}]
+        }
+        lassign [lindex $cell($key,gates) 0] gx gy
+        stub $far $gate [expr {$x+$gx}] [expr {$y+$sign*$gy}]
+        set tie [expr {$type eq "pfet" ? "vdd" : "vss"}]
+    }
+    # Tie the guard ring through its left side
+    stub $channel $tie [expr {$x+$x1}] $y
+}
+
+# m3 riser joining one net's tracks in several channels at x
+proc riser {net x channels} {
+    global track
+    set ys {}
+    foreach channel $channels {
+        set yt $track($channel,$net)
+        via2 $x $yt
+        mark $channel $net $x
+        lappend ys $yt
+    }
+    wire3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+
+# Draw every track from its first to its last point
+proc tracks {} {
+    global points track
+    foreach key [array names points] {
+        set xs $points($key)
+        wire2 $track($key) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+}
+
+# Port label on a track, just left of its first point
+proc port {net channel} {
+    global points track
+    set x [expr {[tcl::mathfunc::min {*}$points($channel,$net)] - 31}]
+    box values $x $track($channel,$net) $x $track($channel,$net)
+    label $net c m2
+}
+
+# Place a group of wells above its partner, or abutting the previous group where the wells would come too close
+proc group {edge direction x partner channel far items} {
+    set start [expr {$partner - $x < [u 1.8] ? $x : $partner}]
+    lindex [row $edge $direction $start $channel $far [concat {*}$items]] 1
+}
+
+# Tallest ring among devices
+proc reach {names} {
+    global cell devices
+    set height 0
+    foreach name $names {
+        lassign $cell([lindex $devices($name) 0],ring) x1 y1 x2 y2
+        set height [expr {max($height, $y2-$y1)}]
+    }
+    return $height
+}
+
+# Devices of one half; the complement half swaps the names of each pair
+proc half_devices {h} {
+    set t [expr {$h eq "T"}]
+    set x [expr {$t ? "xs" : "xsb"}]
+    set a [expr {$t ? "ap" : "an"}]
+    set abar [expr {$t ? "an" : "ap"}]
+    set m [expr {$t ? "mt" : "mb"}]
+    set o [expr {$t ? "ot" : "ob"}]
+    set tail [expr {$t ? "ott" : "obt"}]
+    set y [expr {$t ? "yt" : "yb"}]
+    set ybar [expr {$t ? "yb" : "yt"}]
+    set out [expr {$t ? "s" : "sb"}]
+    set q [expr {$t ? "q" : "qb"}]
+    set p [expr {$t ? "pt" : "pb"}]
+    set d [expr {$t ? "dt" : "db"}]
+
+    # Units: slot switch, data switch, cascode
+    for {set i 0} {$i < 4} {incr i} {
+        device MP$h$i nfet 2 0.15 [list vss $p$i p$i]
+        device MD$h$i nfet 2 0.15 [list $p$i $d$i $q$i]
+        device MC$h$i nfet 2 0.15 [list $d$i $x c$i]
+    }
+
+    # Summing node load
+    device ML$h pfet 1 0.5 [list vdd $x vbp]
+    device RL$h res 0.69 5 [list $x vdd]
+
+    # Restoring stage: input device, its diode load, one amplifier, inverter, latch half, output
+    device MAI$h nfet 2 0.15 [list at $a $x]
+    device MAL$h pfet 4 0.15 [list vdd $a $a]
+    device MOT$h nfet 1.5 1 [list vss $tail vtail]
+    device MO1$h nfet 1 0.15 [list $tail $m $a]
+    device MO2$h nfet 1 0.15 [list $tail $o $abar]
+    device MOM1$h pfet 1 0.15 [list vdd $m $m]
+    device MOM2$h pfet 1 0.15 [list vdd $o $m]
+    device MIN$h nfet 0.6 0.15 [list vss $y $o]
+    device MIP$h pfet 1.2 0.15 [list vdd $y $o]
+    device MKN$h nfet 0.42 0.15 [list vss $y $ybar]
+    device MKP$h pfet 0.6 0.15 [list vdd $y $ybar]
+    device MSN$h nfet 3 0.15 [list vss $out $y]
+    device MSP$h pfet 6 0.15 [list vdd $out $y]
+}
+
+# Axis devices: bias, reset inverters, input pair tail
+proc axis_devices {} {
+    device RREF res 0.35 11 {vcas vdd}
+    device MREFP nfet 0.6 0.15 {vss rp vdd}
+    device MREFD nfet 0.6 0.15 {rp rd vdd}
+    device MREFC nfet 0.6 0.15 {rd vcas vcas}
+    device MBN nfet 1 0.5 {vss vbp vcas}
+    device MBP pfet 1 0.5 {vdd vbp vbp}
+    device MTP pfet 1 0.5 {vdd vtail vbp}
+    device MTN nfet 1 1 {vss vtail vtail}
+    for {set i 0} {$i < 4} {incr i} {
+        set next p[expr {($i + 1) % 4}]
+        device MRN$i nfet 1 0.15 [list vss c$i $next]
+        device MRP$i pfet 1 0.15 [list vcas c$i $next]
+    }
+    device MAT nfet 2 1 {vss at vtail}
+}
+
+half_devices T
+half_devices B
+axis_devices
+
+# Placed centre and left ring edge of a device
+proc xof {name} {
+    global placed
+    lindex $placed($name) 3
+}
+proc left {name} {
+    global placed cell
+    expr {[lindex $placed($name) 3] + [lindex $cell([lindex $placed($name) 0],ring) 0]}
+}
+
+# Channel slots of one half, counted from its row; the complement swaps the names of each pair
+proc half_slots {h} {
+    set t [expr {$h eq "T"}]
+    lassign [expr {$t ? {xs ap an mt ot ott yt yb s q pt dt} : {xsb an ap mb ob obt yb yt sb qb pb db}}] \
+        x a abar m o tail y ybar out q p d
+    set row {{vss} {vdd} {rp vbp at} {rd} {vtail} {vcas}}
+    if {!$t} {set row {{vdd} {vcas} {} {} {vtail} {}}}
+    set axis [concat $row {c0 c1 c2 c3} \
+        [list [list p0 $x] [list p1 $a] [list p2 $abar] [list p3 $o] [list ${q}0 $ybar] [list ${q}1 $y] ${q}2 ${q}3]]
+    set middle [list [list ${p}0 ${p}1 ${p}2 ${p}3 $tail] [list ${d}0 ${d}1 ${d}2 ${d}3 at] vss $x \
+        [list $a $y] [list $m $out] $o vbp vtail vdd]
+    set top [list vdd vbp $a $m $o $ybar $y]
+    list $axis $middle $top
+}
+
+# Top cell
+load mux4
+units internal
+snap internal
+box values 0 0 0 0
+puts "mux4: placing rows"
+
+set slotsT [half_slots T]
+set slotsB [half_slots B]
+set axisrow {MBN 0.5 MTN 0.5 MREFP 0.5 MREFD 0.5 MREFC 1.0 MRN0 0.5 MRN1 0.5 MRN2 0.5 MRN3 1.5 MRP0 0.5 MRP1 0.5 MRP2 0.5 MRP3 0.5}
+set units {}
+foreach h {T B} {
+    set list_$h {}
+    for {set i 0} {$i < 4} {incr i} {lappend list_$h MP$h$i 0.5 MD$h$i 0.5 MC$h$i 1.0}
+}
+
+# Axis row: the reference resistor spans both axis channels at the left end
+set height [reach [concat [dict keys $axisrow] MAT]]
+set edge [expr {$height/2}]
+set rref [reach RREF]
+lassign [row [expr {$rref/2}] 1 0 axisT axisB {RREF 1.0}] dummy x
+lassign [row $edge 1 $x axisT axisB $axisrow] far x
+
+# Axis channels, the same height on both sides
+set top [channel axisT $edge 1 [lindex $slotsT 0]]
+set bottom [channel axisB [expr {-$edge}] -1 [lindex $slotsB 0]]
+
+# Rows and channels of each half, mirrored about the axis
+set unitx [expr {$x + [u 1.0]}]
+set upper [list MAI 1.0 MOT 0.5 MO1 0.5 MO2 1.0 MIN 0.5 MKN 1.0 MSN 0.5]
+foreach h {T B} sign {1 -1} start [list $top $bottom] slots [list $slotsT $slotsB] {
+    set names [concat [dict keys [set list_$h]] [lmap {n g} $upper {list $n$h}]]
+    set first [expr {$start + $sign*[reach $names]}]
+    lassign [row $first $sign $unitx middle$h axis$h [set list_$h]] dummy x
+    set second [channel middle$h $first $sign [lindex $slots 1]]
+
+    # Second row: loads beside the summing node, then each PMOS group above its partner
+    if {$h eq "T"} {
+        row $second [expr {-$sign}] [u 1.0] middle$h top$h {MBP 0.5 MTP 0.5}
+    }
+    lassign [row $second [expr {-$sign}] [expr {$x + [u 0.5]}] middle$h top$h [list RL$h 1.0 ML$h 0.5]] dummy x
+    set items {}
+    foreach {name gap} $upper {lappend items $name$h $gap}
+    row $first $sign [expr {$x + [u 0.5]}] middle$h axis$h $items
+    foreach {partner group} {MAI MAL MO1 {MOM1 MOM2} MIN {MIP MKP} MSN MSP} {
+        set x [group $second [expr {-$sign}] $x [left $partner$h] middle$h top$h [lmap name $group {list $name$h 0.5}]]
+    }
+    set far [expr {$second + $sign*[reach [list MSP$h RL$h ML$h MAL$h]]}]
+    channel top$h $far $sign [lindex $slots 2]
+}
+
+# Input pair tail under the true input device
+row $edge 1 [left MAIT] axisT axisB {MAT 0.5}
+
+puts "mux4: wiring"
+foreach name [array names placed] {hook $name}
+
+# Risers between channels
+for {set i 0} {$i < 4} {incr i} {
+    riser c$i [expr {[xof MCT$i] + [u 0.6]}] {axisT axisB}
+    riser p$i [expr {[xof MPT$i] + [u 0.6]}] {axisT axisB}
+}
+foreach h {T B} x {xs xsb} a {ap an} m {mt mb} o {ot ob} {
+    riser $x [expr {[xof MAI$h] - [u 0.7]}] [list middle$h axis$h]
+    riser $m [expr {[xof MOM1$h] + [u 0.6]}] [list middle$h top$h]
+    riser $o [expr {[xof MO2$h] + [u 0.6]}] [list axis$h middle$h top$h]
+}
+riser at [expr {[xof MAIT] + [u 0.7]}] {middleT axisT middleB}
+riser ap [expr {[xof MO1T] - [u 0.6]}] {topT middleT axisT axisB}
+riser an [expr {[xof MOTT] - [u 0.8]}] {topB middleB axisB axisT}
+riser yt [expr {[xof MINT] - [u 0.7]}] {topT middleT axisT axisB topB}
+riser yb [expr {[xof MKNT] + [u 0.7]}] {topB middleB axisB axisT topT}
+riser vbp [expr {[xof MBN] + [u 0.6]}] {topT middleT axisT topB}
+riser vtail [expr {[xof MTN] + [u 0.7]}] {middleT axisT axisB}
+riser vcas [expr {[xof MREFC] + [u 0.6]}] {axisT axisB}
+riser vdd [u -1.0] {topT middleT axisT axisB middleB topB}
+riser vss [u -2.0] {middleT axisT middleB}
+tracks
+
+# Ports on metal 2
+foreach net {q0 q1 q2 q3 p0 p1 p2 p3} {port $net axisT}
+foreach net {qb0 qb1 qb2 qb3} {port $net axisB}
+port s middleT
+port sb middleB
+port vdd middleT
+port vss middleT
+
+# Write the GDS first: the DRC run below changes the CIF output style
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "mux4: %.2f x %.2f um" [expr {($x2-$x1)/200.0}] [expr {($y2-$y1)/200.0}]]
+file mkdir $root/build/layout
+cif ostyle gdsii
+gds write $root/build/layout/mux4.gds
+puts "mux4: wrote build/layout/mux4.gds"
+
+# Check the full rules in Magic
+drc style drc(full)
+drc check
+drc catchup
+set errors [drc list count total]
+puts "mux4: Magic DRC errors = $errors"
+if {$errors > 0} {
+    foreach {why boxes} [drc listall why] {
+        set places [lmap b $boxes {format "(%.2f %.2f)" [expr {[lindex $b 0]/200.0}] [expr {[lindex $b 1]/200.0}]}]
+        puts "mux4: [llength $boxes] x $why at [lsort -unique $places]"
+    }
+}
+quit -noprompt
