@@ -128,3 +128,12 @@ Pad skew from the serialiser's rise and fall
    ================ ====== ====== ====== ================ ================
 
    With 1.05 µm the lane bench gave pad_skew_ps = 4.29 at tt (`python3 benches/lane.py --corner tt`, schematic), with 0 bit errors in 127 bits, an eye of 216.4 mV by 0.680 UI and 23.88 pJ/bit. At slow (`python3 benches/lane.py --corner slow`) it gave pad_skew_ps = 7.40 with 0 bit errors, an eye of 206.3 mV by 0.710 UI and 22.58 pJ/bit. The fast lane was not run. predriver_tb (`python3 benches/blocks.py --folder build/mux4skew/final --jobs 1 --points tt slow fast -- benches/predriver_tb.sp`) still gives 0 failures at tt, slow and fast (predriver and leg skew 2.8, 6.96 and 4.47 ps), but its own s/sb and pad skew figures rose to 24.1 and 26.8 ps at tt: its pulsegen is fed by kit buf_4 cells instead of clkbuf, and those pulses overlap by only a few ps, so there the new offset is not cancelled. With 1.0 µm at ss, 1.71 V, −20 °C predriver_tb counted 1 failure, the predriver's own skew of 8.05 ps against 8 ps, where `make crossings` had given 8.61 ps with 1.5 µm.
+
+mux4 load resistors extracted as generic poly
+   LVS of the drawn mux4 found res_generic_po in the layout where the schematic has res_high_po. The GDS had been written after Magic's full DRC check, which switches the CIF output style, and that style writes no RPM layer (86/20). layout/mux4.tcl now sets the gdsii output style and writes the GDS before it runs the DRC check.
+
+mux4 rows with shorts between local tracks
+   The first drawn mux4 shorted vbp to rp and vtail to rd. Each pair shared one track of the axis channel, and the riser of vbp and vtail sat at the left end of the row while their devices sat to the right of the reference stack, so the two tracks overlapped. The bias devices now come first in the axis row with their risers beside them, and rd has a track of its own.
+
+mux4 ring ties and wells
+   Magic's full rules flagged 140 metal 1 spacing errors at the guard rings and an nwell overlapping a resistor's pwell. A tie wire that began at the corner of a generated ring left a notch against the ring's own metal, and rings of unlike type were 0.5 µm apart. Tie wires now start inside the ring's metal, unlike rings are 1.0 µm apart, and PMOS groups either share a well or stand 1.8 µm apart.
