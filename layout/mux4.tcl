@@ -96,6 +96,7 @@ proc device_cell {key generator params} {
 set ring {guard 1 viagl 100}
 proc device_view {type w l} {
     global cell ring
+    set w [format %g $w]
     set key ${type}_${w}_${l}
     if {[info exists cell($key,name)]} {return $key}
     if {$type eq "res"} {
@@ -107,10 +108,11 @@ proc device_view {type w l} {
     return $key
 }
 
-# Device table: name, type, W, L, nets (left, right, gate; a resistor's head towards its row's channel, then the other)
-proc device {name type w l nets} {
+# Device table: name, type, W, L, nets (left, right, gate; a resistor's head towards its row's channel, then the other),
+# fingers; each finger is drawn as a device of its own, in parallel with the others
+proc device {name type w l nets {fingers 1}} {
     global devices
-    set devices($name) [list [device_view $type $w $l] $type $nets]
+    set devices($name) [list [device_view $type [expr {$w/double($fingers)}] $l] $type $nets $fingers]
 }
 
 # Place a row of devices from x0: the edge y faces the row's channel (up +1, down -1),
@@ -119,8 +121,19 @@ proc row {edge direction x0 channel far items} {
     global cell devices placed
     set x $x0
     set reach 0
+    set list {}
     foreach {name gap} $items {
-        lassign $devices($name) key type nets
+        set fingers [lindex $devices($name) 3]
+        if {$fingers == 1} {
+            lappend list $name $name $gap
+        } else {
+            for {set f 0} {$f < $fingers} {incr f} {
+                lappend list $name ${name}_$f [expr {$f < $fingers - 1 ? 0.5 : $gap}]
+            }
+        }
+    }
+    foreach {device name gap} $list {
+        lassign $devices($device) key type nets
         lassign $cell($key,ring) x1 y1 x2 y2
         set x [expr {$x - $x1}]
         # The generated view has its gate below: flip when the channel is below
@@ -245,21 +258,16 @@ proc reach {names} {
     return $height
 }
 
-# Devices of one half; the complement half swaps the names of each pair
+# Net names of one half: the complement half swaps each pair
+proc half_names {h} {
+    set true {xs da db nda ot yt yb s q pt dt}
+    set complement {xsb db da ndb ob yb yt sb qb pb dn}
+    expr {$h eq "T" ? $true : $complement}
+}
+
+# Devices of one half
 proc half_devices {h} {
-    set t [expr {$h eq "T"}]
-    set x [expr {$t ? "xs" : "xsb"}]
-    set a [expr {$t ? "ap" : "an"}]
-    set abar [expr {$t ? "an" : "ap"}]
-    set m [expr {$t ? "mt" : "mb"}]
-    set o [expr {$t ? "ot" : "ob"}]
-    set tail [expr {$t ? "ott" : "obt"}]
-    set y [expr {$t ? "yt" : "yb"}]
-    set ybar [expr {$t ? "yb" : "yt"}]
-    set out [expr {$t ? "s" : "sb"}]
-    set q [expr {$t ? "q" : "qb"}]
-    set p [expr {$t ? "pt" : "pb"}]
-    set d [expr {$t ? "dt" : "db"}]
+    lassign [half_names $h] x a abar n o y ybar out q p d
 
     # Units: slot switch, data switch, cascode
     for {set i 0} {$i < 4} {incr i} {
@@ -269,23 +277,25 @@ proc half_devices {h} {
     }
 
     # Summing node load
-    device ML$h pfet 1 0.5 [list vdd $x vbp]
-    device RL$h res 0.69 5 [list $x vdd]
+    device ML$h pfet 2 0.5 [list vdd $x vbp]
+    device RL$h res 0.69 6 [list $x vdd]
 
-    # Restoring stage: input device, its diode load, one amplifier, inverter, latch half, output
+    # Restoring stage: input device with its diode and cross-coupled loads, mirror, amplifier
     device MAI$h nfet 2 0.15 [list at $a $x]
-    device MAL$h pfet 4 0.15 [list vdd $a $a]
-    device MOT$h nfet 1.5 1 [list vss $tail vtail]
-    device MO1$h nfet 1 0.15 [list $tail $m $a]
-    device MO2$h nfet 1 0.15 [list $tail $o $abar]
-    device MOM1$h pfet 1 0.15 [list vdd $m $m]
-    device MOM2$h pfet 1 0.15 [list vdd $o $m]
-    device MIN$h nfet 0.6 0.15 [list vss $y $o]
-    device MIP$h pfet 1.2 0.15 [list vdd $y $o]
+    device MAL$h pfet 2 0.15 [list vdd $a $a]
+    device MAX$h pfet 0.6 0.15 [list vdd $a $abar]
+    device MM$h pfet 2 0.15 [list vdd $n $a]
+    device MND$h nfet 1 0.15 [list vss $n $n]
+    device MOP$h pfet 4 0.15 [list vdd $o $abar]
+    device MON$h nfet 2 0.15 [list vss $o $n]
+
+    # Inverter, latch half, output
+    device MIN$h nfet 1 0.15 [list vss $y $o]
+    device MIP$h pfet 2 0.15 [list vdd $y $o]
     device MKN$h nfet 0.42 0.15 [list vss $y $ybar]
     device MKP$h pfet 0.6 0.15 [list vdd $y $ybar]
     device MSN$h nfet 3 0.15 [list vss $out $y]
-    device MSP$h pfet 6 0.15 [list vdd $out $y]
+    device MSP$h pfet 6.5 0.15 [list vdd $out $y]
 }
 
 # Axis devices: bias, reset inverters, input pair tail
@@ -294,16 +304,16 @@ proc axis_devices {} {
     device MREFP nfet 0.6 0.15 {vss rp vdd}
     device MREFD nfet 0.6 0.15 {rp rd vdd}
     device MREFC nfet 0.6 0.15 {rd vcas vcas}
-    device MBN nfet 1 0.5 {vss vbp vcas}
+    device MBN nfet 0.5 1 {vss vbp vcas}
     device MBP pfet 1 0.5 {vdd vbp vbp}
     device MTP pfet 1 0.5 {vdd vtail vbp}
-    device MTN nfet 1 1 {vss vtail vtail}
+    device MTN nfet 2 0.5 {vss vtail vtail}
     for {set i 0} {$i < 4} {incr i} {
         set next p[expr {($i + 1) % 4}]
         device MRN$i nfet 1 0.15 [list vss c$i $next]
         device MRP$i pfet 1 0.15 [list vcas c$i $next]
     }
-    device MAT nfet 2 1 {vss at vtail}
+    device MAT nfet 12 0.5 {vss at vtail} 4
 }
 
 half_devices T
@@ -313,25 +323,25 @@ axis_devices
 # Placed centre and left ring edge of a device
 proc xof {name} {
     global placed
+    if {![info exists placed($name)]} {set name ${name}_0}
     lindex $placed($name) 3
 }
 proc left {name} {
     global placed cell
+    if {![info exists placed($name)]} {set name ${name}_0}
     expr {[lindex $placed($name) 3] + [lindex $cell([lindex $placed($name) 0],ring) 0]}
 }
 
-# Channel slots of one half, counted from its row; the complement swaps the names of each pair
+# Channel slots of one half, counted from its row
 proc half_slots {h} {
-    set t [expr {$h eq "T"}]
-    lassign [expr {$t ? {xs ap an mt ot ott yt yb s q pt dt} : {xsb an ap mb ob obt yb yt sb qb pb db}}] \
-        x a abar m o tail y ybar out q p d
+    lassign [half_names $h] x a abar n o y ybar out q p d
     set row {{vss} {vdd} {rp vbp at} {rd} {vtail} {vcas}}
-    if {!$t} {set row {{vdd} {vcas} {} {} {vtail} {}}}
+    if {$h eq "B"} {set row {{vdd} {vcas} {} {} {vtail} {}}}
     set axis [concat $row {c0 c1 c2 c3} \
-        [list [list p0 $x] [list p1 $a] [list p2 $abar] [list p3 $o] [list ${q}0 $ybar] [list ${q}1 $y] ${q}2 ${q}3]]
-    set middle [list [list ${p}0 ${p}1 ${p}2 ${p}3 $tail] [list ${d}0 ${d}1 ${d}2 ${d}3 at] vss $x \
-        [list $a $y] [list $m $out] $o vbp vtail vdd]
-    set top [list vdd vbp $a $m $o $ybar $y]
+        [list [list p0 $x] [list p1 $n] [list p2 $o] p3 [list ${q}0 $ybar] [list ${q}1 $y] ${q}2 ${q}3]]
+    set middle [list [list ${p}0 ${p}1 ${p}2 ${p}3] [list ${d}0 ${d}1 ${d}2 ${d}3 at] vss $x \
+        [list $a $y] [list $n $out] $o vbp vtail vdd]
+    set top [list vdd vbp $a $abar $o $ybar $y]
     list $axis $middle $top
 }
 
@@ -364,7 +374,7 @@ set bottom [channel axisB [expr {-$edge}] -1 [lindex $slotsB 0]]
 
 # Rows and channels of each half, mirrored about the axis
 set unitx [expr {$x + [u 1.0]}]
-set upper [list MAI 1.0 MOT 0.5 MO1 0.5 MO2 1.0 MIN 0.5 MKN 1.0 MSN 0.5]
+set upper [list MAI 1.0 MND 0.5 MON 1.0 MIN 0.5 MKN 1.0 MSN 0.5]
 foreach h {T B} sign {1 -1} start [list $top $bottom] slots [list $slotsT $slotsB] {
     set names [concat [dict keys [set list_$h]] [lmap {n g} $upper {list $n$h}]]
     set first [expr {$start + $sign*[reach $names]}]
@@ -379,7 +389,7 @@ foreach h {T B} sign {1 -1} start [list $top $bottom] slots [list $slotsT $slots
     set items {}
     foreach {name gap} $upper {lappend items $name$h $gap}
     row $first $sign [expr {$x + [u 0.5]}] middle$h axis$h $items
-    foreach {partner group} {MAI MAL MO1 {MOM1 MOM2} MIN {MIP MKP} MSN MSP} {
+    foreach {partner group} {MAI {MAL MAX} MND {MM MOP} MIN {MIP MKP} MSN MSP} {
         set x [group $second [expr {-$sign}] $x [left $partner$h] middle$h top$h [lmap name $group {list $name$h 0.5}]]
     }
     set far [expr {$second + $sign*[reach [list MSP$h RL$h ML$h MAL$h]]}]
@@ -397,16 +407,17 @@ for {set i 0} {$i < 4} {incr i} {
     riser c$i [expr {[xof MCT$i] + [u 0.6]}] {axisT axisB}
     riser p$i [expr {[xof MPT$i] + [u 0.6]}] {axisT axisB}
 }
-foreach h {T B} x {xs xsb} a {ap an} m {mt mb} o {ot ob} {
+foreach h {T B} {
+    lassign [half_names $h] x a abar n o
     riser $x [expr {[xof MAI$h] - [u 0.7]}] [list middle$h axis$h]
-    riser $m [expr {[xof MOM1$h] + [u 0.6]}] [list middle$h top$h]
-    riser $o [expr {[xof MO2$h] + [u 0.6]}] [list axis$h middle$h top$h]
+    riser $n [expr {[xof MND$h] + [u 0.7]}] [list middle$h axis$h]
+    riser $o [expr {[xof MON$h] + [u 0.7]}] [list axis$h middle$h top$h]
 }
 riser at [expr {[xof MAIT] + [u 0.7]}] {middleT axisT middleB}
-riser ap [expr {[xof MO1T] - [u 0.6]}] {topT middleT axisT axisB}
-riser an [expr {[xof MOTT] - [u 0.8]}] {topB middleB axisB axisT}
-riser yt [expr {[xof MINT] - [u 0.7]}] {topT middleT axisT axisB topB}
-riser yb [expr {[xof MKNT] + [u 0.7]}] {topB middleB axisB axisT topT}
+riser da [expr {[xof MAIT] + [u 1.4]}] {topT middleT topB}
+riser db [expr {[xof MAIT] + [u 2.1]}] {topB middleB topT}
+riser yt [expr {[xof MKNT] + [u 0.9]}] {topT middleT axisT axisB topB}
+riser yb [expr {[xof MKNT] + [u 1.6]}] {topB middleB axisB axisT topT}
 riser vbp [expr {[xof MBN] + [u 0.6]}] {topT middleT axisT topB}
 riser vtail [expr {[xof MTN] + [u 0.7]}] {middleT axisT axisB}
 riser vcas [expr {[xof MREFC] + [u 0.6]}] {axisT axisB}
