@@ -337,8 +337,10 @@ proc half_slots {h} {
     lassign [half_names $h] x a abar n o y ybar out q p d
     set row {{vss} {vdd} {rp vbp at} {rd} {vtail} {vcas}}
     if {$h eq "B"} {set row {{vdd} {vcas} {} {} {vtail} {}}}
-    set axis [concat $row {c0 c1 c2 c3} \
-        [list [list p0 $x] [list p1 $n] [list p2 $o] p3 [list ${q}0 $ybar] [list ${q}1 $y] ${q}2 ${q}3]]
+    # The axis row's gates sit below it, so the complement side has the pulse tracks nearer the row than the cascode gate tracks
+    lassign [expr {$h eq "T" ? {c p} : {p c}}] near far
+    set axis [concat $row ${near}0 ${near}1 ${near}2 ${near}3 \
+        [list [list ${far}0 $x] [list ${far}1 $n] [list ${far}2 $o] ${far}3 [list ${q}0 $ybar] [list ${q}1 $y] ${q}2 ${q}3]]
     set middle [list [list ${p}0 ${p}1 ${p}2 ${p}3] [list ${d}0 ${d}1 ${d}2 ${d}3 at] vss $x \
         [list $a $y] [list $n $out] $o vbp vtail vdd]
     set top [list vdd vbp $a $abar $o $ybar $y]
@@ -354,7 +356,7 @@ puts "mux4: placing rows"
 
 set slotsT [half_slots T]
 set slotsB [half_slots B]
-set axisrow {MBN 0.5 MTN 0.5 MREFP 0.5 MREFD 0.5 MREFC 1.0 MRN0 0.5 MRN1 0.5 MRN2 0.5 MRN3 1.5 MRP0 0.5 MRP1 0.5 MRP2 0.5 MRP3 0.5}
+set axisrow {MBN 0.5 MTN 0.5 MREFP 0.5 MREFD 0.5 MREFC 0.5}
 set units {}
 foreach h {T B} {
     set list_$h {}
@@ -362,7 +364,7 @@ foreach h {T B} {
 }
 
 # Axis row: the reference resistor spans both axis channels at the left end
-set height [reach [concat [dict keys $axisrow] MAT]]
+set height [reach [concat [dict keys $axisrow] MAT MRN0 MRP0]]
 set edge [expr {$height/2}]
 set rref [reach RREF]
 lassign [row [expr {$rref/2}] 1 0 axisT axisB {RREF 1.0}] dummy x
@@ -396,7 +398,14 @@ foreach h {T B} sign {1 -1} start [list $top $bottom] slots [list $slotsT $slots
     channel top$h $far $sign [lindex $slots 2]
 }
 
-# Input pair tail under the true input device
+# Reset inverters under their units, clear of the units' gates; input pair tail under the true input device
+# (the reset PMOS's drain right under its cascode's gate, so that the two c wires merge)
+lassign $cell([lindex $devices(MRP0) 0],ring) x1
+lassign [lindex $cell([lindex $devices(MRP0) 0],columns) 1] column
+for {set i 0} {$i < 4} {incr i} {
+    row $edge 1 [expr {[xof MPT$i] + [u 0.25]}] axisT axisB [list MRN$i 0.5]
+    row $edge 1 [expr {[xof MCT$i] - $column + $x1}] axisT axisB [list MRP$i 0.5]
+}
 row $edge 1 [left MAIT] axisT axisB {MAT 0.5}
 
 puts "mux4: wiring"
