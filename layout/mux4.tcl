@@ -6,6 +6,7 @@ set scratch $root/build/layout/mux4_devices
 file delete -force $scratch
 file mkdir $scratch
 addpath $scratch
+set wires {}
 puts "mux4: generating devices"
 
 # Internal units of 5 nm
@@ -182,6 +183,7 @@ proc stub {channel net x y} {
     wire1 $x $y $yt
     via1 $x $yt
     mark $channel $net $x
+    lappend ::wires [list m1 $net $x [expr {min($y,$yt)-36}] [expr {max($y,$yt)+36}] 80]
 }
 
 # Hook every placed device to its tracks: columns and ring towards the row's channel, gate away
@@ -222,6 +224,23 @@ proc riser {net x channels} {
         lappend ys $yt
     }
     wire3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    lappend ::wires [list m3 $net $x [expr {[tcl::mathfunc::min {*}$ys]-33}] [expr {[tcl::mathfunc::max {*}$ys]+33}] 126]
+}
+
+# Stop on two vertical wires of different nets closer than their width and spacing
+proc crossings {} {
+    set found 0
+    foreach a $::wires {
+        lassign $a layer net x y1 y2 pitch
+        foreach b $::wires {
+            lassign $b layer2 net2 x2 y3 y4
+            if {$layer eq $layer2 && $net < $net2 && abs($x-$x2) < $pitch && $y1 < $y4 && $y3 < $y2} {
+                puts "mux4: $layer wires of $net and $net2 meet at x = [expr {$x/200.0}] um"
+                incr found
+            }
+        }
+    }
+    if {$found} {error "$found crossings"}
 }
 
 # Draw every track from its first to its last point
@@ -316,10 +335,6 @@ proc axis_devices {} {
     device MAT nfet 12 0.5 {vss at vtail} 4
 }
 
-half_devices T
-half_devices B
-axis_devices
-
 # Placed centre and left ring edge of a device
 proc xof {name} {
     global placed
@@ -347,120 +362,132 @@ proc half_slots {h} {
     list $axis $middle $top
 }
 
-# Top cell
-load mux4
-units internal
-snap internal
-box values 0 0 0 0
-puts "mux4: placing rows"
+# Draw, and leave Magic with a failure code on any error or DRC error
+if {[catch {
+    # Device table and top cell
+    half_devices T
+    half_devices B
+    axis_devices
+    load mux4
+    units internal
+    snap internal
+    box values 0 0 0 0
+    puts "mux4: placing rows"
 
-set slotsT [half_slots T]
-set slotsB [half_slots B]
-set axisrow {MBN 0.5 MTN 0.5 MREFP 0.5 MREFD 0.5 MREFC 0.5}
-set units {}
-foreach h {T B} {
-    set list_$h {}
-    for {set i 0} {$i < 4} {incr i} {lappend list_$h MP$h$i 0.5 MD$h$i 0.5 MC$h$i 1.0}
-}
-
-# Axis row: the reference resistor spans both axis channels at the left end
-set height [reach [concat [dict keys $axisrow] MAT MRN0 MRP0]]
-set edge [expr {$height/2}]
-set rref [reach RREF]
-lassign [row [expr {$rref/2}] 1 0 axisT axisB {RREF 1.0}] dummy x
-lassign [row $edge 1 $x axisT axisB $axisrow] far x
-
-# Axis channels, the same height on both sides
-set top [channel axisT $edge 1 [lindex $slotsT 0]]
-set bottom [channel axisB [expr {-$edge}] -1 [lindex $slotsB 0]]
-
-# Rows and channels of each half, mirrored about the axis
-set unitx [expr {$x + [u 1.0]}]
-set upper [list MAI 1.0 MND 0.5 MON 1.0 MIN 0.5 MKN 1.0 MSN 0.5]
-foreach h {T B} sign {1 -1} start [list $top $bottom] slots [list $slotsT $slotsB] {
-    set names [concat [dict keys [set list_$h]] [lmap {n g} $upper {list $n$h}]]
-    set first [expr {$start + $sign*[reach $names]}]
-    lassign [row $first $sign $unitx middle$h axis$h [set list_$h]] dummy x
-    set second [channel middle$h $first $sign [lindex $slots 1]]
-
-    # Second row: loads beside the summing node, then each PMOS group above its partner
-    if {$h eq "T"} {
-        row $second [expr {-$sign}] [u 1.0] middle$h top$h {MBP 0.5 MTP 0.5}
+    set slotsT [half_slots T]
+    set slotsB [half_slots B]
+    set axisrow {MBN 0.5 MTN 0.5 MREFP 0.5 MREFD 0.5 MREFC 0.5}
+    set units {}
+    foreach h {T B} {
+        set list_$h {}
+        for {set i 0} {$i < 4} {incr i} {lappend list_$h MP$h$i 0.5 MD$h$i 0.5 MC$h$i 1.0}
     }
-    lassign [row $second [expr {-$sign}] [expr {$x + [u 0.5]}] middle$h top$h [list RL$h 1.0 ML$h 0.5]] dummy x
-    set items {}
-    foreach {name gap} $upper {lappend items $name$h $gap}
-    row $first $sign [expr {$x + [u 0.5]}] middle$h axis$h $items
-    foreach {partner group} {MAI {MAL MAX} MND {MM MOP} MIN {MIP MKP} MSN MSP} {
-        set x [group $second [expr {-$sign}] $x [left $partner$h] middle$h top$h [lmap name $group {list $name$h 0.5}]]
+
+    # Axis row: the reference resistor spans both axis channels at the left end
+    set height [reach [concat [dict keys $axisrow] MAT MRN0 MRP0]]
+    set edge [expr {$height/2}]
+    set rref [reach RREF]
+    lassign [row [expr {$rref/2}] 1 0 axisT axisB {RREF 1.0}] dummy x
+    lassign [row $edge 1 $x axisT axisB $axisrow] far x
+
+    # Axis channels, the same height on both sides
+    set top [channel axisT $edge 1 [lindex $slotsT 0]]
+    set bottom [channel axisB [expr {-$edge}] -1 [lindex $slotsB 0]]
+
+    # Rows and channels of each half, mirrored about the axis
+    set unitx [expr {$x + [u 1.0]}]
+    set upper [list MAI 1.0 MND 0.5 MON 1.0 MIN 0.5 MKN 1.0 MSN 0.5]
+    foreach h {T B} sign {1 -1} start [list $top $bottom] slots [list $slotsT $slotsB] {
+        set names [concat [dict keys [set list_$h]] [lmap {n g} $upper {list $n$h}]]
+        set first [expr {$start + $sign*[reach $names]}]
+        lassign [row $first $sign $unitx middle$h axis$h [set list_$h]] dummy x
+        set second [channel middle$h $first $sign [lindex $slots 1]]
+
+        # Second row: loads beside the summing node, then each PMOS group above its partner
+        if {$h eq "T"} {
+            row $second [expr {-$sign}] [u 1.0] middle$h top$h {MBP 0.5 MTP 0.5}
+        }
+        lassign [row $second [expr {-$sign}] [expr {$x + [u 0.5]}] middle$h top$h [list RL$h 1.0 ML$h 0.5]] dummy x
+        set items {}
+        foreach {name gap} $upper {lappend items $name$h $gap}
+        row $first $sign [expr {$x + [u 0.5]}] middle$h axis$h $items
+        foreach {partner group} {MAI {MAL MAX} MND {MM MOP} MIN {MIP MKP} MSN MSP} {
+            set x [group $second [expr {-$sign}] $x [left $partner$h] middle$h top$h [lmap name $group {list $name$h 0.5}]]
+        }
+        set far [expr {$second + $sign*[reach [list MSP$h RL$h ML$h MAL$h]]}]
+        channel top$h $far $sign [lindex $slots 2]
     }
-    set far [expr {$second + $sign*[reach [list MSP$h RL$h ML$h MAL$h]]}]
-    channel top$h $far $sign [lindex $slots 2]
-}
 
-# Reset inverters under their units, clear of the units' gates; input pair tail under the true input device
-# (the reset PMOS's drain right under its cascode's gate, so that the two c wires merge)
-lassign $cell([lindex $devices(MRP0) 0],ring) x1
-lassign [lindex $cell([lindex $devices(MRP0) 0],columns) 1] column
-for {set i 0} {$i < 4} {incr i} {
-    row $edge 1 [expr {[xof MPT$i] + [u 0.25]}] axisT axisB [list MRN$i 0.5]
-    row $edge 1 [expr {[xof MCT$i] - $column + $x1}] axisT axisB [list MRP$i 0.5]
-}
-row $edge 1 [left MAIT] axisT axisB {MAT 0.5}
-
-puts "mux4: wiring"
-foreach name [array names placed] {hook $name}
-
-# Risers between channels
-for {set i 0} {$i < 4} {incr i} {
-    riser c$i [expr {[xof MCT$i] + [u 0.6]}] {axisT axisB}
-    riser p$i [expr {[xof MPT$i] + [u 0.6]}] {axisT axisB}
-}
-foreach h {T B} {
-    lassign [half_names $h] x a abar n o
-    riser $x [expr {[xof MAI$h] - [u 0.7]}] [list middle$h axis$h]
-    riser $n [expr {[xof MND$h] + [u 0.7]}] [list middle$h axis$h]
-    riser $o [expr {[xof MON$h] + [u 0.7]}] [list axis$h middle$h top$h]
-}
-riser at [expr {[xof MAIT] + [u 0.7]}] {middleT axisT middleB}
-riser da [expr {[xof MAIT] + [u 1.4]}] {topT middleT topB}
-riser db [expr {[xof MAIT] + [u 2.1]}] {topB middleB topT}
-riser yt [expr {[xof MKNT] + [u 0.9]}] {topT middleT axisT axisB topB}
-riser yb [expr {[xof MKNT] + [u 1.6]}] {topB middleB axisB axisT topT}
-riser vbp [expr {[xof MBN] + [u 0.6]}] {topT middleT axisT topB}
-riser vtail [expr {[xof MTN] + [u 0.7]}] {middleT axisT axisB}
-riser vcas [expr {[xof MREFC] + [u 0.6]}] {axisT axisB}
-riser vdd [u -1.0] {topT middleT axisT axisB middleB topB}
-riser vss [u -2.0] {middleT axisT middleB}
-tracks
-
-# Ports on metal 2
-foreach net {q0 q1 q2 q3 p0 p1 p2 p3} {port $net axisT}
-foreach net {qb0 qb1 qb2 qb3} {port $net axisB}
-port s middleT
-port sb middleB
-port vdd middleT
-port vss middleT
-
-# Write the GDS first: the DRC run below changes the CIF output style
-select top cell
-lassign [box values] x1 y1 x2 y2
-puts [format "mux4: %.2f x %.2f um" [expr {($x2-$x1)/200.0}] [expr {($y2-$y1)/200.0}]]
-file mkdir $root/build/layout
-cif ostyle gdsii
-gds write $root/build/layout/mux4.gds
-puts "mux4: wrote build/layout/mux4.gds"
-
-# Check the full rules in Magic
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
-puts "mux4: Magic DRC errors = $errors"
-if {$errors > 0} {
-    foreach {why boxes} [drc listall why] {
-        set places [lmap b $boxes {format "(%.2f %.2f)" [expr {[lindex $b 0]/200.0}] [expr {[lindex $b 1]/200.0}]}]
-        puts "mux4: [llength $boxes] x $why at [lsort -unique $places]"
+    # Reset inverters under their units, clear of the units' gates; input pair tail under the true input device
+    # (the reset PMOS's drain right under its cascode's gate, so that the two c wires merge)
+    lassign $cell([lindex $devices(MRP0) 0],ring) x1
+    lassign [lindex $cell([lindex $devices(MRP0) 0],columns) 1] column
+    for {set i 0} {$i < 4} {incr i} {
+        row $edge 1 [expr {[xof MPT$i] + [u 0.25]}] axisT axisB [list MRN$i 0.5]
+        row $edge 1 [expr {[xof MCT$i] - $column + $x1}] axisT axisB [list MRP$i 0.5]
     }
+    row $edge 1 [left MAIT] axisT axisB {MAT 0.5}
+
+    puts "mux4: wiring"
+    foreach name [array names placed] {hook $name}
+
+    # Risers between channels
+    for {set i 0} {$i < 4} {incr i} {
+        riser c$i [expr {[xof MCT$i] + [u 0.6]}] {axisT axisB}
+        riser p$i [expr {[xof MPT$i] + [u 0.6]}] {axisT axisB}
+    }
+    foreach h {T B} {
+        lassign [half_names $h] x a abar n o
+        riser $x [expr {[xof MAI$h] - [u 0.7]}] [list middle$h axis$h]
+        riser $n [expr {[xof MND$h] + [u 1.2]}] [list middle$h axis$h]
+        riser $o [expr {[xof MON$h] + [u 0.7]}] [list axis$h middle$h top$h]
+    }
+    riser at [expr {[xof MAIT] + [u 0.7]}] {middleT axisT middleB}
+    riser da [expr {[xof MAXT] + [u 0.6]}] {topT middleT topB}
+    riser db [expr {[xof MAXT] + [u 1.3]}] {topB middleB topT}
+    riser yt [expr {[xof MKNT] + [u 0.9]}] {topT middleT axisT axisB topB}
+    riser yb [expr {[xof MKNT] + [u 1.6]}] {topB middleB axisB axisT topT}
+    riser vbp [expr {[xof MBN] + [u 0.6]}] {topT middleT axisT topB}
+    riser vtail [expr {[xof MTN] + [u 0.7]}] {middleT axisT axisB}
+    riser vcas [expr {[xof MREFC] + [u 0.6]}] {axisT axisB}
+    riser vdd [u -1.0] {topT middleT axisT axisB middleB topB}
+    riser vss [u -2.0] {middleT axisT middleB}
+    crossings
+    tracks
+
+    # Ports on metal 2
+    foreach net {q0 q1 q2 q3 p0 p1 p2 p3} {port $net axisT}
+    foreach net {qb0 qb1 qb2 qb3} {port $net axisB}
+    port s middleT
+    port sb middleB
+    port vdd middleT
+    port vss middleT
+
+    # Write the GDS first: the DRC run below changes the CIF output style
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    puts [format "mux4: %.2f x %.2f um" [expr {($x2-$x1)/200.0}] [expr {($y2-$y1)/200.0}]]
+    file mkdir $root/build/layout
+    cif ostyle gdsii
+    gds write $root/build/layout/mux4.gds
+    puts "mux4: wrote build/layout/mux4.gds"
+
+    # Check the full rules in Magic
+    drc style drc(full)
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    puts "mux4: Magic DRC errors = $errors"
+    if {$errors > 0} {
+        foreach {why boxes} [drc listall why] {
+            set places [lmap b $boxes {format "(%.2f %.2f)" [expr {[lindex $b 0]/200.0}] [expr {[lindex $b 1]/200.0}]}]
+            puts "mux4: [llength $boxes] x $why at [lsort -unique $places]"
+        }
+        error "$errors DRC errors"
+    }
+} problem]} {
+    puts "mux4: failed: $problem"
+    file delete -force $root/build/layout/mux4.gds
+    exit 1
 }
 quit -noprompt
