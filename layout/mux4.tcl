@@ -104,7 +104,7 @@ proc device_view {type w l} {
         set generator sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
         device_cell $key $generator [concat [list w $w l $l] $ring]
     } else {
-        device_cell $key sky130::sky130_fd_pr__${type}_01v8 [concat [list w $w l $l nf 1 topc 0] $ring]
+        device_cell $key sky130::sky130_fd_pr__$type [concat [list w $w l $l nf 1 topc 0] $ring]
     }
     return $key
 }
@@ -207,7 +207,7 @@ proc hook {name} {
         }
         lassign [lindex $cell($key,gates) 0] gx gy
         stub $far $gate [expr {$x+$gx}] [expr {$y+$sign*$gy}]
-        set tie [expr {$type eq "pfet" ? "vdd" : "vss"}]
+        set tie [expr {[string match pfet* $type] ? "vdd" : "vss"}]
     }
     # Tie the guard ring through its left side
     stub $channel $tie [expr {$x+$x1}] $y
@@ -290,49 +290,49 @@ proc half_devices {h} {
 
     # Units: slot switch, data switch, cascode
     for {set i 0} {$i < 4} {incr i} {
-        device MP$h$i nfet 2 0.15 [list vss $p$i p$i]
-        device MD$h$i nfet 2 0.15 [list $p$i $d$i $q$i]
-        device MC$h$i nfet 2 0.15 [list $d$i $x c$i]
+        device MP$h$i nfet_01v8 2 0.15 [list vss $p$i p$i]
+        device MD$h$i nfet_01v8 2 0.15 [list $p$i $d$i $q$i]
+        device MC$h$i nfet_01v8 2 0.15 [list $d$i $x c$i]
     }
 
     # Summing node load
-    device ML$h pfet 2 0.5 [list vdd $x vbp]
+    device ML$h pfet_01v8 2 0.5 [list vdd $x vbp]
     device RL$h res 0.69 6 [list $x vdd]
 
     # Restoring stage: input device with its diode and cross-coupled loads, mirror, amplifier
-    device MAI$h nfet 2 0.15 [list at $a $x]
-    device MAL$h pfet 2 0.15 [list vdd $a $a]
-    device MAX$h pfet 0.6 0.15 [list vdd $a $abar]
-    device MM$h pfet 2 0.15 [list vdd $n $a]
-    device MND$h nfet 1 0.15 [list vss $n $n]
-    device MOP$h pfet 4 0.15 [list vdd $o $abar]
-    device MON$h nfet 2 0.15 [list vss $o $n]
+    device MAI$h nfet_01v8 2 0.15 [list at $a $x]
+    device MAL$h pfet_01v8 2 0.15 [list vdd $a $a]
+    device MAX$h pfet_01v8 0.6 0.15 [list vdd $a $abar]
+    device MM$h pfet_01v8 2 0.15 [list vdd $n $a]
+    device MND$h nfet_01v8 1 0.15 [list vss $n $n]
+    device MOP$h pfet_01v8 4 0.15 [list vdd $o $abar]
+    device MON$h nfet_01v8 2 0.15 [list vss $o $n]
 
     # Inverter, latch half, output
-    device MIN$h nfet 1 0.15 [list vss $y $o]
-    device MIP$h pfet 2 0.15 [list vdd $y $o]
-    device MKN$h nfet 0.42 0.15 [list vss $y $ybar]
-    device MKP$h pfet 0.6 0.15 [list vdd $y $ybar]
-    device MSN$h nfet 3 0.15 [list vss $out $y]
-    device MSP$h pfet 6.5 0.15 [list vdd $out $y]
+    device MIN$h nfet_01v8 1 0.15 [list vss $y $o]
+    device MIP$h pfet_01v8 2 0.15 [list vdd $y $o]
+    device MKN$h nfet_01v8 0.42 0.15 [list vss $y $ybar]
+    device MKP$h pfet_01v8 0.6 0.15 [list vdd $y $ybar]
+    device MSN$h nfet_01v8 3 0.15 [list vss $out $y]
+    device MSP$h pfet_01v8 6.5 0.15 [list vdd $out $y]
 }
 
 # Axis devices: bias, reset inverters, input pair tail
 proc axis_devices {} {
     device RREF res 0.35 11 {vcas vdd}
-    device MREFP nfet 0.6 0.15 {vss rp vdd}
-    device MREFD nfet 0.6 0.15 {rp rd vdd}
-    device MREFC nfet 0.6 0.15 {rd vcas vcas}
-    device MBN nfet 0.5 1 {vss vbp vcas}
-    device MBP pfet 1 0.5 {vdd vbp vbp}
-    device MTP pfet 1 0.5 {vdd vtail vbp}
-    device MTN nfet 2 0.5 {vss vtail vtail}
+    device MREFP nfet_01v8 0.6 0.15 {vss rp vdd}
+    device MREFD nfet_01v8 0.6 0.15 {rp rd vdd}
+    device MREFC nfet_01v8 0.6 0.15 {rd vcas vcas}
+    device MBN nfet_01v8 0.5 1 {vss vbp vcas}
+    device MBP pfet_01v8 1 0.5 {vdd vbp vbp}
+    device MTP pfet_01v8 1 0.5 {vdd vtail vbp}
+    device MTN nfet_01v8 2 0.5 {vss vtail vtail}
     for {set i 0} {$i < 4} {incr i} {
         set next p[expr {($i + 1) % 4}]
-        device MRN$i nfet 1 0.15 [list vss c$i $next]
-        device MRP$i pfet 1 0.15 [list vcas c$i $next]
+        device MRN$i nfet_01v8 1 0.15 [list vss c$i $next]
+        device MRP$i pfet_01v8 1 0.15 [list vcas c$i $next]
     }
-    device MAT nfet 12 0.5 {vss at vtail} 4
+    device MAT nfet_01v8 12 0.5 {vss at vtail} 4
 }
 
 # Placed centre and left ring edge of a device
