@@ -139,4 +139,4 @@ mux4 ring ties and wells
    Magic's full rules flagged 140 metal 1 spacing errors at the guard rings and an nwell overlapping a resistor's pwell. A tie wire that began at the corner of a generated ring left a notch against the ring's own metal, and rings of unlike type were 0.5 µm apart. Tie wires now start inside the ring's metal, unlike rings are 1.0 µm apart, and PMOS groups either share a well or stand 1.8 µm apart.
 
 Pulse overlap that followed the clock buffer's rise and fall
-   With every NMOS of the landed pulse generator at regular Vt, the overlap bench (`signoff sim signoff/pulsegen.toml pulsegen`, schematic, the old static mux4 as load) gave 18.8 ps at ss, 1.71 V, −20 °C and 36.2 ps at slow. Each pulse ended on one phase's rising edge and the next began on the complementary phase's falling edge, so the clock buffer's rise-to-fall difference entered the overlap whole: ckp90 rose 5.6 ps after ckp270 fell at slow and 7.6 ps before it at ss, 1.71 V, −20 °C. Each pulse is now ck(90i) and not ck(90i+90), made by a NAND of its own phase and a local inverter of the next, so one rising edge of one clock net ends a pulse and starts the next. The overlap is the local inverter's delay less the NAND stack's fall, 16.8 to 22.5 ps over the five corners on the schematic with the new mux4's inputs as load.
+   With every NMOS of the landed pulse generator at regular Vt, the overlap bench (the decks that `signoff sim signoff/pulsegen.toml pulsegen --schematic` writes, run in ngspice with that generator swapped in, the old static mux4 as load) gave 18.8 ps at ss, 1.71 V, −20 °C and 36.2 ps at slow. Each pulse ended on one phase's rising edge and the next began on the complementary phase's falling edge, so the clock buffer's rise-to-fall difference entered the overlap whole: ckp90 rose 5.6 ps after ckp270 fell at slow and 7.6 ps before it at ss, 1.71 V, −20 °C. Each pulse is now ck(90i) and not ck(90i+90), made by a NAND of its own phase and a local inverter of the next, so one rising edge of one clock net ends a pulse and starts the next. The overlap is the local inverter's delay less the NAND stack's fall, 16.8 to 22.5 ps over the five corners on the schematic with the new mux4's inputs as load.
