@@ -96,6 +96,19 @@ DRIVER_POINTS := tt_cold:tt:1.8:-20:typ tt:tt:1.8:27:typ tt_hot:tt:1.8:105:typ \
 driver-codes: all
 	$(PYTHON) benches/blocks.py --jobs 3 --folder $(BUILD)/driver --points $(DRIVER_POINTS) -- benches/sst_leg_dc.sp
 
+# Drawn blocks: each Magic script writes its GDS and fails on a Magic DRC error
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+.PHONY: layout
+layout: $(BUILD)/layout/pulsegen.gds
+
+$(BUILD)/layout/pulsegen.gds: layout/pulsegen.tcl
+	$(MAGIC) layout/pulsegen.tcl
+
+# Layout picture, drawn by klayout from the GDS
+doc/pulsegen_layout.png: $(BUILD)/layout/pulsegen.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
 signoff: all
 	signoff run signoff/jurtex.toml
 
