@@ -100,10 +100,16 @@ driver-codes: all
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 .PHONY: layout
-layout: $(BUILD)/layout/pulsegen.gds
+layout: $(BUILD)/layout/pulsegen.gds $(BUILD)/layout/mux4.gds
 
 $(BUILD)/layout/pulsegen.gds: layout/pulsegen.tcl
 	$(MAGIC) layout/pulsegen.tcl
+
+$(BUILD)/layout/mux4.gds: layout/mux4.tcl
+	$(MAGIC) layout/mux4.tcl
+
+doc/mux4_layout.png: $(BUILD)/layout/mux4.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 # Layout picture, drawn by klayout from the GDS
 doc/pulsegen_layout.png: $(BUILD)/layout/pulsegen.gds layout/plot.py
