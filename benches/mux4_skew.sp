@@ -1,0 +1,314 @@
+* mux4 skew bench
+
+* One stream of segment 3 around the multiplexer under test: bench phases through clkbuf
+* into pulsegen, mux16to4 with wclkgen and codereg for the data, and the segment's
+* predrivers and legs into the pads as the load. Run by signoff, or from a folder that
+* holds corner.spice with sourcepath set to the project's root.
+
+.include corner.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/build/xschem/clkbuf.spice
+.include $ROOT/build/xschem/wclkgen.spice
+.include $ROOT/build/xschem/codereg.spice
+.include $ROOT/build/xschem/mux16to4.spice
+.include $ROOT/build/xschem/pulsegen.spice
+.include $ROOT/build/xschem/mux4.spice
+.include $ROOT/build/xschem/predriver.spice
+.include $ROOT/build/xschem/sst_leg.spice
+.option num_threads=1
+.option klu
+.csparam supply={vdd}
+
+* supplies, mux4 on its own for its current
+vlane vdd 0 {vdd}
+vmux vdd_mux 0 {vdd}
+vbench vdd_bench 0 {vdd}
+vcm cm 0 {vdd/2}
+
+* bench phases through 50 ohm
+vck0 ck0_source 0 pulse(0 {vdd} 1970p 60p 60p 940p 2n)
+vck90 ck90_source 0 pulse(0 {vdd} 2470p 60p 60p 940p 2n)
+vck180 ck180_source 0 pulse(0 {vdd} 2970p 60p 60p 940p 2n)
+vck270 ck270_source 0 pulse(0 {vdd} 3470p 60p 60p 940p 2n)
+rck0 ck0_source ck0_in 50
+rck90 ck90_source ck90_in 50
+rck180 ck180_source ck180_in 50
+rck270 ck270_source ck270_in 50
+
+* reset from a logic buffer, released at 3 ns, so word 0's sel0 window opens at 10 ns
+vreset reset_source 0 pwl(0 0 3n 0 3.1n {vdd})
+xreset reset_source 0 0 vdd_bench vdd_bench rst_n sky130_fd_sc_hd__buf_2
+
+* clocks and codes, code 7 from logic buffers
+xclkbuf ck0_in ck90_in ck180_in ck270_in ckp0 ckp90 ckp180 ckp270
++ ckr0 ckr90 ckr180 ckr270 vdd 0 clkbuf
+xwclkgen ckr0 rst_n wclk sel0 sel1 sel2 sel3 vdd 0 wclkgen
+xone vdd_bench 0 0 vdd_bench vdd_bench one sky130_fd_sc_hd__buf_2
+xzero 0 0 0 vdd_bench vdd_bench zero sky130_fd_sc_hd__buf_2
+xcodereg wclk one one one zero one one one zero
++ pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 vdd 0 codereg
+cwclk_logic wclk 0 40f
+
+* the other three streams' pulse generators load the pulse clocks as in the lane
+xpulse_load0 ckp0 ckp90 ckp180 ckp270 pl00 pl01 pl02 pl03 vdd 0 pulsegen
+xpulse_load1 ckp0 ckp90 ckp180 ckp270 pl10 pl11 pl12 pl13 vdd 0 pulsegen
+xpulse_load2 ckp0 ckp90 ckp180 ckp270 pl20 pl21 pl22 pl23 vdd 0 pulsegen
+
+* logic outputs, launched as the logic does: groups 0 and 1 4 ns before their word's sel0 window, groups 2 and 3 as it opens
+vd0 d0_source 0 pwl(0 0 14300p {0*vdd} 14400p {1*vdd} 22300p {1*vdd} 22400p {0*vdd})
+vd1 d1_source 0 pwl(0 0 6300p {0*vdd} 6400p {1*vdd} 14300p {1*vdd} 14400p {0*vdd} 22300p {0*vdd} 22400p {1*vdd})
+vd2 d2_source 0 pwl(0 0 6300p {0*vdd} 6400p {1*vdd} 22300p {1*vdd} 22400p {0*vdd})
+vd3 d3_source 0 pwl(0 0 6300p {0*vdd} 6400p {1*vdd} 14300p {1*vdd} 14400p {0*vdd})
+vd4 d4_source 0 pwl(0 0 14300p {0*vdd} 14400p {1*vdd})
+vd5 d5_source 0 pwl(0 0 6300p {0*vdd} 6400p {1*vdd} 22300p {1*vdd} 22400p {0*vdd})
+vd6 d6_source 0 pwl(0 0 6300p {0*vdd} 6400p {1*vdd} 22300p {1*vdd} 22400p {0*vdd})
+vd7 d7_source 0 pwl(0 0 6300p {0*vdd} 6400p {1*vdd})
+vd8 d8_source 0 pwl(0 0)
+vd9 d9_source 0 pwl(0 0 18300p {0*vdd} 18400p {1*vdd} 26300p {1*vdd} 26400p {0*vdd})
+vd10 d10_source 0 pwl(0 0 10300p {0*vdd} 10400p {1*vdd} 26300p {1*vdd} 26400p {0*vdd})
+vd11 d11_source 0 pwl(0 0 10300p {0*vdd} 10400p {1*vdd} 18300p {1*vdd} 18400p {0*vdd})
+vd12 d12_source 0 pwl(0 0 10300p {0*vdd} 10400p {1*vdd} 18300p {1*vdd} 18400p {0*vdd})
+vd13 d13_source 0 pwl(0 0 26300p {0*vdd} 26400p {1*vdd})
+vd14 d14_source 0 pwl(0 0 10300p {0*vdd} 10400p {1*vdd} 18300p {1*vdd} 18400p {0*vdd})
+vd15 d15_source 0 pwl(0 0 26300p {0*vdd} 26400p {1*vdd})
+xd0 d0_source 0 0 vdd_bench vdd_bench d0 sky130_fd_sc_hd__buf_2
+xd1 d1_source 0 0 vdd_bench vdd_bench d1 sky130_fd_sc_hd__buf_2
+xd2 d2_source 0 0 vdd_bench vdd_bench d2 sky130_fd_sc_hd__buf_2
+xd3 d3_source 0 0 vdd_bench vdd_bench d3 sky130_fd_sc_hd__buf_2
+xd4 d4_source 0 0 vdd_bench vdd_bench d4 sky130_fd_sc_hd__buf_2
+xd5 d5_source 0 0 vdd_bench vdd_bench d5 sky130_fd_sc_hd__buf_2
+xd6 d6_source 0 0 vdd_bench vdd_bench d6 sky130_fd_sc_hd__buf_2
+xd7 d7_source 0 0 vdd_bench vdd_bench d7 sky130_fd_sc_hd__buf_2
+xd8 d8_source 0 0 vdd_bench vdd_bench d8 sky130_fd_sc_hd__buf_2
+xd9 d9_source 0 0 vdd_bench vdd_bench d9 sky130_fd_sc_hd__buf_2
+xd10 d10_source 0 0 vdd_bench vdd_bench d10 sky130_fd_sc_hd__buf_2
+xd11 d11_source 0 0 vdd_bench vdd_bench d11 sky130_fd_sc_hd__buf_2
+xd12 d12_source 0 0 vdd_bench vdd_bench d12 sky130_fd_sc_hd__buf_2
+xd13 d13_source 0 0 vdd_bench vdd_bench d13 sky130_fd_sc_hd__buf_2
+xd14 d14_source 0 0 vdd_bench vdd_bench d14 sky130_fd_sc_hd__buf_2
+xd15 d15_source 0 0 vdd_bench vdd_bench d15 sky130_fd_sc_hd__buf_2
+
+* stream of segment 3, as in the stream netlist with seg = 8
+xmux16 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ sel0 sel1 sel2 sel3 ckr0 ckr90 ckr180 ckr270
++ q0 q1 q2 q3 qb0 qb1 qb2 qb3 vdd 0 mux16to4
+xpulse ckp0 ckp90 ckp180 ckp270 p0 p1 p2 p3 vdd 0 pulsegen
+xmux4 q0 q1 q2 q3 qb0 qb1 qb2 qb3 p0 p1 p2 p3 s sb vdd_mux 0 mux4
+xpredp s pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3
++ gfp gpup0 gpup1 gpup2 gpup3 gpdp0 gpdp1 gpdp2 gpdp3 vdd 0 predriver m=8
+xlegp gfp gpup0 gpup1 gpup2 gpup3 gpdp0 gpdp1 gpdp2 gpdp3 txp vdd 0 sst_leg m=8
+xpredn sb pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3
++ gfn gpun0 gpun1 gpun2 gpun3 gpdn0 gpdn1 gpdn2 gpdn3 vdd 0 predriver m=8
+xlegn gfn gpun0 gpun1 gpun2 gpun3 gpdn0 gpdn1 gpdn2 gpdn3 txn vdd 0 sst_leg m=8
+
+* wire loads of the stream with seg = 8
+cwire_q0 q0 0 8f
+cwire_q1 q1 0 8f
+cwire_q2 q2 0 8f
+cwire_q3 q3 0 8f
+cwire_qb0 qb0 0 8f
+cwire_qb1 qb1 0 8f
+cwire_qb2 qb2 0 8f
+cwire_qb3 qb3 0 8f
+cwire_p0 p0 0 2f
+cwire_p1 p1 0 2f
+cwire_p2 p2 0 2f
+cwire_p3 p3 0 2f
+cwire_s s 0 28f
+cwire_sb sb 0 28f
+cwire_gfp gfp 0 16f
+cwire_gpup0 gpup0 0 16f
+cwire_gpup1 gpup1 0 16f
+cwire_gpup2 gpup2 0 16f
+cwire_gpup3 gpup3 0 16f
+cwire_gpdp0 gpdp0 0 16f
+cwire_gpdp1 gpdp1 0 16f
+cwire_gpdp2 gpdp2 0 16f
+cwire_gpdp3 gpdp3 0 16f
+cwire_gfn gfn 0 16f
+cwire_gpun0 gpun0 0 16f
+cwire_gpun1 gpun1 0 16f
+cwire_gpun2 gpun2 0 16f
+cwire_gpun3 gpun3 0 16f
+cwire_gpdn0 gpdn0 0 16f
+cwire_gpdn1 gpdn1 0 16f
+cwire_gpdn2 gpdn2 0 16f
+cwire_gpdn3 gpdn3 0 16f
+cwire_pu0 pu0 0 36f
+cwire_pu1 pu1 0 36f
+cwire_pu2 pu2 0 36f
+cwire_pu3 pu3 0 36f
+cwire_pd0 pd0 0 36f
+cwire_pd1 pd1 0 36f
+cwire_pd2 pd2 0 36f
+cwire_pd3 pd3 0 36f
+
+* wire loads of the lane's clock trunks and select lines
+cwire_ckp0 ckp0 0 42f
+cwire_ckp90 ckp90 0 42f
+cwire_ckp180 ckp180 0 42f
+cwire_ckp270 ckp270 0 42f
+cwire_ckr0 ckr0 0 46f
+cwire_ckr90 ckr90 0 46f
+cwire_ckr180 ckr180 0 46f
+cwire_ckr270 ckr270 0 46f
+cwire_sel0 sel0 0 46f
+cwire_sel1 sel1 0 46f
+cwire_sel2 sel2 0 46f
+cwire_sel3 sel3 0 46f
+cwire_wclk wclk 0 26f
+cwire_txp txp 0 30f
+cwire_txn txn 0 30f
+
+* pads, and the channel's 50 ohm to common mode
+cpadp txp 0 200f
+cpadn txn 0 200f
+rlinep txp cm 50
+rlinen txn cm 50
+
+.control
+set num_threads=1
+echo "mux4_skew: transient, 48 bits of PRBS7 in one stream of segment 3"
+tran 5p 38n 0 20p
+
+let half = supply / 2
+let failures = 0
+
+* serial bits; bit k fills the slot that p((k+1) mod 4) opens just after 12.3 ns + k UI
+compose bits values 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0
+let first = 1
+let last = 48
+
+* start every margin from a failing value
+let skew_max = 1e-9
+let skew_found = 0
+let delay_sum = 0
+let delay_min = 1
+let delay_max = -1
+let high_min = 0
+let low_max = supply
+let level_count = 0
+
+* time both outputs on every data edge; bit k fills the slot that p((k+1) mod 4) opens
+let k = first
+while k < last
+  let i = (k + 1) % 4
+  let boundary = 12.3e-9 + k * 0.5e-9
+  let start = -1
+  meas tran start when v(p$&i)=$&half rise=1 td=$&boundary
+  if start < boundary
+    echo "missing pulse edge at slot $&k"
+    let failures = failures + 1
+    let start = boundary + 0.2e-9
+  end
+  let slot_end = start + 0.5e-9
+  let now = bits[k]
+  let previous = bits[k - 1]
+  if now ne previous
+    let ts = -1
+    let tsb = -1
+    meas tran ts when v(s)=$&half cross=1 td=$&start
+    meas tran tsb when v(sb)=$&half cross=1 td=$&start
+    if ts < start or tsb < start or ts > slot_end or tsb > slot_end
+      echo "missing output crossing at slot $&k"
+      let failures = failures + 1
+      let skew_max = 1e-9
+    else
+      let skew = abs(ts - tsb)
+      if skew_found eq 0 or skew > skew_max
+        let skew_max = skew
+      end
+      let delay = (ts + tsb) / 2 - start
+      let delay_sum = delay_sum + delay
+      let delay_min = delay_min + (delay - delay_min) * (delay lt delay_min)
+      let delay_max = delay_max + (delay - delay_max) * (delay gt delay_max)
+      let skew_found = skew_found + 1
+    end
+  end
+  let k = k + 1
+end
+if skew_found eq 0
+  echo "no data edge timed"
+  let failures = failures + 1
+  let skew_max = 1e-9
+  let delay_sum = 0.3e-9
+  let skew_found = 1
+end
+let latency = delay_sum / skew_found
+
+* check levels over each bit's output window, a bit after a like bit from the previous crossing on
+let k = first
+while k < last
+  let i = (k + 1) % 4
+  let boundary = 12.3e-9 + k * 0.5e-9
+  let start = boundary + 0.2e-9
+  meas tran start when v(p$&i)=$&half rise=1 td=$&boundary
+  let window_end = start + latency + 0.4e-9
+  let window_start = start + latency + 0.15e-9
+  let now = bits[k]
+  let previous = bits[k - 1]
+  if now eq previous
+    let window_start = start + latency - 0.25e-9
+  end
+  let s_low = 10
+  let s_high = -10
+  let sb_low = 10
+  let sb_high = -10
+  meas tran s_low min v(s) from=$&window_start to=$&window_end
+  meas tran s_high max v(s) from=$&window_start to=$&window_end
+  meas tran sb_low min v(sb) from=$&window_start to=$&window_end
+  meas tran sb_high max v(sb) from=$&window_start to=$&window_end
+  if s_low > 5 or s_high < -5 or sb_low > 5 or sb_high < -5
+    echo "no level at slot $&k"
+    let failures = failures + 1
+  else
+    if now > 0.5
+      let high = s_low
+      let low = sb_high
+    else
+      let high = sb_low
+      let low = s_high
+    end
+    if level_count eq 0 or high < high_min
+      let high_min = high
+    end
+    if level_count eq 0 or low > low_max
+      let low_max = low
+    end
+    let level_count = level_count + 1
+    if high < 0.9 * supply or low > 0.1 * supply
+      echo "wrong data or a glitch in slot $&k"
+      let failures = failures + 1
+    end
+  end
+  let k = k + 1
+end
+if level_count < last - first
+  echo "levels missing"
+  let failures = failures + 1
+end
+
+* current of mux4 alone over the measured bits
+let mux_current = -1
+let window_start = 12.8e-9
+let window_end = 36.8e-9
+meas tran mux_current avg i(vmux) from=$&window_start to=$&window_end
+if mux_current > 0
+  echo "mux4 current of the wrong sign"
+  let failures = failures + 1
+end
+
+* report
+let value = 1e12 * skew_max
+echo "skew_ps = $&value"
+echo "high_min_v = $&high_min"
+echo "low_max_v = $&low_max"
+let value = 1e12 * delay_min
+echo "delay_min_ps = $&value"
+let value = 1e12 * delay_max
+echo "delay_max_ps = $&value"
+let value = -1e3 * mux_current
+echo "current_ma = $&value"
+echo "failures = $&failures"
+.endc
+.end
