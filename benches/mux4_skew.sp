@@ -2,10 +2,9 @@
 
 * One stream of segment 3 around the multiplexer under test: bench phases through clkbuf
 * into pulsegen, mux16to4 with wclkgen and codereg for the data, and the segment's
-* predrivers and legs into the pads as the load. Run by signoff, or from a folder that
-* holds corner.spice with sourcepath set to the project's root.
+* predrivers and legs into the pads as the load. signoff supplies the models, the corner
+* and mux4 itself.
 
-.include corner.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/build/xschem/clkbuf.spice
 .include $ROOT/build/xschem/wclkgen.spice
