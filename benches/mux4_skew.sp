@@ -187,6 +187,7 @@ let delay_max = -1
 let high_min = 0
 let low_max = supply
 let level_count = 0
+let edge_missing = 0
 
 * time both outputs on every data edge; bit k fills the slot that p((k+1) mod 4) opens
 let k = first
@@ -211,7 +212,7 @@ while k < last
     if ts < start or tsb < start or ts > slot_end or tsb > slot_end
       echo "missing output crossing at slot $&k"
       let failures = failures + 1
-      let skew_max = 1e-9
+      let edge_missing = 1
     else
       let skew = abs(ts - tsb)
       if skew_found eq 0 or skew > skew_max
@@ -229,9 +230,12 @@ end
 if skew_found eq 0
   echo "no data edge timed"
   let failures = failures + 1
-  let skew_max = 1e-9
+  let edge_missing = 1
   let delay_sum = 0.3e-9
   let skew_found = 1
+end
+if edge_missing > 0
+  let skew_max = 1e-9
 end
 let latency = delay_sum / skew_found
 
