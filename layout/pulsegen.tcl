@@ -2,8 +2,10 @@
 
 # Each slot is a slice of four columns, a PMOS above its NMOS on one gate line. PMOS sources
 # and drains meet metal 2 tracks in the top channel, NMOS ones in the bottom channel, and the
-# gates meet the clock and local tracks in the middle channel. Metal 3 risers join a slice's
-# local nets across the channels. Every device has its own guard ring, tied to its rail.
+# gates meet the clock and local tracks in the middle channel. Metal 3 risers over the columns
+# join a slice's local nets across the channels. Every device has its own guard ring, tied to
+# its rail. endb and nand switch in opposite directions at the end of a pulse, so their risers
+# stand two columns apart and a rail or another net lies between their tracks.
 
 # Scratch folder for the generated device views
 set root [pwd]
@@ -124,17 +126,18 @@ if {[catch {
     # Devices of one slice by column: gate net, PMOS width and strip nets, NMOS width and strip nets
     set columns {
         {end   5 {vdd endb}  2.5 {vss endb}}
-        {start 2 {vdd nand}  2.5 {stack nand}}
-        {endb  7 {nand vdd}  2.5 {stack vss}}
+        {start 2 {vdd nand}  2.35 {stack nand}}
+        {endb  7 {nand vdd}  2.35 {stack vss}}
         {nand 10 {vdd p}     3   {vss p}}
     }
     set phases {ck0 ck90 ck180 ck270}
 
-    # Rows: PMOS rings start 2.7 um above the NMOS rings, which leaves the middle channel between them
-    set pedge [u 1.35]
-    set nedge [u -1.35]
+    # Rows: PMOS rings start 3.2 um above the NMOS rings, which leaves the middle channel between them
+    set pedge [u 1.6]
+    set nedge [u -1.6]
     set pitch [u 2.08]
-    set slice [expr {4*$pitch + [u 3.0]}]
+    set slice [expr {4*$pitch + [u 1.6]}]
+    set spacing [u 0.5]
     set xleft [u 2.0]
 
     # Channel tracks, 0.42 um apart, counted away from the rows
@@ -145,8 +148,8 @@ if {[catch {
         set tallest [expr {max($tallest, $y2-$y1)}]
     }
     set top [expr {$pedge + $tallest + [u 0.45]}]
-    foreach net {endb nand p vdd} k {0 1 2 3} {set slot(top,$net) [expr {$top + $k*[u 0.42]}]}
-    foreach net {endb nand ck0 ck90 ck180 ck270} k {0 1 2 3 4 5} {set slot(middle,$net) [expr {$pedge - [u 0.3] - $k*[u 0.42]}]}
+    foreach net {p endb vdd nand} k {0 1 2 3} {set slot(top,$net) [expr {$top + $k*$spacing}]}
+    foreach net {endb ck0 ck90 ck180 ck270 nand} k {0 1 2 3 4 5} {set slot(middle,$net) [expr {$pedge - [u 0.35] - $k*$spacing}]}
     set lowest 0
     foreach column $columns {
         set key [device_view nfet_01v8 [lindex $column 3]]
@@ -154,7 +157,7 @@ if {[catch {
         set lowest [expr {max($lowest, $y2-$y1)}]
     }
     set bottom [expr {$nedge - $lowest - [u 0.45]}]
-    foreach net {stack endb nand p vss} k {0 1 2 3 4} {set slot(bottom,$net) [expr {$bottom - $k*[u 0.42]}]}
+    foreach net {stack nand vss endb p} k {0 1 2 3 4} {set slot(bottom,$net) [expr {$bottom - $k*$spacing}]}
     if {$slot(middle,ck270) - [u 0.3] < $nedge} {error "middle channel too narrow"}
 
     # Top cell, opened once every device view exists
@@ -202,11 +205,11 @@ if {[catch {
             incr c
         }
 
-        # Risers right of the slice
-        set xr [expr {$x0 + 3*$pitch + [u 1.2]}]
-        riser endb $xr {top middle bottom}
-        riser nand [expr {$xr + [u 0.7]}] {top middle bottom}
-        riser p [expr {$xr + [u 1.4]}] {top bottom}
+        # Risers: endb between the first two columns, nand between the last two, p right of the slice
+        riser endb [expr {$x0 + $pitch/2}] {top middle bottom}
+        riser nand [expr {$x0 + 5*$pitch/2}] {top middle bottom}
+        set xp [expr {$x0 + 3*$pitch + [u 1.5]}]
+        riser p $xp {top bottom}
 
         # Local tracks of this slice, each from its first to its last point
         foreach {channel net} {top endb top nand top p middle endb middle nand bottom stack bottom endb bottom nand bottom p} {
@@ -215,7 +218,7 @@ if {[catch {
         }
 
         # Output port on its top track, at the riser
-        box values [expr {$xr + [u 1.4]}] $slot(top,p) [expr {$xr + [u 1.4]}] $slot(top,p)
+        box values $xp $slot(top,p) $xp $slot(top,p)
         label p$i c m2
     }
 

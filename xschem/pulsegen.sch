@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 1500 720 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {W 7u: fast nand rise ends the pulse} 1570 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 940 0 0 {name=MNNA0a
 L=0.15
-W=2.5
+W=2.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -116,10 +116,10 @@ C {devices/lab_pin.sym} 80 940 0 0 {name=l17 sig_type=std_logic lab=ck0}
 C {devices/lab_pin.sym} 120 910 0 1 {name=l18 sig_type=std_logic lab=nand0}
 C {devices/lab_pin.sym} 120 970 0 1 {name=l19 sig_type=std_logic lab=stack0}
 C {devices/lab_pin.sym} 120 940 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {W 2.5u: stack fall starts the pulse; sets 20 ps overlap at tt} 190 920 0 0 0.2 0.2 {}
+T {W 2.35u: stack fall starts the pulse; centres the drawn overlap near 21 ps} 190 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 940 0 0 {name=MNNA0b
 L=0.15
-W=2.5
+W=2.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} 540 940 0 0 {name=l21 sig_type=std_logic lab=endb0}
 C {devices/lab_pin.sym} 580 910 0 1 {name=l22 sig_type=std_logic lab=stack0}
 C {devices/lab_pin.sym} 580 970 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 940 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {W 2.5u: same as the stack device above it} 650 920 0 0 0.2 0.2 {}
+T {W 2.35u: same as the stack device above it} 650 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 940 0 0 {name=MPD0
 L=0.15
 W=10
@@ -253,7 +253,7 @@ C {devices/lab_pin.sym} 1500 1420 0 1 {name=l48 sig_type=std_logic lab=vdd}
 T {W 7u: fast nand rise ends the pulse} 1570 1400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1640 0 0 {name=MNNA1a
 L=0.15
-W=2.5
+W=2.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -269,10 +269,10 @@ C {devices/lab_pin.sym} 80 1640 0 0 {name=l49 sig_type=std_logic lab=ck90}
 C {devices/lab_pin.sym} 120 1610 0 1 {name=l50 sig_type=std_logic lab=nand1}
 C {devices/lab_pin.sym} 120 1670 0 1 {name=l51 sig_type=std_logic lab=stack1}
 C {devices/lab_pin.sym} 120 1640 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {W 2.5u: stack fall starts the pulse; sets 20 ps overlap at tt} 190 1620 0 0 0.2 0.2 {}
+T {W 2.35u: stack fall starts the pulse; centres the drawn overlap near 21 ps} 190 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 1640 0 0 {name=MNNA1b
 L=0.15
-W=2.5
+W=2.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -288,7 +288,7 @@ C {devices/lab_pin.sym} 540 1640 0 0 {name=l53 sig_type=std_logic lab=endb1}
 C {devices/lab_pin.sym} 580 1610 0 1 {name=l54 sig_type=std_logic lab=stack1}
 C {devices/lab_pin.sym} 580 1670 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 1640 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {W 2.5u: same as the stack device above it} 650 1620 0 0 0.2 0.2 {}
+T {W 2.35u: same as the stack device above it} 650 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 1640 0 0 {name=MPD1
 L=0.15
 W=10
@@ -406,7 +406,7 @@ C {devices/lab_pin.sym} 1500 2120 0 1 {name=l80 sig_type=std_logic lab=vdd}
 T {W 7u: fast nand rise ends the pulse} 1570 2100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 2340 0 0 {name=MNNA2a
 L=0.15
-W=2.5
+W=2.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -422,10 +422,10 @@ C {devices/lab_pin.sym} 80 2340 0 0 {name=l81 sig_type=std_logic lab=ck180}
 C {devices/lab_pin.sym} 120 2310 0 1 {name=l82 sig_type=std_logic lab=nand2}
 C {devices/lab_pin.sym} 120 2370 0 1 {name=l83 sig_type=std_logic lab=stack2}
 C {devices/lab_pin.sym} 120 2340 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {W 2.5u: stack fall starts the pulse; sets 20 ps overlap at tt} 190 2320 0 0 0.2 0.2 {}
+T {W 2.35u: stack fall starts the pulse; centres the drawn overlap near 21 ps} 190 2320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 2340 0 0 {name=MNNA2b
 L=0.15
-W=2.5
+W=2.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -441,7 +441,7 @@ C {devices/lab_pin.sym} 540 2340 0 0 {name=l85 sig_type=std_logic lab=endb2}
 C {devices/lab_pin.sym} 580 2310 0 1 {name=l86 sig_type=std_logic lab=stack2}
 C {devices/lab_pin.sym} 580 2370 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 2340 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {W 2.5u: same as the stack device above it} 650 2320 0 0 0.2 0.2 {}
+T {W 2.35u: same as the stack device above it} 650 2320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 2340 0 0 {name=MPD2
 L=0.15
 W=10
@@ -559,7 +559,7 @@ C {devices/lab_pin.sym} 1500 2820 0 1 {name=l112 sig_type=std_logic lab=vdd}
 T {W 7u: fast nand rise ends the pulse} 1570 2800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 3040 0 0 {name=MNNA3a
 L=0.15
-W=2.5
+W=2.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -575,10 +575,10 @@ C {devices/lab_pin.sym} 80 3040 0 0 {name=l113 sig_type=std_logic lab=ck270}
 C {devices/lab_pin.sym} 120 3010 0 1 {name=l114 sig_type=std_logic lab=nand3}
 C {devices/lab_pin.sym} 120 3070 0 1 {name=l115 sig_type=std_logic lab=stack3}
 C {devices/lab_pin.sym} 120 3040 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {W 2.5u: stack fall starts the pulse; sets 20 ps overlap at tt} 190 3020 0 0 0.2 0.2 {}
+T {W 2.35u: stack fall starts the pulse; centres the drawn overlap near 21 ps} 190 3020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 3040 0 0 {name=MNNA3b
 L=0.15
-W=2.5
+W=2.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -594,7 +594,7 @@ C {devices/lab_pin.sym} 540 3040 0 0 {name=l117 sig_type=std_logic lab=endb3}
 C {devices/lab_pin.sym} 580 3010 0 1 {name=l118 sig_type=std_logic lab=stack3}
 C {devices/lab_pin.sym} 580 3070 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 3040 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {W 2.5u: same as the stack device above it} 650 3020 0 0 0.2 0.2 {}
+T {W 2.35u: same as the stack device above it} 650 3020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 3040 0 0 {name=MPD3
 L=0.15
 W=10
