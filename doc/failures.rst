@@ -140,3 +140,33 @@ mux4 ring ties and wells
 
 Pulse overlap that followed the clock buffer's rise and fall
    With every NMOS of the landed pulse generator at regular Vt, the overlap bench (the decks that `signoff sim signoff/pulsegen.toml pulsegen --schematic` writes, run in ngspice with that generator swapped in, the old static mux4 as load) gave 18.8 ps at ss, 1.71 V, −20 °C and 36.2 ps at slow. Each pulse ended on one phase's rising edge and the next began on the complementary phase's falling edge, so the clock buffer's rise-to-fall difference entered the overlap whole: ckp90 rose 5.6 ps after ckp270 fell at slow and 7.6 ps before it at ss, 1.71 V, −20 °C. Each pulse is now ck(90i) and not ck(90i+90), made by a NAND of its own phase and a local inverter of the next, so one rising edge of one clock net ends a pulse and starts the next. The overlap is the local inverter's delay less the NAND stack's fall, 16.8 to 22.5 ps over the five corners on the schematic with the new mux4's inputs as load.
+
+Restoring stage of mux4 too slow with two mirror-load amplifiers
+   The NAND-and-cascode mux4 first had a preamplifier with PMOS diode loads followed by two five-transistor amplifiers crosswise. At about 50 µA each the amplifiers slewed their outputs in about 200 ps, the delay from the pulse edge to s reached 400 to 460 ps at the typical corner, and the skew bench (benches/mux4_skew.sp, schematic, scratch runs) counted 29 to 31 failures. The amplifiers are now two crosswise current mirrors fed from the preamplifier's diodes, which push and pull ot and ob at twice the branch current with one stage less.
+
+mux4 preamplifier swing with a strong cross-coupled pair
+   A cross-coupled PMOS pair at half the diode width pulled the idle side of the preamplifier to VDD, so each edge had to swing about 1 V with the pair's current and the skew bench failed at the typical corner (38 failures, schematic). The cross-coupled pair is now a third of the diode, which keeps the gain without hysteresis.
+
+mux4 skew that depended on the data
+   With the idle diode of the preamplifier in weak inversion, its mirrors answered a rising and a falling input differently, and the s/sb skew of single edges spread over 4 to 8 ps at the typical corner, depending on the bits before. A small bleed current from vtail now keeps the idle diode on, and the spread over the 47 edges of the skew bench is under 1.5 ps at tt, slow and fast (schematic).
+
+mux4 skew that moved with the corner
+   The relative strength of the PMOS and NMOS devices changes between the slow corner (ss, 1.71 V, 105 °C) and the fast one, and each inverter stage adds its own share of skew. The largest s/sb skew of the skew bench (schematic, scratch runs at each corner) was, in ps:
+
+   ======================================================= ====== ====== ======
+   Chain after the preamplifier                            tt     slow   fast
+   ======================================================= ====== ====== ======
+   mirrors, inverters, outputs, no latch                   13.6   40.4   4.4
+   the same with a latch of 0.42 µm devices on yt and yb   6.3    26.1   0.8
+   the same with a latch of 2 µm and 1.4 µm devices        2.9    10.0   3.5
+   one more inverter stage, latch on its input             7.5    1.7    16.6
+   latch of 2 µm and 1.4 µm, output PMOS 9.5 µm            0.55   7.09   1.32
+   latch of 2 µm and 1.4 µm, output PMOS 10 µm             2.88   4.59   1.44
+   latch of 2 µm and 1.4 µm, output PMOS 10.5 µm           4.74   2.19   3.29
+   latch of 2 µm and 1.4 µm, output PMOS 10.25 µm          3.92   3.36   2.40
+   ======================================================= ====== ====== ======
+
+   The design keeps three stages after the preamplifier with the stronger latch, and output PMOS of 10.25 µm against 4.5 µm NMOS, which centres the skew between the slow and fast corners. `signoff sim signoff/mux4.toml mux4 --schematic` then gives 3.92, 3.39, 2.79, 4.03 and 6.41 ps at tt, slow, fast, slow_cold and fast_hot.
+
+mux4 skew bench that sampled levels too early
+   The first skew bench read the settled levels 480 ps after the pulse edge, but the new mux4's latency is 430 to 460 ps at the slow corner, so it read mid-edge and counted 21 failures there. It also took a small undershoot below 0 V for a missing measurement. The bench now reads each bit over a window that follows the measured latency and starts its measurements from out-of-range values. mux4_tb checks its levels the same way.
