@@ -148,7 +148,7 @@ mux4 preamplifier swing with a strong cross-coupled pair
    A cross-coupled PMOS pair at half the diode width pulled the idle side of the preamplifier to VDD, so each edge had to swing about 1 V with the pair's current and the skew bench failed at the typical corner (38 failures, schematic). The cross-coupled pair is now a third of the diode, which keeps the gain without hysteresis.
 
 mux4 skew that depended on the data
-   With the idle diode of the preamplifier in weak inversion, its mirrors answered a rising and a falling input differently, and the s/sb skew of single edges spread over 4 to 8 ps at the typical corner, depending on the bits before. A small bleed current from vtail now keeps the idle diode on, and the spread over the 47 edges of the skew bench is under 1.5 ps at tt, slow and fast (schematic).
+   With the idle diode of the preamplifier in weak inversion, its mirrors answered a rising and a falling input differently, and the s/sb skew of single edges spread over 6 to 8 ps at the typical corner, depending on the bits before. A small bleed current from vtail now keeps the idle diode on, and the spread over the 21 data edges of the skew bench is 1.2 ps at tt, 3.4 ps at slow and 0.9 ps at fast (schematic).
 
 mux4 skew that moved with the corner
    The relative strength of the PMOS and NMOS devices changes between the slow corner (ss, 1.71 V, 105 °C) and the fast one, and each inverter stage adds its own share of skew. The largest s/sb skew of the skew bench (schematic, scratch runs at each corner) was, in ps:
