@@ -170,3 +170,6 @@ mux4 skew that moved with the corner
 
 mux4 skew bench that sampled levels too early
    The first skew bench read the settled levels 480 ps after the pulse edge, but the new mux4's latency is 430 to 460 ps at the slow corner, so it read mid-edge and counted 21 failures there. It also took a small undershoot below 0 V for a missing measurement. The bench now reads each bit over a window that follows the measured latency and starts its measurements from out-of-range values. mux4_tb checks its levels the same way.
+
+Drawn pulse generator with 40 ps of overlap
+   The first drawn pulse generator gave 26.6 to 40.1 ps of overlap on its extracted netlist (`signoff run signoff/pulsegen.toml`), against 16.8 to 22.5 ps on the schematic, and failed at ss, 1.71 V, −20 °C. Extraction added 11.5 fF to each endb node and 15.7 fF to each nand node, 3.8 fF of it between the two: their metal 3 risers stood side by side over the block's height and their metal 2 tracks were neighbours, and the two nodes switch in opposite directions at the end of a pulse. The risers now stand over the columns two columns apart, a rail lies between the endb and nand tracks, and the tracks are 0.5 µm apart, which leaves 8.6 fF on endb, 12.1 fF on nand and 0.7 fF between them. The stack NMOS went from 2.5 to 2.35 µm to centre the drawn block, which then gives 18.1 to 25.6 ps over the five corners extracted and 14.3 to 18.1 ps on the schematic.
