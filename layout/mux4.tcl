@@ -90,7 +90,7 @@ proc device_cell {key generator params} {
         }
     }
     set cell($key,columns) [lsort -integer -index 0 $columns]
-    set cell($key,gates) $gates
+    set cell($key,gates) [lsort -integer -index 0 $gates]
 }
 
 # Device views by type and size, each made once
@@ -103,6 +103,8 @@ proc device_view {type w l} {
     if {$type eq "res"} {
         set generator sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
         device_cell $key $generator [concat [list w $w l $l] $ring]
+    } elseif {$type eq "stack"} {
+        device_cell $key sky130::sky130_fd_pr__nfet_01v8 [concat [list w $w l $l nf 3] $ring]
     } else {
         device_cell $key sky130::sky130_fd_pr__$type [concat [list w $w l $l nf 1 topc 0] $ring]
     }
@@ -110,7 +112,9 @@ proc device_view {type w l} {
 }
 
 # Device table: name, type, W, L, nets (left, right, gate; a resistor's head towards its row's channel, then the other),
-# fingers; each finger is drawn as a device of its own, in parallel with the others
+# fingers; each finger is drawn as a device of its own, in parallel with the others.
+# A stack is three NMOS in series on one diffusion, its nets the two ends and the three gates from the left;
+# the generator puts the middle gate's contact on the far side from the other two.
 proc device {name type w l nets {fingers 1}} {
     global devices
     set devices($name) [list [device_view $type [expr {$w/double($fingers)}] $l] $type $nets $fingers]
@@ -183,7 +187,7 @@ proc stub {channel net x y} {
     wire1 $x $y $yt
     via1 $x $yt
     mark $channel $net $x
-    lappend ::wires [list m1 $net $x [expr {min($y,$yt)-36}] [expr {max($y,$yt)+36}] 80]
+    lappend ::wires [list m1 $net $x [expr {min($y,$yt)-50}] [expr {max($y,$yt)+50}] 80]
 }
 
 # Hook every placed device to its tracks: columns and ring towards the row's channel, gate away
@@ -198,6 +202,17 @@ proc hook {name} {
         stub $channel $near [expr {$x+$cx}] [expr {$y+$sign*($hy1+$hy2)/2}]
         lassign [lindex $heads 0] cx hy1 hy2
         stub $far $away [expr {$x+$cx}] [expr {$y+$sign*($hy1+$hy2)/2}]
+        set tie vss
+    } elseif {$type eq "stack"} {
+        lassign $nets left right first middle last
+        foreach column [list [lindex $cell($key,columns) 0] [lindex $cell($key,columns) end]] net [list $left $right] {
+            lassign $column cx cy1 cy2
+            stub $channel $net [expr {$x+$cx}] [expr {$y+$sign*($cy1+$cy2)/2}]
+        }
+        foreach pad $cell($key,gates) net [list $first $middle $last] side [list $far $channel $far] {
+            lassign $pad gx gy
+            stub $side $net [expr {$x+$gx}] [expr {$y+$sign*$gy}]
+        }
         set tie vss
     } else {
         lassign $nets left right gate
@@ -224,7 +239,7 @@ proc riser {net x channels} {
         lappend ys $yt
     }
     wire3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-    lappend ::wires [list m3 $net $x [expr {[tcl::mathfunc::min {*}$ys]-33}] [expr {[tcl::mathfunc::max {*}$ys]+33}] 126]
+    lappend ::wires [list m3 $net $x [expr {[tcl::mathfunc::min {*}$ys]-48}] [expr {[tcl::mathfunc::max {*}$ys]+48}] 126]
 }
 
 # Stop on two vertical wires of different nets closer than their width and spacing
@@ -234,6 +249,13 @@ proc crossings {} {
         lassign $a layer net x y1 y2 pitch
         foreach b $::wires {
             lassign $b layer2 net2 x2 y3 y4
+            # Join two wires of one net that come too close to clear each other
+            if {$layer eq "m1" && $layer2 eq "m1" && $net eq $net2 && $x < $x2 && $x2-$x < $pitch && $y1 < $y4 && $y3 < $y2} {
+                set low [expr {max($y1,$y3)+50}]
+                set high [expr {min($y2,$y4)-50}]
+                set half [expr {max(abs($high-$low)/2, 36)}]
+                rect m1 [expr {$x-26}] [expr {($low+$high)/2-$half}] [expr {$x2+26}] [expr {($low+$high)/2+$half}]
+            }
             if {$layer eq $layer2 && $net < $net2 && abs($x-$x2) < $pitch && $y1 < $y4 && $y3 < $y2} {
                 puts "mux4: $layer wires of $net and $net2 meet at x = [expr {$x/200.0}] um"
                 incr found
@@ -266,6 +288,12 @@ proc group {edge direction x partner channel far items} {
     lindex [row $edge $direction $start $channel $far [concat {*}$items]] 1
 }
 
+proc ringwidth {key} {
+    global cell
+    lassign $cell($key,ring) x1 y1 x2 y2
+    expr {$x2 - $x1}
+}
+
 # Tallest ring among devices
 proc reach {names} {
     global cell devices
@@ -279,28 +307,27 @@ proc reach {names} {
 
 # Net names of one half: the complement half swaps each pair
 proc half_names {h} {
-    set true {xs da db nda ot yt yb s q pt dt}
-    set complement {xsb db da ndb ob yb yt sb qb pb dn}
+    set true {xs da db nda ot yt yb s q}
+    set complement {xsb db da ndb ob yb yt sb qb}
     expr {$h eq "T" ? $true : $complement}
 }
 
 # Devices of one half
 proc half_devices {h} {
-    lassign [half_names $h] x a abar n o y ybar out q p d
+    lassign [half_names $h] x a abar n o y ybar out q
 
-    # Units: slot switch, data switch, cascode
+    # Units: slot switch, data switch and cascode on one diffusion
     for {set i 0} {$i < 4} {incr i} {
-        device MP$h$i nfet_01v8 2 0.15 [list vss $p$i p$i]
-        device MD$h$i nfet_01v8 2 0.15 [list $p$i $d$i $q$i]
-        device MC$h$i nfet_01v8 2 0.15 [list $d$i $x c$i]
+        device MU$h$i stack 2 0.15 [list vss $x p$i $q$i c$i]
     }
 
     # Summing node load
     device ML$h pfet_01v8 2 0.5 [list vdd $x vbp]
     device RL$h res 0.69 6 [list $x vdd]
 
-    # Restoring stage: input device with its diode and cross-coupled loads, mirror, amplifier
+    # Restoring stage: input device with its diode, cross-coupled and bleed loads, mirror, amplifier
     device MAI$h nfet_01v8 2 0.15 [list at $a $x]
+    device MBL$h nfet_01v8 2 0.5 [list vss $a vtail]
     device MAL$h pfet_01v8 2 0.15 [list vdd $a $a]
     device MAX$h pfet_01v8 0.6 0.15 [list vdd $a $abar]
     device MM$h pfet_01v8 2 0.15 [list vdd $n $a]
@@ -309,12 +336,12 @@ proc half_devices {h} {
     device MON$h nfet_01v8 2 0.15 [list vss $o $n]
 
     # Inverter, latch half, output
-    device MIN$h nfet_01v8 1 0.15 [list vss $y $o]
-    device MIP$h pfet_01v8 2 0.15 [list vdd $y $o]
-    device MKN$h nfet_01v8 0.42 0.15 [list vss $y $ybar]
-    device MKP$h pfet_01v8 0.6 0.15 [list vdd $y $ybar]
-    device MSN$h nfet_01v8 3 0.15 [list vss $out $y]
-    device MSP$h pfet_01v8 6.5 0.15 [list vdd $out $y]
+    device MIP$h pfet_01v8 4 0.15 [list vdd $y $o]
+    device MIN$h nfet_01v8 2 0.15 [list vss $y $o]
+    device MKP$h pfet_01v8 2 0.15 [list vdd $y $ybar]
+    device MKN$h nfet_01v8 1.4 0.15 [list vss $y $ybar]
+    device MSP$h pfet_01v8 10.25 0.15 [list vdd $out $y]
+    device MSN$h nfet_01v8 4.5 0.15 [list vss $out $y]
 }
 
 # Axis devices: bias, reset inverters, input pair tail
@@ -349,15 +376,15 @@ proc left {name} {
 
 # Channel slots of one half, counted from its row
 proc half_slots {h} {
-    lassign [half_names $h] x a abar n o y ybar out q p d
+    lassign [half_names $h] x a abar n o y ybar out q
     set row {{vss} {vdd} {rp vbp at} {rd} {vtail} {vcas}}
     if {$h eq "B"} {set row {{vdd} {vcas} {} {} {vtail} {}}}
+
     # The axis row's gates sit below it, so the complement side has the pulse tracks nearer the row than the cascode gate tracks
     lassign [expr {$h eq "T" ? {c p} : {p c}}] near far
     set axis [concat $row ${near}0 ${near}1 ${near}2 ${near}3 \
-        [list [list ${far}0 $x] [list ${far}1 $n] [list ${far}2 $o] ${far}3 [list ${q}0 $ybar] [list ${q}1 $y] ${q}2 ${q}3]]
-    set middle [list [list ${p}0 ${p}1 ${p}2 ${p}3] [list ${d}0 ${d}1 ${d}2 ${d}3 at] vss $x \
-        [list $a $y] [list $n $out] $o vbp vtail vdd]
+        [list [list ${far}0 $x] [list ${far}1 $n] [list ${far}2 $o] [list ${far}3 $ybar] $y]]
+    set middle [list [list ${q}0 ${q}1 ${q}2 ${q}3 at] vss $x [list $a $y] [list $n $out] $o vbp vtail vdd]
     set top [list vdd vbp $a $abar $o $ybar $y]
     list $axis $middle $top
 }
@@ -377,10 +404,19 @@ if {[catch {
     set slotsT [half_slots T]
     set slotsB [half_slots B]
     set axisrow {MBN 0.5 MTN 0.5 MREFP 0.5 MREFD 0.5 MREFC 0.5}
-    set units {}
+
+    # Unit pitch: room under each unit for its reset pair, the PMOS's drain right under the
+    # cascode's gate (so that the two c wires merge) and the NMOS to its left, clear of the slot gate
+    set stack [lindex $devices(MUT0) 0]
+    set pmos [lindex $devices(MRP0) 0]
+    set nmos [lindex $devices(MRN0) 0]
+    set offset [expr {[lindex $cell($stack,gates) 2 0] - [lindex $cell($pmos,columns) 1 0]}]
+    set pairleft [expr {$offset + [lindex $cell($pmos,ring) 0] - [u 1.0] - [ringwidth $nmos]}]
+    set pairright [expr {$offset + [lindex $cell($pmos,ring) 2]}]
+    set gap [expr {($pairright - $pairleft + [u 1.0] - [ringwidth $stack])/200.0}]
     foreach h {T B} {
         set list_$h {}
-        for {set i 0} {$i < 4} {incr i} {lappend list_$h MP$h$i 0.5 MD$h$i 0.5 MC$h$i 1.0}
+        for {set i 0} {$i < 4} {incr i} {lappend list_$h MU$h$i $gap}
     }
 
     # Axis row: the reference resistor spans both axis channels at the left end
@@ -395,8 +431,8 @@ if {[catch {
     set bottom [channel axisB [expr {-$edge}] -1 [lindex $slotsB 0]]
 
     # Rows and channels of each half, mirrored about the axis
-    set unitx [expr {$x + [u 1.0]}]
-    set upper [list MAI 1.0 MND 0.5 MON 1.0 MIN 0.5 MKN 1.0 MSN 0.5]
+    set unitx [expr {$x - $pairleft + [lindex $cell($stack,ring) 0]}]
+    set upper [list MAI 0.5 MBL 1.0 MND 0.5 MON 1.0 MIN 0.5 MKN 1.0 MSN 0.5]
     foreach h {T B} sign {1 -1} start [list $top $bottom] slots [list $slotsT $slotsB] {
         set names [concat [dict keys [set list_$h]] [lmap {n g} $upper {list $n$h}]]
         set first [expr {$start + $sign*[reach $names]}]
@@ -418,13 +454,11 @@ if {[catch {
         channel top$h $far $sign [lindex $slots 2]
     }
 
-    # Reset inverters under their units, clear of the units' gates; input pair tail under the true input device
-    # (the reset PMOS's drain right under its cascode's gate, so that the two c wires merge)
-    lassign $cell([lindex $devices(MRP0) 0],ring) x1
-    lassign [lindex $cell([lindex $devices(MRP0) 0],columns) 1] column
+    # Reset pairs under their units; input pair tail under the true input device
     for {set i 0} {$i < 4} {incr i} {
-        row $edge 1 [expr {[xof MPT$i] + [u 0.25]}] axisT axisB [list MRN$i 0.5]
-        row $edge 1 [expr {[xof MCT$i] - $column + $x1}] axisT axisB [list MRP$i 0.5]
+        set pleft [expr {[xof MUT$i] + $offset + [lindex $cell($pmos,ring) 0]}]
+        row $edge 1 [expr {$pleft - [u 1.0] - [ringwidth $nmos]}] axisT axisB [list MRN$i 0.5]
+        row $edge 1 $pleft axisT axisB [list MRP$i 0.5]
     }
     row $edge 1 [left MAIT] axisT axisB {MAT 0.5}
 
@@ -432,19 +466,21 @@ if {[catch {
     foreach name [array names placed] {hook $name}
 
     # Risers between channels
+    set stack [lindex $devices(MUT0) 0]
+    lassign [lmap pad $cell($stack,gates) {lindex $pad 0}] slot data cascode
     for {set i 0} {$i < 4} {incr i} {
-        riser c$i [expr {[xof MCT$i] + [u 0.6]}] {axisT axisB}
-        riser p$i [expr {[xof MPT$i] + [u 0.6]}] {axisT axisB}
+        riser c$i [expr {[xof MUT$i] + $cascode + [u 0.6]}] {axisT axisB}
+        riser p$i [expr {[xof MUT$i] + $slot - [u 0.6]}] {axisT axisB}
     }
     foreach h {T B} {
         lassign [half_names $h] x a abar n o
         riser $x [expr {[xof MAI$h] - [u 0.7]}] [list middle$h axis$h]
-        riser $n [expr {[xof MND$h] + [u 1.2]}] [list middle$h axis$h]
+        riser $n [expr {[xof MND$h] + [u 0.7]}] [list middle$h axis$h]
         riser $o [expr {[xof MON$h] + [u 0.7]}] [list axis$h middle$h top$h]
     }
     riser at [expr {[xof MAIT] + [u 0.7]}] {middleT axisT middleB}
-    riser da [expr {[xof MAXT] + [u 0.6]}] {topT middleT topB}
-    riser db [expr {[xof MAXT] + [u 1.3]}] {topB middleB topT}
+    riser da [expr {[xof MBLT] + [u 0.9]}] {topT middleT topB}
+    riser db [expr {[xof MBLT] + [u 1.6]}] {topB middleB topT}
     riser yt [expr {[xof MKNT] + [u 0.9]}] {topT middleT axisT axisB topB}
     riser yb [expr {[xof MKNT] + [u 1.6]}] {topB middleB axisB axisT topT}
     riser vbp [expr {[xof MBN] + [u 0.6]}] {topT middleT axisT topB}
@@ -456,8 +492,9 @@ if {[catch {
     tracks
 
     # Ports on metal 2
-    foreach net {q0 q1 q2 q3 p0 p1 p2 p3} {port $net axisT}
-    foreach net {qb0 qb1 qb2 qb3} {port $net axisB}
+    foreach net {p0 p1 p2 p3} {port $net axisT}
+    foreach net {q0 q1 q2 q3} {port $net middleT}
+    foreach net {qb0 qb1 qb2 qb3} {port $net middleB}
     port s middleT
     port sb middleB
     port vdd middleT
