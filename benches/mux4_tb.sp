@@ -148,7 +148,7 @@ foreach n 0 3
   set case = stream$n
   echo "mux4: checking $prefix"
 
-  * walk the slot boundaries
+  * start every margin from a failing value
   let overlap_sum = 0
   let overlap_min = 1
   let rise_min = 1
@@ -159,11 +159,14 @@ foreach n 0 3
   let fall_sum = 0
   let rise_count = 0
   let fall_count = 0
-  let skew_max = -1
-  let edge_max = -1
+  let skew_max = 1e-9
+  let edge_max = 1e-9
   let ones_min = -1
   let zeros_max = 2 * supply
   let equal_count = 0
+  let edge_missing = 0
+
+  * walk the slot boundaries; the rising edge of the new pulse hands over from one unit to the next
   let k = first
   while k < last
     let i = (k + 1) % 4
@@ -173,57 +176,19 @@ foreach n 0 3
     let tf = -1
     meas tran tr when v({$prefix}.p$&i)=$&half rise=1 td=$&boundary
     meas tran tf when v({$prefix}.p$&before)=$&half fall=1 td=$&boundary
-    if tr < 0 or tf < 0
+    if tr < boundary or tf < boundary
       echo "missing pulse edge at slot $&k"
       let failures = failures + 1
+      let tr = boundary + 0.2e-9
+      let tf = tr
     end
     let overlap_sum = overlap_sum + tf - tr
     if tf - tr < overlap_min
       let overlap_min = tf - tr
     end
-    let start = tr
-    if tf < tr
-      let start = tf
-    end
-    let settle = start + 0.48e-9
+    let slot_end = tr + 0.5e-9
     let now = bits[k]
     let previous = bits[k - 1]
-
-    * check the settled value
-    let vs = -1
-    let vsb = -1
-    meas tran vs find v({$prefix}.s) at=$&settle
-    meas tran vsb find v({$prefix}.sb) at=$&settle
-    if (now > 0.5 and (vs < high_level or vsb > low_level)) or (now < 0.5 and (vs > low_level or vsb < high_level))
-      echo "wrong data in slot $&k"
-      let failures = failures + 1
-    end
-
-    * look for a glitch between equal bits
-    if now eq previous
-      let s_low = -1
-      let s_high = 2 * supply
-      let sb_low = -1
-      let sb_high = 2 * supply
-      meas tran s_low min v({$prefix}.s) from=$&start to=$&settle
-      meas tran s_high max v({$prefix}.s) from=$&start to=$&settle
-      meas tran sb_low min v({$prefix}.sb) from=$&start to=$&settle
-      meas tran sb_high max v({$prefix}.sb) from=$&start to=$&settle
-      if now > 0.5
-        let low_found = s_low
-        let high_found = sb_high
-      else
-        let low_found = sb_low
-        let high_found = s_high
-      end
-      if equal_count eq 0 or low_found < ones_min
-        let ones_min = low_found
-      end
-      if equal_count eq 0 or high_found > zeros_max
-        let zeros_max = high_found
-      end
-      let equal_count = equal_count + 1
-    end
 
     * time a data edge
     if now ne previous
@@ -233,54 +198,107 @@ foreach n 0 3
       let s80 = -1
       let sb20 = -1
       let sb80 = -1
-      meas tran ts when v({$prefix}.s)=$&half cross=1 td=$&start
-      meas tran tsb when v({$prefix}.sb)=$&half cross=1 td=$&start
-      meas tran s20 when v({$prefix}.s)=$&low_level cross=1 td=$&start
-      meas tran s80 when v({$prefix}.s)=$&high_level cross=1 td=$&start
-      meas tran sb20 when v({$prefix}.sb)=$&low_level cross=1 td=$&start
-      meas tran sb80 when v({$prefix}.sb)=$&high_level cross=1 td=$&start
-      if ts < 0 or tsb < 0 or s20 < 0 or s80 < 0 or sb20 < 0 or sb80 < 0
+      meas tran ts when v({$prefix}.s)=$&half cross=1 td=$&tr
+      meas tran tsb when v({$prefix}.sb)=$&half cross=1 td=$&tr
+      meas tran s20 when v({$prefix}.s)=$&low_level cross=1 td=$&tr
+      meas tran s80 when v({$prefix}.s)=$&high_level cross=1 td=$&tr
+      meas tran sb20 when v({$prefix}.sb)=$&low_level cross=1 td=$&tr
+      meas tran sb80 when v({$prefix}.sb)=$&high_level cross=1 td=$&tr
+      if ts < tr or tsb < tr or s20 < tr or s80 < tr or sb20 < tr or sb80 < tr or ts > slot_end or tsb > slot_end
         echo "missing output edge at slot $&k"
         let failures = failures + 1
-      end
-      let edge = abs(s80 - s20)
-      if edge > edge_max
-        let edge_max = edge
-      end
-      let edge = abs(sb80 - sb20)
-      if edge > edge_max
-        let edge_max = edge
-      end
-      let skew = abs(ts - tsb)
-      if skew > skew_max
-        let skew_max = skew
-      end
-
-      * s rises when the previous pulse falls and falls when the new pulse rises
-      if now > 0.5
-        let delay = ts - tf
-        let rise_sum = rise_sum + delay
-        let rise_count = rise_count + 1
-        let rise_min = rise_min + (delay - rise_min) * (delay lt rise_min)
-        let rise_max = rise_max + (delay - rise_max) * (delay gt rise_max)
+        let edge_missing = 1
       else
+        let edge = abs(s80 - s20)
+        if edge > edge_max or rise_count + fall_count eq 0
+          let edge_max = edge
+        end
+        let edge = abs(sb80 - sb20)
+        if edge > edge_max
+          let edge_max = edge
+        end
+        let skew = abs(ts - tsb)
+        if skew > skew_max or rise_count + fall_count eq 0
+          let skew_max = skew
+        end
+
+        * both output edges follow the rising edge of the new pulse
         let delay = ts - tr
-        let fall_sum = fall_sum + delay
-        let fall_count = fall_count + 1
-        let fall_min = fall_min + (delay - fall_min) * (delay lt fall_min)
-        let fall_max = fall_max + (delay - fall_max) * (delay gt fall_max)
+        if now > 0.5
+          let rise_sum = rise_sum + delay
+          let rise_count = rise_count + 1
+          let rise_min = rise_min + (delay - rise_min) * (delay lt rise_min)
+          let rise_max = rise_max + (delay - rise_max) * (delay gt rise_max)
+        else
+          let fall_sum = fall_sum + delay
+          let fall_count = fall_count + 1
+          let fall_min = fall_min + (delay - fall_min) * (delay lt fall_min)
+          let fall_max = fall_max + (delay - fall_max) * (delay gt fall_max)
+        end
       end
     end
     let k = k + 1
   end
-
-  * fail on a glitch through mid-supply or on measures never taken
-  if equal_count eq 0 or ones_min < half or zeros_max > half
-    echo "glitch through mid-supply between equal bits, or none checked"
-    let failures = failures + 1
-  end
-  if rise_count eq 0 or fall_count eq 0 or skew_max < 0 or edge_max < 0
+  if rise_count eq 0 or fall_count eq 0
     echo "no output edges timed"
+    let failures = failures + 1
+    let edge_missing = 1
+  end
+  if edge_missing > 0
+    let skew_max = 1e-9
+    let edge_max = 1e-9
+  end
+  let latency = (rise_sum + fall_sum) / (rise_count + fall_count + (rise_count + fall_count eq 0))
+
+  * check each bit over its output window, a bit after a like bit from the previous crossing on
+  let k = first
+  while k < last
+    let i = (k + 1) % 4
+    let boundary = 12.3e-9 + k * 0.5e-9
+    let tr = boundary + 0.2e-9
+    meas tran tr when v({$prefix}.p$&i)=$&half rise=1 td=$&boundary
+    let window_end = tr + latency + 0.4e-9
+    let window_start = tr + latency + 0.15e-9
+    let now = bits[k]
+    let previous = bits[k - 1]
+    if now eq previous
+      let window_start = tr + latency - 0.25e-9
+    end
+    let s_low = 10
+    let s_high = -10
+    let sb_low = 10
+    let sb_high = -10
+    meas tran s_low min v({$prefix}.s) from=$&window_start to=$&window_end
+    meas tran s_high max v({$prefix}.s) from=$&window_start to=$&window_end
+    meas tran sb_low min v({$prefix}.sb) from=$&window_start to=$&window_end
+    meas tran sb_high max v({$prefix}.sb) from=$&window_start to=$&window_end
+    if s_low > 5 or s_high < -5 or sb_low > 5 or sb_high < -5
+      echo "no level at slot $&k"
+      let failures = failures + 1
+    else
+      if now > 0.5
+        let high_found = s_low
+        let low_found = sb_high
+      else
+        let high_found = sb_low
+        let low_found = s_high
+      end
+      if high_found < high_level or low_found > low_level
+        echo "wrong data or a glitch in slot $&k"
+        let failures = failures + 1
+      end
+      if equal_count eq 0 or high_found < ones_min
+        let ones_min = high_found
+      end
+      if equal_count eq 0 or low_found > zeros_max
+        let zeros_max = low_found
+      end
+      let equal_count = equal_count + 1
+    end
+    let k = k + 1
+  end
+  if equal_count < last - first
+    echo "levels missing"
     let failures = failures + 1
   end
 
@@ -303,8 +321,8 @@ foreach n 0 3
   echo "s_sb_skew_max_ps_$case = $&value"
   let value = 1e12 * edge_max
   echo "edge_20_80_max_ps_$case = $&value"
-  echo "equal_bits_ones_min_v_$case = $&ones_min"
-  echo "equal_bits_zeros_max_v_$case = $&zeros_max"
+  echo "bit_high_min_v_$case = $&ones_min"
+  echo "bit_low_max_v_$case = $&zeros_max"
 end
 
 * compare one leg's load with eight
