@@ -90,9 +90,9 @@ proc place {type w xc edge} {
 
 # Track y of a net in a channel
 proc track {channel net} {
-    global tracks
-    if {![info exists tracks($channel,$net)]} {error "no track for $net in $channel"}
-    return $tracks($channel,$net)
+    global slot
+    if {![info exists slot($channel,$net)]} {error "no track for $net in $channel"}
+    return $slot($channel,$net)
 }
 
 # Note a point on a track, so that the track reaches it
@@ -170,9 +170,7 @@ if {[catch {
     for {set i 0} {$i < 4} {incr i} {
         set x0 [expr {$xleft + $i*$slice}]
 
-        # Tracks of this slice: its own local nets, the shared rails and clocks
-        array unset tracks
-        foreach name [array names slot] {set tracks($name) $slot($name)}
+        # Nets of this slice's columns, and its local tracks' points
         set nets [dict create end [lindex $phases [expr {($i+1)%4}]] start [lindex $phases $i] \
             endb endb nand nand p p stack stack vdd vdd vss vss]
         foreach {channel net} {top endb top nand top p middle endb middle nand bottom stack bottom endb bottom nand bottom p} {
