@@ -44,7 +44,8 @@ xmux2 one one one one zero zero zero zero pb0 pb1 pb2 pb3 s2 sb2 vdd 0 mux4
 xpulse3 ckp0 ckp90 ckp180 ckp270 pc0 pc1 pc2 pc3 vdd 0 pulsegen
 xmux3 one one one one zero zero zero zero pc0 pc1 pc2 pc3 s3 sb3 vdd 0 mux4
 
-* wire loads of the lane's floorplan: clock trunks, retiming clocks, pulses to mux4
+* wire loads of the lane's floorplan: clock trunks, retiming clocks, pulses to mux4;
+* the retiming clocks drive no flops here, since their buffers do not reach the pulses
 cwire_ckp0 ckp0 0 42f
 cwire_ckp90 ckp90 0 42f
 cwire_ckp180 ckp180 0 42f
