@@ -382,10 +382,10 @@ proc half_slots {h} {
 
     # The axis row's gates sit below it, so the complement side has the pulse tracks nearer the row than the cascode gate tracks
     lassign [expr {$h eq "T" ? {c p} : {p c}}] near far
-    set axis [concat $row ${near}0 ${near}1 ${near}2 ${near}3 \
+    set axis [concat $row [list [list ${near}0 $a] [list ${near}1 $abar] ${near}2 ${near}3] \
         [list [list ${far}0 $x] [list ${far}1 $n] [list ${far}2 $o] [list ${far}3 $ybar] $y]]
     set middle [list [list ${q}0 ${q}1 ${q}2 ${q}3 at] vss $x [list $a $y] [list $n $out] $o vbp vtail vdd]
-    set top [list vdd vbp $a $abar $o $ybar $y]
+    set top [list vdd vbp $y]
     list $axis $middle $top
 }
 
@@ -432,7 +432,7 @@ if {[catch {
 
     # Rows and channels of each half, mirrored about the axis
     set unitx [expr {$x - $pairleft + [lindex $cell($stack,ring) 0]}]
-    set upper [list MAI 0.5 MBL 1.0 MND 0.5 MON 1.0 MIN 0.5 MKN 1.0 MSN 0.5]
+    set upper [list MAI 0.5 MBL 1.0 MAL 0.5 MAX 0.5 MM 1.0 MND 0.5 MON 1.0 MOP 0.5 MIP 0.5 MKP 1.0 MIN 0.5 MKN 0.5 MSN 0.5]
     foreach h {T B} sign {1 -1} start [list $top $bottom] slots [list $slotsT $slotsB] {
         set names [concat [dict keys [set list_$h]] [lmap {n g} $upper {list $n$h}]]
         set first [expr {$start + $sign*[reach $names]}]
@@ -447,10 +447,10 @@ if {[catch {
         set items {}
         foreach {name gap} $upper {lappend items $name$h $gap}
         row $first $sign [expr {$x + [u 0.5]}] middle$h axis$h $items
-        foreach {partner group} {MAI {MAL MAX} MND {MM MOP} MIN {MIP MKP} MSN MSP} {
+        foreach {partner group} {MSN MSP} {
             set x [group $second [expr {-$sign}] $x [left $partner$h] middle$h top$h [lmap name $group {list $name$h 0.5}]]
         }
-        set far [expr {$second + $sign*[reach [list MSP$h RL$h ML$h MAL$h]]}]
+        set far [expr {$second + $sign*[reach [list MSP$h RL$h ML$h]]}]
         channel top$h $far $sign [lindex $slots 2]
     }
 
@@ -476,13 +476,13 @@ if {[catch {
         lassign [half_names $h] x a abar n o
         riser $x [expr {[xof MAI$h] - [u 0.7]}] [list middle$h axis$h]
         riser $n [expr {[xof MND$h] + [u 0.7]}] [list middle$h axis$h]
-        riser $o [expr {[xof MON$h] + [u 0.7]}] [list axis$h middle$h top$h]
+        riser $o [expr {[xof MON$h] + [u 0.7]}] [list axis$h middle$h]
     }
     riser at [expr {[xof MAIT] + [u 0.7]}] {middleT axisT middleB}
-    riser da [expr {[xof MBLT] + [u 0.9]}] {topT middleT topB}
-    riser db [expr {[xof MBLT] + [u 1.6]}] {topB middleB topT}
-    riser yt [expr {[xof MKNT] + [u 0.9]}] {topT middleT axisT axisB topB}
-    riser yb [expr {[xof MKNT] + [u 1.6]}] {topB middleB axisB axisT topT}
+    riser da [expr {[xof MALT] + [u 0.6]}] {middleT axisT axisB}
+    riser db [expr {[xof MMT] - [u 0.6]}] {middleB axisB axisT}
+    riser yt [expr {[xof MKNT] + [u 0.9]}] {topT middleT axisT axisB}
+    riser yb [expr {[xof MINT] - [u 0.7]}] {topB middleB axisB axisT}
     riser vbp [expr {[xof MBN] + [u 0.6]}] {topT middleT axisT topB}
     riser vtail [expr {[xof MTN] + [u 0.7]}] {middleT axisT axisB}
     riser vcas [expr {[xof MREFC] + [u 0.6]}] {axisT axisB}
