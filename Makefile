@@ -21,7 +21,7 @@ XSCHEM := HOME=$(XHOME) xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
 .PHONY: all netlists corners channel test lane blocks crossings driver-codes signoff clean
-all: netlists corners channel
+all: netlists corners channel layout
 
 netlists: $(NETLISTS)
 
