@@ -34,9 +34,10 @@ proc via2 {x y} {
     pad m3 $x $y 33 33
 }
 
-# Wires: m1 and m3 vertical, m2 horizontal
-proc wire1 {x y1 y2} {rect m1 [expr {$x-26}] $y1 [expr {$x+26}] $y2}
-proc wire2 {y x1 x2} {rect m2 [expr {min($x1,$x2)-36}] [expr {$y-28}] [expr {max($x1,$x2)+36}] [expr {$y+28}]}
+# Wires: m1 and m3 vertical, m2 horizontal; m1 and m2 at their minimum width, which keeps
+# the capacitance of the long runs down, widened at the vias only
+proc wire1 {x y1 y2} {rect m1 [expr {$x-14}] $y1 [expr {$x+14}] $y2}
+proc wire2 {y x1 x2} {rect m2 [expr {min($x1,$x2)-36}] [expr {$y-14}] [expr {max($x1,$x2)+36}] [expr {$y+14}]}
 proc wire3 {x y1 y2} {rect m3 [expr {$x-33}] [expr {min($y1,$y2)-33}] [expr {$x+33}] [expr {max($y1,$y2)+33}]}
 
 # Generate one device view and read its contacts back from the saved file
@@ -269,8 +270,14 @@ proc crossings {} {
 proc tracks {} {
     global points track
     foreach key [array names points] {
-        set xs $points($key)
-        wire2 $track($key) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        set xs [lsort -integer -unique $points($key)]
+        set y $track($key)
+        wire2 $y [lindex $xs 0] [lindex $xs end]
+
+        # Fill the notch between two via pads that nearly meet
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b - $a < [u 0.6]} {rect m2 $a [expr {$y-28}] $b [expr {$y+28}]}
+        }
     }
 }
 
@@ -359,7 +366,7 @@ proc axis_devices {} {
         device MRN$i nfet_01v8 1 0.15 [list vss c$i $next]
         device MRP$i pfet_01v8 1 0.15 [list vcas c$i $next]
     }
-    device MAT nfet_01v8 12 0.5 {vss at vtail} 4
+    device MAT nfet_01v8 12 0.5 {vss at vtail}
 }
 
 # Placed centre and left ring edge of a device
@@ -385,7 +392,7 @@ proc half_slots {h} {
     set axis [concat $row [list [list ${near}0 $a] [list ${near}1 $abar] ${near}2 ${near}3] \
         [list [list ${far}0 $x] [list ${far}1 $n] [list ${far}2 $o] [list ${far}3 $ybar] $y]]
     set middle [list [list ${q}0 ${q}1 ${q}2 ${q}3 at] vss $x [list $a $y] [list $n $out] $o vbp vtail vdd]
-    set top [list vdd vbp $y]
+    set top [list vdd vbp vtail $y]
     list $axis $middle $top
 }
 
@@ -420,7 +427,7 @@ if {[catch {
     }
 
     # Axis row: the reference resistor spans both axis channels at the left end
-    set height [reach [concat [dict keys $axisrow] MAT MRN0 MRP0]]
+    set height [reach [concat [dict keys $axisrow] MRN0 MRP0]]
     set edge [expr {$height/2}]
     set rref [reach RREF]
     lassign [row [expr {$rref/2}] 1 0 axisT axisB {RREF 1.0}] dummy x
@@ -446,21 +453,25 @@ if {[catch {
         lassign [row $second [expr {-$sign}] [expr {$x + [u 0.5]}] middle$h top$h [list RL$h 1.0 ML$h 0.5]] dummy x
         set items {}
         foreach {name gap} $upper {lappend items $name$h $gap}
-        row $first $sign [expr {$x + [u 0.5]}] middle$h axis$h $items
-        foreach {partner group} {MSN MSP} {
-            set x [group $second [expr {-$sign}] $x [left $partner$h] middle$h top$h [lmap name $group {list $name$h 0.5}]]
+        row $first $sign [expr {$x + [u 1.5]}] middle$h axis$h $items
+        # Input pair tail above the true input device, its drain over the input device's source
+        if {$h eq "T"} {
+            set tail [lindex $devices(MAT) 0]
+            set input [lindex $devices(MAIT) 0]
+            set start [expr {[xof MAIT] + [lindex $cell($input,columns) 0 0] - [lindex $cell($tail,columns) 1 0] + [lindex $cell($tail,ring) 0]}]
+            set x [lindex [row $second [expr {-$sign}] $start middle$h top$h {MAT 1.0}] 1]
         }
-        set far [expr {$second + $sign*[reach [list MSP$h RL$h ML$h]]}]
+        group $second [expr {-$sign}] $x [left MSN$h] middle$h top$h [list MSP$h 0.5]
+        set far [expr {$second + $sign*[reach [list MSP$h RL$h ML$h MAT]]}]
         channel top$h $far $sign [lindex $slots 2]
     }
 
-    # Reset pairs under their units; input pair tail under the true input device
+    # Reset pairs under their units
     for {set i 0} {$i < 4} {incr i} {
         set pleft [expr {[xof MUT$i] + $offset + [lindex $cell($pmos,ring) 0]}]
         row $edge 1 [expr {$pleft - [u 1.0] - [ringwidth $nmos]}] axisT axisB [list MRN$i 0.5]
         row $edge 1 $pleft axisT axisB [list MRP$i 0.5]
     }
-    row $edge 1 [left MAIT] axisT axisB {MAT 0.5}
 
     puts "mux4: wiring"
     foreach name [array names placed] {hook $name}
@@ -484,7 +495,7 @@ if {[catch {
     riser yt [expr {[xof MKNT] + [u 0.9]}] {topT middleT axisT axisB}
     riser yb [expr {[xof MINT] - [u 0.7]}] {topB middleB axisB axisT}
     riser vbp [expr {[xof MBN] + [u 0.6]}] {topT middleT axisT topB}
-    riser vtail [expr {[xof MTN] + [u 0.7]}] {middleT axisT axisB}
+    riser vtail [expr {[xof MTN] + [u 0.7]}] {topT middleT axisT axisB}
     riser vcas [expr {[xof MREFC] + [u 0.6]}] {axisT axisB}
     riser vdd [u -1.0] {topT middleT axisT axisB middleB topB}
     riser vss [u -2.0] {middleT axisT middleB}
