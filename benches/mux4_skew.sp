@@ -168,7 +168,7 @@ rlinen txn cm 50
 .control
 set num_threads=1
 echo "mux4_skew: transient, 48 bits of PRBS7 in one stream of segment 3"
-tran 5p 38n 0 20p
+tran 5p 39n 0 20p
 
 let half = supply / 2
 let failures = 0
@@ -189,7 +189,20 @@ let low_max = supply
 let level_count = 0
 let edge_missing = 0
 
-* time both outputs on every data edge; bit k fills the slot that p((k+1) mod 4) opens
+* find the latency on the first edge, the fall of s after the run of ones in slots 0 to 2
+let boundary = 12.3e-9 + 3 * 0.5e-9
+let start = -1
+let first_fall = -1
+meas tran start when v(p0)=$&half rise=1 td=$&boundary
+meas tran first_fall when v(s)=$&half fall=1 td=$&start
+let latency = first_fall - start
+if start < boundary or first_fall < start or latency > 1.2e-9
+  echo "no first edge, or a latency over 1.2 ns"
+  let failures = failures + 1
+  let latency = 0.4e-9
+end
+
+* time both outputs on every data edge, each within 250 ps of the latency
 let k = first
 while k < last
   let i = (k + 1) % 4
@@ -201,21 +214,34 @@ while k < last
     let failures = failures + 1
     let start = boundary + 0.2e-9
   end
-  let slot_end = start + 0.5e-9
+  let window_start = start + latency - 0.25e-9
+  let window_end = start + latency + 0.25e-9
   let now = bits[k]
   let previous = bits[k - 1]
   if now ne previous
     let ts = -1
     let tsb = -1
-    meas tran ts when v(s)=$&half cross=1 td=$&start
-    meas tran tsb when v(sb)=$&half cross=1 td=$&start
-    if ts < start or tsb < start or ts > slot_end or tsb > slot_end
+    meas tran ts when v(s)=$&half cross=1 td=$&window_start
+    meas tran tsb when v(sb)=$&half cross=1 td=$&window_start
+    if ts < window_start or tsb < window_start or ts > window_end or tsb > window_end
       echo "missing output crossing at slot $&k"
       let failures = failures + 1
       let edge_missing = 1
     else
       let skew = abs(ts - tsb)
       if skew_found eq 0 or skew > skew_max
+        let skew_max = skew
+      end
+      let delay = (ts + tsb) / 2 - start
+      let delay_sum = delay_sum + delay
+      let delay_min = delay_min + (delay - delay_min) * (delay lt delay_min)
+      let delay_max = delay_max + (delay - delay_max) * (delay gt delay_max)
+      let skew_found = skew_found + 1
+    end
+  end
+  let k = k + 1
+end
+if skew_found eq 0 or skew > skew_max
         let skew_max = skew
       end
       let delay = (ts + tsb) / 2 - start
