@@ -131,7 +131,7 @@ rlinen txn cm 50
 .control
 set num_threads=1
 echo "mux4: transient, 48 bits of PRBS7 in four streams"
-tran 5p 38n 0 20p
+tran 5p 39n 0 20p
 
 let half = supply / 2
 let low_level = 0.2 * supply
@@ -166,6 +166,19 @@ foreach n 0 3
   let equal_count = 0
   let edge_missing = 0
 
+  * find the latency on the first edge, the fall of s after the run of ones in slots 0 to 2
+  let boundary = 12.3e-9 + 3 * 0.5e-9
+  let tr = -1
+  let first_fall = -1
+  meas tran tr when v({$prefix}.p0)=$&half rise=1 td=$&boundary
+  meas tran first_fall when v({$prefix}.s)=$&half fall=1 td=$&tr
+  let latency = first_fall - tr
+  if tr < boundary or first_fall < tr or latency > 1.2e-9
+    echo "no first edge, or a latency over 1.2 ns"
+    let failures = failures + 1
+    let latency = 0.4e-9
+  end
+
   * walk the slot boundaries; the rising edge of the new pulse hands over from one unit to the next
   let k = first
   while k < last
@@ -186,7 +199,8 @@ foreach n 0 3
     if tf - tr < overlap_min
       let overlap_min = tf - tr
     end
-    let slot_end = tr + 0.5e-9
+    let window_start = tr + latency - 0.25e-9
+    let window_end = tr + latency + 0.25e-9
     let now = bits[k]
     let previous = bits[k - 1]
 
@@ -198,13 +212,13 @@ foreach n 0 3
       let s80 = -1
       let sb20 = -1
       let sb80 = -1
-      meas tran ts when v({$prefix}.s)=$&half cross=1 td=$&tr
-      meas tran tsb when v({$prefix}.sb)=$&half cross=1 td=$&tr
-      meas tran s20 when v({$prefix}.s)=$&low_level cross=1 td=$&tr
-      meas tran s80 when v({$prefix}.s)=$&high_level cross=1 td=$&tr
-      meas tran sb20 when v({$prefix}.sb)=$&low_level cross=1 td=$&tr
-      meas tran sb80 when v({$prefix}.sb)=$&high_level cross=1 td=$&tr
-      if ts < tr or tsb < tr or s20 < tr or s80 < tr or sb20 < tr or sb80 < tr or ts > slot_end or tsb > slot_end
+      meas tran ts when v({$prefix}.s)=$&half cross=1 td=$&window_start
+      meas tran tsb when v({$prefix}.sb)=$&half cross=1 td=$&window_start
+      meas tran s20 when v({$prefix}.s)=$&low_level cross=1 td=$&window_start
+      meas tran s80 when v({$prefix}.s)=$&high_level cross=1 td=$&window_start
+      meas tran sb20 when v({$prefix}.sb)=$&low_level cross=1 td=$&window_start
+      meas tran sb80 when v({$prefix}.sb)=$&high_level cross=1 td=$&window_start
+      if ts < window_start or tsb < window_start or s20 < window_start or s80 < window_start or sb20 < window_start or sb80 < window_start or ts > window_end or tsb > window_end
         echo "missing output edge at slot $&k"
         let failures = failures + 1
         let edge_missing = 1
