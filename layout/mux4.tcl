@@ -381,19 +381,23 @@ proc left {name} {
     expr {[lindex $placed($name) 3] + [lindex $cell([lindex $placed($name) 0],ring) 0]}
 }
 
-# Channel slots of one half, counted from its row
+# Channel slots of one half, each counted from its row
 proc half_slots {h} {
     lassign [half_names $h] x a abar n o y ybar out q
-    set row {{vss} {vdd} {rp vbp at} {rd} {vtail} {vcas}}
-    if {$h eq "B"} {set row {{vdd} {vcas} {} {} {vtail} {}}}
 
-    # The axis row's gates sit below it, so the complement side has the pulse tracks nearer the row than the cascode gate tracks
-    lassign [expr {$h eq "T" ? {c p} : {p c}}] near far
-    set axis [concat $row [list [list ${near}0 $a] [list ${near}1 $abar] ${near}2 ${near}3] \
-        [list [list ${far}0 $x] [list ${far}1 $n] [list ${far}2 $o] [list ${far}3 $ybar] $y]]
-    set middle [list [list ${q}0 ${q}1 ${q}2 ${q}3 at] vss $x [list $a $y] [list $n $out] $o vbp vtail vdd]
-    set top [list vdd vbp vtail $y]
-    list $axis $middle $top
+    # Units and loads: the axis row's gates sit below it, so the complement side has the pulse tracks nearer the row
+    if {$h eq "T"} {
+        set axis {vss vdd vcas {c0 rp} {c1 rd} {c2 vbp} {c3 vtail} p0 p1 p2 p3}
+    } else {
+        set axis {vdd vcas {p0 vtail} p1 p2 p3 c0 c1 c2 c3 {}}
+    }
+    set middle [list [list ${q}0 ${q}1 ${q}2 ${q}3 at] vss [list $x $a] [list vbp $n] [list vtail $o] $y vdd]
+    set top {vdd vbp}
+
+    # Restoring stage: gates in the core between the halves, outputs and tail gate outside
+    set core [list $x $a $abar $ybar $o $n vtail]
+    set outer [list vtail vss vdd $out]
+    list $axis $middle $top $core $outer
 }
 
 # Draw, and leave Magic with a failure code on any error or DRC error
@@ -437,33 +441,40 @@ if {[catch {
     set top [channel axisT $edge 1 [lindex $slotsT 0]]
     set bottom [channel axisB [expr {-$edge}] -1 [lindex $slotsB 0]]
 
-    # Rows and channels of each half, mirrored about the axis
+    # Rows and channels of each half, mirrored about the axis: units, then the restoring stage
+    # in a block of its own right of the loads, its first rows facing each other across the core
+    # so that the nets that cross between the halves stay short
     set unitx [expr {$x - $pairleft + [lindex $cell($stack,ring) 0]}]
-    set upper [list MAI 0.5 MBL 1.0 MAL 0.5 MAX 0.5 MM 1.0 MND 0.5 MON 1.0 MOP 0.5 MIP 0.5 MKP 1.0 MIN 0.5 MKN 0.5 MSN 0.5]
+    set first [list MAI 0.5 MBL 1.0 MAL 0.5 MAX 0.5 MM 0.5 MOP 1.0 MND 0.5 MON 1.0 MIP 0.5 MKP 1.0 MKN 0.5 MIN 0.5]
     foreach h {T B} sign {1 -1} start [list $top $bottom] slots [list $slotsT $slotsB] {
-        set names [concat [dict keys [set list_$h]] [lmap {n g} $upper {list $n$h}]]
-        set first [expr {$start + $sign*[reach $names]}]
-        lassign [row $first $sign $unitx middle$h axis$h [set list_$h]] dummy x
-        set second [channel middle$h $first $sign [lindex $slots 1]]
+        set unitedge [expr {$start + $sign*[reach [dict keys [set list_$h]]]}]
+        lassign [row $unitedge $sign $unitx middle$h axis$h [set list_$h]] dummy x
 
-        # Second row: loads beside the summing node, then each PMOS group above its partner
+        # Second row: bias PMOS at the left end, loads beside the summing node
+        set second [channel middle$h $unitedge $sign [lindex $slots 1]]
         if {$h eq "T"} {
             row $second [expr {-$sign}] [u 1.0] middle$h top$h {MBP 0.5 MTP 0.5}
         }
         lassign [row $second [expr {-$sign}] [expr {$x + [u 0.5]}] middle$h top$h [list RL$h 1.0 ML$h 0.5]] dummy x
+        channel top$h [expr {$second + $sign*[reach [list RL$h ML$h]]}] $sign [lindex $slots 2]
+
+        # Restoring stage's first row on the units' edge, its gates in the core
         set items {}
-        foreach {name gap} $upper {lappend items $name$h $gap}
-        row $first $sign [expr {$x + [u 1.5]}] middle$h axis$h $items
-        # Input pair tail above the true input device, its drain over the input device's source
+        foreach {name gap} $first {lappend items $name$h $gap}
+        lassign [row $unitedge $sign [expr {$x + [u 3.5]}] middle$h core$h $items] far x
+        channel core$h $far [expr {-$sign}] [lindex $slots 3]
+
+        # Tall devices beyond the middle channel: the tail above the true input device with its
+        # drain over the input device's source, and the outputs with their gates down
+        set tall [expr {$second + $sign*[reach [list MAT MSP$h MSN$h]]}]
         if {$h eq "T"} {
             set tail [lindex $devices(MAT) 0]
             set input [lindex $devices(MAIT) 0]
-            set start [expr {[xof MAIT] + [lindex $cell($input,columns) 0 0] - [lindex $cell($tail,columns) 1 0] + [lindex $cell($tail,ring) 0]}]
-            set x [lindex [row $second [expr {-$sign}] $start middle$h top$h {MAT 1.0}] 1]
+            set tailx [expr {[xof MAIT] + [lindex $cell($input,columns) 0 0] - [lindex $cell($tail,columns) 1 0] + [lindex $cell($tail,ring) 0]}]
+            row $second [expr {-$sign}] $tailx middle$h outer$h {MAT 1.0}
         }
-        group $second [expr {-$sign}] $x [left MSN$h] middle$h top$h [list MSP$h 0.5]
-        set far [expr {$second + $sign*[reach [list MSP$h RL$h ML$h MAT]]}]
-        channel top$h $far $sign [lindex $slots 2]
+        row $tall $sign [expr {$x + [u 0.5]}] outer$h middle$h [list MSN$h 1.0 MSP$h 0.5]
+        channel outer$h $tall $sign [lindex $slots 4]
     }
 
     # Reset pairs under their units
@@ -483,19 +494,20 @@ if {[catch {
         riser c$i [expr {[xof MUT$i] + $cascode + [u 0.6]}] {axisT axisB}
         riser p$i [expr {[xof MUT$i] + $slot - [u 0.6]}] {axisT axisB}
     }
-    foreach h {T B} {
-        lassign [half_names $h] x a abar n o
-        riser $x [expr {[xof MAI$h] - [u 0.7]}] [list middle$h axis$h]
-        riser $n [expr {[xof MND$h] + [u 0.7]}] [list middle$h axis$h]
-        riser $o [expr {[xof MON$h] + [u 0.7]}] [list axis$h middle$h]
+    foreach h {T B} other {B T} side {1 -1} {
+        lassign [half_names $h] x a abar n o y
+        riser $x [expr {[left MAI$h] - [u 0.8]}] [list middle$h core$h]
+        riser $a [expr {[xof MAX$h] + $side*[u 0.6]}] [list middle$h core$h core$other]
+        riser $n [expr {[xof MND$h] + [u 0.7]}] [list middle$h core$h]
+        riser $o [expr {[xof MON$h] + [u 0.7]}] [list middle$h core$h]
+        riser $y [expr {[xof MKN$h] + $side*[u 0.7]}] [list middle$h core$other]
     }
-    riser at [expr {[xof MAIT] + [u 0.7]}] {middleT axisT middleB}
-    riser da [expr {[xof MALT] + [u 0.6]}] {middleT axisT axisB}
-    riser db [expr {[xof MMT] - [u 0.6]}] {middleB axisB axisT}
-    riser yt [expr {[xof MKNT] + [u 0.9]}] {topT middleT axisT axisB}
-    riser yb [expr {[xof MINT] - [u 0.7]}] {topB middleB axisB axisT}
+    riser at [expr {[xof MAIT] + [u 0.7]}] {middleT middleB}
+    riser vtail [expr {[left MAIT] - [u 1.6]}] {middleT outerT coreT coreB}
+    riser vdd [expr {[left MAIT] - [u 2.4]}] {outerT middleT middleB outerB}
+    riser vss [expr {[left MAIT] - [u 3.1]}] {outerT middleT middleB outerB}
     riser vbp [expr {[xof MBN] + [u 0.6]}] {topT middleT axisT topB}
-    riser vtail [expr {[xof MTN] + [u 0.7]}] {topT middleT axisT axisB}
+    riser vtail [expr {[xof MTN] + [u 0.7]}] {middleT axisT axisB}
     riser vcas [expr {[xof MREFC] + [u 0.6]}] {axisT axisB}
     riser vdd [u -1.0] {topT middleT axisT axisB middleB topB}
     riser vss [u -2.0] {middleT axisT middleB}
@@ -506,8 +518,8 @@ if {[catch {
     foreach net {p0 p1 p2 p3} {port $net axisT}
     foreach net {q0 q1 q2 q3} {port $net middleT}
     foreach net {qb0 qb1 qb2 qb3} {port $net middleB}
-    port s middleT
-    port sb middleB
+    port s outerT
+    port sb outerB
     port vdd middleT
     port vss middleT
 
