@@ -391,13 +391,12 @@ proc half_slots {h} {
     } else {
         set axis {vdd vcas {p0 vtail} p1 p2 p3 c0 c1 c2 c3 {}}
     }
-    set middle [list [list ${q}0 ${q}1 ${q}2 ${q}3 at] vss [list $x $a] [list vbp $n] [list vtail $o] $y vdd]
-    set top {vdd vbp}
+    set middle [list [list ${q}0 ${q}1 ${q}2 ${q}3] vss $a [list $x $n] [list vbp $o] [list vtail $y] vdd]
+    set top [list vss vdd vbp vtail $out]
 
     # Restoring stage: gates in the core between the halves, outputs and tail gate outside
-    set core [list $x $a $abar $ybar $o $n vtail]
-    set outer [list vtail vss vdd $out]
-    list $axis $middle $top $core $outer
+    set core [list at $a $abar $ybar $o $n vtail vss]
+    list $axis $middle $top $core
 }
 
 # Draw, and leave Magic with a failure code on any error or DRC error
@@ -456,26 +455,30 @@ if {[catch {
             row $second [expr {-$sign}] [u 1.0] middle$h top$h {MBP 0.5 MTP 0.5}
         }
         lassign [row $second [expr {-$sign}] [expr {$x + [u 0.5]}] middle$h top$h [list RL$h 1.0 ML$h 0.5]] dummy x
-        channel top$h [expr {$second + $sign*[reach [list RL$h ML$h]]}] $sign [lindex $slots 2]
+        set blockx [expr {$x + [u 6.0]}]
 
-        # Restoring stage's first row on the units' edge, its gates in the core
+        # Restoring stage's first row on the units' edge, its gates in the core, except the input
+        # device, turned to take xs from the middle channel and give at and da to the core
+        set input [lindex $devices(MAI$h) 0]
         set items {}
         foreach {name gap} $first {lappend items $name$h $gap}
-        lassign [row $unitedge $sign [expr {$x + [u 3.5]}] middle$h core$h $items] far x
-        channel core$h $far [expr {-$sign}] [lindex $slots 3]
+        set core [expr {$unitedge - $sign*[reach [lmap {n g} [lrange $items 2 end] {set n}]]}]
+        lassign [row $core [expr {-$sign}] $blockx core$h middle$h [list MAI$h 0.5]] dummy x
+        lassign [row $unitedge $sign $x middle$h core$h [lrange $items 2 end]] far x
+        channel core$h $core [expr {-$sign}] [lindex $slots 3]
 
-        # Tall devices beyond the middle channel: the tail above the true input device with its
-        # drain over the input device's source, and the outputs with their gates down
-        set tall [expr {$second + $sign*[reach [list MAT MSP$h MSN$h]]}]
-        if {$h eq "T"} {
-            set tail [lindex $devices(MAT) 0]
-            set input [lindex $devices(MAIT) 0]
-            set tailx [expr {[xof MAIT] + [lindex $cell($input,columns) 0 0] - [lindex $cell($tail,columns) 1 0] + [lindex $cell($tail,ring) 0]}]
-            row $second [expr {-$sign}] $tailx middle$h outer$h {MAT 1.0}
+        # Outputs beyond the middle channel, each with its gate on the channel's edge; their drains
+        # share the top channel with the loads' gates
+        foreach name [list MSN$h MSP$h] gap {1.0 0.5} {
+            set x [lindex [row [expr {$second + $sign*[reach $name]}] $sign [expr {$x + [u 0.5]}] top$h middle$h [list $name $gap]] 1]
+            set x [expr {$x - [u 0.5]}]
         }
-        row $tall $sign [expr {$x + [u 0.5]}] outer$h middle$h [list MSN$h 1.0 MSP$h 0.5]
-        channel outer$h $tall $sign [lindex $slots 4]
+        channel top$h [expr {$second + $sign*[reach [list RL$h ML$h MSN$h MSP$h]]}] $sign [lindex $slots 2]
     }
+
+    # Input pair tail on the axis left of the restoring stage, its drain and gate in the core
+    set tail [lindex $devices(MAT) 0]
+    row [expr {[reach MAT]/2}] 1 [expr {[left MAIT] - [u 2.6] - [ringwidth $tail]}] coreT coreB {MAT 0.5}
 
     # Reset pairs under their units
     for {set i 0} {$i < 4} {incr i} {
@@ -496,18 +499,17 @@ if {[catch {
     }
     foreach h {T B} other {B T} side {1 -1} {
         lassign [half_names $h] x a abar n o y
-        riser $x [expr {[left MAI$h] - [u 0.8]}] [list middle$h core$h]
         riser $a [expr {[xof MAX$h] + $side*[u 0.6]}] [list middle$h core$h core$other]
         riser $n [expr {[xof MND$h] + [u 0.7]}] [list middle$h core$h]
         riser $o [expr {[xof MON$h] + [u 0.7]}] [list middle$h core$h]
         riser $y [expr {[xof MKN$h] + $side*[u 0.7]}] [list middle$h core$other]
     }
-    riser at [expr {[xof MAIT] + [u 0.7]}] {middleT middleB}
-    riser vtail [expr {[left MAIT] - [u 1.6]}] {middleT outerT coreT coreB}
-    riser vdd [expr {[left MAIT] - [u 2.4]}] {outerT middleT middleB outerB}
-    riser vss [expr {[left MAIT] - [u 3.1]}] {outerT middleT middleB outerB}
+    riser at [expr {[xof MAT] - [u 1.4]}] {coreT coreB}
+    riser vtail [expr {[left MAIT] - [u 0.8]}] {topT coreT coreB topB}
+    riser vdd [expr {[left MAIT] - [u 1.5]}] {topT middleT middleB topB}
+    riser vss [expr {[left MAIT] - [u 2.2]}] {topT middleT coreT coreB middleB topB}
     riser vbp [expr {[xof MBN] + [u 0.6]}] {topT middleT axisT topB}
-    riser vtail [expr {[xof MTN] + [u 0.7]}] {middleT axisT axisB}
+    riser vtail [expr {[xof MTN] + [u 0.7]}] {topT middleT axisT axisB}
     riser vcas [expr {[xof MREFC] + [u 0.6]}] {axisT axisB}
     riser vdd [u -1.0] {topT middleT axisT axisB middleB topB}
     riser vss [u -2.0] {middleT axisT middleB}
@@ -518,8 +520,8 @@ if {[catch {
     foreach net {p0 p1 p2 p3} {port $net axisT}
     foreach net {q0 q1 q2 q3} {port $net middleT}
     foreach net {qb0 qb1 qb2 qb3} {port $net middleB}
-    port s outerT
-    port sb outerB
+    port s topT
+    port sb topB
     port vdd middleT
     port vss middleT
 
