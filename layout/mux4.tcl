@@ -391,11 +391,11 @@ proc half_slots {h} {
     } else {
         set axis {vdd vcas {p0 vtail} p1 p2 p3 c0 c1 c2 c3 {}}
     }
-    set middle [list [list ${q}0 ${q}1 ${q}2 ${q}3] vss $a [list $x $n] [list vbp $o] [list vtail $y] vdd]
+    set middle [list [list ${q}0 ${q}1 ${q}2 ${q}3] vss $a [list $x $y] [list vbp $n] vtail $o vdd]
     set top [list vss vdd vbp vtail $out]
 
     # Restoring stage: gates in the core between the halves, outputs and tail gate outside
-    set core [list at $a $abar $ybar $o $n vtail vss]
+    set core [list at $a vtail $abar $o vss $n $ybar]
     list $axis $middle $top $core
 }
 
