@@ -173,3 +173,9 @@ mux4 skew bench that sampled levels too early
 
 Drawn pulse generator with 40 ps of overlap
    The first drawn pulse generator gave 26.6 to 40.1 ps of overlap on its extracted netlist (`signoff run signoff/pulsegen.toml`), against 16.8 to 22.5 ps on the schematic, and failed at ss, 1.71 V, −20 °C. Extraction added 11.5 fF to each endb node and 15.7 fF to each nand node, 3.8 fF of it between the two: their metal 3 risers stood side by side over the block's height and their metal 2 tracks were neighbours, and the two nodes switch in opposite directions at the end of a pulse. The risers now stand over the columns two columns apart, a rail lies between the endb and nand tracks, and the tracks are 0.5 µm apart, which leaves 8.6 fF on endb, 12.1 fF on nand and 0.7 fF between them. The stack NMOS went from 2.5 to 2.35 µm to centre the drawn block, which then gives 18.1 to 25.6 ps over the five corners extracted and 14.3 to 18.1 ps on the schematic.
+
+mux4 tail drawn in fingers
+   With the input pair's tail (W = 12 µm, one finger in the schematic) drawn as four fingers of 3 µm, the extracted mux4 ran at a tail node 85 mV higher than the schematic at tt and its preamplifier was slower. The extracted netlist simulates each finger in the 3 µm model bin, which passes less current than the 12 µm bin. The tail is now drawn as one 12 µm finger, as the schematic has it.
+
+mux4 a UI slower once drawn
+   The first drawn mux4 gave skew_ps = 1000 with 41 failures at tt on its extracted netlist (`signoff sim signoff/mux4.toml mux4 --corner tt`), because the latency from a pulse edge to the s/sb crossing grew from 343 ps (schematic) to 549 ps and the bench timed the previous bit. Magic extracted 11 to 13 fF of wiring on xs, xsb, da, db, yt and yb: the restoring stage shared the units' rows and channels, so every net between the halves ran across both axis channels and the axis row. The restoring stage is now a block of its own whose first rows face each other across a core channel, the input devices take xs straight from the middle channel, the tail sits on the axis with its drain in the core, wires run at minimum width, and quiet tracks separate the two sides' nets. The wiring came down to 9.5 fF on xs, da and db and 10 fF on yt and yb, and with the bench searching each edge around the measured latency the extracted skew is 5.82 ps at tt, 13.5 ps at slow and 6.55 ps at fast. At slow_cold the first edge is still lost: the c wires' charge makes vcas sag by 50 mV, the units' current falls and xs swings 0.33 V instead of 0.49 V.
