@@ -178,4 +178,4 @@ mux4 tail drawn in fingers
    With the input pair's tail (W = 12 µm, one finger in the schematic) drawn as four fingers of 3 µm, the extracted mux4 ran at a tail node 85 mV higher than the schematic at tt and its preamplifier was slower. The extracted netlist simulates each finger in the 3 µm model bin, which passes less current than the 12 µm bin. The tail is now drawn as one 12 µm finger, as the schematic has it.
 
 mux4 a UI slower once drawn
-   The first drawn mux4 gave skew_ps = 1000 with 41 failures at tt on its extracted netlist (`signoff sim signoff/mux4.toml mux4 --corner tt`), because the latency from a pulse edge to the s/sb crossing grew from 343 ps (schematic) to 549 ps and the bench timed the previous bit. Magic extracted 11 to 13 fF of wiring on xs, xsb, da, db, yt and yb: the restoring stage shared the units' rows and channels, so every net between the halves ran across both axis channels and the axis row. The restoring stage is now a block of its own whose first rows face each other across a core channel, the input devices take xs straight from the middle channel, the tail sits on the axis with its drain in the core, wires run at minimum width, and quiet tracks separate the two sides' nets. The wiring came down to 9.5 fF on xs, da and db and 10 fF on yt and yb, and with the bench searching each edge around the measured latency the extracted skew is 5.82 ps at tt, 13.5 ps at slow and 6.55 ps at fast. At slow_cold the first edge is still lost: the c wires' charge makes vcas sag by 50 mV, the units' current falls and xs swings 0.33 V instead of 0.49 V.
+   The first drawn mux4 gave skew_ps = 1000 with 41 failures at tt on its extracted netlist (`signoff sim signoff/mux4.toml mux4 --corner tt`), because the latency from a pulse edge to the s/sb crossing grew from 343 ps (schematic) to 549 ps and the bench timed the previous bit. Magic extracted 11 to 13 fF of wiring on xs, xsb, da, db, yt and yb: the restoring stage shared the units' rows and channels, so every net between the halves ran across both axis channels and the axis row. The restoring stage is now a block of its own whose first rows face each other across a core channel, the input devices take xs straight from the middle channel, the tail sits on the axis with its drain in the core, wires run at minimum width, and quiet tracks separate the two sides' nets. The wiring came down to 9.5 fF on xs, da and db and 10 fF on yt and yb, and the extracted skew is 5.82 ps at tt, 13.5 ps at slow and 6.55 ps at fast (`signoff sim` on the extracted netlist at each corner, with the skew bench that searches each edge around the measured latency, run from a copy without a block that the committed bench repeats). At slow_cold the first edge is still lost: the c wires' charge makes vcas sag by 50 mV, the units' current falls and xs swings 0.33 V instead of 0.49 V.
