@@ -1,6 +1,6 @@
 # mux4 layout
 
-# Scratch folder for the generated device views
+# Scratch folder for generated device views
 set root [pwd]
 set scratch $root/build/layout/mux4_devices
 file delete -force $scratch
@@ -182,7 +182,6 @@ proc mark {channel net x} {
 # m1 stub from one contact to its net's track, with its via
 proc stub {channel net x y} {
     global track
-    if {$net eq "-"} {return}
     if {![info exists track($channel,$net)]} {error "no track for $net in $channel"}
     set yt $track($channel,$net)
     wire1 $x $y $yt
@@ -243,7 +242,7 @@ proc riser {net x channels} {
     lappend ::wires [list m3 $net $x [expr {[tcl::mathfunc::min {*}$ys]-48}] [expr {[tcl::mathfunc::max {*}$ys]+48}] 126]
 }
 
-# Stop on two vertical wires of different nets closer than their width and spacing
+# Join close wires of one net; stop on wires of two nets that meet
 proc crossings {} {
     set found 0
     foreach a $::wires {
@@ -289,12 +288,7 @@ proc port {net channel} {
     label $net c m2
 }
 
-# Place a group of wells above its partner, or abutting the previous group where the wells would come too close
-proc group {edge direction x partner channel far items} {
-    set start [expr {$partner - $x < [u 1.8] ? $x : $partner}]
-    lindex [row $edge $direction $start $channel $far [concat {*}$items]] 1
-}
-
+# Ring width, centre line to centre line
 proc ringwidth {key} {
     global cell
     lassign $cell($key,ring) x1 y1 x2 y2
@@ -394,7 +388,7 @@ proc half_slots {h} {
     set middle [list [list ${q}0 ${q}1 ${q}2 ${q}3] vss $a [list $x $y] [list vbp $n] vtail $o vdd]
     set top [list vss vdd vbp vtail $out]
 
-    # Restoring stage: gates in the core between the halves, outputs and tail gate outside
+    # Restoring stage: gates, the input devices' drains and the tail in the core between the halves
     set core [list at $a vtail $abar $o vss $n $ybar]
     list $axis $middle $top $core
 }
