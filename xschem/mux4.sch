@@ -294,7 +294,7 @@ C {devices/lab_pin.sym} 1280 -100 0 1 {name=l55 lab=vss}
 T {W 2: slot switch, starts the unit as p3 rises} 1240 -64 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MRP0
 L=0.15
-W=1
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -310,7 +310,7 @@ C {devices/lab_pin.sym} -20 220 0 0 {name=l56 lab=p1}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l57 lab=vcas}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l58 lab=c0}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l59 lab=vdd}
-T {W 1: returns c0 to vcas as p1 falls, 1 ns before p0 rises} -20 256 0 0 0.15 0.15 {}
+T {W 3: returns c0 to vcas as p1 falls; at -20 C its Vgs is barely above Vt} -20 256 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 360 0 0 {name=MRN0
 L=0.15
 W=1
@@ -332,7 +332,7 @@ C {devices/lab_pin.sym} 20 360 0 1 {name=l63 lab=vss}
 T {W 1: reset device, stops unit 0 as p1 rises} -20 396 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 220 0 0 {name=MRP1
 L=0.15
-W=1
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -348,7 +348,7 @@ C {devices/lab_pin.sym} 400 220 0 0 {name=l64 lab=p2}
 C {devices/lab_pin.sym} 440 190 0 1 {name=l65 lab=vcas}
 C {devices/lab_pin.sym} 440 250 0 1 {name=l66 lab=c1}
 C {devices/lab_pin.sym} 440 220 0 1 {name=l67 lab=vdd}
-T {W 1: returns c1 to vcas as p2 falls, 1 ns before p1 rises} 400 256 0 0 0.15 0.15 {}
+T {W 3: returns c1 to vcas as p2 falls; at -20 C its Vgs is barely above Vt} 400 256 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 360 0 0 {name=MRN1
 L=0.15
 W=1
@@ -370,7 +370,7 @@ C {devices/lab_pin.sym} 440 360 0 1 {name=l71 lab=vss}
 T {W 1: reset device, stops unit 1 as p2 rises} 400 396 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 220 0 0 {name=MRP2
 L=0.15
-W=1
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -386,7 +386,7 @@ C {devices/lab_pin.sym} 820 220 0 0 {name=l72 lab=p3}
 C {devices/lab_pin.sym} 860 190 0 1 {name=l73 lab=vcas}
 C {devices/lab_pin.sym} 860 250 0 1 {name=l74 lab=c2}
 C {devices/lab_pin.sym} 860 220 0 1 {name=l75 lab=vdd}
-T {W 1: returns c2 to vcas as p3 falls, 1 ns before p2 rises} 820 256 0 0 0.15 0.15 {}
+T {W 3: returns c2 to vcas as p3 falls; at -20 C its Vgs is barely above Vt} 820 256 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 360 0 0 {name=MRN2
 L=0.15
 W=1
@@ -408,7 +408,7 @@ C {devices/lab_pin.sym} 860 360 0 1 {name=l79 lab=vss}
 T {W 1: reset device, stops unit 2 as p3 rises} 820 396 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 220 0 0 {name=MRP3
 L=0.15
-W=1
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -424,7 +424,7 @@ C {devices/lab_pin.sym} 1240 220 0 0 {name=l80 lab=p0}
 C {devices/lab_pin.sym} 1280 190 0 1 {name=l81 lab=vcas}
 C {devices/lab_pin.sym} 1280 250 0 1 {name=l82 lab=c3}
 C {devices/lab_pin.sym} 1280 220 0 1 {name=l83 lab=vdd}
-T {W 1: returns c3 to vcas as p0 falls, 1 ns before p3 rises} 1240 256 0 0 0.15 0.15 {}
+T {W 3: returns c3 to vcas as p0 falls; at -20 C its Vgs is barely above Vt} 1240 256 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 360 0 0 {name=MRN3
 L=0.15
 W=1
