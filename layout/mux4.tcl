@@ -358,7 +358,7 @@ proc axis_devices {} {
     for {set i 0} {$i < 4} {incr i} {
         set next p[expr {($i + 1) % 4}]
         device MRN$i nfet_01v8 1 0.15 [list vss c$i $next]
-        device MRP$i pfet_01v8 1 0.15 [list vcas c$i $next]
+        device MRP$i pfet_01v8 3 0.15 [list vcas c$i $next]
     }
     device MAT nfet_01v8 12 0.5 {vss at vtail}
 }
