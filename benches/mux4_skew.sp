@@ -241,18 +241,6 @@ while k < last
   end
   let k = k + 1
 end
-if skew_found eq 0 or skew > skew_max
-        let skew_max = skew
-      end
-      let delay = (ts + tsb) / 2 - start
-      let delay_sum = delay_sum + delay
-      let delay_min = delay_min + (delay - delay_min) * (delay lt delay_min)
-      let delay_max = delay_max + (delay - delay_max) * (delay gt delay_max)
-      let skew_found = skew_found + 1
-    end
-  end
-  let k = k + 1
-end
 if skew_found eq 0
   echo "no data edge timed"
   let failures = failures + 1
