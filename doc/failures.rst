@@ -179,3 +179,9 @@ mux4 tail drawn in fingers
 
 mux4 a UI slower once drawn
    The first drawn mux4 gave skew_ps = 1000 with 41 failures at tt on its extracted netlist (`signoff sim signoff/mux4.toml mux4 --corner tt`), because the latency from a pulse edge to the s/sb crossing grew from 343 ps (schematic) to 549 ps and the bench timed the previous bit. Magic extracted 11 to 13 fF of wiring on xs, xsb, da, db, yt and yb: the restoring stage shared the units' rows and channels, so every net between the halves ran across both axis channels and the axis row. The restoring stage is now a block of its own whose first rows face each other across a core channel, the input devices take xs straight from the middle channel, the tail sits on the axis with its drain in the core, wires run at minimum width, and quiet tracks separate the two sides' nets. The wiring came down to 9.5 fF on xs, da and db and 10 fF on yt and yb, and the extracted skew is 5.82 ps at tt, 13.5 ps at slow and 6.55 ps at fast (`signoff sim` on the extracted netlist at each corner, with the skew bench that searches each edge around the measured latency, run from a copy without a block that the committed bench repeats). At slow_cold the first edge is still lost: the c wires' charge makes vcas sag by 50 mV, the units' current falls and xs swings 0.33 V instead of 0.49 V.
+
+Drawn mux4 slower than a UI with its wiring
+   The first layouts of the new mux4 passed DRC and LVS, but the extracted netlist added 10 to 13 fF of wiring to each of xs, xsb, da, db, yt and yb, and the skew bench (`signoff run -j 3 signoff/mux4.toml`, extracted) lost edges at slow and slow_cold: the latency from the pulse edge to s grew from 330 to 540-660 ps at tt and 690-840 ps at slow. Scratch runs of the schematic with those loads added as capacitors gave 3.04, 6.60 and 3.39 ps at tt, slow and fast with half of them and 3.21, 4.80 and 2.65 ps with 30 %, so the restoring stage is drawn as a compact block with those nets short. The bench now searches each edge around the latency of the first one, because a drawn mux4 may be slower than a UI.
+
+mux4 cascode gates late at ss, 1.71 V and -20 °C
+   With half of the first layout's wiring, the skew bench lost every edge at slow_cold. The reset PMOS that returns c[i] to vcas has its source at about 1.13 V and its well at VDD, so at that corner its gate drive is barely above its threshold, c[i] climbed at about 1 V/ns, and each unit started with its cascode half off. The reset PMOS is now 3 µm instead of 1 µm, and the same scratch run gives 10.98 ps there. `signoff sim signoff/mux4.toml mux4 --schematic` gives 3.68, 4.64, 2.68, 5.12 and 6.25 ps at tt, slow, fast, slow_cold and fast_hot.
