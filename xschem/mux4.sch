@@ -27,7 +27,7 @@ T {Unit i starts when p[i] rises and stops when its cascode gate c[i] is pulled 
 so one edge hands over from unit i to unit i+1 and exactly one half draws current at every instant.} -20 -740 0 0 0.25 0.25 {}
 T {reset path: c[i] drives unit i of both halves, whose timing is identical by construction} -20 110 0 0 0.3 0.3 {}
 T {restoring stage: s and sb switch together on the sign of xs - xsb} 1900 -800 0 0 0.4 0.4 {}
-T {Both summing nodes sit near VDD, so an NMOS pair with diode loads takes them, and its cross-coupled
+T {Both summing nodes sit near VDD, so an NMOS pair with wide diode loads takes them, and its cross-coupled
 pair is a third of the diode, which gives gain without hysteresis. Two crosswise current mirrors in
 place of two mirror-load amplifiers make ot and ob rail to rail with one stage less at the same
 current, and the bleeds keep the idle diode on so that both mirrors answer both edges alike.
@@ -703,7 +703,7 @@ C {devices/lab_pin.sym} 820 1180 0 0 {name=l142 lab=vss}
 T {W 0.69 L 6: load, as in the true half} 820 1216 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 100 0 0 {name=MAI1
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -719,10 +719,10 @@ C {devices/lab_pin.sym} 1880 100 0 0 {name=l143 lab=xs}
 C {devices/lab_pin.sym} 1920 70 0 1 {name=l144 lab=da}
 C {devices/lab_pin.sym} 1920 130 0 1 {name=l145 lab=at}
 C {devices/lab_pin.sym} 1920 100 0 1 {name=l146 lab=vss}
-T {W 2: input pair, steered fully by a 0.4 V swing} 1880 136 0 0 0.15 0.15 {}
+T {W 1: input pair, narrow so its source sits low, for headroom at ss and -20 C} 1880 136 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 440 2 1 {name=MAI2
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -738,10 +738,10 @@ C {devices/lab_pin.sym} 1880 440 0 0 {name=l147 lab=xsb}
 C {devices/lab_pin.sym} 1920 470 0 1 {name=l148 lab=db}
 C {devices/lab_pin.sym} 1920 410 0 1 {name=l149 lab=at}
 C {devices/lab_pin.sym} 1920 440 0 1 {name=l150 lab=vss}
-T {W 2: input pair} 1880 476 0 0 0.15 0.15 {}
+T {W 1: input pair} 1880 476 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 270 0 0 {name=MAT
 L=0.5
-W=12
+W=18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -757,10 +757,10 @@ C {devices/lab_pin.sym} 2280 270 0 0 {name=l151 lab=vtail}
 C {devices/lab_pin.sym} 2320 240 0 1 {name=l152 lab=at}
 C {devices/lab_pin.sym} 2320 300 0 1 {name=l153 lab=vss}
 C {devices/lab_pin.sym} 2320 270 0 1 {name=l154 lab=vss}
-T {W 12 L 0.5: tail, six times the tail diode, long L to match it} 2280 306 0 0 0.15 0.15 {}
+T {W 18 L 0.5: tail, nine times the tail diode, long L to match it} 2280 306 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 -100 0 0 {name=MAL1
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -776,10 +776,10 @@ C {devices/lab_pin.sym} 2280 -100 0 0 {name=l155 lab=da}
 C {devices/lab_pin.sym} 2320 -130 0 1 {name=l156 lab=vdd}
 C {devices/lab_pin.sym} 2320 -70 0 1 {name=l157 lab=da}
 C {devices/lab_pin.sym} 2320 -100 0 1 {name=l158 lab=vdd}
-T {W 2: diode load, output common mode near 1 V} 2280 -64 0 0 0.15 0.15 {}
+T {W 3: diode load, wide for a low drop, output common mode near 1 V} 2280 -64 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 640 2 1 {name=MAL2
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -795,10 +795,10 @@ C {devices/lab_pin.sym} 2280 640 0 0 {name=l159 lab=db}
 C {devices/lab_pin.sym} 2320 670 0 1 {name=l160 lab=vdd}
 C {devices/lab_pin.sym} 2320 610 0 1 {name=l161 lab=db}
 C {devices/lab_pin.sym} 2320 640 0 1 {name=l162 lab=vdd}
-T {W 2: diode load} 2280 676 0 0 0.15 0.15 {}
+T {W 3: diode load} 2280 676 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -100 0 0 {name=MAX1
 L=0.15
-W=0.6
+W=0.9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -814,10 +814,10 @@ C {devices/lab_pin.sym} 2680 -100 0 0 {name=l163 lab=db}
 C {devices/lab_pin.sym} 2720 -130 0 1 {name=l164 lab=vdd}
 C {devices/lab_pin.sym} 2720 -70 0 1 {name=l165 lab=da}
 C {devices/lab_pin.sym} 2720 -100 0 1 {name=l166 lab=vdd}
-T {W 0.6: cross-coupled, a third of the diode} 2680 -64 0 0 0.15 0.15 {}
+T {W 0.9: cross-coupled, a third of the diode} 2680 -64 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 640 2 1 {name=MAX2
 L=0.15
-W=0.6
+W=0.9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -833,10 +833,10 @@ C {devices/lab_pin.sym} 2680 640 0 0 {name=l167 lab=da}
 C {devices/lab_pin.sym} 2720 670 0 1 {name=l168 lab=vdd}
 C {devices/lab_pin.sym} 2720 610 0 1 {name=l169 lab=db}
 C {devices/lab_pin.sym} 2720 640 0 1 {name=l170 lab=vdd}
-T {W 0.6: cross-coupled, a third of the diode} 2680 676 0 0 0.15 0.15 {}
+T {W 0.9: cross-coupled, a third of the diode} 2680 676 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 100 0 0 {name=MBLA
 L=0.5
-W=2
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -852,10 +852,10 @@ C {devices/lab_pin.sym} 2680 100 0 0 {name=l171 lab=vtail}
 C {devices/lab_pin.sym} 2720 70 0 1 {name=l172 lab=da}
 C {devices/lab_pin.sym} 2720 130 0 1 {name=l173 lab=vss}
 C {devices/lab_pin.sym} 2720 100 0 1 {name=l174 lab=vss}
-T {W 2 L 0.5: bleed, keeps the idle diode on} 2680 136 0 0 0.15 0.15 {}
+T {W 3 L 0.5: bleed, keeps the idle diode on} 2680 136 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 440 2 1 {name=MBLB
 L=0.5
-W=2
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -871,10 +871,10 @@ C {devices/lab_pin.sym} 2680 440 0 0 {name=l175 lab=vtail}
 C {devices/lab_pin.sym} 2720 470 0 1 {name=l176 lab=db}
 C {devices/lab_pin.sym} 2720 410 0 1 {name=l177 lab=vss}
 C {devices/lab_pin.sym} 2720 440 0 1 {name=l178 lab=vss}
-T {W 2 L 0.5: bleed} 2680 476 0 0 0.15 0.15 {}
+T {W 3 L 0.5: bleed} 2680 476 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3100 -380 0 0 {name=MMA
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -890,10 +890,10 @@ C {devices/lab_pin.sym} 3080 -380 0 0 {name=l179 lab=da}
 C {devices/lab_pin.sym} 3120 -410 0 1 {name=l180 lab=vdd}
 C {devices/lab_pin.sym} 3120 -350 0 1 {name=l181 lab=nda}
 C {devices/lab_pin.sym} 3120 -380 0 1 {name=l182 lab=vdd}
-T {W 2: copies the current of da} 3080 -344 0 0 0.15 0.15 {}
+T {W 3: copies the current of da} 3080 -344 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 -240 0 0 {name=MNDA
 L=0.15
-W=1
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -909,10 +909,10 @@ C {devices/lab_pin.sym} 3080 -240 0 0 {name=l183 lab=nda}
 C {devices/lab_pin.sym} 3120 -270 0 1 {name=l184 lab=nda}
 C {devices/lab_pin.sym} 3120 -210 0 1 {name=l185 lab=vss}
 C {devices/lab_pin.sym} 3120 -240 0 1 {name=l186 lab=vss}
-T {W 1: mirror diode} 3080 -204 0 0 0.15 0.15 {}
+T {W 1.5: mirror diode} 3080 -204 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 -380 0 0 {name=MOTP
 L=0.15
-W=4
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -928,10 +928,10 @@ C {devices/lab_pin.sym} 3480 -380 0 0 {name=l187 lab=db}
 C {devices/lab_pin.sym} 3520 -410 0 1 {name=l188 lab=vdd}
 C {devices/lab_pin.sym} 3520 -350 0 1 {name=l189 lab=ot}
 C {devices/lab_pin.sym} 3520 -380 0 1 {name=l190 lab=vdd}
-T {W 4: pushes ot with twice the db current} 3480 -344 0 0 0.15 0.15 {}
+T {W 6: pushes ot with twice the db current} 3480 -344 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 -240 0 0 {name=MOTN
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -947,10 +947,10 @@ C {devices/lab_pin.sym} 3480 -240 0 0 {name=l191 lab=nda}
 C {devices/lab_pin.sym} 3520 -270 0 1 {name=l192 lab=ot}
 C {devices/lab_pin.sym} 3520 -210 0 1 {name=l193 lab=vss}
 C {devices/lab_pin.sym} 3520 -240 0 1 {name=l194 lab=vss}
-T {W 2: pulls ot with twice the da current} 3480 -204 0 0 0.15 0.15 {}
+T {W 3: pulls ot with twice the da current} 3480 -204 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3100 940 2 1 {name=MMB
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -966,10 +966,10 @@ C {devices/lab_pin.sym} 3080 940 0 0 {name=l195 lab=db}
 C {devices/lab_pin.sym} 3120 970 0 1 {name=l196 lab=vdd}
 C {devices/lab_pin.sym} 3120 910 0 1 {name=l197 lab=ndb}
 C {devices/lab_pin.sym} 3120 940 0 1 {name=l198 lab=vdd}
-T {W 2: copies the current of db} 3080 976 0 0 0.15 0.15 {}
+T {W 3: copies the current of db} 3080 976 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 800 2 1 {name=MNDB
 L=0.15
-W=1
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -985,10 +985,10 @@ C {devices/lab_pin.sym} 3080 800 0 0 {name=l199 lab=ndb}
 C {devices/lab_pin.sym} 3120 830 0 1 {name=l200 lab=ndb}
 C {devices/lab_pin.sym} 3120 770 0 1 {name=l201 lab=vss}
 C {devices/lab_pin.sym} 3120 800 0 1 {name=l202 lab=vss}
-T {W 1: mirror diode} 3080 836 0 0 0.15 0.15 {}
+T {W 1.5: mirror diode} 3080 836 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 940 2 1 {name=MOBP
 L=0.15
-W=4
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1004,10 +1004,10 @@ C {devices/lab_pin.sym} 3480 940 0 0 {name=l203 lab=da}
 C {devices/lab_pin.sym} 3520 970 0 1 {name=l204 lab=vdd}
 C {devices/lab_pin.sym} 3520 910 0 1 {name=l205 lab=ob}
 C {devices/lab_pin.sym} 3520 940 0 1 {name=l206 lab=vdd}
-T {W 4: pushes ob} 3480 976 0 0 0.15 0.15 {}
+T {W 6: pushes ob} 3480 976 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 800 2 1 {name=MOBN
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1023,10 +1023,10 @@ C {devices/lab_pin.sym} 3480 800 0 0 {name=l207 lab=ndb}
 C {devices/lab_pin.sym} 3520 830 0 1 {name=l208 lab=ob}
 C {devices/lab_pin.sym} 3520 770 0 1 {name=l209 lab=vss}
 C {devices/lab_pin.sym} 3520 800 0 1 {name=l210 lab=vss}
-T {W 2: pulls ob} 3480 836 0 0 0.15 0.15 {}
+T {W 3: pulls ob} 3480 836 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3900 -380 0 0 {name=MIPT
 L=0.15
-W=4
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1042,10 +1042,10 @@ C {devices/lab_pin.sym} 3880 -380 0 0 {name=l211 lab=ot}
 C {devices/lab_pin.sym} 3920 -410 0 1 {name=l212 lab=vdd}
 C {devices/lab_pin.sym} 3920 -350 0 1 {name=l213 lab=yt}
 C {devices/lab_pin.sym} 3920 -380 0 1 {name=l214 lab=vdd}
-T {W 4: inverter, PMOS twice the NMOS} 3880 -344 0 0 0.15 0.15 {}
+T {W 6: inverter, PMOS twice the NMOS} 3880 -344 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3900 -240 0 0 {name=MINT
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1061,10 +1061,10 @@ C {devices/lab_pin.sym} 3880 -240 0 0 {name=l215 lab=ot}
 C {devices/lab_pin.sym} 3920 -270 0 1 {name=l216 lab=yt}
 C {devices/lab_pin.sym} 3920 -210 0 1 {name=l217 lab=vss}
 C {devices/lab_pin.sym} 3920 -240 0 1 {name=l218 lab=vss}
-T {W 2: inverter into the output stage} 3880 -204 0 0 0.15 0.15 {}
+T {W 3: inverter into the output stage} 3880 -204 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3900 940 2 1 {name=MIPB
 L=0.15
-W=4
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1080,10 +1080,10 @@ C {devices/lab_pin.sym} 3880 940 0 0 {name=l219 lab=ob}
 C {devices/lab_pin.sym} 3920 970 0 1 {name=l220 lab=vdd}
 C {devices/lab_pin.sym} 3920 910 0 1 {name=l221 lab=yb}
 C {devices/lab_pin.sym} 3920 940 0 1 {name=l222 lab=vdd}
-T {W 4: inverter, as yt} 3880 976 0 0 0.15 0.15 {}
+T {W 6: inverter, as yt} 3880 976 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3900 800 2 1 {name=MINB
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1099,7 +1099,7 @@ C {devices/lab_pin.sym} 3880 800 0 0 {name=l223 lab=ob}
 C {devices/lab_pin.sym} 3920 830 0 1 {name=l224 lab=yb}
 C {devices/lab_pin.sym} 3920 770 0 1 {name=l225 lab=vss}
 C {devices/lab_pin.sym} 3920 800 0 1 {name=l226 lab=vss}
-T {W 2: inverter, as yt} 3880 836 0 0 0.15 0.15 {}
+T {W 3: inverter, as yt} 3880 836 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4300 -100 0 0 {name=MKPT
 L=0.15
 W=2
@@ -1118,7 +1118,7 @@ C {devices/lab_pin.sym} 4280 -100 0 0 {name=l227 lab=yb}
 C {devices/lab_pin.sym} 4320 -130 0 1 {name=l228 lab=vdd}
 C {devices/lab_pin.sym} 4320 -70 0 1 {name=l229 lab=yt}
 C {devices/lab_pin.sym} 4320 -100 0 1 {name=l230 lab=vdd}
-T {W 2: latch at half the inverter, yt and yb cross together} 4280 -64 0 0 0.15 0.15 {}
+T {W 2: latch at a third of the inverter, yt and yb cross together} 4280 -64 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4300 100 0 0 {name=MKNT
 L=0.15
 W=1.4
@@ -1178,7 +1178,7 @@ C {devices/lab_pin.sym} 4320 440 0 1 {name=l242 lab=vss}
 T {W 1.4: latch} 4280 476 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4700 -380 0 0 {name=MSP
 L=0.15
-W=10.25
+W=10.9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1194,7 +1194,7 @@ C {devices/lab_pin.sym} 4680 -380 0 0 {name=l243 lab=yt}
 C {devices/lab_pin.sym} 4720 -410 0 1 {name=l244 lab=vdd}
 C {devices/lab_pin.sym} 4720 -350 0 1 {name=l245 lab=s}
 C {devices/lab_pin.sym} 4720 -380 0 1 {name=l246 lab=vdd}
-T {W 10.25: output, this ratio to MSN centres the skew over the corners} 4680 -344 0 0 0.15 0.15 {}
+T {W 10.9: output, this ratio to MSN centres the skew over the corners} 4680 -344 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4700 -240 0 0 {name=MSN
 L=0.15
 W=4.5
@@ -1216,7 +1216,7 @@ C {devices/lab_pin.sym} 4720 -240 0 1 {name=l250 lab=vss}
 T {W 4.5: output into 8 predrivers and 28 fF of wire} 4680 -204 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4700 940 2 1 {name=MSBP
 L=0.15
-W=10.25
+W=10.9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1232,7 +1232,7 @@ C {devices/lab_pin.sym} 4680 940 0 0 {name=l251 lab=yb}
 C {devices/lab_pin.sym} 4720 970 0 1 {name=l252 lab=vdd}
 C {devices/lab_pin.sym} 4720 910 0 1 {name=l253 lab=sb}
 C {devices/lab_pin.sym} 4720 940 0 1 {name=l254 lab=vdd}
-T {W 10.25: output, as s} 4680 976 0 0 0.15 0.15 {}
+T {W 10.9: output, as s} 4680 976 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4700 800 2 1 {name=MSBN
 L=0.15
 W=4.5
