@@ -187,4 +187,4 @@ mux4 cascode gates late at ss, 1.71 V and -20 °C
    With half of the first layout's wiring, the skew bench lost every edge at slow_cold. The reset PMOS that returns c[i] to vcas has its source at about 1.13 V and its well at VDD, so at that corner its gate drive is barely above its threshold, c[i] climbed at about 1 V/ns, and each unit started with its cascode half off. The reset PMOS is now 3 µm instead of 1 µm, and the same scratch run gives 10.98 ps there. `signoff sim signoff/mux4.toml mux4 --schematic` gives 3.68, 4.64, 2.68, 5.12 and 6.25 ps at tt, slow, fast, slow_cold and fast_hot.
 
 mux4 skew at the slow corners on the drawn block
-   On the layout with the 3 µm reset PMOS, `signoff run -j 3 signoff/mux4.toml` (extracted) gave 2.96, 31.94, 5.37, 17.18 and 5.85 ps at tt, slow, fast, slow_cold and fast_hot, with 2 failures at slow, and its wiring was still about 80 % of the first layout's. With that wiring on the schematic (scratch runs) no output ratio brought slow and tt within 15 ps of each other's sign. The restoring stage now runs at more current with a wider preamplifier load: input pair 1 µm, diodes 3 µm, cross-coupled pair 0.9 µm, tail 18 µm, bleeds 3 µm, mirror copies 3 µm and 1.5 µm, push 6 µm, pull 3 µm, inverters 6 µm and 3 µm, and output PMOS 10.9 µm. The scratch runs with 80 % of the first layout's wiring give 7.31, 12.02, 7.51, 8.26 and 5.91 ps, and `signoff sim signoff/mux4.toml mux4 --schematic` gives 7.50, 2.17, 7.04, 8.66 and 8.40 ps, so the 15 ps row holds and the 5 ps design target is missed at tt and fast. mux4 draws 0.92 mA at tt instead of 0.74 mA.
+   On the layout with the 3 µm reset PMOS, `signoff run -j 3 signoff/mux4.toml` (extracted) gave 2.96, 31.94, 5.37, 17.18 and 5.85 ps at tt, slow, fast, slow_cold and fast_hot, with 2 failures at slow, and its wiring was still about 80 % of the first layout's. With that wiring on the schematic (scratch runs), more current in the preamplifier, mirrors and inverters alone fixed slow but left slow_cold at 39 to 46 ps, where the preamplifier's outputs sat near its tail node. The restoring stage now runs at more current with a wider preamplifier load: input pair 1 µm, diodes 3 µm, cross-coupled pair 0.9 µm, tail 18 µm, bleeds 3 µm, mirror copies 3 µm and 1.5 µm, push 6 µm, pull 3 µm, inverters 6 µm and 3 µm, and output PMOS 10.9 µm. The scratch runs with 80 % of the first layout's wiring give 7.31, 12.02, 7.51, 8.26 and 5.91 ps, and `signoff sim signoff/mux4.toml mux4 --schematic` gives 7.50, 2.17, 7.04, 8.66 and 8.40 ps, so the 15 ps row holds and the 5 ps design target is missed at tt and fast. mux4 draws 0.92 mA at tt instead of 0.74 mA.
