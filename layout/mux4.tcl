@@ -327,21 +327,21 @@ proc half_devices {h} {
     device RL$h res 0.69 6 [list $x vdd]
 
     # Restoring stage: input device with its diode, cross-coupled and bleed loads, mirror, amplifier
-    device MAI$h nfet_01v8 2 0.15 [list at $a $x]
-    device MBL$h nfet_01v8 2 0.5 [list vss $a vtail]
-    device MAL$h pfet_01v8 2 0.15 [list vdd $a $a]
-    device MAX$h pfet_01v8 0.6 0.15 [list vdd $a $abar]
-    device MM$h pfet_01v8 2 0.15 [list vdd $n $a]
-    device MND$h nfet_01v8 1 0.15 [list vss $n $n]
-    device MOP$h pfet_01v8 4 0.15 [list vdd $o $abar]
-    device MON$h nfet_01v8 2 0.15 [list vss $o $n]
+    device MAI$h nfet_01v8 1 0.15 [list at $a $x]
+    device MBL$h nfet_01v8 3 0.5 [list vss $a vtail]
+    device MAL$h pfet_01v8 3 0.15 [list vdd $a $a]
+    device MAX$h pfet_01v8 0.9 0.15 [list vdd $a $abar]
+    device MM$h pfet_01v8 3 0.15 [list vdd $n $a]
+    device MND$h nfet_01v8 1.5 0.15 [list vss $n $n]
+    device MOP$h pfet_01v8 6 0.15 [list vdd $o $abar]
+    device MON$h nfet_01v8 3 0.15 [list vss $o $n]
 
     # Inverter, latch half, output
-    device MIP$h pfet_01v8 4 0.15 [list vdd $y $o]
-    device MIN$h nfet_01v8 2 0.15 [list vss $y $o]
+    device MIP$h pfet_01v8 6 0.15 [list vdd $y $o]
+    device MIN$h nfet_01v8 3 0.15 [list vss $y $o]
     device MKP$h pfet_01v8 2 0.15 [list vdd $y $ybar]
     device MKN$h nfet_01v8 1.4 0.15 [list vss $y $ybar]
-    device MSP$h pfet_01v8 10.25 0.15 [list vdd $out $y]
+    device MSP$h pfet_01v8 10.9 0.15 [list vdd $out $y]
     device MSN$h nfet_01v8 4.5 0.15 [list vss $out $y]
 }
 
@@ -360,7 +360,7 @@ proc axis_devices {} {
         device MRN$i nfet_01v8 1 0.15 [list vss c$i $next]
         device MRP$i pfet_01v8 3 0.15 [list vcas c$i $next]
     }
-    device MAT nfet_01v8 12 0.5 {vss at vtail}
+    device MAT nfet_01v8 18 0.5 {vss at vtail}
 }
 
 # Placed centre and left ring edge of a device
@@ -440,7 +440,11 @@ if {[catch {
     set unitx [expr {$x - $pairleft + [lindex $cell($stack,ring) 0]}]
     set first [list MAI 0.5 MBL 1.0 MAL 0.5 MAX 0.5 MM 0.5 MOP 1.0 MND 0.5 MON 1.0 MIP 0.5 MKP 1.0 MKN 0.5 MIN 0.5]
     foreach h {T B} sign {1 -1} start [list $top $bottom] slots [list $slotsT $slotsB] {
-        set unitedge [expr {$start + $sign*[reach [dict keys [set list_$h]]]}]
+        # Both first rows share one edge, far enough out for the units and for the core's tracks
+        set items {}
+        foreach {name gap} $first {lappend items $name$h $gap}
+        set core [expr {[u 0.45] + [llength [lindex $slots 3]]*[u 0.42]}]
+        set unitedge [expr {$sign*max($sign*$start + [reach [dict keys [set list_$h]]], $core + [reach [lmap {n g} [lrange $items 2 end] {set n}]])}]
         lassign [row $unitedge $sign $unitx middle$h axis$h [set list_$h]] dummy x
 
         # Second row: bias PMOS at the left end, loads beside the summing node
@@ -453,9 +457,6 @@ if {[catch {
 
         # Restoring stage's first row on the units' edge, its gates in the core, except the input
         # device, turned to take xs from the middle channel and give at and da to the core
-        set input [lindex $devices(MAI$h) 0]
-        set items {}
-        foreach {name gap} $first {lappend items $name$h $gap}
         set core [expr {$unitedge - $sign*[reach [lmap {n g} [lrange $items 2 end] {set n}]]}]
         lassign [row $core [expr {-$sign}] $blockx core$h middle$h [list MAI$h 0.5]] dummy x
         lassign [row $unitedge $sign $x middle$h core$h [lrange $items 2 end]] far x
