@@ -188,3 +188,6 @@ mux4 cascode gates late at ss, 1.71 V and -20 °C
 
 mux4 skew at the slow corners on the drawn block
    On the layout with the 3 µm reset PMOS, `signoff run -j 3 signoff/mux4.toml` (extracted) gave 2.96, 31.94, 5.37, 17.18 and 5.85 ps at tt, slow, fast, slow_cold and fast_hot, with 2 failures at slow, and its wiring was still about 80 % of the first layout's. With that wiring on the schematic (scratch runs), more current in the preamplifier, mirrors and inverters alone fixed slow but left slow_cold at 39 to 46 ps, where the preamplifier's outputs sat near its tail node. The restoring stage now runs at more current with a wider preamplifier load: input pair 1 µm, diodes 3 µm, cross-coupled pair 0.9 µm, tail 18 µm, bleeds 3 µm, mirror copies 3 µm and 1.5 µm, push 6 µm, pull 3 µm, inverters 6 µm and 3 µm, and output PMOS 10.9 µm. The scratch runs with 80 % of the first layout's wiring give 7.31, 12.02, 7.51, 8.26 and 5.91 ps, and `signoff sim signoff/mux4.toml mux4 --schematic` gives 7.50, 2.17, 7.04, 8.66 and 8.40 ps, so the 15 ps row holds and the 5 ps design target is missed at tt and fast. mux4 draws 0.92 mA at tt instead of 0.74 mA.
+
+Late mux4 edges after long runs at the slow corner
+   On the drawn mux4 (`signoff run -j 3 signoff/mux4.toml`, extracted) an edge that follows a run of four or more like bits arrives up to 124 ps later than one after a single bit at slow (latency 599 to 723 ps), and the skew bench counts one bit whose level is 1.526 V at the start of its window against 1.539 V. Bleeds of 5 µm in place of 3 µm, in a scratch run with 90 % of the first layout's wiring on the schematic, cut the spread from 107 to 95 ps but raised the skew at slow_cold to 23.45 ps, so that change was not kept. This miss is open.
