@@ -389,7 +389,7 @@ proc half_slots {h} {
     set top [list vss vdd vbp vtail $out]
 
     # Restoring stage: gates, the input devices' drains and the tail in the core between the halves
-    set core [list at $a vtail $abar $o vss $n $ybar]
+    set core [list at $a vtail $abar $y vss $n $ybar vdd]
     list $axis $middle $top $core
 }
 
@@ -444,7 +444,8 @@ if {[catch {
         set items {}
         foreach {name gap} $first {lappend items $name$h $gap}
         set core [expr {[u 0.45] + [llength [lindex $slots 3]]*[u 0.42]}]
-        set unitedge [expr {$sign*max($sign*$start + [reach [dict keys [set list_$h]]], $core + [reach [lmap {n g} [lrange $items 2 end] {set n}]])}]
+        set upright [lmap {n g} $items {if {$n in [list MAI$h MIP$h MIN$h]} continue; set n}]
+        set unitedge [expr {$sign*max($sign*$start + [reach [dict keys [set list_$h]]], $core + [reach $upright])}]
         lassign [row $unitedge $sign $unitx middle$h axis$h [set list_$h]] dummy x
 
         # Second row: bias PMOS at the left end, loads beside the summing node
@@ -456,10 +457,17 @@ if {[catch {
         set blockx [expr {$x + [u 6.0]}]
 
         # Restoring stage's first row on the units' edge, its gates in the core, except the input
-        # device, turned to take xs from the middle channel and give at and da to the core
-        set core [expr {$unitedge - $sign*[reach [lmap {n g} [lrange $items 2 end] {set n}]]}]
-        lassign [row $core [expr {-$sign}] $blockx core$h middle$h [list MAI$h 0.5]] dummy x
-        lassign [row $unitedge $sign $x middle$h core$h [lrange $items 2 end]] far x
+        # device and the inverter, turned to take xs and ot from the middle channel
+        set turned [list MAI$h MIP$h MIN$h]
+        set core [expr {$unitedge - $sign*[reach [lmap {n g} $items {if {$n in $turned} continue; set n}]]}]
+        set x $blockx
+        foreach {name gap} $items {
+            if {$name in $turned} {
+                set x [lindex [row $core [expr {-$sign}] $x core$h middle$h [list $name $gap]] 1]
+            } else {
+                set x [lindex [row $unitedge $sign $x middle$h core$h [list $name $gap]] 1]
+            }
+        }
         channel core$h $core [expr {-$sign}] [lindex $slots 3]
 
         # Outputs beyond the middle channel, each with its gate on the channel's edge; their drains
@@ -496,12 +504,11 @@ if {[catch {
         lassign [half_names $h] x a abar n o y
         riser $a [expr {[xof MAX$h] + $side*[u 0.6]}] [list middle$h core$h core$other]
         riser $n [expr {[xof MND$h] + [u 0.7]}] [list middle$h core$h]
-        riser $o [expr {[xof MON$h] + [u 0.7]}] [list middle$h core$h]
-        riser $y [expr {[xof MKN$h] + $side*[u 0.7]}] [list middle$h core$other]
+        riser $y [expr {[xof MKN$h] + $side*[u 0.7]}] [list middle$h core$h core$other]
     }
     riser at [expr {[xof MAT] - [u 1.4]}] {coreT coreB}
     riser vtail [expr {[left MAIT] - [u 0.8]}] {topT coreT coreB topB}
-    riser vdd [expr {[left MAIT] - [u 1.5]}] {topT middleT middleB topB}
+    riser vdd [expr {[left MAIT] - [u 1.5]}] {topT middleT coreT coreB middleB topB}
     riser vss [expr {[left MAIT] - [u 2.2]}] {topT middleT coreT coreB middleB topB}
     riser vbp [expr {[xof MBN] + [u 0.6]}] {topT middleT axisT topB}
     riser vtail [expr {[xof MTN] + [u 0.7]}] {topT middleT axisT axisB}
