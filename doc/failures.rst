@@ -191,3 +191,6 @@ mux4 skew at the slow corners on the drawn block
 
 Late mux4 edges after long runs at the slow corner
    On the drawn mux4 (`signoff run -j 3 signoff/mux4.toml`, extracted) an edge that follows a run of four or more like bits arrives up to 124 ps later than one after a single bit at slow (latency 599 to 723 ps), and the skew bench counts one bit whose level is 1.526 V at the start of its window against 1.539 V. Bleeds of 5 µm in place of 3 µm, in a scratch run with 90 % of the first layout's wiring on the schematic, cut the spread from 107 to 95 ps but raised the skew at slow_cold to 23.45 ps, so that change was not kept. This miss is open.
+
+FFE-off bit error in the lane with the new mux4
+   The lane bench at tt (`python3 benches/lane.py` with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_TEMP pointing at a folder of its own and at every leaf's netlist) gave, with the new mux4 as a schematic, 0 errors in 127 bits in 8-tap mode (eye 208.9 mV by 0.64 UI, pad skew 7.68 ps, 25.63 pJ/bit) but 1 error in 127 bits with the FFE off (eye 23.3 mV by 0 UI). With the extracted mux4 of the drawn layout it gave 0 errors and 207.2 mV by 0.67 UI in 8-tap mode, 1 error with the FFE off (eye -15.3 mV), pad skew 11.03 ps and 25.66 pJ/bit. The static gate had given 0 errors with a 59.9 mV FFE-off eye. The likely cause is mux4's data-dependent latency: an edge after a run of like bits leaves up to 48 ps later than one after a single bit at slow on the schematic (mux4_tb) and up to 124 ps later on the drawn block, and with the FFE off all four streams switch together after long runs. It is most probably the idle preamplifier diode, which settles slowly on its bleed current. This miss is open.
