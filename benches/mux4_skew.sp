@@ -251,6 +251,12 @@ end
 if edge_missing > 0
   let skew_max = 1e-9
 end
+
+* spread of the latency over the data edges, failing when an edge is missing
+let spread = delay_max - delay_min
+if edge_missing > 0 or spread < 0
+  let spread = 1e-9
+end
 let latency = delay_sum / skew_found
 
 * check levels over each bit's output window, a bit after a like bit from the previous crossing on
@@ -324,6 +330,8 @@ let value = 1e12 * delay_min
 echo "delay_min_ps = $&value"
 let value = 1e12 * delay_max
 echo "delay_max_ps = $&value"
+let value = 1e12 * spread
+echo "spread_ps = $&value"
 let value = -1e3 * mux_current
 echo "current_ma = $&value"
 echo "failures = $&failures"
