@@ -29,8 +29,10 @@ T {reset path: c[i] drives unit i of both halves, whose timing is identical by c
 T {restoring stage: s and sb switch together on the sign of xs - xsb} 1900 -800 0 0 0.4 0.4 {}
 T {Both summing nodes sit near VDD, so an NMOS pair with wide diode loads takes them, and its cross-coupled
 pair is a third of the diode, which gives gain without hysteresis. Two crosswise current mirrors in
-place of two mirror-load amplifiers make ot and ob rail to rail with one stage less at the same
-current, and the bleeds keep the idle diode on so that both mirrors answer both edges alike.
+place of two mirror-load amplifiers drive ot and ob with one stage less at the same current, and
+the bleeds keep the idle diode on so that both mirrors answer both edges alike. A kit resistor from
+each inverter's output back to its input bounds the swing of ot and ob around the inverter's
+threshold, so they settle within a bit and an edge after a long run of like bits is not late.
 The latch of inverters makes yt and yb cross together, and the ratio of the output inverters
 centres the s/sb skew between the slow and fast corners.} 1900 -740 0 0 0.25 0.25 {}
 T {bias: a replica unit under a kit resistor sets vcas, so the unit current is about (VDD - Vgs)/R
@@ -1062,6 +1064,16 @@ C {devices/lab_pin.sym} 3920 -270 0 1 {name=l216 lab=yt}
 C {devices/lab_pin.sym} 3920 -210 0 1 {name=l217 lab=vss}
 C {devices/lab_pin.sym} 3920 -240 0 1 {name=l218 lab=vss}
 T {W 3: inverter into the output stage} 3880 -204 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 4100 -300 0 0 {name=RFT
+W=0.35
+L=5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 4100 -330 0 1 {name=l290 lab=ot}
+C {devices/lab_pin.sym} 4100 -270 0 1 {name=l291 lab=yt}
+C {devices/lab_pin.sym} 4080 -300 0 0 {name=l292 lab=vss}
+T {W 0.35 L 5: feedback across the inverter, bounds the swing of ot so it settles within a bit} 4080 -264 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3900 940 2 1 {name=MIPB
 L=0.15
 W=6
@@ -1100,6 +1112,16 @@ C {devices/lab_pin.sym} 3920 830 0 1 {name=l224 lab=yb}
 C {devices/lab_pin.sym} 3920 770 0 1 {name=l225 lab=vss}
 C {devices/lab_pin.sym} 3920 800 0 1 {name=l226 lab=vss}
 T {W 3: inverter, as yt} 3880 836 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 4100 880 0 0 {name=RFB
+W=0.35
+L=5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 4100 850 0 1 {name=l293 lab=ob}
+C {devices/lab_pin.sym} 4100 910 0 1 {name=l294 lab=yb}
+C {devices/lab_pin.sym} 4080 880 0 0 {name=l295 lab=vss}
+T {W 0.35 L 5: feedback across the inverter, as RFT} 4080 916 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4300 -100 0 0 {name=MKPT
 L=0.15
 W=2
