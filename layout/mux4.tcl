@@ -343,6 +343,9 @@ proc half_devices {h} {
     device MKN$h nfet_01v8 1.4 0.15 [list vss $y $ybar]
     device MSP$h pfet_01v8 10.9 0.15 [list vdd $out $y]
     device MSN$h nfet_01v8 4.5 0.15 [list vss $out $y]
+
+    # Feedback across the inverter
+    device RF$h res 0.35 5 [list $o $y]
 }
 
 # Axis devices: bias, reset inverters, input pair tail
@@ -438,13 +441,14 @@ if {[catch {
     # in a block of its own right of the loads, its first rows facing each other across the core
     # so that the nets that cross between the halves stay short
     set unitx [expr {$x - $pairleft + [lindex $cell($stack,ring) 0]}]
-    set first [list MAI 0.5 MBL 1.0 MAL 0.5 MAX 0.5 MM 0.5 MOP 1.0 MND 0.5 MON 1.0 MIP 0.5 MKP 1.0 MKN 0.5 MIN 0.5]
+    set first [list MAI 0.5 MBL 1.0 MAL 0.5 MAX 0.5 MM 0.5 MOP 1.0 MND 0.5 MON 0.5 RF 1.0 MIP 0.5 MKP 1.0 MKN 0.5 MIN 0.5]
     foreach h {T B} sign {1 -1} start [list $top $bottom] slots [list $slotsT $slotsB] {
         # Both first rows share one edge, far enough out for the units and for the core's tracks
         set items {}
         foreach {name gap} $first {lappend items $name$h $gap}
         set core [expr {[u 0.45] + [llength [lindex $slots 3]]*[u 0.42]}]
-        set upright [lmap {n g} $items {if {$n in [list MAI$h MIP$h MIN$h]} continue; set n}]
+        # (the feedback resistor may reach into the core beside the tracks, so it sets no edge)
+        set upright [lmap {n g} $items {if {$n in [list MAI$h MIP$h MIN$h RF$h]} continue; set n}]
         set unitedge [expr {$sign*max($sign*$start + [reach [dict keys [set list_$h]]], $core + [reach $upright])}]
         lassign [row $unitedge $sign $unitx middle$h axis$h [set list_$h]] dummy x
 
@@ -459,7 +463,7 @@ if {[catch {
         # Restoring stage's first row on the units' edge, its gates in the core, except the input
         # device and the inverter, turned to take xs and ot from the middle channel
         set turned [list MAI$h MIP$h MIN$h]
-        set core [expr {$unitedge - $sign*[reach [lmap {n g} $items {if {$n in $turned} continue; set n}]]}]
+        set core [expr {$unitedge - $sign*[reach $upright]}]
         set x $blockx
         foreach {name gap} $items {
             if {$name in $turned} {
