@@ -66,7 +66,7 @@ The plan of the lane was reviewed before design work by reviewers who had no par
      - mux4 is a static NAND2-NAND4 gate, not the NAND-and-cascode multiplexer with its reset path. It has no summing node, current-source load or reset device.
      - serious
      - mux4 is rebuilt in the plan's NAND-and-cascode topology before it is drawn.
-     - Open. The new mux4 comes with its layout, judged by the drawn block's locked row skew at five corners and by every lane row.
+     - Closed in the design, open in the lane. mux4 is now four NAND-type units a half, each a pulse, a data and a cascode NMOS into a summing node loaded by a PMOS source and a kit resistor, with a reset inverter from the next slot's pulse on each cascode gate and a differential restoring stage. ``signoff run signoff/mux4.toml`` judges the drawn block's skew at five corners on its extracted netlist (figures in the README). In the lane its data-dependent delay closes the FFE-off eye at typical and slow (listed in ``signoff/pending``).
    * - 12
      - Pad crossings of txp and txn are 38 to 42 ps apart at the slow corner, and the pad common mode moves by 0.2 V.
      - serious
@@ -76,12 +76,12 @@ The plan of the lane was reviewed before design work by reviewers who had no par
      - Adjacent pulses leave a 0.4 ps gap at ss, 1.71 V and −20 °C, and mux4's s to sb skew reaches 21 to 23 ps there.
      - serious
      - pulsegen is designed for 5 to 40 ps of overlap and mux4 for 15 ps of skew at the three corners and both crossings.
-     - Open. The drawn blocks' locked rows overlap and skew at five corners come with their layout.
+     - Closed. pulsegen now ends each pulse and starts the next on one rising edge of one phase; ``signoff run signoff/pulsegen.toml`` judges overlap at five corners and ``signoff run signoff/mux4.toml`` judges skew at five corners, both on the extracted netlists (figures in the README).
    * - 14
      - Low-Vt NMOS is used where the slot does not need it.
      - moderate
      - Regular Vt unless a bench fails without low Vt, with that run kept as a design failure note.
-     - Open, with the redesign and layout of mux4 and pulsegen.
+     - Closed. Every NMOS of mux4 and pulsegen is nfet_01v8, and both blocks' rows hold at five corners with it, so no low-Vt device and no note is kept.
    * - 15
      - stream.spice and lane.spice put no capacitance between blocks, so energy and skew are optimistic.
      - moderate
@@ -111,12 +111,12 @@ The plan of the lane was reviewed before design work by reviewers who had no par
      - The overlap row and the mux4 skew row conflict while a unit stops on its own pulse's falling edge.
      - serious
      - Each unit's reset is driven by the next slot's pulse, and mux4 is tested with pulses from pulsegen at the same corner.
-     - Open, with the new mux4 and its layout. ``benches/mux4_tb.sp`` already takes its pulses from pulsegen.
+     - Closed. Each unit's cascode gate is pulled low by the next slot's pulse, and ``benches/mux4_skew.sp`` takes its pulses from clkbuf and pulsegen at the same corner; skew and overlap hold together at five corners on the extracted netlists.
    * - 21
      - A single-ended restoring inverter can't hold 15 ps of s to sb skew over supply within the energy budget.
      - serious
      - A differential restoring stage switches s and sb together.
-     - Open, with the new mux4 and its layout.
+     - Closed for skew. A preamplifier on the two summing nodes drives crosswise mirrors and a latched inverter pair, so s and sb switch together; the drawn block's skew holds at five corners. Its data-dependent delay after long runs is open (``signoff/pending``).
    * - 22
      - The replica's energy was undercounted at four comparisons every 256 words.
      - serious
