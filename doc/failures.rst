@@ -196,4 +196,4 @@ FFE-off bit error in the lane with the new mux4
    The lane bench at tt (`python3 benches/lane.py` with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_TEMP pointing at a folder of its own and at every leaf's netlist) gave, with the new mux4 as a schematic, 0 errors in 127 bits in 8-tap mode (eye 208.9 mV by 0.64 UI, pad skew 7.68 ps, 25.63 pJ/bit) but 1 error in 127 bits with the FFE off (eye 23.3 mV by 0 UI). With the extracted mux4 of the drawn layout it gave 0 errors and 207.2 mV by 0.67 UI in 8-tap mode, 1 error with the FFE off (eye -15.3 mV), pad skew 11.03 ps and 25.66 pJ/bit. The static gate had given 0 errors with a 59.9 mV FFE-off eye. The likely cause is mux4's data-dependent latency: an edge after a run of like bits leaves up to 48 ps later than one after a single bit at slow on the schematic (mux4_tb) and up to 124 ps later on the drawn block, and with the FFE off all four streams switch together after long runs. It is most probably the idle preamplifier diode, which settles slowly on its bleed current. This miss is open.
 
 Late mux4 edges after long runs, and the feedback resistors
-   The skew bench now prints spread_ps, the latest minus the earliest latency from a pulse edge to the s/sb crossing over its data edges. Probing the schematic with the drawn block's extracted wiring capacitors at slow showed that nda never drops into subthreshold (it idles at 0.77 to 0.84 V, since the bleed keeps MMA on), so a standing current into nda was not the cure: a 1 µm by 0.5 µm PMOS on vbp into nda and ndb raised the spread from 131 to 147 ps and gave 7 failures. The memory sat in ot and ob, which at slow did not finish their rail-to-rail swing within a bit (1.2 V after one bit against 1.63 V after a long run), and to a lesser part in the idle diode's node, which creeps from 0.95 to 0.99 V over a run. Wider mirror outputs, a smaller cross-coupled pair, wider bleeds, a weaker latch, a resistor between ot and ob or between da and db each cut the spread at slow by at most a quarter, or broke slow_cold. A 0.35 µm by 5 µm kit resistor (about 5.9 kΩ at tt) from each inverter's output back to its input (yt to ot, yb to ob) holds ot and ob near the inverter's threshold, and `signoff run -j 3 --out build/mux4memory/run signoff/mux4.toml` on the drawn block (extracted) ends SIGNOFF PASS with spread 26.5, 45.0, 15.6, 25.0 and 39.1 ps and skew 10.89, 4.64, 5.07, 10.82 and 7.67 ps at tt, slow, fast, slow_cold and fast_hot (0 failures; before, spread was 39.5, 114.1, 22.5, 40.9 and 58.8 ps). mux4 draws 1.16 mA at tt instead of 0.93 mA. The 25 ps aim is still missed at tt, slow and fast_hot, where the idle diode's creep is what remains; the lane with this mux4 was not run here.
+   The skew bench now prints spread_ps, the latest minus the earliest latency from a pulse edge to the s/sb crossing over its data edges. Probing the schematic with the drawn block's extracted wiring capacitors at slow showed that nda never drops into subthreshold (it idles at 0.77 to 0.84 V, since the bleed keeps MMA on), so a standing current into nda was not the cure: a 1 µm by 0.5 µm PMOS on vbp into nda and ndb raised the spread from 131 to 147 ps and gave 7 failures. The memory sat in ot and ob, which at slow did not finish their rail-to-rail swing within a bit (1.2 V after one bit against 1.63 V after a long run), and to a lesser part in the idle diode's node, which creeps from 0.95 to 0.99 V over a run. Wider mirror outputs, a smaller cross-coupled pair, wider bleeds, a weaker latch, a resistor between ot and ob or between da and db each cut the spread at slow by at most a third, pushed the skew over 15 ps, or broke slow_cold. A 0.35 µm by 5 µm kit resistor (about 5.9 kΩ at tt) from each inverter's output back to its input (yt to ot, yb to ob) holds ot and ob near the inverter's threshold, and `signoff run -j 3 --out build/mux4memory/run signoff/mux4.toml` on the drawn block (extracted) ends SIGNOFF PASS with spread 26.5, 45.0, 15.6, 25.0 and 39.1 ps and skew 10.89, 4.64, 5.07, 10.82 and 7.67 ps at tt, slow, fast, slow_cold and fast_hot (0 failures; before, spread was 39.5, 114.1, 22.5, 40.9 and 58.8 ps). mux4 draws 1.16 mA at tt instead of 0.93 mA. The 25 ps aim is still missed at tt, slow and fast_hot, where the idle diode's creep is what remains; the lane with this mux4 was not run here.
