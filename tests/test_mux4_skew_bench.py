@@ -118,3 +118,17 @@ def test_missing_output_fails(tmp_path):
 def test_wrong_data_fails(tmp_path):
     figures = run(tmp_path, 400e-12, 6e-12, -2e-12, inverted=True)
     assert figures["failures"] > 0
+
+
+def test_spread_known(tmp_path):
+    figures = run(tmp_path, 400e-12, 6e-12, -2e-12)
+    assert figures["spread_ps"] == pytest.approx(4.0, abs=0.5)
+    figures = run(tmp_path, 400e-12, 3e-12, 3e-12, last_edge_extra=40e-12)
+    assert figures["spread_ps"] == pytest.approx(20.0, abs=0.5)
+    figures = run(tmp_path, 400e-12, 3e-12, 3e-12, last_edge_extra=-40e-12)
+    assert figures["spread_ps"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_spread_missing_fails(tmp_path):
+    figures = run(tmp_path, 400e-12, 6e-12, -2e-12, sb_stuck=True)
+    assert figures["spread_ps"] == pytest.approx(1000.0)
