@@ -66,7 +66,7 @@ The plan of the lane was reviewed before design work by reviewers who had no par
      - mux4 is a static NAND2-NAND4 gate, not the NAND-and-cascode multiplexer with its reset path. It has no summing node, current-source load or reset device.
      - serious
      - mux4 is rebuilt in the plan's NAND-and-cascode topology before it is drawn.
-     - Closed in the design, open in the lane. mux4 is now four NAND-type units a half, each a pulse, a data and a cascode NMOS into a summing node loaded by a PMOS source and a kit resistor, with a reset inverter from the next slot's pulse on each cascode gate and a differential restoring stage. ``signoff run signoff/mux4.toml`` judges the drawn block's skew at five corners on its extracted netlist (figures in the README). In the lane its data-dependent delay closes the FFE-off eye at typical and slow (listed in ``signoff/pending``).
+     - Closed in the design, open in the lane. mux4 is now four NAND-type units a half, each a pulse, a data and a cascode NMOS into a summing node loaded by a PMOS source and a kit resistor, with a reset inverter from the next slot's pulse on each cascode gate and a differential restoring stage. ``signoff run signoff/mux4.toml`` judges the drawn block's skew at five corners on its extracted netlist (figures in the README). In the lane its delay after long runs of equal bits still closes the FFE-off eye at slow (listed in ``signoff/pending``).
    * - 12
      - Pad crossings of txp and txn are 38 to 42 ps apart at the slow corner, and the pad common mode moves by 0.2 V.
      - serious
