@@ -18,18 +18,18 @@ Each stream takes bit k of the sixteen symbols of a word. The static AND-OR stag
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit 71a2394, whose `signoff run signoff/jurtex.toml` ended SIGNOFF OPEN with 20 of 24 rows met and the three planted faults caught. The four rows left are those of the logic's OpenROAD flow, which is not built yet. All figures are from the schematics with junction areas and estimated wire loads, because no block is drawn yet, so nothing here is extracted. The source column says whether a figure comes from the transistors (ngspice on the schematics), from the model (whose parameters come from block benches on the same schematics at the same corner) or from the logic in Icarus.
+Every figure below comes from one `.ci/run` in a clean clone of commit d89d3b3, whose `signoff run signoff/jurtex.toml` ended SIGNOFF OPEN with 19 of 24 rows met and the three planted faults caught. Five rows are open: the four of the logic's OpenROAD flow, which is not built yet, and prbs, whose FFE-off run at the slow corner has 3 errors in 127 bits (see below). mux4 and pulsegen are drawn, and their extracted netlists (capacitance only) stand in all four streams of the lane; every other block is a schematic with junction areas and estimated wire loads. The source column says whether a figure comes from the transistors (ngspice on those netlists), from the model (whose parameters come from block benches on the same netlists at the same corner) or from the logic in Icarus.
 
 | Row | Figure | Source | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|---|---|
-| prbs, prbs_tt | Bit errors in 127 bits, 8-tap and FFE off | transistors | 0 and 0 | 0 and 0 | 0 and 0 | 0 |
-| prbs_bits | Bits compared in each mode | transistors | 127 | 127 | 127 | ≥ 127 |
-| eye_height | Far-end eye height, 8-tap | transistors | 216.4 mVppd | 206.3 mVppd | 229.6 mVppd | ≥ 90 mVppd |
-| eye_width | Far-end eye width, 8-tap | transistors | 0.68 UI | 0.71 UI | 0.75 UI | ≥ 0.55 UI |
-| swing_ffe_off | Far-end swing, FFE off | transistors | 1.239 Vppd | 1.158 Vppd | 1.304 Vppd | ≥ 0.9 Vppd |
-| pad_skew | txp against txn crossing at the pads, worst edge | transistors | 4.29 ps | 7.40 ps | 6.03 ps | ≤ 15 ps |
-| energy | Energy per bit, 8-tap, with the replica's share | transistors | 23.88 pJ/bit | 22.58 pJ/bit | 25.41 pJ/bit | ≤ 30 pJ/bit at typical |
-| model_agreement | Eye height, model against transistors on the same bits | model and transistors | 0.69 % | 0.00 % | 0.14 % | ≤ 20 % |
+| prbs, prbs_tt | Bit errors in 127 bits, 8-tap and FFE off | transistors, drawn mux4 and pulsegen | 0 and 0 | 0 and 3 (missed) | 0 and 0 | 0 |
+| prbs_bits | Bits compared in each mode | transistors, drawn mux4 and pulsegen | 127 | 127 | 127 | ≥ 127 |
+| eye_height | Far-end eye height, 8-tap | transistors, drawn mux4 and pulsegen | 210.1 mVppd | 190.9 mVppd | 223.1 mVppd | ≥ 90 mVppd |
+| eye_width | Far-end eye width, 8-tap | transistors, drawn mux4 and pulsegen | 0.68 UI | 0.66 UI | 0.68 UI | ≥ 0.55 UI |
+| swing_ffe_off | Far-end swing, FFE off | transistors, drawn mux4 and pulsegen | 1.268 Vppd | 1.208 Vppd | 1.323 Vppd | ≥ 0.9 Vppd |
+| pad_skew | txp against txn crossing at the pads, worst edge | transistors, drawn mux4 and pulsegen | 13.68 ps | 12.77 ps | 10.75 ps | ≤ 15 ps |
+| energy | Energy per bit, 8-tap, with the replica's share | transistors, drawn mux4 and pulsegen | 27.22 pJ/bit | 24.93 pJ/bit | 29.97 pJ/bit | ≤ 30 pJ/bit at typical |
+| model_agreement | Eye height, model against transistors on the same bits | model and transistors | 3.03 % | 7.46 % | 2.65 % | ≤ 20 % |
 | impedance | Output resistance after calibration, both sides and directions, −20 °C and 105 °C | transistors | 48.87 to 51.40 Ω | 49.45 to 50.81 Ω | 48.97 to 50.29 Ω | 45 to 55 Ω |
 | impedance_mismatch | The same over 8 mismatch samples at each temperature | transistors | 48.86 to 51.41 Ω | | | 45 to 55 Ω |
 | inl | DAC level INL, 10 mismatch samples | transistors | | 0.0044 LSB | | ≤ 0.5 LSB |
@@ -40,28 +40,51 @@ Every figure below comes from one `.ci/run` in a clean clone of commit 71a2394, 
 | logic_bench, logic_cases | Failures in the cases of the logic bench | logic | 0 in 12 | | | 0 in ≥ 7 |
 | reset_unknowns | Output bits unknown after reset | logic | 0 | | | 0 |
 
+The one miss: with the FFE off, all four streams carry long runs of equal bits, and the drawn mux4's s/sb crossing comes later after a long run than after a short one (its bench's delay spread, 45 ps at slow). Over the unequalised 14 dB channel the FFE-off eye is small to begin with (27.0 mV at typical, 56.1 mV at fast), and at slow that spread closes it (−22.6 mV, 3 errors). The 8-tap eye holds at every corner. Three attempts are recorded in `signoff/pending` and `doc/failures.rst`; with the schematic of mux4's first sizes the slow FFE-off run had 0 errors.
+
 The lane bench first runs the model's block benches at its corner and lets the logic lock on the model. It then simulates the whole lane on transistors with the codes that the logic found (7 and 7 at typical, 13 and 13 at slow, 2 and 1 at fast) and with the logic's own sym stream for PRBS7, in 8-tap and FFE-off modes. Each mode sends 208 bits and compares the 127 bits after a 64-bit pre-roll at the far end of the 14 dB channel. Both codes move by one LSB at a word boundary during the 8-tap run. A run of 208 bits is far too short to show a low error rate, and ngspice's devices carry no noise in a transient, so the zero error counts say only that these 127 bits arrived intact.
 
-The energy counts every block of the lane from its own supply, with the driver's current into the far-end terminations, and adds the replica's duty-averaged share of 1.01 pJ/bit at typical (0.91 at slow and 1.12 at fast). FFE off takes 18.3 pJ/bit at typical. The lane cost 2.9 ngspice CPU s per simulated bit in the 8-tap run at typical and 3.4 s at fast.
+The energy counts every block of the lane from its own supply, with the driver's current into the far-end terminations, and adds the replica's duty-averaged share of 1.01 pJ/bit at typical (0.91 at slow and 1.12 at fast). FFE off takes 21.6 pJ/bit at typical. The lane cost 2.5 ngspice CPU s per simulated bit in the 8-tap run at typical and 3.0 s at fast.
 
 The ramp runs 1 ms from −20 °C and 1.71 V to 105 °C and 1.89 V at the corner's process, with the logic tracking on the model and PRBS31 through the 8-tap FFE. Its zero error count and its bit error rate estimate (1e-294 at typical) rest on the model's assumed noise and jitter, given under "Model", and on edges, slot timing and comparator offset held at the corner's values. The estimate says only that the eye is far wider than that noise and jitter can close.
 
-The whole CI run took 1,587 s on 8 cores, with the sign-off capped at four jobs for memory.
+The whole CI run took 1,623 s on 8 cores, with the sign-off capped at four jobs for memory.
 
 ![Far-end eye at the typical corner](doc/eye_tt.png)
 
-The eye plot comes from `make lane`, a run of the same bench at the typical corner on the same commit, which printed the same eye height, width, energy and pad skew.
+The eye plot comes from `make lane` on commit 743cb5a, before mux4 was redesigned and drawn (eye 216.4 mV by 0.68 UI then, all schematics). It has not been redrawn since: `make lane` simulates the schematics, and the figures above come from the extracted mux4 and pulsegen.
+
+## Drawn blocks
+
+mux4 and pulsegen are drawn in Magic, each by one short script that places the kit's devices with Magic's own generators and draws every wire and via itself: `layout/mux4.tcl` and `layout/pulsegen.tcl`, run by `make layout`. Each block ties its own wells and substrate inside, labels its ports on metal in the top cell, and is signed off alone by its own configuration, `signoff/mux4.toml` and `signoff/pulsegen.toml`: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and its locked row at five corners on its extracted netlist (capacitance only). The same extracted netlists stand in all four streams of the lane. The wire loads between blocks in `spice/stream.spice` stay estimates, since the streams themselves are not drawn.
+
+mux4 is the NAND-and-cascode multiplexer of the source paper ("Parallel Configurable FFE High-Speed SerDes Transmitter Design", section 2.3), with pulsegen's slot pulses in place of its two clocks. Each half (s and sb) has four units of a pulse, a data and a cascode NMOS into one summing node, loaded by a PMOS current source and a kit resistor. A unit starts on its own pulse's rising edge; a reset inverter from the next slot's pulse pulls its cascode gate low, so the hand-over happens on one edge. A preamplifier on the two summing nodes drives crosswise current mirrors and a pair of inverters with a latch between them, so s and sb switch together. Every bias comes from a reference resistor into a replica unit inside the cell. pulsegen makes each pulse from its own phase and a local inverter of the next phase, so one rising edge of one clock net ends a pulse and starts the next. Both blocks use regular-Vt NMOS throughout.
+
+The table comes from the same CI run of commit d89d3b3: `signoff run signoff/mux4.toml` and `signoff run signoff/pulsegen.toml` both ended SIGNOFF PASS (DRC in both decks, LVS, and the row at five corners on the extracted netlist), and the layout fault was caught by LVS.
+
+| Block | Drawn size | Area | Devices | Row | tt | slow | fast | slow and cold | fast and hot | Limit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| mux4 | 84.69 × 60.14 µm | 5,093.6 µm² | 70 MOS, 5 res_high_po | skew, s against sb at half supply, worst edge | 10.89 ps | 4.64 ps | 5.07 ps | 10.82 ps | 7.67 ps | ≤ 15 ps |
+| pulsegen | 39.37 × 23.53 µm | 926.4 µm² | 32 MOS | overlap of each pulse with the next, over two periods, least to greatest | 19.0 to 21.5 ps | 19.8 to 23.0 ps | 17.8 to 19.8 ps | 22.3 to 25.3 ps | 20.6 to 23.0 ps | 5 to 40 ps |
+
+The mux4 bench also prints figures that no row judges: its delay spread (latest less earliest s/sb crossing after its pulse over 48 bits) is 26.5, 45.0, 15.6, 25.0 and 39.1 ps at those five corners, and mux4 draws 1.16 mA at typical (0.93 at slow, 1.48 at fast). Its design target of 5 ps of skew at typical, slow and fast is missed at typical (10.89 ps). Slow and cold means ss, 1.71 V and −20 °C with high passives; fast and hot means ff, 1.71 V and 105 °C with low passives.
+
+![mux4 layout](doc/mux4_layout.png)
+
+![pulsegen layout](doc/pulsegen_layout.png)
+
+The pictures are drawn by `make doc/mux4_layout.png doc/pulsegen_layout.png` with KLayout from the GDS that the scripts write.
 
 ## Getting started
 
-You need the SKY130 PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Icarus Verilog, Verilator, Yosys, GNU make, Python 3.11 with NumPy, and `signoff`, the project's sign-off tool, which the project needs for its sign-off. Two commands do the rest on a fresh machine:
+You need the SKY130 PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Verilator, Yosys, GNU make, Python 3.11 with NumPy, and `signoff`, the project's sign-off tool, which the project needs for its sign-off. Two commands do the rest on a fresh machine:
 
 ```
 python3 -m pip install pytest matplotlib cocotb==2.1.0 && make test   # builds the netlists and the channel, then runs the tests
 make lane                                              # the transistor lane at the typical corner, writes doc/eye_tt.png
 ```
 
-`make rtl` lints the logic, `make logic` runs the logic bench, `make model` runs the model bench at one corner, `make blocks` runs every block testbench at the typical, slow and fast corners and fails on any failure it prints, `make crossings` runs them at the crossed corners of process, supply, temperature and passives, `make driver-codes` writes the driver code table, and `make signoff` runs the sign-off. `.ci/run` installs the packages, builds from source, runs the tests and then `signoff run` on each configuration in `signoff/`.
+`make layout` draws mux4 and pulsegen in Magic from their scripts in `layout/` (it is part of `make all`), `make rtl` lints the logic, `make logic` runs the logic bench, `make model` runs the model bench at one corner, `make blocks` runs every block testbench at the typical, slow and fast corners and fails on any failure it prints, `make crossings` runs them at the crossed corners of process, supply, temperature and passives, `make driver-codes` writes the driver code table, and `make signoff` runs the sign-off. `.ci/run` installs the packages, builds from source, runs the tests and then `signoff run` on each configuration in `signoff/`.
 
 ## Driver codes
 
@@ -121,7 +144,7 @@ Besides the three corners of the sign-off, you can run every block testbench at 
 | replica | leg A against 50 Ω at every code, half units, sense settling | | | | | pass at all four |
 | comparator | offset, and delay at 2 mV | 1.40 mV, 2.43 ns | 1.11 mV, 1.50 ns | 0.99 mV, 1.82 ns | 1.25 mV, 2.27 ns | pass |
 
-One miss remains. The predriver's design target of 8 ps between the txp and txn paths is missed by 0.07 ps when slow and cold, where the lane's own pad skew row allows 15 ps. `make crossings` therefore exits with an error. mux4 is replaced by the NAND-and-cascode multiplexer with its layout, and its locked rows then judge it at slow and cold and at fast and hot.
+One miss remains. The predriver's design target of 8 ps between the txp and txn paths is missed by 0.07 ps when slow and cold, where the lane's own pad skew row allows 15 ps. `make crossings` therefore exits with an error. The mux4 and pulsegen lines of the table are the blocks before their redesign; the drawn blocks are judged at slow and cold and at fast and hot by their own sign-off (see "Drawn blocks"). `make crossings` has not been run since.
 
 ## Register map
 
@@ -150,7 +173,7 @@ The plot is written by `python3 -m jurtex.channel plot doc/channel_loss.png` fro
 
 ## Sign-off
 
-`signoff run signoff/jurtex.toml` runs the lane, model and driver benches at the typical, slow and fast corners of the specification (the driver bench also at −20 °C and 105 °C and with mismatch samples), the logic bench and the reset test once, and the three planted faults, and holds each figure to its limit. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and that list is printed by CI. The limits come from the locked file `signoff/jurtex.limits.toml`, which is never edited.
+`signoff run signoff/jurtex.toml` runs the lane, model and driver benches at the typical, slow and fast corners of the specification (the driver bench also at −20 °C and 105 °C and with mismatch samples), the logic bench and the reset test once, and the three planted faults, and holds each figure to its limit. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and that list is printed by CI. The limits come from the locked file `signoff/jurtex.limits.toml`, which is never edited. `signoff run signoff/mux4.toml` and `signoff run signoff/pulsegen.toml` sign off the two drawn blocks alone, each with DRC, LVS and its locked row at five corners from its own locked limits file; the mux4 configuration also holds the layout fault, a missing via on the complement summing node that LVS must catch.
 
 ## Layout of the repository
 
@@ -159,6 +182,7 @@ The plot is written by `python3 -m jurtex.channel plot doc/channel_loss.png` fro
 | `rtl/` | the logic in SystemVerilog, one module a file |
 | `tb/` | the logic's testbenches and cocotb cases |
 | `xschem/` | leaf cells as xschem schematics, one block a file |
+| `layout/` | Magic scripts that draw mux4 and pulsegen, and the script that draws their pictures |
 | `spice/` | the stream and the lane, hand-written SPICE around the leaf cells |
 | `benches/` | block testbenches (plain ngspice decks) and the command benches of the sign-off: lane, model, driver, logic and reset |
 | `model/jurtex/` | the Python package: PRBS, the FFE reference, the channel, the model and its block benches, the replica model, raw-file reading and the measurements |
