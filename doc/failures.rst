@@ -197,3 +197,6 @@ FFE-off bit error in the lane with the new mux4
 
 Late mux4 edges after long runs, and the feedback resistors
    The skew bench now prints spread_ps, the latest minus the earliest latency from a pulse edge to the s/sb crossing over its data edges. Probing the schematic with the drawn block's extracted wiring capacitors at slow showed that nda never drops into subthreshold (it idles at 0.77 to 0.84 V, since the bleed keeps MMA on), so a standing current into nda was not the cure: a 1 µm by 0.5 µm PMOS on vbp into nda and ndb raised the spread from 131 to 147 ps and gave 7 failures. The memory sat in ot and ob, which at slow did not finish their rail-to-rail swing within a bit (1.2 V after one bit against 1.63 V after a long run), and to a lesser part in the idle diode's node, which creeps from 0.95 to 0.99 V over a run. Wider mirror outputs, a smaller cross-coupled pair, wider bleeds, a weaker latch, a resistor between ot and ob or between da and db each cut the spread at slow by at most a third, pushed the skew over 15 ps, or broke slow_cold. A 0.35 µm by 5 µm kit resistor (about 5.9 kΩ at tt) from each inverter's output back to its input (yt to ot, yb to ob) holds ot and ob near the inverter's threshold, and `signoff run -j 3 --out build/mux4memory/run signoff/mux4.toml` on the drawn block (extracted) ends SIGNOFF PASS with spread 26.5, 45.0, 15.6, 25.0 and 39.1 ps and skew 10.89, 4.64, 5.07, 10.82 and 7.67 ps at tt, slow, fast, slow_cold and fast_hot (0 failures; before, spread was 39.5, 114.1, 22.5, 40.9 and 58.8 ps). mux4 draws 1.16 mA at tt instead of 0.93 mA. The 25 ps aim is still missed at tt, slow and fast_hot, where the idle diode's creep is what remains; the lane with this mux4 was not run here.
+
+FFE-off errors at slow in the lane on the drawn mux4
+   `signoff sim signoff/jurtex.toml lane` with the drawn mux4 and pulsegen extracted in all four streams: with the restoring stage resized for the drawn block (layout 0c5a025), FFE off had 2 errors in 127 bits at tt and 10 at slow, and the 8-tap eye at slow was 152.1 mV by 0.53 UI; with its inverters turned to shorten ot (850aefb), 1 at tt and 8 at slow, 159.2 mV by 0.53 UI. With the feedback resistors across the ot and ob inverters, the CI run of d89d3b3 gave 0 errors at tt and fast and 3 at slow (FFE-off eye 27.0, −22.6 and 56.1 mV), and the 8-tap eye at slow is back to 190.9 mV by 0.66 UI. The cause is mux4's delay after a long run of equal bits (45 ps of spread at slow in its bench), which the FFE-off stream, whose four streams carry the same bit, sees at every run. Open: the next step is a preamplifier whose diode node does not creep over a run.
