@@ -108,10 +108,10 @@ $(BUILD)/layout/pulsegen.gds: layout/pulsegen.tcl
 $(BUILD)/layout/mux4.gds: layout/mux4.tcl
 	$(MAGIC) layout/mux4.tcl
 
+# Layout pictures, drawn by klayout from the GDS
 doc/mux4_layout.png: $(BUILD)/layout/mux4.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
-# Layout picture, drawn by klayout from the GDS
 doc/pulsegen_layout.png: $(BUILD)/layout/pulsegen.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
