@@ -88,8 +88,8 @@ class Setting:
         return [f".include {self.header}"] + [f".include {path}" for path in self.netlists]
 
 
-def channel_netlist():
-    return ROOT / "build" / "channel" / f"channel{CHANNEL}.spice"
+def channel_netlist(variant=CHANNEL):
+    return ROOT / "build" / "channel" / f"channel{variant}.spice"
 
 
 # Interpolation over temperature and supply
@@ -743,16 +743,16 @@ class ChannelPorts:
             raise BenchError("channel ABCD parameters are not a finite 2x2 per frequency")
 
 
-def channel_deck(freqs):
+def channel_deck(freqs, variant=CHANNEL):
     """Each line with its far end open and shorted, driven by a 1 V source"""
     count = freqs.size
     return "\n".join([
-        f"Channel{CHANNEL} ports, AC", f".include {channel_netlist()}",
+        f"Channel{variant} ports, AC", f".include {channel_netlist(variant)}",
         "* far ends open", "vopen open_in 0 dc 0 ac 1", "vopen_n open_in_n 0 dc 0 ac 1",
-        f"xopen open_in open_in_n open_out open_out_n channel{CHANNEL}",
+        f"xopen open_in open_in_n open_out open_out_n channel{variant}",
         "ropen open_out 0 1e12", "ropen_n open_out_n 0 1e12",
         "* far ends shorted", "vshort short_in 0 dc 0 ac 1", "vshort_n short_in_n 0 dc 0 ac 1",
-        f"xshort short_in short_in_n short_out short_out_n channel{CHANNEL}",
+        f"xshort short_in short_in_n short_out short_out_n channel{variant}",
         "vsense short_out 0 dc 0", "vsense_n short_out_n 0 dc 0",
         ".control", "set num_threads=1",
         f"ac lin {count} {freqs[0]:.9g} {freqs[-1]:.9g}",
@@ -781,10 +781,14 @@ def model_freqs():
     return np.fft.rfftfreq(STEPS_PER_UI * SPAN_UI, UI / STEPS_PER_UI)
 
 
-def measure_channel(setting):
+def measure_channel(setting, variant=CHANNEL):
+    """ABCD of the channel netlist on the model's grid, from an ngspice AC run in its own folder"""
+    if not channel_netlist(variant).exists():
+        raise BenchError(f"missing {channel_netlist(variant)}; run make first")
     freqs = model_freqs()
-    _, seconds = run_deck(setting, "channel", channel_deck(freqs))
-    table = _load_table(setting.folder / "channel" / "ports.txt", 17)
+    name = "channel" if variant == CHANNEL else f"channel{variant}"
+    _, seconds = run_deck(setting, name, channel_deck(freqs, variant))
+    table = _load_table(setting.folder / name / "ports.txt", 17)
     if table.shape[0] != freqs.size or not np.allclose(table[:, 0], freqs, rtol=1e-6, atol=1.0):
         raise BenchError("channel AC run did not return the model's frequency grid")
     return ports_from_table(table), seconds
