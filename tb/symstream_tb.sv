@@ -38,6 +38,7 @@ module symstream_tb;
   logic cal_error;
   int mode;
   int words;
+  int tap_value;
   int pull_up_words = 0;
   int pull_down_words = 0;
   int decisions = 0;
@@ -75,6 +76,13 @@ module symstream_tb;
     repeat (RESET_WORDS) @(posedge wclk);
     #2 rst_n = 1'b1;
     repeat (4) @(posedge wclk);
+
+    // Write the taps given as +tapN=register value, c-1 at N = 0, over the reset values
+    for (int index = 0; index < 8; index++)
+      if ($value$plusargs($sformatf("tap%0d=%%d", index), tap_value)) begin
+        write(4'(index), 16'(tap_value));
+        $display("symstream_tb: tap register %0d written %0d", index, tap_value);
+      end
     write(4'd8, 16'(mode));
     repeat (IDLE_WORDS) @(posedge wclk);
     write(4'd9, 16'd1);

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from jurtex import blocks, farend, ffe, solver
+from jurtex import blocks, farend, ffe, prbs, solver, symstream
 
 PRE = 0.2
 POST = 0.5
@@ -195,3 +195,21 @@ def test_model_pulse_of_a_lossless_channel():
     assert solution.cursor(0) == pytest.approx(0.5, abs=2e-3)
     assert abs(solution.cursor(-1)) < 2e-3 and abs(solution.cursor(1)) < 2e-3
     assert solution.steps[1] == 511 and sum(abs(step) for step in solution.steps) <= 512
+
+
+# Solver taps in the logic
+
+
+def test_logic_takes_solver_taps(tmp_path):
+    # Unequal taps of both signs, each in its own register, unlike the reset values
+    steps = solver.solve(one_pole_cursors(PRE, POST), 1).steps
+    steps[3:] = [9, -4, 3, -2, 1]
+    image = symstream.build(tmp_path)
+    report(f"symstream: 8-tap stream with taps {steps}")
+    found = symstream.run(image, "8tap", 24, taps=steps)
+    start = symstream.first_word(symstream.run(image, "off", 24))
+    bits = prbs.prbs7(17 * prbs.WORD_BITS)
+    assert found.words[start - 1:start + 16] == symstream.reference_words(bits, "8tap", 17, steps)
+    assert found.words[start - 1:start + 16] != symstream.reference_words(bits, "8tap", 17)
+    with pytest.raises(symstream.StreamError, match="8 taps"):
+        symstream.run(image, "8tap", 4, taps=steps[:7])

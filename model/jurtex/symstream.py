@@ -65,12 +65,19 @@ def build(folder):
     return image
 
 
-def run(image, mode, words, schedule=False):
-    """sym[63:0] of the first words after PRBS7 is selected, one list of 64 bits a word"""
+def run(image, mode, words, schedule=False, taps=None):
+    """sym[63:0] of the first words after PRBS7 is selected, one list of 64 bits a word
+
+    taps, if given, are the eight tap steps c-1 .. c6 written over the reset values.
+    """
     if mode not in MODE_REGISTER:
         raise StreamError(f"FFE mode {mode!r} is not one of {', '.join(MODE_REGISTER)}")
     image = Path(image).resolve()
     arguments = ["vvp", "-n", str(image), f"+mode={MODE_REGISTER[mode]}", f"+words={words}"]
+    if taps is not None:
+        if len(taps) != ffe.TAP_COUNT:
+            raise StreamError(f"expected {ffe.TAP_COUNT} taps c-1 .. c6, got {len(taps)}")
+        arguments += [f"+tap{index}={ffe.to_register(tap)}" for index, tap in enumerate(taps)]
     if schedule:
         arguments.append("+schedule")
     ran = subprocess.run(arguments, capture_output=True, text=True, cwd=image.parent)
@@ -118,10 +125,10 @@ def first_word(stream_off):
     raise StreamError("the FFE-off stream never leaves zero")
 
 
-def reference_words(bits, mode, count):
+def reference_words(bits, mode, count, taps=None):
     """ffe.py's sym words -1 to count - 2 for the bits sent from word 0, zeros before them"""
     padded = [0] * ffe.WORD_SYMBOLS + list(bits)
-    codes = ffe.symbols(padded, ffe.quantise(ffe.TEST_TAPS), mode)
+    codes = ffe.symbols(padded, ffe.quantise(ffe.TEST_TAPS) if taps is None else taps, mode)
     return [ffe.sym_vector(codes[n * ffe.WORD_SYMBOLS:(n + 1) * ffe.WORD_SYMBOLS])
             for n in range(count)]
 
