@@ -77,7 +77,8 @@ def test_forced_cursors_are_zero_where_zero_forcing_is_not_exact():
     solution = solver.solve(h, 1)
     y = solution.equalised / solution.equalised[solution.span]
     forced = y[solution.span - 1:solution.span + 7]
-    report(f"taps {solution.taps.round(4).tolist()}, y -2 .. 8 {y[solution.span - 2:solution.span + 9].round(5).tolist()}")
+    report(f"taps {solution.taps.round(4).tolist()}, "
+           f"y -2 .. 8 {y[solution.span - 2:solution.span + 9].round(5).tolist()}")
     assert np.allclose(np.delete(forced, 1), 0.0, atol=1e-12)
     assert abs(y[solution.span + 7]) > 1e-4
     assert np.abs(solution.taps).sum() == pytest.approx(1.0)

@@ -162,7 +162,13 @@ def quantise(taps):
 
 
 def solve(pulse, samples_per_ui=1, forced=FORCED):
-    """Zero-forcing taps from a pulse response, sampled once per UI at its peak"""
+    """Zero-forcing taps from a pulse response
+
+    The cursors are read once per UI at the pulse's peak, the phase of the
+    largest main cursor. The taps force the equalised pulse to 1 at n = 0 and
+    to 0 at the other forced cursors, are scaled to a sum of magnitudes of 1,
+    and are rounded to register steps of 1/512.
+    """
     values = check_pulse(pulse, samples_per_ui)
     peak = peak_position(values, samples_per_ui)
     h = cursors(values, samples_per_ui, peak, SPAN_UI)
