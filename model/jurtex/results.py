@@ -1,0 +1,531 @@
+"""Datasheet results from a sign-off run"""
+
+import argparse
+import csv
+import json
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from decimal import ROUND_HALF_UP, Decimal
+from pathlib import Path
+
+from jurtex import spice
+
+ROOT = spice.ROOT
+CORNERS = ("tt", "slow", "fast")
+TEMPERATURE_ENDS = ("-20", "105")
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
+EXTRACTED_LINE = re.compile(r"^\* (\w+), extracted by Magic\s*$", re.M)
+LANE_LOCK = re.compile(r"^lane: the logic locked on the model in (\S+) us at pu_code (\d+), pd_code (\d+)\s*$")
+LANE_MODE = re.compile(r"^lane: FFE (8tap|off): (\d+) errors in (\d+) bits, eye (\S+) mV by (\S+) UI\s*$")
+LANE_MODEL_EYE = re.compile(r"^lane: new codes from bit \d+; model eye (\S+) mV by (\S+) UI, (\d+) errors in (\d+) bits")
+MODEL_ASSUMED = re.compile(r"^model: (assumed random noise .*)$")
+MODEL_CODES = re.compile(r"^model: locked at codes (\d+) and (\d+)\s*$")
+DRIVER_LOCK = re.compile(r"^driver: locked at (\S+) us, pu_code (\d+), pd_code (\d+)\s*$")
+DRIVER_SIDE = re.compile(r"^driver: (txp|txn)_(pull_up|pull_down) (\S+) ohm\s*$")
+
+MODE_NAMES = {"8tap": "8-tap", "off": "FFE off"}
+EXTRACTED_NOTE = "extracted"
+
+
+class ResultsError(Exception):
+    pass
+
+
+def report(line):
+    print(line, flush=True)
+
+
+# Reading the run
+
+
+@dataclass
+class Value:
+    row: str
+    where: str
+    value: float
+    unit: str
+
+
+def read_values(path):
+    """The rows of values.csv, each value a number"""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != VALUES_HEADER:
+            raise ResultsError(f"{path} begins with {header}, not {VALUES_HEADER}")
+        values = []
+        for number, fields in enumerate(reader, start=2):
+            if len(fields) != len(VALUES_HEADER):
+                raise ResultsError(f"{path} line {number} has {len(fields)} fields, not {len(VALUES_HEADER)}")
+            try:
+                value = float(fields[2])
+            except ValueError:
+                raise ResultsError(f"{path} line {number}: {fields[2]!r} is not a number") from None
+            values.append(Value(fields[0], fields[1], value, fields[3]))
+    if not values:
+        raise ResultsError(f"{path} holds no values")
+    return values
+
+
+def read_table(path):
+    """Limit and status of each row of table.md, keyed by its description"""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    cells = [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in lines]
+    if len(cells) < 3 or cells[0] != TABLE_HEADER or not all(set(cell) <= set("-") for cell in cells[1]):
+        raise ResultsError(f"{path} is not a table with the columns {TABLE_HEADER}")
+    rows = {}
+    for number, row in enumerate(cells[2:], start=3):
+        if len(row) != len(TABLE_HEADER):
+            raise ResultsError(f"{path} line {number} has {len(row)} cells, not {len(TABLE_HEADER)}")
+        rows[row[0]] = {"limit": row[1], "unit": row[3], "status": row[7]}
+    return rows
+
+
+def read_limits(name):
+    """Row names, descriptions and figures of the locked limits of a configuration"""
+    path = ROOT / "signoff" / f"{name}.limits.toml"
+    if not path.is_file():
+        raise ResultsError(f"{path} is missing")
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    return table["spec"], table["corner"]
+
+
+def read_log(path):
+    """Lines of a bench's command.log"""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path} is missing")
+    return path.read_text(errors="replace").splitlines()
+
+
+def figure_value(line, match):
+    try:
+        return float(match.group(2))
+    except ValueError:
+        raise ResultsError(f"figure line {line!r} holds no number") from None
+
+
+def figures(lines):
+    """Every 'name = number' line, in order"""
+    found = []
+    for line in lines:
+        match = FIGURE_LINE.match(line)
+        if match:
+            found.append((match.group(1), figure_value(line, match)))
+    return found
+
+
+def one_figure(lines, name, path):
+    values = [value for key, value in figures(lines) if key == name]
+    if len(values) != 1:
+        raise ResultsError(f"{path} prints {name} {len(values)} times, not once")
+    return values[0]
+
+
+def one_match(lines, pattern, path):
+    matches = [match for match in map(pattern.match, lines) if match]
+    if len(matches) != 1:
+        raise ResultsError(f"{path} has {len(matches)} lines like {pattern.pattern!r}, not one")
+    return matches[0]
+
+
+def extracted_cells(path):
+    """Cells that a bench's cells.spice takes from an extracted layout"""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path} is missing")
+    return sorted(EXTRACTED_LINE.findall(path.read_text(errors="replace")))
+
+
+# Lane, model and driver logs
+
+
+def lane_figures(folder):
+    """Codes, both modes' errors and eyes, and the figures of each mode from one lane log"""
+    path = Path(folder) / "command.log"
+    lines = read_log(path)
+    lock = one_match(lines, LANE_LOCK, path)
+    result = {"lock_us": float(lock.group(1)), "codes": (int(lock.group(2)), int(lock.group(3))), "modes": {}}
+    mode = None
+    for line in lines:
+        match = LANE_MODE.match(line)
+        if match:
+            mode = match.group(1)
+            if mode in result["modes"]:
+                raise ResultsError(f"{path} reports FFE {mode} twice")
+            result["modes"][mode] = {"errors": int(match.group(2)), "bits": int(match.group(3)),
+                                     "height_mv": float(match.group(4)), "width_ui": float(match.group(5))}
+            continue
+        figure = FIGURE_LINE.match(line)
+        if figure and mode is not None:
+            result["modes"][mode][figure.group(1)] = figure_value(line, figure)
+    if set(result["modes"]) != set(MODE_NAMES):
+        raise ResultsError(f"{path} reports the modes {sorted(result['modes'])}, not 8tap and off")
+    model_eye = one_match(lines, LANE_MODEL_EYE, path)
+    result["model_height_mv"] = float(model_eye.group(1))
+    result["model_width_ui"] = float(model_eye.group(2))
+    for mode, wanted in (("8tap", ("energy_pj_per_bit", "eye_model_error_pct", "cpu_s_per_bit_8tap")),
+                         ("off", ("energy_ffe_off_pj_per_bit", "swing_ffe_off_vppd", "pad_skew_ps",
+                                  "cpu_s_per_bit_off"))):
+        missing = [name for name in wanted if name not in result["modes"][mode]]
+        if missing:
+            raise ResultsError(f"{path} prints no {', '.join(missing)} for FFE {mode}")
+    return result
+
+
+def model_figures(folder):
+    """Lock, codes, ramp and eye figures and the stated assumptions of one model log"""
+    path = Path(folder) / "command.log"
+    lines = read_log(path)
+    codes = one_match(lines, MODEL_CODES, path)
+    ramp_ohms = [value for key, value in figures(lines) if key == "ramp_r_out_ohm"]
+    if len(ramp_ohms) != 2:
+        raise ResultsError(f"{path} prints ramp_r_out_ohm {len(ramp_ohms)} times, not twice")
+    result = {"codes": (int(codes.group(1)), int(codes.group(2))), "ramp_ohms": sorted(ramp_ohms),
+              "assumed": one_match(lines, MODEL_ASSUMED, path).group(1)}
+    for name in ("lock_time_us", "ramp_bit_errors", "ramp_bits", "ramp_eye_height_mv", "ber_estimate",
+                 "model_eye_height_mv", "model_eye_width_ui"):
+        result[name] = one_figure(lines, name, path)
+    return result
+
+
+def driver_figures(folder):
+    """Codes, the four side resistances and the INL of one driver log"""
+    path = Path(folder) / "command.log"
+    lines = read_log(path)
+    lock = one_match(lines, DRIVER_LOCK, path)
+    sides = {}
+    for match in filter(None, map(DRIVER_SIDE.match, lines)):
+        sides[(match.group(1), match.group(2))] = float(match.group(3))
+    if len(sides) != 4:
+        raise ResultsError(f"{path} reports {len(sides)} of the four side resistances")
+    return {"lock_us": float(lock.group(1)), "codes": (int(lock.group(2)), int(lock.group(3))),
+            "sides": sides, "inl_lsb": one_figure(lines, "inl_lsb", path)}
+
+
+# Formatting
+
+
+def number(value, digits=2):
+    """Rounded half away from zero, as the logs print, with a typographic minus"""
+    exact = Decimal(repr(float(value))).quantize(Decimal(1).scaleb(-digits), rounding=ROUND_HALF_UP)
+    return f"{exact:,}".replace("-", "−")
+
+
+def span(values, digits=2):
+    """One value, two in order, or the least to the greatest"""
+    if not values:
+        return ""
+    if len(values) == 1 or min(values) == max(values):
+        return number(values[0], digits)
+    if len(values) == 2:
+        return f"{number(values[0], digits)} and {number(values[1], digits)}"
+    return f"{number(min(values), digits)} to {number(max(values), digits)}"
+
+
+def digits_of(unit, values):
+    if unit in ("", None) and all(float(value).is_integer() for value in values):
+        return 0
+    return {"V": 3, "LSB": 4, "us": 2}.get(unit, 2)
+
+
+UNITS = {"mV": "mV", "UI": "UI", "V": "V", "ps": "ps", "pJ/bit": "pJ/bit", "%": "%", "ohm": "Ω",
+         "LSB": "LSB", "us": "µs", "ns": "ns", "": ""}
+
+
+def unit_text(unit):
+    if unit not in UNITS:
+        raise ResultsError(f"unit {unit!r} is not known to the datasheet")
+    return UNITS[unit]
+
+
+def list_table(header, rows, widths=None):
+    """reStructuredText list-table"""
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(str(width) for width in widths))
+    lines.append("")
+    for row in [header, *rows]:
+        if len(row) != len(header):
+            raise ResultsError(f"table row {row} has {len(row)} cells, not {len(header)}")
+        for index, cell in enumerate(row):
+            lines.append(f"   {'*' if index == 0 else ' '} - {cell}" if str(cell) else
+                         f"   {'*' if index == 0 else ' '} -")
+    return lines + [""]
+
+
+def heading(text, underline="~"):
+    return [text, underline * len(text), ""]
+
+
+# Sections
+
+
+def source_label(bench, run):
+    """Where a bench's figures come from, read from the netlists that it simulated"""
+    if bench in ("logic", "reset"):
+        return "logic in Icarus"
+    if bench == "flow":
+        return "flow"
+    points = sorted((run / "spec" / bench).glob("*/cells.spice"))
+    if not points:
+        raise ResultsError(f"the run holds no cells.spice for the {bench} bench")
+    cells = {tuple(extracted_cells(path)) for path in points}
+    if len(cells) != 1:
+        raise ResultsError(f"the {bench} bench's points simulated different extracted cells")
+    extracted = cells.pop()
+    kind = "model" if bench == "model" else "transistors"
+    if extracted:
+        prefix = "model, from block benches with" if kind == "model" else "transistors,"
+        return f"{prefix} {' and '.join(extracted)} {EXTRACTED_NOTE}"
+    return f"{kind}, schematic"
+
+
+def rows_section(run, specs, table, values):
+    """Every row of the locked limits with its figures at each corner and the sign-off's status"""
+    header = ["Row", "Figure", "Source", *CORNERS, "Limit", "Status"]
+    rows = []
+    for spec in specs:
+        about = spec["about"]
+        if about not in table:
+            raise ResultsError(f"table.md has no row {about!r}")
+        found = [value for value in values if value.row == spec["name"]]
+        unit = spec.get("unit", "")
+        bench = spec["figure"].split(".")[0]
+        cells = []
+        for corner in CORNERS:
+            chosen = [value.value for value in found if value.where.split()[0] == corner]
+            cells.append(span(chosen, digits_of(unit, chosen)))
+        status = table[about]["status"].replace(" on the schematic", "").replace(" on the layout", "")
+        limit = table[about]["limit"].replace("at least ", "≥ ").replace("at most ", "≤ ")
+        limit = f"{limit} {unit_text(unit)}".strip()
+        rows.append([spec["name"], about, source_label(bench, run) if found else "", *cells, limit, status])
+    lines = heading("Rows of the specification")
+    lines += ["Each row of the locked limits, with its figures at each corner as the sign-off recorded them "
+              "and the status that it printed. Two figures at one corner are given in the order of the run, "
+              "and more are given as a range.", ""]
+    return lines + list_table(header, rows, [10, 30, 14, 9, 9, 9, 9, 10])
+
+
+def lane_section(run):
+    lanes = {corner: lane_figures(run / "spec" / "lane" / corner) for corner in CORNERS}
+    header = ["Figure", *CORNERS]
+
+    def row(label, pick):
+        return [label, *(pick(lanes[corner]) for corner in CORNERS)]
+
+    rows = [
+        row("Codes that the logic locked on in the model (pull-up, pull-down)",
+            lambda lane: f"{lane['codes'][0]}, {lane['codes'][1]}"),
+        row("Lock time on the model", lambda lane: f"{number(lane['lock_us'])} µs"),
+    ]
+    for mode, name in MODE_NAMES.items():
+        rows += [
+            row(f"{name}: bit errors in the bits compared",
+                lambda lane, mode=mode: f"{lane['modes'][mode]['errors']} in {lane['modes'][mode]['bits']}"),
+            row(f"{name}: far-end eye height", lambda lane, mode=mode: f"{number(lane['modes'][mode]['height_mv'], 1)} mV"),
+            row(f"{name}: far-end eye width", lambda lane, mode=mode: f"{number(lane['modes'][mode]['width_ui'])} UI"),
+        ]
+    rows += [
+        row("8-tap: model's eye on the same bits and codes",
+            lambda lane: f"{number(lane['model_height_mv'], 1)} mV, {number(lane['model_width_ui'])} UI"),
+        row("FFE off: far-end swing at the end of the seven-bit run",
+            lambda lane: f"{number(lane['modes']['off']['swing_ffe_off_vppd'], 3)} Vppd"),
+        row("FFE off: txp against txn crossing at the pads, worst edge",
+            lambda lane: f"{number(lane['modes']['off']['pad_skew_ps'])} ps"),
+        row("8-tap: energy per bit with the replica's share",
+            lambda lane: f"{number(lane['modes']['8tap']['energy_pj_per_bit'])} pJ/bit"),
+        row("FFE off: energy per bit without the replica",
+            lambda lane: f"{number(lane['modes']['off']['energy_ffe_off_pj_per_bit'])} pJ/bit"),
+        row("ngspice CPU time per simulated bit, 8-tap and FFE off",
+            lambda lane: f"{number(lane['modes']['8tap']['cpu_s_per_bit_8tap'])} and "
+                         f"{number(lane['modes']['off']['cpu_s_per_bit_off'])} s"),
+    ]
+    lines = heading("Lane at each corner")
+    lines += [f"From the lane bench's log at each corner ({source_label('lane', run)}). The lane sends PRBS7 "
+              "from the logic's own symbol stream and compares the bits after a pre-roll at the far end of the "
+              "14 dB channel. The 8-tap run moves both codes by one LSB at a word boundary. A run this short "
+              "shows no low error rate, and ngspice's devices carry no noise in a transient.", ""]
+    return lines + list_table(header, rows, [46, 18, 18, 18])
+
+
+def driver_section(run, values):
+    header = ["Corner", "Temperature", "Codes (pull-up, pull-down)", "R_pu txp, txn", "R_pd txp, txn",
+              "INL at this point"]
+    rows = []
+    for corner in CORNERS:
+        for end in TEMPERATURE_ENDS:
+            driver = driver_figures(run / "spec" / "driver" / f"{corner}_temp_{end}")
+            sides = driver["sides"]
+            rows.append([corner, f"{number(float(end), 0)} °C", f"{driver['codes'][0]}, {driver['codes'][1]}",
+                         f"{number(sides[('txp', 'pull_up')])}, {number(sides[('txn', 'pull_up')])} Ω",
+                         f"{number(sides[('txp', 'pull_down')])}, {number(sides[('txn', 'pull_down')])} Ω",
+                         f"{number(driver['inl_lsb'], 4)} LSB"])
+    mismatch = []
+    for end in TEMPERATURE_ENDS:
+        chosen = [value.value for value in values
+                  if value.row == "impedance_mismatch" and value.where.startswith(f"tt temp={end} ")]
+        samples = {value.where for value in values
+                   if value.row == "impedance_mismatch" and value.where.startswith(f"tt temp={end} ")}
+        if not chosen:
+            raise ResultsError(f"values.csv holds no impedance_mismatch at tt and {end} C")
+        mismatch.append(f"{number(min(chosen))} to {number(max(chosen))} Ω over {len(samples)} samples "
+                        f"at {number(float(end), 0)} °C")
+    inl = [value.value for value in values if value.row == "inl"]
+    if not inl:
+        raise ResultsError("values.csv holds no inl")
+    lines = heading("Output resistance at both temperature ends")
+    lines += [f"From the driver bench's log at each point ({source_label('driver', run)}). The bench calibrates "
+              "the transistor replica and comparator with the logic in co-simulation from reset to lock, "
+              "then measures 15 legs a side with each pad held at half the supply. The comparator offset "
+              "is untrimmed.", ""]
+    lines += list_table(header, rows, [10, 12, 16, 20, 20, 14])
+    lines += [f"With mismatch at the typical corner the output resistance spans {mismatch[0]} and "
+              f"{mismatch[1]}. The DAC level INL with mismatch at the slow corner is "
+              f"{number(min(inl), 4)} to {number(max(inl), 4)} LSB over {len(inl)} samples.", ""]
+    return lines
+
+
+def model_section(run):
+    models = {corner: model_figures(run / "spec" / "model" / corner) for corner in CORNERS}
+    assumed = {model["assumed"] for model in models.values()}
+    if len(assumed) != 1:
+        raise ResultsError("the model's corners state different noise and jitter")
+    header = ["Figure", *CORNERS]
+
+    def row(label, pick):
+        return [label, *(pick(models[corner]) for corner in CORNERS)]
+
+    rows = [
+        row("Reset to locked codes", lambda model: f"{number(model['lock_time_us'])} µs"),
+        row("Codes locked at the corner (pull-up, pull-down)", lambda model: f"{model['codes'][0]}, {model['codes'][1]}"),
+        row("8-tap far-end eye, PRBS7, 127 bits",
+            lambda model: f"{number(model['model_eye_height_mv'])} mV, {number(model['model_eye_width_ui'])} UI"),
+        row("Lowest and highest output resistance over the 1 ms ramp",
+            lambda model: f"{number(model['ramp_ohms'][0])} and {number(model['ramp_ohms'][1])} Ω"),
+        row("Bit errors over the ramp, PRBS31 through the 8-tap FFE",
+            lambda model: f"{model['ramp_bit_errors']:.0f} in {model['ramp_bits']:,.0f}"),
+        row("Noiseless eye height over the ramp", lambda model: f"{number(model['ramp_eye_height_mv'], 1)} mV"),
+        row("Bit error rate estimate over the ramp", lambda model: f"{model['ber_estimate']:.3g}"),
+    ]
+    lines = heading("Model at each corner")
+    lines += [f"From the model bench's log at each corner ({source_label('model', run)}, run at the same "
+              "corner). The ramp runs 1 ms from −20 °C "
+              "and 1.71 V to 105 °C and 1.89 V with the logic tracking on the model. Edges, slot timing and the "
+              f"comparator offset stay at the corner's values. The model bench states what it assumes: "
+              f"{assumed.pop()}. The error rate is an "
+              "estimate from each bit's noiseless margin against that noise and jitter, not a count.", ""]
+    return lines + list_table(header, rows, [46, 18, 18, 18])
+
+
+def drawn_section(folders):
+    lines = heading("Drawn blocks at five corners")
+    lines += ["From each drawn block's own sign-off configuration, on its netlist extracted by Magic "
+              "(capacitance only) after DRC and LVS.", ""]
+    rows = []
+    corner_names = None
+    for folder in folders:
+        folder = Path(folder)
+        report_path = folder / "report.json"
+        if not report_path.is_file():
+            raise ResultsError(f"{report_path} is missing")
+        verdict = json.loads(report_path.read_text()).get("verdict")
+        if verdict is None:
+            raise ResultsError(f"{report_path} holds no verdict")
+        specs, corners = read_limits(folder.name)
+        table = read_table(folder / "spec" / "table.md")
+        values = read_values(folder / "spec" / "values.csv")
+        names = [corner["name"] for corner in corners]
+        if corner_names not in (None, names):
+            raise ResultsError(f"{folder.name} has the corners {names}, not {corner_names}")
+        corner_names = names
+        for spec in specs:
+            about = spec["about"]
+            if about not in table:
+                raise ResultsError(f"{folder}/spec/table.md has no row {about!r}")
+            unit = spec.get("unit", "")
+            cells = []
+            for corner in names:
+                chosen = [value.value for value in values if value.row == spec["name"] and value.where == corner]
+                cells.append(span(chosen, digits_of(unit, chosen)))
+            limit = table[about]["limit"].replace("at least ", "≥ ").replace("at most ", "≤ ")
+            rows.append([folder.name, about, *cells, f"{limit} {unit_text(unit)}", f"SIGNOFF {verdict}"])
+    header = ["Block", "Row", *(name.replace("_", " ") for name in corner_names), "Limit", "Verdict"]
+    return lines + list_table(header, rows)
+
+
+def not_measured(specs, table):
+    missing = [spec for spec in specs if table[spec["about"]]["status"].startswith("not measured")]
+    if not missing:
+        return []
+    lines = heading("Rows not measured in this run")
+    lines += list_table(["Row", "Figure", "Status"],
+                        [[spec["name"], spec["about"], table[spec["about"]]["status"]] for spec in missing],
+                        [14, 60, 26])
+    return lines
+
+
+def write(run, name, output, drawn):
+    run = Path(run).resolve()
+    report(f"results: reading {run}")
+    verdict = json.loads((run / "report.json").read_text()).get("verdict") if (run / "report.json").is_file() else None
+    if verdict is None:
+        raise ResultsError(f"{run / 'report.json'} is missing or holds no verdict")
+    specs, corners = read_limits(json.loads((run / "report.json").read_text()).get("name", "jurtex"))
+    if tuple(corner["name"] for corner in corners) != CORNERS:
+        raise ResultsError(f"the locked corners are {[corner['name'] for corner in corners]}, not {list(CORNERS)}")
+    table = read_table(run / "spec" / "table.md")
+    values = read_values(run / "spec" / "values.csv")
+    statuses = [table[spec["about"]]["status"] for spec in specs
+                if spec["about"] in table and not spec.get("stretch")]
+    met = sum(status.startswith("met") for status in statuses)
+
+    lines = [f".. Generated by `make datasheet` (python3 -m jurtex.results) from the sign-off output of the "
+             f"{name}. Do not edit it by hand.", "",
+             f"This section is generated by ``make datasheet`` from the sign-off output of the {name}. Its "
+             f"``signoff run`` ended SIGNOFF {verdict}, with {met} of the {len(statuses)} binding rows of the "
+             "locked limits met. The stretch row gates nothing.", ""]
+    lines += rows_section(run, specs, table, values)
+    lines += lane_section(run)
+    lines += driver_section(run, values)
+    lines += model_section(run)
+    if drawn:
+        lines += drawn_section(drawn)
+    lines += not_measured(specs, table)
+    text = "\n".join(lines).rstrip() + "\n"
+    Path(output).write_text(text)
+    report(f"results: wrote {output}, {len(text.splitlines())} lines")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the datasheet's results from a sign-off run")
+    parser.add_argument("--run", required=True, type=Path, help="sign-off output folder of the lane")
+    parser.add_argument("--name", required=True, help="the run's name, as the datasheet gives it")
+    parser.add_argument("--drawn", type=Path, action="append", default=[],
+                        help="sign-off output folder of a drawn block (repeat for each)")
+    parser.add_argument("--output", type=Path, default=ROOT / "doc" / "results.rst")
+    args = parser.parse_args(argv)
+    if not args.name.strip():
+        parser.error("the run needs a name")
+    try:
+        write(args.run, args.name.strip(), args.output, args.drawn)
+    except (ResultsError, OSError, tomllib.TOMLDecodeError, json.JSONDecodeError) as error:
+        report(f"results: failed: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
