@@ -115,6 +115,33 @@ doc/mux4_layout.png: $(BUILD)/layout/mux4.gds layout/plot.py
 doc/pulsegen_layout.png: $(BUILD)/layout/pulsegen.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
+# Channel loss from ngspice AC runs of both channel netlists
+doc/channel_loss.png: model/jurtex/channel.py
+	$(PYTHON) -m jurtex.channel plot $@
+
+# Datasheet results and plots from one sign-off output folder of the lane, with the drawn blocks beside it
+# make datasheet RUN=path/to/build/signoff/jurtex RUNNAME="clean-clone CI of d89d3b3"
+DRAWN ?= $(dir $(RUN:%/=%))mux4 $(dir $(RUN:%/=%))pulsegen
+DATASHEET_ARGS = --run "$(RUN)" --name "$(RUNNAME)"
+.PHONY: datasheet datasheet-results datasheet-eyes datasheet-bathtub datasheet-codes datasheet-run
+datasheet: datasheet-results datasheet-eyes datasheet-bathtub datasheet-codes
+
+datasheet-run:
+	@test -n "$(RUN)" -a -n "$(RUNNAME)" || { echo "datasheet: give RUN=folder and RUNNAME=name"; exit 1; }
+
+datasheet-results: datasheet-run
+	$(PYTHON) -m jurtex.results $(DATASHEET_ARGS) $(DRAWN:%=--drawn %) --output doc/results.rst
+
+datasheet-eyes: datasheet-run
+	$(PYTHON) -m jurtex.plots eyes $(DATASHEET_ARGS) --output doc/eye_corners.png
+
+# The bathtub reruns the model's block benches on the run's own netlists
+datasheet-bathtub: datasheet-run channel
+	$(PYTHON) -m jurtex.plots bathtub $(DATASHEET_ARGS) --folder $(BUILD)/datasheet/model --output doc/bathtub.png
+
+datasheet-codes: datasheet-run
+	$(PYTHON) -m jurtex.plots codes $(DATASHEET_ARGS) --output doc/ramp_codes.png
+
 signoff: all
 	signoff run signoff/jurtex.toml
 
