@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from jurtex import blocks, farend, prbs, ramp  # noqa: E402
+from jurtex import blocks, farend, prbs, ramp, solver  # noqa: E402
 
 LOCK_LIMIT_US = ramp.LOCK_LIMIT_SECONDS * 1e6
 EYE_BITS = 64 + 127 + 1
@@ -71,6 +71,22 @@ def main():
         report(f"model: PRBS7 8-tap eye at the corner, {eye.bits} bits, {eye.errors} errors")
         report(f"model_eye_height_mv = {eye.height * 1e3:.2f}")
         report(f"model_eye_width_ui = {eye.width_ui:.4f}")
+
+        # Add the 18 dB channel behind the same source edges, which belong to the driver alone
+        channel18 = farend.Model(parts, farend.Network(blocks.measure_channel(setting, "18")[0]), model.edges)
+
+        # Solve taps on each channel's pulse at the corner, then send PRBS7 through them
+        solved = {}
+        for variant, channel_model in (("14", model), ("18", channel18)):
+            pulse, samples_per_ui = solver.model_pulse(channel_model, *result.corner_codes)
+            solution = solver.solve(pulse, samples_per_ui)
+            report(f"model: solver over the {variant} dB channel, {solver.describe(solution)}")
+            solved[variant], _, _ = channel_model.eye(prbs.prbs7(EYE_BITS), "8tap", *result.corner_codes,
+                                                     taps=solution.steps)
+            report(f"model: solver taps over the {variant} dB channel, {solved[variant].bits} bits, "
+                   f"{solved[variant].errors} errors, eye {solved[variant].height * 1e3:.2f} mV "
+                   f"by {solved[variant].width_ui:.4f} UI")
+        report(f"eye18_height_mv = {solved['18'].height * 1e3:.2f}")
 
     # Output resistance over the ramp
     if not math.isfinite(result.ramp_start):
