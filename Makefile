@@ -48,6 +48,11 @@ test: all
 lane: all
 	$(PYTHON) benches/lane.py --corner tt --plot doc/eye_tt.png
 
+# The solver's taps for the model's 14 dB pulse, once through the transistor lane at tt in 8-tap mode
+.PHONY: lane-solver
+lane-solver: all
+	$(PYTHON) benches/lane.py --corner tt --solver-taps --folder $(BUILD)/solver/lane_tt
+
 # Model at one corner: block benches, the logic locking on the model, the 1 ms ramp
 .PHONY: model
 model: all

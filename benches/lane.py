@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from jurtex import blocks, channel, farend, measure, prbs, ramp, rawfile, spice, symstream  # noqa: E402
+from jurtex import blocks, channel, farend, measure, prbs, ramp, rawfile, solver, spice, symstream  # noqa: E402
 
 UI = 500e-12
 PERIOD = 2e-9
@@ -211,6 +211,9 @@ def setting():
     parser = argparse.ArgumentParser(description="Run the transistor lane with PRBS7")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--plot", help="write the 8-tap far-end eye to this PNG")
+    parser.add_argument("--solver-taps", action="store_true",
+                        help="write the solver's taps for the model's pulse at the corner and run 8-tap mode only")
+    parser.add_argument("--folder", type=Path, help="run folder when run by hand (default build/lane/CORNER)")
     args = parser.parse_args()
     if "SIGNOFF_DIR" in os.environ:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -219,7 +222,7 @@ def setting():
         vdd = float(os.environ["SIGNOFF_VDD"])
         temp = float(os.environ["SIGNOFF_TEMP"])
     else:
-        folder = ROOT / "build" / "lane" / args.corner
+        folder = args.folder or ROOT / "build" / "lane" / args.corner
         header = ROOT / "build" / "corners" / f"{args.corner}.spice"
         netlists = [ROOT / "build" / "xschem" / f"{cell}.spice" for cell in LEAF_CELLS]
         vdd = spice.corners()[args.corner]["vdd"]
@@ -247,10 +250,10 @@ def model_at_corner(corner, folder):
     return farend.Model.from_blocks(parts), pu_code, pd_code
 
 
-def logic_streams(folder):
+def logic_streams(folder, taps=None):
     """The logic's sym words for each mode from the word before PRBS7's first, and its schedule"""
     image = symstream.build(folder / "logic")
-    streams = {mode: symstream.run(image, mode, STREAM_WORDS, schedule=mode == "8tap")
+    streams = {mode: symstream.run(image, mode, STREAM_WORDS, schedule=mode == "8tap", taps=taps)
                for mode in MODES}
     first = symstream.first_word(streams["off"])
     words = {}
@@ -439,15 +442,22 @@ def main():
     model, pu_code, pd_code = model_at_corner(args.corner, folder)
     codes = (pu_code, pd_code)
 
+    # Solve taps on the model's pulse; FFE off uses none, so only 8-tap mode runs
+    taps, modes = None, MODES
+    if args.solver_taps:
+        solution = solver.solve(*solver.model_pulse(model, pu_code, pd_code))
+        taps, modes = solution.steps, ("8tap",)
+        report(f"lane: solver over the {CHANNEL} dB channel, {solver.describe(solution)}")
+
     # The logic's own symbol stream
-    words, schedule = logic_streams(folder)
+    words, schedule = logic_streams(folder, taps)
     bits = prbs.prbs7(word_count() * WORD_BITS + 1)
 
-    # Both modes side by side, and the replica's on-current beside them
-    with ThreadPoolExecutor(max_workers=len(MODES) + 1) as pool:
+    # The modes side by side, and the replica's on-current beside them
+    with ThreadPoolExecutor(max_workers=len(modes) + 1) as pool:
         replica_run = pool.submit(replica_currents, pu_code, pd_code, folder, header, netlists, vdd, temp)
-        runs = dict(zip(MODES, pool.map(
-            lambda mode: simulate(mode, words[mode], codes, folder, header, netlists, vdd, temp), MODES)))
+        runs = dict(zip(modes, pool.map(
+            lambda mode: simulate(mode, words[mode], codes, folder, header, netlists, vdd, temp), modes)))
         currents = replica_run.result()
 
     simulated = word_count() * WORD_BITS
@@ -489,6 +499,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (LaneError, measure.MeasureError, symstream.StreamError, blocks.BenchError,
-            farend.ModelError, ramp.RampError, RuntimeError, OSError) as error:
+            farend.ModelError, ramp.RampError, RuntimeError, OSError, ValueError) as error:
         report(f"lane: failed: {error}")
         sys.exit(1)
