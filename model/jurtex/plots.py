@@ -1,0 +1,377 @@
+"""Datasheet plots"""
+
+import argparse
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from jurtex import blocks, farend, ffe, measure, prbs, ramp, rawfile, results, spice
+
+ROOT = spice.ROOT
+UI = blocks.UI
+CORNERS = results.CORNERS
+MODES = {"8tap": "8-tap", "off": "FFE off"}
+COLOURS = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
+
+# Bathtub: PRBS31 through the 8-tap FFE at the corner's codes
+BATHTUB_BITS = 16384
+BATHTUB_PREROLL = 64
+TARGET_RATE = 1e-12
+RATE_FLOOR = 1e-40
+
+# The recomputed eye must match the log to its printed digits
+HEIGHT_TOLERANCE_MV = 0.051
+WIDTH_TOLERANCE_UI = 0.0006
+
+# The rebuilt model's PRBS7 eye, as the model bench prints it, must match the run's
+MODEL_EYE_BITS = 64 + 127 + 1
+MODEL_TOLERANCE_MV = 0.011
+
+
+class PlotError(Exception):
+    pass
+
+
+def report(line):
+    print(line, flush=True)
+
+
+# Bathtub measurement
+
+
+def bathtub(margins, sigmas):
+    """Error rate estimate at each sampling position: the mean Gaussian tail of every bit's margin
+
+    margins[bit, position] is the noiseless distance from the decision threshold, positive when
+    the bit is received right; sigmas holds the rms noise at the same samples.
+    """
+    margins = np.asarray(margins, dtype=float)
+    sigmas = np.asarray(sigmas, dtype=float)
+    if margins.ndim != 2 or margins.shape != sigmas.shape or 0 in margins.shape:
+        raise PlotError(f"margins {margins.shape} and sigmas {sigmas.shape} must be one equal 2-D shape")
+    try:
+        return np.array([ramp.ber_estimate(margins[:, column], sigmas[:, column])
+                         for column in range(margins.shape[1])])
+    except ramp.RampError as error:
+        raise PlotError(str(error)) from None
+
+
+def opening(positions, rates, target=TARGET_RATE):
+    """Width of the bathtub at the target rate, around its lowest point
+
+    The edges are interpolated in the logarithm of the rate. The scan must reach past the
+    target on both sides, or the width is unknown.
+    """
+    positions = np.asarray(positions, dtype=float)
+    rates = np.asarray(rates, dtype=float)
+    if positions.ndim != 1 or positions.shape != rates.shape or positions.size < 3:
+        raise PlotError("a bathtub needs one rate at each of three or more positions")
+    if not (np.all(np.isfinite(positions)) and np.all(np.isfinite(rates))):
+        raise PlotError("a bathtub position or rate is not finite")
+    if np.any(np.diff(positions) <= 0):
+        raise PlotError("bathtub positions must increase")
+    if np.any((rates < 0) | (rates > 1)):
+        raise PlotError("a bathtub rate lies outside 0 to 1")
+    if not (0 < target < 1):
+        raise PlotError(f"target rate {target!r} lies outside 0 to 1")
+
+    # Start from the lowest rate
+    best = int(np.argmin(rates))
+    if rates[best] > target:
+        return 0.0
+    logs = np.log10(np.maximum(rates, sys.float_info.min))
+    level = math.log10(target)
+
+    # Walk out each way to the first rate above the target
+    edges = []
+    for step in (-1, 1):
+        inside = best
+        while 0 <= inside + step < rates.size and rates[inside + step] <= target:
+            inside += step
+        outside = inside + step
+        if not 0 <= outside < rates.size:
+            raise PlotError("the bathtub scan ends before the rate rises past the target")
+        share = (level - logs[inside]) / (logs[outside] - logs[inside])
+        edges.append(positions[inside] + share * (positions[outside] - positions[inside]))
+    return float(edges[1] - edges[0])
+
+
+# Pictures
+
+
+def save(figure, path):
+    """Write the figure as a PNG of at most 64 colours, to keep it small"""
+    import io
+
+    from PIL import Image
+
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    buffer.seek(0)
+    picture = Image.open(buffer).convert("RGB").quantize(colors=64)
+    picture.save(path, format="PNG", optimize=True)
+
+
+# Lane eyes from a sign-off run
+
+
+def lane_bench():
+    """The lane bench's own analysis, so that the plot folds exactly what the bench measured"""
+    specification = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+def lane_eyes(run):
+    """Far end, bit 0's start and eye of both modes at each corner, checked against the lane's log"""
+    lane = lane_bench()
+    bits = prbs.prbs7(lane.word_count() * lane.WORD_BITS + 1)
+    eyes = {}
+    for corner in CORNERS:
+        folder = Path(run) / "spec" / "lane" / corner
+        logged = results.lane_figures(folder)
+        vdd = spice.corners()[corner]["vdd"]
+        for mode in MODES:
+            raw = folder / mode / "lane.raw"
+            if not raw.is_file():
+                raise PlotError(f"{raw} is missing")
+            t, far, start, eye, *_ = lane.analyse(mode, raw, bits, vdd)
+            expected = logged["modes"][mode]
+            if (eye.errors != expected["errors"] or eye.bits != expected["bits"]
+                    or abs(eye.height * 1e3 - expected["height_mv"]) > HEIGHT_TOLERANCE_MV
+                    or abs(eye.width_ui - expected["width_ui"]) > WIDTH_TOLERANCE_UI):
+                raise PlotError(f"{raw} gives {eye.errors} errors and {eye.height * 1e3:.1f} mV by "
+                                f"{eye.width_ui:.3f} UI, where its log printed {expected}")
+            report(f"plots: {corner} {mode}: {eye.errors} errors in {eye.bits} bits, "
+                   f"eye {eye.height * 1e3:.1f} mV by {eye.width_ui:.2f} UI")
+            eyes[corner, mode] = (t, far, start, eye)
+    return eyes
+
+
+def fold(t, v, t0, ui, bits):
+    """Two-UI traces, one centred on each measured bit's sampling instant"""
+    traces = []
+    for k in range(bits):
+        begin = t0 + k * ui
+        inside = (t > begin) & (t < begin + 2 * ui)
+        times = np.concatenate(([begin], t[inside], [begin + 2 * ui]))
+        traces.append(np.column_stack(((times - begin) / ui, np.interp(times, t, v) * 1e3)))
+    return traces
+
+
+def plot_eyes(eyes, source, name, path):
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.collections import LineCollection
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(9.0, 5.2), dpi=80)
+    FigureCanvasAgg(figure)
+    axes = figure.subplots(len(MODES), len(CORNERS), sharex=True)
+    folded = {}
+    for (corner, mode), (t, far, start, eye) in eyes.items():
+        folded[corner, mode] = fold(t, far, start + eye.phase - UI, UI, eye.bits)
+    limits = {}
+    for mode in MODES:
+        peak = max(np.abs(trace[:, 1]).max() for corner in CORNERS for trace in folded[corner, mode])
+        limits[mode] = (-1.1 * peak, 1.1 * peak)
+    for row, (mode, label) in enumerate(MODES.items()):
+        for column, corner in enumerate(CORNERS):
+            eye = eyes[corner, mode][3]
+            traces = folded[corner, mode]
+            panel = axes[row, column]
+            panel.add_collection(LineCollection(traces, linewidths=0.4, colors=COLOURS[corner]))
+            panel.axvline(1.0, color="gray", linewidth=0.5, linestyle=":")
+            panel.axhline(0.0, color="gray", linewidth=0.5)
+            panel.set_xlim(0, 2)
+            panel.set_ylim(*limits[mode])
+            panel.set_title(f"{corner}, {label}: {eye.height * 1e3:.1f} mV, {eye.width_ui:.2f} UI, "
+                            f"{eye.errors} errors", fontsize=8)
+            panel.tick_params(labelsize=7)
+            if row == len(MODES) - 1:
+                panel.set_xlabel("time (UI)", fontsize=8)
+            if column == 0:
+                panel.set_ylabel("far end (mVppd)", fontsize=8)
+    figure.suptitle(f"Far-end eyes, {eyes['tt', '8tap'][3].bits} bits of PRBS7 each, {source}, {name}",
+                    fontsize=9)
+    figure.tight_layout()
+    save(figure, path)
+
+
+# Bathtub from the model
+
+
+def corner_codes(run, corner):
+    """Codes that the logic locked on in the run's model bench at the corner"""
+    result = ramp.LoopResult.load(Path(run) / "spec" / "model" / corner / "loop" / "loop_results.json")
+    if not math.isfinite(result.lock_time):
+        raise PlotError(f"the logic did not lock at {corner} in the run's model bench")
+    return [int(code) for code in result.corner_codes]
+
+
+def model_setting(run, corner, folder):
+    """Block benches on the run's own header and cells of its model bench at the corner"""
+    source = Path(run) / "spec" / "model" / corner
+    entry = spice.corners()[corner]
+    return blocks.Setting(corner, Path(folder) / corner, source / "header.spice", [source / "cells.spice"],
+                          float(entry["vdd"]), float(entry["temp"]))
+
+
+def check_model(model, codes, run, corner):
+    """The rebuilt model must give the run's own model eye, or the bathtub is not the run's"""
+    logged = results.model_figures(Path(run) / "spec" / "model" / corner)["model_eye_height_mv"]
+    eye, _, _ = model.eye(prbs.prbs7(MODEL_EYE_BITS), "8tap", *codes)
+    report(f"plots: {corner}: rebuilt model eye {eye.height * 1e3:.2f} mV, the run's {logged:.2f} mV")
+    if abs(eye.height * 1e3 - logged) > MODEL_TOLERANCE_MV:
+        raise PlotError(f"the rebuilt model's eye at {corner} is {eye.height * 1e3:.2f} mV, not the run's "
+                        f"{logged:.2f} mV")
+
+
+def model_bathtub(model, codes, count=BATHTUB_BITS, preroll=BATHTUB_PREROLL):
+    """Positions in UI, error rate estimates and noiseless heights over three UI around the far-end delay"""
+    delay = int(round(model.network_delay() / UI))
+    total = count + preroll + delay + 2
+    bits = np.array(prbs.prbs31(total + 1), dtype=np.int64)[:total]
+    symbols = ramp.symbols(bits, ffe.quantise(ffe.TEST_TAPS), "8tap")
+    levels, ohms = model.levels(symbols, *codes)
+    samples = model.far_end(levels, ohms)
+    variance = model.jitter_variance(levels, ohms, farend.JITTER_SECOND_RMS, range(model.phases))
+    sent = np.where(bits[preroll:preroll + count] == 1, 1.0, -1.0)
+
+    # Lay the three UI of sampling positions side by side
+    margins, sigmas, positions = [], [], []
+    for shift in (delay - 1, delay, delay + 1):
+        rows = slice(preroll + shift, preroll + shift + count)
+        margins.append(sent[:, None] * samples[rows])
+        sigmas.append(np.sqrt(farend.NOISE_VOLT_RMS ** 2 + variance[rows]))
+        positions.append(shift + np.arange(model.phases) / model.phases)
+    margins = np.hstack(margins)
+    positions = np.concatenate(positions)
+    rates = bathtub(margins, np.hstack(sigmas))
+    ones = sent > 0
+    heights = margins[ones].min(axis=0) + margins[~ones].min(axis=0)
+    return positions, rates, heights
+
+
+def plot_bathtub(curves, source, name, path):
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(6.4, 3.8), dpi=80)
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    for corner, (positions, rates, heights, width) in curves.items():
+        centre = positions[int(np.argmax(heights))]
+        axes.semilogy(positions - centre, np.maximum(rates, RATE_FLOOR), color=COLOURS[corner],
+                      label=f"{corner}: {width:.2f} UI at {TARGET_RATE:g}")
+    axes.axhline(TARGET_RATE, color="gray", linewidth=0.6, linestyle=":")
+    axes.set_xlim(-1.0, 1.0)
+    axes.set_ylim(RATE_FLOOR / 10, 1.0)
+    axes.set_xlabel("sampling time from the phase of the largest noiseless height (UI)", fontsize=8)
+    axes.set_ylabel(f"bit error rate estimate (floor {RATE_FLOOR:g})", fontsize=8)
+    axes.tick_params(labelsize=7)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, loc="lower right")
+    axes.set_title(f"Bathtub, model, 8-tap, {BATHTUB_BITS} bits of PRBS31, "
+                   f"{farend.NOISE_VOLT_RMS * 1e3:g} mV rms noise, {farend.JITTER_SECOND_RMS * 1e12:g} ps rms "
+                   f"jitter (assumed)\n{source}, {name}", fontsize=8)
+    figure.tight_layout()
+    save(figure, path)
+
+
+# Calibration codes over the ramp
+
+
+def plot_codes(loops, name, path):
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(6.4, 3.6), dpi=80)
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    for corner, loop in loops.items():
+        times = np.linspace(loop.ramp_start, loop.ramp_stop, 4001)
+        pull_up, pull_down = loop.code_at(times)
+        micro = (times - loop.ramp_start) * 1e6
+        axes.step(micro, pull_up, where="post", color=COLOURS[corner], label=f"{corner} pull-up")
+        axes.step(micro, pull_down, where="post", color=COLOURS[corner], linestyle="--",
+                  label=f"{corner} pull-down")
+    axes.set_xlim(0, ramp.RAMP_SECONDS * 1e6)
+    axes.set_ylim(-0.5, 15.5)
+    axes.set_yticks(range(0, 16, 3))
+    axes.set_xlabel(f"time from the ramp's start (µs), {ramp.RAMP_TEMPERATURES[0]:g} to "
+                    f"{ramp.RAMP_TEMPERATURES[1]:g} °C and {ramp.RAMP_SUPPLIES[0]:g} to "
+                    f"{ramp.RAMP_SUPPLIES[1]:g} V", fontsize=8)
+    axes.set_ylabel("applied code", fontsize=8)
+    axes.tick_params(labelsize=7)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, ncol=3, loc="upper left")
+    axes.set_title(f"Calibration codes over the 1 ms ramp, model with the logic in Icarus, {name}", fontsize=8)
+    figure.tight_layout()
+    save(figure, path)
+
+
+# Command line
+
+
+def eyes_command(args):
+    eyes = lane_eyes(args.run)
+    plot_eyes(eyes, results.source_label("lane", Path(args.run)), args.name, args.output)
+
+
+def bathtub_command(args):
+    curves = {}
+    for corner in CORNERS:
+        codes = corner_codes(args.run, corner)
+        parts = blocks.characterise(model_setting(args.run, corner, args.folder))
+        model = farend.Model.from_blocks(parts)
+        check_model(model, codes, args.run, corner)
+        positions, rates, heights = model_bathtub(model, codes)
+        width = opening(positions, rates)
+        report(f"plots: {corner} at codes {codes[0]} and {codes[1]}: noiseless eye {heights.max() * 1e3:.1f} mV, "
+               f"lowest rate estimate {rates.min():.3g}, {width:.3f} UI at {TARGET_RATE:g}")
+        print(f"bathtub_width_ui_{corner} = {width:.4f}")
+        curves[corner] = (positions, rates, heights, width)
+    report(f"plots: {farend.assumptions()}")
+    plot_bathtub(curves, results.source_label("model", Path(args.run)), args.name, args.output)
+
+
+def codes_command(args):
+    loops = {}
+    for corner in CORNERS:
+        loop = ramp.LoopResult.load(Path(args.run) / "spec" / "model" / corner / "loop" / "loop_results.json")
+        if not (math.isfinite(loop.ramp_start) and loop.codes):
+            raise PlotError(f"the run's model bench at {corner} ran no ramp")
+        start = loop.code_at(loop.ramp_start)
+        stop = loop.code_at(loop.ramp_stop)
+        report(f"plots: {corner}: codes {int(start[0])} and {int(start[1])} at the ramp's start, "
+               f"{int(stop[0])} and {int(stop[1])} at its end")
+        loops[corner] = loop
+    plot_codes(loops, args.name, args.output)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the datasheet's plots from a sign-off run")
+    parser.add_argument("plot", choices=["eyes", "bathtub", "codes"])
+    parser.add_argument("--run", required=True, type=Path, help="sign-off output folder of the lane")
+    parser.add_argument("--name", required=True, help="the run's name, as the datasheet gives it")
+    parser.add_argument("--output", required=True, type=Path, help="PNG to write")
+    parser.add_argument("--folder", type=Path, default=ROOT / "build" / "datasheet" / "model",
+                        help="where the bathtub's block benches run")
+    args = parser.parse_args(argv)
+    commands = {"eyes": eyes_command, "bathtub": bathtub_command, "codes": codes_command}
+    try:
+        commands[args.plot](args)
+    except (PlotError, results.ResultsError, ramp.RampError, blocks.BenchError, farend.ModelError,
+            measure.MeasureError, rawfile.RawFileError, OSError) as error:
+        report(f"plots: failed: {error}")
+        return 1
+    report(f"plots: wrote {args.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
