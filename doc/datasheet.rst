@@ -1,0 +1,262 @@
+Jurtex transmitter lane
+=======================
+
+Jurtex is a 2 Gb/s NRZ transmitter lane in SKY130 at 1.8 V for the host-facing side of a pluggable optical module's retimer. You hand it a 16-bit word on each rising edge of its 125 MHz word clock. A parallel 8-tap FFE turns each word into sixteen 4-bit symbols, and four quarter-rate streams, one for each DAC bit, serialise them into a segmented source-series-terminated driver of 15 unit legs a side. The driver's impedance is calibrated against a 50 Ω resistor on your board and held there in the background while data flows.
+
+The slice has two parts: the logic (synthesisable SystemVerilog, ``jurtex_logic``) and the analog lane (``lane`` in SPICE). mux4 and pulsegen are drawn in Magic. Every other analog block is a schematic.
+
+Block diagram
+-------------
+
+::
+
+   tx_data[15:0] ──► jurtex_logic, on wclk (125 MHz)
+   register port ──►   PRBS7, PRBS31 ─► FFE, sixteen 8-tap sums ──────► sym[63:0]
+                       sequencer and impedance calibration ─────────► pu_code, pd_code
+                       replica codes and enables, comparator strobe ► rep_*, cmp_clk
+                   ◄── cmp_out
+
+   ck0, ck90, ck180, ck270 (500 MHz) ─► clkbuf ─► wclkgen ─► wclk, sel[3:0]
+                                          └─► buffered phases to the four streams
+
+   stream k = 0..3 (DAC bit k):
+   sym bit k of 16 symbols ─► mux16to4 ─► mux4 ─► predriver x 2^k ─► sst_leg x 2^k ─► txp, txn
+                                           ▲             ▲
+                                        pulsegen    pu_code, pd_code through codereg
+
+   replica (legs A, B, C) ─► zq ─► 50 Ω board resistor to ground
+          └─► comparator against vref ─► cmp_out
+
+Stream k takes bit k of the sixteen symbols of a word. mux16to4's AND-OR stage picks one group of four symbols in each 2 ns select window of wclkgen, two ranks of flops retime them, and mux4 passes one of them in each 500 ps slot that pulsegen marks out. Stream k drives 2^k unit legs on each side, so the four streams together form a 4-bit DAC.
+
+Pins
+----
+
+These are the pins of the slice, the logic and the lane together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V supply and ground of the lane
+   * - ck0, ck90, ck180, ck270
+     - input
+     - Four 500 MHz clock phases, 500 ps apart (lane pins ck0_in to ck270_in)
+   * - rst_n
+     - input
+     - Reset, active low, to the logic and to wclkgen
+   * - wclk
+     - output
+     - 125 MHz word clock from wclkgen. The logic runs on it and takes tx_data on its rising edge.
+   * - tx_data[15:0]
+     - input
+     - Word to send, bit 0 first
+   * - reg_write, reg_addr[3:0], reg_wdata[15:0]
+     - input
+     - Register port, written on a rising edge of wclk while reg_write is high
+   * - reg_rdata[15:0]
+     - output
+     - The register at reg_addr, without waiting for a clock edge
+   * - locked, cal_error
+     - output
+     - Calibration status, also in register 11
+   * - txp, txn
+     - output
+     - Differential driver pads, 50 Ω each side, 200 fF of pad capacitance each
+   * - zq
+     - analog
+     - Calibration pad. Connect a 50 Ω resistor from zq to ground on your board.
+   * - vref
+     - analog input
+     - Mid-supply reference for the calibration comparator
+
+The logic and the lane connect inside the slice through these signals.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - Logic port (lane pins)
+     - Function
+   * - sym[63:0] (sym0 to sym63)
+     - Symbol bits, sym[16 k + i] is bit i of stream k
+   * - pu_code[3:0], pd_code[3:0] (pu_in0 to pu_in3, pd_in0 to pd_in3)
+     - Applied pull-up and pull-down codes, registered together in the lane on one wclk edge
+   * - rep_pu_code[3:0], rep_pd_code[3:0], rep_pu_en, rep_pd_en (rep_pu0 to rep_pu3, rep_pd0 to rep_pd3, rep_pu_en, rep_pd_en)
+     - Trial codes and enables of the replica legs
+   * - rep_pu_plus, rep_pu_minus, rep_pd_plus, rep_pd_minus
+     - Half-unit controls of the replica legs, for comparisons at code + ½ and code − ½
+   * - cmp_clk, cmp_out
+     - Comparator strobe and decision
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.71 to 1.89 V (1.8 V nominal)
+   * - Die temperature
+     - −20 to 105 °C
+   * - Data rate
+     - 2 Gb/s NRZ, 16-bit words at 125 MHz
+   * - Clock phases
+     - 500 MHz, driven through 50 Ω with 60 ps edges in the testbenches
+   * - Load
+     - The project's 14 dB (at 1 GHz) differential host-board channel model, then a receiver of 50 Ω to common mode and 200 fF on each side
+   * - Calibration resistor
+     - 50 Ω from zq to ground
+
+Results are given at the three corners of the locked sign-off limits. The drawn blocks are also signed off at two crossed corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 14 16 38
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 °C
+     - typical
+   * - slow
+     - ss
+     - 1.71 V
+     - 105 °C
+     - high
+   * - fast
+     - ff
+     - 1.89 V
+     - −20 °C
+     - low
+   * - slow cold (drawn blocks)
+     - ss
+     - 1.71 V
+     - −20 °C
+     - high
+   * - fast hot (drawn blocks)
+     - ff
+     - 1.71 V
+     - 105 °C
+     - low
+
+No compliance with any standard is claimed. The channel is the project's own model of a host-board line.
+
+Register map
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 46 14 10
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+     - Access
+   * - 0 to 7
+     - Taps c−1, c0, c1 to c6
+     - [9:0], two's complement with nine fraction bits (−1 to +511/512), read back sign-extended to 16 bits
+     - −92, 312, −98, 2, −5, −2, −2, 0
+     - read and write
+   * - 8
+     - FFE mode
+     - [1:0]: 0 FFE off, 1 3-tap (c−1, c0, c1), 2 8-tap
+     - 2
+     - read and write
+   * - 9
+     - Data source
+     - [1:0]: 0 tx_data, 1 PRBS7, 2 PRBS31
+     - 0
+     - read and write
+   * - 10
+     - Calibration control
+     - [0] cal_enable. [1] cal_restart, which restarts calibration once and reads 0.
+     - cal_enable 1
+     - read and write
+   * - 11
+     - Calibration status
+     - [3:0] applied pu_code, [7:4] applied pd_code, [8] locked, [9] cal_error
+     -
+     - read only
+   * - 12 to 15
+     - none
+     - reads 0
+     -
+     - read only
+
+A write of 3 to the mode or the data source is ignored. The reset taps are the specification's test taps, so 0.6096 reads 312. A PRBS starts from its all-ones seed on the word after you select it.
+
+Bring-up
+--------
+
+1. Power the lane, run the four clock phases and hold rst_n low. Then release rst_n. The logic leaves reset on the second rising edge of wclk, and its registers take writes from the third.
+2. Calibration starts by itself, since cal_enable resets to 1. The lane waits 125 words (1 µs) for the replica and the reference to settle, searches the pull-up code and then the pull-down code, and raises locked. Each search must end within 512 words, or cal_error is set. The lock times of the model are in the results below.
+3. Choose the data source (register 9) and the FFE mode (register 8). To use your own taps, write them to registers 0 to 7. Where the magnitudes of the taps sum to more than 1, the largest sums saturate. The offset that the taps need is recomputed whenever you write a tap or the mode.
+4. Read register 11. Once locked is 1, calibration runs in the background. Every 2,048 words (16.4 µs) it compares each replica leg at code − ½ and code + ½, and it moves a code by one LSB only when a majority of four decisions agrees at both points. New codes wait in shadow registers and are applied on a word boundary.
+5. If cal_error is set, the loop is frozen, and after a run of steps in one direction the codes return to those from before it. Check the resistor on zq, then write 3 to register 10 (cal_enable and cal_restart) to calibrate again.
+
+Results
+-------
+
+Each row's source says what was simulated. "transistors" means ngspice on the netlists of the bench, with the named blocks taken from their layout extracted by Magic (capacitance only) and every other block a schematic with junction areas and estimated wire loads. "model" means the bit-by-bit model, whose parameters come from block benches at the same corner on those netlists. The lane's short runs show that the bits compared arrived intact, and no more.
+
+.. include:: results.rst
+
+Taps from the tap solver
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Not yet run. The zero-forcing tap solver's taps for the 14 dB and 18 dB channels, and the stretch row (eye height over the 18 dB channel with solver taps), have no figure in the sign-off run above.
+
+Logic implementation
+~~~~~~~~~~~~~~~~~~~~
+
+Not yet run. The logic's routed implementation by the kit's OpenROAD flow (setup and hold slack at the slow and fast Liberty corners with a 5 % derate, and routing violations) has no figure in the sign-off run above.
+
+Figures
+-------
+
+Every figure names the command that draws it and what it was drawn from. RUN is the sign-off output folder of the lane (``build/signoff/jurtex`` of a run), and RUNNAME the run's name. The figures below come from the clean-clone CI of d89d3b3.
+
+.. figure:: eye_corners.png
+   :alt: Far-end eyes at the three corners, 8-tap and FFE off
+
+   Far-end eyes at tt, slow and fast, 8-tap (top) and FFE off (bottom), 127 bits of PRBS7 each. Extracted: transistors with mux4 and pulsegen extracted, from the lane's ``lane.raw`` files of the run, folded at the phase that the lane bench found. ``make datasheet-eyes RUN=... RUNNAME=...``
+
+.. figure:: bathtub.png
+   :alt: Bathtub of the model at the three corners
+
+   Bathtub at tt, slow and fast. Model: PRBS31 through the 8-tap FFE with the test taps at the codes that the run's model locked on, with 2 mV rms of white Gaussian noise at the far-end sampler and 2 ps rms of Gaussian jitter on every edge (assumed, carried to first order), from block benches rebuilt on the run's own netlists. Each point is an estimate of the bit error rate, the mean Gaussian tail of every bit's noiseless margin, not a count. ``make datasheet-bathtub RUN=... RUNNAME=...``
+
+.. figure:: ramp_codes.png
+   :alt: Calibration codes over the 1 ms ramp
+
+   Applied pull-up and pull-down codes over the 1 ms ramp from −20 °C and 1.71 V to 105 °C and 1.89 V. Model: the logic in Icarus tracking on the model, from the run's model bench at each corner. ``make datasheet-codes RUN=... RUNNAME=...``
+
+.. figure:: channel_loss.png
+   :alt: Differential insertion loss of the bench channels
+
+   Differential insertion loss of the 14 dB and 18 dB bench channels. Schematic: ngspice AC runs of the channel netlists, with the analytic line dotted. ``make doc/channel_loss.png``
+
+.. figure:: mux4_layout.png
+   :alt: mux4 layout
+
+   mux4 as drawn. Layout: KLayout's picture of the GDS that ``layout/mux4.tcl`` writes. ``make doc/mux4_layout.png``
+
+.. figure:: pulsegen_layout.png
+   :alt: pulsegen layout
+
+   pulsegen as drawn. Layout: KLayout's picture of the GDS that ``layout/pulsegen.tcl`` writes. ``make doc/pulsegen_layout.png``
