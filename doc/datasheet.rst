@@ -229,7 +229,7 @@ Not yet run. The logic's routed implementation by the kit's OpenROAD flow (setup
 Figures
 -------
 
-Every figure names the command that draws it and what it was drawn from. RUN is the sign-off output folder of the lane (``build/signoff/jurtex`` of a run), and RUNNAME the run's name. The figures below come from the clean-clone CI of d89d3b3.
+Every figure names the command that draws it and what it was drawn from. RUN is the sign-off output folder of the lane (``build/signoff/jurtex`` of a run), and RUNNAME the run's name. The eyes, the bathtub and the codes below come from the clean-clone CI of d89d3b3. The channel and layout pictures are drawn from the project's own sources.
 
 .. figure:: eye_corners.png
    :alt: Far-end eyes at the three corners, 8-tap and FFE off
