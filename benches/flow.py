@@ -1,0 +1,180 @@
+#!/usr/bin/env python3
+"""Logic through the kit's stock OpenROAD flow"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RUN_SCRIPT = ROOT / "flow" / "run.sh"
+DESIGN = "jurtex_logic"
+PLATFORM = "sky130hd"
+CORNERS = ("slow", "fast")
+CHECKS = ("setup", "hold")
+
+SLACK_LINE = re.compile(r"^corner (\S+) (\S+) worst_slack (\S+)$")
+VIOLATIONS_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
+DERATE_FLAGS = {"-early", "-late", "-cell_delay", "-net_delay", "-cell_check", "-data", "-clock",
+                "-rise", "-fall"}
+
+
+class FlowBenchError(Exception):
+    pass
+
+
+def report(line):
+    sys.stdout.write(line + "\n")
+    sys.stdout.flush()
+
+
+def worst(values):
+    """Lowest of the slacks"""
+    values = list(values)
+    if not values:
+        raise FlowBenchError("no slack to pick from")
+    return min(values)
+
+
+def parse_slacks(text):
+    """Worst slack of each corner and check from the routed timing report"""
+    slacks = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = SLACK_LINE.match(line.strip())
+        if not match:
+            raise FlowBenchError(f"unparsed slack line: {line!r}")
+        corner, check, value = match.groups()
+        try:
+            slack = float(value)
+        except ValueError:
+            raise FlowBenchError(f"unparsed slack value: {line!r}") from None
+        # An unconstrained corner reports an infinite slack
+        if not math.isfinite(slack) or abs(slack) > 1e6:
+            raise FlowBenchError(f"no constrained path behind {line!r}")
+        if (corner, check) in slacks:
+            raise FlowBenchError(f"slack of {corner} {check} given twice")
+        slacks[(corner, check)] = slack
+    for corner in CORNERS:
+        for check in CHECKS:
+            if (corner, check) not in slacks:
+                raise FlowBenchError(f"no {check} slack at corner {corner}")
+    return slacks
+
+
+def worst_slacks(slacks):
+    """Worst setup and hold slack over the corners"""
+    return {check: worst(slacks[(corner, check)] for corner in CORNERS) for check in CHECKS}
+
+
+def parse_derate(sdc):
+    """Smallest derate in percent over cells and nets, early and late, from write_sdc's lines"""
+    factors = {}
+    for line in sdc.splitlines():
+        words = line.split()
+        if not words or words[0] != "set_timing_derate":
+            continue
+        flags = [word for word in words[1:] if word.startswith("-")]
+        values = [word for word in words[1:] if not word.startswith("-")]
+        unknown = set(flags) - DERATE_FLAGS
+        if unknown or len(values) != 1:
+            raise FlowBenchError(f"unparsed derate line: {line!r}")
+        try:
+            factor = float(values[0])
+        except ValueError:
+            raise FlowBenchError(f"unparsed derate factor: {line!r}") from None
+
+        # Expand the flags to what the line covers, as the timer does
+        edges = [flag[1:] for flag in ("-early", "-late") if flag in flags]
+        if len(edges) != 1:
+            raise FlowBenchError(f"derate line without one of -early and -late: {line!r}")
+        kinds = [kind for kind in ("cell_delay", "net_delay") if "-" + kind in flags]
+        if "-cell_check" in flags and not kinds:
+            continue
+        kinds = kinds or ["cell_delay", "net_delay"]
+        paths = [path for path in ("data", "clock") if "-" + path in flags] or ["data", "clock"]
+        transitions = [edge for edge in ("rise", "fall") if "-" + edge in flags] or ["rise", "fall"]
+        for kind in kinds:
+            for path in paths:
+                for transition in transitions:
+                    factors[(edges[0], kind, path, transition)] = factor
+
+    # Take the margin of each case; one left out has none
+    margins = []
+    for edge in ("early", "late"):
+        for kind in ("cell_delay", "net_delay"):
+            for path in ("data", "clock"):
+                for transition in ("rise", "fall"):
+                    factor = factors.get((edge, kind, path, transition), 1.0)
+                    margins.append(1.0 - factor if edge == "early" else factor - 1.0)
+    return 100.0 * min(margins)
+
+
+def parse_route_violations(log):
+    """Violations left after the detailed router's last iteration"""
+    counts = VIOLATIONS_LINE.findall(log)
+    if not counts:
+        raise FlowBenchError("the detailed route log gives no violation count")
+    if "Completed detail routing" not in log and "Complete detail routing" not in log:
+        raise FlowBenchError("the detailed route log has no end")
+    return int(counts[-1])
+
+
+def read(path):
+    if not path.is_file():
+        raise FlowBenchError(f"missing report {path}")
+    return path.read_text()
+
+
+def run(work):
+    # Run the flow to routing, then the routed timing report
+    report(f"flow: running {RUN_SCRIPT.relative_to(ROOT)} in {work}")
+    ran = subprocess.run(["bash", str(RUN_SCRIPT), str(work)], cwd=ROOT,
+                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (work.parent / "flow.log").write_text(ran.stdout)
+    for line in ran.stdout.splitlines():
+        if line.startswith("flow:"):
+            report(line)
+    if ran.returncode != 0:
+        tail = "\n".join(ran.stdout.splitlines()[-20:])
+        raise FlowBenchError(f"the flow exited with {ran.returncode}:\n{tail}")
+
+    # Read the figures back
+    stage = Path(PLATFORM) / DESIGN / "base"
+    reports = work / "reports" / stage
+    logs = work / "logs" / stage
+    slacks = parse_slacks(read(reports / "jurtex_slack.rpt"))
+    for (corner, check), slack in sorted(slacks.items()):
+        report(f"flow: {check} slack at {corner} {slack:.4f} ns")
+    figures = worst_slacks(slacks)
+    derate = parse_derate(read(reports / "jurtex_applied.sdc"))
+    violations = parse_route_violations(read(logs / "5_2_route.log"))
+    return figures, derate, violations
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", type=Path,
+                        default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow" / "bench")))
+    folder = parser.parse_args().folder.resolve()
+    work = folder / "run"
+    work.mkdir(parents=True, exist_ok=True)
+
+    try:
+        figures, derate, violations = run(work)
+    except (FlowBenchError, OSError) as error:
+        report(f"flow: failed: {error}")
+        return 1
+    report(f"setup_slack_ns = {figures['setup']:.4f}")
+    report(f"hold_slack_ns = {figures['hold']:.4f}")
+    report(f"derate_pct = {derate:.2f}")
+    report(f"route_violations = {violations}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,31 @@
+#!/usr/bin/env bash
+# Jurtex logic flow run
+
+set -euo pipefail
+
+# Find the project and the run folder
+here="$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)"
+work="${1:-$here/../build/flow/run}"
+target="${2:-route}"
+mkdir -p "$work"
+work="$(cd "$work" && pwd)"
+
+# Keep ABC off a long TMPDIR, and leave cores to other runs
+export TMPDIR=/tmp
+export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
+cores="$(nproc)"
+export NUM_CORES="$(( cores < 4 ? cores : 4 ))"
+flow=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work")
+
+# Run the stock flow with every output under the run folder
+echo "flow: make $target for jurtex_logic in $work on $NUM_CORES cores"
+cd "$work"
+"${flow[@]}" "$target"
+echo "flow: $target done"
+
+# Time the routed design at both corners
+if [ "$target" = route ]; then
+  echo "flow: timing the routed design"
+  "${flow[@]}" run RUN_SCRIPT="$here/report.tcl" RUN_LOG_NAME_STEM=jurtex_report
+  echo "flow: report done"
+fi

@@ -1,0 +1,104 @@
+"""Flow bench tests"""
+
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "flow.py"
+CASES = ROOT / "tests" / "cases" / "flow"
+
+specification = importlib.util.spec_from_file_location("flow_bench", BENCH)
+flow_bench = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(flow_bench)
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# Slack reports
+def test_slacks_known_answer():
+    slacks = flow_bench.parse_slacks(case("slack.rpt"))
+    assert slacks[("slow", "setup")] == 0.1234
+    assert slacks[("fast", "hold")] == 0.08
+    assert flow_bench.worst_slacks(slacks) == {"setup": 0.1234, "hold": 0.08}
+
+
+def test_negative_slack_stays_negative():
+    figures = flow_bench.worst_slacks(flow_bench.parse_slacks(case("slack_negative.rpt")))
+    assert figures == {"setup": -0.3, "hold": -0.05}
+
+
+def test_worst_slack_in_both_orders():
+    text = case("slack.rpt")
+    swapped = text.replace("slow", "other").replace("fast", "slow").replace("other", "fast")
+    for report in (text, swapped, "\n".join(reversed(text.splitlines()))):
+        figures = flow_bench.worst_slacks(flow_bench.parse_slacks(report))
+        assert figures == {"setup": 0.1234, "hold": 0.08}
+    assert flow_bench.worst([0.5, -0.2]) == -0.2
+    assert flow_bench.worst([-0.2, 0.5]) == -0.2
+
+
+@pytest.mark.parametrize("name", ["slack_garbled.rpt", "slack_missing.rpt",
+                                  "slack_unconstrained.rpt"])
+def test_bad_slack_report_fails(name):
+    with pytest.raises(flow_bench.FlowBenchError):
+        flow_bench.parse_slacks(case(name))
+
+
+def test_repeated_slack_fails():
+    text = case("slack.rpt")
+    with pytest.raises(flow_bench.FlowBenchError):
+        flow_bench.parse_slacks(text + text)
+
+
+# Derates written back by the timer
+def test_derate_known_answer():
+    assert flow_bench.parse_derate(case("applied.sdc")) == pytest.approx(5.0)
+
+
+def test_smallest_derate_wins():
+    assert flow_bench.parse_derate(case("applied_split.sdc")) == pytest.approx(2.0)
+
+
+def test_no_derate_is_zero():
+    assert flow_bench.parse_derate(case("applied_none.sdc")) == 0.0
+
+
+def test_garbled_derate_fails():
+    with pytest.raises(flow_bench.FlowBenchError):
+        flow_bench.parse_derate(case("applied_garbled.sdc"))
+
+
+# Detailed router's violation count
+def test_route_violations_known_answer():
+    assert flow_bench.parse_route_violations(case("route.log")) == 0
+
+
+def test_route_violations_last_iteration():
+    assert flow_bench.parse_route_violations(case("route_dirty.log")) == 7
+
+
+@pytest.mark.parametrize("name", ["route_cut.log", "route_no_count.log"])
+def test_bad_route_log_fails(name):
+    with pytest.raises(flow_bench.FlowBenchError):
+        flow_bench.parse_route_violations(case(name))
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(flow_bench.FlowBenchError):
+        flow_bench.read(tmp_path / "jurtex_slack.rpt")
+
+
+# Whole bench with a flow that can't run
+def test_failed_flow_prints_no_figure(tmp_path):
+    environment = dict(os.environ, FLOW_HOME=str(tmp_path / "noflow"))
+    ran = subprocess.run([sys.executable, str(BENCH), "--folder", str(tmp_path / "bench")],
+                         capture_output=True, text=True, env=environment)
+    assert ran.returncode != 0
+    assert " = " not in ran.stdout
