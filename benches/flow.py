@@ -18,6 +18,7 @@ CHECKS = ("setup", "hold")
 
 SLACK_LINE = re.compile(r"^corner (\S+) (\S+) worst_slack (\S+)$")
 VIOLATIONS_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
+ROUTE_END = re.compile(r"\[INFO DRT-0198\] Complete detail routing\.")
 DERATE_FLAGS = {"-early", "-late", "-cell_delay", "-net_delay", "-cell_check", "-data", "-clock",
                 "-rise", "-fall"}
 
@@ -116,12 +117,15 @@ def parse_derate(sdc):
 
 def parse_route_violations(log):
     """Violations left after the detailed router's last iteration"""
-    counts = VIOLATIONS_LINE.findall(log)
+    counts = list(VIOLATIONS_LINE.finditer(log))
     if not counts:
         raise FlowBenchError("the detailed route log gives no violation count")
-    if "Completed detail routing" not in log and "Complete detail routing" not in log:
-        raise FlowBenchError("the detailed route log has no end")
-    return int(counts[-1])
+
+    # Check that the router's last pass finished after its last count
+    ends = [match.start() for match in ROUTE_END.finditer(log)]
+    if not ends or ends[-1] < counts[-1].start():
+        raise FlowBenchError("the detailed route log ends inside a routing pass")
+    return int(counts[-1].group(1))
 
 
 def read(path):

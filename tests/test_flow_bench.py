@@ -84,7 +84,7 @@ def test_route_violations_last_iteration():
     assert flow_bench.parse_route_violations(case("route_dirty.log")) == 7
 
 
-@pytest.mark.parametrize("name", ["route_cut.log", "route_no_count.log"])
+@pytest.mark.parametrize("name", ["route_cut.log", "route_second_cut.log", "route_no_count.log"])
 def test_bad_route_log_fails(name):
     with pytest.raises(flow_bench.FlowBenchError):
         flow_bench.parse_route_violations(case(name))
