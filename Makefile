@@ -63,6 +63,11 @@ model: all
 logic:
 	$(PYTHON) benches/logic.py --folder $(BUILD)/logic
 
+# Logic through the kit's stock OpenROAD flow to routing, timed at slow and fast Liberty
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py --folder $(BUILD)/flow/bench
+
 # Logic sources: Verilator lint and a Yosys read, no synthesis
 RTL := $(wildcard rtl/*.sv)
 .PHONY: rtl synth-count
