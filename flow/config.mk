@@ -22,11 +22,12 @@ export SYNTH_ARGS = -noabc
 export ADDER_MAP_FILE :=
 
 # Repair and time both Liberty corners
-# The kit has no ss Liberty at 1.71 V. At 1.60 V and 100 C every cell is slower than ss at
-# 1.71 V and -40 C (interpolated from the 1.60 V and 1.76 V views), so this one bounds the
-# lane's slow corner over the whole temperature range.
+# The kit has no ss Liberty at 1.71 V. The 1.60 V, 100 C view is the nearest to the lane's slow
+# corner (ss, 1.71 V, 105 C). Interpolated to 1.71 V, the -40 C views are faster on all but 84
+# of 3,473 arcs, which are up to 5 % slower.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+# The fast view (1.95 V, -40 C) is faster than the lane's fast corner (1.89 V, -20 C).
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
