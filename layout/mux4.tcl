@@ -329,7 +329,7 @@ proc half_devices {h} {
     # Restoring stage: input device with its diode, cross-coupled and bleed loads, mirror, amplifier
     device MAI$h nfet_01v8 1 0.15 [list at $a $x]
     device MBL$h nfet_01v8 3 0.5 [list vss $a vtail]
-    device MAL$h pfet_01v8 3 0.15 [list vdd $a $a]
+    device MAL$h pfet_01v8 4.5 0.15 [list vdd $a $a]
     device MAX$h pfet_01v8 0.9 0.15 [list vdd $a $abar]
     device MM$h pfet_01v8 3 0.15 [list vdd $n $a]
     device MND$h nfet_01v8 1.5 0.15 [list vss $n $n]

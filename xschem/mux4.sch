@@ -28,7 +28,7 @@ so one edge hands over from unit i to unit i+1 and exactly one half draws curren
 T {reset path: c[i] drives unit i of both halves, whose timing is identical by construction} -20 110 0 0 0.3 0.3 {}
 T {restoring stage: s and sb switch together on the sign of xs - xsb} 1900 -800 0 0 0.4 0.4 {}
 T {Both summing nodes sit near VDD, so an NMOS pair with wide diode loads takes them, and its cross-coupled
-pair is a third of the diode, which gives gain without hysteresis. Two crosswise current mirrors in
+pair is a fifth of the diode, which gives gain without hysteresis. Two crosswise current mirrors in
 place of two mirror-load amplifiers drive ot and ob with one stage less at the same current, and
 the bleeds keep the idle diode on so that both mirrors answer both edges alike. A kit resistor from
 each inverter's output back to its input bounds the swing of ot and ob around the inverter's
@@ -762,7 +762,7 @@ C {devices/lab_pin.sym} 2320 270 0 1 {name=l154 lab=vss}
 T {W 18 L 0.5: tail, nine times the tail diode, long L to match it} 2280 306 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 -100 0 0 {name=MAL1
 L=0.15
-W=3
+W=4.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -778,10 +778,10 @@ C {devices/lab_pin.sym} 2280 -100 0 0 {name=l155 lab=da}
 C {devices/lab_pin.sym} 2320 -130 0 1 {name=l156 lab=vdd}
 C {devices/lab_pin.sym} 2320 -70 0 1 {name=l157 lab=da}
 C {devices/lab_pin.sym} 2320 -100 0 1 {name=l158 lab=vdd}
-T {W 3: diode load, wide for a low drop, output common mode near 1 V} 2280 -64 0 0 0.15 0.15 {}
+T {W 4.5: diode load, wide so the idle side keeps a strong gm against the cross pair and settles within a bit} 2280 -64 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 640 2 1 {name=MAL2
 L=0.15
-W=3
+W=4.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -797,7 +797,7 @@ C {devices/lab_pin.sym} 2280 640 0 0 {name=l159 lab=db}
 C {devices/lab_pin.sym} 2320 670 0 1 {name=l160 lab=vdd}
 C {devices/lab_pin.sym} 2320 610 0 1 {name=l161 lab=db}
 C {devices/lab_pin.sym} 2320 640 0 1 {name=l162 lab=vdd}
-T {W 3: diode load} 2280 676 0 0 0.15 0.15 {}
+T {W 4.5: diode load, as MAL1} 2280 676 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -100 0 0 {name=MAX1
 L=0.15
 W=0.9
@@ -816,7 +816,7 @@ C {devices/lab_pin.sym} 2680 -100 0 0 {name=l163 lab=db}
 C {devices/lab_pin.sym} 2720 -130 0 1 {name=l164 lab=vdd}
 C {devices/lab_pin.sym} 2720 -70 0 1 {name=l165 lab=da}
 C {devices/lab_pin.sym} 2720 -100 0 1 {name=l166 lab=vdd}
-T {W 0.9: cross-coupled, a third of the diode} 2680 -64 0 0 0.15 0.15 {}
+T {W 0.9: cross-coupled, a fifth of the diode, gain enough at the cold corner} 2680 -64 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 640 2 1 {name=MAX2
 L=0.15
 W=0.9
@@ -835,7 +835,7 @@ C {devices/lab_pin.sym} 2680 640 0 0 {name=l167 lab=da}
 C {devices/lab_pin.sym} 2720 670 0 1 {name=l168 lab=vdd}
 C {devices/lab_pin.sym} 2720 610 0 1 {name=l169 lab=db}
 C {devices/lab_pin.sym} 2720 640 0 1 {name=l170 lab=vdd}
-T {W 0.9: cross-coupled, a third of the diode} 2680 676 0 0 0.15 0.15 {}
+T {W 0.9: cross-coupled, a fifth of the diode, gain enough at the cold corner} 2680 676 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 100 0 0 {name=MBLA
 L=0.5
 W=3
