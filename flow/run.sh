@@ -11,9 +11,10 @@ mkdir -p "$work"
 work="$(cd "$work" && pwd)"
 
 # Keep ABC off a long TMPDIR, and leave cores to other runs
+# nproc counts one core under OMP_NUM_THREADS=1, which sign-off sets for its simulators.
 export TMPDIR=/tmp
 export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
-cores="$(nproc)"
+cores="$(env -u OMP_NUM_THREADS nproc)"
 export NUM_CORES="$(( cores < 4 ? cores : 4 ))"
 flow=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work")
 
