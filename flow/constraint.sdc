@@ -12,12 +12,14 @@ set_timing_derate -late -cell_delay 1.05
 set_timing_derate -early -net_delay 0.95
 set_timing_derate -late -net_delay 1.05
 
-# Drive the inputs and load the outputs with kit cells
+# Drive the inputs with a kit buffer and load the outputs
 set inputs [all_inputs -no_clocks]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_load 0.02 [all_outputs]
 
-# Take inputs from the retimer core, launched on wclk's rising edge
+# Take inputs a quarter word after wclk's rising edge
+# The retimer core launches the word and the register port on that edge, and the comparator
+# answers a strobe that the logic launches on it.
 set_input_delay -max 2.0 -clock wclk $inputs
 set_input_delay -min 0.0 -clock wclk $inputs
 
@@ -32,6 +34,8 @@ for {set stream 0} {$stream < 4} {incr stream} {
 }
 
 # Hold each sym bit to its 6 ns window from its launch edge
+# The earlier group of each pair is sampled 6 ns after the launch edge, and the later group
+# samples its previous word on that edge, so a bit must settle within 6 ns and hold until the edge.
 set window 6.0
 set_output_delay -max [expr {$period - $window}] -clock wclk -clock_fall $early_sym
 set_output_delay -min 0.0 -clock wclk -clock_fall $early_sym
