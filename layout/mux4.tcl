@@ -350,7 +350,7 @@ proc half_devices {h} {
 
 # Axis devices: bias, reset inverters, input pair tail
 proc axis_devices {} {
-    device RREF res 0.35 11 {vcas vdd}
+    device RREF res 0.35 8 {vcas vdd}
     device MREFP nfet_01v8 0.6 0.15 {vss rp vdd}
     device MREFD nfet_01v8 0.6 0.15 {rp rd vdd}
     device MREFC nfet_01v8 0.6 0.15 {rd vcas vcas}

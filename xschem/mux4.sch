@@ -1276,14 +1276,14 @@ C {devices/lab_pin.sym} 4720 800 0 1 {name=l258 lab=vss}
 T {W 4.5: output, as s} 4680 836 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1760 0 0 {name=RREF
 W=0.35
-L=11
+L=8
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 1730 0 1 {name=l259 lab=vdd}
 C {devices/lab_pin.sym} 0 1790 0 1 {name=l260 lab=vcas}
 C {devices/lab_pin.sym} -20 1760 0 0 {name=l261 lab=vss}
-T {W 0.35 L 11: reference resistor, about 12 kohm} -20 1796 0 0 0.15 0.15 {}
+T {W 0.35 L 8: reference resistor, about 9 kohm; more unit and bias current, so edges after long runs are less late at slow} -20 1796 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1720 0 0 {name=MREFC
 L=0.15
 W=0.6
