@@ -200,3 +200,6 @@ Late mux4 edges after long runs, and the feedback resistors
 
 FFE-off errors at slow in the lane on the drawn mux4
    `signoff sim signoff/jurtex.toml lane` with the drawn mux4 and pulsegen extracted in all four streams: with the restoring stage resized for the drawn block (layout 0c5a025), FFE off had 2 errors in 127 bits at tt and 10 at slow, and the 8-tap eye at slow was 152.1 mV by 0.53 UI; with its inverters turned to shorten ot (850aefb), 1 at tt and 8 at slow, 159.2 mV by 0.53 UI. With the feedback resistors across the ot and ob inverters, the CI run of d89d3b3 gave 0 errors at tt and fast and 3 at slow (FFE-off eye 27.0, −22.6 and 56.1 mV), and the 8-tap eye at slow is back to 190.9 mV by 0.66 UI. The cause is mux4's delay after a long run of equal bits (45 ps of spread at slow in its bench), which the FFE-off stream, whose four streams carry the same bit, sees at every run. Open: the next step is a preamplifier whose diode node does not creep over a run.
+
+Edges after long runs from the preamplifier and the summing node of mux4
+   The skew bench on the schematic with the drawn block's extracted wiring added as capacitors (scratch runs at slow) timed each stage's crossing: of the 44 ps spread, 14 ps sat at xs/xsb and 20 ps more in the preamplifier. On the idle side the cross-coupled PMOS, not the diode, carries most of the bleed current, so the diode runs starved, and the loop through both cross devices lets the idle node creep over a run. A kit resistor across each diode (6 to 20 kΩ) only starved the diode further and gave 76 ps or lost bits. More bleed, a smaller cross-coupled pair, a longer input pair, a larger tail, or a resistor between da and db each cut 2 to 14 ps at slow, but each lost bits at ss, 1.71 V, −20 °C or pushed the skew over 15 ps. At xs the swing before an edge is 0.255 or 0.335 V, depending on whether the bit three slots back matches the last one: as each cascode gate recovers, the unit's discharged inner node recharges through the cascode from the summing node it drove. Two changes were kept. With diode loads of 4.5 µm in place of 3 µm (dfc7774), `signoff run -j 2 --out build/mux4spread/run signoff/mux4.toml` (extracted) gives a spread of 22.5, 34.9, 13.4, 23.8 and 28.2 ps at tt, slow, fast, slow_cold and fast_hot (it was 26.5, 45.0, 15.6, 25.0 and 39.1). With it, `signoff sim signoff/jurtex.toml lane --corner slow` gave 2 FFE-off errors in 127 bits (FFE-off eye −1.83 mV), and at tt 0 errors, a 37.8 mV FFE-off eye and 10.32 ps pad skew. Adding a reference resistor of 8 µm in place of 11 µm (f764090) raises vcas and every current taken from it. The extracted spread is then 19.4, 28.5, 11.1, 26.4 and 23.9 ps, the skew 10.21, 4.00, 3.46, 10.72 and 6.31 ps, and mux4 draws 1.21 mA at tt. In the lane at slow (extracted mux4 and pulsegen) that gives 0 errors in both modes, a 9.92 mV FFE-off eye, 195.4 mV by 0.68 UI with 8 taps, 12.61 ps pad skew and 25.03 pJ/bit. The 25 ps aim is still missed at slow and slow_cold.
