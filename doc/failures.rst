@@ -208,4 +208,4 @@ Logic flow short of the word clock at slow
    The first run of the logic through the stock flow (`flow/run.sh build/flow/run route`, 8,220 cells after synthesis) mapped the FFE's carry-save trees to the kit's full adder cells and timed slow with the ss, 1.60 V, −40 °C Liberty. After clock tree synthesis, setup missed by 1.60 ns at slow on the sum of the taps in use (ffe.staged_offsets), on the first stage of the sums and on reg_rdata, since a full adder cell takes 1.1 to 1.4 ns a level there. Global routing then stopped with GRT-0116 (congestion) after its timing repair, although its first pass had no overflow. The flow now leaves the carry-save trees to ABC (12,353 cells, 10 % more area) and times slow with the ss, 1.60 V, 100 °C Liberty, the kit's view nearest the lane's slow corner. `signoff sim signoff/jurtex.toml flow --out build/flow/sim` then routed with no GRT error and gave 0 routing violations, 0.2459 ns of setup slack (reg_rdata at slow) and 0.1075 ns of hold slack (fast). Timed with the −40 °C, 1.60 V view instead, the same routed design misses setup by 0.64 ns at slow (ffe.staged_offsets, the first stage of the sums, the calibration loop's shadow codes and reg_rdata).
 
 Flow on one core under sign-off
-   Sign-off sets OMP_NUM_THREADS=1 for its simulators, and nproc then counts one core, so the flow bench's first run under `signoff sim` routed on one thread and was still in its first detailed routing pass after 30 minutes. The run script now counts cores with OMP_NUM_THREADS unset, takes at most 4, and the bench ran in 17.5 minutes.
+   Sign-off sets OMP_NUM_THREADS=1 for its simulators, and nproc then counts one core, so the flow bench's first run under `signoff sim` routed on one thread and had finished only the first detailed routing iteration after 29 minutes. The run script now counts cores with OMP_NUM_THREADS unset, takes at most 4, and the bench ran in 17.5 minutes.
