@@ -202,7 +202,7 @@ FFE-off errors at slow in the lane on the drawn mux4
    `signoff sim signoff/jurtex.toml lane` with the drawn mux4 and pulsegen extracted in all four streams: with the restoring stage resized for the drawn block (layout 0c5a025), FFE off had 2 errors in 127 bits at tt and 10 at slow, and the 8-tap eye at slow was 152.1 mV by 0.53 UI; with its inverters turned to shorten ot (850aefb), 1 at tt and 8 at slow, 159.2 mV by 0.53 UI. With the feedback resistors across the ot and ob inverters, the CI run of d89d3b3 gave 0 errors at tt and fast and 3 at slow (FFE-off eye 27.0, −22.6 and 56.1 mV), and the 8-tap eye at slow is back to 190.9 mV by 0.66 UI. The cause is mux4's delay after a long run of equal bits (45 ps of spread at slow in its bench), which the FFE-off stream, whose four streams carry the same bit, sees at every run. Open: the next step is a preamplifier whose diode node does not creep over a run.
 
 Edges after long runs from the preamplifier and the summing node of mux4
-   The skew bench on the schematic with the drawn block's extracted wiring added as capacitors (scratch runs at slow) timed each stage's crossing: of the 44 ps spread, 14 ps sat at xs/xsb and 20 ps more in the preamplifier. On the idle side the cross-coupled PMOS, not the diode, carries most of the bleed current, so the diode runs starved, and the loop through both cross devices lets the idle node creep over a run. A kit resistor across each diode (6 to 20 kΩ) only starved the diode further and gave 76 ps or lost bits. More bleed, a smaller cross-coupled pair, a longer input pair, a larger tail, or a resistor between da and db each cut 2 to 14 ps at slow, but each lost bits at ss, 1.71 V, −20 °C or pushed the skew over 15 ps. At xs the swing before an edge is 0.255 or 0.335 V, depending on whether the bit three slots back matches the last one: as each cascode gate recovers, the unit's discharged inner node recharges through the cascode from the summing node it drove. Two changes were kept. With diode loads of 4.5 µm in place of 3 µm (dfc7774), `signoff run -j 2 --out build/mux4spread/run signoff/mux4.toml` (extracted) gives a spread of 22.5, 34.9, 13.4, 23.8 and 28.2 ps at tt, slow, fast, slow_cold and fast_hot (it was 26.5, 45.0, 15.6, 25.0 and 39.1). With it, `signoff sim signoff/jurtex.toml lane --corner slow` gave 2 FFE-off errors in 127 bits (FFE-off eye −1.83 mV), and at tt 0 errors, a 37.8 mV FFE-off eye and 10.32 ps pad skew. Adding a reference resistor of 8 µm in place of 11 µm (f764090) raises vcas and every current taken from it. The extracted spread is then 19.4, 28.5, 11.1, 26.4 and 23.9 ps, the skew 10.21, 4.00, 3.46, 10.72 and 6.31 ps, and mux4 draws 1.21 mA at tt. In the lane at slow (extracted mux4 and pulsegen) that gives 0 errors in both modes, a 9.92 mV FFE-off eye, 195.4 mV by 0.68 UI with 8 taps, 12.61 ps pad skew and 25.03 pJ/bit. The 25 ps aim is still missed at slow and slow_cold.
+   The skew bench on the schematic with the drawn block's extracted wiring added as capacitors (scratch runs at slow) timed each stage's crossing: of the 44 ps spread, 14 ps sat at xs/xsb and 20 ps more in the preamplifier. On the idle side the cross-coupled PMOS, not the diode, carries most of the bleed current, so the diode runs starved, and the loop through both cross devices lets the idle node creep over a run. A kit resistor across each diode (6 to 20 kΩ) only starved the diode further and gave 76 ps or lost bits. More bleed, a smaller cross-coupled pair, a longer input pair, a larger tail, or a resistor between da and db each cut 2 to 14 ps at slow, but each lost bits at ss, 1.71 V, −20 °C or pushed the skew over 15 ps. At xs the swing before an edge is 0.255 or 0.335 V, depending on whether the bit three slots back matches the last one: as each cascode gate recovers, the unit's discharged inner node recharges through the cascode from the summing node it drove. Two changes were kept. With diode loads of 4.5 µm in place of 3 µm (dfc7774), `signoff run -j 2 --out build/mux4spread/run signoff/mux4.toml` (extracted) gives a spread of 22.5, 34.9, 13.4, 23.8 and 28.2 ps at tt, slow, fast, slow_cold and fast_hot (it was 26.5, 45.0, 15.6, 25.0 and 39.1). With it, `signoff sim signoff/jurtex.toml lane --corner slow` gave 2 FFE-off errors in 127 bits (FFE-off eye −1.83 mV), and at tt 0 errors, a 37.8 mV FFE-off eye and 10.32 ps pad skew. A reference resistor of 8 µm in place of 11 µm (f764090) raises vcas and every current taken from it. The extracted spread is then 19.4, 28.5, 11.1, 26.4 and 23.9 ps, the skew 10.21, 4.00, 3.46, 10.72 and 6.31 ps, and mux4 draws 1.21 mA at tt. In the lane at slow (extracted mux4 and pulsegen) that gives 0 errors in both modes, a 9.92 mV FFE-off eye, 195.4 mV by 0.68 UI with 8 taps, 12.61 ps pad skew and 25.03 pJ/bit. At tt it gives 0 errors, a 41.74 mV FFE-off eye, 210.5 mV by 0.68 UI, 12.49 ps pad skew and 27.42 pJ/bit, and at fast 0 errors, a 69.58 mV FFE-off eye, 223.9 mV by 0.68 UI, 8.50 ps pad skew and 30.28 pJ/bit (the energy row is judged at tt only). The 25 ps aim is still missed at slow and slow_cold.
 
 Logic flow short of the word clock at slow
    The first run of the logic through the stock flow (`flow/run.sh build/flow/run route`, 8,220 cells after synthesis) mapped the FFE's carry-save trees to the kit's full adder cells and timed slow with the ss, 1.60 V, −40 °C Liberty. After clock tree synthesis, setup missed by 1.60 ns at slow on the sum of the taps in use (ffe.staged_offsets), on the first stage of the sums and on reg_rdata, since a full adder cell takes 1.1 to 1.4 ns a level there. Global routing then stopped with GRT-0116 (congestion) after its timing repair, although its first pass had no overflow. The flow now leaves the carry-save trees to ABC (12,353 cells, 10 % more area) and times slow with the ss, 1.60 V, 100 °C Liberty, the kit's view nearest the lane's slow corner. `signoff sim signoff/jurtex.toml flow --out build/flow/sim` then routed with no GRT error and gave 0 routing violations, 0.2459 ns of setup slack (reg_rdata at slow) and 0.1075 ns of hold slack (fast). Timed with the −40 °C, 1.60 V view instead, the same routed design misses setup by 0.64 ns at slow (ffe.staged_offsets, the first stage of the sums, the calibration loop's shadow codes and reg_rdata).
