@@ -219,17 +219,78 @@ Each row's source says what was simulated. "transistors" means ngspice on the ne
 Taps from the tap solver
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Not yet run. The zero-forcing tap solver's taps for the 14 dB and 18 dB channels, and the stretch row (eye height over the 18 dB channel with solver taps), have no figure in the sign-off run above.
+The zero-forcing tap solver (``model/jurtex/solver.py``) takes the model's pulse response at your corner (DAC levels, edges, slot timing and the channel), samples it once per UI at its peak, and solves for the eight taps c−1 to c6 that force the equalised pulse to 1 at the main cursor and to 0 at the seven cursors around it. It scales the taps to a sum of magnitudes of 1 and rounds them to the register format. Write the steps it prints to registers 0 to 7.
+
+The model bench prints the solver's taps at each corner. These are from the clean-clone CI of 48a1e1d (model, from block benches with mux4 and pulsegen extracted; 127 bits of PRBS7 after a 64-bit pre-roll).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 40 38
+
+   * - Corner
+     - Channel
+     - Taps c−1 to c6 (steps of 1/512)
+     - Far-end eye, 8-tap, solver taps
+   * - tt
+     - 14 dB
+     - −27 +331 −137 +0 −7 −4 −3 −2
+     - 384.96 mV by 0.84 UI, 0 errors
+   * - slow
+     - 14 dB
+     - −29 +329 −138 +1 −7 −3 −3 −2
+     - 357.29 mV by 0.84 UI, 0 errors
+   * - fast
+     - 14 dB
+     - −26 +332 −137 −1 −7 −4 −3 −2
+     - 410.93 mV by 0.84 UI, 0 errors
+   * - tt
+     - 18 dB
+     - −45 +295 −150 +9 −7 −2 −2 −2
+     - 207.45 mV by 0.64 UI, 0 errors
+   * - slow
+     - 18 dB
+     - −46 +293 −150 +10 −7 −2 −2 −2
+     - 194.61 mV by 0.65 UI, 0 errors
+   * - fast
+     - 18 dB
+     - −44 +296 −150 +9 −7 −2 −2 −2
+     - 218.64 mV by 0.63 UI, 0 errors
+
+With the specification's test taps the same model bench gives 213.82 mV by 0.72 UI over the 14 dB channel at tt, so the solver's taps nearly double the eye there. The 18 dB rows are the stretch row eye18 (at least 40 mV, gates nothing).
+
+The solver's 14 dB taps also went once through the transistor lane at tt: ``make lane-solver`` in a clean clone of b79f286 (the same circuits as 48a1e1d), every block a schematic, mux4 and pulsegen included, taps −28 +331 −137 +0 −7 −4 −3 −2 through the tap registers in Icarus. It gave 0 errors in 127 bits of PRBS7, an eye of 384.6 mV by 0.870 UI (the model 392.9 mV on the same bits, 2.15 % apart) and 25.94 pJ/bit with the replica's share. 127 bits show no error rate.
 
 Logic implementation
 ~~~~~~~~~~~~~~~~~~~~
 
-Not yet run. The logic's routed implementation by the kit's OpenROAD flow (setup and hold slack at the slow and fast Liberty corners with a 5 % derate, and routing violations) has no figure in the sign-off run above.
+The logic goes through the kit's stock OpenROAD flow on sky130hd with ``flow/run.sh`` (``make flow``), from ``flow/config.mk`` and ``flow/constraint.sdc``: the word clock at 8 ns, inputs 2 ns after its rising edge, each sym bit held to its 6 ns window from the wclk edge that launches its group, and a 5 % derate on cells and nets, early and late. The flow repairs and times two Liberty corners and ends at detailed routing. From the clean-clone CI of 48a1e1d:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Slow Liberty
+     - Fast Liberty
+   * - Worst setup slack after routing
+     - 0.2459 ns
+     - 2.6727 ns
+   * - Worst hold slack after routing
+     - 0.3045 ns
+     - 0.1075 ns
+   * - Cells after synthesis
+     - 12,353
+     -
+   * - Routing violations
+     - 0
+     -
+
+The slow Liberty view is ss, 100 °C, 1.60 V and the fast one ff, −40 °C, 1.95 V. The kit has no ss view at 1.71 V. The 1.60 V view lies below your lowest supply. Timed with the ss, −40 °C, 1.60 V view instead (colder and lower than your range), the same routed design misses setup by 0.64 ns. Interpolated to 1.71 V, the −40 °C views are faster than the one used on all but 84 of 3,473 arcs, which are up to 5 % slower. These two comparisons come from the flow's own runs during design, not from the CI run.
 
 Figures
 -------
 
-Every figure names the command that draws it and what it was drawn from. RUN is the sign-off output folder of the lane (``build/signoff/jurtex`` of a run), and RUNNAME the run's name. The eyes, the bathtub and the codes below come from the clean-clone CI of d89d3b3. The channel and layout pictures are drawn from the project's own sources.
+Every figure names the command that draws it and what it was drawn from. RUN is the sign-off output folder of the lane (``build/signoff/jurtex`` of a run), and RUNNAME the run's name. The eyes, the bathtub and the codes below come from the clean-clone CI of 48a1e1d. The channel and layout pictures are drawn from the project's own sources.
 
 .. figure:: eye_corners.png
    :alt: Far-end eyes at the three corners, 8-tap and FFE off

@@ -66,7 +66,7 @@ The plan of the lane was reviewed before design work by reviewers who had no par
      - mux4 is a static NAND2-NAND4 gate, not the NAND-and-cascode multiplexer with its reset path. It has no summing node, current-source load or reset device.
      - serious
      - mux4 is rebuilt in the plan's NAND-and-cascode topology before it is drawn.
-     - Closed in the design, open in the lane. mux4 is now four NAND-type units a half, each a pulse, a data and a cascode NMOS into a summing node loaded by a PMOS source and a kit resistor, with a reset inverter from the next slot's pulse on each cascode gate and a differential restoring stage. ``signoff run signoff/mux4.toml`` judges the drawn block's skew at five corners on its extracted netlist (figures in the README). In the lane its delay after long runs of equal bits still closes the FFE-off eye at slow (listed in ``signoff/pending``).
+     - Closed. mux4 is now four NAND-type units a half, each a pulse, a data and a cascode NMOS into a summing node loaded by a PMOS source and a kit resistor, with a reset inverter from the next slot's pulse on each cascode gate and a differential restoring stage. ``signoff run signoff/mux4.toml`` judges the drawn block's skew at five corners on its extracted netlist (figures in the README). Its delay after long runs of equal bits first closed the lane's FFE-off eye at slow (3 errors in 127 bits); with wider preamplifier diode loads and a shorter reference resistor the lane on the extracted mux4 and pulsegen has 0 errors in both modes at every corner (clean-clone CI of 48a1e1d).
    * - 12
      - Pad crossings of txp and txn are 38 to 42 ps apart at the slow corner, and the pad common mode moves by 0.2 V.
      - serious
@@ -116,7 +116,7 @@ The plan of the lane was reviewed before design work by reviewers who had no par
      - A single-ended restoring inverter can't hold 15 ps of s to sb skew over supply within the energy budget.
      - serious
      - A differential restoring stage switches s and sb together.
-     - Closed for skew. A preamplifier on the two summing nodes drives crosswise mirrors and a latched inverter pair, so s and sb switch together; the drawn block's skew holds at five corners. Its data-dependent delay after long runs is open (``signoff/pending``).
+     - Closed. A preamplifier on the two summing nodes drives crosswise mirrors and a latched inverter pair, so s and sb switch together; the drawn block's skew holds at five corners. Its data-dependent delay after long runs (delay spread 19.4 ps at tt and 28.5 ps at slow, extracted) no longer costs the lane a bit at any corner (clean-clone CI of 48a1e1d).
    * - 22
      - The replica's energy was undercounted at four comparisons every 256 words.
      - serious
