@@ -46,7 +46,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 lane: all
-	$(PYTHON) benches/lane.py --corner tt --plot doc/eye_tt.png
+	$(PYTHON) benches/lane.py --corner tt --plot $(BUILD)/lane/eye_tt.png
 
 # The solver's taps for the model's 14 dB pulse, once through the transistor lane at tt in 8-tap mode
 .PHONY: lane-solver
