@@ -18,18 +18,18 @@ Each stream takes bit k of the sixteen symbols of a word. The static AND-OR stag
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit d89d3b3, whose `signoff run signoff/jurtex.toml` ended SIGNOFF OPEN with 19 of 24 rows met and the three planted faults caught. Five rows are open: the four of the logic's OpenROAD flow, which is not built yet, and prbs, whose FFE-off run at the slow corner has 3 errors in 127 bits (see below). mux4 and pulsegen are drawn, and their extracted netlists (capacitance only) stand in all four streams of the lane; every other block is a schematic with junction areas and estimated wire loads. The source column says whether a figure comes from the transistors (ngspice on those netlists), from the model (whose parameters come from block benches on the same netlists at the same corner) or from the logic in Icarus.
+Every figure below comes from one `.ci/run` in a clean clone of commit 48a1e1d. Its `signoff run signoff/jurtex.toml` ended SIGNOFF PASS, with all 24 binding rows met, the stretch row met and the three planted faults caught; `signoff/mux4.toml` and `signoff/pulsegen.toml` ended SIGNOFF PASS too. mux4 and pulsegen are drawn, and their extracted netlists (capacitance only) stand in all four streams of the lane; every other block is a schematic with junction areas and estimated wire loads. The source column says whether a figure comes from the transistors (ngspice on those netlists), from the model (whose parameters come from block benches on the same netlists at the same corner), from the logic in Icarus, or from the logic's routed layout in the OpenROAD flow.
 
 | Row | Figure | Source | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|---|---|
-| prbs, prbs_tt | Bit errors in 127 bits, 8-tap and FFE off | transistors, drawn mux4 and pulsegen | 0 and 0 | 0 and 3 (missed) | 0 and 0 | 0 |
+| prbs, prbs_tt | Bit errors in 127 bits, 8-tap and FFE off | transistors, drawn mux4 and pulsegen | 0 and 0 | 0 and 0 | 0 and 0 | 0 |
 | prbs_bits | Bits compared in each mode | transistors, drawn mux4 and pulsegen | 127 | 127 | 127 | ≥ 127 |
-| eye_height | Far-end eye height, 8-tap | transistors, drawn mux4 and pulsegen | 210.1 mVppd | 190.9 mVppd | 223.1 mVppd | ≥ 90 mVppd |
-| eye_width | Far-end eye width, 8-tap | transistors, drawn mux4 and pulsegen | 0.68 UI | 0.66 UI | 0.68 UI | ≥ 0.55 UI |
-| swing_ffe_off | Far-end swing, FFE off | transistors, drawn mux4 and pulsegen | 1.268 Vppd | 1.208 Vppd | 1.323 Vppd | ≥ 0.9 Vppd |
-| pad_skew | txp against txn crossing at the pads, worst edge | transistors, drawn mux4 and pulsegen | 13.68 ps | 12.77 ps | 10.75 ps | ≤ 15 ps |
-| energy | Energy per bit, 8-tap, with the replica's share | transistors, drawn mux4 and pulsegen | 27.22 pJ/bit | 24.93 pJ/bit | 29.97 pJ/bit | ≤ 30 pJ/bit at typical |
-| model_agreement | Eye height, model against transistors on the same bits | model and transistors | 3.03 % | 7.46 % | 2.65 % | ≤ 20 % |
+| eye_height | Far-end eye height, 8-tap | transistors, drawn mux4 and pulsegen | 210.5 mVppd | 195.4 mVppd | 223.9 mVppd | ≥ 90 mVppd |
+| eye_width | Far-end eye width, 8-tap | transistors, drawn mux4 and pulsegen | 0.68 UI | 0.68 UI | 0.68 UI | ≥ 0.55 UI |
+| swing_ffe_off | Far-end swing, FFE off | transistors, drawn mux4 and pulsegen | 1.248 Vppd | 1.201 Vppd | 1.314 Vppd | ≥ 0.9 Vppd |
+| pad_skew | txp against txn crossing at the pads, worst edge | transistors, drawn mux4 and pulsegen | 12.49 ps | 12.61 ps | 8.50 ps | ≤ 15 ps |
+| energy | Energy per bit, 8-tap, with the replica's share | transistors, drawn mux4 and pulsegen | 27.42 pJ/bit | 25.03 pJ/bit | 30.28 pJ/bit | ≤ 30 pJ/bit at typical |
+| model_agreement | Eye height, model against transistors on the same bits | model and transistors | 3.12 % | 5.38 % | 2.53 % | ≤ 20 % |
 | impedance | Output resistance after calibration, both sides and directions, −20 °C and 105 °C | transistors | 48.87 to 51.40 Ω | 49.45 to 50.81 Ω | 48.97 to 50.29 Ω | 45 to 55 Ω |
 | impedance_mismatch | The same over 8 mismatch samples at each temperature | transistors | 48.86 to 51.41 Ω | | | 45 to 55 Ω |
 | inl | DAC level INL, 10 mismatch samples | transistors | | 0.0044 LSB | | ≤ 0.5 LSB |
@@ -37,22 +37,27 @@ Every figure below comes from one `.ci/run` in a clean clone of commit d89d3b3, 
 | lock_time | Reset to locked codes | model | 3.11 µs | 3.16 µs | 3.16 µs | ≤ 16 µs |
 | ramp_impedance | Lowest and highest output resistance over the 1 ms ramp | model | 48.96 and 51.22 Ω | 49.11 and 51.00 Ω | 48.77 and 51.63 Ω | 45 to 55 Ω |
 | ramp_errors, ramp_bits | Bit errors in the bits of the ramp | model | 0 in 2,000,003 | 0 in 2,000,003 | 0 in 2,000,003 | 0 in ≥ 2,000,000 |
+| eye18 (stretch) | Far-end eye height over the 18 dB channel with the solver's taps | model | 207.45 mVppd | 194.61 mVppd | 218.64 mVppd | ≥ 40 mVppd, gates nothing |
 | logic_bench, logic_cases | Failures in the cases of the logic bench | logic | 0 in 12 | | | 0 in ≥ 7 |
 | reset_unknowns | Output bits unknown after reset | logic | 0 | | | 0 |
-
-The one miss: with the FFE off, all four streams carry long runs of equal bits, and the drawn mux4's s/sb crossing comes later after a long run than after a short one (its bench's delay spread, 45 ps at slow). Over the unequalised 14 dB channel the FFE-off eye is small to begin with (27.0 mV at typical, 56.1 mV at fast), and at slow that spread closes it (−22.6 mV, 3 errors). The 8-tap eye holds at every corner. Three attempts are recorded in `signoff/pending` and `doc/failures.rst`; with the schematic of mux4's first sizes the slow FFE-off run had 0 errors.
+| flow_setup | Worst setup slack after routing, slow and fast Liberty | routed logic | 0.2459 ns | | | ≥ 0 ns |
+| flow_hold | Worst hold slack after routing, slow and fast Liberty | routed logic | 0.1075 ns | | | ≥ 0 ns |
+| flow_derate | Derate on cells and nets, early and late | routed logic | 5 % | | | ≥ 5 % |
+| flow_route | Routing violations | routed logic | 0 | | | 0 |
 
 The lane bench first runs the model's block benches at its corner and lets the logic lock on the model. It then simulates the whole lane on transistors with the codes that the logic found (7 and 7 at typical, 13 and 13 at slow, 2 and 1 at fast) and with the logic's own sym stream for PRBS7, in 8-tap and FFE-off modes. Each mode sends 208 bits and compares the 127 bits after a 64-bit pre-roll at the far end of the 14 dB channel. Both codes move by one LSB at a word boundary during the 8-tap run. A run of 208 bits is far too short to show a low error rate, and ngspice's devices carry no noise in a transient, so the zero error counts say only that these 127 bits arrived intact.
 
-The energy counts every block of the lane from its own supply, with the driver's current into the far-end terminations, and adds the replica's duty-averaged share of 1.01 pJ/bit at typical (0.91 at slow and 1.12 at fast). FFE off takes 21.6 pJ/bit at typical. The lane cost 2.5 ngspice CPU s per simulated bit in the 8-tap run at typical and 3.0 s at fast.
+The FFE-off eye over the unequalised 14 dB channel is small by nature: 41.7 mV by 0.21 UI at typical, 9.9 mV by 0.11 UI at slow and 69.6 mV by 0.25 UI at fast (the lane's progress lines, not a row). At slow it has little margin. The drawn mux4's s/sb crossing comes later after a long run of equal bits than after a short one, and that delay spread closed the slow FFE-off eye (3 errors in 127 bits) until mux4's preamplifier diode loads were widened from 3 to 4.5 µm and its reference resistor shortened from 11 to 8 µm; `doc/failures.rst` has the attempts.
 
-The ramp runs 1 ms from −20 °C and 1.71 V to 105 °C and 1.89 V at the corner's process, with the logic tracking on the model and PRBS31 through the 8-tap FFE. Its zero error count and its bit error rate estimate (1e-294 at typical) rest on the model's assumed noise and jitter, given under "Model", and on edges, slot timing and comparator offset held at the corner's values. The estimate says only that the eye is far wider than that noise and jitter can close.
+The energy counts every block of the lane from its own supply, with the driver's current into the far-end terminations, and adds the replica's duty-averaged share of 1.01 pJ/bit at typical. The row is judged at typical; at fast the lane takes 30.28 pJ/bit, above the typical limit. FFE off takes 21.8 pJ/bit at typical. The lane cost 2.4 ngspice CPU s per simulated bit in the 8-tap run at typical.
 
-The whole CI run took 1,623 s on 8 cores, with the sign-off capped at four jobs for memory.
+The ramp runs 1 ms from −20 °C and 1.71 V to 105 °C and 1.89 V at the corner's process, with the logic tracking on the model and PRBS31 through the 8-tap FFE. Its zero error count and its bit error rate estimate rest on the model's assumed noise and jitter, given under "Model", and on edges, slot timing and comparator offset held at the corner's values. The estimate says only that the eye is far wider than that noise and jitter can close.
 
-![Far-end eye at the typical corner](doc/eye_tt.png)
+The whole CI run took 2,204 s on 8 cores, with the sign-off capped at four jobs for memory; the logic's flow runs on four cores beside the lane.
 
-The eye plot comes from `make lane` on commit 743cb5a, before mux4 was redesigned and drawn (eye 216.4 mV by 0.68 UI then, all schematics). It has not been redrawn since: `make lane` simulates the schematics, and the figures above come from the extracted mux4 and pulsegen.
+![Far-end eyes at the three corners](doc/eye_corners.png)
+
+The eyes are drawn by `make datasheet-eyes RUN=... RUNNAME=...` from the lane's waveforms of that sign-off run (transistors, mux4 and pulsegen extracted). `make lane` runs the lane on the schematics at typical and draws its eye into `build/lane/`.
 
 ## Drawn blocks
 
@@ -60,14 +65,14 @@ mux4 and pulsegen are drawn in Magic, each by one short script that places the k
 
 mux4 is the NAND-and-cascode multiplexer of the source paper ("Parallel Configurable FFE High-Speed SerDes Transmitter Design", section 2.3), with pulsegen's slot pulses in place of its two clocks. Each half (s and sb) has four units of a pulse, a data and a cascode NMOS into one summing node, loaded by a PMOS current source and a kit resistor. A unit starts on its own pulse's rising edge; a reset inverter from the next slot's pulse pulls its cascode gate low, so the hand-over happens on one edge. A preamplifier on the two summing nodes drives crosswise current mirrors and a pair of inverters with a latch between them, so s and sb switch together. Every bias comes from a reference resistor into a replica unit inside the cell. pulsegen makes each pulse from its own phase and a local inverter of the next phase, so one rising edge of one clock net ends a pulse and starts the next. Both blocks use regular-Vt NMOS throughout.
 
-The table comes from the same CI run of commit d89d3b3: `signoff run signoff/mux4.toml` and `signoff run signoff/pulsegen.toml` both ended SIGNOFF PASS (DRC in both decks, LVS, and the row at five corners on the extracted netlist), and the layout fault was caught by LVS.
+The table comes from the same CI run of commit 48a1e1d: `signoff run signoff/mux4.toml` and `signoff run signoff/pulsegen.toml` both ended SIGNOFF PASS (DRC in both decks, LVS, and the row at five corners on the extracted netlist), and the layout fault was caught by LVS.
 
 | Block | Drawn size | Area | Devices | Row | tt | slow | fast | slow and cold | fast and hot | Limit |
 |---|---|---|---|---|---|---|---|---|---|---|
-| mux4 | 84.69 × 60.14 µm | 5,093.6 µm² | 70 MOS, 5 res_high_po | skew, s against sb at half supply, worst edge | 10.89 ps | 4.64 ps | 5.07 ps | 10.82 ps | 7.67 ps | ≤ 15 ps |
-| pulsegen | 39.37 × 23.53 µm | 926.4 µm² | 32 MOS | overlap of each pulse with the next, over two periods, least to greatest | 19.0 to 21.5 ps | 19.8 to 23.0 ps | 17.8 to 19.8 ps | 22.3 to 25.3 ps | 20.6 to 23.0 ps | 5 to 40 ps |
+| mux4 | 84.69 × 60.14 µm | 5,093.6 µm² | 70 MOS, 5 res_high_po | skew, s against sb at half supply, worst edge | 10.21 ps | 4.00 ps | 3.46 ps | 10.72 ps | 6.31 ps | ≤ 15 ps |
+| pulsegen | 39.37 × 23.53 µm | 926.4 µm² | 32 MOS | overlap of each pulse with the next, over two periods, least to greatest | 18.9 to 21.3 ps | 19.7 to 22.8 ps | 17.7 to 19.6 ps | 22.1 to 25.1 ps | 20.6 to 23.0 ps | 5 to 40 ps |
 
-The mux4 bench also prints figures that no row judges: its delay spread (latest less earliest s/sb crossing after its pulse over 48 bits) is 26.5, 45.0, 15.6, 25.0 and 39.1 ps at those five corners, and mux4 draws 1.16 mA at typical (0.93 at slow, 1.48 at fast). Its design target of 5 ps of skew at typical, slow and fast is missed at typical (10.89 ps). Slow and cold means ss, 1.71 V and −20 °C with high passives; fast and hot means ff, 1.71 V and 105 °C with low passives.
+The mux4 bench also prints figures that no row judges: its delay spread (latest less earliest s/sb crossing after its pulse over 48 bits) is 19.4, 28.5, 11.1, 26.4 and 23.9 ps at those five corners, and mux4 draws 1.21 mA at typical (0.98 at slow, 1.56 at fast), against the plan's 0.7 mA. Its design target of 5 ps of skew at typical, slow and fast is missed at typical (10.21 ps). Slow and cold means ss, 1.71 V and −20 °C with high passives; fast and hot means ff, 1.71 V and 105 °C with low passives.
 
 ![mux4 layout](doc/mux4_layout.png)
 
@@ -75,16 +80,30 @@ The mux4 bench also prints figures that no row judges: its delay spread (latest 
 
 The pictures are drawn by `make doc/mux4_layout.png doc/pulsegen_layout.png` with KLayout from the GDS that the scripts write.
 
+## Tap solver
+
+`model/jurtex/solver.py` finds the eight taps c−1 to c6 by zero forcing from the model's pulse response at a corner: it samples the pulse once per UI at its peak, forces the equalised pulse to 1 at the main cursor and to 0 at the seven cursors around it, scales the taps to a sum of magnitudes of 1 and rounds them to the tap registers' steps of 1/512. The model bench prints its taps and the 18 dB eye (the stretch row above); over the 14 dB channel the solver's taps give 384.96 mV by 0.84 UI at typical on the model, against 213.82 mV with the specification's test taps (clean-clone CI of 48a1e1d). `make lane-solver` sends the solver's 14 dB taps once through the transistor lane at typical on the schematics, through the tap registers in Icarus: on a clean clone of b79f286 (the same circuits as 48a1e1d) it gave 0 errors in 127 bits, an eye of 384.6 mV by 0.870 UI and 25.94 pJ/bit. The datasheet has the taps at each corner.
+
+## Logic implementation
+
+`make flow` runs the kit's stock OpenROAD flow on sky130hd for `jurtex_logic` through `flow/run.sh`, with `flow/config.mk` and `flow/constraint.sdc`, and ends at detailed routing and its DRC (the flow's own LVS doesn't run as installed). The SDC holds the word clock at 8 ns, the inputs 2 ns after its rising edge, each sym bit to its 6 ns window from the edge that launches its group, and a 5 % derate on cells and nets, early and late. `benches/flow.py` is the sign-off's flow bench. In the CI run of 48a1e1d synthesis gave 12,353 cells; the routed design has 0.2459 ns of setup slack at slow (2.6727 at fast), 0.3045 ns of hold slack at slow (0.1075 at fast) and no routing violation.
+
+The slow Liberty view is the kit's ss, 100 °C, 1.60 V; the fast one ff, −40 °C, 1.95 V. The kit has no ss view at 1.71 V, so the slow view lies 0.11 V below the lowest supply of the specification. In runs of the flow during design (not in CI), the same routed design timed with the ss, −40 °C, 1.60 V view missed setup by 0.64 ns, and interpolated to 1.71 V the −40 °C views were faster than the view used on all but 84 of 3,473 arcs, which were up to 5 % slower. The tightest setup path is the register read, reg_addr to reg_rdata, a combinational read; the register port's 2 ns input and output budgets are the project's own assumption.
+
+## Datasheet
+
+`doc/datasheet.rst` is the user guide: block diagram, pins, operating conditions, register map, bring-up, and results at every corner and both temperature ends with their sources. Its results tables (`doc/results.rst`) and its eyes, bathtub and calibration-code plots are made by `make datasheet RUN=build/signoff/jurtex RUNNAME="..."` from a sign-off run's output; the committed ones come from the clean-clone CI of 48a1e1d.
+
 ## Getting started
 
-You need the SKY130 PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Verilator, Yosys, GNU make, Python 3.11 with NumPy, and `signoff`, the project's sign-off tool, which the project needs for its sign-off. Two commands do the rest on a fresh machine:
+You need the SKY130 PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`), GNU make, Python 3.11 with NumPy, and `signoff`, the project's sign-off tool, which the project needs for its sign-off. Two commands do the rest on a fresh machine:
 
 ```
 python3 -m pip install pytest matplotlib cocotb==2.1.0 && make test   # builds the netlists and the channel, then runs the tests
-make lane                                              # the transistor lane at the typical corner, writes doc/eye_tt.png
+make lane                                              # the transistor lane on the schematics at the typical corner
 ```
 
-`make layout` draws mux4 and pulsegen in Magic from their scripts in `layout/` (it is part of `make all`), `make rtl` lints the logic, `make logic` runs the logic bench, `make model` runs the model bench at one corner, `make blocks` runs every block testbench at the typical, slow and fast corners and fails on any failure it prints, `make crossings` runs them at the crossed corners of process, supply, temperature and passives, `make driver-codes` writes the driver code table, and `make signoff` runs the sign-off. `.ci/run` installs the packages, builds from source, runs the tests and then `signoff run` on each configuration in `signoff/`.
+`make layout` draws mux4 and pulsegen in Magic from their scripts in `layout/` (it is part of `make all`), `make rtl` lints the logic, `make logic` runs the logic bench, `make model` runs the model bench at one corner, `make blocks` runs every block testbench at the typical, slow and fast corners and fails on any failure it prints, `make crossings` runs them at the crossed corners of process, supply, temperature and passives, `make driver-codes` writes the driver code table, `make flow` runs the logic through the OpenROAD flow, `make lane-solver` sends the solver's taps through the transistor lane at typical, `make datasheet RUN=... RUNNAME=...` writes the datasheet's results and plots from a sign-off run, and `make signoff` runs the sign-off. `.ci/run` installs the packages, builds from source, runs the tests and then `signoff run` on each configuration in `signoff/`.
 
 ## Driver codes
 
@@ -173,7 +192,7 @@ The plot is written by `python3 -m jurtex.channel plot doc/channel_loss.png` fro
 
 ## Sign-off
 
-`signoff run signoff/jurtex.toml` runs the lane, model and driver benches at the typical, slow and fast corners of the specification (the driver bench also at −20 °C and 105 °C and with mismatch samples), the logic bench and the reset test once, and the three planted faults, and holds each figure to its limit. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and that list is printed by CI. The limits come from the locked file `signoff/jurtex.limits.toml`, which is never edited. `signoff run signoff/mux4.toml` and `signoff run signoff/pulsegen.toml` sign off the two drawn blocks alone, each with DRC, LVS and its locked row at five corners from its own locked limits file; the mux4 configuration also holds the layout fault, a missing via on the complement summing node that LVS must catch.
+`signoff run signoff/jurtex.toml` runs the lane, model and driver benches at the typical, slow and fast corners of the specification (the driver bench also at −20 °C and 105 °C and with mismatch samples), the logic bench, the reset test and the logic's flow once, and the three planted faults, and holds each figure to its limit. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and that list is printed by CI. The limits come from the locked file `signoff/jurtex.limits.toml`, which is never edited. `signoff run signoff/mux4.toml` and `signoff run signoff/pulsegen.toml` sign off the two drawn blocks alone, each with DRC, LVS and its locked row at five corners from its own locked limits file; the mux4 configuration also holds the layout fault, a missing via on the complement summing node that LVS must catch.
 
 ## Layout of the repository
 
@@ -184,8 +203,9 @@ The plot is written by `python3 -m jurtex.channel plot doc/channel_loss.png` fro
 | `xschem/` | leaf cells as xschem schematics, one block a file |
 | `layout/` | Magic scripts that draw mux4 and pulsegen, and the script that draws their pictures |
 | `spice/` | the stream and the lane, hand-written SPICE around the leaf cells |
-| `benches/` | block testbenches (plain ngspice decks) and the command benches of the sign-off: lane, model, driver, logic and reset |
-| `model/jurtex/` | the Python package: PRBS, the FFE reference, the channel, the model and its block benches, the replica model, raw-file reading and the measurements |
+| `benches/` | block testbenches (plain ngspice decks) and the command benches of the sign-off: lane, model, driver, logic, reset and flow |
+| `model/jurtex/` | the Python package: PRBS, the FFE reference, the channel, the model and its block benches, the replica model, the tap solver, raw-file reading, the measurements and the datasheet's tables and plots |
+| `flow/` | the logic's OpenROAD flow: its configuration, constraints, run script and timing report |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, with inputs the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | design review, design failures, plots |
