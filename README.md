@@ -194,6 +194,8 @@ The plot is written by `python3 -m jurtex.channel plot doc/channel_loss.png` fro
 
 `signoff run signoff/jurtex.toml` runs the lane, model and driver benches at the typical, slow and fast corners of the specification (the driver bench also at −20 °C and 105 °C and with mismatch samples), the logic bench, the reset test and the logic's flow once, and the three planted faults, and holds each figure to its limit. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and that list is printed by CI. The limits come from the locked file `signoff/jurtex.limits.toml`, which is never edited. `signoff run signoff/mux4.toml` and `signoff run signoff/pulsegen.toml` sign off the two drawn blocks alone, each with DRC, LVS and its locked row at five corners from its own locked limits file; the mux4 configuration also holds the layout fault, a missing via on the complement summing node that LVS must catch.
 
+`signoff run --release` (the release bars, with nothing allowed open) was run once on each configuration in the same clean clone of 48a1e1d, after its CI run, with four jobs: `signoff/jurtex.toml`, `signoff/mux4.toml` and `signoff/pulsegen.toml` each ended SIGNOFF PASS, and `signoff/pending` is empty. Nothing stops a release of this state. The caveats that no row judges stay as written above: the small FFE-off eye at slow, the fast corner's 30.28 pJ/bit, mux4's 10.21 ps of skew at typical against its own 5 ps target, and the logic's slow Liberty view at 1.60 V.
+
 ## Layout of the repository
 
 | Folder | Holds |
