@@ -53,7 +53,7 @@ The energy counts every block of the lane from its own supply, with the driver's
 
 The ramp runs 1 ms from −20 °C and 1.71 V to 105 °C and 1.89 V at the corner's process, with the logic tracking on the model and PRBS31 through the 8-tap FFE. Its zero error count and its bit error rate estimate rest on the model's assumed noise and jitter, given under "Model", and on edges, slot timing and comparator offset held at the corner's values. The estimate says only that the eye is far wider than that noise and jitter can close.
 
-The whole CI run took 2,204 s on 8 cores, with the sign-off capped at four jobs for memory; the logic's flow runs on four cores beside the lane.
+The whole CI run took 2,204 s on 8 cores, with the sign-off capped at four jobs for memory; the logic's flow runs on four cores beside the lane. A second clean-clone `.ci/run` on e2b0d0a, which since 48a1e1d changes only the documents, the plots and the path of `make lane`'s picture, printed the same figures in every row of all three configurations, each SIGNOFF PASS, in 2,630 s.
 
 ![Far-end eyes at the three corners](doc/eye_corners.png)
 
