@@ -68,6 +68,15 @@ logic:
 flow:
 	$(PYTHON) benches/flow.py --folder $(BUILD)/flow/bench
 
+# The routed logic of a flow run at the kit's three ss views, one process each (not a sign-off row)
+# make flow-views FLOW_RESULTS=path/to/run/results/sky130hd/jurtex_logic/base
+.PHONY: flow-views
+flow-views:
+	@test -n "$(FLOW_RESULTS)" || { echo "flow-views: give FLOW_RESULTS=folder"; exit 1; }
+	for view in ss_100C_1v60 ss_n40C_1v60 ss_n40C_1v76; do \
+	  FLOW_RESULTS=$(abspath $(FLOW_RESULTS)) FLOW_VIEW=$$view openroad -exit -no_init flow/views.tcl | grep '^views:' || exit 1; \
+	done
+
 # Logic sources: Verilator lint and a Yosys read, no synthesis
 RTL := $(wildcard rtl/*.sv)
 .PHONY: rtl synth-count
