@@ -285,7 +285,7 @@ The logic goes through the kit's stock OpenROAD flow on sky130hd with ``flow/run
      - 0
      -
 
-The slow Liberty view is ss, 100 °C, 1.60 V and the fast one ff, −40 °C, 1.95 V. The kit has no ss view at 1.71 V. The 1.60 V view lies below your lowest supply. Timed with the ss, −40 °C, 1.60 V view instead (colder and lower than your range), the same routed design misses setup by 0.64 ns. Interpolated to 1.71 V, the −40 °C views are faster than the one used on all but 84 of 3,473 arcs, which are up to 5 % slower. These two comparisons come from the flow's own runs during design, not from the CI run.
+The slow Liberty view is ss, 100 °C, 1.60 V and the fast one ff, −40 °C, 1.95 V. The kit has no ss view at 1.71 V. The 1.60 V view lies below your lowest supply. ``make flow-views`` times the routed design of the clean-clone CI of e2b0d0a at the kit's other ss views: at −40 °C and 1.60 V (colder and lower than your range) setup misses by 0.6433 ns; at −40 °C and 1.76 V setup slack is 0.7580 ns and hold slack 0.1918 ns. No kit view sits at ss, 1.71 V and −20 °C, so the logic's timing there is bracketed, not measured.
 
 Figures
 -------
