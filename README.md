@@ -88,7 +88,7 @@ The pictures are drawn by `make doc/mux4_layout.png doc/pulsegen_layout.png` wit
 
 `make flow` runs the kit's stock OpenROAD flow on sky130hd for `jurtex_logic` through `flow/run.sh`, with `flow/config.mk` and `flow/constraint.sdc`, and ends at detailed routing and its DRC (the flow's own LVS doesn't run as installed). The SDC holds the word clock at 8 ns, the inputs 2 ns after its rising edge, each sym bit to its 6 ns window from the edge that launches its group, and a 5 % derate on cells and nets, early and late. `benches/flow.py` is the sign-off's flow bench. In the CI run of 48a1e1d synthesis gave 12,353 cells; the routed design has 0.2459 ns of setup slack at slow (2.6727 at fast), 0.3045 ns of hold slack at slow (0.1075 at fast) and no routing violation.
 
-The slow Liberty view is the kit's ss, 100 °C, 1.60 V; the fast one ff, −40 °C, 1.95 V. The kit has no ss view at 1.71 V, so the slow view lies 0.11 V below the lowest supply of the specification. `make flow-views FLOW_RESULTS=...` times the routed design of the clean-clone CI of e2b0d0a at the kit's three ss views, one at a time: setup 0.2459 ns and hold 0.3045 ns at 100 °C, 1.60 V (the view the flow uses); setup −0.6433 ns and hold 0.1526 ns at −40 °C, 1.60 V; setup 0.7580 ns and hold 0.1918 ns at −40 °C, 1.76 V. Both −40 °C views lie outside your range, one in supply and both in temperature, so no kit view bounds ss at 1.71 V and −20 °C; the miss at −40 °C and 1.60 V is on the first stage of the FFE's sums, the tap-offset sum, the calibration loop's shadow code registers and reg_rdata, and one more pipeline stage there would remove it. No row judges these views. The tightest setup path is the register read, reg_addr to reg_rdata, a combinational read; the register port's 2 ns input and output budgets are the project's own assumption.
+The slow Liberty view is the kit's ss, 100 °C, 1.60 V; the fast one ff, −40 °C, 1.95 V. The kit has no ss view at 1.71 V, so the slow view lies 0.11 V below the lowest supply of the specification. `make flow-views FLOW_RESULTS=...` times the routed design of the clean-clone CI of e2b0d0a at the kit's three ss views, one at a time: setup 0.2459 ns and hold 0.3045 ns at 100 °C, 1.60 V (the view the flow uses); setup −0.6433 ns and hold 0.1526 ns at −40 °C, 1.60 V; setup 0.7580 ns and hold 0.1918 ns at −40 °C, 1.76 V. Both −40 °C views lie outside your range, one in supply and both in temperature, so no kit view bounds ss at 1.71 V and −20 °C. In the flow's own runs during design (not this command, which prints only the worst slacks), the paths that miss at −40 °C and 1.60 V were the first stage of the FFE's sums, the tap-offset sum, the calibration loop's shadow code registers and reg_rdata; one more pipeline stage there is the fix, and it is not built. No row judges these views. The tightest setup path is the register read, reg_addr to reg_rdata, a combinational read; the register port's 2 ns input and output budgets are the project's own assumption.
 
 ## Datasheet
 
