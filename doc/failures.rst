@@ -1,99 +1,99 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing the lane, with its cause and the fix that is now in the design.
+Each entry is a failure met while designing the lane, with its cause and its fix. The title says whether the entry is closed, with its fix in the design, or still open.
 
-Channel ladder far from 50 Ω
+Channel ladder far from 50 Ω (closed)
    A physical RLGC ladder that held the whole line's loss in about 150 ps was far from 50 Ω at 1 GHz and missed the loss by more than 1 dB. Concentrated series resistance was comparable to ωL. Each section is now fitted to the exact T equivalent of its share of the line with the delay taken out.
 
-Channel fit forced L and C to zero
+Channel fit forced L and C to zero (closed)
    The fit drove the ladder's own inductance and capacitance to zero, the pulse response was 3 % off, and the section targets were not passive at 10 GHz. The delay taken out was the one at infinite frequency, which left about 230 ps of dielectric and internal-inductance dispersion in the ladder. The phase delay at 10 GHz is now taken out and the fit is weighted by the size of S21.
 
-False pre-cursor from a constant loss tangent
+False pre-cursor from a constant loss tangent (closed)
    The FFE-off swing came out 0.95 Vppd with a constant loss tangent against 1.07 Vppd with a causal model of the same line. The non-causal model gives a pre-cursor about 2.5 times the real one. The laminate is now a Djordjevic-Sarkar model.
 
-Leg resistance 15 to 24 times off
+Leg resistance 15 to 24 times off (closed)
    Inside a subcircuit, a device's own multiplier is replaced by the parent instance's, and is lost even when the parent has m = 1. The streams instantiate each segment with m = 2^k, so every device in a leaf cell keeps mult = 1 and finger ratios come from widths.
 
-Transistor bin picked by total width
+Transistor bin picked by total width (closed)
    An nfet of W = 4 µm in four fingers had three times the on-resistance at 105 °C, and W = 6 µm in four fingers stopped ngspice at the fast corner. ngspice picks the model bin by total width while the model works on the finger width, so a finger outside that bin extrapolates. Finger counts are now chosen so that W and W/nf fall in the same bin.
 
-Slow rising edge of the pull-down trim gates
+Slow rising edge of the pull-down trim gates (closed)
    The NOR gates that drive the pull-down trim switches rose in 57 to 65 ps because their static PMOS was the size of the data PMOS in series with it. The static PMOS is now four times larger.
 
-Minutes of netlist expansion in the lane
+Minutes of netlist expansion in the lane (closed)
    A lane of about 2,800 transistors spent 267 s expanding subcircuits before its first time step, because ngspice's expansion of the kit's binned transistor subcircuits grows with the square of their count. The lane bench runs ngspice in its HSPICE compatibility mode, which expands the same lane in about 20 s. An operating point of an inverter, a kit buffer and 15 legs came out identical in both modes.
 
-Serialiser delay depended on the slot
+Serialiser delay depended on the slot (closed)
    The delay from a pulse edge to s was 199, 233, 264 and 290 ps for slots 0 to 3. The lower a branch sat in the series stack of the summing NAND4, the more stack nodes the output had to charge. The NAND4 is now four parallel stacks with the inputs in rotated order, and the spread is under 1.5 ps.
 
-Serialiser true and complement outputs 60 ps apart
+Serialiser true and complement outputs 60 ps apart (closed)
    The s-to-sb skew reached 72 ps at the typical corner. A rising s and a falling sb are launched by different pulse edges, through the reset path and the discharge path, which were unbalanced, and a large inverter loaded the NAND4 output. A three-inverter buffer with skewed sizes now makes the discharge path about one pulse overlap slower than the reset path, and the skew is 6 ps.
 
-Kit models that fail at the fast corner
+Kit models that fail at the fast corner (closed)
    ngspice stopped at the fast corner with "Pclm is not positive" for nfet_01v8_lvt of W = 4 µm in two fingers, and with "u0 not positive" for nfet_01v8 of 5.5 to 7.5 µm in several fingers at −20 °C. These bins of the kit are broken at ff. The cells avoid those sizes, and every size in the serialiser and clock cells was run at all three corners.
 
-Low-Vt PMOS with no model at minimum length
+Low-Vt PMOS with no model at minimum length (closed)
    pfet_01v8_lvt at L = 0.15 µm gave "could not find a valid modelname", because the kit's low-Vt PMOS starts at L = 0.35 µm, where it drives less per micron than the standard PMOS. The pulse generator uses the standard PMOS.
 
-Word clock counting freely under reset
+Word clock counting freely under reset (closed)
    wclkgen came up in state s2 with rst_n held low and then counted. One reset PMOS on the true slave node lost to the cross-coupled hold loop through the minimum pass gate. Both slave nodes are now reset, and the bench starts the flops in s2 so that reset has to pull them back to s0.
 
-Select windows late for the first retiming rank
+Select windows late for the first retiming rank (closed)
    The first wclkgen gave select delays of 450 to 690 ps at the typical corner, beyond the 400 ps that keeps the AND-OR outputs settled before the first rank samples them on ck180. A lane run with slower select windows lost every first group of four. The slave NOR drove the whole decode and the ckr0 edge was about 100 ps. A dual-rail slave, ck0 on the pass gates directly and a stronger ckr0 driver bring the delay to 221 to 273 ps.
 
-FFE adders rebuilt as carry chains
+FFE adders rebuilt as carry chains (closed)
    The first FFE, three pipeline stages of ordinary adders, took 13.9 ns for one stage against the 8 ns word. The estimate was a Yosys synthesis on sky130hd's ss, 1.60 V, 100 °C Liberty file, with ABC, timed by OpenSTA with no wires and an ideal clock. ABC turns a prefix adder back into a chain of majority gates, 0.65 to 0.86 ns a bit there. The FFE now reduces its eight products and the offset in a carry-save tree and splits the final addition over two of its four stages. In the same estimate with the flow's Kogge-Stone adder map and ABC speed script, the longest path of jurtex_logic is 6.1 ns.
 
-Tap offset sum in the register write path
+Tap offset sum in the register write path (closed)
    The sum of the taps in use went from the tap registers to the offset register in one word, 7.7 ns at the same corner. The sum is now made in two halves a word apart, and the taps follow it through a second register so that both reach the tree on the same edge.
 
-Clock cells with fingers outside their model bin
+Clock cells with fingers outside their model bin (closed)
    67 transistors of clkbuf, wclkgen, codereg, pulsegen and mux4 had W and W/nf in different model bins, for example an NMOS of W = 13 µm in four fingers, so ngspice ran each finger on the bin of the whole width. Those devices now have one finger, or as many as keep every finger at 7 µm or more, and a test lists every leaf device whose W and W/nf fall in different bins.
 
-Block benches that could not fail
+Block benches that could not fail (closed)
    A failed measure kept its previous value, the serialiser bench started its timing margins at 1 s, and the block target never read a failure count, so a retiming rank that never switched printed 1e12 ps and passed. The serialiser benches also drove mux4 and mux16to4 from ideally timed sources and kit buffers. Every measure now starts from a failing value, a missing crossing counts as a failure, every bench prints its failure count, and mux4 and mux16to4 are driven and loaded by the lane's own clock buffer, word clock generator, pulse generators, predrivers and legs.
 
-Logic bench cases after the first ran with no clock
+Logic bench cases after the first ran with no clock (closed)
    The first logic bench ran its calibration cases one after another in one simulation, and every case after the first failed at once. cocotb 2 ends every task that a test started when that test ends, the word clock, the comparator model and the monitors included. Each case now starts its own clock, comparator and monitors, and the monitors check code changes against that clock's own edges.
 
-Model driver edge fitted as a raised cosine
+Model driver edge fitted as a raised cosine (closed)
    The model first fitted a raised-cosine source edge to the pad waveform of the driver edge bench, and missed it by 23 mV rms. The pad crosses the middle fast and then creeps to its final level over about 150 ps, as the predriver finishes turning the switches on. The model now divides the pad transfer out of the pad slope measured on the bench, which leaves 6 mV rms.
 
-Model tables with a lost line at the fast corner
+Model tables with a lost line at the fast corner (closed)
    The model's leg bench failed at the fast corner with one table entry missing. ngspice wrote a kit model warning on stderr in the middle of an echoed table line, and the bench read stdout and stderr from one file. The model's benches now keep ngspice's messages in a file of their own.
 
-Comparator decided a 20 mV input the wrong way
+Comparator decided a 20 mV input the wrong way (closed)
    The first StrongARM decided inp below inn with inp 20 mV above, once its input sat behind the 1 kΩ sense mux. When the clock rose, the collapse of the tail node kicked 72 mV onto inp through the input pair's gate capacitance, while the reference held still on its decoupling. Every ohm of sense path then added about 34 µV of offset. The tail device is now 0.5 µm wide, so the kick is spread over a longer integration, each input carries a 2 pF MIM capacitor, and the mux gates are five times wider. Behind a copy of the mux gates the offset is 1.1 to 1.4 mV at the five corners, against 15 mV that 1.7 Ω of R_pu allows.
 
-Comparator trip point moved with the last decision
+Comparator trip point moved with the last decision (closed)
    With the set-reset NAND pair on the latch nodes, the trip point after a decision of 1 sat apart from the one after a 0. Each NAND's input capacitance depends on whether its other input holds its lower NMOS on, so the two latch nodes carried different loads. Each latch node now drives an inverter first, and the hysteresis is under 0.01 mV.
 
-Sense mux of 1.7 kΩ at mid-supply
+Sense mux of 1.7 kΩ at mid-supply (closed)
    A transmission gate of 4 and 8 µm measured 1.7 kΩ at 0.9 V with tt devices and 5.6 kΩ with ss devices at 1.71 V and −20 °C, because neither device has much overdrive at mid-supply. Behind the comparator's input capacitors the sense node would take about 90 ns to settle within 0.5 mV, beyond the 40 ns from a code change to the strobe. The gates are now 20 and 40 µm wide.
 
-Logic stream started on the reset mode's idle words
+Logic stream started on the reset mode's idle words (closed)
    The lane bench takes PRBS7's first word as the first word of the FFE-off stream that is not all zeros. The logic leaves reset in 8-tap mode, so the words dumped before the mode write took effect carried the 8-tap idle pattern, and the stream was taken six words early. The stream testbench now waits eight words after the mode write before it selects PRBS7, and a test compares the stream with the FFE reference from the word before PRBS7's first.
 
-Pad paths 22 ps apart at the slow corner
+Pad paths 22 ps apart at the slow corner (closed)
    The rising pad crossed mid-swing 20 to 24 ps after the falling one at the slow corner while the two matched within 3 ps at the typical corner. The rising path passes NMOS, PMOS and NMOS pull stages and then the leg's PMOS, the falling path the complements. The input inverter ran at a fanout of 9 and the last stage at 1.5, so the NMOS-driven and PMOS-driven delays of the two paths were unequal and drifted apart as the strength ratio of the two devices moved with the corner. The stages are now sized over the three corners and four crossed corners so that those delays stay matched, which makes the second stage the slowest and puts the last stage at a fanout of about 4.6.
 
-Predriver skew moved with the trim code
+Predriver skew moved with the trim code (closed)
    Trim gates sized for speed crossed 7 to 30 ps away from gf, early on the falling pad and late on the rising one, and the skew moved from −2 ps at code 7 to +7 ps at code 15 at the typical corner (+15 ps with ss devices at 1.71 V and −20 °C). The NAND and NOR trim gates are now sized to cross with gf in both directions, and codes 0, 7 and 15 give skews within 2.5 ps of each other at the typical corner.
 
-Replica and driver legs drawing the same mismatch
+Replica and driver legs drawing the same mismatch (closed)
    The calibration deck and the driver deck include the same corner header, so with one seed ngspice hands out the same sequence of mismatch draws in instance order, and the driver's first legs could take the replica's draws. A second `.option seed` after the header is ignored with a warning, because the first one wins. The driver deck now sets its own fixed seed, offset from the sample's, ahead of the header, and a run of three legs confirmed that each leg draws its own values.
 
-Calibration run slowed by the co-simulation
+Calibration run slowed by the co-simulation (closed)
    d_cosim places every logic output 1 ns after its clock edge unless told otherwise, and ngspice cuts the truncation tolerance to 1 whenever an XSPICE part is present. With that tolerance the calibration took about 3,550 time points to lock. The logic's outputs now have an explicit 100 ps delay and the bridges explicit edges, and `set xtrtol=7` restores the usual tolerance, which locks in about 2,100 time points.
 
-Driver operating points that would not converge
+Driver operating points that would not converge (closed)
    The 16 DAC levels as operating points from scratch took 71 Newton iterations each at the typical corner, fell back to source stepping at 105 °C, and needed gmin stepping on every point at −20 °C (95 CPU s at the fast corner). A DC sweep that flips one stream bit a step did no better. The inner nodes of the predrivers' stacks float when both devices are off, so every node is now tied to ground through 1 TΩ, and the data step through all 18 states in one transient, each state starting from the last one's solution.
 
-Serialiser skew hidden by ideal pulses
-   With its pulses from kit buffers the static mux4 showed 6 ps between s and sb at the typical corner. Driven by pulsegen through clkbuf, at the same corner and with the predrivers of segment 3 as its load, it shows 19.5 ps at tt, 29.9 ps at slow and 25.7 ps at fast in `make blocks`, so the static gate misses the 15 ps that mux4 must hold. mux4 is to be rebuilt in the NAND-and-cascode topology of the architecture's section "mux4 topology", and its bench keeps the real pulses.
+Serialiser skew hidden by ideal pulses (closed)
+   With its pulses from kit buffers the static mux4 showed 6 ps between s and sb at the typical corner. Driven by pulsegen through clkbuf, at the same corner and with the predrivers of segment 3 as its load, it shows 19.5 ps at tt, 29.9 ps at slow and 25.7 ps at fast in `make blocks`, so the static gate misses the 15 ps that mux4 must hold. mux4 is to be rebuilt in the NAND-and-cascode topology of the architecture's section "mux4 topology", and its bench keeps the real pulses. Closed by that redesign: the drawn NAND-and-cascode mux4 holds its skew row at five corners with pulses from pulsegen behind clkbuf.
 
-Pad skew from the serialiser's rise and fall
+Pad skew from the serialiser's rise and fall (closed)
    The lane bench (`python3 benches/lane.py --corner tt`, schematic) gave pad_skew_ps of 19.28 ps at tt, 23.78 ps at slow and 21.25 ps at fast against 15 ps, the rising pad crossing late. mux4's falling output is launched by the new pulse's rising edge and its rising output by the old pulse's falling edge, so with equal rise and fall delays its s/sb skew is the pulse overlap, which pulsegen behind clkbuf makes 18.6, 29.0 and 22.3 ps at tt, slow and fast and 12.3 ps at ss, 1.71 V, −20 °C. The first pull-down of each output buffer (M38 and M80, nfet_01v8_lvt) is now 1.05 µm instead of 1.5 µm, so that the falling output is about one overlap late. The overlap moves over the corners more than any delay does, so no single size centres every corner; this size balances the fast corner against ss at 1.71 V and −20 °C.
 
    Sizes were tried on a one-stream copy of mux4_tb over 24 bits (scratch runs, schematic). D is the mean s rise delay less the mean s fall delay, skew the largest distance between the s and sb mid-supply crossings, both in ps.
@@ -129,28 +129,28 @@ Pad skew from the serialiser's rise and fall
 
    With 1.05 µm the lane bench gave pad_skew_ps = 4.29 at tt (`python3 benches/lane.py --corner tt`, schematic), with 0 bit errors in 127 bits, an eye of 216.4 mV by 0.680 UI and 23.88 pJ/bit. At slow (`python3 benches/lane.py --corner slow`) it gave pad_skew_ps = 7.40 with 0 bit errors, an eye of 206.3 mV by 0.710 UI and 22.58 pJ/bit. The fast lane was not run. predriver_tb (`python3 benches/blocks.py --folder build/mux4skew/final --jobs 1 --points tt slow fast -- benches/predriver_tb.sp`) still gives 0 failures at tt, slow and fast (predriver and leg skew 2.8, 6.96 and 4.47 ps), but its own s/sb and pad skew figures rose to 24.1 and 26.8 ps at tt: its pulsegen is fed by kit buf_4 cells instead of clkbuf, and those pulses overlap by only a few ps, so there the new offset is not cancelled. With 1.0 µm at ss, 1.71 V, −20 °C predriver_tb counted 1 failure, the predriver's own skew of 8.05 ps against 8 ps, where `make crossings` had given 8.61 ps with 1.5 µm.
 
-mux4 load resistors extracted as generic poly
+mux4 load resistors extracted as generic poly (closed)
    LVS of the drawn mux4 found res_generic_po in the layout where the schematic has res_high_po. The GDS had been written after Magic's full DRC check, which switches the CIF output style, and that style writes no RPM layer (86/20). layout/mux4.tcl now sets the gdsii output style and writes the GDS before it runs the DRC check.
 
-mux4 rows with shorts between local tracks
+mux4 rows with shorts between local tracks (closed)
    The first drawn mux4 shorted vbp to rp and vtail to rd. Each pair shared one track of the axis channel, and the riser of vbp and vtail sat at the left end of the row while their devices sat to the right of the reference stack, so the two tracks overlapped. The bias devices now come first in the axis row with their risers beside them, and rd has a track of its own.
 
-mux4 ring ties and wells
+mux4 ring ties and wells (closed)
    Magic's full rules flagged 140 metal 1 spacing errors at the guard rings and an nwell overlapping a resistor's pwell. A tie wire that began at the corner of a generated ring left a notch against the ring's own metal, and rings of unlike type were 0.5 µm apart. Tie wires now start inside the ring's metal, unlike rings are 1.0 µm apart, and PMOS groups either share a well or stand 1.8 µm apart.
 
-Pulse overlap that followed the clock buffer's rise and fall
+Pulse overlap that followed the clock buffer's rise and fall (closed)
    With every NMOS of the landed pulse generator at regular Vt, the overlap bench (the decks that `signoff sim signoff/pulsegen.toml pulsegen --schematic` writes, run in ngspice with that generator swapped in, the old static mux4 as load) gave 18.8 ps at ss, 1.71 V, −20 °C and 36.2 ps at slow. Each pulse ended on one phase's rising edge and the next began on the complementary phase's falling edge, so the clock buffer's rise-to-fall difference entered the overlap whole: ckp90 rose 5.6 ps after ckp270 fell at slow and 7.6 ps before it at ss, 1.71 V, −20 °C. Each pulse is now ck(90i) and not ck(90i+90), made by a NAND of its own phase and a local inverter of the next, so one rising edge of one clock net ends a pulse and starts the next. The overlap is the local inverter's delay less the NAND stack's fall, 16.8 to 22.5 ps over the five corners on the schematic with the new mux4's inputs as load.
 
-Restoring stage of mux4 too slow with two mirror-load amplifiers
+Restoring stage of mux4 too slow with two mirror-load amplifiers (closed)
    The NAND-and-cascode mux4 first had a preamplifier with PMOS diode loads followed by two five-transistor amplifiers crosswise. At about 50 µA each the amplifiers slewed their outputs in about 200 ps, the delay from the pulse edge to s reached 400 to 460 ps at the typical corner, and the skew bench (benches/mux4_skew.sp, schematic, scratch runs) counted 29 to 31 failures. The amplifiers are now two crosswise current mirrors fed from the preamplifier's diodes, which push and pull ot and ob at twice the branch current with one stage less.
 
-mux4 preamplifier swing with a strong cross-coupled pair
+mux4 preamplifier swing with a strong cross-coupled pair (closed)
    A cross-coupled PMOS pair at half the diode width pulled the idle side of the preamplifier to VDD, so each edge had to swing about 1 V with the pair's current and the skew bench failed at the typical corner (38 failures, schematic). The cross-coupled pair is now a third of the diode, which keeps the gain without hysteresis.
 
-mux4 skew that depended on the data
+mux4 skew that depended on the data (closed)
    With the idle diode of the preamplifier in weak inversion, its mirrors answered a rising and a falling input differently, and the s/sb skew of single edges spread over 6 to 8 ps at the typical corner, depending on the bits before. A small bleed current from vtail now keeps the idle diode on, and the spread over the 21 data edges of the skew bench is 1.2 ps at tt, 3.4 ps at slow and 0.9 ps at fast (schematic).
 
-mux4 skew that moved with the corner
+mux4 skew that moved with the corner (closed)
    The relative strength of the PMOS and NMOS devices changes between the slow corner (ss, 1.71 V, 105 °C) and the fast one, and each inverter stage adds its own share of skew. The largest s/sb skew of the skew bench (schematic, scratch runs at each corner) was, in ps:
 
    ======================================================= ====== ====== ======
@@ -168,44 +168,44 @@ mux4 skew that moved with the corner
 
    The design keeps three stages after the preamplifier with the stronger latch, and output PMOS of 10.25 µm against 4.5 µm NMOS, which centres the skew between the slow and fast corners. `signoff sim signoff/mux4.toml mux4 --schematic` then gives 3.92, 3.39, 2.79, 4.03 and 6.41 ps at tt, slow, fast, slow_cold and fast_hot.
 
-mux4 skew bench that sampled levels too early
+mux4 skew bench that sampled levels too early (closed)
    The first skew bench read the settled levels 480 ps after the pulse edge, but the new mux4's latency is 430 to 460 ps at the slow corner, so it read mid-edge and counted 21 failures there. It also took a small undershoot below 0 V for a missing measurement. The bench now reads each bit over a window that follows the measured latency and starts its measurements from out-of-range values. mux4_tb checks its levels the same way.
 
-Drawn pulse generator with 40 ps of overlap
+Drawn pulse generator with 40 ps of overlap (closed)
    The first drawn pulse generator gave 26.6 to 40.1 ps of overlap on its extracted netlist (`signoff run signoff/pulsegen.toml`), against 16.8 to 22.5 ps on the schematic, and failed at ss, 1.71 V, −20 °C. Extraction added 11.5 fF to each endb node and 15.7 fF to each nand node, 3.8 fF of it between the two: their metal 3 risers stood side by side over the block's height and their metal 2 tracks were neighbours, and the two nodes switch in opposite directions at the end of a pulse. The risers now stand over the columns two columns apart, a rail lies between the endb and nand tracks, and the tracks are 0.5 µm apart, which leaves 8.6 fF on endb, 12.1 fF on nand and 0.7 fF between them. The stack NMOS went from 2.5 to 2.35 µm to centre the drawn block, which then gives 18.1 to 25.6 ps over the five corners extracted and 14.3 to 18.1 ps on the schematic.
 
-mux4 tail drawn in fingers
+mux4 tail drawn in fingers (closed)
    With the input pair's tail (W = 12 µm, one finger in the schematic) drawn as four fingers of 3 µm, the extracted mux4 ran at a tail node 85 mV higher than the schematic at tt and its preamplifier was slower. The extracted netlist simulates each finger in the 3 µm model bin, which passes less current than the 12 µm bin. The tail is now drawn as one 12 µm finger, as the schematic has it.
 
-mux4 a UI slower once drawn
+mux4 a UI slower once drawn (closed)
    The first drawn mux4 gave skew_ps = 1000 with 41 failures at tt on its extracted netlist (`signoff sim signoff/mux4.toml mux4 --corner tt`), because the latency from a pulse edge to the s/sb crossing grew from 343 ps (schematic) to 549 ps and the bench timed the previous bit. Magic extracted 11 to 13 fF of wiring on xs, xsb, da, db, yt and yb: the restoring stage shared the units' rows and channels, so every net between the halves ran across both axis channels and the axis row. The restoring stage is now a block of its own whose first rows face each other across a core channel, the input devices take xs straight from the middle channel, the tail sits on the axis with its drain in the core, wires run at minimum width, and quiet tracks separate the two sides' nets. The wiring came down to 9.5 fF on xs, da and db and 10 fF on yt and yb, and the extracted skew is 5.82 ps at tt, 13.5 ps at slow and 6.55 ps at fast (`signoff sim` on the extracted netlist at each corner, with the skew bench that searches each edge around the measured latency, run from a copy without a block that the committed bench repeats). At slow_cold the first edge is still lost: the c wires' charge makes vcas sag by 50 mV, the units' current falls and xs swings 0.33 V instead of 0.49 V.
 
-Drawn mux4 slower than a UI with its wiring
+Drawn mux4 slower than a UI with its wiring (closed)
    The first layouts of the new mux4 passed DRC and LVS, but the extracted netlist added 10 to 13 fF of wiring to each of xs, xsb, da, db, yt and yb, and the skew bench (`signoff run -j 3 signoff/mux4.toml`, extracted) lost edges at slow and slow_cold: the latency from the pulse edge to s grew from 330 to 540-660 ps at tt and 690-840 ps at slow. Scratch runs of the schematic with those loads added as capacitors gave 3.04, 6.60 and 3.39 ps at tt, slow and fast with half of them and 3.21, 4.80 and 2.65 ps with 30 %, so the restoring stage is drawn as a compact block with those nets short. The bench now searches each edge around the latency of the first one, because a drawn mux4 may be slower than a UI.
 
-mux4 cascode gates late at ss, 1.71 V and -20 °C
+mux4 cascode gates late at ss, 1.71 V and -20 °C (closed)
    With half of the first layout's wiring, the skew bench lost every edge at slow_cold. The reset PMOS that returns c[i] to vcas has its source at about 1.13 V and its well at VDD, so at that corner its gate drive is barely above its threshold, c[i] climbed at about 1 V/ns, and each unit started with its cascode half off. The reset PMOS is now 3 µm instead of 1 µm, and the same scratch run gives 10.98 ps there. `signoff sim signoff/mux4.toml mux4 --schematic` gives 3.68, 4.64, 2.68, 5.12 and 6.25 ps at tt, slow, fast, slow_cold and fast_hot.
 
-mux4 skew at the slow corners on the drawn block
+mux4 skew at the slow corners on the drawn block (closed)
    On the layout with the 3 µm reset PMOS, `signoff run -j 3 signoff/mux4.toml` (extracted) gave 2.96, 31.94, 5.37, 17.18 and 5.85 ps at tt, slow, fast, slow_cold and fast_hot, with 2 failures at slow, and its wiring was still about 80 % of the first layout's. With that wiring on the schematic (scratch runs), more current in the preamplifier, mirrors and inverters alone fixed slow but left slow_cold at 39 to 46 ps, where the preamplifier's outputs sat near its tail node. The restoring stage now runs at more current with a wider preamplifier load: input pair 1 µm, diodes 3 µm, cross-coupled pair 0.9 µm, tail 18 µm, bleeds 3 µm, mirror copies 3 µm and 1.5 µm, push 6 µm, pull 3 µm, inverters 6 µm and 3 µm, and output PMOS 10.9 µm. The scratch runs with 80 % of the first layout's wiring give 7.31, 12.02, 7.51, 8.26 and 5.91 ps, and `signoff sim signoff/mux4.toml mux4 --schematic` gives 7.50, 2.17, 7.04, 8.66 and 8.40 ps, so the 15 ps row holds and the 5 ps design target is missed at tt and fast. mux4 draws 0.92 mA at tt instead of 0.74 mA.
 
-Late mux4 edges after long runs at the slow corner
-   On the drawn mux4 (`signoff run -j 3 signoff/mux4.toml`, extracted) an edge that follows a run of four or more like bits arrives up to 124 ps later than one after a single bit at slow (latency 599 to 723 ps), and the skew bench counts one bit whose level is 1.526 V at the start of its window against 1.539 V. Bleeds of 5 µm in place of 3 µm, in a scratch run with 90 % of the first layout's wiring on the schematic, cut the spread from 107 to 95 ps but raised the skew at slow_cold to 23.45 ps, so that change was not kept. This miss is open.
+Late mux4 edges after long runs at the slow corner (open)
+   On the drawn mux4 (`signoff run -j 3 signoff/mux4.toml`, extracted) an edge that follows a run of four or more like bits arrives up to 124 ps later than one after a single bit at slow (latency 599 to 723 ps), and the skew bench counts one bit whose level is 1.526 V at the start of its window against 1.539 V. Bleeds of 5 µm in place of 3 µm, in a scratch run with 90 % of the first layout's wiring on the schematic, cut the spread from 107 to 95 ps but raised the skew at slow_cold to 23.45 ps, so that change was not kept. The lane's errors that this spread caused are gone (see the entries below), but the spread itself stays open: it is now mux4's locked spread row at 3 Gb/s, which waits for a restoring stage without memory.
 
-FFE-off bit error in the lane with the new mux4
-   The lane bench at tt (`python3 benches/lane.py` with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_TEMP pointing at a folder of its own and at every leaf's netlist) gave, with the new mux4 as a schematic, 0 errors in 127 bits in 8-tap mode (eye 208.9 mV by 0.64 UI, pad skew 7.68 ps, 25.63 pJ/bit) but 1 error in 127 bits with the FFE off (eye 23.3 mV by 0 UI). With the extracted mux4 of the drawn layout it gave 0 errors and 207.2 mV by 0.67 UI in 8-tap mode, 1 error with the FFE off (eye -15.3 mV), pad skew 11.03 ps and 25.66 pJ/bit. The static gate had given 0 errors with a 59.9 mV FFE-off eye. The likely cause is mux4's data-dependent latency: an edge after a run of like bits leaves up to 48 ps later than one after a single bit at slow on the schematic (mux4_tb) and up to 124 ps later on the drawn block, and with the FFE off all four streams switch together after long runs. It is most probably the idle preamplifier diode, which settles slowly on its bleed current. This miss is open.
+FFE-off bit error in the lane with the new mux4 (closed)
+   The lane bench at tt (`python3 benches/lane.py` with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_TEMP pointing at a folder of its own and at every leaf's netlist) gave, with the new mux4 as a schematic, 0 errors in 127 bits in 8-tap mode (eye 208.9 mV by 0.64 UI, pad skew 7.68 ps, 25.63 pJ/bit) but 1 error in 127 bits with the FFE off (eye 23.3 mV by 0 UI). With the extracted mux4 of the drawn layout it gave 0 errors and 207.2 mV by 0.67 UI in 8-tap mode, 1 error with the FFE off (eye -15.3 mV), pad skew 11.03 ps and 25.66 pJ/bit. The static gate had given 0 errors with a 59.9 mV FFE-off eye. The likely cause is mux4's data-dependent latency: an edge after a run of like bits leaves up to 48 ps later than one after a single bit at slow on the schematic (mux4_tb) and up to 124 ps later on the drawn block, and with the FFE off all four streams switch together after long runs. It is most probably the idle preamplifier diode, which settles slowly on its bleed current. Closed: with the wider diode loads and the shorter reference resistor of the entry on edges after long runs from the preamplifier, the lane on the extracted mux4 and pulsegen has 0 errors in both modes at tt, slow and fast (clean-clone CI of 48a1e1d).
 
-Late mux4 edges after long runs, and the feedback resistors
-   The skew bench now prints spread_ps, the latest minus the earliest latency from a pulse edge to the s/sb crossing over its data edges. Probing the schematic with the drawn block's extracted wiring capacitors at slow showed that nda never drops into subthreshold (it idles at 0.77 to 0.84 V, since the bleed keeps MMA on), so a standing current into nda was not the cure: a 1 µm by 0.5 µm PMOS on vbp into nda and ndb raised the spread from 131 to 147 ps and gave 7 failures. The memory sat in ot and ob, which at slow did not finish their rail-to-rail swing within a bit (1.2 V after one bit against 1.63 V after a long run), and to a lesser part in the idle diode's node, which creeps from 0.95 to 0.99 V over a run. Wider mirror outputs, a smaller cross-coupled pair, wider bleeds, a weaker latch, a resistor between ot and ob or between da and db each cut the spread at slow by at most a third, pushed the skew over 15 ps, or broke slow_cold. A 0.35 µm by 5 µm kit resistor (about 5.9 kΩ at tt) from each inverter's output back to its input (yt to ot, yb to ob) holds ot and ob near the inverter's threshold, and `signoff run -j 3 --out build/mux4memory/run signoff/mux4.toml` on the drawn block (extracted) ends SIGNOFF PASS with spread 26.5, 45.0, 15.6, 25.0 and 39.1 ps and skew 10.89, 4.64, 5.07, 10.82 and 7.67 ps at tt, slow, fast, slow_cold and fast_hot (0 failures; before, spread was 39.5, 114.1, 22.5, 40.9 and 58.8 ps). mux4 draws 1.16 mA at tt instead of 0.93 mA. The 25 ps aim is still missed at tt, slow and fast_hot, where the idle diode's creep is what remains; the lane with this mux4 was not run here.
+Late mux4 edges after long runs, and the feedback resistors (open)
+   The skew bench now prints spread_ps, the latest minus the earliest latency from a pulse edge to the s/sb crossing over its data edges. Probing the schematic with the drawn block's extracted wiring capacitors at slow showed that nda never drops into subthreshold (it idles at 0.77 to 0.84 V, since the bleed keeps MMA on), so a standing current into nda was not the cure: a 1 µm by 0.5 µm PMOS on vbp into nda and ndb raised the spread from 131 to 147 ps and gave 7 failures. The memory sat in ot and ob, which at slow did not finish their rail-to-rail swing within a bit (1.2 V after one bit against 1.63 V after a long run), and to a lesser part in the idle diode's node, which creeps from 0.95 to 0.99 V over a run. Wider mirror outputs, a smaller cross-coupled pair, wider bleeds, a weaker latch, a resistor between ot and ob or between da and db each cut the spread at slow by at most a third, pushed the skew over 15 ps, or broke slow_cold. A 0.35 µm by 5 µm kit resistor (about 5.9 kΩ at tt) from each inverter's output back to its input (yt to ot, yb to ob) holds ot and ob near the inverter's threshold, and `signoff run -j 3 --out build/mux4memory/run signoff/mux4.toml` on the drawn block (extracted) ends SIGNOFF PASS with spread 26.5, 45.0, 15.6, 25.0 and 39.1 ps and skew 10.89, 4.64, 5.07, 10.82 and 7.67 ps at tt, slow, fast, slow_cold and fast_hot (0 failures; before, spread was 39.5, 114.1, 22.5, 40.9 and 58.8 ps). mux4 draws 1.16 mA at tt instead of 0.93 mA. The 25 ps aim is still missed at tt, slow and fast_hot, where the idle diode's creep is what remains; the lane with this mux4 was not run here. Open under mux4's spread row at 3 Gb/s.
 
-FFE-off errors at slow in the lane on the drawn mux4
-   `signoff sim signoff/jurtex.toml lane` with the drawn mux4 and pulsegen extracted in all four streams: with the restoring stage resized for the drawn block (layout 0c5a025), FFE off had 2 errors in 127 bits at tt and 10 at slow, and the 8-tap eye at slow was 152.1 mV by 0.53 UI; with its inverters turned to shorten ot (850aefb), 1 at tt and 8 at slow, 159.2 mV by 0.53 UI. With the feedback resistors across the ot and ob inverters, the CI run of d89d3b3 gave 0 errors at tt and fast and 3 at slow (FFE-off eye 27.0, −22.6 and 56.1 mV), and the 8-tap eye at slow is back to 190.9 mV by 0.66 UI. The cause is mux4's delay after a long run of equal bits (45 ps of spread at slow in its bench), which the FFE-off stream, whose four streams carry the same bit, sees at every run. Open: the next step is a preamplifier whose diode node does not creep over a run.
+FFE-off errors at slow in the lane on the drawn mux4 (closed)
+   `signoff sim signoff/jurtex.toml lane` with the drawn mux4 and pulsegen extracted in all four streams: with the restoring stage resized for the drawn block (layout 0c5a025), FFE off had 2 errors in 127 bits at tt and 10 at slow, and the 8-tap eye at slow was 152.1 mV by 0.53 UI; with its inverters turned to shorten ot (850aefb), 1 at tt and 8 at slow, 159.2 mV by 0.53 UI. With the feedback resistors across the ot and ob inverters, the CI run of d89d3b3 gave 0 errors at tt and fast and 3 at slow (FFE-off eye 27.0, −22.6 and 56.1 mV), and the 8-tap eye at slow is back to 190.9 mV by 0.66 UI. The cause is mux4's delay after a long run of equal bits (45 ps of spread at slow in its bench), which the FFE-off stream, whose four streams carry the same bit, sees at every run. Closed by the wider diode loads and the shorter reference resistor of the next entry: 0 errors in both modes at tt, slow and fast (clean-clone CI of 48a1e1d).
 
-Edges after long runs from the preamplifier and the summing node of mux4
-   The skew bench on the schematic with the drawn block's extracted wiring added as capacitors (scratch runs at slow) timed each stage's crossing: of the 44 ps spread, 14 ps sat at xs/xsb and 20 ps more in the preamplifier. On the idle side the cross-coupled PMOS, not the diode, carries most of the bleed current, so the diode runs starved, and the loop through both cross devices lets the idle node creep over a run. A kit resistor across each diode (6 to 20 kΩ) only starved the diode further and gave 76 ps or lost bits. More bleed, a smaller cross-coupled pair, a longer input pair, a larger tail, or a resistor between da and db each cut 2 to 14 ps at slow, but each lost bits at ss, 1.71 V, −20 °C or pushed the skew over 15 ps. At xs the swing before an edge is 0.255 or 0.335 V, depending on whether the bit three slots back matches the last one: as each cascode gate recovers, the unit's discharged inner node recharges through the cascode from the summing node it drove. Two changes were kept. With diode loads of 4.5 µm in place of 3 µm (dfc7774), `signoff run -j 2 --out build/mux4spread/run signoff/mux4.toml` (extracted) gives a spread of 22.5, 34.9, 13.4, 23.8 and 28.2 ps at tt, slow, fast, slow_cold and fast_hot (it was 26.5, 45.0, 15.6, 25.0 and 39.1). With it, `signoff sim signoff/jurtex.toml lane --corner slow` gave 2 FFE-off errors in 127 bits (FFE-off eye −1.83 mV), and at tt 0 errors, a 37.8 mV FFE-off eye and 10.32 ps pad skew. A reference resistor of 8 µm in place of 11 µm (f764090) raises vcas and every current taken from it. The extracted spread is then 19.4, 28.5, 11.1, 26.4 and 23.9 ps, the skew 10.21, 4.00, 3.46, 10.72 and 6.31 ps, and mux4 draws 1.21 mA at tt. In the lane at slow (extracted mux4 and pulsegen) that gives 0 errors in both modes, a 9.92 mV FFE-off eye, 195.4 mV by 0.68 UI with 8 taps, 12.61 ps pad skew and 25.03 pJ/bit. At tt it gives 0 errors, a 41.74 mV FFE-off eye, 210.5 mV by 0.68 UI, 12.49 ps pad skew and 27.42 pJ/bit, and at fast 0 errors, a 69.58 mV FFE-off eye, 223.9 mV by 0.68 UI, 8.50 ps pad skew and 30.28 pJ/bit (the energy row is judged at tt only). The 25 ps aim is still missed at slow and slow_cold.
+Edges after long runs from the preamplifier and the summing node of mux4 (open)
+   The skew bench on the schematic with the drawn block's extracted wiring added as capacitors (scratch runs at slow) timed each stage's crossing: of the 44 ps spread, 14 ps sat at xs/xsb and 20 ps more in the preamplifier. On the idle side the cross-coupled PMOS, not the diode, carries most of the bleed current, so the diode runs starved, and the loop through both cross devices lets the idle node creep over a run. A kit resistor across each diode (6 to 20 kΩ) only starved the diode further and gave 76 ps or lost bits. More bleed, a smaller cross-coupled pair, a longer input pair, a larger tail, or a resistor between da and db each cut 2 to 14 ps at slow, but each lost bits at ss, 1.71 V, −20 °C or pushed the skew over 15 ps. At xs the swing before an edge is 0.255 or 0.335 V, depending on whether the bit three slots back matches the last one: as each cascode gate recovers, the unit's discharged inner node recharges through the cascode from the summing node it drove. Two changes were kept. With diode loads of 4.5 µm in place of 3 µm (dfc7774), `signoff run -j 2 --out build/mux4spread/run signoff/mux4.toml` (extracted) gives a spread of 22.5, 34.9, 13.4, 23.8 and 28.2 ps at tt, slow, fast, slow_cold and fast_hot (it was 26.5, 45.0, 15.6, 25.0 and 39.1). With it, `signoff sim signoff/jurtex.toml lane --corner slow` gave 2 FFE-off errors in 127 bits (FFE-off eye −1.83 mV), and at tt 0 errors, a 37.8 mV FFE-off eye and 10.32 ps pad skew. A reference resistor of 8 µm in place of 11 µm (f764090) raises vcas and every current taken from it. The extracted spread is then 19.4, 28.5, 11.1, 26.4 and 23.9 ps, the skew 10.21, 4.00, 3.46, 10.72 and 6.31 ps, and mux4 draws 1.21 mA at tt. In the lane at slow (extracted mux4 and pulsegen) that gives 0 errors in both modes, a 9.92 mV FFE-off eye, 195.4 mV by 0.68 UI with 8 taps, 12.61 ps pad skew and 25.03 pJ/bit. At tt it gives 0 errors, a 41.74 mV FFE-off eye, 210.5 mV by 0.68 UI, 12.49 ps pad skew and 27.42 pJ/bit, and at fast 0 errors, a 69.58 mV FFE-off eye, 223.9 mV by 0.68 UI, 8.50 ps pad skew and 30.28 pJ/bit (the energy row is judged at tt only). The 25 ps aim is still missed at slow and slow_cold, and the spread stays open under mux4's locked spread row at 3 Gb/s.
 
-Logic flow short of the word clock at slow
+Logic flow short of the word clock at slow (open)
    The first run of the logic through the stock flow (`flow/run.sh build/flow/run route`, 8,220 cells after synthesis) mapped the FFE's carry-save trees to the kit's full adder cells and timed slow with the ss, 1.60 V, −40 °C Liberty. After clock tree synthesis, setup missed by 1.60 ns at slow on the sum of the taps in use (ffe.staged_offsets), on the first stage of the sums and on reg_rdata, since a full adder cell takes 1.1 to 1.4 ns a level there. Global routing then stopped with GRT-0116 (congestion) after its timing repair, although its first pass had no overflow. The flow now leaves the carry-save trees to ABC (12,353 cells, 10 % more area) and times slow with the ss, 1.60 V, 100 °C Liberty, the kit's view nearest the lane's slow corner. `signoff sim signoff/jurtex.toml flow --out build/flow/sim` then routed with no GRT error and gave 0 routing violations, 0.2459 ns of setup slack (reg_rdata at slow) and 0.1075 ns of hold slack (fast). Timed with the −40 °C, 1.60 V view instead, the same routed design misses setup by 0.64 ns at slow (ffe.staged_offsets, the first stage of the sums, the calibration loop's shadow codes and reg_rdata).
 
-Flow on one core under sign-off
+Flow on one core under sign-off (closed)
    Sign-off sets OMP_NUM_THREADS=1 for its simulators, and nproc then counts one core, so the flow bench's first run under `signoff sim` routed on one thread and had finished only the first detailed routing iteration after 29 minutes. The run script now counts cores with OMP_NUM_THREADS unset, takes at most 4, and the bench ran in 17.5 minutes.
