@@ -11,8 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 TESTBENCH = ROOT / "tb" / "reset_tb.sv"
 
-# Both edges of every word that reset_tb checks
-CHECKED_EDGES = 2000
+# Both edges of every word that reset_tb checks, at 2 Gb/s and then at 3 Gb/s
+CHECKED_EDGES = 4000
 
 RESULT = re.compile(r"^reset_tb: result checked_edges (\d+) unknown_bits (\d+)$", re.MULTILINE)
 

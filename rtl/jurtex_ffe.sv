@@ -3,24 +3,28 @@
 module jurtex_ffe (
   input  logic             wclk,
   input  logic             rst_n,
-  input  logic [15:0]      data,   // word after the current one, bit 0 sent first
-  input  logic [7:0][9:0]  taps,   // taps[k + 1] is c_k, two's complement with nine fraction bits
-  input  logic [1:0]       mode,   // 0 FFE off, 1 3-tap, 2 8-tap
-  output logic [15:0][3:0] codes   // codes[i] is the DAC code of symbol i
+  input  logic             rate3g,  // 24-bit words when high, 16-bit words in data[15:0] when low
+  input  logic [23:0]      data,    // word after the current one, bit 0 sent first
+  input  logic [7:0][9:0]  taps,    // taps[k + 1] is c_k, two's complement with nine fraction bits
+  input  logic [1:0]       mode,    // 0 FFE off, 1 3-tap, 2 8-tap
+  output logic [23:0][3:0] codes    // codes[i] is the DAC code of symbol i
 );
 
   localparam logic [1:0] MODE_OFF = 2'd0;
   localparam logic [1:0] MODE_3TAP = 2'd1;
 
   logic [7:0][9:0] mode_weights;
-  logic [7:0][9:0] weights;
   logic [7:0][9:0] staged_weights;
-  logic [1:0][11:0] mode_offsets;
-  logic [1:0][11:0] staged_offsets;
+  logic [7:0][9:0] aligned_weights;
+  logic [7:0][9:0] weights;
+  logic [3:0][10:0] pair_offsets;
+  logic [1:0][11:0] half_offsets;
   logic [14:0] bias;
-  logic [15:0] current;
-  logic [15:10] previous;
-  logic [22:0] window;
+  logic [23:0] current;
+  logic [15:10] upper_current;
+  logic [5:0] previous;
+  logic [22:0] lower_window;
+  logic [14:0] upper_window;
 
   function automatic logic [14:0] carry_save_sum(logic [14:0] a, logic [14:0] b, logic [14:0] c);
     return a ^ b ^ c;
@@ -45,53 +49,58 @@ module jurtex_ffe (
     endcase
   end
 
-  // Sum the taps in use into C, in two halves a word apart
-  for (genvar half = 0; half < 2; half++) begin : offsets
-    assign mode_offsets[half] = 12'(signed'(mode_weights[4 * half]))
-                                + 12'(signed'(mode_weights[4 * half + 1]))
-                                + 12'(signed'(mode_weights[4 * half + 2]))
-                                + 12'(signed'(mode_weights[4 * half + 3]));
-  end
-
+  // Sum the taps in use into C over three words, one adder a word
+  // The taps pass through as many registers, so the tree sees new taps and their C together.
   always_ff @(posedge wclk or negedge rst_n)
     if (!rst_n) begin
       staged_weights <= '0;
-      staged_offsets <= '0;
-    end else begin
-      staged_weights <= mode_weights;
-      staged_offsets <= mode_offsets;
-    end
-
-  // Register the taps and the bias -(C + 8192) together
-  // The products enter the tree with their sign bits inverted, which adds 8 * 512 to S,
-  // so the bias takes out twice that as well as C.
-  always_ff @(posedge wclk or negedge rst_n)
-    if (!rst_n) begin
+      aligned_weights <= '0;
       weights <= '0;
+      pair_offsets <= '0;
+      half_offsets <= '0;
       bias <= '0;
     end else begin
-      weights <= staged_weights;
-      bias <= 15'(-(15'(signed'(staged_offsets[0])) + 15'(signed'(staged_offsets[1]))
+      staged_weights <= mode_weights;
+      aligned_weights <= staged_weights;
+      weights <= aligned_weights;
+      for (int pair = 0; pair < 4; pair++)
+        pair_offsets[pair] <= 11'(signed'(mode_weights[2 * pair]))
+                              + 11'(signed'(mode_weights[2 * pair + 1]));
+      for (int half = 0; half < 2; half++)
+        half_offsets[half] <= 12'(signed'(pair_offsets[2 * half]))
+                              + 12'(signed'(pair_offsets[2 * half + 1]));
+
+      // The products enter the tree with their sign bits inverted, which adds 8 * 1024 to 2 S,
+      // so the bias -(C + 8192) takes that out as well as C.
+      bias <= 15'(-(15'(signed'(half_offsets[0])) + 15'(signed'(half_offsets[1]))
                     + 15'sd8192));
     end
 
-  // Hold the current word and the end of the previous one
+  // Hold the current word and the last six bits of the previous one
+  // At 2 Gb/s the top of the word and the copy that feeds sums 16 to 23 hold at zero, so
+  // those sums do not toggle.
   always_ff @(posedge wclk or negedge rst_n)
     if (!rst_n) begin
       current <= '0;
+      upper_current <= '0;
       previous <= '0;
     end else begin
-      current <= data;
-      previous <= current[15:10];
+      current <= {rate3g ? data[23:16] : 8'd0, data[15:0]};
+      upper_current <= rate3g ? data[15:10] : 6'd0;
+      previous <= rate3g ? current[23:18] : current[15:10];
     end
 
-  // Bits n-6 .. n+1 of every symbol n, window[j] being bit j - 6 of the current word
-  assign window = {data[0], current, previous};
+  // Bits n-6 .. n+1 of every symbol n
+  // lower_window[j] is bit j - 6 of the current word for symbols 0 to 15, and upper_window[j]
+  // is bit j + 10 for symbols 16 to 23; bit 16 or 24 is the first bit of the next word.
+  assign lower_window = {rate3g ? current[16] : data[0], current[15:0], previous};
+  assign upper_window = {rate3g & data[0], current[23:16], upper_current};
 
-  for (genvar symbol = 0; symbol < 16; symbol++) begin : sums
+  for (genvar symbol = 0; symbol < 24; symbol++) begin : sums
     logic [8:0][14:0] operands;
     logic [5:0][14:0] first;
     logic [3:0][14:0] second;
+    logic [3:0][14:0] reduced;
     logic [1:0][14:0] third;
     logic [14:0] partial_sum;
     logic [14:0] partial_carry;
@@ -109,15 +118,20 @@ module jurtex_ffe (
     logic code1;
     logic code0;
 
-    // Stage 1: AND the bits with the taps
+    // Stage 1: AND the bits with the taps and reduce nine vectors to four
     for (genvar k = 0; k < 8; k++) begin : products
+      logic bit_value;
       logic [9:0] product;
-      assign product = weights[k] & {10{window[symbol - k + 7]}};
+      if (symbol < 16) begin : lower
+        assign bit_value = lower_window[symbol - k + 7];
+      end else begin : upper
+        assign bit_value = upper_window[symbol - k - 9];
+      end
+      assign product = weights[k] & {10{bit_value}};
       assign operands[k] = {4'b0, ~product[9], product[8:0], 1'b0};
     end
     assign operands[8] = bias;
 
-    // Reduce 2 S - C to two vectors in a carry-save tree
     assign first[0] = carry_save_sum(operands[0], operands[1], operands[2]);
     assign first[1] = carry_save_carry(operands[0], operands[1], operands[2]);
     assign first[2] = carry_save_sum(operands[3], operands[4], operands[5]);
@@ -130,11 +144,18 @@ module jurtex_ffe (
     assign second[2] = carry_save_sum(first[3], first[4], first[5]);
     assign second[3] = carry_save_carry(first[3], first[4], first[5]);
 
-    assign third[0] = carry_save_sum(second[0], second[1], second[2]);
-    assign third[1] = carry_save_carry(second[0], second[1], second[2]);
+    always_ff @(posedge wclk or negedge rst_n)
+      if (!rst_n)
+        reduced <= '0;
+      else
+        reduced <= second;
 
-    assign partial_sum = carry_save_sum(third[0], third[1], second[3]);
-    assign partial_carry = carry_save_carry(third[0], third[1], second[3]);
+    // Stage 2: reduce the four vectors to a sum and a carry
+    assign third[0] = carry_save_sum(reduced[0], reduced[1], reduced[2]);
+    assign third[1] = carry_save_carry(reduced[0], reduced[1], reduced[2]);
+
+    assign partial_sum = carry_save_sum(third[0], third[1], reduced[3]);
+    assign partial_carry = carry_save_carry(third[0], third[1], reduced[3]);
 
     always_ff @(posedge wclk or negedge rst_n)
       if (!rst_n) begin
@@ -145,7 +166,7 @@ module jurtex_ffe (
         carry <= partial_carry;
       end
 
-    // Stage 2: add the low ten bits of the two vectors
+    // Stage 3: add the low ten bits of the two vectors
     always_ff @(posedge wclk or negedge rst_n)
       if (!rst_n) begin
         low_sum <= '0;
@@ -157,7 +178,7 @@ module jurtex_ffe (
         high_carry <= carry[14:10];
       end
 
-    // Stage 3: add the high bits into y, saturate it to +-511 and offset it by 512
+    // Stage 4: add the high bits into y, saturate it to +-511 and offset it by 512
     assign y = signed'({high_sum + high_carry + 5'(low_sum[10]), low_sum[9:0]});
 
     assign limited_level = y > 15'sd511 ? 10'd1023 : y < -15'sd511 ? 10'd1 : 10'(y) + 10'd512;
@@ -168,7 +189,7 @@ module jurtex_ffe (
       else
         level <= limited_level;
 
-    // Stage 4: round (y + 512) * 15 / 1024 to the nearest code
+    // Stage 5: round (y + 512) * 15 / 1024 to the nearest code
     // Code j is reached from level ceil((1024 j - 512) / 15) up, and saturation keeps
     // the level inside 1 .. 1023, so the code needs no clamp.
     assign reached[0] = 1'b1;

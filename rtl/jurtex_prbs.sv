@@ -6,28 +6,25 @@ module jurtex_prbs #(
 ) (
   input  logic        wclk,
   input  logic        rst_n,
-  input  logic        run,   // advance one word a cycle, else hold the seed
-  output logic [15:0] word   // next 16 bits, bit 0 sent first
+  input  logic        rate3g,  // 24 bits a word when high, else 16 in word[15:0]
+  input  logic        run,     // advance one word a cycle, else hold the seed
+  output logic [23:0] word     // next bits, bit 0 sent first
 );
 
   logic [LENGTH-1:0] state;
-  logic [LENGTH-1:0] next_state;
-  logic [15:0] word_bits;
+  logic [24:0][LENGTH-1:0] steps;
 
-  // Step the Fibonacci register 16 times
+  // Step the Fibonacci register 24 times
   // The oldest bit sits at the top of the state and goes out first.
-  function automatic logic [LENGTH+15:0] advance(logic [LENGTH-1:0] start);
-    logic [LENGTH+15:0] bits;
-    bits = {start, 16'b0};
-    for (int bit_index = 15; bit_index >= 0; bit_index--)
-      bits[bit_index] = bits[bit_index + LENGTH] ^ bits[bit_index + TAP];
-    return bits;
-  endfunction
-
-  assign {word_bits, next_state} = advance(state);
-
-  for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : order
-    assign word[bit_index] = word_bits[15 - bit_index];
+  assign steps[0] = state;
+  for (genvar bit_index = 0; bit_index < 24; bit_index++) begin : order
+    assign steps[bit_index + 1] = {steps[bit_index][LENGTH-2:0],
+                                   steps[bit_index][LENGTH-1] ^ steps[bit_index][TAP-1]};
+    if (bit_index < 16) begin : low
+      assign word[bit_index] = steps[bit_index][LENGTH-1];
+    end else begin : high
+      assign word[bit_index] = rate3g & steps[bit_index][LENGTH-1];
+    end
   end
 
   // Seed with all ones
@@ -35,7 +32,7 @@ module jurtex_prbs #(
     if (!rst_n)
       state <= '1;
     else if (run)
-      state <= next_state;
+      state <= rate3g ? steps[24] : steps[16];
     else
       state <= '1;
 

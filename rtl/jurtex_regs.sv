@@ -9,7 +9,7 @@ module jurtex_regs (
   /* verilator lint_off UNUSEDSIGNAL */
   input  logic [15:0]      reg_wdata,
   /* verilator lint_on UNUSEDSIGNAL */
-  output logic [15:0]      reg_rdata,
+  output logic [15:0]      reg_rdata,    // register at reg_addr, shown one edge later
   output logic [7:0][9:0]  taps,         // taps[k + 1] is c_k
   output logic [1:0]       ffe_mode,     // 0 FFE off, 1 3-tap, 2 8-tap
   output logic [1:0]       data_source,  // 0 tx_data, 1 PRBS7, 2 PRBS31
@@ -18,13 +18,15 @@ module jurtex_regs (
   input  logic [3:0]       pu_code,
   input  logic [3:0]       pd_code,
   input  logic             locked,
-  input  logic             cal_error
+  input  logic             cal_error,
+  input  logic             rate3g
 );
 
   localparam logic [3:0] ADDR_MODE = 4'd8;
   localparam logic [3:0] ADDR_SOURCE = 4'd9;
   localparam logic [3:0] ADDR_CAL_CONTROL = 4'd10;
   localparam logic [3:0] ADDR_CAL_STATUS = 4'd11;
+  localparam logic [3:0] ADDR_RATE = 4'd12;
   localparam logic [1:0] MODE_8TAP = 2'd2;
   localparam logic [1:0] SOURCE_TX_DATA = 2'd0;
 
@@ -61,18 +63,22 @@ module jurtex_regs (
         endcase
     end
 
-  // Read the addressed register
+  // Read the addressed register on the next edge
   assign selected_tap = taps[reg_addr[2:0]];
 
-  always_comb begin
-    reg_rdata = '0;
-    case (reg_addr)
-      ADDR_MODE: reg_rdata[1:0] = ffe_mode;
-      ADDR_SOURCE: reg_rdata[1:0] = data_source;
-      ADDR_CAL_CONTROL: reg_rdata[0] = cal_enable;
-      ADDR_CAL_STATUS: reg_rdata[9:0] = {cal_error, locked, pd_code, pu_code};
-      default: if (reg_addr < ADDR_MODE) reg_rdata = 16'(signed'(selected_tap));
-    endcase
-  end
+  always_ff @(posedge wclk or negedge rst_n)
+    if (!rst_n)
+      reg_rdata <= '0;
+    else begin
+      reg_rdata <= '0;
+      case (reg_addr)
+        ADDR_MODE: reg_rdata[1:0] <= ffe_mode;
+        ADDR_SOURCE: reg_rdata[1:0] <= data_source;
+        ADDR_CAL_CONTROL: reg_rdata[0] <= cal_enable;
+        ADDR_CAL_STATUS: reg_rdata[9:0] <= {cal_error, locked, pd_code, pu_code};
+        ADDR_RATE: reg_rdata[0] <= rate3g;
+        default: if (reg_addr < ADDR_MODE) reg_rdata <= 16'(signed'(selected_tap));
+      endcase
+    end
 
 endmodule

@@ -6,10 +6,11 @@ module ffe_tb;
 
   logic wclk = 1'b0;
   logic rst_n = 1'b0;
-  logic [15:0] data = '0;
+  logic rate3g = 1'b0;
+  logic [23:0] data = '0;
   logic [7:0][9:0] taps = '0;
   logic [1:0] mode = '0;
-  logic [15:0][3:0] codes;
+  logic [23:0][3:0] codes;
   string stimulus_path;
   string result_path;
   int stimulus;
@@ -19,8 +20,9 @@ module ffe_tb;
   int flush;
   int fields;
   int value;
+  int rate;
 
-  jurtex_ffe dut (.wclk, .rst_n, .data, .taps, .mode, .codes);
+  jurtex_ffe dut (.wclk, .rst_n, .rate3g, .data, .taps, .mode, .codes);
 
   always #4 wclk = ~wclk;
 
@@ -35,13 +37,14 @@ module ffe_tb;
       $fatal(1, "ffe_tb: no case count");
 
     for (int number = 0; number < cases; number++) begin
-      // Reset, then load the mode and taps of the case
+      // Reset, then load the rate, mode and taps of the case
       @(negedge wclk);
       rst_n = 1'b0;
       data = '0;
-      fields = $fscanf(stimulus, "%d %d", value, words);
-      if (fields != 2)
-        $fatal(1, "ffe_tb: case %0d has no mode and word count", number);
+      fields = $fscanf(stimulus, "%d %d %d", rate, value, words);
+      if (fields != 3)
+        $fatal(1, "ffe_tb: case %0d has no rate, mode and word count", number);
+      rate3g = 1'(rate);
       mode = 2'(value);
       for (int k = 0; k < 8; k++) begin
         if ($fscanf(stimulus, "%d", value) != 1)
@@ -59,7 +62,7 @@ module ffe_tb;
         if (word < words) begin
           if ($fscanf(stimulus, "%h", value) != 1)
             $fatal(1, "ffe_tb: case %0d lacks word %0d", number, word);
-          data = 16'(value);
+          data = 24'(value);
         end else begin
           data = '0;
         end

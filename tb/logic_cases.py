@@ -31,13 +31,14 @@ SOURCES = {"tx_data": 0, "prbs7": 1, "prbs31": 2}
 CAL_ENABLE = 1
 CAL_RESTART = 2
 
-# Launch groups of sym: bits 0 to 7 of each stream's sixteen on the falling edge
-EARLY_GROUPS = sum(0xFF << (16 * stream) for stream in range(4))
-LATE_GROUPS = EARLY_GROUPS ^ ((1 << 64) - 1)
+# Launch groups of sym: inputs d0 to d7 of each stream's 24 on the falling edge
+EARLY_GROUPS = sum(0xFF << (24 * stream) for stream in range(4))
+LATE_GROUPS = EARLY_GROUPS ^ ((1 << symcheck.SYM_BITS) - 1)
 LATENCIES = range(1, 12)
 FILL_WORDS = 12
 
-# Samples after a register write that may mix old and new settings: the pipeline depth and two
+# Samples after a register write that may mix old and new settings: the taps' three registers,
+# the five stages of the sums and the launch of sym, less one
 UNCHECKED_AFTER_WRITE = 10
 
 
@@ -84,6 +85,7 @@ class Bench:
     async def start(self):
         dut = self.dut
         dut.rst_n.value = 0
+        dut.rate3g.value = 0
         dut.tx_data.value = 0
         dut.reg_write.value = 0
         dut.reg_addr.value = 0
@@ -449,7 +451,7 @@ class Stream:
             await ReadOnly()
             fall = int(dut.sym.value)
             if self.samples and (fall ^ self.samples[-1]) & LATE_GROUPS:
-                self.bench.fail(f"sym groups 2 and 3 moved on a falling edge at {now_ps()} ps")
+                self.bench.fail(f"sym groups 2 and up moved on a falling edge at {now_ps()} ps")
 
             # Drive the word and at most one write for the next rising edge
             await Timer(1, unit="ns")

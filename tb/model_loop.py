@@ -84,6 +84,7 @@ async def lock_and_ramp(dut):
     setup = ramp.LoopSetup.load(os.environ["MODEL_LOOP_SETUP"])
     loop = Loop(dut, setup)
     dut.rst_n.value = 0
+    dut.rate3g.value = 0
     dut.tx_data.value = 0
     dut.reg_write.value = 0
     dut.reg_addr.value = 0

@@ -6,15 +6,16 @@ module prbs_tb;
 
   logic wclk = 1'b0;
   logic rst_n = 1'b0;
+  logic rate3g = 1'b0;
   logic run = 1'b0;
-  logic [15:0] prbs7_word;
-  logic [15:0] prbs31_word;
+  logic [23:0] prbs7_word;
+  logic [23:0] prbs31_word;
   string result_path;
   int result;
   int words;
 
-  jurtex_prbs #(.LENGTH(7), .TAP(6)) prbs7 (.wclk, .rst_n, .run, .word(prbs7_word));
-  jurtex_prbs #(.LENGTH(31), .TAP(28)) prbs31 (.wclk, .rst_n, .run, .word(prbs31_word));
+  jurtex_prbs #(.LENGTH(7), .TAP(6)) prbs7 (.wclk, .rst_n, .rate3g, .run, .word(prbs7_word));
+  jurtex_prbs #(.LENGTH(31), .TAP(28)) prbs31 (.wclk, .rst_n, .rate3g, .run, .word(prbs31_word));
 
   always #4 wclk = ~wclk;
 
@@ -24,6 +25,7 @@ module prbs_tb;
     result = $fopen(result_path, "w");
     if (result == 0)
       $fatal(1, "prbs_tb: can't open %s", result_path);
+    rate3g = $test$plusargs("rate3g");
 
     // Hold the seed for a few words, then run twice, stopping in between
     repeat (2) @(negedge wclk);

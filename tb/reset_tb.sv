@@ -9,12 +9,13 @@ module reset_tb;
 
   logic wclk = 1'b0;
   logic rst_n = 1'b0;
-  logic [15:0] tx_data = 16'hACE1;
+  logic rate3g = 1'b0;
+  logic [23:0] tx_data = 24'hACE1B5;
   logic reg_write = 1'b0;
   logic [3:0] reg_addr = '0;
   logic [15:0] reg_wdata = '0;
   logic [15:0] reg_rdata;
-  logic [63:0] sym;
+  logic [95:0] sym;
   logic [3:0] pu_code;
   logic [3:0] pd_code;
   logic [3:0] rep_pu_code;
@@ -29,7 +30,7 @@ module reset_tb;
   logic cmp_out = 1'b0;
   logic locked;
   logic cal_error;
-  logic [104:0] outputs;
+  logic [136:0] outputs;
   logic [15:0] pattern = 16'h1D0F;
   int unknown_bits = 0;
   int checked_edges = 0;
@@ -57,10 +58,11 @@ module reset_tb;
   endtask
 
   // Step the data and comparator patterns on every word
-  // A 16-bit Galois register gives tx_data, and its low bit the comparator decision.
+  // A 24-bit Galois register gives tx_data, and a 16-bit Fibonacci register the comparator
+  // decision.
   always @(posedge wclk) begin
     #1;
-    tx_data <= {tx_data[14:0], 1'b0} ^ (tx_data[15] ? 16'h002D : 16'h0000);
+    tx_data <= {tx_data[22:0], 1'b0} ^ (tx_data[23] ? 24'h000087 : 24'h000000);
     pattern <= {pattern[14:0], pattern[15] ^ pattern[13] ^ pattern[12] ^ pattern[10]};
     cmp_out <= pattern[0];
   end
@@ -77,13 +79,8 @@ module reset_tb;
     reg_write = 1'b0;
   endtask
 
-  initial begin
-    // Hold reset from power-up, with every flop unknown
-    $display("reset_tb: rst_n low for %0d words", RESET_WORDS);
-    repeat (RESET_WORDS) @(posedge wclk);
-    #2 rst_n = 1'b1;
-    $display("reset_tb: rst_n released, checking %0d words", CHECKED_WORDS);
-
+  // Check both edges of every word while the registers are read and the modes change
+  task automatic exercise();
     fork
       for (int word = 0; word < CHECKED_WORDS; word++) begin
         @(posedge wclk);
@@ -119,6 +116,25 @@ module reset_tb;
         end
       end
     join
+  endtask
+
+  initial begin
+    // Hold reset from power-up at 2 Gb/s, with every flop unknown
+    $display("reset_tb: rst_n low for %0d words, rate3g %b", RESET_WORDS, rate3g);
+    repeat (RESET_WORDS) @(posedge wclk);
+    #2 rst_n = 1'b1;
+    $display("reset_tb: rst_n released, checking %0d words", CHECKED_WORDS);
+    exercise();
+
+    // Change to 3 Gb/s under reset, as the host does with the phase source
+    @(negedge wclk);
+    #1 rst_n = 1'b0;
+    #2 rate3g = 1'b1;
+    $display("reset_tb: rst_n low for %0d words, rate3g %b", RESET_WORDS, rate3g);
+    repeat (RESET_WORDS) @(posedge wclk);
+    #2 rst_n = 1'b1;
+    $display("reset_tb: rst_n released, checking %0d words", CHECKED_WORDS);
+    exercise();
 
     $display("reset_tb: result checked_edges %0d unknown_bits %0d", checked_edges, unknown_bits);
     $finish;

@@ -6,12 +6,13 @@ module sym_tb;
 
   logic wclk = 1'b0;
   logic rst_n = 1'b0;
-  logic [15:0] tx_data = '0;
+  logic rate3g = 1'b0;
+  logic [23:0] tx_data = '0;
   logic reg_write = 1'b0;
   logic [3:0] reg_addr = '0;
   logic [15:0] reg_wdata = '0;
   logic [15:0] reg_rdata;
-  logic [63:0] sym;
+  logic [95:0] sym;
   logic [3:0] pu_code;
   logic [3:0] pd_code;
   logic [3:0] rep_pu_code;
@@ -50,11 +51,13 @@ module sym_tb;
     if ($fscanf(stimulus, "%d\n", cycles) != 1)
       $fatal(1, "sym_tb: no cycle count");
 
-    // Release reset between edges
+    // Set the rate under reset, then release reset between edges
+    rate3g = $test$plusargs("rate3g");
     repeat (2) @(posedge wclk);
     #2 rst_n = 1'b1;
 
     // Apply one line a cycle after the rising edge, sample before each edge
+    // reg_rdata is registered, so a line's read shows on the next line.
     for (int cycle = 0; cycle < cycles; cycle++) begin
       @(posedge wclk);
       #1;
@@ -63,7 +66,7 @@ module sym_tb;
       reg_write = 1'(write);
       reg_addr = 4'(address);
       reg_wdata = 16'(wdata);
-      tx_data = 16'(word);
+      tx_data = 24'(word);
       #2 $fwrite(result, "%h %h ", sym, reg_rdata);
       #4 $fwrite(result, "%h\n", sym);
     end

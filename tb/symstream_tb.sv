@@ -16,12 +16,13 @@ module symstream_tb;
 
   logic wclk = 1'b0;
   logic rst_n = 1'b0;
-  logic [15:0] tx_data = '0;
+  logic rate3g = 1'b0;
+  logic [23:0] tx_data = '0;
   logic reg_write = 1'b0;
   logic [3:0] reg_addr = '0;
   logic [15:0] reg_wdata = '0;
   logic [15:0] reg_rdata;
-  logic [63:0] sym;
+  logic [95:0] sym;
   logic [3:0] pu_code;
   logic [3:0] pd_code;
   logic [3:0] rep_pu_code;
@@ -72,7 +73,8 @@ module symstream_tb;
       $finish;
     end
 
-    // Reset, select the mode and let the idle stream settle, then select PRBS7
+    // Set the rate under reset, select the mode and let the idle stream settle, then select PRBS7
+    rate3g = $test$plusargs("rate3g");
     repeat (RESET_WORDS) @(posedge wclk);
     #2 rst_n = 1'b1;
     repeat (4) @(posedge wclk);
@@ -86,7 +88,7 @@ module symstream_tb;
     write(4'd8, 16'(mode));
     repeat (IDLE_WORDS) @(posedge wclk);
     write(4'd9, 16'd1);
-    $display("symstream_tb: mode %0d, PRBS7 selected", mode);
+    $display("symstream_tb: mode %0d, rate3g %b, PRBS7 selected", mode, rate3g);
 
     // Print sym once per word, when the early and late groups hold the same word
     for (int word = 0; word < words; word++) begin

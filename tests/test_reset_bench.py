@@ -61,9 +61,9 @@ def test_broken_source_fails(tmp_path):
 
 
 def test_result_line_is_read_strictly():
-    good = "reset_tb: result checked_edges 2000 unknown_bits 17\n"
+    good = "reset_tb: result checked_edges 4000 unknown_bits 17\n"
     assert reset_bench.unknown_outputs("reset_tb: started\n" + good) == 17
-    for log in ("", good.replace("2000", "1998"), good + good,
+    for log in ("", good.replace("4000", "2000"), good + good,
                 good.replace("unknown_bits 17", "unknown_bits x")):
         with pytest.raises(reset_bench.ResetBenchError):
             reset_bench.unknown_outputs(log)

@@ -7,19 +7,21 @@ from pathlib import Path
 
 import pytest
 
-from jurtex import ffe, prbs
+from jurtex import ffe, prbs, symcheck
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
 MODES = {"off": 0, "3tap": 1, "8tap": 2}
 SOURCES = {"tx_data": 0, "prbs7": 1, "prbs31": 2}
 
-# Samples from a word on the FFE's data input to its codes in ffe_tb
-FFE_LATENCY = 4
+RATES = {"2g": False, "3g": True}
 
-# Lines from a tx_data word in sym_tb to its whole sym word, six rising edges after tx_data
+# Samples from a word on the FFE's data input to its codes in ffe_tb
+FFE_LATENCY = 5
+
+# Lines from a tx_data word in sym_tb to its whole sym word, seven rising edges after tx_data
 # is taken
-SYM_LATENCY = 7
+SYM_LATENCY = 8
 
 # Edges after rst_n rises before the register port takes writes
 RESET_EDGES = 3
@@ -41,27 +43,21 @@ def simulate(tmp_path, name, sources, plusargs):
     assert ran.returncode == 0 and "FATAL" not in ran.stdout.upper(), ran.stdout + ran.stderr
 
 
-def bits_of(words):
-    return prbs.from_words(words)
-
-
-def expected_codes(words, taps, mode):
+def expected_codes(words, taps, mode, rate3g=False):
     """Reference codes word by word, with zeros before the first word"""
-    symbols = ffe.symbols(bits_of(words), taps, mode)
-    return [symbols[16 * n:16 * n + 16] for n in range(len(words))]
-
-
-def sym_value(codes16):
-    return sum(bit << index for index, bit in enumerate(ffe.sym_vector(codes16)))
+    width = ffe.symbols_per_word(rate3g)
+    symbols = ffe.symbols(prbs.from_words(words, prbs.bits_per_word(rate3g)), taps, mode)
+    return [symbols[width * n:width * (n + 1)] for n in range(len(words))]
 
 
 def run_ffe(tmp_path, cases):
+    """Codes of the words used at each case's rate; at 2 Gb/s sums 16 to 23 must hold still"""
     stimulus = tmp_path / "ffe_stimulus.txt"
     result = tmp_path / "ffe_result.txt"
     lines = [f"{len(cases)} {FLUSH_WORDS}"]
-    for mode, taps, words in cases:
-        lines.append(f"{MODES[mode]} {len(words)} " + " ".join(str(tap) for tap in taps))
-        lines += [f"{word:04x}" for word in words]
+    for rate3g, mode, taps, words in cases:
+        lines.append(f"{int(rate3g)} {MODES[mode]} {len(words)} " + " ".join(str(tap) for tap in taps))
+        lines += [f"{word:06x}" for word in words]
     stimulus.write_text("\n".join(lines) + "\n")
     simulate(tmp_path, "ffe_tb", [str(ROOT / "rtl" / "jurtex_ffe.sv")],
              [f"+stimulus={stimulus}", f"+result={result}"])
@@ -70,13 +66,21 @@ def run_ffe(tmp_path, cases):
     for line in result.read_text().split("\n")[:-1]:
         number, value = line.split()
         value = int(value, 16)
-        outputs[int(number)].append([(value >> (4 * symbol)) & 15 for symbol in range(16)])
-    for (_, _, words), got in zip(cases, outputs):
+        outputs[int(number)].append([(value >> (4 * symbol)) & 15 for symbol in range(24)])
+    used = []
+    for (rate3g, _, _, words), got in zip(cases, outputs):
         assert len(got) == len(words) + FLUSH_WORDS, "ffe_tb wrote too few samples"
-    return outputs
+        width = ffe.symbols_per_word(rate3g)
+        if not rate3g:
+            assert len({tuple(codes[width:]) for codes in got[FFE_LATENCY:]}) == 1, \
+                "idle sums moved at 2 Gb/s"
+        used.append([codes[:width] for codes in got])
+    return used
 
 
-def test_ffe_matches_reference_in_every_mode(tmp_path):
+@pytest.mark.parametrize("rate", RATES)
+def test_ffe_matches_reference_in_every_mode(tmp_path, rate):
+    rate3g = RATES[rate]
     generator = random.Random(11)
     test_taps = ffe.quantise(ffe.TEST_TAPS)
     large_taps = [-300, 511, -512, 200, -150, 100, -90, 60]
@@ -84,16 +88,18 @@ def test_ffe_matches_reference_in_every_mode(tmp_path):
     for mode in MODES:
         for taps in [test_taps, large_taps] + [[generator.randint(-512, 511) for _ in range(8)]
                                                for _ in range(3)]:
-            words = [generator.getrandbits(16) for _ in range(24)]
-            cases.append((mode, taps, words))
+            # Drive all 24 bits at both rates, so that 2 Gb/s must ignore the top eight
+            words = [generator.getrandbits(24) for _ in range(24)]
+            cases.append((rate3g, mode, taps, words))
 
-    print(f"rtl: {len(cases)} FFE cases of 24 words in Icarus")
+    print(f"rtl: {len(cases)} FFE cases of 24 words at {rate} in Icarus")
     outputs = run_ffe(tmp_path, cases)
 
     seen = set()
-    for (mode, taps, words), got in zip(cases, outputs):
-        padded = words + [0] * FLUSH_WORDS
-        expected = expected_codes(padded, taps, mode)
+    mask = (1 << prbs.bits_per_word(rate3g)) - 1
+    for (_, mode, taps, words), got in zip(cases, outputs):
+        padded = [word & mask for word in words] + [0] * FLUSH_WORDS
+        expected = expected_codes(padded, taps, mode, rate3g)
         for word in range(len(padded) - FFE_LATENCY):
             assert got[word + FFE_LATENCY] == expected[word], \
                 f"{mode} taps {taps}: word {word}"
@@ -101,36 +107,45 @@ def test_ffe_matches_reference_in_every_mode(tmp_path):
     assert {0, 15} <= seen and len(seen) >= 14, f"codes seen {sorted(seen)}"
 
 
-def test_ffe_3tap_ignores_c2_to_c6(tmp_path):
+@pytest.mark.parametrize("rate", RATES)
+def test_ffe_3tap_ignores_c2_to_c6(tmp_path, rate):
     # Same c-1 .. c1 with and without the post-cursors beyond c1
-    words = [0x0F35, 0xA5C3, 0x1234, 0xFFFF, 0x0000, 0x8001]
+    rate3g = RATES[rate]
+    words = [0x5A0F35, 0x3CA5C3, 0x871234, 0x00FFFF, 0xFF0000, 0x018001]
+    words = [word & ((1 << prbs.bits_per_word(rate3g)) - 1) for word in words]
     outer = [-92, 312, -98, 200, -150, 100, -90, 60]
     bare = outer[:3] + [0] * 5
-    with_outer, without = run_ffe(tmp_path, [("3tap", outer, words), ("3tap", bare, words)])
+    with_outer, without = run_ffe(tmp_path, [(rate3g, "3tap", outer, words),
+                                             (rate3g, "3tap", bare, words)])
     assert with_outer == without
-    assert with_outer[FFE_LATENCY:FFE_LATENCY + len(words)] == expected_codes(words, bare, "3tap")
+    assert with_outer[FFE_LATENCY:FFE_LATENCY + len(words)] == \
+        expected_codes(words, bare, "3tap", rate3g)
 
 
-def test_prbs_words_match_reference(tmp_path):
+@pytest.mark.parametrize("rate", RATES)
+def test_prbs_words_match_reference(tmp_path, rate):
+    rate3g = RATES[rate]
     count = 40
+    width = prbs.bits_per_word(rate3g)
     result = tmp_path / "prbs_result.txt"
     simulate(tmp_path, "prbs_tb", [str(ROOT / "rtl" / "jurtex_prbs.sv")],
-             [f"+result={result}", f"+words={count}"])
+             [f"+result={result}", f"+words={count}"] + (["+rate3g"] if rate3g else []))
 
     rows = [line.split() for line in result.read_text().split("\n")[:-1]]
     assert len(rows) == 2 * count
-    expected7 = prbs.to_words(prbs.prbs7(16 * count))
-    expected31 = prbs.to_words(prbs.prbs31(16 * count))
+    expected7 = prbs.to_words(prbs.prbs7(width * count), width)
+    expected31 = prbs.to_words(prbs.prbs31(width * count), width)
     for run in ("0", "1"):
         assert [int(row[1], 16) for row in rows if row[0] == run] == expected7
         assert [int(row[2], 16) for row in rows if row[0] == run] == expected31
 
 
-def run_top(tmp_path, lines):
+def run_top(tmp_path, lines, rate3g=False):
     stimulus = tmp_path / "sym_stimulus.txt"
     result = tmp_path / "sym_result.txt"
     stimulus.write_text(f"{len(lines)}\n" + "\n".join(lines) + "\n")
-    simulate(tmp_path, "sym_tb", RTL, [f"+stimulus={stimulus}", f"+result={result}"])
+    simulate(tmp_path, "sym_tb", RTL, [f"+stimulus={stimulus}", f"+result={result}"]
+             + (["+rate3g"] if rate3g else []))
     rows = [line.split() for line in result.read_text().split("\n")[:-1]]
     assert len(rows) == len(lines), "sym_tb wrote too few samples"
     return [(int(before_fall, 16), int(rdata, 16), int(before_rise, 16))
@@ -138,49 +153,54 @@ def run_top(tmp_path, lines):
 
 
 def idle(count):
-    return ["0 0 0000 0000"] * count
+    return ["0 0 0000 000000"] * count
 
 
 def write(address, value):
-    return f"1 {address:x} {value & 0xFFFF:04x} 0000"
+    return f"1 {address:x} {value & 0xFFFF:04x} 000000"
 
 
 def read(address):
-    return f"0 {address:x} 0000 0000"
+    return f"0 {address:x} 0000 000000"
 
 
-def test_top_registers_and_sym_order(tmp_path):
+@pytest.mark.parametrize("rate", RATES)
+def test_top_registers_and_sym_order(tmp_path, rate):
+    rate3g = RATES[rate]
+    width = prbs.bits_per_word(rate3g)
     generator = random.Random(5)
     taps = [generator.randint(-512, 511) for _ in range(8)]
-    words = [generator.getrandbits(16) for _ in range(30)]
+    words = [generator.getrandbits(width) for _ in range(30)]
 
     lines = idle(RESET_EDGES)
     lines += [read(address) for address in range(16)]
     lines += [write(address, tap) for address, tap in enumerate(taps)]
-    lines += [write(8, MODES["3tap"]), write(8, 3), write(9, 3)]
+    lines += [write(8, MODES["3tap"]), write(8, 3), write(9, 3), write(12, 0xFFFF)]
     lines += [read(address) for address in range(16)]
-    first_word = len(lines)
-    lines += [f"0 0 0000 {word:04x}" for word in words]
+    first_word = len(lines) + 1
+    lines += [read(0)] + [f"0 0 0000 {word:06x}" for word in words]
     lines += idle(SYM_LATENCY + 2)
 
-    print(f"rtl: jurtex_logic, {len(lines)} words in Icarus")
-    samples = run_top(tmp_path, lines)
+    print(f"rtl: jurtex_logic at {rate}, {len(lines)} words in Icarus")
+    samples = run_top(tmp_path, lines, rate3g)
 
-    # Reset values and read-back, with codes 3 of mode and source refused
-    reset_reads = [rdata for _, rdata, _ in samples[RESET_EDGES:RESET_EDGES + 16]]
+    # Reset values and read-back one line after the address, with codes 3 of mode and source
+    # refused and the rate read only
+    reset_reads = [rdata for _, rdata, _ in samples[RESET_EDGES + 1:RESET_EDGES + 17]]
     reset_taps = [value & 0x3FF for value in ffe.quantise(ffe.TEST_TAPS)]
     assert [value & 0x3FF for value in reset_reads[:8]] == reset_taps
     assert reset_reads[8:11] == [MODES["8tap"], SOURCES["tx_data"], 1]
     assert reset_reads[11] & 0x3FF == 0x077
-    assert reset_reads[12:] == [0] * 4
+    assert reset_reads[12:] == [int(rate3g), 0, 0, 0]
     reads = [rdata for _, rdata, _ in samples[first_word - 16:first_word]]
     assert reads[:8] == [tap & 0xFFFF for tap in taps]
     assert reads[8:10] == [MODES["3tap"], SOURCES["tx_data"]]
+    assert reads[12:] == [int(rate3g), 0, 0, 0]
 
     # Whole words before the falling edge, groups 0 and 1 of the next word before the rising one
     padded = words + [0] * (SYM_LATENCY + 2)
-    expected = [sym_value(codes) for codes in expected_codes(padded, taps, "3tap")]
-    early_mask = sum(0xFF << (16 * stream) for stream in range(4))
+    expected = [symcheck.sym_word(codes) for codes in expected_codes(padded, taps, "3tap", rate3g)]
+    early_mask = sum(0xFF << (24 * stream) for stream in range(4))
     for word in range(len(words)):
         before_fall, _, before_rise = samples[first_word + word + SYM_LATENCY]
         assert before_fall == expected[word], f"word {word}"
@@ -188,17 +208,20 @@ def test_top_registers_and_sym_order(tmp_path):
         assert before_rise & early_mask == expected[word + 1] & early_mask, f"word {word}"
 
 
+@pytest.mark.parametrize("rate", RATES)
 @pytest.mark.parametrize("source", ["prbs7", "prbs31"])
-def test_top_sends_prbs(tmp_path, source):
+def test_top_sends_prbs(tmp_path, source, rate):
+    rate3g = RATES[rate]
+    width = prbs.bits_per_word(rate3g)
     count = 24
     lines = idle(RESET_EDGES) + [write(9, SOURCES[source])] + idle(count + SYM_LATENCY)
-    samples = run_top(tmp_path, lines)
+    samples = run_top(tmp_path, lines, rate3g)
 
     # The generator starts from its seed on the word after the write
-    bits = prbs.prbs7(16 * (count + 1)) if source == "prbs7" else prbs.prbs31(16 * (count + 1))
-    words = prbs.to_words(bits)
-    expected = [sym_value(codes) for codes in
-                expected_codes(words, ffe.quantise(ffe.TEST_TAPS), "8tap")]
+    bits = prbs.prbs7(width * (count + 1)) if source == "prbs7" else prbs.prbs31(width * (count + 1))
+    words = prbs.to_words(bits, width)
+    expected = [symcheck.sym_word(codes) for codes in
+                expected_codes(words, ffe.quantise(ffe.TEST_TAPS), "8tap", rate3g)]
     first_word = RESET_EDGES + 1
     for word in range(count):
         assert samples[first_word + word + SYM_LATENCY][0] == expected[word], f"word {word}"

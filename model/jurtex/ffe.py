@@ -11,6 +11,8 @@ CODE_MAX = 15
 PRECURSORS = 1
 TAP_COUNT = 8
 WORD_SYMBOLS = 16
+WORD_SYMBOLS_3G = 24
+GROUP_SYMBOLS = 4
 STREAMS = 4
 
 # c-1, c0, c1 .. c6
@@ -96,21 +98,30 @@ def symbols(bits, taps, mode):
     return [to_code(saturated_sum(bits, n, taps, mode)) for n in range(len(bits))]
 
 
-def sym_vector(codes16):
-    """The 64 sym bits of one word, sym[16 k + i] on stream k's input d_i"""
-    if len(codes16) != WORD_SYMBOLS:
-        raise ValueError(f"a word holds {WORD_SYMBOLS} symbols, not {len(codes16)}")
-    for i, code in enumerate(codes16):
+def symbols_per_word(rate3g=False):
+    """Symbols in a word: 16 at 2 Gb/s, 24 at 3 Gb/s"""
+    return WORD_SYMBOLS_3G if rate3g else WORD_SYMBOLS
+
+
+def sym_vector(codes):
+    """The sym bits of one word of 16 or 24 codes, element W k + i on stream k's input d_i
+
+    W is the word's symbol count, so a 16-symbol word gives 64 elements and a 24-symbol word 96.
+    """
+    width = len(codes)
+    if width not in (WORD_SYMBOLS, WORD_SYMBOLS_3G):
+        raise ValueError(f"a word holds {WORD_SYMBOLS} or {WORD_SYMBOLS_3G} symbols, not {width}")
+    for i, code in enumerate(codes):
         if not (isinstance(code, int) and 0 <= code <= CODE_MAX):
             raise ValueError(f"symbol {i} is {code!r}, not a code 0 to {CODE_MAX}")
 
-    # Rotate each group by one input to absorb the mux16to4 serial order
-    sym = [0] * (STREAMS * WORD_SYMBOLS)
+    # Rotate each group by one input to absorb the serialiser's order
+    sym = [0] * (STREAMS * width)
     for k in range(STREAMS):
-        for g in range(4):
-            for j in range(4):
-                i = 4 * g + (j + 1) % 4
-                sym[WORD_SYMBOLS * k + i] = (codes16[4 * g + j] >> k) & 1
+        for g in range(width // GROUP_SYMBOLS):
+            for j in range(GROUP_SYMBOLS):
+                i = GROUP_SYMBOLS * g + (j + 1) % GROUP_SYMBOLS
+                sym[width * k + i] = (codes[GROUP_SYMBOLS * g + j] >> k) & 1
     return sym
 
 

@@ -1,6 +1,7 @@
 """PRBS generators"""
 
 WORD_BITS = 16
+WORD_BITS_3G = 24
 
 PRBS7 = (7, 6)
 PRBS31 = (31, 28)
@@ -32,8 +33,8 @@ class Prbs:
     def bits(self, count):
         return [self.bit() for _ in range(count)]
 
-    def word(self):
-        return to_words(self.bits(WORD_BITS))[0]
+    def word(self, word_bits=WORD_BITS):
+        return to_words(self.bits(word_bits), word_bits)[0]
 
 
 def prbs7(count):
@@ -44,14 +45,19 @@ def prbs31(count):
     return Prbs(PRBS31).bits(count)
 
 
-def to_words(bits):
-    """Pack bits into 16-bit words, the first bit sent in bit 0"""
-    if len(bits) % WORD_BITS:
-        raise ValueError(f"{len(bits)} bits do not fill whole {WORD_BITS}-bit words")
+def bits_per_word(rate3g=False):
+    """Bits in a word: 16 at 2 Gb/s, 24 at 3 Gb/s"""
+    return WORD_BITS_3G if rate3g else WORD_BITS
+
+
+def to_words(bits, word_bits=WORD_BITS):
+    """Pack bits into words of word_bits, the first bit sent in bit 0"""
+    if len(bits) % word_bits:
+        raise ValueError(f"{len(bits)} bits do not fill whole {word_bits}-bit words")
     words = []
-    for start in range(0, len(bits), WORD_BITS):
+    for start in range(0, len(bits), word_bits):
         word = 0
-        for i, bit in enumerate(bits[start:start + WORD_BITS]):
+        for i, bit in enumerate(bits[start:start + word_bits]):
             if bit not in (0, 1):
                 raise ValueError(f"bit {start + i} is {bit!r}, not 0 or 1")
             word |= bit << i
@@ -59,10 +65,10 @@ def to_words(bits):
     return words
 
 
-def from_words(words):
+def from_words(words, word_bits=WORD_BITS):
     bits = []
     for word in words:
-        if not 0 <= word < 1 << WORD_BITS:
-            raise ValueError(f"word {word!r} does not fit {WORD_BITS} bits")
-        bits.extend((word >> i) & 1 for i in range(WORD_BITS))
+        if not 0 <= word < 1 << word_bits:
+            raise ValueError(f"word {word!r} does not fit {word_bits} bits")
+        bits.extend((word >> i) & 1 for i in range(word_bits))
     return bits

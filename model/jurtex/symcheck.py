@@ -2,45 +2,61 @@
 
 from jurtex import ffe, prbs
 
-SYM_BITS = ffe.STREAMS * ffe.WORD_SYMBOLS
+# sym[95:0] gives stream k's mux24to4 inputs d0 .. d23 on sym[24 k +: 24]
+PORT_INPUTS = ffe.WORD_SYMBOLS_3G
+SYM_BITS = ffe.STREAMS * PORT_INPUTS
 
 
-def sym_word(codes16):
-    """sym as an integer, bit i holding sym[i]"""
-    return sum(bit << index for index, bit in enumerate(ffe.sym_vector(codes16)))
+def sym_word(codes):
+    """sym as an integer for a word of 16 or 24 codes, bit i holding sym[i]
+
+    A 16-symbol word leaves inputs d16 .. d23 of every stream at 0.
+    """
+    vector = ffe.sym_vector(codes)
+    width = len(codes)
+    return sum(bit << (PORT_INPUTS * (index // width) + index % width)
+               for index, bit in enumerate(vector))
 
 
-def codes_of(sym):
-    """The sixteen codes of one sym word, undoing the stream order of ffe.sym_vector"""
+def codes_of(sym, rate3g=False):
+    """The 16 or 24 codes of one sym word, undoing the stream order of ffe.sym_vector
+
+    At 2 Gb/s the idle inputs d16 .. d23 must be 0.
+    """
     if not isinstance(sym, int) or not 0 <= sym < 1 << SYM_BITS:
         raise ValueError(f"sym {sym!r} is not a {SYM_BITS}-bit word")
+    width = ffe.symbols_per_word(rate3g)
+    for stream in range(ffe.STREAMS):
+        idle = (sym >> (PORT_INPUTS * stream + width)) & ((1 << (PORT_INPUTS - width)) - 1)
+        if idle:
+            raise ValueError(f"stream {stream} has idle inputs set: {idle:#x}")
     codes = []
-    for symbol in range(ffe.WORD_SYMBOLS):
-        group, slot = divmod(symbol, 4)
-        index = 4 * group + (slot + 1) % 4
-        codes.append(sum(((sym >> (ffe.WORD_SYMBOLS * stream + index)) & 1) << stream
+    for symbol in range(width):
+        group, slot = divmod(symbol, ffe.GROUP_SYMBOLS)
+        index = ffe.GROUP_SYMBOLS * group + (slot + 1) % ffe.GROUP_SYMBOLS
+        codes.append(sum(((sym >> (PORT_INPUTS * stream + index)) & 1) << stream
                          for stream in range(ffe.STREAMS)))
     return codes
 
 
-def ffe_off_bits(sym):
+def ffe_off_bits(sym, rate3g=False):
     """One bit a symbol of an FFE-off word; a code other than 0 or 15 is an error"""
     bits = []
-    for symbol, code in enumerate(codes_of(sym)):
+    for symbol, code in enumerate(codes_of(sym, rate3g)):
         if code not in (0, ffe.CODE_MAX):
             raise ValueError(f"symbol {symbol} has code {code}, not 0 or {ffe.CODE_MAX}")
         bits.append(int(code == ffe.CODE_MAX))
     return bits
 
 
-def reference_words(words, taps, mode):
+def reference_words(words, taps, mode, rate3g=False):
     """Reference sym word for each data word, from the whole stream's bits"""
-    codes = ffe.symbols(prbs.from_words(words), list(taps), mode)
-    return [sym_word(codes[start:start + ffe.WORD_SYMBOLS])
-            for start in range(0, len(codes), ffe.WORD_SYMBOLS)]
+    width = ffe.symbols_per_word(rate3g)
+    codes = ffe.symbols(prbs.from_words(words, prbs.bits_per_word(rate3g)), list(taps), mode)
+    return [sym_word(codes[start:start + width]) for start in range(0, len(codes), width)]
 
 
-def mismatches(samples, words, settings, latency, skip=()):
+def mismatches(samples, words, settings, latency, skip=(), rate3g=False):
     """Indices of samples that differ from the reference
 
     Sample i holds data word i - latency. settings[i] is the (taps, mode) pair in force for
@@ -59,7 +75,7 @@ def mismatches(samples, words, settings, latency, skip=()):
             continue
         key = (tuple(settings[index][0]), settings[index][1])
         if key not in references:
-            references[key] = reference_words(words, *key)
+            references[key] = reference_words(words, *key, rate3g=rate3g)
         if samples[index] != references[key][index - latency]:
             wrong.append(index)
     return wrong

@@ -10,7 +10,10 @@ from jurtex import ffe, spice
 TESTBENCH = spice.ROOT / "tb" / "symstream_tb.sv"
 RTL = spice.ROOT / "rtl"
 MODE_REGISTER = {"off": 0, "3tap": 1, "8tap": 2}
-SYM_BITS = 64
+PORT_BITS = 96
+
+# sym[95:0] gives stream k's mux24to4 inputs d0 .. d23 on sym[24 k +: 24]
+PORT_INPUTS = ffe.WORD_SYMBOLS_3G
 
 WORD_LINE = re.compile(r"^symstream_tb: word (\d+) sym ([0-9a-fx]+)$", re.M | re.I)
 SCHEDULE_LINE = re.compile(r"^symstream_tb: schedule words (\d+) pull_up_words (\d+) "
@@ -65,9 +68,10 @@ def build(folder):
     return image
 
 
-def run(image, mode, words, schedule=False, taps=None):
-    """sym[63:0] of the first words after PRBS7 is selected, one list of 64 bits a word
+def run(image, mode, words, schedule=False, taps=None, rate3g=False):
+    """sym of the first words after PRBS7 is selected, one ffe.sym_vector list a word
 
+    A word is 64 bits at 2 Gb/s (16 inputs a stream) and 96 at 3 Gb/s (24 inputs a stream).
     taps, if given, are the eight tap steps c-1 .. c6 written over the reset values.
     """
     if mode not in MODE_REGISTER:
@@ -80,14 +84,17 @@ def run(image, mode, words, schedule=False, taps=None):
         arguments += [f"+tap{index}={ffe.to_register(tap)}" for index, tap in enumerate(taps)]
     if schedule:
         arguments.append("+schedule")
+    if rate3g:
+        arguments.append("+rate3g")
     ran = subprocess.run(arguments, capture_output=True, text=True, cwd=image.parent)
-    (image.parent / f"symstream_{mode}.log").write_text(ran.stdout + ran.stderr)
+    rate = "3g" if rate3g else "2g"
+    (image.parent / f"symstream_{mode}_{rate}.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         raise StreamError(f"vvp exited with {ran.returncode}:\n{ran.stderr}")
-    return parse(ran.stdout, mode, words, schedule)
+    return parse(ran.stdout, mode, words, schedule, rate3g)
 
 
-def parse(log, mode, words, schedule=False):
+def parse(log, mode, words, schedule=False, rate3g=False):
     """Read the word lines, and the schedule line when asked for, from the testbench's log"""
     if len(DONE_LINE.findall(log)) != 1:
         errors = [line for line in log.splitlines() if "error" in line]
@@ -95,7 +102,7 @@ def parse(log, mode, words, schedule=False):
     found = WORD_LINE.findall(log)
     if [int(index) for index, _ in found] != list(range(words)):
         raise StreamError(f"expected word lines 0 to {words - 1}, found {len(found)} lines")
-    vectors = [to_vector(text) for _, text in found]
+    vectors = [to_vector(text, rate3g) for _, text in found]
     timing = None
     if schedule:
         counts = SCHEDULE_LINE.findall(log)
@@ -107,12 +114,22 @@ def parse(log, mode, words, schedule=False):
     return Stream(mode, vectors, timing)
 
 
-def to_vector(text):
-    """sym bits from a hexadecimal word, element i holding sym[i]"""
-    if len(text) != SYM_BITS // 4 or not re.fullmatch(r"[0-9a-fA-F]+", text):
-        raise StreamError(f"sym word {text!r} is not {SYM_BITS // 4} hexadecimal digits")
+def to_vector(text, rate3g=False):
+    """ffe.sym_vector bits of a hexadecimal sym port word
+
+    At 2 Gb/s stream k's inputs d16 .. d23 are idle and must be 0, and the vector holds d0 .. d15.
+    """
+    if len(text) != PORT_BITS // 4 or not re.fullmatch(r"[0-9a-fA-F]+", text):
+        raise StreamError(f"sym word {text!r} is not {PORT_BITS // 4} hexadecimal digits")
     value = int(text, 16)
-    return [(value >> index) & 1 for index in range(SYM_BITS)]
+    width = ffe.symbols_per_word(rate3g)
+    vector = []
+    for stream in range(ffe.STREAMS):
+        inputs = [(value >> (PORT_INPUTS * stream + index)) & 1 for index in range(PORT_INPUTS)]
+        if any(inputs[width:]):
+            raise StreamError(f"sym word {text} drives idle inputs of stream {stream}")
+        vector += inputs[:width]
+    return vector
 
 
 def first_word(stream_off):
@@ -125,22 +142,25 @@ def first_word(stream_off):
     raise StreamError("the FFE-off stream never leaves zero")
 
 
-def reference_words(bits, mode, count, taps=None):
+def reference_words(bits, mode, count, taps=None, rate3g=False):
     """ffe.py's sym words -1 to count - 2 for the bits sent from word 0, zeros before them"""
-    padded = [0] * ffe.WORD_SYMBOLS + list(bits)
+    width = ffe.symbols_per_word(rate3g)
+    padded = [0] * width + list(bits)
     codes = ffe.symbols(padded, ffe.quantise(ffe.TEST_TAPS) if taps is None else taps, mode)
-    return [ffe.sym_vector(codes[n * ffe.WORD_SYMBOLS:(n + 1) * ffe.WORD_SYMBOLS])
-            for n in range(count)]
+    return [ffe.sym_vector(codes[n * width:(n + 1) * width]) for n in range(count)]
 
 
 def codes_from_vector(vector):
-    """The 16 symbol codes of one sym word, undoing ffe.sym_vector's order"""
-    if len(vector) != SYM_BITS or any(bit not in (0, 1) for bit in vector):
-        raise StreamError(f"a sym word holds {SYM_BITS} bits of 0 or 1")
+    """The 16 or 24 symbol codes of one sym word, undoing ffe.sym_vector's order"""
+    if len(vector) not in (ffe.STREAMS * ffe.WORD_SYMBOLS, ffe.STREAMS * ffe.WORD_SYMBOLS_3G) \
+            or any(bit not in (0, 1) for bit in vector):
+        raise StreamError(f"a sym word holds {ffe.STREAMS * ffe.WORD_SYMBOLS} or "
+                          f"{ffe.STREAMS * ffe.WORD_SYMBOLS_3G} bits of 0 or 1")
+    width = len(vector) // ffe.STREAMS
     codes = []
-    for group in range(4):
-        for slot in range(4):
-            place = 4 * group + (slot + 1) % 4
-            codes.append(sum(vector[ffe.WORD_SYMBOLS * stream + place] << stream
+    for group in range(width // ffe.GROUP_SYMBOLS):
+        for slot in range(ffe.GROUP_SYMBOLS):
+            place = ffe.GROUP_SYMBOLS * group + (slot + 1) % ffe.GROUP_SYMBOLS
+            codes.append(sum(vector[width * stream + place] << stream
                              for stream in range(ffe.STREAMS)))
     return codes
