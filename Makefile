@@ -25,10 +25,16 @@ all: netlists corners channel layout
 
 netlists: $(NETLISTS)
 
-$(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
+# A cell placed in another (dff) has its own netlist, which sign-off includes once, so the
+# parent's netlist keeps the instance and drops the copy of the child's .subckt
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	@mkdir -p $(XHOME)/.xschem $(@D)
-	$(XSCHEM) -o $(CURDIR)/$(@D) -N $(@F) $(CURDIR)/$<
-	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+	$(XSCHEM) -o $(CURDIR)/$(@D) -N $(@F).whole $(CURDIR)/$<
+	awk -v cells=" $(CELLS) " -v own=$* '/^\.subckt / { skip = $$2 != own && index(cells, " " $$2 " ") } \
+		!skip { print } /^\.ends/ { skip = 0 }' $@.whole > $@
+	@rm -f $@.whole
+	@test "$$(grep -c '^\.subckt ' $@)" = 1 && grep -q '^\.subckt $* ' $@ \
+		|| { echo "netlist of $* needs exactly its own .subckt"; rm -f $@; exit 1; }
 
 corners: $(HEADERS)
 
