@@ -1,6 +1,7 @@
 """Block testbench runs"""
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -13,6 +14,7 @@ sys.path.insert(0, str(ROOT / "model"))
 from jurtex import spice  # noqa: E402
 
 FAILURES = re.compile(r"^failures\s*=\s*(\S+)\s*$", re.M)
+CORNER_INCLUDE = re.compile(r"^\.include\s+corner\.spice\s*$", re.M | re.I)
 
 # ngspice reports a measure that finds no crossing as an error; the decks count those themselves
 MEASURE_ERROR = re.compile(r"^Error: measure ", re.M)
@@ -55,17 +57,31 @@ def judge(returncode, text):
     return int(value), None
 
 
+def with_corner(text):
+    """The deck with the corner's header included after its title
+
+    A sign-off deck gets its models and supply from signoff, so it carries no include of
+    corner.spice, and one is added here.
+    """
+    if CORNER_INCLUDE.search(text):
+        return text
+    title, _, body = text.partition("\n")
+    return f"{title}\n.include corner.spice\n{body}"
+
+
 def run(point, header, deck, folder):
     """One deck at one point in its own folder; return the failure count or the reason"""
     run_folder = folder / point / deck.stem
     run_folder.mkdir(parents=True, exist_ok=True)
     (run_folder / "corner.spice").write_text(header)
+    run_deck = run_folder / deck.name
+    run_deck.write_text(with_corner(deck.read_text()))
 
     # Find the project's files from the run folder, and expand kit devices quickly
     (run_folder / ".spiceinit").write_text(f"set ngbehavior=hs\nset sourcepath = ( {ROOT} )\n")
     log = run_folder / (deck.stem + ".log")
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=run_folder,
+        result = subprocess.run(["ngspice", "-b", run_deck.name], cwd=run_folder,
                                 stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     count, reason = judge(result.returncode, text)
@@ -80,6 +96,14 @@ def main(argv):
     parser.add_argument("--points", nargs="+", required=True)
     parser.add_argument("decks", nargs="+")
     args = parser.parse_args(argv)
+
+    # Decks take the kit's standard cells from PDK_ROOT, and so do the corner headers
+    if not os.environ.get("PDK_ROOT"):
+        print("blocks: PDK_ROOT is not set; it must name the folder that holds sky130A")
+        return 1
+    if not (Path(os.environ["PDK_ROOT"]) / "sky130A").is_dir():
+        print(f"blocks: PDK_ROOT={os.environ['PDK_ROOT']} holds no sky130A")
+        return 1
 
     points = [parse_point(text) for text in args.points]
     decks = [Path(deck) for deck in args.decks]

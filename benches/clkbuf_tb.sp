@@ -4,7 +4,7 @@
 * streams whose pulsegen, mux16to4, mux4, predrivers and legs load every clock.
 
 .include corner.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include build/xschem/clkbuf.spice
 .include build/xschem/wclkgen.spice
 .include build/xschem/codereg.spice

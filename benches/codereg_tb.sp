@@ -4,7 +4,7 @@
 * launch the codes on wclk, and the predrivers of four streams load every code bit.
 
 .include corner.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include build/xschem/clkbuf.spice
 .include build/xschem/wclkgen.spice
 .include build/xschem/codereg.spice

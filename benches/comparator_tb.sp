@@ -1,7 +1,7 @@
 Comparator offset and decision delay
 .option num_threads=1
 .include corner.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include build/xschem/comparator.spice
 .param reference_level={vdd/2}
 .csparam supply={vdd}

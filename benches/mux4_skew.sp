@@ -5,15 +5,15 @@
 * predrivers and legs into the pads as the load. signoff supplies the models, the corner
 * and mux4 itself.
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include $ROOT/build/xschem/clkbuf.spice
-.include $ROOT/build/xschem/wclkgen.spice
-.include $ROOT/build/xschem/codereg.spice
-.include $ROOT/build/xschem/mux16to4.spice
-.include $ROOT/build/xschem/pulsegen.spice
-.include $ROOT/build/xschem/mux4.spice
-.include $ROOT/build/xschem/predriver.spice
-.include $ROOT/build/xschem/sst_leg.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/xschem/clkbuf.spice
+.include build/xschem/wclkgen.spice
+.include build/xschem/codereg.spice
+.include build/xschem/mux16to4.spice
+.include build/xschem/pulsegen.spice
+.include build/xschem/mux4.spice
+.include build/xschem/predriver.spice
+.include build/xschem/sst_leg.spice
 .option num_threads=1
 .option klu
 .csparam supply={vdd}

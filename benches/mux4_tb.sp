@@ -5,7 +5,7 @@
 * and 3 load them, and clkbuf, wclkgen and codereg drive the chain.
 
 .include corner.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include build/xschem/clkbuf.spice
 .include build/xschem/wclkgen.spice
 .include build/xschem/codereg.spice

@@ -5,7 +5,7 @@
 * follow the floorplan of the stream.
 
 .include corner.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include build/xschem/predriver.spice
 .include build/xschem/sst_leg.spice
 .include build/xschem/mux4.spice

@@ -3,9 +3,10 @@
 * The lane's clock side around one stream: bench phases through 50 ohm with 60 ps edges drive
 * clkbuf, whose pulse clocks feed the four streams' pulse generators as in the lane. Each
 * generator drives its own mux4, whose data inputs kit buffers hold, so every pulse sees
-* mux4's real inputs. Stream 0's pulses are measured over two periods.
+* mux4's real inputs. Stream 0's pulses are measured over two periods
+* at each rate.
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include build/xschem/clkbuf.spice
 .include build/xschem/pulsegen.spice
 .include build/xschem/mux4.spice
@@ -16,11 +17,13 @@
 vlane vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
-* bench phases through 50 ohm
-vck0 ck0_source 0 pulse(0 {vdd} 1970p 60p 60p 940p 2n)
-vck90 ck90_source 0 pulse(0 {vdd} 2470p 60p 60p 940p 2n)
-vck180 ck180_source 0 pulse(0 {vdd} 2970p 60p 60p 940p 2n)
-vck270 ck270_source 0 pulse(0 {vdd} 3470p 60p 60p 940p 2n)
+* bench phases through 50 ohm, 500 MHz at 2 Gb/s and 750 MHz at 3 Gb/s
+.param rate3g=0
+.param period={rate3g ? 4n/3 : 2n}
+vck0 ck0_source 0 pulse(0 {vdd} 1970p 60p 60p {period/2-60p} {period})
+vck90 ck90_source 0 pulse(0 {vdd} {1970p+period/4} 60p 60p {period/2-60p} {period})
+vck180 ck180_source 0 pulse(0 {vdd} {1970p+period/2} 60p 60p {period/2-60p} {period})
+vck270 ck270_source 0 pulse(0 {vdd} {1970p+3*period/4} 60p 60p {period/2-60p} {period})
 rck0 ck0_source ck0_in 50
 rck90 ck90_source ck90_in 50
 rck180 ck180_source ck180_in 50
@@ -73,41 +76,83 @@ cwire_pc3 pc3 0 2f
 
 .control
 set num_threads=1
-echo "pulsegen_overlap: transient"
-tran 1p 10.6n 0 1p
+set failures = 0
 
-let half = supply / 2
-
-* walk two periods from the ck0 edge at 6 ns; slot k opens at 6 ns + 500 ps * k
-echo "pulsegen_overlap: measuring"
-let k = 0
-while k < 8
-  let i = k % 4
-  let j = (k + 1) % 4
-  let opens = 6e-9 + 0.5e-9 * k
-  let closes = opens + 0.5e-9
-
-  * time this pulse's rise, its fall and the next pulse's rise; a missing edge stays at -1
-  let up = -1
-  let down = -1
-  let next_up = -1
-  meas tran up when v(p$&i)=$&half rise=1 td=$&opens
-  meas tran down when v(p$&i)=$&half fall=1 td=$&closes
-  meas tran next_up when v(p$&j)=$&half rise=1 td=$&closes
-
-  * report; a missing edge gives -1000, outside every limit
-  let overlap = -1000
-  let width = -1000
-  if up > 0 and down > 0 and next_up > 0
-    let overlap = (down - next_up) * 1e12
-    let width = (down - up) * 1e12
-  else
-    echo "pulsegen_overlap: missing edge of p$&i or p$&j in slot $&k"
+* each rate in turn, its slots from the ck0 edge at 5.97 ns
+foreach rate 2 3
+  if $rate eq 3
+    alterparam rate3g=1
+    reset
   end
-  echo "overlap_ps = $&overlap"
-  echo "width_ps = $&width"
-  let k = k + 1
+  echo "pulsegen_overlap: transient at $rate Gb/s"
+  let stop = 5.97e-9 + 2e-9 * 4 / $rate + 0.6e-9
+  tran 1p $&stop 0 1p
+
+  * walk two periods; pulse k opens its slot one slot after pulse k-1
+  echo "pulsegen_overlap: measuring at $rate Gb/s"
+  let half = supply / 2
+  let slot = 1e-9 / $rate
+  let count = $failures
+  let found = 0
+  let overlap_least = -1000
+  let overlap_greatest = 1000
+  let width_least = -1000
+  let width_greatest = 1000
+  let k = 0
+  while k < 8
+    let i = k % 4
+    let j = (k + 1) % 4
+    let opens = 5.97e-9 + slot * k
+
+    * time this pulse's rise, then its fall and the next pulse's rise after it
+    let up = -1
+    let down = -1
+    let next_up = -1
+    meas tran up when v(p$&i)=$&half rise=1 td=$&opens
+    if up > opens
+      meas tran down when v(p$&i)=$&half fall=1 td=$&up
+      meas tran next_up when v(p$&j)=$&half rise=1 td=$&up
+    end
+
+    * keep the least and greatest; a missing edge fails both
+    if up > opens and down > up and next_up > up
+      let overlap = (down - next_up) * 1e12
+      let width = (down - up) * 1e12
+      if found eq 0 or overlap < overlap_least
+        let overlap_least = overlap
+      end
+      if found eq 0 or overlap > overlap_greatest
+        let overlap_greatest = overlap
+      end
+      if found eq 0 or width < width_least
+        let width_least = width
+      end
+      if found eq 0 or width > width_greatest
+        let width_greatest = width
+      end
+      let found = found + 1
+    else
+      echo "pulsegen_overlap: missing edge of p$&i or p$&j in slot $&k"
+      let count = count + 1
+    end
+    let k = k + 1
+  end
+
+  * report this rate; a missing edge gives -1000 and 1000, outside every limit
+  if count > $failures
+    let overlap_least = -1000
+    let overlap_greatest = 1000
+    let width_least = -1000
+    let width_greatest = 1000
+  end
+  echo "pulsegen_overlap: least and greatest at $rate Gb/s"
+  echo "overlap_ps = $&overlap_least"
+  echo "overlap_ps = $&overlap_greatest"
+  echo "width_ps = $&width_least"
+  echo "width_ps = $&width_greatest"
+  set failures = "$&count"
 end
+echo "failures = $failures"
 .endc
 
 .end

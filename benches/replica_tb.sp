@@ -1,7 +1,7 @@
 Replica legs, sense mux and supply current
 .option num_threads=1
 .include corner.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include build/xschem/replica.spice
 .include build/xschem/comparator.spice
 .include build/xschem/sst_leg.spice
