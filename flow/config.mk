@@ -21,13 +21,21 @@ export SYNTH_ARGS = -noabc
 # Leave the carry-save trees to ABC: the kit's full adder cells take 1 ns a level at slow
 export ADDER_MAP_FILE :=
 
-# Repair and time both Liberty corners
-# The kit has no ss Liberty at 1.71 V. The 1.60 V, 100 C view is the nearest to the lane's slow
-# corner (ss, 1.71 V, 105 C). Interpolated to 1.71 V, the -40 C views are faster on all but 84
-# of 3,473 arcs, which are up to 5 % slower.
-export CORNERS = slow fast
+# Repair and time three Liberty views
+# The specified range is 1.71 to 1.89 V and -20 to 105 C, and the kit has no ss view at 1.71 V or
+# -20 C. Its two ss views at 1.60 V bound the slow side: a lower supply is slower at any
+# temperature (the median cell arc is 52 % slower at 1.40 V than at 1.60 V, both at 100 C), so each
+# view is slower than ss at 1.71 V and its own temperature, and -20 C lies between -40 C and 100 C.
+# 105 C lies 5 C beyond the hot view, worth about 0.2 % on the median arc where the 0.11 V below
+# 1.71 V is worth 25 to 35 %. At 1.60 V the cold view is the slower (the median arc by 6 %), so
+# repair must see it as well as the hot one.
+export CORNERS = slow fast cold
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
-# The fast view (1.95 V, -40 C) is faster than the lane's fast corner (1.89 V, -20 C).
+export COLD_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+# The fast view (1.95 V, -40 C) is faster than the lane's fast corner (1.89 V, -20 C): 0.06 V of
+# supply is worth about 5 % on the median arc, where temperature moves it by 0.5 % at 1.95 V.
+# It does not hold for every arc at 105 C: at 1.95 V, 470 of 2,646 arcs are over 10 % faster at
+# 100 C than at -40 C.
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1

@@ -1,6 +1,6 @@
 # Jurtex logic constraints
 
-# Clock the word at 125 MHz
+# Clock the word at 125 MHz at both rates
 set period 8.0
 create_clock -name wclk -period $period [get_ports wclk]
 set_clock_uncertainty -setup 0.2 [get_clocks wclk]
@@ -23,24 +23,58 @@ set_load 0.02 [all_outputs]
 set_input_delay -max 2.0 -clock wclk $inputs
 set_input_delay -min 0.0 -clock wclk $inputs
 
-# Split sym into groups 0 and 1 (falling edge) and groups 2 and 3 (rising edge)
-set early_sym {}
-set late_sym {}
-for {set stream 0} {$stream < 4} {incr stream} {
-  for {set bit 0} {$bit < 8} {incr bit} {
-    lappend early_sym [get_ports "sym\[[expr {16 * $stream + $bit}]\]"]
-    lappend late_sym [get_ports "sym\[[expr {16 * $stream + 8 + $bit}]\]"]
+# Count the groups of four bits in each of the four streams
+set stream_width [expr {[llength [get_ports {sym[*]}]] / 4}]
+set groups [expr {$stream_width / 4}]
+
+# Find when rank 1 samples each group after its launch edge
+# Group 0's select window opens on wclk's rising edge at both rates, since wclkgen raises wclk and
+# sel0 on the same ck0 edge. Rank 1 samples group g on ck180 half a window after its own window
+# opens, 2 g + 1 ns after group 0's opens at 2 Gb/s (groups 0 to 3) and (4 g + 2) / 3 ns at 3 Gb/s.
+# Groups 0 and 1 leave on the falling edge half a word before group 0's window opens, so their
+# instants are 4 ns later from their launch edge. The AND-OR stage and rank 1's own setup are the
+# serialiser's to meet from the clock-to-output that the routed timing report gives.
+# Setup takes the earlier instant of the two rates and hold the later one:
+#   group 0: 4.667 (3 Gb/s) and 5.000 ns (2 Gb/s)   group 3: 4.667 (3 Gb/s) and 7.000 ns (2 Gb/s)
+#   group 1: 6.000 (3 Gb/s) and 7.000 ns (2 Gb/s)   group 4: 6.000 ns (3 Gb/s only)
+#   group 2: 3.333 (3 Gb/s) and 5.000 ns (2 Gb/s)   group 5: 7.333 ns (3 Gb/s only)
+proc sample_instants {group} {
+  set instants [list [expr {(4.0 * $group + 2.0) / 3.0}]]
+  if {$group < 4} {
+    lappend instants [expr {2.0 * $group + 1.0}]
   }
+  if {$group < 2} {
+    set instants [lmap instant $instants {expr {$instant + 4.0}}]
+  }
+  return [lsort -real $instants]
 }
 
-# Hold each sym bit to its 6 ns window from its launch edge
-# The earlier group of each pair is sampled 6 ns after the launch edge, and the later group
-# samples its previous word on that edge, so a bit must settle within 6 ns and hold until the edge.
-set window 6.0
-set_output_delay -max [expr {$period - $window}] -clock wclk -clock_fall $early_sym
-set_output_delay -min 0.0 -clock wclk -clock_fall $early_sym
-set_output_delay -max [expr {$period - $window}] -clock wclk $late_sym
-set_output_delay -min 0.0 -clock wclk $late_sym
+# Sample earlier against wclk's pin by wclkgen's delay
+# wclkgen's block bench at slow raises wclk and sel0 0.35 ns after the ck0 edge from which rank 1's
+# ck180 counts, so against wclk's pin rank 1 samples up to 0.4 ns early: setup loses that much,
+# and hold, which would gain it, is bounded without it.
+set wclk_lead 0.4
+
+# Hold each group from its launch edge to its sampling instants
+# A group must settle before its earliest sample and hold past the previous word's latest one.
+for {set group 0} {$group < $groups} {incr group} {
+  set ports {}
+  for {set stream 0} {$stream < 4} {incr stream} {
+    for {set bit 0} {$bit < 4} {incr bit} {
+      lappend ports [get_ports "sym\[[expr {$stream_width * $stream + 4 * $group + $bit}]\]"]
+    }
+  }
+  set instants [sample_instants $group]
+  set setup_delay [expr {$period - [lindex $instants 0] + $wclk_lead}]
+  set hold_delay [expr {$period - [lindex $instants end]}]
+  if {$group < 2} {
+    set_output_delay -max $setup_delay -clock wclk -clock_fall $ports
+    set_output_delay -min $hold_delay -clock wclk -clock_fall $ports
+  } else {
+    set_output_delay -max $setup_delay -clock wclk $ports
+    set_output_delay -min $hold_delay -clock wclk $ports
+  }
+}
 
 # Give the other outputs to registers on the next wclk edge
 set other_outputs {}
