@@ -44,7 +44,14 @@ BENCH_CELLS = ["sky130_fd_sc_hd__buf_2"]
 LEAF_CELLS = ["clkbuf", "wclkgen", "codereg", "pulsegen", "mux16to4", "mux4",
               "predriver", "sst_leg", "replica", "comparator"]
 
-REPLICA_LINE = re.compile(r"^replica_on_(pull_up|pull_down)\s*=\s*(\S+)\s*$", re.M)
+ANALOG_LINE = re.compile(r"^analog_(pull_up|pull_down|idle|decision_charge)\s*=\s*(\S+)\s*$", re.M)
+ANALOG_FIGURES = ("pull_up", "pull_down", "idle", "decision_charge")
+
+# Comparator strobes of the decision run, the window of all but the first, and a quiet window after
+STROBES = 5
+STROBE_PERIOD = 10e-9
+DECISION_WINDOW = (1.7 * STROBE_PERIOD, (STROBES + 0.7) * STROBE_PERIOD)
+QUIET_WINDOW = ((STROBES + 1) * STROBE_PERIOD, (STROBES + 5) * STROBE_PERIOD)
 
 
 class LaneError(Exception):
@@ -143,14 +150,14 @@ def clock_sources(vdd):
 
 def deck(mode, words, pu_codes, pd_codes, change_time, stop, header, netlists, vdd, temp):
     sym_nodes = " ".join(f"sym{index}" for index in range(64))
-    lines = [f"Jurtex lane, PRBS7, FFE {mode}"]
+    lines = [f"Jurtex lane data path, PRBS7, FFE {mode}"]
     lines += [f".include {header}"]
     if temp is not None:
         lines += [f".temp {temp}"]
     lines += [f".include {path}" for path in netlists]
     lines += [".include bench_cells.spice",
               f".include {ROOT / 'spice' / 'stream.spice'}",
-              f".include {ROOT / 'spice' / 'lane.spice'}",
+              f".include {ROOT / 'spice' / 'datapath.spice'}",
               f".include {channel_netlist()}",
               "",
               "* supplies",
@@ -165,19 +172,12 @@ def deck(mode, words, pu_codes, pd_codes, change_time, stop, header, netlists, v
     lines += code_sources(pu_codes, pd_codes, change_time, vdd)
     lines += ["", "* logic outputs"]
     lines += sym_sources(words, vdd)
-    lines += ["", "* lane",
-              f"xlane {sym_nodes}",
+    lines += ["", "* the lane's data path; the replica and comparator sit idle while data flows",
+              f"xdatapath {sym_nodes}",
               "+ ck0_in ck90_in ck180_in ck270_in rst_n",
               "+ pu_in0 pu_in1 pu_in2 pu_in3 pd_in0 pd_in1 pd_in2 pd_in3",
-              f"+ {' '.join(['idle'] * 14)} idle cmp_out zq vref",
-              "+ wclk txp txn vdd_lane 0 lane",
+              "+ wclk txp txn vdd_lane 0 datapath",
               "cwclk wclk 0 40f",
-              "",
-              "* replica and comparator held idle, and the logic's input on the decision",
-              "vidle idle_source 0 0",
-              "xidlebuf idle_source 0 0 vdd_bench vdd_bench idle sky130_fd_sc_hd__buf_2",
-              "xcmpload cmp_out 0 0 vdd_bench vdd_bench cmp_load sky130_fd_sc_hd__buf_2",
-              *board_parts(),
               "",
               "* channel and receiver",
               f"xchannel txp txn rxp rxn channel{CHANNEL}",
@@ -197,6 +197,7 @@ def deck(mode, words, pu_codes, pd_codes, change_time, stop, header, netlists, v
               "set filetype=binary",
               "run",
               "write lane.raw",
+              "rusage all",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -280,7 +281,7 @@ def code_change():
 
 
 def simulate(mode, words, codes, folder, header, netlists, vdd, temp):
-    """Write and run one mode's deck; return the raw file's path and CPU seconds"""
+    """Write and run one mode's deck; return the raw file's path, its CPU seconds and ngspice's accounting"""
     pu_code, pd_code = codes
 
     # Move both codes one LSB at a word boundary in the 8-tap run
@@ -299,9 +300,11 @@ def simulate(mode, words, codes, folder, header, netlists, vdd, temp):
     report(f"lane: simulating FFE {mode}, {word_count() * WORD_BITS} bits, to {stop * 1e9:.1f} ns, "
            f"codes {pu_codes} and {pd_codes}")
     started = time.time()
-    _, cpu_seconds = spice.run(run_folder / "lane.sp", run_folder)
-    report(f"lane: FFE {mode} done in {time.time() - started:.0f} s, {cpu_seconds:.0f} CPU s")
-    return run_folder / "lane.raw", cpu_seconds
+    log, cpu_seconds = spice.run(run_folder / "lane.sp", run_folder)
+    statistics = spice.run_statistics(log)
+    report(f"lane: FFE {mode} done in {time.time() - started:.0f} s, {cpu_seconds:.0f} CPU s, "
+           f"{statistics.analysis_seconds:.0f} s of analysis by ngspice's clock")
+    return run_folder / "lane.raw", cpu_seconds, statistics
 
 
 def analyse(mode, raw_path, bits, vdd):
@@ -348,12 +351,12 @@ def board_parts():
             "cref vref 0 10p"]
 
 
-def replica_deck(pu_code, pd_code, header, netlists, vdd, temp):
-    """Replica on at the codes, pull-up phase and then pull-down phase, its supply current each"""
+def analog_deck(pu_code, pd_code, header, netlists, vdd, temp):
+    """Replica and comparator from their own supply: on in each phase, idle, and deciding"""
     inputs = {f"rep_pu{bit}": (pu_code >> bit) & 1 for bit in range(4)}
     inputs.update({f"rep_pd{bit}": (pd_code >> bit) & 1 for bit in range(4)})
     inputs.update(pu_en=1, pd_en=0, pu_plus=0, pu_minus=0, pd_plus=0, pd_minus=0)
-    lines = ["Jurtex replica on-current", f".include {header}"]
+    lines = ["Jurtex replica and comparator supply", f".include {header}"]
     if temp is not None:
         lines += [f".temp {temp}"]
     lines += [f".include {path}" for path in netlists]
@@ -365,53 +368,101 @@ def replica_deck(pu_code, pd_code, header, netlists, vdd, temp):
     for name, level in inputs.items():
         lines.append(f"v{name} {name}_source 0 {level * vdd}")
         lines.append(f"x{name}buf {name}_source 0 0 vdd_bench vdd_bench {name} sky130_fd_sc_hd__buf_2")
-    lines += ["vstrobe strobe_source 0 0",
+
+    # Strobe from a kit buffer, low through the operating points
+    strobe = [(0.0, 0.0)]
+    for number in range(1, STROBES + 1):
+        rise = number * STROBE_PERIOD
+        strobe += [(rise, 0.0), (rise + 100e-12, vdd), (rise + STROBE_PERIOD / 2, vdd),
+                   (rise + STROBE_PERIOD / 2 + 100e-12, 0.0)]
+    stop = QUIET_WINDOW[1]
+    lines += [f"vstrobe strobe_source 0 {pwl(strobe)}",
               "xstrobebuf strobe_source 0 0 vdd_bench vdd_bench strobe sky130_fd_sc_hd__buf_2", "",
-              "* board resistor, reference divider, replica and comparator",
+              "* board resistor, reference divider, replica and comparator into the logic's input",
               *board_parts(),
               f"xreplica {' '.join(inputs)} zq sense vdd_replica 0 replica",
               "xcomparator sense vref strobe decision decisionb vdd_replica 0 comparator",
+              "xdecisionload decision 0 0 vdd_bench vdd_bench decision_load sky130_fd_sc_hd__buf_2",
+              "cpadzq zq 0 200f",
               ".option klu",
               ".control",
               "set num_threads=1",
               "op",
               "let pull_up = -i(vreplica)",
-              "echo replica_on_pull_up = $&pull_up",
+              "echo analog_pull_up = $&pull_up",
               "alter vpu_en dc = 0",
               f"alter vpd_en dc = {vdd}",
               "op",
               "let pull_down = -i(vreplica)",
-              "echo replica_on_pull_down = $&pull_down",
+              "echo analog_pull_down = $&pull_down",
+              "alter vpd_en dc = 0",
+              "* Take the idle current after the strobes, since the operating point can leave",
+              "* the comparator's latch balanced midway and drawing current through it.",
+              "* Start each figure at a value that fails, since a failed measure keeps it.",
+              "let decision_charge = 1",
+              "let idle_current = 1",
+              f"tran 10p {stop * 1e9:.1f}n 0 50p",
+              f"meas tran decision_charge integ i(vreplica) from={DECISION_WINDOW[0] * 1e9:.1f}n "
+              f"to={DECISION_WINDOW[1] * 1e9:.1f}n",
+              f"meas tran idle_current avg i(vreplica) from={QUIET_WINDOW[0] * 1e9:.1f}n "
+              f"to={QUIET_WINDOW[1] * 1e9:.1f}n",
+              "let idle = -idle_current",
+              "echo analog_idle = $&idle",
+              "echo analog_decision_charge = $&decision_charge",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
 
 
-def replica_currents(pu_code, pd_code, folder, header, netlists, vdd, temp):
-    """Supply current of the replica while on, in each phase, at the locked codes"""
-    run_folder = folder / "replica"
+def analog_supply(pu_code, pd_code, folder, header, netlists, vdd, temp):
+    """Replica and comparator currents on and idle at the locked codes, and a decision's energy"""
+    run_folder = folder / "analog"
     run_folder.mkdir(parents=True, exist_ok=True)
     (run_folder / "bench_cells.spice").write_text(spice.stdcells(BENCH_CELLS))
     spice.fast_expansion(run_folder)
-    (run_folder / "replica.sp").write_text(replica_deck(pu_code, pd_code, header, netlists, vdd, temp))
-    log, _ = spice.run(run_folder / "replica.sp", run_folder)
-    found = dict(REPLICA_LINE.findall(log))
-    currents = {}
-    for phase in ("pull_up", "pull_down"):
+    (run_folder / "analog.sp").write_text(analog_deck(pu_code, pd_code, header, netlists, vdd, temp))
+    log, _ = spice.run(run_folder / "analog.sp", run_folder)
+    return analog_figures(log, vdd)
+
+
+def analog_figures(log, vdd):
+    """Currents in A and the comparator's energy a decision in J, each checked for its range"""
+    found = {}
+    for name, value in ANALOG_LINE.findall(log):
+        if name in found:
+            raise LaneError(f"the replica and comparator run printed {name} twice")
         try:
-            currents[phase] = float(found[phase])
-        except (KeyError, ValueError):
-            raise LaneError(f"the replica run printed no {phase} current") from None
-        if not 1e-3 < currents[phase] < 0.1:
-            raise LaneError(f"replica {phase} current {currents[phase]:.4g} A is not an on-current")
-    return currents
+            found[name] = float(value)
+        except ValueError:
+            raise LaneError(f"the replica and comparator run printed {name} = {value!r}") from None
+    missing = set(ANALOG_FIGURES) - set(found)
+    if missing:
+        raise LaneError(f"the replica and comparator run printed no {', '.join(sorted(missing))}")
+    figures = {}
+    for phase in ("pull_up", "pull_down"):
+        if not 1e-3 < found[phase] < 0.1:
+            raise LaneError(f"replica {phase} current {found[phase]:.4g} A is not an on-current")
+        figures[phase] = found[phase]
+    if not 0 <= found["idle"] < 1e-4:
+        raise LaneError(f"idle current {found['idle']:.4g} A is not a leakage current")
+    figures["idle"] = found["idle"]
+
+    # Take the delivered sign, since a source that delivers charge reads negative
+    window = DECISION_WINDOW[1] - DECISION_WINDOW[0]
+    decision = (-found["decision_charge"] - found["idle"] * window) * vdd / (STROBES - 1)
+    if not 0 < decision < 1e-11:
+        raise LaneError(f"comparator decision energy {decision:.4g} J is not a decision's energy")
+    figures["decision"] = decision
+    return figures
 
 
-def replica_share(currents, schedule, vdd):
-    """The replica's duty-averaged energy per bit in pJ"""
-    power = vdd * (currents["pull_up"] * schedule.pull_up_duty
-                   + currents["pull_down"] * schedule.pull_down_duty)
-    return power / BIT_RATE * 1e12
+def analog_share(figures, schedule, vdd):
+    """The replica's and comparator's energy per bit in pJ, idle between rounds and on in them"""
+    off_duty = 1 - schedule.pull_up_duty - schedule.pull_down_duty
+    power = vdd * (figures["pull_up"] * schedule.pull_up_duty + figures["pull_down"] * schedule.pull_down_duty
+                   + figures["idle"] * off_duty)
+    decisions_per_bit = schedule.decisions / (schedule.words * WORD_BITS)
+    return (power / BIT_RATE + figures["decision"] * decisions_per_bit) * 1e12
 
 
 def model_eye(model, bits, words, codes, code_bit):
@@ -453,33 +504,39 @@ def main():
     words, schedule = logic_streams(folder, taps)
     bits = prbs.prbs7(word_count() * WORD_BITS + 1)
 
-    # The modes side by side, and the replica's on-current beside them
+    # The modes side by side, and the replica and comparator beside them
     with ThreadPoolExecutor(max_workers=len(modes) + 1) as pool:
-        replica_run = pool.submit(replica_currents, pu_code, pd_code, folder, header, netlists, vdd, temp)
+        analog_run = pool.submit(analog_supply, pu_code, pd_code, folder, header, netlists, vdd, temp)
         runs = dict(zip(modes, pool.map(
             lambda mode: simulate(mode, words[mode], codes, folder, header, netlists, vdd, temp), modes)))
-        currents = replica_run.result()
+        analog = analog_run.result()
 
     simulated = word_count() * WORD_BITS
-    for mode, (raw_path, seconds) in runs.items():
+    for mode, (raw_path, cpu_seconds, statistics) in runs.items():
         t, far, start, result, energy, swing, skew, code_bit = analyse(mode, raw_path, bits, vdd)
         report(f"lane: FFE {mode}: {result.errors} errors in {result.bits} bits, "
                f"eye {result.height * 1e3:.1f} mV by {result.width_ui:.3f} UI")
         print(f"bit_errors = {result.errors}")
         print(f"bits_compared = {result.bits}")
-        print(f"cpu_s_per_bit_{mode} = {seconds / simulated:.3f}")
+        report(f"lane: FFE {mode}: {cpu_seconds:.1f} CPU s of ngspice for {simulated} bits, "
+               f"{statistics.accepted} accepted and {statistics.rejected} rejected time points")
+        print(f"cpu_s_per_bit = {spice.per_bit(cpu_seconds, simulated):.3f}")
+        print(f"timepoints_accepted = {statistics.accepted}")
+        print(f"timepoints_rejected = {statistics.rejected}")
         if mode == "8tap":
-            share = replica_share(currents, schedule, vdd)
+            share = analog_share(analog, schedule, vdd)
             reference = model_eye(model, bits, words[mode], codes, code_bit)
-            report(f"lane: replica on {currents['pull_up'] * 1e3:.2f} mA pulling up and "
-                   f"{currents['pull_down'] * 1e3:.2f} mA pulling down, duty "
-                   f"{schedule.pull_up_duty * 100:.2f} % and {schedule.pull_down_duty * 100:.2f} %")
+            report(f"lane: replica and comparator on {analog['pull_up'] * 1e3:.2f} mA pulling up and "
+                   f"{analog['pull_down'] * 1e3:.2f} mA pulling down, duty "
+                   f"{schedule.pull_up_duty * 100:.2f} % and {schedule.pull_down_duty * 100:.2f} %, "
+                   f"{analog['idle'] * 1e9:.1f} nA idle, {analog['decision'] * 1e15:.1f} fJ a decision, "
+                   f"{schedule.decisions} decisions in {schedule.words} words")
             report(f"lane: new codes from bit {code_bit}; model eye {reference.height * 1e3:.1f} mV by "
                    f"{reference.width_ui:.3f} UI, {reference.errors} errors in {reference.bits} bits")
             print(f"eye_height_mv = {result.height * 1e3:.2f}")
             print(f"eye_width_ui = {result.width_ui:.4f}")
-            print(f"energy_lane_pj_per_bit = {energy:.3f}")
-            print(f"energy_replica_pj_per_bit = {share:.3f}")
+            print(f"energy_data_path_pj_per_bit = {energy:.3f}")
+            print(f"energy_replica_comparator_pj_per_bit = {share:.3f}")
             print(f"energy_pj_per_bit = {energy + share:.3f}")
             print(f"model_eye_height_mv = {reference.height * 1e3:.2f}")
             print(f"eye_model_error_pct = {measure.model_error_pct(reference.height, result.height):.2f}")
@@ -499,6 +556,7 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (LaneError, measure.MeasureError, symstream.StreamError, blocks.BenchError,
-            farend.ModelError, ramp.RampError, RuntimeError, OSError, ValueError) as error:
+            farend.ModelError, ramp.RampError, spice.StatisticsError, RuntimeError, OSError,
+            ValueError) as error:
         report(f"lane: failed: {error}")
         sys.exit(1)

@@ -1,21 +1,5 @@
 * Jurtex lane
 
-* Floorplan of the wire loads, an estimate until the lane is drawn
-* Each stream is a row 50 um tall, the four rows stacked 200 um high. From left to right a
-* row holds mux16to4 (100 um wide), the clock spine (30 um), pulsegen beside mux4 (40 um),
-* and then the driver block, where each side's 15 legs and their predrivers sit in a
-* 3 by 5 array next to its pad. clkbuf sits mid-height in the spine with wclkgen and
-* codereg beside it, so a spine trunk spans 150 um between the outer rows.
-* Minimum-width met2 and met3 with neighbours at minimum space load a wire with 0.18 and
-* 0.23 fF/um by the kit's Magic extraction rules, so signal wires take 0.2 fF/um. The
-* 4 um met3 pad bus takes 0.3 fF/um.
-*   ckp trunk: 150 um spine and four 15 um branches, 210 um, 42 fF
-*   ckr trunk: 150 um spine and four 20 um branches into mux16to4, 230 um, 46 fF
-*   sel lines: 150 um spine and four 20 um branches, 230 um, 46 fF
-*   wclk: 20 um to codereg and 110 um to the logic's edge, 130 um, 26 fF
-*   code bus trunk: codereg to the driver block, 100 um, 20 fF (branches in each stream)
-*   pad bus: 100 um of 4 um met3 through a side's leg array, 30 fF
-
 .subckt lane
 + sym0 sym1 sym2 sym3 sym4 sym5 sym6 sym7 sym8 sym9 sym10 sym11 sym12 sym13 sym14 sym15
 + sym16 sym17 sym18 sym19 sym20 sym21 sym22 sym23 sym24 sym25 sym26 sym27 sym28 sym29 sym30 sym31
@@ -27,68 +11,22 @@
 + rep_pu_plus rep_pu_minus rep_pd_plus rep_pd_minus cmp_clk cmp_out zq vref
 + wclk txp txn vdd vss
 
-* clocks
-xclkbuf ck0_in ck90_in ck180_in ck270_in ckp0 ckp90 ckp180 ckp270
-+ ckr0 ckr90 ckr180 ckr270 vdd vss clkbuf
-xwclkgen ckr0 rst_n wclk sel0 sel1 sel2 sel3 vdd vss wclkgen
-
-* impedance codes, both registered on one wclk edge
-xcodereg wclk pu_in0 pu_in1 pu_in2 pu_in3 pd_in0 pd_in1 pd_in2 pd_in3
-+ pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 vdd vss codereg
+* data path
+xdatapath
++ sym0 sym1 sym2 sym3 sym4 sym5 sym6 sym7 sym8 sym9 sym10 sym11 sym12 sym13 sym14 sym15
++ sym16 sym17 sym18 sym19 sym20 sym21 sym22 sym23 sym24 sym25 sym26 sym27 sym28 sym29 sym30 sym31
++ sym32 sym33 sym34 sym35 sym36 sym37 sym38 sym39 sym40 sym41 sym42 sym43 sym44 sym45 sym46 sym47
++ sym48 sym49 sym50 sym51 sym52 sym53 sym54 sym55 sym56 sym57 sym58 sym59 sym60 sym61 sym62 sym63
++ ck0_in ck90_in ck180_in ck270_in rst_n
++ pu_in0 pu_in1 pu_in2 pu_in3 pd_in0 pd_in1 pd_in2 pd_in3
++ wclk txp txn vdd vss datapath
 
 * impedance replica and its comparator
 xreplica rep_pu0 rep_pu1 rep_pu2 rep_pu3 rep_pd0 rep_pd1 rep_pd2 rep_pd3 rep_pu_en rep_pd_en
 + rep_pu_plus rep_pu_minus rep_pd_plus rep_pd_minus zq sense vdd vss replica
 xcomparator sense vref cmp_clk cmp_out cmp_outb vdd vss comparator
 
-* streams, one per DAC bit
-xstream0 sym0 sym1 sym2 sym3 sym4 sym5 sym6 sym7 sym8 sym9 sym10 sym11 sym12 sym13 sym14 sym15
-+ sel0 sel1 sel2 sel3 ckp0 ckp90 ckp180 ckp270 ckr0 ckr90 ckr180 ckr270
-+ pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 txp txn vdd vss stream seg=1
-xstream1 sym16 sym17 sym18 sym19 sym20 sym21 sym22 sym23 sym24 sym25 sym26 sym27 sym28 sym29 sym30 sym31
-+ sel0 sel1 sel2 sel3 ckp0 ckp90 ckp180 ckp270 ckr0 ckr90 ckr180 ckr270
-+ pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 txp txn vdd vss stream seg=2
-xstream2 sym32 sym33 sym34 sym35 sym36 sym37 sym38 sym39 sym40 sym41 sym42 sym43 sym44 sym45 sym46 sym47
-+ sel0 sel1 sel2 sel3 ckp0 ckp90 ckp180 ckp270 ckr0 ckr90 ckr180 ckr270
-+ pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 txp txn vdd vss stream seg=4
-xstream3 sym48 sym49 sym50 sym51 sym52 sym53 sym54 sym55 sym56 sym57 sym58 sym59 sym60 sym61 sym62 sym63
-+ sel0 sel1 sel2 sel3 ckp0 ckp90 ckp180 ckp270 ckr0 ckr90 ckr180 ckr270
-+ pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 txp txn vdd vss stream seg=8
-
-* wire loads, clock trunks
-cwire_ckp0 ckp0 vss 42f
-cwire_ckp90 ckp90 vss 42f
-cwire_ckp180 ckp180 vss 42f
-cwire_ckp270 ckp270 vss 42f
-cwire_ckr0 ckr0 vss 46f
-cwire_ckr90 ckr90 vss 46f
-cwire_ckr180 ckr180 vss 46f
-cwire_ckr270 ckr270 vss 46f
-
-* wire loads, select lines and word clock
-cwire_sel0 sel0 vss 46f
-cwire_sel1 sel1 vss 46f
-cwire_sel2 sel2 vss 46f
-cwire_sel3 sel3 vss 46f
-cwire_wclk wclk vss 26f
-
-* wire loads, code bus trunk
-cwire_pu0 pu0 vss 20f
-cwire_pu1 pu1 vss 20f
-cwire_pu2 pu2 vss 20f
-cwire_pu3 pu3 vss 20f
-cwire_pd0 pd0 vss 20f
-cwire_pd1 pd1 vss 20f
-cwire_pd2 pd2 vss 20f
-cwire_pd3 pd3 vss 20f
-
-* wire loads, pad bus
-cwire_txp txp vss 30f
-cwire_txn txn vss 30f
-
-* pad loads
+* zq pad load
 * Bond pad and ESD capacitance, a parasitic estimate rather than a designed capacitor.
-cpadp txp vss 200f
-cpadn txn vss 200f
 cpadzq zq vss 200f
 .ends lane

@@ -1,10 +1,12 @@
 """Corner headers and ngspice runs"""
 
+import math
 import os
 import re
 import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -92,6 +94,75 @@ def fast_expansion(folder):
     seconds, and an inverter, a kit buffer and 15 legs gave identical operating points in both.
     """
     (Path(folder) / ".spiceinit").write_text("set ngbehavior=hs\n")
+
+
+# Lines of ngspice's rusage report that the CPU figure needs
+STATISTICS = {
+    "analysis_seconds": "Total analysis time (seconds)",
+    "transient_seconds": "Transient analysis time",
+    "accepted": "Accepted timepoints",
+    "rejected": "Rejected timepoints",
+}
+
+
+class StatisticsError(Exception):
+    pass
+
+
+@dataclass
+class RunStatistics:
+    """ngspice's own accounting of one run, from `rusage all` after the analysis
+
+    ngspice times its analyses by the clock, not by the CPU, so on a loaded machine
+    these seconds run ahead of the process's CPU time that run() returns.
+    """
+
+    analysis_seconds: float
+    transient_seconds: float
+    accepted: int
+    rejected: int
+
+
+def per_bit(cpu_seconds, bits):
+    """CPU seconds a simulated bit"""
+    if not isinstance(bits, int) or bits < 1:
+        raise StatisticsError(f"CPU a bit needs a positive count of bits, not {bits!r}")
+    if not (math.isfinite(cpu_seconds) and cpu_seconds > 0):
+        raise StatisticsError(f"CPU time {cpu_seconds!r} is not a positive time")
+    return cpu_seconds / bits
+
+
+def run_statistics(log):
+    """Analysis time and time-point counts of the last rusage report in a log
+
+    Each name must appear in the last report exactly once with one number after
+    its '=', since a run that stopped early prints a shorter report or none.
+    """
+    start = log.rfind("Total elapsed time")
+    if start < 0:
+        raise StatisticsError("the log holds no rusage report")
+    report = log[start:]
+    values = {}
+    for field, name in STATISTICS.items():
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", report, re.M)
+        if len(found) != 1:
+            raise StatisticsError(f"the rusage report holds {len(found)} lines of '{name}', not one")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise StatisticsError(f"'{name}' reads {found[0]!r}, not a number") from None
+        if not (value >= 0 and value != float("inf")):
+            raise StatisticsError(f"'{name}' reads {found[0]!r}, not a count or a time")
+        values[field] = value
+    for field in ("accepted", "rejected"):
+        if values[field] != int(values[field]):
+            raise StatisticsError(f"{STATISTICS[field]} reads {values[field]!r}, not a whole count")
+        values[field] = int(values[field])
+    if values["accepted"] < 1 or values["analysis_seconds"] <= 0:
+        raise StatisticsError("the rusage report shows no accepted time point or no analysis time")
+    if values["transient_seconds"] > values["analysis_seconds"]:
+        raise StatisticsError("the transient took longer than the whole analysis")
+    return RunStatistics(**values)
 
 
 def run(deck, folder):

@@ -1,0 +1,72 @@
+"""Lane bench tests"""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from jurtex import symstream
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "lane.py"
+
+specification = importlib.util.spec_from_file_location("lane_bench", BENCH)
+lane_bench = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(lane_bench)
+
+VDD = 1.8
+LOG = """analog_pull_up = 0.018
+analog_pull_down = 0.0179
+decision_charge     =  -6.4e-13 from=  1.7e-08 to=  5.7e-08
+analog_idle = 2e-07
+analog_decision_charge = -6.4e-13
+"""
+
+
+# Replica and comparator figures
+def test_analog_figures_known_answer():
+    figures = lane_bench.analog_figures(LOG, VDD)
+    assert figures["pull_up"] == 0.018
+    assert figures["pull_down"] == 0.0179
+    assert figures["idle"] == 2e-7
+
+    # Four decisions in 40 ns, less 8 fC of idle charge
+    assert figures["decision"] == pytest.approx((6.4e-13 - 8e-15) * VDD / 4, rel=1e-9)
+
+
+def test_analog_share_known_answer():
+    figures = {"pull_up": 0.018, "pull_down": 0.009, "idle": 2e-7, "decision": 3e-13}
+    schedule = symstream.Schedule(words=4096, pull_up_words=64, pull_down_words=128, decisions=16)
+
+    # Duty 1/64 pulling up, 1/32 pulling down, the rest idle, and 16 decisions in 65,536 bits
+    power = VDD * (0.018 / 64 + 0.009 / 32 + 2e-7 * 61 / 64)
+    expected = (power * 500e-12 + 3e-13 * 16 / 65536) * 1e12
+    assert lane_bench.analog_share(figures, schedule, VDD) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(0.5065, abs=1e-4)
+
+
+def test_analog_share_follows_each_phase():
+    schedule = symstream.Schedule(words=4096, pull_up_words=64, pull_down_words=128, decisions=16)
+    low = {"pull_up": 0.009, "pull_down": 0.018, "idle": 2e-7, "decision": 3e-13}
+    high = {"pull_up": 0.018, "pull_down": 0.009, "idle": 2e-7, "decision": 3e-13}
+    assert lane_bench.analog_share(low, schedule, VDD) > lane_bench.analog_share(high, schedule, VDD)
+
+
+@pytest.mark.parametrize("name", ["pull_up", "pull_down", "idle", "decision_charge"])
+def test_analog_figures_missing(name):
+    text = "\n".join(line for line in LOG.splitlines() if not line.startswith(f"analog_{name} "))
+    with pytest.raises(lane_bench.LaneError):
+        lane_bench.analog_figures(text, VDD)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("analog_pull_up = 0.018", "analog_pull_up = 0.0l8"),
+    ("analog_pull_up = 0.018", "analog_pull_up = 1.8e-7"),
+    ("analog_idle = 2e-07", "analog_idle = 2e-03"),
+    ("analog_idle = 2e-07", "analog_idle = -2e-07"),
+    ("analog_decision_charge = -6.4e-13", "analog_decision_charge = 1"),
+    ("analog_decision_charge = -6.4e-13", "analog_decision_charge = -6.4e-13\nanalog_decision_charge = -1e-13"),
+])
+def test_analog_figures_garbled(old, new):
+    with pytest.raises(lane_bench.LaneError):
+        lane_bench.analog_figures(LOG.replace(old, new), VDD)
