@@ -1,71 +1,96 @@
 * Word clock generator bench
 
-* The lane's clock side around the generator under test: clkbuf drives it from the bench
-* phases, and codereg and four streams' mux16to4 load wclk and the select lines.
-
 .include corner.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include build/xschem/clkbuf.spice
+.include build/xschem/dff.spice
 .include build/xschem/wclkgen.spice
 .include build/xschem/codereg.spice
-.include build/xschem/mux16to4.spice
 .include build/xschem/pulsegen.spice
-.include build/xschem/mux4.spice
-.include build/xschem/predriver.spice
-.include build/xschem/sst_leg.spice
-.include spice/stream.spice
+.include build/xschem/mux24to4.spice
 .option num_threads=1
 * KLU factors this matrix in about half the time of the default solver
 .option klu
-.csparam supply={vdd}
+.option noinit
 
-* supplies
+* Each transient sets the three stretches of the phase source, the rate pin, and the
+* counter's state (A, B, C) and synchronised rate at time 0.
+.param first_on=1 first_edge=0.5n first_count=12
+.param fast_on=1 fast_edge=24.5n fast_count=24
+.param last_on=1 last_edge=56.5n
+.param rate_start=0 rate_up=18.3n rate_middle=1 rate_down=60.3n rate_end=0
+.param start_a=0 start_b=0 start_c=1 start_rate=0
+
+* Supply the lane and the bench
 vlane vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
-vcm cm 0 {vdd/2}
 
-* bench phases through 50 ohm
-vck0 ck0_source 0 pulse(0 {vdd} 1970p 60p 60p 940p 2n)
-vck90 ck90_source 0 pulse(0 {vdd} 2470p 60p 60p 940p 2n)
-vck180 ck180_source 0 pulse(0 {vdd} 2970p 60p 60p 940p 2n)
-vck270 ck270_source 0 pulse(0 {vdd} 3470p 60p 60p 940p 2n)
+* Feed the phases through 50 ohm with 60 ps edges, at 500 MHz, then 750 MHz, then 500 MHz
+vck0_first ck0_first 0 pulse(0 {vdd*first_on} {first_edge} 60p 60p 940p 2n {first_count})
+vck0_fast ck0_fast ck0_first pulse(0 {vdd*fast_on} {fast_edge} 60p 60p {2n/3-60p} {4n/3} {fast_count})
+vck0_last ck0_source ck0_fast pulse(0 {vdd*last_on} {last_edge} 60p 60p 940p 2n 1000)
+vck90_first ck90_first 0 pulse(0 {vdd*first_on} {first_edge+500p} 60p 60p 940p 2n {first_count})
+vck90_fast ck90_fast ck90_first pulse(0 {vdd*fast_on} {fast_edge+1n/3} 60p 60p {2n/3-60p} {4n/3} {fast_count})
+vck90_last ck90_source ck90_fast pulse(0 {vdd*last_on} {last_edge+500p} 60p 60p 940p 2n 1000)
+vck180_first ck180_first 0 pulse(0 {vdd*first_on} {first_edge+1n} 60p 60p 940p 2n {first_count})
+vck180_fast ck180_fast ck180_first pulse(0 {vdd*fast_on} {fast_edge+2n/3} 60p 60p {2n/3-60p} {4n/3} {fast_count})
+vck180_last ck180_source ck180_fast pulse(0 {vdd*last_on} {last_edge+1n} 60p 60p 940p 2n 1000)
+vck270_first ck270_first 0 pulse(0 {vdd*first_on} {first_edge+1.5n} 60p 60p 940p 2n {first_count})
+vck270_fast ck270_fast ck270_first pulse(0 {vdd*fast_on} {fast_edge+1n} 60p 60p {2n/3-60p} {4n/3} {fast_count})
+vck270_last ck270_source ck270_fast pulse(0 {vdd*last_on} {last_edge+1.5n} 60p 60p 940p 2n 1000)
 rck0 ck0_source ck0_in 50
 rck90 ck90_source ck90_in 50
 rck180 ck180_source ck180_in 50
 rck270 ck270_source ck270_in 50
 
-* reset from a logic buffer
-* Reset is released at 5.5 ns with ck0 low, asserted at 30.7 ns in s1, and released again at 34.3 ns with ck0 high.
-vreset reset_source 0 pwl(0 0 5.5n 0 5.55n {vdd} 30.7n {vdd} 30.75n 0 34.3n 0 34.35n {vdd})
-xreset reset_source 0 0 vdd_bench vdd_bench rst_n sky130_fd_sc_hd__buf_2
+* Drive the rate pin from a logic buffer standing for the host's pin
+vrate rate_source 0 pwl(0 {vdd*rate_start} {rate_up} {vdd*rate_start} {rate_up+100p} {vdd*rate_middle}
++ {rate_down} {vdd*rate_middle} {rate_down+100p} {vdd*rate_end})
+xrate rate_source 0 0 vdd_bench vdd_bench rate3g sky130_fd_sc_hd__buf_2
 
-* clocks and codes, code 7 from logic buffers
+* Buffer the clocks into the word clock generator under test
 xclkbuf ck0_in ck90_in ck180_in ck270_in ckp0 ckp90 ckp180 ckp270
 + ckr0 ckr90 ckr180 ckr270 vdd 0 clkbuf
-* word clock generator under test, started in s2 so that reset has to pull it to s0
-.ic v(xwclkgen.slave_a_b)=0 v(xwclkgen.slave_a)={vdd} v(xwclkgen.slave_b_b)=0 v(xwclkgen.slave_b)={vdd}
-xwclkgen ckr0 rst_n wclk sel0 sel1 sel2 sel3 vdd 0 wclkgen
+xwclkgen ckr0 rate3g wclk sel0 sel1 sel2 sel3 sel4 sel5 vdd 0 wclkgen
+
+* Set the counter, synchroniser and select flops at time 0 on each slave node, which holds
+* the inverse of q. Every select flop starts with its line low.
+.ic v(xwclkgen.xflopa.slave)={vdd*(1-start_a)} v(xwclkgen.xflopa.slaveb)={vdd*start_a}
+.ic v(xwclkgen.xflopb.slave)={vdd*(1-start_b)} v(xwclkgen.xflopb.slaveb)={vdd*start_b}
+.ic v(xwclkgen.xflopc.slave)={vdd*(1-start_c)} v(xwclkgen.xflopc.slaveb)={vdd*start_c}
+.ic v(xwclkgen.xsync1.slave)={vdd*(1-start_rate)} v(xwclkgen.xsync1.slaveb)={vdd*start_rate}
+.ic v(xwclkgen.xsync2.slave)={vdd*(1-start_rate)} v(xwclkgen.xsync2.slaveb)={vdd*start_rate}
+.ic v(xwclkgen.xsel0.slave)=0 v(xwclkgen.xsel0.slaveb)={vdd}
+.ic v(xwclkgen.xsel1.slave)=0 v(xwclkgen.xsel1.slaveb)={vdd}
+.ic v(xwclkgen.xsel2.slave)=0 v(xwclkgen.xsel2.slaveb)={vdd}
+.ic v(xwclkgen.xsel3.slave)=0 v(xwclkgen.xsel3.slaveb)={vdd}
+.ic v(xwclkgen.xsel4.slave)=0 v(xwclkgen.xsel4.slaveb)={vdd}
+.ic v(xwclkgen.xsel5.slave)=0 v(xwclkgen.xsel5.slaveb)={vdd}
+
+* Load wclk with the code register at code 7 and the logic's clock input
 xone vdd_bench 0 0 vdd_bench vdd_bench one sky130_fd_sc_hd__buf_2
 xzero 0 0 0 vdd_bench vdd_bench zero sky130_fd_sc_hd__buf_2
 xcodereg wclk one one one zero one one one zero
 + pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 vdd 0 codereg
 cwclk_logic wclk 0 40f
 
-* four streams, the logic holding every symbol low
-xstream0 zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero sel0 sel1 sel2 sel3
-+ ckp0 ckp90 ckp180 ckp270 ckr0 ckr90 ckr180 ckr270 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3
-+ txp txn vdd 0 stream seg=1
-xstream1 zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero sel0 sel1 sel2 sel3
-+ ckp0 ckp90 ckp180 ckp270 ckr0 ckr90 ckr180 ckr270 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3
-+ txp txn vdd 0 stream seg=2
-xstream2 zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero sel0 sel1 sel2 sel3
-+ ckp0 ckp90 ckp180 ckp270 ckr0 ckr90 ckr180 ckr270 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3
-+ txp txn vdd 0 stream seg=4
-xstream3 zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero sel0 sel1 sel2 sel3
-+ ckp0 ckp90 ckp180 ckp270 ckr0 ckr90 ckr180 ckr270 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3
-+ txp txn vdd 0 stream seg=8
+* Load the select lines with four streams' serialisers, every symbol held low
+xmux0 zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
++ sel0 sel1 sel2 sel3 sel4 sel5 ckr0 ckr90 ckr180 ckr270 q00 q01 q02 q03 qb00 qb01 qb02 qb03 vdd 0 mux24to4
+xmux1 zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
++ sel0 sel1 sel2 sel3 sel4 sel5 ckr0 ckr90 ckr180 ckr270 q10 q11 q12 q13 qb10 qb11 qb12 qb13 vdd 0 mux24to4
+xmux2 zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
++ sel0 sel1 sel2 sel3 sel4 sel5 ckr0 ckr90 ckr180 ckr270 q20 q21 q22 q23 qb20 qb21 qb22 qb23 vdd 0 mux24to4
+xmux3 zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
++ sel0 sel1 sel2 sel3 sel4 sel5 ckr0 ckr90 ckr180 ckr270 q30 q31 q32 q33 qb30 qb31 qb32 qb33 vdd 0 mux24to4
 
-* wire loads of the lane's floorplan
+* Load the pulse clocks with four streams' pulse generators
+xpulse0 ckp0 ckp90 ckp180 ckp270 p00 p01 p02 p03 vdd 0 pulsegen
+xpulse1 ckp0 ckp90 ckp180 ckp270 p10 p11 p12 p13 vdd 0 pulsegen
+xpulse2 ckp0 ckp90 ckp180 ckp270 p20 p21 p22 p23 vdd 0 pulsegen
+xpulse3 ckp0 ckp90 ckp180 ckp270 p30 p31 p32 p33 vdd 0 pulsegen
+
+* Add the wire loads of the lane's floorplan
 cwire_ckp0 ckp0 0 42f
 cwire_ckp90 ckp90 0 42f
 cwire_ckp180 ckp180 0 42f
@@ -78,6 +103,8 @@ cwire_sel0 sel0 0 46f
 cwire_sel1 sel1 0 46f
 cwire_sel2 sel2 0 46f
 cwire_sel3 sel3 0 46f
+cwire_sel4 sel4 0 46f
+cwire_sel5 sel5 0 46f
 cwire_wclk wclk 0 26f
 cwire_pu0 pu0 0 20f
 cwire_pu1 pu1 0 20f
@@ -87,104 +114,352 @@ cwire_pd0 pd0 0 20f
 cwire_pd1 pd1 0 20f
 cwire_pd2 pd2 0 20f
 cwire_pd3 pd3 0 20f
-cwire_txp txp 0 30f
-cwire_txn txn 0 30f
 
-* pads, and the channel's 50 ohm to common mode
-cpadp txp 0 200f
-cpadn txn 0 200f
-rlinep txp cm 50
-rlinen txn cm 50
+* Keep only what the checks read
+.save v(vdd) v(ckr0) v(wclk) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5)
+.save v(xwclkgen.state_a) v(xwclkgen.state_b) v(xwclkgen.state_c)
 
 .control
 set num_threads=1
-echo "wclkgen: transient"
-tran 5p 40n 0 20p
+set failures_total = 0
 
-let half = vecmax(v(vdd))/2
-let failures = 0
+* Set the tolerances. The phases are exact, so wclk's period can only be wrong by whole ck0
+* periods, and its duty moves with the difference of its rise and fall delays. Rank 1 samples
+* a select window half a ck0 period after it opens, so each select edge must land within
+* 450 ps of its ck0 edge, which leaves the AND-OR stage 217 ps before ck180 at 3 Gb/s.
+let period_tolerance = 10p
+let duty_tolerance = 0.01
+let width_tolerance = 50p
+let spacing_tolerance = 30p
+let handover_tolerance = 60p
+let delay_limit = 450p
 
-* check the state in the middle of each word slot
-echo "wclkgen: state sequence after reset"
-foreach m 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
-  let at = 3e-9 + 2e-9 * $m
-  let s0 = -1
-  let s1 = -1
-  let s2 = -1
-  let s3 = -1
-  let w = -1
-  meas tran s0 find v(sel0) at=$&at
-  meas tran s1 find v(sel1) at=$&at
-  meas tran s2 find v(sel2) at=$&at
-  meas tran s3 find v(sel3) at=$&at
-  meas tran w find v(wclk) at=$&at
-  let code = (s1 gt half) + 2 * (s2 gt half) + 3 * (s3 gt half)
-  let count = (s0 gt half) + (s1 gt half) + (s2 gt half) + (s3 gt half)
-  if count <> 1
-    let failures = failures + 1
-    echo "select not one-hot at $&at"
-  end
-  let state{$m} = code
-  let wclk{$m} = w gt half
-end
-print state0 state1 state2 state3 state4 state5 state6 state7 state8
-print state9 state10 state11 state12 state13 state14 state15 state16 state17
-print wclk0 wclk1 wclk2 wclk3 wclk4 wclk5 wclk6 wclk7 wclk8
-print wclk9 wclk10 wclk11 wclk12 wclk13 wclk14 wclk15 wclk16 wclk17
+* Run the rate change: 500 MHz at 2 Gb/s, rate3g raised, phases to 750 MHz, phases back to
+* 500 MHz, rate3g lowered. The host raises rate3g before it speeds the phases up and slows
+* them before it lowers rate3g, so wclk is never faster than 125 MHz.
+echo "wclkgen: rate change, 2 Gb/s to 3 Gb/s and back"
+tran 5p 86n 0 20p
+let half = vecmax(v(vdd)) / 2
+let low_limit = vecmax(v(vdd)) / 10
+let fails = 0
 
-* compare with the Johnson sequence and the reset windows
-compose expect values 0 0 1 2 3 0 1 2 3 0 1 2 3 0 0 0 0 1
-foreach m 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
-  let wanted = (expect[$m] < 2)
-  if wclk{$m} <> wanted
-    let failures = failures + 1
-    echo "wrong wclk in slot $m"
-  end
-  if state{$m} <> expect[$m]
-    let failures = failures + 1
-    echo "wrong state in slot $m"
-  end
-end
-
-* measure delays from ck0 at the block pin
-echo "wclkgen: delays from ck0"
-foreach m 0 1 2 3
-  let start = 5.8e-9 + 2e-9 * $m
+* Check every wclk half period over the whole run
+let crossings = 0
+let previous = -1
+let shortest = 1
+let longest = 0
+foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44
   let edge = -1
-  meas tran edge when v(ckr0)=$&half rise=1 td=$&start
-  let rising = ($m + 1) % 4
-  let falling = $m
-  let up = -1
-  let down = -1
-  meas tran up when v(sel$&rising)=$&half rise=1 td=$&edge
-  meas tran down when v(sel$&falling)=$&half fall=1 td=$&edge
-  if edge < 0 or up < 0 or down < 0
-    let failures = failures + 1
-    echo "missing select edge after ck0 edge $m"
+  meas tran edge when v(wclk)=$&half cross=$n
+  if edge > 0
+    let crossings = crossings + 1
+    if previous > 0
+      let gap = edge - previous
+      if gap < shortest
+        let shortest = gap
+      end
+      if gap > longest
+        let longest = gap
+      end
+    end
+    let previous = edge
   end
-  let sel{$&rising}_rise_delay_ps = (up - edge) * 1e12
-  let sel{$m}_fall_delay_ps = (down - edge) * 1e12
 end
-let fall_edge = -1
-let rise_edge = -1
-let up = -1
-let down = -1
-meas tran fall_edge when v(ckr0)=$&half rise=1 td=7.8n
-meas tran down when v(wclk)=$&half fall=1 td=$&fall_edge
-meas tran rise_edge when v(ckr0)=$&half rise=1 td=11.8n
-meas tran up when v(wclk)=$&half rise=1 td=$&rise_edge
-if fall_edge < 0 or rise_edge < 0 or up < 0 or down < 0
-  let failures = failures + 1
-  echo "missing wclk edge"
+let tail = 86n - previous
+if crossings < 14 or shortest < 4n - 50p or longest > 6n + 50p or tail > 6n + 50p
+  let fails = fails + 1
+  echo "wclk half periods out of 4 to 6 ns, or wclk stopped"
 end
-let wclk_fall_delay_ps = (down - fall_edge) * 1e12
-let wclk_rise_delay_ps = (up - rise_edge) * 1e12
+let change_wclk_edges = crossings
+let change_shortest_half_period_ps = shortest * 1e12
+let change_longest_half_period_ps = longest * 1e12
+print change_wclk_edges change_shortest_half_period_ps change_longest_half_period_ps
 
-* report
-print sel0_rise_delay_ps sel1_rise_delay_ps sel2_rise_delay_ps sel3_rise_delay_ps
-print sel0_fall_delay_ps sel1_fall_delay_ps sel2_fall_delay_ps sel3_fall_delay_ps
-print wclk_rise_delay_ps wclk_fall_delay_ps
-echo "failures = $&failures"
+* Check settled windows at 2 Gb/s before the change, at 3 Gb/s, and at 2 Gb/s after it
+compose window_start values 8.5n 36.5n 68.5n
+compose window_period values 2n 1.33333333333n 2n
+compose window_groups values 4 6 4
+foreach w 0 1 2
+  let start = window_start[$w]
+  let period = window_period[$w]
+  let groups = window_groups[$w]
+  if $w = 1
+    set window = fast
+  else
+    set window = slow$w
+  end
+  echo "wclkgen: settled window $window"
+
+  * Find the select edges in order from sel0
+  let rise0 = -1
+  meas tran rise0 when v(sel0)=$&half rise=1 td=$&start
+  let previous_rise = rise0
+  let previous_fall = -1
+  let worst_width = 0
+  let worst_spacing = 0
+  let worst_handover = 0
+  let worst_delay = 0
+  let least_delay = 1
+  let worst_low = 0
+  let last = groups
+  foreach k 0 1 2 3 4 5 6
+    if $k <= last
+      if $k = last
+        set line = 0
+      else
+        set line = $k
+      end
+      let rising = -1
+      let falling = -1
+      let from = previous_rise + period / 2
+      if $k = 0
+        let rising = rise0
+      else
+        meas tran rising when v(sel$line)=$&half rise=1 td=$&from
+      end
+      if rising > 0
+        meas tran falling when v(sel$line)=$&half fall=1 td=$&rising
+      end
+      if rising < 0 or falling < 0 or previous_rise < 0
+        let fails = fails + 1
+        echo "missing edge of sel$line in window $window"
+      else
+        * Compare width, spacing and handover with the previous window
+        let width_error = abs(falling - rising - period)
+        if width_error > worst_width
+          let worst_width = width_error
+        end
+        if $k > 0
+          let spacing_error = abs(rising - previous_rise - period)
+          if spacing_error > worst_spacing
+            let worst_spacing = spacing_error
+          end
+          let handover = abs(rising - previous_fall)
+          if handover > worst_handover
+            let worst_handover = handover
+          end
+        end
+
+        * Measure delays from the ck0 edges at the block pin
+        let edge_up = -1
+        let edge_down = -1
+        let back_up = rising - period / 2
+        let back_down = falling - period / 2
+        meas tran edge_up when v(ckr0)=$&half rise=1 td=$&back_up
+        meas tran edge_down when v(ckr0)=$&half rise=1 td=$&back_down
+        if edge_up < 0 or edge_down < 0 or edge_up > rising or edge_down > falling
+          let fails = fails + 1
+          echo "missing ck0 edge before sel$line in window $window"
+        else
+          let delay_up = rising - edge_up
+          let delay_down = falling - edge_down
+          let worst_delay = max(worst_delay, max(delay_up, delay_down))
+          let least_delay = min(least_delay, min(delay_up, delay_down))
+        end
+
+        * Hold every other select line low inside this window
+        if $k < last
+          let inside = rising + 100p
+          let inside_end = falling - 100p
+          foreach j 0 1 2 3 4 5
+            if $j <> $k
+              let high = 2
+              meas tran high max v(sel$j) from=$&inside to=$&inside_end
+              if high > worst_low
+                let worst_low = high
+              end
+            end
+          end
+        end
+        let previous_fall = falling
+      end
+      let previous_rise = rising
+    end
+  end
+  if worst_width > width_tolerance or worst_spacing > spacing_tolerance
+    let fails = fails + 1
+    echo "select width or spacing off in window $window"
+  end
+  if worst_handover > handover_tolerance
+    let fails = fails + 1
+    echo "select handover overlap or gap in window $window"
+  end
+  if worst_delay > delay_limit or least_delay > 1n
+    let fails = fails + 1
+    echo "select edges late after ck0 in window $window"
+  end
+  if worst_low > low_limit
+    let fails = fails + 1
+    echo "a second select line high in window $window"
+  end
+
+  * Hold sel4 and sel5 low for a whole word at 2 Gb/s
+  if groups = 4
+    let word_end = start + 8n
+    let high4 = 2
+    let high5 = 2
+    meas tran high4 max v(sel4) from=$&start to=$&word_end
+    meas tran high5 max v(sel5) from=$&start to=$&word_end
+    if high4 > low_limit or high5 > low_limit
+      let fails = fails + 1
+      echo "sel4 or sel5 not held low at 2 Gb/s in window $window"
+    end
+  end
+
+  * Measure wclk's period, duty and delay from ck0
+  let wclk_up = -1
+  let wclk_down = -1
+  let wclk_next = -1
+  let wclk_from = rise0 - period / 2
+  meas tran wclk_up when v(wclk)=$&half rise=1 td=$&wclk_from
+  meas tran wclk_down when v(wclk)=$&half fall=1 td=$&wclk_up
+  meas tran wclk_next when v(wclk)=$&half rise=1 td=$&wclk_down
+  let wclk_period = wclk_next - wclk_up
+  let wclk_duty = (wclk_down - wclk_up) / wclk_period
+  if wclk_up < 0 or wclk_down < 0 or wclk_next < 0
+    let fails = fails + 1
+    echo "missing wclk edge in window $window"
+  else
+    if abs(wclk_period - 8n) > period_tolerance or abs(wclk_duty - 0.5) > duty_tolerance
+      let fails = fails + 1
+      echo "wclk period or duty off in window $window"
+    end
+  end
+  let edge_up = -1
+  let edge_down = -1
+  let back_up = wclk_up - period / 2
+  let back_down = wclk_down - period / 2
+  meas tran edge_up when v(ckr0)=$&half rise=1 td=$&back_up
+  meas tran edge_down when v(ckr0)=$&half rise=1 td=$&back_down
+  if edge_up < 0 or edge_down < 0
+    let fails = fails + 1
+    echo "missing ck0 edge before wclk in window $window"
+  end
+
+  * Report the window
+  let {$window}_wclk_period_ns = wclk_period * 1e9
+  let {$window}_wclk_duty_pct = wclk_duty * 100
+  let {$window}_wclk_rise_delay_ps = (wclk_up - edge_up) * 1e12
+  let {$window}_wclk_fall_delay_ps = (wclk_down - edge_down) * 1e12
+  let {$window}_select_width_error_ps = worst_width * 1e12
+  let {$window}_select_spacing_error_ps = worst_spacing * 1e12
+  let {$window}_select_handover_ps = worst_handover * 1e12
+  let {$window}_select_delay_min_ps = least_delay * 1e12
+  let {$window}_select_delay_max_ps = worst_delay * 1e12
+  let {$window}_other_select_max_v = worst_low
+  print {$window}_wclk_period_ns {$window}_wclk_duty_pct {$window}_wclk_rise_delay_ps {$window}_wclk_fall_delay_ps
+  print {$window}_select_width_error_ps {$window}_select_spacing_error_ps {$window}_select_handover_ps
+  print {$window}_select_delay_min_ps {$window}_select_delay_max_ps {$window}_other_select_max_v
+end
+let total = $failures_total + fails
+set failures_total = "$&total"
+
+* Start from each illegal state at each rate, one transient each; a run is named by ten
+* times the rate pin plus the state (A, B, C read as 4A + 2B + C)
+foreach run 2 5 12 15
+  let rate_value = floor($run / 10)
+  let state_value = $run - 10 * rate_value
+  let bit_a = floor(state_value / 4)
+  let bit_b = floor(state_value / 2) - 2 * bit_a
+  let bit_c = state_value - 4 * bit_a - 2 * bit_b
+  let slow_value = 1 - rate_value
+  alterparam start_a = $&bit_a
+  alterparam start_b = $&bit_b
+  alterparam start_c = $&bit_c
+  alterparam start_rate = $&rate_value
+  alterparam rate_start = $&rate_value
+  alterparam rate_middle = $&rate_value
+  alterparam rate_end = $&rate_value
+  alterparam first_on = $&slow_value
+  alterparam first_edge = 1.5n
+  alterparam fast_on = $&rate_value
+  alterparam fast_edge = 1.5n
+  alterparam last_on = 0
+  reset
+  let stop = 13.5n - rate_value * 3.5n
+  echo "wclkgen: start from state $run at rate3g = $&rate_value"
+  tran 5p $&stop 0 20p
+  let half = vecmax(v(vdd)) / 2
+  let fails = 0
+  let rate_value = floor($run / 10)
+  let state_value = $run - 10 * rate_value
+  let period = 2n - rate_value * 2n / 3
+
+  * List the next state of each of the eight states, and the legal ones, at 2 and 3 Gb/s
+  compose next_slow values 4 4 3 1 6 4 3 3
+  compose next_fast values 4 0 7 1 6 0 7 3
+  compose legal_slow values 0 1 0 1 1 0 1 0
+  compose legal_fast values 1 1 0 1 1 0 1 1
+
+  * Read the state before the first ck0 edge and at mid-cycle after each of the next six
+  let first = -1
+  meas tran first when v(ckr0)=$&half rise=1 td=1n
+  if first < 0
+    let fails = fails + 1
+    echo "missing ck0 edge"
+  end
+  let state = -1
+  let expected = state_value
+  foreach m 0 1 2 3 4 5 6
+    if $m = 0
+      let at = first - 300p
+    else
+      let at = first + ($m - 1) * period + period / 2 + 150p
+    end
+    let level_a = -10
+    let level_b = -10
+    let level_c = -10
+    meas tran level_a find v(xwclkgen.state_a) at=$&at
+    meas tran level_b find v(xwclkgen.state_b) at=$&at
+    meas tran level_c find v(xwclkgen.state_c) at=$&at
+    if level_a < -1 or level_b < -1 or level_c < -1
+      let fails = fails + 1
+      echo "state not read at $&at"
+    end
+    let state = 4 * (level_a gt half) + 2 * (level_b gt half) + (level_c gt half)
+    let state_{$run}_{$m} = state
+    if $m > 0
+      if rate_value = 1
+        let expected = next_fast[$&previous_state]
+        let legal = legal_fast[$&state]
+      else
+        let expected = next_slow[$&previous_state]
+        let legal = legal_slow[$&state]
+      end
+      if legal = 0
+        let fails = fails + 1
+        echo "illegal state $&state after $m cycles"
+      end
+    end
+    if state <> expected
+      let fails = fails + 1
+      echo "state $&state after $m cycles, expected $&expected"
+    end
+    let previous_state = state
+
+    * Count the select lines high from the second cycle on
+    if $m >= 2
+      let count = 0
+      foreach j 0 1 2 3 4 5
+        let level = -10
+        meas tran level find v(sel$j) at=$&at
+        if level < -1
+          let fails = fails + 1
+        end
+        let count = count + (level gt half)
+      end
+      if count <> 1
+        let fails = fails + 1
+        echo "$&count select lines high after $m cycles"
+      end
+    end
+  end
+  print state_{$run}_0 state_{$run}_1 state_{$run}_2 state_{$run}_3 state_{$run}_4 state_{$run}_5 state_{$run}_6
+  let total = $failures_total + fails
+  set failures_total = "$&total"
+end
+
+echo "failures = $failures_total"
 .endc
 
 .end
