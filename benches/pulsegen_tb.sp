@@ -6,14 +6,15 @@
 .include corner.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include build/xschem/clkbuf.spice
+.include build/xschem/dff.spice
 .include build/xschem/wclkgen.spice
 .include build/xschem/codereg.spice
-.include build/xschem/mux16to4.spice
+.include build/xschem/mux24to4.spice
 .include build/xschem/pulsegen.spice
 .include build/xschem/mux4.spice
 .include build/xschem/predriver.spice
 .include build/xschem/sst_leg.spice
-.include spice/stream.spice
+.include benches/stream24.sp
 .option num_threads=1
 * KLU factors this matrix in about half the time of the default solver
 .option klu
@@ -34,33 +35,48 @@ rck90 ck90_source ck90_in 50
 rck180 ck180_source ck180_in 50
 rck270 ck270_source ck270_in 50
 
-* reset from a logic buffer, released at 3 ns, so word 0's sel0 window opens at 10 ns
-vreset reset_source 0 pwl(0 0 3n 0 3.1n {vdd})
-xreset reset_source 0 0 vdd_bench vdd_bench rst_n sky130_fd_sc_hd__buf_2
-
-* clocks and codes, code 7 from logic buffers
+* clocks and codes, code 7 and rate3g low from logic buffers
 xclkbuf ck0_in ck90_in ck180_in ck270_in ckp0 ckp90 ckp180 ckp270
 + ckr0 ckr90 ckr180 ckr270 vdd 0 clkbuf
-xwclkgen ckr0 rst_n wclk sel0 sel1 sel2 sel3 vdd 0 wclkgen
+xwclkgen ckr0 zero wclk sel0 sel1 sel2 sel3 sel4 sel5 vdd 0 wclkgen
 xone vdd_bench 0 0 vdd_bench vdd_bench one sky130_fd_sc_hd__buf_2
 xzero 0 0 0 vdd_bench vdd_bench zero sky130_fd_sc_hd__buf_2
 xcodereg wclk one one one zero one one one zero
 + pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 vdd 0 codereg
 cwclk_logic wclk 0 40f
 
+* start the counter in state 011 (A, B, C) at 2 Gb/s, with every select line low, so sel0
+* opens on the ck0 edges at 1.97 ns and 9.97 ns; each flop is set on its slave node, which
+* holds the inverse of q
+.ic v(xwclkgen.xflopa.slave)={vdd} v(xwclkgen.xflopa.slaveb)=0
+.ic v(xwclkgen.xflopb.slave)=0 v(xwclkgen.xflopb.slaveb)={vdd}
+.ic v(xwclkgen.xflopc.slave)=0 v(xwclkgen.xflopc.slaveb)={vdd}
+.ic v(xwclkgen.xsync1.slave)={vdd} v(xwclkgen.xsync1.slaveb)=0
+.ic v(xwclkgen.xsync2.slave)={vdd} v(xwclkgen.xsync2.slaveb)=0
+.ic v(xwclkgen.xsel0.slave)=0 v(xwclkgen.xsel0.slaveb)={vdd}
+.ic v(xwclkgen.xsel1.slave)=0 v(xwclkgen.xsel1.slaveb)={vdd}
+.ic v(xwclkgen.xsel2.slave)=0 v(xwclkgen.xsel2.slaveb)={vdd}
+.ic v(xwclkgen.xsel3.slave)=0 v(xwclkgen.xsel3.slaveb)={vdd}
+.ic v(xwclkgen.xsel4.slave)=0 v(xwclkgen.xsel4.slaveb)={vdd}
+.ic v(xwclkgen.xsel5.slave)=0 v(xwclkgen.xsel5.slaveb)={vdd}
+
 * four streams, the logic holding every symbol low
-xstream0 zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero sel0 sel1 sel2 sel3
+xstream0 zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
++ zero zero zero zero zero zero zero zero sel0 sel1 sel2 sel3 sel4 sel5
 + ckp0 ckp90 ckp180 ckp270 ckr0 ckr90 ckr180 ckr270 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3
-+ txp txn vdd 0 stream seg=1
-xstream1 zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero sel0 sel1 sel2 sel3
++ txp txn vdd 0 stream24 seg=1
+xstream1 zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
++ zero zero zero zero zero zero zero zero sel0 sel1 sel2 sel3 sel4 sel5
 + ckp0 ckp90 ckp180 ckp270 ckr0 ckr90 ckr180 ckr270 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3
-+ txp txn vdd 0 stream seg=2
-xstream2 zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero sel0 sel1 sel2 sel3
++ txp txn vdd 0 stream24 seg=2
+xstream2 zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
++ zero zero zero zero zero zero zero zero sel0 sel1 sel2 sel3 sel4 sel5
 + ckp0 ckp90 ckp180 ckp270 ckr0 ckr90 ckr180 ckr270 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3
-+ txp txn vdd 0 stream seg=4
-xstream3 zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero sel0 sel1 sel2 sel3
++ txp txn vdd 0 stream24 seg=4
+xstream3 zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
++ zero zero zero zero zero zero zero zero sel0 sel1 sel2 sel3 sel4 sel5
 + ckp0 ckp90 ckp180 ckp270 ckr0 ckr90 ckr180 ckr270 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3
-+ txp txn vdd 0 stream seg=8
++ txp txn vdd 0 stream24 seg=8
 
 * wire loads of the lane's floorplan
 cwire_ckp0 ckp0 0 42f
@@ -75,6 +91,8 @@ cwire_sel0 sel0 0 46f
 cwire_sel1 sel1 0 46f
 cwire_sel2 sel2 0 46f
 cwire_sel3 sel3 0 46f
+cwire_sel4 sel4 0 46f
+cwire_sel5 sel5 0 46f
 cwire_wclk wclk 0 26f
 cwire_pu0 pu0 0 20f
 cwire_pu1 pu1 0 20f
