@@ -26,12 +26,14 @@ MEASURED_BITS = 127
 TRAILING_WORDS = 1
 EDGE = 60e-12
 SOURCE_OHMS = 50
-RESET_RELEASE = 3e-9
 LAUNCH_DELAY = 300e-12
 CHANNEL = "14"
 MAX_STEP = 20e-12
 CODE_MAX = 15
 MODES = ("8tap", "off")
+
+# Latest wclk rise after its ck0 edge at the bench's pins, through clkbuf and wclkgen
+WCLK_LATENCY = 1e-9
 
 # Search spans for bit 0's start, after the first select window opens
 PAD_SEARCH = (2.5e-9, 6e-9)
@@ -41,8 +43,13 @@ FAR_SEARCH = (1.5e-9, 5e-9)
 STREAM_WORDS = 32
 
 BENCH_CELLS = ["sky130_fd_sc_hd__buf_2"]
-LEAF_CELLS = ["clkbuf", "wclkgen", "codereg", "pulsegen", "mux16to4", "mux4",
+LEAF_CELLS = ["clkbuf", "wclkgen", "codereg", "pulsegen", "dff", "mux24to4", "mux4",
               "predriver", "sst_leg", "replica", "comparator"]
+
+# Serialiser inputs a stream, those used at 2 Gb/s, and sym ports of the lane
+STREAM_INPUTS = 24
+USED_INPUTS = WORD_BITS
+SYM_PORTS = 4 * STREAM_INPUTS
 
 ANALOG_LINE = re.compile(r"^analog_(pull_up|pull_down|idle|decision_charge)\s*=\s*(\S+)\s*$", re.M)
 ANALOG_FIGURES = ("pull_up", "pull_down", "idle", "decision_charge")
@@ -65,9 +72,8 @@ def report(line):
 
 
 def first_window():
-    """Opening of word 0's select window s0: the fourth ck0 edge after reset release"""
-    first_edge = (int(RESET_RELEASE / PERIOD) + 1) * PERIOD
-    return first_edge + 3 * PERIOD
+    """Opening of word 0's select window s0, as in the model's stream bench"""
+    return blocks.first_window()
 
 
 def word_count():
@@ -102,25 +108,41 @@ def step_source(name, node, levels, change_times, vdd):
 
 
 def sym_sources(words, vdd):
-    """64 sym sources and the kit buffers that stand in for the logic's output registers
+    """sym sources and the kit buffers that stand in for the logic's output registers
 
-    words[0] is the word before word 0, held from the start.
+    words[0] is the word before word 0, held from the start. Element 16 k + i of a
+    word drives stream k's input d_i, the lane's port sym[24 k + i].
     """
     start = first_window()
     lines = []
-    for index in range(64):
-        group = (index % 16) // 4
-        levels = [words[0][index]]
-        times = [0.0]
-        for number, word in enumerate(words[1:]):
-            window = start + number * WORD
-            launch = window - 4e-9 if group < 2 else window
-            levels.append(word[index])
-            times.append(launch + LAUNCH_DELAY)
-        lines.append(step_source(f"sym{index}", f"symsrc{index}", levels, times, vdd))
-        lines.append(f"xsymbuf{index} symsrc{index} 0 0 vdd_bench vdd_bench sym{index} "
-                     f"sky130_fd_sc_hd__buf_2")
+    for stream in range(4):
+        for position in range(USED_INPUTS):
+            index = USED_INPUTS * stream + position
+            port = STREAM_INPUTS * stream + position
+            group = position // 4
+            levels = [words[0][index]]
+            times = [0.0]
+            for number, word in enumerate(words[1:]):
+                window = start + number * WORD
+                launch = window - WORD / 2 if group < 2 else window
+                levels.append(word[index])
+                times.append(launch + LAUNCH_DELAY)
+            lines.append(step_source(f"sym{port}", f"symsrc{port}", levels, times, vdd))
+            lines.append(f"xsymbuf{port} symsrc{port} 0 0 vdd_bench vdd_bench sym{port} "
+                         f"sky130_fd_sc_hd__buf_2")
+
+        # Hold groups 4 and 5 low from one buffer a stream, since they never switch at 2 Gb/s
+        lines.append(f"xheldbuf{stream} 0 0 0 vdd_bench vdd_bench held{stream} sky130_fd_sc_hd__buf_2")
     return lines
+
+
+def sym_nodes():
+    """The lane's sym ports in order, groups 4 and 5 of stream k on its held node"""
+    nodes = []
+    for stream in range(4):
+        nodes += [f"sym{STREAM_INPUTS * stream + position}" for position in range(USED_INPUTS)]
+        nodes += [f"held{stream}"] * (STREAM_INPUTS - USED_INPUTS)
+    return nodes
 
 
 def code_sources(pu_codes, pd_codes, change_time, vdd):
@@ -149,7 +171,6 @@ def clock_sources(vdd):
 
 
 def deck(mode, words, pu_codes, pd_codes, change_time, stop, header, netlists, vdd, temp):
-    sym_nodes = " ".join(f"sym{index}" for index in range(64))
     lines = [f"Jurtex lane data path, PRBS7, FFE {mode}"]
     lines += [f".include {header}"]
     if temp is not None:
@@ -165,16 +186,18 @@ def deck(mode, words, pu_codes, pd_codes, change_time, stop, header, netlists, v
               f"vbench vdd_bench 0 {vdd}",
               f"vcm rx_cm 0 {vdd / 2}",
               "",
-              "* clocks, reset and codes"]
+              "* clocks, the rate pin held low as by the host, and codes"]
     lines += clock_sources(vdd)
-    lines += [step_source("reset", "rstsrc", [0, 1], [0.0, RESET_RELEASE], vdd),
-              "xrstbuf rstsrc 0 0 vdd_bench vdd_bench rst_n sky130_fd_sc_hd__buf_2"]
+    lines += ["vrate ratesrc 0 0",
+              "xratebuf ratesrc 0 0 vdd_bench vdd_bench rate3g sky130_fd_sc_hd__buf_2"]
     lines += code_sources(pu_codes, pd_codes, change_time, vdd)
     lines += ["", "* logic outputs"]
     lines += sym_sources(words, vdd)
     lines += ["", "* the lane's data path; the replica and comparator sit idle while data flows",
-              f"xdatapath {sym_nodes}",
-              "+ ck0_in ck90_in ck180_in ck270_in rst_n",
+              *blocks.wclkgen_start("xdatapath.xwclkgen", vdd),
+              "xdatapath",
+              *("+ " + " ".join(sym_nodes()[start:start + 12]) for start in range(0, SYM_PORTS, 12)),
+              "+ ck0_in ck90_in ck180_in ck270_in rate3g",
               "+ pu_in0 pu_in1 pu_in2 pu_in3 pd_in0 pd_in1 pd_in2 pd_in3",
               "+ wclk txp txn vdd_lane 0 datapath",
               "cwclk wclk 0 40f",
@@ -307,10 +330,20 @@ def simulate(mode, words, codes, folder, header, netlists, vdd, temp):
     return run_folder / "lane.raw", cpu_seconds, statistics
 
 
+def framing_delay(t, wclk, vdd):
+    """wclk's rise after the ck0 edge that opens word 0's window, which the sources assume"""
+    delay = measure.first_rising(t, wclk, vdd / 2, first_window() - PERIOD / 2) - first_window()
+    if not 0 < delay < WCLK_LATENCY:
+        raise LaneError(f"wclk rose {delay * 1e12:.0f} ps after word 0's window should open, "
+                        f"not within {WCLK_LATENCY * 1e12:.0f} ps")
+    return delay
+
+
 def analyse(mode, raw_path, bits, vdd):
     """Far-end eye, errors, supply energy and, with FFE off, swing and pad skew of one run"""
     vectors = rawfile.read(raw_path)
     t = vectors["time"]
+    framing_delay(t, vectors["v(wclk)"], vdd)
     far = vectors["v(rxp)"] - vectors["v(rxn)"]
     first = PREROLL_WORDS * WORD_BITS
     measured = bits[first:first + MEASURED_BITS]

@@ -4,8 +4,8 @@
 * instantiated as one predriver and one leg with m = seg, so the m-multiplied devices
 * share one mismatch draw; the driver bench builds its legs one by one.
 .subckt stream
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ sel0 sel1 sel2 sel3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23
++ sel0 sel1 sel2 sel3 sel4 sel5
 + ckp0 ckp90 ckp180 ckp270 ckr0 ckr90 ckr180 ckr270
 + pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3
 + txp txn vdd vss seg=1
@@ -16,9 +16,9 @@
 * 2 seg predrivers, and each unit predriver sits 10 um from its leg.
 
 * serialise
-xmux16 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ sel0 sel1 sel2 sel3 ckr0 ckr90 ckr180 ckr270
-+ q0 q1 q2 q3 qb0 qb1 qb2 qb3 vdd vss mux16to4
+xmux24 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23
++ sel0 sel1 sel2 sel3 sel4 sel5 ckr0 ckr90 ckr180 ckr270
++ q0 q1 q2 q3 qb0 qb1 qb2 qb3 vdd vss mux24to4
 xpulse ckp0 ckp90 ckp180 ckp270 p0 p1 p2 p3 vdd vss pulsegen
 xmux4 q0 q1 q2 q3 qb0 qb1 qb2 qb3 p0 p1 p2 p3 s sb vdd vss mux4
 

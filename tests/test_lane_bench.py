@@ -3,6 +3,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from jurtex import symstream
@@ -70,3 +71,34 @@ def test_analog_figures_missing(name):
 def test_analog_figures_garbled(old, new):
     with pytest.raises(lane_bench.LaneError):
         lane_bench.analog_figures(LOG.replace(old, new), VDD)
+
+
+# Word framing
+def word_clock(rise, stop=20e-9, edge=80e-12):
+    """wclk low until rise, then high for 4 ns of every 8 ns"""
+    t = np.arange(0, stop, 5e-12)
+    phase = np.mod(t - rise, 8e-9)
+    level = np.clip(phase / edge, 0, 1) * (phase < 4e-9) + np.clip((4e-9 + edge - phase) / edge, 0, 1) * (phase >= 4e-9)
+    level[t < rise] = 0
+    return t, VDD * level
+
+
+def test_framing_known_answer():
+    window = lane_bench.first_window()
+    t, wclk = word_clock(window + 400e-12)
+
+    # The rise crosses mid-supply half an edge after it starts
+    assert lane_bench.framing_delay(t, wclk, VDD) == pytest.approx(440e-12, abs=2e-12)
+
+
+@pytest.mark.parametrize("offset", [-300e-12, 1.5e-9, 4e-9])
+def test_framing_off_the_window(offset):
+    t, wclk = word_clock(lane_bench.first_window() + offset)
+    with pytest.raises(lane_bench.LaneError):
+        lane_bench.framing_delay(t, wclk, VDD)
+
+
+def test_framing_without_a_rise():
+    t = np.arange(0, 20e-9, 5e-12)
+    with pytest.raises(lane_bench.measure.MeasureError):
+        lane_bench.framing_delay(t, np.zeros_like(t), VDD)

@@ -24,7 +24,6 @@ PERIOD = 2e-9
 WORD = 8e-9
 CLOCK_EDGE = 60e-12
 SOURCE_OHMS = 50
-RESET_RELEASE = 3e-9
 LAUNCH_DELAY = 300e-12
 CHANNEL = "14"
 PAD_FARAD = 200e-15
@@ -497,9 +496,25 @@ SLOT_STREAM = 3
 SLOT_LEGS = 1 << SLOT_STREAM
 
 
+# wclkgen's flops at the start, each by its slave node, which holds while ck0 is low and
+# is the complement of q: rate synchronised low, and the counter (A, B, C) in 011
+WCLKGEN_SLAVES = {"xsync1": 1, "xsync2": 1, "xflopa": 1, "xflopb": 0, "xflopc": 0}
+
+
+def wclkgen_start(instance, vdd):
+    """Initial condition of wclkgen's flops: select window 0 opens on ck0 edges 1, 5, 9 and so on
+
+    wclkgen has no reset and starts from whatever state the operating point gives, which
+    the counter leaves within a word. The logic follows wclk wherever it starts; the bench's
+    sources are timed in advance, so they need a known start.
+    """
+    nodes = " ".join(f"v({instance}.{flop}.slave)={level * vdd:g}" for flop, level in WCLKGEN_SLAVES.items())
+    return [f".ic {nodes}"]
+
+
 def first_window():
-    """Opening of word 0's select window: the fourth ck0 edge after reset release"""
-    return (int(RESET_RELEASE / PERIOD) + 1) * PERIOD + 3 * PERIOD
+    """Opening of word 0's select window: the fifth ck0 edge, the first being at one period"""
+    return 5 * PERIOD
 
 
 def slot_deck(setting, pu_code, pd_code):
@@ -516,9 +531,11 @@ def slot_deck(setting, pu_code, pd_code):
                      f"{CLOCK_EDGE * 1e12:.0f}p {CLOCK_EDGE * 1e12:.0f}p {width * 1e12:.1f}p "
                      f"{PERIOD * 1e12:.0f}p)")
         lines.append(f"rck{phase} ck{phase}_source ck{phase} {SOURCE_OHMS}")
-    lines += ["xclkbuf ck0 ck1 ck2 ck3 ckp0 ckp90 ckp180 ckp270 ckr0 ckr90 ckr180 ckr270 vdd 0 clkbuf"]
-    lines += buffered("reset", [0, 1], [0.0, RESET_RELEASE], vdd, "rst_n")
-    lines += ["xwclkgen ckr0 rst_n wclk sel0 sel1 sel2 sel3 vdd 0 wclkgen", "cwclk wclk 0 40f",
+    lines += ["xclkbuf ck0 ck1 ck2 ck3 ckp0 ckp90 ckp180 ckp270 ckr0 ckr90 ckr180 ckr270 vdd 0 clkbuf", "",
+              "* word clock at 2 Gb/s, rate3g tied low as by the host's pin"]
+    lines += buffered("rate", [0], [0.0], vdd, "rate3g")
+    lines += [*wclkgen_start("xwclkgen", vdd),
+              "xwclkgen ckr0 rate3g wclk sel0 sel1 sel2 sel3 sel4 sel5 vdd 0 wclkgen", "cwclk wclk 0 40f",
               "", "* impedance codes"]
     lines += code_levels("pu", pu_code, vdd) + code_levels("pd", pd_code, vdd)
 
@@ -533,10 +550,12 @@ def slot_deck(setting, pu_code, pd_code):
             levels.append(word[index])
             times.append(launch + LAUNCH_DELAY)
         lines += buffered(f"d{index}", levels, times, vdd, f"d{index}")
+    lines += ["", "* groups 4 and 5 held low, as the logic holds them at 2 Gb/s",
+              "xheld 0 0 0 vdd_bench vdd_bench held sky130_fd_sc_hd__buf_2"]
     stop = slot_stop()
     lines += ["", "* stream and its pads, each loaded as by the channel",
-              "xstream " + " ".join(f"d{index}" for index in range(16)) +
-              " sel0 sel1 sel2 sel3 ckp0 ckp90 ckp180 ckp270 ckr0 ckr90 ckr180 ckr270"
+              "xstream " + " ".join([f"d{index}" for index in range(16)] + ["held"] * 8) +
+              " sel0 sel1 sel2 sel3 sel4 sel5 ckp0 ckp90 ckp180 ckp270 ckr0 ckr90 ckr180 ckr270"
               f" pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 txp txn vdd 0 stream seg={SLOT_LEGS}",
               f"cpadp txp 0 {PAD_FARAD}", f"cpadn txn 0 {PAD_FARAD}",
               f"rpadp txp pad_cm {RECEIVER_OHM * LEGS / SLOT_LEGS:.4g}",
