@@ -18,9 +18,9 @@ TEST_MODULE = "logic_cases"
 SEED = 1
 
 # Every case of tb/logic_cases.py, in the order run
-CASES = ["ffe_modes", "prbs_sources", "bring_up", "steady_input", "rail_hold", "code_zero_drift",
-         "codes_still_in_comparisons", "resistor_open", "resistor_short", "word_boundary_updates",
-         "rail_pressure", "phase_time_out"]
+CASES = ["ffe_modes", "ffe_modes_3g", "prbs_sources", "prbs_sources_3g", "rate_change", "bring_up",
+         "steady_input", "rail_hold", "code_zero_drift", "codes_still_in_comparisons", "resistor_open",
+         "resistor_short", "word_boundary_updates", "rail_pressure", "phase_time_out"]
 
 
 def report(line):

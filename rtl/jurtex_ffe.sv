@@ -3,8 +3,8 @@
 module jurtex_ffe (
   input  logic             wclk,
   input  logic             rst_n,
-  input  logic             rate3g,  // 24-bit words when high, 16-bit words in data[15:0] when low
-  input  logic [23:0]      data,    // word after the current one, bit 0 sent first
+  input  logic             rate3g,  // 24-bit words when high, 16-bit words in word[15:0] when low
+  input  logic [23:0]      word,    // taken on each rising edge, bit 0 sent first
   input  logic [7:0][9:0]  taps,    // taps[k + 1] is c_k, two's complement with nine fraction bits
   input  logic [1:0]       mode,    // 0 FFE off, 1 3-tap, 2 8-tap
   output logic [23:0][3:0] codes    // codes[i] is the DAC code of symbol i
@@ -14,15 +14,27 @@ module jurtex_ffe (
   localparam logic [1:0] MODE_3TAP = 2'd1;
 
   logic [7:0][9:0] mode_weights;
-  logic [7:0][9:0] staged_weights;
-  logic [7:0][9:0] aligned_weights;
+  logic [3:0][7:0][9:0] delayed_weights;
   logic [7:0][9:0] weights;
-  logic [3:0][10:0] pair_offsets;
-  logic [1:0][11:0] half_offsets;
+  logic [7:0][14:0] inverted;
+  logic [3:0][14:0] offset_first;
+  logic [3:0][14:0] offset_second;
+  logic [3:0][14:0] offset_vectors;
+  logic [1:0][14:0] offset_third;
+  logic [14:0] offset_sum;
+  logic [14:0] offset_carry;
+  logic [14:0] offset_partial_sum;
+  logic [14:0] offset_partial_carry;
+  logic [7:0] offset_low;
+  logic [14:7] offset_high_sum;
+  logic [14:7] offset_high_carry;
   logic [14:0] bias;
+  logic [23:0] following;
   logic [23:0] current;
   logic [15:10] upper_current;
   logic [5:0] previous;
+  logic lower_next;
+  logic upper_next;
   logic [22:0] lower_window;
   logic [14:0] upper_window;
 
@@ -49,52 +61,78 @@ module jurtex_ffe (
     endcase
   end
 
-  // Sum the taps in use into C over three words, one adder a word
-  // The taps pass through as many registers, so the tree sees new taps and their C together.
+  // Sum the inverted taps in use into -C - 8 over four words
+  // A carry-save tree takes two words and the carry-propagate add two more, split at bit 7,
+  // so no word holds a long carry chain. The taps pass through as many registers, so the
+  // sums see new taps and their offset together.
+  for (genvar k = 0; k < 8; k++) begin : inversions
+    assign inverted[k] = 15'(signed'(~delayed_weights[0][k]));
+  end
+
+  assign offset_first[0] = carry_save_sum(inverted[0], inverted[1], inverted[2]);
+  assign offset_first[1] = carry_save_carry(inverted[0], inverted[1], inverted[2]);
+  assign offset_first[2] = carry_save_sum(inverted[3], inverted[4], inverted[5]);
+  assign offset_first[3] = carry_save_carry(inverted[3], inverted[4], inverted[5]);
+
+  assign offset_second[0] = carry_save_sum(offset_first[0], offset_first[1], offset_first[2]);
+  assign offset_second[1] = carry_save_carry(offset_first[0], offset_first[1], offset_first[2]);
+  assign offset_second[2] = carry_save_sum(offset_first[3], inverted[6], inverted[7]);
+  assign offset_second[3] = carry_save_carry(offset_first[3], inverted[6], inverted[7]);
+
+  assign offset_third[0] = carry_save_sum(offset_vectors[0], offset_vectors[1], offset_vectors[2]);
+  assign offset_third[1] = carry_save_carry(offset_vectors[0], offset_vectors[1], offset_vectors[2]);
+  assign offset_partial_sum = carry_save_sum(offset_third[0], offset_third[1], offset_vectors[3]);
+  assign offset_partial_carry = carry_save_carry(offset_third[0], offset_third[1], offset_vectors[3]);
+
   always_ff @(posedge wclk or negedge rst_n)
     if (!rst_n) begin
-      staged_weights <= '0;
-      aligned_weights <= '0;
+      delayed_weights <= '0;
       weights <= '0;
-      pair_offsets <= '0;
-      half_offsets <= '0;
+      offset_vectors <= '0;
+      offset_sum <= '0;
+      offset_carry <= '0;
+      offset_low <= '0;
+      offset_high_sum <= '0;
+      offset_high_carry <= '0;
       bias <= '0;
     end else begin
-      staged_weights <= mode_weights;
-      aligned_weights <= staged_weights;
-      weights <= aligned_weights;
-      for (int pair = 0; pair < 4; pair++)
-        pair_offsets[pair] <= 11'(signed'(mode_weights[2 * pair]))
-                              + 11'(signed'(mode_weights[2 * pair + 1]));
-      for (int half = 0; half < 2; half++)
-        half_offsets[half] <= 12'(signed'(pair_offsets[2 * half]))
-                              + 12'(signed'(pair_offsets[2 * half + 1]));
-
-      // The products enter the tree with their sign bits inverted, which adds 8 * 1024 to 2 S,
-      // so the bias -(C + 8192) takes that out as well as C.
-      bias <= 15'(-(15'(signed'(half_offsets[0])) + 15'(signed'(half_offsets[1]))
-                    + 15'sd8192));
+      delayed_weights <= {delayed_weights[2:0], mode_weights};
+      weights <= delayed_weights[3];
+      offset_vectors <= offset_second;
+      offset_sum <= offset_partial_sum;
+      offset_carry <= offset_partial_carry;
+      offset_low <= 8'(offset_sum[6:0]) + 8'(offset_carry[6:0]);
+      offset_high_sum <= offset_sum[14:7];
+      offset_high_carry <= offset_carry[14:7];
+      bias <= {offset_high_sum + offset_high_carry + 8'(offset_low[7]), offset_low[6:0]};
     end
 
-  // Hold the current word and the last six bits of the previous one
-  // At 2 Gb/s the top of the word and the copy that feeds sums 16 to 23 hold at zero, so
-  // those sums do not toggle.
+  // Hold the following word, the current word and the last six bits of the previous one
+  // The bits after the last of the current word, bit 16 or 24, are picked as the words are
+  // taken, so the rate selects nothing in the sums. At 2 Gb/s the top of the word and the
+  // copy that feeds sums 16 to 23 hold at zero, so those sums do not toggle.
   always_ff @(posedge wclk or negedge rst_n)
     if (!rst_n) begin
+      following <= '0;
       current <= '0;
       upper_current <= '0;
       previous <= '0;
+      lower_next <= 1'b0;
+      upper_next <= 1'b0;
     end else begin
-      current <= {rate3g ? data[23:16] : 8'd0, data[15:0]};
-      upper_current <= rate3g ? data[15:10] : 6'd0;
+      following <= {rate3g ? word[23:16] : 8'd0, word[15:0]};
+      current <= following;
+      upper_current <= rate3g ? following[15:10] : 6'd0;
       previous <= rate3g ? current[23:18] : current[15:10];
+      lower_next <= rate3g ? following[16] : word[0];
+      upper_next <= rate3g & word[0];
     end
 
   // Bits n-6 .. n+1 of every symbol n
   // lower_window[j] is bit j - 6 of the current word for symbols 0 to 15, and upper_window[j]
-  // is bit j + 10 for symbols 16 to 23; bit 16 or 24 is the first bit of the next word.
-  assign lower_window = {rate3g ? current[16] : data[0], current[15:0], previous};
-  assign upper_window = {rate3g & data[0], current[23:16], upper_current};
+  // is bit j + 10 for symbols 16 to 23.
+  assign lower_window = {lower_next, current[15:0], previous};
+  assign upper_window = {upper_next, current[23:16], upper_current};
 
   for (genvar symbol = 0; symbol < 24; symbol++) begin : sums
     logic [8:0][14:0] operands;
@@ -108,7 +146,6 @@ module jurtex_ffe (
     logic [14:0] carry;
     logic [10:0] low_sum;
     logic [14:10] high_sum;
-    logic [14:10] high_carry;
     logic signed [14:0] y;
     logic [9:0] limited_level;
     logic [9:0] level;
@@ -119,6 +156,9 @@ module jurtex_ffe (
     logic code0;
 
     // Stage 1: AND the bits with the taps and reduce nine vectors to four
+    // Each product enters with its sign bit inverted and a 1 below it, which adds 1025 to it,
+    // and the first carries -8192 in its spare top bits, so with the bias -C - 8 the tree
+    // sums to 2 S - C.
     for (genvar k = 0; k < 8; k++) begin : products
       logic bit_value;
       logic [9:0] product;
@@ -128,7 +168,7 @@ module jurtex_ffe (
         assign bit_value = upper_window[symbol - k - 9];
       end
       assign product = weights[k] & {10{bit_value}};
-      assign operands[k] = {4'b0, ~product[9], product[8:0], 1'b0};
+      assign operands[k] = {k == 0 ? 2'b11 : 2'b00, 2'b00, ~product[9], product[8:0], 1'b1};
     end
     assign operands[8] = bias;
 
@@ -166,20 +206,18 @@ module jurtex_ffe (
         carry <= partial_carry;
       end
 
-    // Stage 3: add the low ten bits of the two vectors
+    // Stage 3: add the low ten bits and the high five bits of the two vectors apart
     always_ff @(posedge wclk or negedge rst_n)
       if (!rst_n) begin
         low_sum <= '0;
         high_sum <= '0;
-        high_carry <= '0;
       end else begin
         low_sum <= 11'(sum[9:0]) + 11'(carry[9:0]);
-        high_sum <= sum[14:10];
-        high_carry <= carry[14:10];
+        high_sum <= sum[14:10] + carry[14:10];
       end
 
-    // Stage 4: add the high bits into y, saturate it to +-511 and offset it by 512
-    assign y = signed'({high_sum + high_carry + 5'(low_sum[10]), low_sum[9:0]});
+    // Stage 4: carry into the high bits to give y, saturate it to +-511 and offset it by 512
+    assign y = signed'({high_sum + 5'(low_sum[10]), low_sum[9:0]});
 
     assign limited_level = y > 15'sd511 ? 10'd1023 : y < -15'sd511 ? 10'd1 : 10'(y) + 10'd512;
 

@@ -31,6 +31,7 @@ module jurtex_logic (
 
   logic [1:0] reset_sync;
   logic reset_n;
+  logic early_reset_n;
   logic rate;
   logic [7:0][9:0] taps;
   logic [1:0] ffe_mode;
@@ -39,7 +40,7 @@ module jurtex_logic (
   logic cal_restart;
   logic [23:0] prbs7_word;
   logic [23:0] prbs31_word;
-  logic [23:0] data;
+  logic [23:0] word;
   logic [23:0][3:0] codes;
   logic [95:0] sym_order;
   logic [31:0] early_sym;
@@ -59,6 +60,14 @@ module jurtex_logic (
       reset_sync <= {reset_sync[0], 1'b1};
 
   assign reset_n = reset_sync[1];
+
+  // Release the falling-edge launch registers on the falling edge before reset_n rises
+  // Their reset then comes from a falling-edge flop and has a whole word to reach them.
+  always_ff @(negedge wclk or negedge rst_n)
+    if (!rst_n)
+      early_reset_n <= 1'b0;
+    else
+      early_reset_n <= reset_sync[0];
 
   // Take the rate while reset is held
   // rate3g changes only under reset and settles words before rst_n is released, so the flop
@@ -82,17 +91,14 @@ module jurtex_logic (
     .wclk, .rst_n(reset_n), .rate3g(rate), .run(data_source == SOURCE_PRBS31), .word(prbs31_word)
   );
 
-  always_ff @(posedge wclk or negedge reset_n)
-    if (!reset_n)
-      data <= '0;
-    else
-      case (data_source)
-        SOURCE_PRBS7: data <= prbs7_word;
-        SOURCE_PRBS31: data <= prbs31_word;
-        default: data <= tx_data;
-      endcase
+  always_comb
+    case (data_source)
+      SOURCE_PRBS7: word = prbs7_word;
+      SOURCE_PRBS31: word = prbs31_word;
+      default: word = tx_data;
+    endcase
 
-  jurtex_ffe ffe (.wclk, .rst_n(reset_n), .rate3g(rate), .data, .taps, .mode(ffe_mode), .codes);
+  jurtex_ffe ffe (.wclk, .rst_n(reset_n), .rate3g(rate), .word, .taps, .mode(ffe_mode), .codes);
 
   // Map code bit k of symbol 4 g + j to stream k, input 4 g + (j + 1) % 4
   for (genvar stream = 0; stream < 4; stream++) begin : streams
@@ -105,8 +111,8 @@ module jurtex_logic (
 
   // Launch groups 0 and 1 on the falling edge and groups 2 and up on the next rising edge
   // Groups 4 and 5 are idle at 2 Gb/s and held low.
-  always_ff @(negedge wclk or negedge reset_n)
-    if (!reset_n)
+  always_ff @(negedge wclk or negedge early_reset_n)
+    if (!early_reset_n)
       early_sym <= '0;
     else
       for (int stream = 0; stream < 4; stream++)

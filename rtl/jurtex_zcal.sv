@@ -70,6 +70,15 @@ module jurtex_zcal (
   logic [3:0] run_pd [2][DEPTH];
   logic [1:0] rail_push [2];
 
+  // The run history of the leg under comparison, taken a word early
+  logic [1:0] leg_count;
+  logic leg_up;
+  logic leg_recent;
+  logic leg_window;
+  logic [1:0] leg_rail_push;
+  logic [3:0] leg_restore_pu;
+  logic [3:0] leg_restore_pd;
+
   // Decode the comparison
   logic vote_up;
   logic job_done;
@@ -107,14 +116,12 @@ module jurtex_zcal (
     step = (move_up || move_down) && !at_rail;
 
     // Four steps one way within the run window, or a rail under four more pushes
-    run_continues = run_count[leg] != 2'd0 && run_up[leg] == move_up
-                    && run_age[leg][0] <= RUN_WORDS;
-    run_fault = step && run_continues && run_count[leg] == FULL
-                && run_age[leg][DEPTH - 1] <= RUN_WORDS;
-    rail_fault = at_rail && rail_push[leg] == LAST_RAIL;
+    run_continues = leg_count != 2'd0 && leg_up == move_up && leg_recent;
+    run_fault = step && run_continues && leg_count == FULL && leg_window;
+    rail_fault = at_rail && leg_rail_push == LAST_RAIL;
     if (run_continues) begin
-      restore_pu = run_pu[leg][run_count[leg] - 2'd1];
-      restore_pd = run_pd[leg][run_count[leg] - 2'd1];
+      restore_pu = leg_restore_pu;
+      restore_pd = leg_restore_pd;
     end else begin
       restore_pu = shadow_pu;
       restore_pd = shadow_pd;
@@ -122,6 +129,29 @@ module jurtex_zcal (
 
     settled = pu_code == shadow_pu && pd_code == shadow_pd;
   end
+
+  // Take the run history of the leg a word ahead of its use
+  // It is used only when the upper comparison ends, at least 64 words after leg last changed
+  // and a round after the leg's history last changed. The age compares one below the limit,
+  // since the age counts on by one before it is used.
+  always_ff @(posedge wclk or negedge rst_n)
+    if (!rst_n) begin
+      leg_count <= 2'd0;
+      leg_up <= 1'b0;
+      leg_recent <= 1'b0;
+      leg_window <= 1'b0;
+      leg_rail_push <= 2'd0;
+      leg_restore_pu <= RESET_CODE;
+      leg_restore_pd <= RESET_CODE;
+    end else begin
+      leg_count <= run_count[leg];
+      leg_up <= run_up[leg];
+      leg_recent <= run_age[leg][0] < RUN_WORDS;
+      leg_window <= run_age[leg][DEPTH - 1] < RUN_WORDS;
+      leg_rail_push <= rail_push[leg];
+      leg_restore_pu <= run_pu[leg][run_count[leg] == 2'd0 ? 2'd0 : run_count[leg] - 2'd1];
+      leg_restore_pd <= run_pd[leg][run_count[leg] == 2'd0 ? 2'd0 : run_count[leg] - 2'd1];
+    end
 
   // Comparison engine, four decisions of eight words at one point
   always_ff @(posedge wclk or negedge rst_n) begin
@@ -356,7 +386,7 @@ module jurtex_zcal (
             comparing <= 1'b0;
             rep_pu_en <= 1'b0;
             rep_pd_en <= 1'b0;
-            rail_push[leg] <= at_rail ? rail_push[leg] + 2'd1 : 2'd0;
+            rail_push[leg] <= at_rail ? leg_rail_push + 2'd1 : 2'd0;
 
             if (run_fault || rail_fault) begin
               state <= FROZEN;
@@ -378,7 +408,7 @@ module jurtex_zcal (
                   run_pd[leg][entry] <= run_pd[leg][entry - 1];
                 end
                 if (!run_continues) run_count[leg] <= 2'd1;
-                else if (run_count[leg] != FULL) run_count[leg] <= run_count[leg] + 2'd1;
+                else if (leg_count != FULL) run_count[leg] <= leg_count + 2'd1;
               end
               if (leg == PULL_UP) state <= WAIT_PULL_UP;
               else begin

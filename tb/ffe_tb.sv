@@ -7,7 +7,7 @@ module ffe_tb;
   logic wclk = 1'b0;
   logic rst_n = 1'b0;
   logic rate3g = 1'b0;
-  logic [23:0] data = '0;
+  logic [23:0] next_word = '0;
   logic [7:0][9:0] taps = '0;
   logic [1:0] mode = '0;
   logic [23:0][3:0] codes;
@@ -22,7 +22,7 @@ module ffe_tb;
   int value;
   int rate;
 
-  jurtex_ffe dut (.wclk, .rst_n, .rate3g, .data, .taps, .mode, .codes);
+  jurtex_ffe dut (.wclk, .rst_n, .rate3g, .word(next_word), .taps, .mode, .codes);
 
   always #4 wclk = ~wclk;
 
@@ -40,7 +40,7 @@ module ffe_tb;
       // Reset, then load the rate, mode and taps of the case
       @(negedge wclk);
       rst_n = 1'b0;
-      data = '0;
+      next_word = '0;
       fields = $fscanf(stimulus, "%d %d %d", rate, value, words);
       if (fields != 3)
         $fatal(1, "ffe_tb: case %0d has no rate, mode and word count", number);
@@ -62,9 +62,9 @@ module ffe_tb;
         if (word < words) begin
           if ($fscanf(stimulus, "%h", value) != 1)
             $fatal(1, "ffe_tb: case %0d lacks word %0d", number, word);
-          data = 24'(value);
+          next_word = 24'(value);
         end else begin
-          data = '0;
+          next_word = '0;
         end
         @(negedge wclk);
         $fwrite(result, "%0d %h\n", number, codes);

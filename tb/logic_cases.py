@@ -26,6 +26,7 @@ TAP_ADDRESS = 0
 MODE_ADDRESS = 8
 SOURCE_ADDRESS = 9
 CONTROL_ADDRESS = 10
+RATE_ADDRESS = 12
 MODES = {"off": 0, "3tap": 1, "8tap": 2}
 SOURCES = {"tx_data": 0, "prbs7": 1, "prbs31": 2}
 CAL_ENABLE = 1
@@ -37,9 +38,9 @@ LATE_GROUPS = EARLY_GROUPS ^ ((1 << symcheck.SYM_BITS) - 1)
 LATENCIES = range(1, 12)
 FILL_WORDS = 12
 
-# Samples after a register write that may mix old and new settings: the taps' three registers,
-# the five stages of the sums and the launch of sym, less one
-UNCHECKED_AFTER_WRITE = 10
+# Samples after a register write that may mix old and new settings: the register itself, the
+# five registers of the taps and their offset, the five stages of the sums and the launch of sym
+UNCHECKED_AFTER_WRITE = 12
 
 
 def now_ps():
@@ -164,8 +165,10 @@ class Bench:
                 self.fail(f"applied codes {last[:2]} to {sample[:2]} during a comparison at {now_ps()} ps")
             last = sample
 
-    async def reset(self, words=4):
+    async def reset(self, words=4, rate3g=False):
+        """Hold reset for some words, with rate3g set as the host sets it with the phases"""
         self.dut.rst_n.value = 0
+        self.dut.rate3g.value = int(rate3g)
         await ClockCycles(self.dut.wclk, words)
         await FallingEdge(self.dut.wclk)
         self.dut.rst_n.value = 1
@@ -486,15 +489,16 @@ def random_taps(generator):
     return [generator.randint(ffe.TAP_MIN, ffe.TAP_MAX) for _ in range(ffe.TAP_COUNT)]
 
 
-@case
-async def ffe_modes(dut, bench, case):
+async def check_ffe_modes(dut, bench, case, rate3g):
+    """Every mode with writes mid-stream against the reference at one rate"""
     generator = random.Random(11)
-    await bench.reset()
+    width = prbs.bits_per_word(rate3g)
+    await bench.reset(rate3g=rate3g)
     await ClockCycles(dut.wclk, 4)
     stream = Stream(bench)
 
     def words(count):
-        return [generator.getrandbits(16) for _ in range(count)]
+        return [generator.getrandbits(width) for _ in range(count)]
 
     # Reset taps in 8-tap mode, then every mode with writes mid-stream
     await stream.send(words(48))
@@ -517,13 +521,14 @@ async def ffe_modes(dut, bench, case):
 
     # Find the latency on the reset segment alone, then compare everything after the fill
     skip = unchecked(stream) | set(range(FILL_WORDS))
-    results = {latency: symcheck.mismatches(stream.samples, stream.sent, stream.settings, latency, skip)
+    results = {latency: symcheck.mismatches(stream.samples, stream.sent, stream.settings, latency, skip,
+                                            rate3g)
                for latency in LATENCIES}
     fits = [latency for latency, wrong in results.items() if not [index for index in wrong if index < 48]]
     if not case.check(len(fits) == 1, f"latencies that fit the reset segment: {fits}"):
         return
     latency = fits[0]
-    case.figures["ffe_latency_words"] = latency
+    case.figures["ffe_latency_words_3g" if rate3g else "ffe_latency_words"] = latency
     wrong = results[latency]
     checked = len(stream.samples) - len(skip | set(range(latency)))
     cocotb.log.info("  latency %d words, %d of %d sym words differ", latency, len(wrong), checked)
@@ -531,18 +536,27 @@ async def ffe_modes(dut, bench, case):
 
 
 @case
-async def prbs_sources(dut, bench, case):
-    await bench.reset()
-    await ClockCycles(dut.wclk, 4)
+async def ffe_modes(dut, bench, case):
+    await check_ffe_modes(dut, bench, case, rate3g=False)
 
-    # Each generator through FFE off, found in its own sequence and followed for 240 words
+
+@case
+async def ffe_modes_3g(dut, bench, case):
+    await check_ffe_modes(dut, bench, case, rate3g=True)
+
+
+async def check_prbs_sources(dut, bench, case, rate3g):
+    """Each generator through FFE off, found in its own sequence and followed for 240 words"""
+    await bench.reset(rate3g=rate3g)
+    await ClockCycles(dut.wclk, 4)
     for source, polynomial, search_bits in (("prbs7", prbs.PRBS7, 127), ("prbs31", prbs.PRBS31, 60000)):
         stream = Stream(bench)
         stream.write_mode("off")
         stream.write_source(source)
         await stream.send([0] * 256)
         try:
-            received = [bit for sample in stream.samples[16:] for bit in symcheck.ffe_off_bits(sample)]
+            received = [bit for sample in stream.samples[16:]
+                        for bit in symcheck.ffe_off_bits(sample, rate3g)]
             position, errors = symcheck.prbs_errors(received, polynomial, search_bits)
         except ValueError as error:
             case.check(False, f"{source}: {error}")
@@ -550,7 +564,108 @@ async def prbs_sources(dut, bench, case):
         cocotb.log.info("  %s: %d bits compared from position %d, %d differ",
                         source, len(received), position, errors)
         case.check(errors == 0, f"{source}: {errors} of {len(received)} bits differ")
-        case.check(len(received) >= 3800, f"{source}: only {len(received)} bits compared")
+        case.check(len(received) >= 240 * prbs.bits_per_word(rate3g),
+                   f"{source}: only {len(received)} bits compared")
+
+
+@case
+async def prbs_sources(dut, bench, case):
+    await check_prbs_sources(dut, bench, case, rate3g=False)
+
+
+@case
+async def prbs_sources_3g(dut, bench, case):
+    await check_prbs_sources(dut, bench, case, rate3g=True)
+
+
+def unknown_outputs(dut):
+    """Names of the outputs that hold an unknown or floating bit"""
+    names = ["reg_rdata", "sym", "pu_code", "pd_code", "rep_pu_code", "rep_pd_code", "rep_pu_en",
+             "rep_pd_en", "rep_pu_plus", "rep_pu_minus", "rep_pd_plus", "rep_pd_minus", "cmp_clk",
+             "locked", "cal_error"]
+    return [name for name in names if not getattr(dut, name).value.is_resolvable]
+
+
+async def watch_unknowns(dut, case):
+    """Fail the case on any unknown output just after either wclk edge"""
+    while True:
+        await First(RisingEdge(dut.wclk), FallingEdge(dut.wclk))
+        await ReadOnly()
+        unknown = unknown_outputs(dut)
+        if unknown:
+            case.check(False, f"unknown outputs {unknown} at {now_ps()} ps")
+            return
+
+
+async def read_register(dut, address):
+    """reg_rdata one rising edge after reg_addr is set"""
+    await FallingEdge(dut.wclk)
+    dut.reg_addr.value = address
+    await RisingEdge(dut.wclk)
+    await ReadOnly()
+    return int(dut.reg_rdata.value)
+
+
+@case
+async def rate_change(dut, bench, case):
+    # Set the replica's trip points and find the model's codes for them
+    scale = (zq.scale_for_trip(6.3), zq.scale_for_trip(9.2))
+    expected = nearest_codes(zq.Replica(scale=scale))
+    bench.replica.scale = scale
+    generator = random.Random(23)
+    cocotb.start_soon(watch_unknowns(dut, case))
+
+    # Start at 2 Gb/s, then change to 3 Gb/s and back, each time under reset
+    await bench.reset(rate3g=False)
+    for rate3g in (True, False):
+        name = "3 Gb/s" if rate3g else "2 Gb/s"
+        width = prbs.bits_per_word(not rate3g)
+        words = await bench.wait_lock(4000)
+        case.check(words is not None, f"before the change to {name}: no lock")
+
+        # Fill the FFE with data at the old rate, then change the rate under reset
+        stream = Stream(bench)
+        await stream.send([generator.getrandbits(width) for _ in range(16)])
+        await Timer(1, unit="ns")
+        dut.rst_n.value = 0
+        await ClockCycles(dut.wclk, 2)
+        dut.rate3g.value = int(rate3g)
+        await ClockCycles(dut.wclk, 6)
+        await ReadOnly()
+        history = {"current": dut.ffe.current.value, "previous": dut.ffe.previous.value, "sym": dut.sym.value}
+        for register, value in history.items():
+            case.check(value.is_resolvable and int(value) == 0, f"{name}: {register} is {value} under reset")
+        await FallingEdge(dut.wclk)
+        dut.rst_n.value = 1
+        cocotb.log.info("  reset released at %s", name)
+
+        # Lock again at the model's codes and read the rate back
+        words = await bench.wait_lock(4000)
+        if case.check(words is not None, f"{name}: no lock after the change"):
+            cocotb.log.info("  locked at %s in %.2f us, codes %s", name, words * WORD_S * 1e6, bench.codes())
+            case.check(bench.codes() == expected, f"{name}: codes {bench.codes()}, nearest {expected}")
+        case.check(await read_register(dut, RATE_ADDRESS) == int(rate3g),
+                   f"{name}: rate register reads {int(dut.reg_rdata.value)}")
+
+        # Find PRBS7's seed at the start of a word, so the framing starts at group 0
+        # FFE off goes through the taps' registers before PRBS7 is selected, so every word
+        # from the seed on is sent with FFE off.
+        stream = Stream(bench)
+        stream.write_mode("off")
+        await stream.send([0] * 16)
+        stream.write_source("prbs7")
+        await stream.send([0] * 40)
+        try:
+            first = next(index for index, sample in enumerate(stream.samples) if index >= 16 and sample)
+            received = [bit for sample in stream.samples[first:] for bit in symcheck.ffe_off_bits(sample, rate3g)]
+            position, errors = symcheck.prbs_errors(received, prbs.PRBS7, 127)
+        except (StopIteration, ValueError) as error:
+            case.check(False, f"{name}: no PRBS7 framing found: {error!r}")
+            continue
+        cocotb.log.info("  PRBS7 at %s from position %d, %d of %d bits differ", name, position,
+                        errors, len(received))
+        case.check(position == 0 and errors == 0,
+                   f"{name}: PRBS7 from position {position} with {errors} errors")
 
 
 @case

@@ -17,7 +17,7 @@ SOURCES = {"tx_data": 0, "prbs7": 1, "prbs31": 2}
 RATES = {"2g": False, "3g": True}
 
 # Samples from a word on the FFE's data input to its codes in ffe_tb
-FFE_LATENCY = 5
+FFE_LATENCY = 6
 
 # Lines from a tx_data word in sym_tb to its whole sym word, seven rising edges after tx_data
 # is taken
