@@ -136,7 +136,33 @@ def test_sym_vector_counting_word():
     with pytest.raises(ValueError):
         ffe.sym_vector(list(range(15)))
     with pytest.raises(ValueError):
+        ffe.sym_vector(list(range(16)) + [0] * 4)
+    with pytest.raises(ValueError):
         ffe.sym_vector([16] + [0] * 15)
+
+
+def test_sym_vector_24_symbols():
+    # Symbol 21 = 15 is group 5's slot 1 on input d22 of every stream, symbol 16 = 2 on stream 1's d17
+    codes = [0] * 24
+    codes[21] = 15
+    codes[16] = 2
+    sym = ffe.sym_vector(codes)
+    assert len(sym) == 96
+    assert [i for i, bit in enumerate(sym) if bit] == [22, 24 + 17, 24 + 22, 48 + 22, 72 + 22]
+
+
+def test_sym_vector_keeps_the_16_symbol_layout():
+    # The first 16 symbols of a 24-symbol word land on the same inputs as a 16-symbol word
+    codes = [(7 * i + 3) % 16 for i in range(24)]
+    narrow = ffe.sym_vector(codes[:16])
+    wide = ffe.sym_vector(codes)
+    for stream in range(4):
+        assert wide[24 * stream:24 * stream + 16] == narrow[16 * stream:16 * stream + 16]
+
+
+def test_symbols_per_word():
+    assert ffe.symbols_per_word() == 16
+    assert ffe.symbols_per_word(rate3g=True) == 24
 
 
 def test_dac_level():

@@ -63,6 +63,17 @@ def test_words_first_bit_in_bit0():
 def test_words_round_trip():
     bits = prbs.prbs31(160)
     assert prbs.from_words(prbs.to_words(bits)) == bits
+    bits = prbs.prbs31(240)
+    assert prbs.from_words(prbs.to_words(bits, 24), 24) == bits
+
+
+def test_24_bit_words_first_bit_in_bit0():
+    # Seven ones, six zeros, then 1 0 0 0 0 0 1 1 0 0 0 from the recursion
+    generator = prbs.Prbs(prbs.PRBS7)
+    word = generator.word(24)
+    assert word == 0x18207F
+    assert prbs.to_words(prbs.prbs7(48), 24) == [word, prbs.Prbs(prbs.PRBS7).word(48) >> 24]
+    assert prbs.bits_per_word() == 16 and prbs.bits_per_word(rate3g=True) == 24
 
 
 def test_words_reject_bad_input():
@@ -72,5 +83,9 @@ def test_words_reject_bad_input():
         prbs.to_words([1] * 15 + [2])
     with pytest.raises(ValueError):
         prbs.from_words([0x10000])
+    with pytest.raises(ValueError):
+        prbs.from_words([0x1000000], 24)
+    with pytest.raises(ValueError):
+        prbs.to_words([1] * 16, 24)
     with pytest.raises(ValueError):
         prbs.Prbs((7, 7))
