@@ -13,10 +13,16 @@ ROOT = Path(__file__).resolve().parents[1]
 RUN_SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN = "jurtex_logic"
 PLATFORM = "sky130hd"
-CORNERS = ("slow", "fast")
+CORNERS = ("slow", "fast", "cold")
 CHECKS = ("setup", "hold")
+EDGES = ("fall", "rise")
+
+# The locked setup and hold rows judge the worst of slow and fast, and one row the cold view alone
+BOUNDING = ("slow", "fast")
+COLD = "cold"
 
 SLACK_LINE = re.compile(r"^corner (\S+) (\S+) worst_slack (\S+)$")
+CLOCK_OUTPUT_LINE = re.compile(r"^corner (\S+) edge (\S+) earliest (\S+) latest (\S+)$")
 VIOLATIONS_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ROUTE_END = re.compile(r"\[INFO DRT-0198\] Complete detail routing\.")
 DERATE_FLAGS = {"-early", "-late", "-cell_delay", "-net_delay", "-cell_check", "-data", "-clock",
@@ -40,6 +46,19 @@ def worst(values):
     return min(values)
 
 
+def number(value, line):
+    """Finite time in ns from a report line"""
+    try:
+        time = float(value)
+    except ValueError:
+        raise FlowBenchError(f"unparsed time: {line!r}") from None
+
+    # An unconstrained path reports an infinite time
+    if not math.isfinite(time) or abs(time) > 1e6:
+        raise FlowBenchError(f"no constrained path behind {line!r}")
+    return time
+
+
 def parse_slacks(text):
     """Worst slack of each corner and check from the routed timing report"""
     slacks = {}
@@ -50,16 +69,11 @@ def parse_slacks(text):
         if not match:
             raise FlowBenchError(f"unparsed slack line: {line!r}")
         corner, check, value = match.groups()
-        try:
-            slack = float(value)
-        except ValueError:
-            raise FlowBenchError(f"unparsed slack value: {line!r}") from None
-        # An unconstrained corner reports an infinite slack
-        if not math.isfinite(slack) or abs(slack) > 1e6:
-            raise FlowBenchError(f"no constrained path behind {line!r}")
+        if corner not in CORNERS or check not in CHECKS:
+            raise FlowBenchError(f"unknown corner or check: {line!r}")
         if (corner, check) in slacks:
             raise FlowBenchError(f"slack of {corner} {check} given twice")
-        slacks[(corner, check)] = slack
+        slacks[(corner, check)] = number(value, line)
     for corner in CORNERS:
         for check in CHECKS:
             if (corner, check) not in slacks:
@@ -68,8 +82,37 @@ def parse_slacks(text):
 
 
 def worst_slacks(slacks):
-    """Worst setup and hold slack over the corners"""
-    return {check: worst(slacks[(corner, check)] for corner in CORNERS) for check in CHECKS}
+    """Worst setup and hold slack over the bounding corners, and the cold setup slack"""
+    figures = {check: worst(slacks[(corner, check)] for corner in BOUNDING) for check in CHECKS}
+    figures["cold_setup"] = slacks[(COLD, "setup")]
+    return figures
+
+
+def parse_clock_outputs(text):
+    """Earliest and latest clock-to-output of sym for each corner and launch edge"""
+    times = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = CLOCK_OUTPUT_LINE.match(line.strip())
+        if not match:
+            raise FlowBenchError(f"unparsed clock-to-output line: {line!r}")
+        corner, edge, earliest, latest = match.groups()
+        if corner not in CORNERS or edge not in EDGES:
+            raise FlowBenchError(f"unknown corner or edge: {line!r}")
+        if (corner, edge) in times:
+            raise FlowBenchError(f"clock-to-output of {corner} {edge} given twice")
+        earliest, latest = number(earliest, line), number(latest, line)
+
+        # A clock-to-output holds the clock tree and a register, so it is never zero
+        if not 0 < earliest <= latest:
+            raise FlowBenchError(f"clock-to-output out of order or not positive: {line!r}")
+        times[(corner, edge)] = (earliest, latest)
+    for corner in CORNERS:
+        for edge in EDGES:
+            if (corner, edge) not in times:
+                raise FlowBenchError(f"no clock-to-output of sym at corner {corner} edge {edge}")
+    return times
 
 
 def parse_derate(sdc):
@@ -155,6 +198,10 @@ def run(work):
     for (corner, check), slack in sorted(slacks.items()):
         report(f"flow: {check} slack at {corner} {slack:.4f} ns")
     figures = worst_slacks(slacks)
+    times = parse_clock_outputs(read(reports / "jurtex_sym_clock_output.rpt"))
+    for (corner, edge), (earliest, latest) in sorted(times.items()):
+        report(f"flow: sym clock-to-output at {corner} from the {edge} edge "
+               f"{earliest:.4f} to {latest:.4f} ns")
     derate = parse_derate(read(reports / "jurtex_applied.sdc"))
     violations = parse_route_violations(read(logs / "5_2_route.log"))
     return figures, derate, violations
@@ -175,6 +222,7 @@ def main():
         return 1
     report(f"setup_slack_ns = {figures['setup']:.4f}")
     report(f"hold_slack_ns = {figures['hold']:.4f}")
+    report(f"cold_setup_slack_ns = {figures['cold_setup']:.4f}")
     report(f"derate_pct = {derate:.2f}")
     report(f"route_violations = {violations}")
     return 0

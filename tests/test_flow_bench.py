@@ -26,12 +26,13 @@ def test_slacks_known_answer():
     slacks = flow_bench.parse_slacks(case("slack.rpt"))
     assert slacks[("slow", "setup")] == 0.1234
     assert slacks[("fast", "hold")] == 0.08
-    assert flow_bench.worst_slacks(slacks) == {"setup": 0.1234, "hold": 0.08}
+    assert slacks[("cold", "setup")] == -0.0612
+    assert flow_bench.worst_slacks(slacks) == {"setup": 0.1234, "hold": 0.08, "cold_setup": -0.0612}
 
 
 def test_negative_slack_stays_negative():
     figures = flow_bench.worst_slacks(flow_bench.parse_slacks(case("slack_negative.rpt")))
-    assert figures == {"setup": -0.3, "hold": -0.05}
+    assert figures == {"setup": -0.3, "hold": -0.05, "cold_setup": -0.9}
 
 
 def test_worst_slack_in_both_orders():
@@ -39,13 +40,27 @@ def test_worst_slack_in_both_orders():
     swapped = text.replace("slow", "other").replace("fast", "slow").replace("other", "fast")
     for report in (text, swapped, "\n".join(reversed(text.splitlines()))):
         figures = flow_bench.worst_slacks(flow_bench.parse_slacks(report))
-        assert figures == {"setup": 0.1234, "hold": 0.08}
+        assert figures == {"setup": 0.1234, "hold": 0.08, "cold_setup": -0.0612}
     assert flow_bench.worst([0.5, -0.2]) == -0.2
     assert flow_bench.worst([-0.2, 0.5]) == -0.2
 
 
+def test_cold_slack_stays_out_of_the_bounding_rows():
+    # Cold is the worst setup here, and the cold hold the worst hold
+    text = case("slack.rpt").replace("cold hold worst_slack 0.3100", "cold hold worst_slack 0.0100")
+    figures = flow_bench.worst_slacks(flow_bench.parse_slacks(text))
+    assert figures == {"setup": 0.1234, "hold": 0.08, "cold_setup": -0.0612}
+
+
+def test_cold_setup_is_not_the_cold_hold():
+    text = case("slack.rpt").replace("cold setup", "other").replace("cold hold", "cold setup")
+    text = text.replace("other", "cold hold")
+    assert flow_bench.worst_slacks(flow_bench.parse_slacks(text))["cold_setup"] == 0.31
+
+
 @pytest.mark.parametrize("name", ["slack_garbled.rpt", "slack_missing.rpt",
-                                  "slack_unconstrained.rpt"])
+                                  "slack_unconstrained.rpt", "slack_cold_missing.rpt",
+                                  "slack_cold_garbled.rpt", "slack_cold_setup_missing.rpt"])
 def test_bad_slack_report_fails(name):
     with pytest.raises(flow_bench.FlowBenchError):
         flow_bench.parse_slacks(case(name))
@@ -55,6 +70,39 @@ def test_repeated_slack_fails():
     text = case("slack.rpt")
     with pytest.raises(flow_bench.FlowBenchError):
         flow_bench.parse_slacks(text + text)
+
+
+def test_unknown_corner_fails():
+    text = case("slack.rpt") + "corner typical setup worst_slack 1.0000\n"
+    with pytest.raises(flow_bench.FlowBenchError):
+        flow_bench.parse_slacks(text)
+
+
+# Clock-to-output of sym
+def test_clock_output_known_answer():
+    times = flow_bench.parse_clock_outputs(case("clock_output.rpt"))
+    assert times[("cold", "fall")] == (1.43, 1.98)
+    assert times[("fast", "rise")] == (0.41, 0.55)
+    assert len(times) == 6
+
+
+def test_clock_output_in_any_order():
+    text = case("clock_output.rpt")
+    reversed_text = "\n".join(reversed(text.splitlines()))
+    assert flow_bench.parse_clock_outputs(reversed_text) == flow_bench.parse_clock_outputs(text)
+
+
+@pytest.mark.parametrize("name", ["clock_output_missing.rpt", "clock_output_garbled.rpt",
+                                  "clock_output_swapped.rpt", "clock_output_negative.rpt"])
+def test_bad_clock_output_fails(name):
+    with pytest.raises(flow_bench.FlowBenchError):
+        flow_bench.parse_clock_outputs(case(name))
+
+
+def test_repeated_clock_output_fails():
+    text = case("clock_output.rpt")
+    with pytest.raises(flow_bench.FlowBenchError):
+        flow_bench.parse_clock_outputs(text + text)
 
 
 # Derates written back by the timer
