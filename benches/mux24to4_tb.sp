@@ -97,16 +97,17 @@ rck270_2g ck270_source_2g ck270_in_2g 50
 xclkbuf_2g ck0_in_2g ck90_in_2g ck180_in_2g ck270_in_2g
 + ckp0_2g ckp90_2g ckp180_2g ckp270_2g ckr0_2g ckr90_2g ckr180_2g ckr270_2g vdd 0 clkbuf
 
-* word clock and select windows; reset released at 3 ns opens word 0's sel0 window at 10 ns
-vreset reset_source 0 pwl(0 0 3n 0 3.1n {vdd})
-xreset reset_source 0 0 vdd_bench vdd_bench rst_n sky130_fd_sc_hd__buf_2
-xwclkgen_2g ckr0_2g rst_n wclk_2g sel0_2g sel1_2g sel2_2g sel3_2g vdd 0 wclkgen
-xsel4_2g 0 0 0 vdd_bench vdd_bench sel4_2g sky130_fd_sc_hd__buf_8
-xsel5_2g 0 0 0 vdd_bench vdd_bench sel5_2g sky130_fd_sc_hd__buf_8
+* word clock and select windows, rate3g from a logic buffer. The generator starts in
+* state 011 with its rate settled and every window shut, so that sel0 opens on the first
+* ck0 edge and on every eighth nanosecond after it, as the data below expect.
+xwclkgen_2g ckr0_2g zero wclk_2g sel0_2g sel1_2g sel2_2g sel3_2g sel4_2g sel5_2g vdd 0 wclkgen
+.ic v(xwclkgen_2g.xflopa.slave)={vdd} v(xwclkgen_2g.xflopb.slave)=0 v(xwclkgen_2g.xflopc.slave)=0
+.ic v(xwclkgen_2g.xsync1.slave)={vdd} v(xwclkgen_2g.xsync2.slave)={vdd} v(xwclkgen_2g.xsel0.slave)=0 v(xwclkgen_2g.xsel1.slave)=0 v(xwclkgen_2g.xsel2.slave)=0 v(xwclkgen_2g.xsel3.slave)=0 v(xwclkgen_2g.xsel4.slave)=0 v(xwclkgen_2g.xsel5.slave)=0
 cwclk_logic_2g wclk_2g 0 40f
 
-* logic outputs, launched 350 ps after their wclk edge: groups 0 and 1 on the
-* falling edge 4 ns before their word's sel0 window, the rest on the rising edge as it opens
+* logic outputs: groups 0 and 1 on wclk's falling edge 4 ns before their word's sel0 window, the
+* rest on its rising edge as the window opens. Each leaves its source 350 ps after the
+* bench's ck0 edge, before wclk itself switches, so rank 1's hold is checked pessimistically.
 vd0_2g d0_source_2g 0 pwl(0 {1*vdd} 14300p {1*vdd} 14400p {0*vdd} 22300p {0*vdd} 22400p {1*vdd} 30300p {1*vdd} 30400p {0*vdd})
 xd0_2g d0_source_2g 0 0 vdd_bench vdd_bench d0_2g sky130_fd_sc_hd__buf_2
 vd1_2g d1_source_2g 0 pwl(0 {0*vdd} 14300p {0*vdd} 14400p {1*vdd})
@@ -206,26 +207,17 @@ rck270_3g ck270_source_3g ck270_in_3g 50
 xclkbuf_3g ck0_in_3g ck90_in_3g ck180_in_3g ck270_in_3g
 + ckp0_3g ckp90_3g ckp180_3g ckp270_3g ckr0_3g ckr90_3g ckr180_3g ckr270_3g vdd 0 clkbuf
 
-* word clock and select windows from logic buffers, each window opening and closing
-* 300 ps after its ck0 edge as the six-window word clock generator does
-vsel0_3g sel0_source_3g 0 pwl(0 {0*vdd} 2150p {0*vdd} 2250p {1*vdd} 3483p {1*vdd} 3583p {0*vdd} 10150p {0*vdd} 10250p {1*vdd} 11483p {1*vdd} 11583p {0*vdd} 18150p {0*vdd} 18250p {1*vdd} 19483p {1*vdd} 19583p {0*vdd} 26150p {0*vdd} 26250p {1*vdd} 27483p {1*vdd} 27583p {0*vdd} 34150p {0*vdd} 34250p {1*vdd} 35483p {1*vdd} 35583p {0*vdd})
-xsel0_3g sel0_source_3g 0 0 vdd_bench vdd_bench sel0_3g sky130_fd_sc_hd__buf_8
-vsel1_3g sel1_source_3g 0 pwl(0 {0*vdd} 3483p {0*vdd} 3583p {1*vdd} 4817p {1*vdd} 4917p {0*vdd} 11483p {0*vdd} 11583p {1*vdd} 12817p {1*vdd} 12917p {0*vdd} 19483p {0*vdd} 19583p {1*vdd} 20817p {1*vdd} 20917p {0*vdd} 27483p {0*vdd} 27583p {1*vdd} 28817p {1*vdd} 28917p {0*vdd} 35483p {0*vdd} 35583p {1*vdd} 36817p {1*vdd} 36917p {0*vdd})
-xsel1_3g sel1_source_3g 0 0 vdd_bench vdd_bench sel1_3g sky130_fd_sc_hd__buf_8
-vsel2_3g sel2_source_3g 0 pwl(0 {0*vdd} 4817p {0*vdd} 4917p {1*vdd} 6150p {1*vdd} 6250p {0*vdd} 12817p {0*vdd} 12917p {1*vdd} 14150p {1*vdd} 14250p {0*vdd} 20817p {0*vdd} 20917p {1*vdd} 22150p {1*vdd} 22250p {0*vdd} 28817p {0*vdd} 28917p {1*vdd} 30150p {1*vdd} 30250p {0*vdd} 36817p {0*vdd} 36917p {1*vdd} 38150p {1*vdd} 38250p {0*vdd})
-xsel2_3g sel2_source_3g 0 0 vdd_bench vdd_bench sel2_3g sky130_fd_sc_hd__buf_8
-vsel3_3g sel3_source_3g 0 pwl(0 {0*vdd} 6150p {0*vdd} 6250p {1*vdd} 7483p {1*vdd} 7583p {0*vdd} 14150p {0*vdd} 14250p {1*vdd} 15483p {1*vdd} 15583p {0*vdd} 22150p {0*vdd} 22250p {1*vdd} 23483p {1*vdd} 23583p {0*vdd} 30150p {0*vdd} 30250p {1*vdd} 31483p {1*vdd} 31583p {0*vdd} 38150p {0*vdd} 38250p {1*vdd} 39483p {1*vdd} 39583p {0*vdd})
-xsel3_3g sel3_source_3g 0 0 vdd_bench vdd_bench sel3_3g sky130_fd_sc_hd__buf_8
-vsel4_3g sel4_source_3g 0 pwl(0 {0*vdd} 7483p {0*vdd} 7583p {1*vdd} 8817p {1*vdd} 8917p {0*vdd} 15483p {0*vdd} 15583p {1*vdd} 16817p {1*vdd} 16917p {0*vdd} 23483p {0*vdd} 23583p {1*vdd} 24817p {1*vdd} 24917p {0*vdd} 31483p {0*vdd} 31583p {1*vdd} 32817p {1*vdd} 32917p {0*vdd} 39483p {0*vdd} 39583p {1*vdd} 40817p {1*vdd} 40917p {0*vdd})
-xsel4_3g sel4_source_3g 0 0 vdd_bench vdd_bench sel4_3g sky130_fd_sc_hd__buf_8
-vsel5_3g sel5_source_3g 0 pwl(0 {0*vdd} 817p {0*vdd} 917p {1*vdd} 2150p {1*vdd} 2250p {0*vdd} 8817p {0*vdd} 8917p {1*vdd} 10150p {1*vdd} 10250p {0*vdd} 16817p {0*vdd} 16917p {1*vdd} 18150p {1*vdd} 18250p {0*vdd} 24817p {0*vdd} 24917p {1*vdd} 26150p {1*vdd} 26250p {0*vdd} 32817p {0*vdd} 32917p {1*vdd} 34150p {1*vdd} 34250p {0*vdd} 40817p {0*vdd} 40917p {1*vdd} 42150p {1*vdd} 42250p {0*vdd})
-xsel5_3g sel5_source_3g 0 0 vdd_bench vdd_bench sel5_3g sky130_fd_sc_hd__buf_8
-vwclk_3g wclk_source_3g 0 pwl(0 {0*vdd} 2150p {0*vdd} 2250p {1*vdd} 6150p {1*vdd} 6250p {0*vdd} 10150p {0*vdd} 10250p {1*vdd} 14150p {1*vdd} 14250p {0*vdd} 18150p {0*vdd} 18250p {1*vdd} 22150p {1*vdd} 22250p {0*vdd} 26150p {0*vdd} 26250p {1*vdd} 30150p {1*vdd} 30250p {0*vdd} 34150p {0*vdd} 34250p {1*vdd} 38150p {1*vdd} 38250p {0*vdd})
-xwclk_3g wclk_source_3g 0 0 vdd_bench vdd_bench wclk_3g sky130_fd_sc_hd__buf_4
+* word clock and select windows, rate3g from a logic buffer. The generator starts in
+* state 011 with its rate settled and every window shut, so that sel0 opens on the first
+* ck0 edge and on every eighth nanosecond after it, as the data below expect.
+xwclkgen_3g ckr0_3g one wclk_3g sel0_3g sel1_3g sel2_3g sel3_3g sel4_3g sel5_3g vdd 0 wclkgen
+.ic v(xwclkgen_3g.xflopa.slave)={vdd} v(xwclkgen_3g.xflopb.slave)=0 v(xwclkgen_3g.xflopc.slave)=0
+.ic v(xwclkgen_3g.xsync1.slave)=0 v(xwclkgen_3g.xsync2.slave)=0 v(xwclkgen_3g.xsel0.slave)=0 v(xwclkgen_3g.xsel1.slave)=0 v(xwclkgen_3g.xsel2.slave)=0 v(xwclkgen_3g.xsel3.slave)=0 v(xwclkgen_3g.xsel4.slave)=0 v(xwclkgen_3g.xsel5.slave)=0
 cwclk_logic_3g wclk_3g 0 40f
 
-* logic outputs, launched 350 ps after their wclk edge: groups 0 and 1 on the
-* falling edge 4 ns before their word's sel0 window, the rest on the rising edge as it opens
+* logic outputs: groups 0 and 1 on wclk's falling edge 4 ns before their word's sel0 window, the
+* rest on its rising edge as the window opens. Each leaves its source 350 ps after the
+* bench's ck0 edge, before wclk itself switches, so rank 1's hold is checked pessimistically.
 vd0_3g d0_source_3g 0 pwl(0 {0*vdd})
 xd0_3g d0_source_3g 0 0 vdd_bench vdd_bench d0_3g sky130_fd_sc_hd__buf_2
 vd1_3g d1_source_3g 0 pwl(0 {1*vdd} 14300p {1*vdd} 14400p {0*vdd})
@@ -317,26 +309,32 @@ cwire_wclk_3g wclk_3g 0 26f
 .save v(sel0_2g) v(ckr0_2g) v(ckr90_2g) v(ckr180_2g) v(ckr270_2g) v(xs0_2g.xmux.r0)
 .save v(xs0_2g.xmux.m0) v(xs0_2g.q0) v(xs0_2g.qb0) v(xs0_2g.xmux.r1) v(xs0_2g.xmux.m1) v(xs0_2g.q1)
 .save v(xs0_2g.qb1) v(xs0_2g.xmux.r2) v(xs0_2g.xmux.m2) v(xs0_2g.q2) v(xs0_2g.qb2) v(xs0_2g.xmux.r3)
-.save v(xs0_2g.xmux.m3) v(xs0_2g.q3) v(xs0_2g.qb3) v(xs1_2g.xmux.r0) v(xs1_2g.xmux.m0) v(xs1_2g.q0)
-.save v(xs1_2g.qb0) v(xs1_2g.xmux.r1) v(xs1_2g.xmux.m1) v(xs1_2g.q1) v(xs1_2g.qb1) v(xs1_2g.xmux.r2)
-.save v(xs1_2g.xmux.m2) v(xs1_2g.q2) v(xs1_2g.qb2) v(xs1_2g.xmux.r3) v(xs1_2g.xmux.m3) v(xs1_2g.q3)
-.save v(xs1_2g.qb3) v(xs2_2g.xmux.r0) v(xs2_2g.xmux.m0) v(xs2_2g.q0) v(xs2_2g.qb0) v(xs2_2g.xmux.r1)
-.save v(xs2_2g.xmux.m1) v(xs2_2g.q1) v(xs2_2g.qb1) v(xs2_2g.xmux.r2) v(xs2_2g.xmux.m2) v(xs2_2g.q2)
-.save v(xs2_2g.qb2) v(xs2_2g.xmux.r3) v(xs2_2g.xmux.m3) v(xs2_2g.q3) v(xs2_2g.qb3) v(xs3_2g.xmux.r0)
+.save v(xs0_2g.xmux.m3) v(xs0_2g.q3) v(xs0_2g.qb3) v(xs0_2g.xmux.ck0_buffered) v(xs0_2g.xmux.ck90_buffered) v(xs0_2g.xmux.ck180_buffered)
+.save v(xs0_2g.xmux.ck270_buffered) v(xs1_2g.xmux.r0) v(xs1_2g.xmux.m0) v(xs1_2g.q0) v(xs1_2g.qb0) v(xs1_2g.xmux.r1)
+.save v(xs1_2g.xmux.m1) v(xs1_2g.q1) v(xs1_2g.qb1) v(xs1_2g.xmux.r2) v(xs1_2g.xmux.m2) v(xs1_2g.q2)
+.save v(xs1_2g.qb2) v(xs1_2g.xmux.r3) v(xs1_2g.xmux.m3) v(xs1_2g.q3) v(xs1_2g.qb3) v(xs1_2g.xmux.ck0_buffered)
+.save v(xs1_2g.xmux.ck90_buffered) v(xs1_2g.xmux.ck180_buffered) v(xs1_2g.xmux.ck270_buffered) v(xs2_2g.xmux.r0) v(xs2_2g.xmux.m0) v(xs2_2g.q0)
+.save v(xs2_2g.qb0) v(xs2_2g.xmux.r1) v(xs2_2g.xmux.m1) v(xs2_2g.q1) v(xs2_2g.qb1) v(xs2_2g.xmux.r2)
+.save v(xs2_2g.xmux.m2) v(xs2_2g.q2) v(xs2_2g.qb2) v(xs2_2g.xmux.r3) v(xs2_2g.xmux.m3) v(xs2_2g.q3)
+.save v(xs2_2g.qb3) v(xs2_2g.xmux.ck0_buffered) v(xs2_2g.xmux.ck90_buffered) v(xs2_2g.xmux.ck180_buffered) v(xs2_2g.xmux.ck270_buffered) v(xs3_2g.xmux.r0)
 .save v(xs3_2g.xmux.m0) v(xs3_2g.q0) v(xs3_2g.qb0) v(xs3_2g.xmux.r1) v(xs3_2g.xmux.m1) v(xs3_2g.q1)
 .save v(xs3_2g.qb1) v(xs3_2g.xmux.r2) v(xs3_2g.xmux.m2) v(xs3_2g.q2) v(xs3_2g.qb2) v(xs3_2g.xmux.r3)
-.save v(xs3_2g.xmux.m3) v(xs3_2g.q3) v(xs3_2g.qb3) v(sel0_3g) v(ckr0_3g) v(ckr90_3g)
-.save v(ckr180_3g) v(ckr270_3g) v(xs0_3g.xmux.r0) v(xs0_3g.xmux.m0) v(xs0_3g.q0) v(xs0_3g.qb0)
-.save v(xs0_3g.xmux.r1) v(xs0_3g.xmux.m1) v(xs0_3g.q1) v(xs0_3g.qb1) v(xs0_3g.xmux.r2) v(xs0_3g.xmux.m2)
-.save v(xs0_3g.q2) v(xs0_3g.qb2) v(xs0_3g.xmux.r3) v(xs0_3g.xmux.m3) v(xs0_3g.q3) v(xs0_3g.qb3)
-.save v(xs1_3g.xmux.r0) v(xs1_3g.xmux.m0) v(xs1_3g.q0) v(xs1_3g.qb0) v(xs1_3g.xmux.r1) v(xs1_3g.xmux.m1)
-.save v(xs1_3g.q1) v(xs1_3g.qb1) v(xs1_3g.xmux.r2) v(xs1_3g.xmux.m2) v(xs1_3g.q2) v(xs1_3g.qb2)
-.save v(xs1_3g.xmux.r3) v(xs1_3g.xmux.m3) v(xs1_3g.q3) v(xs1_3g.qb3) v(xs2_3g.xmux.r0) v(xs2_3g.xmux.m0)
+.save v(xs3_2g.xmux.m3) v(xs3_2g.q3) v(xs3_2g.qb3) v(xs3_2g.xmux.ck0_buffered) v(xs3_2g.xmux.ck90_buffered) v(xs3_2g.xmux.ck180_buffered)
+.save v(xs3_2g.xmux.ck270_buffered) v(sel0_3g) v(ckr0_3g) v(ckr90_3g) v(ckr180_3g) v(ckr270_3g)
+.save v(xs0_3g.xmux.r0) v(xs0_3g.xmux.m0) v(xs0_3g.q0) v(xs0_3g.qb0) v(xs0_3g.xmux.r1) v(xs0_3g.xmux.m1)
+.save v(xs0_3g.q1) v(xs0_3g.qb1) v(xs0_3g.xmux.r2) v(xs0_3g.xmux.m2) v(xs0_3g.q2) v(xs0_3g.qb2)
+.save v(xs0_3g.xmux.r3) v(xs0_3g.xmux.m3) v(xs0_3g.q3) v(xs0_3g.qb3) v(xs0_3g.xmux.ck0_buffered) v(xs0_3g.xmux.ck90_buffered)
+.save v(xs0_3g.xmux.ck180_buffered) v(xs0_3g.xmux.ck270_buffered) v(xs1_3g.xmux.r0) v(xs1_3g.xmux.m0) v(xs1_3g.q0) v(xs1_3g.qb0)
+.save v(xs1_3g.xmux.r1) v(xs1_3g.xmux.m1) v(xs1_3g.q1) v(xs1_3g.qb1) v(xs1_3g.xmux.r2) v(xs1_3g.xmux.m2)
+.save v(xs1_3g.q2) v(xs1_3g.qb2) v(xs1_3g.xmux.r3) v(xs1_3g.xmux.m3) v(xs1_3g.q3) v(xs1_3g.qb3)
+.save v(xs1_3g.xmux.ck0_buffered) v(xs1_3g.xmux.ck90_buffered) v(xs1_3g.xmux.ck180_buffered) v(xs1_3g.xmux.ck270_buffered) v(xs2_3g.xmux.r0) v(xs2_3g.xmux.m0)
 .save v(xs2_3g.q0) v(xs2_3g.qb0) v(xs2_3g.xmux.r1) v(xs2_3g.xmux.m1) v(xs2_3g.q1) v(xs2_3g.qb1)
 .save v(xs2_3g.xmux.r2) v(xs2_3g.xmux.m2) v(xs2_3g.q2) v(xs2_3g.qb2) v(xs2_3g.xmux.r3) v(xs2_3g.xmux.m3)
-.save v(xs2_3g.q3) v(xs2_3g.qb3) v(xs3_3g.xmux.r0) v(xs3_3g.xmux.m0) v(xs3_3g.q0) v(xs3_3g.qb0)
-.save v(xs3_3g.xmux.r1) v(xs3_3g.xmux.m1) v(xs3_3g.q1) v(xs3_3g.qb1) v(xs3_3g.xmux.r2) v(xs3_3g.xmux.m2)
-.save v(xs3_3g.q2) v(xs3_3g.qb2) v(xs3_3g.xmux.r3) v(xs3_3g.xmux.m3) v(xs3_3g.q3) v(xs3_3g.qb3)
+.save v(xs2_3g.q3) v(xs2_3g.qb3) v(xs2_3g.xmux.ck0_buffered) v(xs2_3g.xmux.ck90_buffered) v(xs2_3g.xmux.ck180_buffered) v(xs2_3g.xmux.ck270_buffered)
+.save v(xs3_3g.xmux.r0) v(xs3_3g.xmux.m0) v(xs3_3g.q0) v(xs3_3g.qb0) v(xs3_3g.xmux.r1) v(xs3_3g.xmux.m1)
+.save v(xs3_3g.q1) v(xs3_3g.qb1) v(xs3_3g.xmux.r2) v(xs3_3g.xmux.m2) v(xs3_3g.q2) v(xs3_3g.qb2)
+.save v(xs3_3g.xmux.r3) v(xs3_3g.xmux.m3) v(xs3_3g.q3) v(xs3_3g.qb3) v(xs3_3g.xmux.ck0_buffered) v(xs3_3g.xmux.ck90_buffered)
+.save v(xs3_3g.xmux.ck180_buffered) v(xs3_3g.xmux.ck270_buffered)
 
 .control
 set num_threads=1
@@ -406,7 +404,7 @@ foreach rate 2g 3g
       while g < groups
         let start = opens[w] + (g - 0.25) * period
         let edge = -1
-        meas tran edge when v(ckr180_{$rate})=$&half rise=1 td=$&start
+        meas tran edge when v({$stream}_{$rate}.xmux.ck180_buffered)=$&half rise=1 td=$&start
         if edge < 0
           let failures = failures + 1
           echo "missing ck180 edge for word $&w group $&g in $stream at $rate"
@@ -427,7 +425,7 @@ foreach rate 2g 3g
             end
           end
 
-          * time rank 1's input against ck180; a bit that differs from the last group's must move
+          * time rank 1's input against ck180 at its flops; a bit that differs from the last group's must move
           let from = edge - 0.9 * period
           let last_change = -1
           meas tran last_change when v({$stream}_{$rate}.xmux.r$&j)=$&half cross=last from=$&from to=$&edge
@@ -455,26 +453,32 @@ foreach rate 2g 3g
             let rank1_hold_count = rank1_hold_count + 1
           end
 
-          * find rank 2's edge
+          * find rank 2's edge at its flops and at the block's clock pin, less than half a slot before it
           let offset = offsets[j]
           let start = edge + (offset - 0.5) * slot
           let capture = -1
+          let capture_pin = -1
           if j eq 0
-            meas tran capture when v(ckr180_{$rate})=$&half rise=1 td=$&start
+            meas tran capture when v({$stream}_{$rate}.xmux.ck180_buffered)=$&half rise=1 td=$&start
+            meas tran capture_pin when v(ckr180_{$rate})=$&half rise=1 td=$&start
           end
           if j eq 1
-            meas tran capture when v(ckr270_{$rate})=$&half rise=1 td=$&start
+            meas tran capture when v({$stream}_{$rate}.xmux.ck270_buffered)=$&half rise=1 td=$&start
+            meas tran capture_pin when v(ckr270_{$rate})=$&half rise=1 td=$&start
           end
           if j eq 2
-            meas tran capture when v(ckr0_{$rate})=$&half rise=1 td=$&start
+            meas tran capture when v({$stream}_{$rate}.xmux.ck0_buffered)=$&half rise=1 td=$&start
+            meas tran capture_pin when v(ckr0_{$rate})=$&half rise=1 td=$&start
           end
           if j eq 3
-            meas tran capture when v(ckr90_{$rate})=$&half rise=1 td=$&start
+            meas tran capture when v({$stream}_{$rate}.xmux.ck90_buffered)=$&half rise=1 td=$&start
+            meas tran capture_pin when v(ckr90_{$rate})=$&half rise=1 td=$&start
           end
-          if capture < 0
+          if capture < 0 or capture_pin < 0 or capture_pin > capture
             let failures = failures + 1
             echo "missing rank 2 edge of bit $&j for word $&w group $&g in $stream at $rate"
             let capture = edge + offset * slot
+            let capture_pin = capture
           end
 
           * time rank 2's input, which moves only after rank 1's edge
@@ -505,20 +509,20 @@ foreach rate 2g 3g
             let rank2_hold_count = rank2_hold_count + 1
           end
 
-          * time clock to q
-          let q_end = capture + 2 * slot
+          * time clock to q from the block's clock pin
+          let q_end = capture_pin + 2 * slot
           let q_change = -1
-          meas tran q_change when v({$stream}_{$rate}.q$&j)=$&half cross=1 from=$&capture to=$&q_end
+          meas tran q_change when v({$stream}_{$rate}.q$&j)=$&half cross=1 from=$&capture_pin to=$&q_end
           if q_change > 0
-            let delay = q_change - capture
+            let delay = q_change - capture_pin
             if q_count eq 0 or delay > clock_to_q
               let clock_to_q = delay
             end
             let q_count = q_count + 1
           end
 
-          * check q and qb as the bit's mux4 slot opens, two slots after the capture
-          let check = capture + 2 * slot
+          * check q and qb as the bit's mux4 slot opens, two slots after the clock pin's edge
+          let check = capture_pin + 2 * slot
           let expected = pins[index]
           let vq = -1
           let vqb = -1

@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -19,6 +20,9 @@ WORDS = 4
 # ck0 crosses mid-supply at 2.1 ns and every period after it, and sel0 opens 200 ps later
 CK0 = 2.1e-9
 SEL_DELAY = 0.2e-9
+
+# the block's own clock buffers delay each phase this long on its way to the flops
+BUFFER = 100e-12
 
 # rank 2 samples bit j this many slots after rank 1's ck180 edge, on these phases
 OFFSETS = [4, 1, 2, 3]
@@ -64,16 +68,16 @@ def clock_edges(rate, phase):
     return [CK0 + phase / 360 * period + k * period for k in range(int(40e-9 / period))]
 
 
-def pulse(rate, phase):
+def pulse(rate, phase, delay=0.0):
     period = PERIODS[rate]
-    start = CK0 + phase / 360 * period - EDGE / 2
+    start = CK0 + phase / 360 * period + delay - EDGE / 2
     return f"pulse(0 {VDD} {start:.5e} {EDGE} {EDGE} {period / 2 - EDGE:.5e} {period:.5e})"
 
 
 def windows(rate):
-    """(word, group, rank 1 edge) of every select window from word 0 on"""
+    """(word, group, rank 1 edge at the flops) of every select window from word 0 on"""
     period = PERIODS[rate]
-    return [(word, group, CK0 + 8e-9 * (word + 1) + (group + 0.5) * period)
+    return [(word, group, CK0 + 8e-9 * (word + 1) + (group + 0.5) * period + BUFFER)
             for word in range(WORDS) for group in range(GROUPS[rate])]
 
 
@@ -91,14 +95,16 @@ def stream_sources(rate, stream, timing, pins):
             if ("r_stuck",) + key not in timing.faults:
                 r_steps.append((edge - setup, value))
             m_steps.append((edge + timing.rank1_clock_to_q + timing.late.get(("m",) + key, 0.0), value))
-            capture = edge + OFFSETS[bit] * slot
+            capture_pin = edge + OFFSETS[bit] * slot - BUFFER
             q_value = 1 - value if ("q_wrong",) + key in timing.faults else value
-            q_steps.append((capture + timing.rank2_clock_to_q, q_value))
+            q_steps.append((capture_pin + timing.rank2_clock_to_q, q_value))
         first = pins[bit]
         mux.append(f"vr{bit} r{bit} 0 {pwl(r_steps, first)}")
         mux.append(f"vm{bit} m{bit} 0 {pwl(m_steps, first)}")
         outer.append(f"vq{bit} q{bit} 0 {pwl(q_steps, first)}")
         outer.append(f"vqb{bit} qb{bit} 0 {pwl([(t, 1 - v) for t, v in q_steps], 1 - first)}")
+    for phase in PHASES:
+        mux.append(f"vck{phase} ck{phase}_buffered 0 {pulse(rate, phase, BUFFER)}")
     name = f"{stream}_{rate}"
     return ([f".subckt mux_{name} vss"] + mux + [".ends",
             f".subckt stream_{name} vss", f"xmux vss mux_{name}"] + outer + [".ends",
@@ -153,6 +159,16 @@ def test_known_margins(tmp_path):
         assert figures[f"rank2_setup_margin_ps_{rate}"] == pytest.approx(1e12 * period / 4 - 200, abs=1)
         assert figures[f"rank2_hold_margin_ps_{rate}"] == pytest.approx(200, abs=1)
         assert figures[f"clock_to_q_max_ps_{rate}"] == pytest.approx(150, abs=1)
+
+
+def test_margins_follow_the_flops_clock(tmp_path, monkeypatch):
+    print("checking that the margins are timed at the flops' clock, not the clock pin")
+    monkeypatch.setattr(sys.modules[__name__], "BUFFER", 160e-12)
+    figures, text = run(tmp_path, {"2g": Timing(), "3g": Timing()})
+    assert figures["failures"] == 0, text
+    assert figures["rank1_setup_margin_ps_3g"] == pytest.approx(300, abs=1)
+    assert figures["rank2_setup_margin_ps_3g"] == pytest.approx(1e12 * PERIODS["3g"] / 4 - 200, abs=1)
+    assert figures["clock_to_q_max_ps_3g"] == pytest.approx(150, abs=1)
 
 
 @pytest.mark.parametrize("stream", ["xs0", "xs3"])
