@@ -356,15 +356,16 @@ foreach rate 2 3
   end
   let latency = delay_sum / skew_found
 
-  * check levels over each bit's output window, from 150 ps after its own crossing at either rate,
-  * or for a bit after a like bit from the previous crossing on
+  * check levels over each bit's output window, from 150 ps after its own crossing, or for a bit
+  * after a like bit from the previous crossing, to 100 ps before the next; the margins are the
+  * same at both rates, since the edges and the delay spread do not shrink with the slot
   let k = first
   while k < last
     let i = (k + 1) % 4
     let boundary = slot_zero + k * ui
     let start = boundary + 0.2e-9
     meas tran start when v(p$&i)=$&half rise=1 td=$&boundary
-    let window_end = start + latency + 0.8 * ui
+    let window_end = start + latency + ui - 0.1e-9
     let window_start = start + latency + 0.15e-9
     let now = bits[k]
     let previous = bits[k - 1]
