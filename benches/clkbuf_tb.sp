@@ -14,7 +14,7 @@
 .include build/xschem/mux4.spice
 .include build/xschem/predriver.spice
 .include build/xschem/sst_leg.spice
-.include benches/stream24.sp
+.include spice/stream.spice
 .option num_threads=1
 * KLU factors this matrix in about half the time of the default solver
 .option klu
@@ -66,19 +66,19 @@ cwclk_logic wclk 0 40f
 xstream0 zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
 + zero zero zero zero zero zero zero zero sel0 sel1 sel2 sel3 sel4 sel5
 + ckp0 ckp90 ckp180 ckp270 ckr0 ckr90 ckr180 ckr270 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3
-+ txp txn vdd 0 stream24 seg=1
++ txp txn vdd 0 stream seg=1
 xstream1 zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
 + zero zero zero zero zero zero zero zero sel0 sel1 sel2 sel3 sel4 sel5
 + ckp0 ckp90 ckp180 ckp270 ckr0 ckr90 ckr180 ckr270 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3
-+ txp txn vdd 0 stream24 seg=2
++ txp txn vdd 0 stream seg=2
 xstream2 zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
 + zero zero zero zero zero zero zero zero sel0 sel1 sel2 sel3 sel4 sel5
 + ckp0 ckp90 ckp180 ckp270 ckr0 ckr90 ckr180 ckr270 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3
-+ txp txn vdd 0 stream24 seg=4
++ txp txn vdd 0 stream seg=4
 xstream3 zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
 + zero zero zero zero zero zero zero zero sel0 sel1 sel2 sel3 sel4 sel5
 + ckp0 ckp90 ckp180 ckp270 ckr0 ckr90 ckr180 ckr270 pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3
-+ txp txn vdd 0 stream24 seg=8
++ txp txn vdd 0 stream seg=8
 
 * wire loads of the lane's floorplan
 cwire_ckp0 ckp0 0 42f

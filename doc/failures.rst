@@ -209,3 +209,30 @@ Logic flow short of the word clock at slow (open)
 
 Flow on one core under sign-off (closed)
    Sign-off sets OMP_NUM_THREADS=1 for its simulators, and nproc then counts one core, so the flow bench's first run under `signoff sim` routed on one thread and had finished only the first detailed routing iteration after 29 minutes. The run script now counts cores with OMP_NUM_THREADS unset, takes at most 4, and the bench ran in 17.5 minutes.
+
+Cold-view paths through the tap offset and the first carry-save stage (closed)
+   With the word at 24 bits, a pre-route estimate of the logic (Yosys with the flow's script, OpenROAD placement and timing repair, timed at ss, −40 °C, 1.60 V with the flow's SDC) gave −0.80 ns on the 16-sum logic and −3.43 ns before repair. The four-operand tap offset C took one word, the carry-save tree four levels plus the tap fanout in one word, reg_rdata was combinational, and the calibration loop compared a leg-indexed age in its update path. C is now the sum of the inverted taps in a carry-save tree over two words and a carry-propagate add split over two more, the taps follow it through five registers, the carry-save tree is split over two registers, the word register sits inside the FFE so that rate3g selects nothing inside the sums, reg_rdata is registered, and the loop takes the compared leg's history a word early. A first offset in three single-adder stages still missed by 0.24 ns, because ABC built the adders as ripple chains. The same estimate then gives +0.78 ns worst, on the loop's shadow codes.
+
+Group-2 sym bits late at 3 Gb/s behind the logic's clock tree (open)
+   The flow on the 24-bit logic of 59c39d8 (`flow/run.sh`, 18,806 cells, three views) routed with 0 violations but missed setup by 0.5613 ns at ss, −40 °C, 1.60 V and by 0.1545 ns at ss, 100 °C, 1.60 V, on the sixteen group-2 sym bits alone. At 3 Gb/s rank 1 samples group 2 at 3.333 ns after wclk's rising edge, which launches it, and the SDC takes 0.4 ns off for wclkgen's delay and 0.2 ns of uncertainty, so the bit must be out by 2.73 ns. The logic's clock tree takes 2.17 ns at the cold view (four levels of clkbuf_16), the flop 0.83 ns and the port buffer 0.29 ns, so the bit arrives at 3.29 ns. The plan gave group 2 its 3.33 ns without the logic's own clock insertion delay. Smaller clock-tree clusters cut the tree from 1.99 to 1.77 ns in a trial on the 16-bit design, which is not enough alone. The fix is a short clock tree of its own for the 96 sym launch registers, or a wclk that leads the select windows, and neither is built yet. Rows flow_setup and flow_setup_cold are listed as pending with these figures.
+
+Select lines decoded straight from the counter (closed)
+   The first three-flop wclkgen decoded its select lines from the counter flops through a state buffer, a three-high AND-OR-invert gate and a driver. At tt its select edges came 428 to 564 ps after ck0 against 264 to 297 ps for the landed counter, windows were 76 to 80 ps too wide, hand-overs took 72 to 85 ps, and an idle select line rose to 0.36 V at 2 Gb/s and 0.60 V at 3 Gb/s. Four stages followed a clock-to-q of about 200 ps, and the rising path through the three-high stack was slower than the falling one. Each select line now has its own flop, which stores the decode of the next window, and one inverter, so every edge comes one clock-to-q and one inverter after ck0 (289 to 307 ps at tt, 367 to 390 ps at slow, `benches/wclkgen_tb.sp`, schematic).
+
+Word clock bench windows cut short (closed)
+   The wclkgen bench placed the settled 2 Gb/s window after the rate change at 72.5 ns of an 82 ns run, so its last edges were missing and it counted 3 failures at tt. Its state reads were guarded from −1 V, so a node a few mV below ground counted as unread (22 false failures in a development run). The window now starts at 68.5 ns in an 86 ns run, and the guard starts at −10 V and fails below −1 V.
+
+Serialiser rank 2 short of setup at 750 MHz (closed)
+   With the landed flop and every stream's clock loads, mux24to4's rank 2 at slow and 3 Gb/s had clock-to-q of 321 ps rising and 268 ps falling, which left 13 ps of setup. The flop's master drove its slave through a 1/0.5 µm inverter and a 0.5 µm gate. The dff cell now has a 3/1.5 µm master inverter, a 1.5 µm slave gate and 1.5/0.75 µm clock inverters, which give 223 and 218 ps and about 104 ps of margin.
+
+Serialiser rank 1 short of setup at 3 Gb/s with the new word clock (closed)
+   With the new wclkgen, sel arrived about 390 ps after ckr0 at slow and the AND-OR's rising output took 274 ps more, so rank 1 sampled on ck180 just as its input crossed. mux4_skew.sp at 3 Gb/s on the schematic then counted 32 failures and printed spread_ps = 1000, because wrong data reached mux4. Each clock phase now passes a two-inverter buffer inside mux24to4, which moves rank 1's edge later while rank 2 keeps its spacing from it, and the AND-OR's NMOS and its NAND3's PMOS are wider. Rank 1 setup at slow and 3 Gb/s is 140 ps (`benches/mux24to4_tb.sp`, schematic), and the mux4 skew deck runs with 0 failures.
+
+Serialiser bench framing with a word clock that has no reset (closed)
+   wclkgen has no reset, and ngspice's starting solution at slow put its counter in another state than at tt, so sel0 missed its window at 10 ns and the mux24to4 bench counted 512 failures, among them a false 50 ps rank 2 margin. Every deck that needs a known word phase now sets the counter's flops with .ic.
+
+Serialiser bench memory (closed)
+   The first mux24to4 deck, with legs, pads, 24 kit launch flops a rate and every node saved, took 4.8 GB an ngspice process and about a minute a simulated nanosecond. The serialiser sees no load beyond mux4's predrivers, so the deck drops the legs, pads and launch flops and saves only the nodes it checks, which takes 3.7 GB and 15 to 22 minutes a corner.
+
+mux4 spread at 3 Gb/s (open)
+   mux4_skew.sp now prints spread_ps from a 3 Gb/s run of runs of one to seven equal bits. The drawn mux4 gives 29.29 ps at tt (`signoff sim signoff/mux4.toml mux4 --corner tt`, extracted) against the 15 ps of its spread row, and 32.24 ps at slow on the schematic, while its summing nodes alone spread 10.6 ps extracted and 2.38 ps on the schematic at tt. The restoring stage's memory of the last bit is the cause, as in the entries above; the row stays pending until that stage is redesigned.
