@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the lane was reviewed before design work by reviewers who had no part in it and got only the requirements and the plan. Each finding below has a case that fails, and the plan was fixed for every one. A second review of the plan added cases 9 and 10. The lane that landed first was then reviewed as a designer would at a design review (cases 11 to 19), and the plan's changes after it were read once more (cases 20 to 24). The last column says which test or run covers the finding and whether it exists. Where it doesn't, the part is listed in ``signoff/pending``.
+The plan of the lane was reviewed before design work by reviewers who had no part in it and got only the requirements and the plan. Each finding below has a case that fails, and the plan was fixed for every one. A second review of the plan added cases 9 and 10. The lane that landed first was then reviewed as a designer would at a design review (cases 11 to 19), and the plan's changes after it were read once more (cases 20 to 24). The built specification was reviewed again in the same way (cases 25 to 36), and the plan for the 3 Gb/s mode once more (cases 37 to 40). The last column says which test or run covers the finding and whether it exists. Where it doesn't, the part is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -126,9 +126,89 @@ The plan of the lane was reviewed before design work by reviewers who had no par
      - The pad skew row had no allocation, and the predriver aimed at each pad's own rise against its fall.
      - serious
      - mux4 gets 5 ps and the predriver with its leg 8 ps, measured as txp against txn at tt, slow and fast.
-     - ``benches/predriver_tb.sp`` and row pad_skew (built). Until mux4 is redesigned, the present mux4's output buffer is sized so that its falling output lags by about one pulse overlap, which gives 1.8, 3.5 and 12.3 ps of s to sb skew at tt, slow and fast in ``benches/mux4_tb.sp`` with pulses from pulsegen behind clkbuf. The lane then gives 4.29 ps of pad skew at tt and 7.40 ps at slow (``python3 benches/lane.py``, schematic).
+     - Row pad_skew holds: 12.49, 12.61 and 8.50 ps at tt, slow and fast on the lane with mux4 and pulsegen extracted (clean-clone CI of 48a1e1d). The allocation does not hold everywhere. The drawn mux4 gives 10.21 ps of s to sb skew at tt against its 5 ps share (4.00 ps at slow, 3.46 ps at fast, extracted), and the predriver with its leg holds 8 ps at tt, slow and fast in ``benches/predriver_tb.sp`` but misses it by 0.07 ps at ss, 1.71 V and −20 °C (schematic). mux4's share comes back with its new restoring stage, and the predriver's with the drawn predriver, whose locked skew row holds 8 ps at five corners.
    * - 24
      - The pulse width budget contradicted the overlap row, and the lane's fast run was near its time limit.
      - moderate
      - The width budget is replaced by the overlap row, and the lane bench gets 60 minutes.
      - The lane bench's 60 minutes (built). The overlap row comes with the drawn pulsegen.
+   * - 25
+     - mux4's restoring stage holds memory of the last bit. The summing nodes cross 40.0 to 42.2 ps after the pulse whatever the run, but s and sb cross up to 10 ps later after a run of two to seven equal bits than after a single bit, and about 210 ps of mux4's 255 ps latency is spent in the stage. The extracted spread is 19.4 ps at tt and 28.5 ps at slow, 8.6 % of a 333 ps slot.
+     - serious at 3 Gb/s
+     - A restoring stage without memory, at 0.7 mA a stream, with the current cut taken from that stage and not from the units.
+     - Open. ``benches/mux4_skew.sp`` now prints spread_ps from a 3 Gb/s run of runs of one to seven equal bits: 29.29 ps at tt on the extracted mux4 against the row's 15 ps. The row stays pending until the restoring stage is redesigned.
+   * - 26
+     - mux4's cascode bias swings 1.162 to 1.348 V every slot at tt as the four reset inverters recharge the cascode gates from a 9 kΩ resistor with no decoupling, and the PMOS loads sit in triode, not as the current sources that their notes call them.
+     - moderate
+     - vcas held within 20 mV by a kit capacitor or a low-impedance bias, and notes beside the load devices that say what they do.
+     - Open. It comes with mux4's new restoring stage, whose bench prints the vcas ripple.
+   * - 27
+     - The logic's slow Liberty view does not bound the range. Setup slack is +0.25 ns at ss, 100 °C, 1.60 V but −0.64 ns at ss, −40 °C, 1.60 V, so ss at 1.71 V and −20 °C is bracketed, not timed, and repair never sees the cold view.
+     - serious
+     - The flow times and repairs at ss, −40 °C, 1.60 V as well, and the FFE gets the pipeline stage that this needs.
+     - Partly built. The flow repairs and times ss, −40 °C, 1.60 V beside its slow and fast views, its bench prints cold_setup_slack_ns, and the FFE, the tap offset, the calibration loop and reg_rdata gained the pipeline stages that the cold view needs. Row flow_setup_cold is still missed on the sixteen group-2 sym bits at 3 Gb/s, whose sampling instant leaves no room for the logic's own clock tree (design failure note); it is pending with its figure.
+   * - 28
+     - The SDC's sym window and the lane's launch delay are assumptions. The SDC took group 0 as sampled 6 ns after launch where the serialiser samples it 5 ns after, and the lane bench launches sym 300 ps after wclk.
+     - moderate
+     - Output delays per group from the sampling instants of both rates, and the lane's clock-to-output from the routed logic's timing at each view.
+     - Partly built. The SDC's output delays come from each group's sampling instant at both rates, the tighter rate for setup and for hold, and the flow bench reads the routed sym clock-to-output at each view. The lane bench still launches sym 300 ps after wclk rather than at the routed clock-to-output.
+   * - 29
+     - The model's slot timing comes from a 1010 pattern on stream 3 alone. It holds no run-length dependence and no skew between streams, so the model's eye is 0.72 UI wide where the transistors give 0.68 UI.
+     - moderate
+     - Edge times against run length and direction for all four streams from a PRBS run at the corner and rate, and the model's width error printed beside its height error.
+     - Open. It comes with the 3 Gb/s lane, whose model needs the timing at each rate.
+   * - 30
+     - Random jitter is a typed constant of 2 ps rms, not a bench result.
+     - moderate
+     - rms jitter from a .noise run of each stage of the clock and data path, divided by the slew at its crossing, with the stages added in quadrature. Receiver voltage noise stays a stated assumption.
+     - Open. The model still assumes 2 ps rms of jitter and 2 mV rms of noise, and every figure that rests on them says so.
+   * - 31
+     - The 1 ms ramp's bits do not pass through the RTL. The RTL runs the calibration, but the 2,000,003 bits come from a Python PRBS31 and FFE.
+     - moderate
+     - The ramp reads the RTL's own sym words while the calibration tracks.
+     - Open. The ramp still sends the Python reference's bits, which the logic bench compares with the RTL in all three modes at both rates.
+   * - 32
+     - The floorplan behind the wire loads does not fit the drawn blocks. lane.spice assumes 50 µm stream rows with pulsegen beside mux4 in 40 µm, where the drawn mux4 alone is 84.7 × 60.1 µm.
+     - moderate
+     - A floorplan from the drawn sizes, and wire loads from it.
+     - Open. It comes with the drawn predriver and leg, when four blocks of the stream are drawn.
+   * - 33
+     - The lane simulates blocks that sit idle. The replica, comparator and code register are 608 of the lane's 2,630 transistors and never switch in the data runs, and the decks print no CPU figure.
+     - moderate
+     - The replica and comparator leave the lane decks, their energy comes from their own benches, and each lane run prints its CPU seconds a bit.
+     - Built. The lane benches simulate the data path (``spice/datapath.spice``), which ``spice/lane.spice`` holds beside the replica and comparator; the replica's and comparator's energy comes from their own run, weighted by the logic's schedule, and each lane run prints cpu_s_per_bit with its accepted and rejected time points. At tt on the schematics the split left every figure unchanged and cut the CPU a bit from 4.7 to 4.0 s; 1.5 s is not reached.
+   * - 34
+     - The drawn mux4 is sparse, each device in its own guard ring, and its script is a small router of row, channel and track procedures.
+     - minor
+     - Shared wells and guard rings, and wires drawn one by one, when the new restoring stage is drawn.
+     - Open. It comes with mux4's redrawing.
+   * - 35
+     - Every schematic is a grid of labelled devices with no wire.
+     - minor
+     - Blocks that are redesigned or drawn are redrawn with wires and symbols placed where the signal flows.
+     - Partly built. wclkgen, mux24to4 and the flop cell dff are drawn with wires and symbols, the flops placed as dff instances. The other schematics are still grids of labelled devices.
+   * - 36
+     - Documents lag the design. Row 23 quoted pad skew from the schematic blocks, three failure notes still read as open, eleven bench decks include the kit's standard cells by a fixed path, and the pulsegen overlap measure has no test of a missing or garbled input.
+     - minor
+     - Documents as a user guide from one run, decks that take the kit from PDK_ROOT, and tests for the overlap deck's measures.
+     - Partly built. Row 23 quotes the drawn blocks' figures, every failure note says whether it is closed or open, every bench deck takes the kit's standard cells through PDK_ROOT, and ``tests/test_pulsegen_overlap_bench.py`` tests the overlap deck's measures with known, missing and garbled inputs.
+   * - 37
+     - A rate change stops the logic's own clock. A register write that holds the serialiser in reset clears wclkgen's flops and stops wclk, and a ÷4 counter that leaves its third flop at 0 can pass through 010, which divides by 2 in the ÷6 sequence.
+     - serious
+     - rate3g is a static pin set with the phase source and synchronised inside wclkgen. The counter is self-starting, has no reset and never stops wclk, and a rate change is made under the lane's reset.
+     - Built. wclkgen is one three-flop Johnson counter on ck0 with no reset, ÷4 or ÷6 by rate3g synchronised inside it, and ``benches/wclkgen_tb.sp`` runs both rates, starts from both illegal states, and changes the rate both ways with wclk running. Logic bench case ``rate_change`` changes the rate both ways under reset, and the reset test covers both rates.
+   * - 38
+     - Group 2 needs a different launch edge at the two rates. Launched on the falling edge at 3 Gb/s as first planned, at 2 Gb/s symbols 8 to 11 would go out one word early.
+     - serious
+     - Groups 0 and 1 are launched on the falling edge of wclk and groups 2 and up on the rising edge at both rates, with output delays per group in the SDC.
+     - Built. The logic launches groups 0 and 1 on wclk's falling edge and groups 2 to 5 on its rising edge at both rates, and the logic bench compares the RTL's sym with the reference at both rates. Rows prbs at every corner; the flow rows (see case 27).
+   * - 39
+     - The mux4 spread budget took the summing nodes' 2 ps from the 2 Gb/s slot. A node with τ = 120 ps moves its crossing by 7.7 ps in a 333 ps slot, and a 20 % cut of the unit current gives τ = 150 ps and 17.2 ps, past the 15 ps row from the summing nodes alone.
+     - serious
+     - The summing nodes are budgeted at τ ≤ 100 ps at slow, the current cut comes from the restoring stage, the mux4 bench prints the summing nodes' own spread, and the model's slot timing is taken at each rate.
+     - Open. The mux4 bench prints the summing nodes' own spread at both rates (10.6 ps at 3 Gb/s at tt, extracted); the current cut and the model's timing at each rate come with the restoring stage and the 3 Gb/s lane.
+   * - 40
+     - CI with both rates was undercounted. The 3 Gb/s lane needs about 480 bits a corner in series, and dropping the idle blocks saves at most 23 %.
+     - moderate
+     - The bits and the serial chain are budgeted, step control is measured by each run's time-step count, and the project's own limit is 60 minutes of CI with both rates.
+     - Partly built. ``.ci/run`` prints its wall time and each lane run its CPU a bit; the flow starts first in the sign-off. The 60 minutes with both rates is not yet reached (see the README).
