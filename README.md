@@ -1,20 +1,34 @@
 # Jurtex
 
-Jurtex is a 2 Gb/s NRZ transmitter lane in SKY130 at 1.8 V for the host-facing side of a pluggable optical module's retimer. The retimer core hands it a 16-bit word at 125 MHz. A parallel 8-tap FFE turns each word into sixteen 4-bit symbols, and four quarter-rate streams, one for each DAC bit, serialise them into a segmented source-series-terminated driver of 15 unit legs a side. The driver's impedance is trimmed by a 4-bit pull-up code and a 4-bit pull-down code.
+Jurtex is an NRZ transmitter lane in SKY130 at 1.8 V for the host-facing side of a pluggable optical module's retimer. At 2 Gb/s the retimer core hands it a 16-bit word at 125 MHz, and at 3 Gb/s a 24-bit word on the same word clock. A parallel 8-tap FFE turns each word into sixteen or twenty-four 4-bit symbols, and four quarter-rate streams, one for each DAC bit, serialise them into a segmented source-series-terminated driver of 15 unit legs a side. The driver's impedance is trimmed by a 4-bit pull-up code and a 4-bit pull-down code. The logic, the word clock generator and the serialiser of the 3 Gb/s mode are built and run at both rates; the lane is signed off at 2 Gb/s, and its 3 Gb/s bench is not built yet.
 
 ```
- sym[63:0] (logic, wclk 125 MHz)                       pu_code, pd_code ─► codereg (on wclk)
+ sym[95:0] (logic, wclk 125 MHz)                       pu_code, pd_code ─► codereg (on wclk)
       │                                                                          │
       ▼  stream k = DAC bit k, k = 0..3                                          ▼
- mux16to4 ─► mux4 ◄─ pulsegen            predriver x 2^k ─► sst_leg x 2^k ─► txp, txn (200 fF pads)
+ mux24to4 ─► mux4 ◄─ pulsegen            predriver x 2^k ─► sst_leg x 2^k ─► txp, txn (200 fF pads)
    ▲   ▲       ▲                              ▲                                   │
    │   └── ckr0..ckr270 ◄── clkbuf ──► ckp0..ckp270                               ▼
-   └─ sel0..sel3 ◄── wclkgen ──► wclk     ▲                         channel, 14 dB at 1 GHz
-                                          │                         receiver, 50 Ω to CM, 200 fF
-                    ck0, ck90, ck180, ck270 (500 MHz bench phases)
+   └─ sel0..sel5 ◄── wclkgen ──► wclk     ▲                         channel, 14 dB at 1 GHz
+                       ▲                  │                         receiver, 50 Ω to CM, 200 fF
+                    rate3g      ck0, ck90, ck180, ck270 (500 or 750 MHz bench phases)
 ```
 
-Each stream takes bit k of the sixteen symbols of a word. The static AND-OR stage of mux16to4 picks one group of four in each 2 ns window of wclkgen's Johnson counter, two ranks of flops retime them so that each holds still around its slot, and mux4 passes one of them in each 500 ps slot that pulsegen marks out. Stream k drives a segment of 2^k unit legs on each side, so the four streams together make a 4-bit DAC.
+Each stream takes bit k of every symbol of a word. wclkgen divides ck0 by four at 2 Gb/s and by six at 3 Gb/s, and its select windows sel0 to sel5 are one ck0 period each. The static AND-OR stage of mux24to4 picks one group of four symbols in each window, two ranks of flops retime them so that each holds still around its slot, and mux4 passes one of them in each slot (500 ps at 2 Gb/s, 333 ps at 3 Gb/s) that pulsegen marks out. At 2 Gb/s sel4 and sel5 stay low and groups 4 and 5 sit idle. Stream k drives a segment of 2^k unit legs on each side, so the four streams together make a 4-bit DAC.
+
+## Two rates
+
+The rate is the static input pin rate3g, which you set together with the phase source: low with 500 MHz phases for 2 Gb/s, high with 750 MHz phases for 3 Gb/s. wclkgen synchronises rate3g to ck0 inside itself and has no reset, so wclk runs from the first ck0 edges and never stops. Its three-flop Johnson counter returns to its sequence from either illegal state within one ck0 period. The logic reads rate3g on every wclk edge while its reset is held, and the register port reads it back at address 12.
+
+To change the rate, assert rst_n, switch rate3g and the phases, wait for the phases to settle and release rst_n. Raise rate3g before you speed the phases up, and slow the phases before you lower rate3g, because phases at 750 MHz with rate3g low would run wclk at 187.5 MHz, for which the logic is not timed. After the reset the word framing starts from group 0, the FFE's history is clear, and calibration locks again in about 3 µs.
+
+| | 2 Gb/s | 3 Gb/s |
+|---|---|---|
+| rate3g | low | high |
+| Word, symbols | 16 bits, 16 | 24 bits, 24 |
+| Bench phases, slot | 500 MHz, 500 ps | 750 MHz, 333 ps |
+| wclkgen, select windows | ÷4, sel0 to sel3 of 2 ns | ÷6, sel0 to sel5 of 1.333 ns |
+| sym bits that move | sym[24k +: 16] of stream k | sym[24k +: 24] |
 
 ## Results
 
@@ -79,6 +93,25 @@ The mux4 bench also prints figures that no row judges: its delay spread (latest 
 ![pulsegen layout](doc/pulsegen_layout.png)
 
 The pictures are drawn by `make doc/mux4_layout.png doc/pulsegen_layout.png` with KLayout from the GDS that the scripts write.
+
+## Word clock and serialiser
+
+wclkgen is one three-flop Johnson counter on ck0 (A, B, C), with rate3g synchronised by two flops. At 2 Gb/s the counter steps 001, 100, 110, 011 and at 3 Gb/s 001, 000, 100, 110, 111, 011, one state a select window; the illegal states 010 and 101 rejoin the sequence after one ck0 period at either rate. Each select line and wclk come from a flop of their own and one inverter, so every edge is one clock-to-q and one inverter after ck0 and no decode glitch reaches them. wclk is high for the first half of the word, sel0 and sel1 at 2 Gb/s and sel0 to sel2 at 3 Gb/s.
+
+mux24to4 makes each stream's four serial bits from three AOI22 gates and a NAND3 a bit, samples them in rank 1 on ck180, and retimes bit i in rank 2 on ck(90i + 180). Each of its clocks passes a two-inverter buffer inside the block, which moves rank 1's edge later while rank 2 keeps its spacing. Both blocks place the flop cell dff, a transmission-gate master-slave flop drawn once; every schematic netlist holds its own subcircuit only, so the sign-off includes each leaf once.
+
+The table comes from the block benches on the schematics, `python3 benches/blocks.py --points tt slow fast -- benches/wclkgen_tb.sp` on commit 4df9af0 and the same with `benches/mux24to4_tb.sp` on commit 8426f3c, each with 0 failures. A margin is the time from the data's crossing to the flop's own buffered clock edge, with no allowance for the flop's setup time, which is about 20 ps; its design target is 50 ps.
+
+| Figure | Rate | tt | slow | fast |
+|---|---|---|---|---|
+| wclk period and duty | both | 8.000 ns, 49.86 % | 8.000 ns, 49.82 % | 8.000 ns, 49.88 % |
+| Select edges after ck0 | both | 289 to 307 ps | 367 to 390 ps | 226 to 245 ps |
+| Rank 1 setup and hold | 2 Gb/s | 588 and 1,343 ps | 473 and 1,431 ps | 679 and 1,275 ps |
+| Rank 1 setup and hold | 3 Gb/s | 255 and 1,008 ps | 140 and 1,085 ps | 344 and 940 ps |
+| Rank 2 setup and hold | 2 Gb/s | 353 and 144 ps | 317 and 185 ps | 381 and 115 ps |
+| Rank 2 setup and hold | 3 Gb/s | 186 and 144 ps | 145 and 186 ps | 215 and 114 ps |
+
+The wclkgen bench also runs both illegal states at both rates and one rate change each way with the phases switched, during which wclk keeps running and never runs faster than 125 MHz. At slow and cold (ss, 1.71 V, −20 °C, high passives) its select edges come 364 to 395 ps after ck0. wclkgen holds 342 transistors, mux24to4 328.
 
 ## Tap solver
 
@@ -163,11 +196,11 @@ Besides the three corners of the sign-off, you can run every block testbench at 
 | replica | leg A against 50 Ω at every code, half units, sense settling | | | | | pass at all four |
 | comparator | offset, and delay at 2 mV | 1.40 mV, 2.43 ns | 1.11 mV, 1.50 ns | 0.99 mV, 1.82 ns | 1.25 mV, 2.27 ns | pass |
 
-One miss remains. The predriver's design target of 8 ps between the txp and txn paths is missed by 0.07 ps when slow and cold, where the lane's own pad skew row allows 15 ps. `make crossings` therefore exits with an error. The mux4 and pulsegen lines of the table are the blocks before their redesign; the drawn blocks are judged at slow and cold and at fast and hot by their own sign-off (see "Drawn blocks"). `make crossings` has not been run since.
+One miss remains. The predriver's design target of 8 ps between the txp and txn paths is missed by 0.07 ps when slow and cold, where the lane's own pad skew row allows 15 ps. `make crossings` therefore exits with an error. The mux4, pulsegen, wclkgen and mux16to4 lines of the table are the blocks before their redesign, and mux16to4 has since given way to mux24to4. The drawn blocks are judged at slow and cold and at fast and hot by their own sign-off (see "Drawn blocks"), and the new wclkgen was run once at slow and cold (see "Word clock and serialiser"). `make crossings` has not been run since.
 
 ## Register map
 
-The logic's register port writes the register at reg_addr on a rising edge of wclk while reg_write is high, from the third rising edge after rst_n is released. reg_rdata shows the register at reg_addr without waiting for a clock edge.
+The logic's register port writes the register at reg_addr on a rising edge of wclk while reg_write is high, from the third rising edge after rst_n is released. reg_rdata is registered: it shows the register at reg_addr from the next rising edge of wclk.
 
 | Address | Register | Bits | Reset | Access |
 |---|---|---|---|---|
@@ -176,11 +209,12 @@ The logic's register port writes the register at reg_addr on a rising edge of wc
 | 9 | Data source | [1:0]: 0 tx_data, 1 PRBS7, 2 PRBS31 | 0 | read and write |
 | 10 | Calibration control | [0] cal_enable; [1] cal_restart, which restarts calibration once and reads 0 | cal_enable 1 | read and write |
 | 11 | Calibration status | [3:0] applied pu_code, [7:4] applied pd_code, [8] locked, [9] cal_error | | read only |
-| 12 to 15 | none | | | read 0 |
+| 12 | Rate | [0] rate3g, the pin as the logic took it at reset | | read only |
+| 13 to 15 | none | | | read 0 |
 
-A write of 3 to the mode or the data source is ignored. Bit 0 of tx_data is sent first, so symbol i of word n is formed from bits i − 6 to i + 1 of the serial stream, which reach into words n − 1 and n + 1. A word taken from tx_data on a rising edge of wclk leaves on sym six rising edges later, with groups 0 and 1 launched on the falling edge half a word before groups 2 and 3. A PRBS starts from its all-ones seed on the word after it is selected.
+A write of 3 to the mode or the data source is ignored. Bit 0 of tx_data is sent first, so symbol i of word n is formed from bits i − 6 to i + 1 of the serial stream, which reach into words n − 1 and n + 1. At 2 Gb/s tx_data[23:16] is ignored. A word taken from tx_data on a rising edge of wclk leaves on sym seven rising edges later at both rates, with groups 0 and 1 launched on the falling edge half a word before groups 2 and up. Stream k takes sym[24k +: 24], symbol 4g + j on input 4g + (j + 1) mod 4 of its group g, because the serialiser's second rank rotates each group by one. A PRBS starts from its all-ones seed on the word after it is selected.
 
-`make synth-count` synthesises the logic with Yosys on sky130hd at the typical Liberty corner (synth -flatten, dfflibmap and abc, no placement) and printed 9,502 cells for jurtex_ffe alone and 11,375 for the whole of jurtex_logic on commit 7c82c78.
+`make synth-count` synthesises the logic with Yosys on sky130hd at the typical Liberty corner (synth -flatten, dfflibmap and abc, no placement) and printed 15,405 cells for jurtex_ffe alone and 17,359 for the whole of jurtex_logic on commit 92902de, with 24 sums and the pipeline stages that the cold Liberty view needs.
 
 ## Channel
 
