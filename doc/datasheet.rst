@@ -1,7 +1,9 @@
 Jurtex transmitter lane
 =======================
 
-Jurtex is a 2 Gb/s NRZ transmitter lane in SKY130 at 1.8 V for the host-facing side of a pluggable optical module's retimer. You hand it a 16-bit word on each rising edge of its 125 MHz word clock. A parallel 8-tap FFE turns each word into sixteen 4-bit symbols, and four quarter-rate streams, one for each DAC bit, serialise them into a segmented source-series-terminated driver of 15 unit legs a side. The driver's impedance is calibrated against a 50 Ω resistor on your board and held there in the background while data flows.
+Jurtex is an NRZ transmitter lane in SKY130 at 1.8 V for the host-facing side of a pluggable optical module's retimer. It runs at 2 Gb/s or at 3 Gb/s, as you select on its rate3g pin. You hand it a word on each rising edge of its 125 MHz word clock, 16 bits at 2 Gb/s and 24 bits at 3 Gb/s. A parallel 8-tap FFE turns each word into sixteen or twenty-four 4-bit symbols, and four quarter-rate streams, one for each DAC bit, serialise them into a segmented source-series-terminated driver of 15 unit legs a side. The driver's impedance is calibrated against a 50 Ω resistor on your board and held there in the background while data flows.
+
+The lane is signed off at 2 Gb/s only. The logic, the word clock generator and the serialiser are built for both rates, but the 3 Gb/s lane with trained taps is not built yet, so this datasheet gives no results at 3 Gb/s.
 
 The slice has two parts: the logic (synthesisable SystemVerilog, ``jurtex_logic``) and the analog lane (``lane`` in SPICE). mux4 and pulsegen are drawn in Magic. Every other analog block is a schematic.
 
@@ -10,24 +12,49 @@ Block diagram
 
 ::
 
-   tx_data[15:0] ──► jurtex_logic, on wclk (125 MHz)
-   register port ──►   PRBS7, PRBS31 ─► FFE, sixteen 8-tap sums ──────► sym[63:0]
-                       sequencer and impedance calibration ─────────► pu_code, pd_code
+   tx_data[23:0] ──► jurtex_logic, on wclk (125 MHz)
+   rate3g ─────────►   PRBS7, PRBS31 ─► FFE, twenty-four 8-tap sums ─► sym[95:0]
+   register port ──►   sequencer and impedance calibration ─────────► pu_code, pd_code
                        replica codes and enables, comparator strobe ► rep_*, cmp_clk
                    ◄── cmp_out
 
-   ck0, ck90, ck180, ck270 (500 MHz) ─► clkbuf ─► wclkgen ─► wclk, sel[3:0]
-                                          └─► buffered phases to the four streams
+   ck0, ck90, ck180, ck270 (500 or 750 MHz) ─► clkbuf ─► wclkgen ─► wclk, sel0 to sel5
+                                                 │          ▲
+                                                 │        rate3g
+                                                 └─► buffered phases to the four streams
 
    stream k = 0..3 (DAC bit k):
-   sym bit k of 16 symbols ─► mux16to4 ─► mux4 ─► predriver x 2^k ─► sst_leg x 2^k ─► txp, txn
-                                           ▲             ▲
-                                        pulsegen    pu_code, pd_code through codereg
+   sym[24k +: 24] ─► mux24to4 ─► mux4 ─► predriver x 2^k ─► sst_leg x 2^k ─► txp, txn
+                                  ▲             ▲
+                               pulsegen    pu_code, pd_code through codereg
 
    replica (legs A, B, C) ─► zq ─► 50 Ω board resistor to ground
           └─► comparator against vref ─► cmp_out
 
-Stream k takes bit k of the sixteen symbols of a word. mux16to4's AND-OR stage picks one group of four symbols in each 2 ns select window of wclkgen, two ranks of flops retime them, and mux4 passes one of them in each 500 ps slot that pulsegen marks out. Stream k drives 2^k unit legs on each side, so the four streams together form a 4-bit DAC.
+Stream k takes bit k of every symbol of a word. wclkgen divides ck0 by four at 2 Gb/s and by six at 3 Gb/s, and each of its select windows sel0 to sel5 lasts one ck0 period. The static AND-OR stage of mux24to4 picks one group of four symbols in each select window, two ranks of flops retime them, and mux4 passes one of them in each slot that pulsegen marks out. At 2 Gb/s sel4 and sel5 stay low and groups 4 and 5 sit idle. Stream k drives 2^k unit legs on each side, so the four streams together form a 4-bit DAC. wclkgen and mux24to4 are built from the same flop cell, dff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * -
+     - 2 Gb/s
+     - 3 Gb/s
+   * - rate3g
+     - low
+     - high
+   * - Word, symbols a word
+     - 16 bits (tx_data[15:0]), 16
+     - 24 bits (tx_data[23:0]), 24
+   * - Clock phases, slot
+     - 500 MHz, 500 ps
+     - 750 MHz, 333 ps
+   * - wclkgen, select windows
+     - ÷4, sel0 to sel3 of 2 ns
+     - ÷6, sel0 to sel5 of 1.333 ns
+   * - sym bits that move
+     - sym[24k +: 16] of stream k
+     - sym[24k +: 24] of stream k
 
 Pins
 ----
@@ -46,22 +73,25 @@ These are the pins of the slice, the logic and the lane together.
      - 1.8 V supply and ground of the lane
    * - ck0, ck90, ck180, ck270
      - input
-     - Four 500 MHz clock phases, 500 ps apart (lane pins ck0_in to ck270_in)
+     - Four clock phases a quarter period apart, 500 MHz at 2 Gb/s and 750 MHz at 3 Gb/s (lane pins ck0_in to ck270_in)
+   * - rate3g
+     - input
+     - Rate, static. Hold it low for 2 Gb/s with 500 MHz phases and high for 3 Gb/s with 750 MHz phases, and change it only while rst_n is low. wclkgen synchronises it to ck0, and the logic takes it while its reset is held and shows it in register 12.
    * - rst_n
      - input
-     - Reset, active low, to the logic and to wclkgen
+     - Reset of the logic, active low. wclkgen has no reset, so wclk keeps running while rst_n is low.
    * - wclk
      - output
-     - 125 MHz word clock from wclkgen. The logic runs on it and takes tx_data on its rising edge.
-   * - tx_data[15:0]
+     - 125 MHz word clock from wclkgen at both rates. It runs from the first ck0 edges and never stops. The logic runs on it and takes tx_data on its rising edge.
+   * - tx_data[23:0]
      - input
-     - Word to send, bit 0 first
+     - Word to send, bit 0 first. At 2 Gb/s tx_data[23:16] is ignored.
    * - reg_write, reg_addr[3:0], reg_wdata[15:0]
      - input
      - Register port, written on a rising edge of wclk while reg_write is high
    * - reg_rdata[15:0]
      - output
-     - The register at reg_addr, without waiting for a clock edge
+     - The register at reg_addr, registered. It shows that register from the next rising edge of wclk.
    * - locked, cal_error
      - output
      - Calibration status, also in register 11
@@ -83,8 +113,8 @@ The logic and the lane connect inside the slice through these signals.
 
    * - Logic port (lane pins)
      - Function
-   * - sym[63:0] (sym0 to sym63)
-     - Symbol bits, sym[16 k + i] is bit i of stream k
+   * - sym[95:0] (sym0 to sym95)
+     - Symbol bits. Stream k takes sym[24k +: 24], and bit k of symbol 4g + j drives its input 4g + (j + 1) mod 4 in group g, because the serialiser's second rank rotates each group by one. Groups 0 and 1 are launched on the falling edge of wclk and groups 2 to 5 on its rising edge, at both rates. At 2 Gb/s groups 4 and 5 are held low.
    * - pu_code[3:0], pd_code[3:0] (pu_in0 to pu_in3, pd_in0 to pd_in3)
      - Applied pull-up and pull-down codes, registered together in the lane on one wclk edge
    * - rep_pu_code[3:0], rep_pd_code[3:0], rep_pu_en, rep_pd_en (rep_pu0 to rep_pu3, rep_pd0 to rep_pd3, rep_pu_en, rep_pd_en)
@@ -93,6 +123,8 @@ The logic and the lane connect inside the slice through these signals.
      - Half-unit controls of the replica legs, for comparisons at code + ½ and code − ½
    * - cmp_clk, cmp_out
      - Comparator strobe and decision
+
+A word taken from tx_data on a rising edge of wclk leaves on sym seven rising edges later at both rates, with groups 0 and 1 on the falling edge half a word before groups 2 and up. Symbol i of a word is formed from bits i − 6 to i + 1 of the serial stream, which reach into the words before and after it.
 
 Operating conditions
 --------------------
@@ -107,10 +139,14 @@ Operating conditions
      - 1.71 to 1.89 V (1.8 V nominal)
    * - Die temperature
      - −20 to 105 °C
-   * - Data rate
-     - 2 Gb/s NRZ, 16-bit words at 125 MHz
+   * - Data rate, rate3g low
+     - 2 Gb/s NRZ, 16-bit words at 125 MHz, 500 MHz clock phases
+   * - Data rate, rate3g high
+     - 3 Gb/s NRZ, 24-bit words at 125 MHz, 750 MHz clock phases. The lane is not yet signed off at this rate.
    * - Clock phases
-     - 500 MHz, driven through 50 Ω with 60 ps edges in the testbenches
+     - Driven through 50 Ω with 60 ps edges in the testbenches
+   * - Word clock
+     - 125 MHz at both rates. Phases at 750 MHz with rate3g low would run wclk at 187.5 MHz, for which the logic is not timed.
    * - Load
      - The project's 14 dB (at 1 GHz) differential host-board channel model, then a receiver of 50 Ω to common mode and 200 fF on each side
    * - Calibration resistor
@@ -158,6 +194,8 @@ No compliance with any standard is claimed. The channel is the project's own mod
 Register map
 ------------
 
+The register port writes the register at reg_addr on a rising edge of wclk while reg_write is high. reg_rdata is registered, so it shows the register at reg_addr from the next rising edge of wclk.
+
 .. list-table::
    :header-rows: 1
    :widths: 10 20 46 14 10
@@ -192,27 +230,41 @@ Register map
      - [3:0] applied pu_code, [7:4] applied pd_code, [8] locked, [9] cal_error
      -
      - read only
-   * - 12 to 15
+   * - 12
+     - Rate
+     - [0] rate3g, as the logic took it while its reset was held
+     - the pin
+     - read only
+   * - 13 to 15
      - none
      - reads 0
      -
      - read only
 
-A write of 3 to the mode or the data source is ignored. The reset taps are the specification's test taps, so 0.6096 reads 312. A PRBS starts from its all-ones seed on the word after you select it.
+A write of 3 to the mode or the data source is ignored. The reset taps are the specification's test taps, so 0.6096 reads 312. A PRBS gives 16 or 24 bits a word as the rate selects, and starts from its all-ones seed on the word after you select it.
 
 Bring-up
 --------
 
-1. Power the lane, run the four clock phases and hold rst_n low. Then release rst_n. The logic leaves reset on the second rising edge of wclk, and its registers take writes from the third.
+1. Power the lane and hold rst_n low. Set rate3g for your rate and run the four clock phases at the matching frequency, 500 MHz with rate3g low or 750 MHz with rate3g high. wclk starts with the first ck0 edges. Once the phases have settled, release rst_n. The logic takes rate3g while its reset is held, leaves reset on the second rising edge of wclk after the release, and takes register writes from the third. Register 12 shows the rate that it took.
 2. Calibration starts by itself, since cal_enable resets to 1. The lane waits 125 words (1 µs) for the replica and the reference to settle, searches the pull-up code and then the pull-down code, and raises locked. Each search must end within 512 words, or cal_error is set. The lock times of the model are in the results below.
 3. Choose the data source (register 9) and the FFE mode (register 8). To use your own taps, write them to registers 0 to 7. Where the magnitudes of the taps sum to more than 1, the largest sums saturate. The offset that the taps need is recomputed whenever you write a tap or the mode.
 4. Read register 11. Once locked is 1, calibration runs in the background. Every 2,048 words (16.4 µs) it compares each replica leg at code − ½ and code + ½, and it moves a code by one LSB only when a majority of four decisions agrees at both points. New codes wait in shadow registers and are applied on a word boundary.
 5. If cal_error is set, the loop is frozen, and after a run of steps in one direction the codes return to those from before it. Check the resistor on zq, then write 3 to register 10 (cal_enable and cal_restart) to calibrate again.
 
+Changing the rate
+~~~~~~~~~~~~~~~~~
+
+The rate is changed under reset, because the phase source changes frequency with it. Assert rst_n, switch rate3g and the phases, wait for the phases to settle, and release rst_n. Raise rate3g before you speed the phases up to 750 MHz, and slow the phases to 500 MHz before you lower rate3g, because phases at 750 MHz with rate3g low would run wclk at 187.5 MHz, for which the logic is not timed. wclk keeps running throughout.
+
+After the reset the word framing starts at group 0, the FFE's history is clear, and calibration locks again in about 3 µs. Every register returns to its reset value, so write your taps, FFE mode and data source again.
+
 Results
 -------
 
 Each row's source says what was simulated. "transistors" means ngspice on the netlists of the bench, with the named blocks taken from their layout extracted by Magic (capacitance only) and every other block a schematic with junction areas and estimated wire loads. "model" means the bit-by-bit model, whose parameters come from block benches at the same corner on those netlists. The lane's short runs show that the bits compared arrived intact, and no more.
+
+Every result in this section comes from the clean-clone CI of 48a1e1d at 2 Gb/s. That commit predates the rate pin, the 24-bit word, mux24to4 and the self-starting wclkgen. Its lane took a 16-bit word through mux16to4, and its wclkgen had a reset. The results will be regenerated from a new sign-off run of the design as now built. No result is given at 3 Gb/s, because the 3 Gb/s lane with trained taps is not built yet.
 
 .. include:: results.rst
 
@@ -221,7 +273,7 @@ Taps from the tap solver
 
 The zero-forcing tap solver (``model/jurtex/solver.py``) takes the model's pulse response at your corner (DAC levels, edges, slot timing and the channel), samples it once per UI at its peak, and solves for the eight taps c−1 to c6 that force the equalised pulse to 1 at the main cursor and to 0 at the seven cursors around it. It scales the taps to a sum of magnitudes of 1 and rounds them to the register format. Write the steps it prints to registers 0 to 7.
 
-The model bench prints the solver's taps at each corner. These are from the clean-clone CI of 48a1e1d (model, from block benches with mux4 and pulsegen extracted; 127 bits of PRBS7 after a 64-bit pre-roll).
+The model bench prints the solver's taps at each corner. These are from the clean-clone CI of 48a1e1d, before the 24-bit word and the rate pin (model at 2 Gb/s, from block benches with mux4 and pulsegen extracted; 127 bits of PRBS7 after a 64-bit pre-roll).
 
 .. list-table::
    :header-rows: 1
@@ -263,7 +315,11 @@ The solver's 14 dB taps also went once through the transistor lane at tt: ``make
 Logic implementation
 ~~~~~~~~~~~~~~~~~~~~
 
-The logic goes through the kit's stock OpenROAD flow on sky130hd with ``flow/run.sh`` (``make flow``), from ``flow/config.mk`` and ``flow/constraint.sdc``: the word clock at 8 ns, inputs 2 ns after its rising edge, each sym bit held to its 6 ns window from the wclk edge that launches its group, and a 5 % derate on cells and nets, early and late. The flow repairs and times two Liberty corners and ends at detailed routing. From the clean-clone CI of 48a1e1d:
+The logic goes through the kit's stock OpenROAD flow on sky130hd with ``flow/run.sh`` (``make flow``), from ``flow/config.mk`` and ``flow/constraint.sdc``. The constraints hold the word clock at 8 ns at both rates and the inputs 2 ns after its rising edge. Each group of sym bits is held from the wclk edge that launches it to the instants at which the serialiser samples it at either rate, and cells and nets take a 5 % derate, early and late. The flow repairs and times three Liberty views and ends at detailed routing. The views are ss, 100 °C, 1.60 V (slow), ss, −40 °C, 1.60 V (slow and cold) and ff, −40 °C, 1.95 V (fast).
+
+The logic's setup is not met yet at slow or at slow and cold. On the routed 24-bit logic of 59c39d8 every register-to-register path meets, but the sixteen group-2 sym bits miss the 3 Gb/s sampling instant, 3.333 ns after wclk's rising edge. They miss it by 0.1545 ns at ss, 100 °C and by 0.5613 ns at ss, −40 °C, because the logic's own clock tree takes about 2.2 ns at the cold view. The fix gives the sym launch registers a short clock tree of their own or takes wclk earlier from wclkgen, and it is not built.
+
+The table comes from the clean-clone CI of 48a1e1d, the 16-bit logic from before the 24-bit word, timed at the slow and fast views only.
 
 .. list-table::
    :header-rows: 1
@@ -285,12 +341,12 @@ The logic goes through the kit's stock OpenROAD flow on sky130hd with ``flow/run
      - 0
      -
 
-The slow Liberty view is ss, 100 °C, 1.60 V and the fast one ff, −40 °C, 1.95 V. The kit has no ss view at 1.71 V. The 1.60 V view lies below your lowest supply. ``make flow-views`` times the routed design of the clean-clone CI of e2b0d0a at the kit's other ss views: at −40 °C and 1.60 V (colder and lower than your range) setup misses by 0.6433 ns; at −40 °C and 1.76 V setup slack is 0.7580 ns and hold slack 0.1918 ns. No kit view sits at ss, 1.71 V and −20 °C, so the logic's timing there is bracketed, not measured.
+The kit has no ss view at 1.71 V, so both ss views lie below your lowest supply. ``make flow-views`` times the routed 16-bit design of the clean-clone CI of e2b0d0a at the kit's other ss views: at −40 °C and 1.60 V (colder and lower than your range) setup misses by 0.6433 ns; at −40 °C and 1.76 V setup slack is 0.7580 ns and hold slack 0.1918 ns. No kit view sits at ss, 1.71 V and −20 °C, so the logic's timing there is bracketed, not measured.
 
 Figures
 -------
 
-Every figure names the command that draws it and what it was drawn from. RUN is the sign-off output folder of the lane (``build/signoff/jurtex`` of a run), and RUNNAME the run's name. The eyes, the bathtub and the codes below come from the clean-clone CI of 48a1e1d. The channel and layout pictures are drawn from the project's own sources.
+Every figure names the command that draws it and what it was drawn from. RUN is the sign-off output folder of the lane (``build/signoff/jurtex`` of a run), and RUNNAME the run's name. The eyes, the bathtub and the codes below come from the clean-clone CI of 48a1e1d, at 2 Gb/s and before the rate pin and the 24-bit word were built. The channel and layout pictures are drawn from the project's own sources.
 
 .. figure:: eye_corners.png
    :alt: Far-end eyes at the three corners, 8-tap and FFE off
