@@ -69,7 +69,7 @@ model: all
 logic:
 	$(PYTHON) benches/logic.py --folder $(BUILD)/logic
 
-# Logic through the kit's stock OpenROAD flow to routing, timed at slow and fast Liberty
+# Logic through the kit's stock OpenROAD flow to routing, timed at its slow, cold and fast Liberty views
 .PHONY: flow
 flow:
 	$(PYTHON) benches/flow.py --folder $(BUILD)/flow/bench

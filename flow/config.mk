@@ -42,8 +42,10 @@ export SETUP_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
 
 # Size the core
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
+# Spread the cells so detailed routing starts with few pin access conflicts
+export CORE_UTILIZATION = 30
+# Place at a local density just above the repaired cells' share of the core
+export PLACE_DENSITY = 0.42
 
 # Fix the seed
 export OR_SEED = 1

@@ -10,14 +10,14 @@ target="${2:-route}"
 mkdir -p "$work"
 work="$(cd "$work" && pwd)"
 
-# Keep ABC off a long TMPDIR, and leave cores to other runs
-# Under sign-off the lane jobs beside the flow take two cores each, three of them on eight cores,
-# so the flow takes two unless NUM_CORES says otherwise. nproc counts one core under
+# Keep ABC off a long TMPDIR, and take at most four cores
+# The flow is the sign-off's longest bench. The lanes beside it finish within its global placement
+# and routing, so it takes four cores unless NUM_CORES says otherwise. nproc counts one core under
 # OMP_NUM_THREADS=1, which sign-off sets for its simulators.
 export TMPDIR=/tmp
 export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
 cores="$(env -u OMP_NUM_THREADS nproc)"
-export NUM_CORES="${NUM_CORES:-$(( cores < 2 ? cores : 2 ))}"
+export NUM_CORES="${NUM_CORES:-$(( cores < 4 ? cores : 4 ))}"
 flow=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work")
 
 # Run the stock flow with every output under the run folder
