@@ -11,10 +11,11 @@ mkdir -p "$work"
 work="$(cd "$work" && pwd)"
 
 # Keep ABC off a long TMPDIR, and take at most four cores
-# The flow is the sign-off's longest bench: 49 minutes on four cores, about 72 on two. Its threaded
-# steps (pin access, global and detailed routing) begin some 20 minutes in, and the three lane jobs
-# beside it finish during its detailed routing, so it takes four cores unless NUM_CORES says
-# otherwise. nproc counts one core under OMP_NUM_THREADS=1, which sign-off sets for its simulators.
+# The flow is the sign-off's longest bench: 49 minutes on four cores and, from its CPU times,
+# about 72 on two. Its threaded steps (pin access, global and detailed routing) begin some 20
+# minutes in, and the three lane jobs beside it finish during its detailed routing, so it takes
+# four cores unless NUM_CORES says otherwise. nproc counts one core under OMP_NUM_THREADS=1,
+# which sign-off sets for its simulators.
 export TMPDIR=/tmp
 export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
 cores="$(env -u OMP_NUM_THREADS nproc)"
