@@ -32,18 +32,18 @@ To change the rate, assert rst_n, switch rate3g and the phases, wait for the pha
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit 48a1e1d. Its `signoff run signoff/jurtex.toml` ended SIGNOFF PASS, with all 24 binding rows met, the stretch row met and the three planted faults caught; `signoff/mux4.toml` and `signoff/pulsegen.toml` ended SIGNOFF PASS too. mux4 and pulsegen are drawn, and their extracted netlists (capacitance only) stand in all four streams of the lane; every other block is a schematic with junction areas and estimated wire loads. The source column says whether a figure comes from the transistors (ngspice on those netlists), from the model (whose parameters come from block benches on the same netlists at the same corner), from the logic in Icarus, or from the logic's routed layout in the OpenROAD flow.
+RESULTS_INTRO
 
 | Row | Figure | Source | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|---|---|
 | prbs, prbs_tt | Bit errors in 127 bits, 8-tap and FFE off | transistors, drawn mux4 and pulsegen | 0 and 0 | 0 and 0 | 0 and 0 | 0 |
 | prbs_bits | Bits compared in each mode | transistors, drawn mux4 and pulsegen | 127 | 127 | 127 | ≥ 127 |
-| eye_height | Far-end eye height, 8-tap | transistors, drawn mux4 and pulsegen | 210.5 mVppd | 195.4 mVppd | 223.9 mVppd | ≥ 90 mVppd |
-| eye_width | Far-end eye width, 8-tap | transistors, drawn mux4 and pulsegen | 0.68 UI | 0.68 UI | 0.68 UI | ≥ 0.55 UI |
-| swing_ffe_off | Far-end swing, FFE off | transistors, drawn mux4 and pulsegen | 1.248 Vppd | 1.201 Vppd | 1.314 Vppd | ≥ 0.9 Vppd |
-| pad_skew | txp against txn crossing at the pads, worst edge | transistors, drawn mux4 and pulsegen | 12.49 ps | 12.61 ps | 8.50 ps | ≤ 15 ps |
-| energy | Energy per bit, 8-tap, with the replica's share | transistors, drawn mux4 and pulsegen | 27.42 pJ/bit | 25.03 pJ/bit | 30.28 pJ/bit | ≤ 30 pJ/bit at typical |
-| model_agreement | Eye height, model against transistors on the same bits | model and transistors | 3.12 % | 5.38 % | 2.53 % | ≤ 20 % |
+| eye_height | Far-end eye height, 8-tap | transistors, drawn mux4 and pulsegen | 211.0 mVppd | 196.8 mVppd | 224.6 mVppd | ≥ 90 mVppd |
+| eye_width | Far-end eye width, 8-tap | transistors, drawn mux4 and pulsegen | 0.68 UI | 0.68 UI | 0.69 UI | ≥ 0.55 UI |
+| swing_ffe_off | Far-end swing, FFE off | transistors, drawn mux4 and pulsegen | 1.248 Vppd | 1.194 Vppd | 1.313 Vppd | ≥ 0.9 Vppd |
+| pad_skew | txp against txn crossing at the pads, worst edge | transistors, drawn mux4 and pulsegen | 12.35 ps | 12.07 ps | 8.63 ps | ≤ 15 ps |
+| energy | Energy per bit, 8-tap, with the replica's and comparator's share | transistors, drawn mux4 and pulsegen | 28.02 pJ/bit | 25.60 pJ/bit | 30.95 pJ/bit | ≤ 30 pJ/bit at typical |
+| model_agreement | Eye height, model against transistors on the same bits | model and transistors | 3.02 % | 4.75 % | 2.24 % | ≤ 20 % |
 | impedance | Output resistance after calibration, both sides and directions, −20 °C and 105 °C | transistors | 48.87 to 51.40 Ω | 49.45 to 50.81 Ω | 48.97 to 50.29 Ω | 45 to 55 Ω |
 | impedance_mismatch | The same over 8 mismatch samples at each temperature | transistors | 48.86 to 51.41 Ω | | | 45 to 55 Ω |
 | inl | DAC level INL, 10 mismatch samples | transistors | | 0.0044 LSB | | ≤ 0.5 LSB |
@@ -51,19 +51,16 @@ Every figure below comes from one `.ci/run` in a clean clone of commit 48a1e1d. 
 | lock_time | Reset to locked codes | model | 3.11 µs | 3.16 µs | 3.16 µs | ≤ 16 µs |
 | ramp_impedance | Lowest and highest output resistance over the 1 ms ramp | model | 48.96 and 51.22 Ω | 49.11 and 51.00 Ω | 48.77 and 51.63 Ω | 45 to 55 Ω |
 | ramp_errors, ramp_bits | Bit errors in the bits of the ramp | model | 0 in 2,000,003 | 0 in 2,000,003 | 0 in 2,000,003 | 0 in ≥ 2,000,000 |
-| eye18 (stretch) | Far-end eye height over the 18 dB channel with the solver's taps | model | 207.45 mVppd | 194.61 mVppd | 218.64 mVppd | ≥ 40 mVppd, gates nothing |
-| logic_bench, logic_cases | Failures in the cases of the logic bench | logic | 0 in 12 | | | 0 in ≥ 7 |
-| reset_unknowns | Output bits unknown after reset | logic | 0 | | | 0 |
-| flow_setup | Worst setup slack after routing, slow and fast Liberty | routed logic | 0.2459 ns | | | ≥ 0 ns |
-| flow_hold | Worst hold slack after routing, slow and fast Liberty | routed logic | 0.1075 ns | | | ≥ 0 ns |
-| flow_derate | Derate on cells and nets, early and late | routed logic | 5 % | | | ≥ 5 % |
-| flow_route | Routing violations | routed logic | 0 | | | 0 |
+| eye18 (stretch) | Far-end eye height over the 18 dB channel with the solver's taps | model | 207.75 mVppd | 194.76 mVppd | 218.64 mVppd | ≥ 40 mVppd, gates nothing |
+| logic_bench, logic_cases | Failures in the cases of the logic bench, both rates | logic | 0 in 15 | | | 0 in ≥ 7 |
+| reset_unknowns | Output bits unknown after reset, at both rates | logic | 0 | | | 0 |
+FLOW_ROWS
 
-The lane bench first runs the model's block benches at its corner and lets the logic lock on the model. It then simulates the whole lane on transistors with the codes that the logic found (7 and 7 at typical, 13 and 13 at slow, 2 and 1 at fast) and with the logic's own sym stream for PRBS7, in 8-tap and FFE-off modes. Each mode sends 208 bits and compares the 127 bits after a 64-bit pre-roll at the far end of the 14 dB channel. Both codes move by one LSB at a word boundary during the 8-tap run. A run of 208 bits is far too short to show a low error rate, and ngspice's devices carry no noise in a transient, so the zero error counts say only that these 127 bits arrived intact.
+The lane bench first runs the model's block benches at its corner and lets the logic lock on the model. It then simulates the lane's data path on transistors (`spice/datapath.spice`: clkbuf, wclkgen, codereg, the four streams and the pads, at 2 Gb/s with rate3g low) with the codes that the logic found (7 and 7 at typical, 13 and 13 at slow, 2 and 1 at fast) and with the logic's own sym stream for PRBS7, in 8-tap and FFE-off modes. Each mode sends 208 bits and compares the 127 bits after a 64-bit pre-roll at the far end of the 14 dB channel. Both codes move by one LSB at a word boundary during the 8-tap run. A run of 208 bits is far too short to show a low error rate, and ngspice's devices carry no noise in a transient, so the zero error counts say only that these 127 bits arrived intact.
 
-The FFE-off eye over the unequalised 14 dB channel is small by nature: 41.7 mV by 0.21 UI at typical, 9.9 mV by 0.11 UI at slow and 69.6 mV by 0.25 UI at fast (the lane's progress lines, not a row). At slow it has little margin. The drawn mux4's s/sb crossing comes later after a long run of equal bits than after a short one, and that delay spread closed the slow FFE-off eye (3 errors in 127 bits) until mux4's preamplifier diode loads were widened from 3 to 4.5 µm and its reference resistor shortened from 11 to 8 µm; `doc/failures.rst` has the attempts.
+The FFE-off eye over the unequalised 14 dB channel is small by nature: 43.9 mV by 0.21 UI at typical, 12.1 mV by 0.12 UI at slow and 72.3 mV by 0.25 UI at fast (the lane's progress lines, not a row). At slow it has little margin. The drawn mux4's s/sb crossing comes later after a long run of equal bits than after a short one, and that delay spread closed the slow FFE-off eye (3 errors in 127 bits) until mux4's preamplifier diode loads were widened from 3 to 4.5 µm and its reference resistor shortened from 11 to 8 µm; `doc/failures.rst` has the attempts.
 
-The energy counts every block of the lane from its own supply, with the driver's current into the far-end terminations, and adds the replica's duty-averaged share of 1.01 pJ/bit at typical. The row is judged at typical; at fast the lane takes 30.28 pJ/bit, above the typical limit. FFE off takes 21.8 pJ/bit at typical. The lane cost 2.4 ngspice CPU s per simulated bit in the 8-tap run at typical.
+The energy counts every block of the data path from its own supply, with the driver's current into the far-end terminations. The replica and the comparator sit idle while data flows, so `spice/lane.spice` holds them beside the data path but the lane's transient leaves them out: the bench runs them once on their own, measures their current in each calibration phase, their idle current and the comparator's energy a decision, and weights these by the logic's schedule, which adds 1.01 pJ/bit at typical. The row is judged at typical; at fast the lane takes 30.95 pJ/bit, above the typical limit. FFE off takes 22.4 pJ/bit at typical. The new serialiser and word clock cost about 0.6 pJ/bit more than mux16to4 and the old wclkgen (28.02 against 27.42 pJ/bit). Each lane run prints its ngspice CPU time a simulated bit from the process's own accounting with its accepted and rejected time points: 4.28 s a bit in the 8-tap run at typical (8,270 accepted and 695 rejected), 3.94 at slow and 4.60 at fast, against a 1.5 s aim that no step-control work has yet been done for.
 
 The ramp runs 1 ms from −20 °C and 1.71 V to 105 °C and 1.89 V at the corner's process, with the logic tracking on the model and PRBS31 through the 8-tap FFE. Its zero error count and its bit error rate estimate rest on the model's assumed noise and jitter, given under "Model", and on edges, slot timing and comparator offset held at the corner's values. The estimate says only that the eye is far wider than that noise and jitter can close.
 
@@ -79,14 +76,15 @@ mux4 and pulsegen are drawn in Magic, each by one short script that places the k
 
 mux4 is the NAND-and-cascode multiplexer of the source paper ("Parallel Configurable FFE High-Speed SerDes Transmitter Design", section 2.3), with pulsegen's slot pulses in place of its two clocks. Each half (s and sb) has four units of a pulse, a data and a cascode NMOS into one summing node, loaded by a PMOS current source and a kit resistor. A unit starts on its own pulse's rising edge; a reset inverter from the next slot's pulse pulls its cascode gate low, so the hand-over happens on one edge. A preamplifier on the two summing nodes drives crosswise current mirrors and a pair of inverters with a latch between them, so s and sb switch together. Every bias comes from a reference resistor into a replica unit inside the cell. pulsegen makes each pulse from its own phase and a local inverter of the next phase, so one rising edge of one clock net ends a pulse and starts the next. Both blocks use regular-Vt NMOS throughout.
 
-The table comes from the same CI run of commit 48a1e1d: `signoff run signoff/mux4.toml` and `signoff run signoff/pulsegen.toml` both ended SIGNOFF PASS (DRC in both decks, LVS, and the row at five corners on the extracted netlist), and the layout fault was caught by LVS.
+The table comes from `signoff run -j 2 signoff/mux4.toml` and `signoff run -j 2 signoff/pulsegen.toml` in a clean clone of commit 47dfdc4 (DRC in both decks, LVS, and the rows at five corners on the extracted netlist). pulsegen ended SIGNOFF PASS. mux4 ended SIGNOFF OPEN: its skew row and the layout fault, which LVS caught, passed, and its spread row at 3 Gb/s is missed at every corner and listed in `signoff/pending`. The mux4 bench runs both rates, 500 MHz phases for skew and 750 MHz phases with runs of one to seven equal bits for spread; the pulsegen bench judges the overlap at both rates.
 
 | Block | Drawn size | Area | Devices | Row | tt | slow | fast | slow and cold | fast and hot | Limit |
 |---|---|---|---|---|---|---|---|---|---|---|
-| mux4 | 84.69 × 60.14 µm | 5,093.6 µm² | 70 MOS, 5 res_high_po | skew, s against sb at half supply, worst edge | 10.21 ps | 4.00 ps | 3.46 ps | 10.72 ps | 6.31 ps | ≤ 15 ps |
-| pulsegen | 39.37 × 23.53 µm | 926.4 µm² | 32 MOS | overlap of each pulse with the next, over two periods, least to greatest | 18.9 to 21.3 ps | 19.7 to 22.8 ps | 17.7 to 19.6 ps | 22.1 to 25.1 ps | 20.6 to 23.0 ps | 5 to 40 ps |
+| mux4 | 84.69 × 60.14 µm | 5,093.6 µm² | 70 MOS, 5 res_high_po | skew at 2 Gb/s, s against sb at half supply, worst edge | 10.22 ps | 3.84 ps | 3.61 ps | 10.71 ps | 6.06 ps | ≤ 15 ps |
+| mux4 | | | | spread at 3 Gb/s, latest less earliest s/sb crossing after its pulse | 29.29 ps | 50.55 ps | 19.52 ps | 75.06 ps | 36.98 ps | ≤ 15 ps, not met |
+| pulsegen | 39.37 × 23.53 µm | 926.4 µm² | 32 MOS | overlap of each pulse with the next, both rates, least to greatest | 18.9 to 21.4 ps | 19.7 to 22.8 ps | 17.7 to 19.7 ps | 22.1 to 25.2 ps | 20.6 to 23.0 ps | 5 to 40 ps |
 
-The mux4 bench also prints figures that no row judges: its delay spread (latest less earliest s/sb crossing after its pulse over 48 bits) is 19.4, 28.5, 11.1, 26.4 and 23.9 ps at those five corners, and mux4 draws 1.21 mA at typical (0.98 at slow, 1.56 at fast), against the plan's 0.7 mA. Its design target of 5 ps of skew at typical, slow and fast is missed at typical (10.21 ps). Slow and cold means ss, 1.71 V and −20 °C with high passives; fast and hot means ff, 1.71 V and 105 °C with low passives.
+The mux4 bench also prints figures that no row judges. At 3 Gb/s its summing nodes alone spread 10.6, 25.5, 5.8, 31.0 and 8.4 ps at those five corners, so at the slow corners the units and summing nodes already miss the row before the restoring stage adds its memory of the last bit. At 2 Gb/s the spread is 17.7, 28.0, 9.6, 24.9 and 22.2 ps, and the skew at 3 Gb/s is 8.65 ps at typical. mux4 draws 1.21 mA at typical (0.98 at slow, 1.56 at fast) at 2 Gb/s, against the plan's 0.7 mA, and its 5 ps skew target is missed at typical. Slow and cold means ss, 1.71 V and −20 °C with high passives; fast and hot means ff, 1.71 V and 105 °C with low passives.
 
 ![mux4 layout](doc/mux4_layout.png)
 
@@ -119,9 +117,13 @@ The wclkgen bench also runs both illegal states at both rates and one rate chang
 
 ## Logic implementation
 
-`make flow` runs the kit's stock OpenROAD flow on sky130hd for `jurtex_logic` through `flow/run.sh`, with `flow/config.mk` and `flow/constraint.sdc`, and ends at detailed routing and its DRC (the flow's own LVS doesn't run as installed). The SDC holds the word clock at 8 ns, the inputs 2 ns after its rising edge, each sym bit to its 6 ns window from the edge that launches its group, and a 5 % derate on cells and nets, early and late. `benches/flow.py` is the sign-off's flow bench. In the CI run of 48a1e1d synthesis gave 12,353 cells; the routed design has 0.2459 ns of setup slack at slow (2.6727 at fast), 0.3045 ns of hold slack at slow (0.1075 at fast) and no routing violation.
+`make flow` runs the kit's stock OpenROAD flow on sky130hd for `jurtex_logic` through `flow/run.sh`, with `flow/config.mk` and `flow/constraint.sdc`, and ends at detailed routing and its DRC (the flow's own LVS doesn't run as installed). It repairs and times three Liberty views: ss, 100 °C, 1.60 V (slow), ff, −40 °C, 1.95 V (fast), and ss, −40 °C, 1.60 V (cold). The kit has no ss view at 1.71 V or −20 °C. At 1.60 V the cold view is the slower of the two ss views, and both lie 0.11 V below your lowest supply, which is worth 25 to 35 % of cell delay, so together they bound the specified range from below. `benches/flow.py` is the sign-off's flow bench. It prints the worst setup and hold slack over the slow and fast views, the cold view's setup slack, the derate and the routing violations, and it reads the routed clock-to-output of sym at each view.
 
-The slow Liberty view is the kit's ss, 100 °C, 1.60 V; the fast one ff, −40 °C, 1.95 V. The kit has no ss view at 1.71 V, so the slow view lies 0.11 V below the lowest supply of the specification. `make flow-views FLOW_RESULTS=...` times the routed design of the clean-clone CI of e2b0d0a at the kit's three ss views, one at a time: setup 0.2459 ns and hold 0.3045 ns at 100 °C, 1.60 V (the view the flow uses); setup −0.6433 ns and hold 0.1526 ns at −40 °C, 1.60 V; setup 0.7580 ns and hold 0.1918 ns at −40 °C, 1.76 V. Both −40 °C views lie outside your range, one in supply and both in temperature, so no kit view bounds ss at 1.71 V and −20 °C. In the flow's own runs during design (not this command, which prints only the worst slacks), the paths that miss at −40 °C and 1.60 V were the first stage of the FFE's sums, the tap-offset sum, the calibration loop's shadow code registers and reg_rdata; one more pipeline stage there is the fix, and it is not built. No row judges these views. The tightest setup path is the register read, reg_addr to reg_rdata, a combinational read; the register port's 2 ns input and output budgets are the project's own assumption.
+The SDC holds the word clock at 8 ns, the inputs 2 ns after its rising edge, and a 5 % derate on cells and nets, early and late. Each sym group has its own output delays, from the instant at which the serialiser's first rank samples it at each rate: group g is sampled 2g + 1 ns after its window opens at 2 Gb/s and 1.333g + 0.667 ns after at 3 Gb/s, the window of group 0 opening with wclk's rising edge. Setup takes the earlier instant of the two rates, less 0.4 ns for wclkgen's delay, and hold the later one.
+
+The routed wires are extracted with the kit's own OpenRCX rule sets, the maximum set for the two ss views and the minimum set for the ff view. The stock flow's sky130hd platform carries one set only, close to the kit's nominal one, so placement, the clock tree and timing repair estimate wires at typical, and the spread between views appears only in the routed report. The 5 % derate on nets therefore stands for variation between nets on one die and for the gap between the repair's estimates and the extracted wires, not for the wire corners.
+
+FLOW_FIGURES
 
 ## Datasheet
 
@@ -226,9 +228,9 @@ The plot is written by `python3 -m jurtex.channel plot doc/channel_loss.png` fro
 
 ## Sign-off
 
-`signoff run signoff/jurtex.toml` runs the lane, model and driver benches at the typical, slow and fast corners of the specification (the driver bench also at −20 °C and 105 °C and with mismatch samples), the logic bench, the reset test and the logic's flow once, and the three planted faults, and holds each figure to its limit. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and that list is printed by CI. The limits come from the locked file `signoff/jurtex.limits.toml`, which is never edited. `signoff run signoff/mux4.toml` and `signoff run signoff/pulsegen.toml` sign off the two drawn blocks alone, each with DRC, LVS and its locked row at five corners from its own locked limits file; the mux4 configuration also holds the layout fault, a missing via on the complement summing node that LVS must catch.
+`signoff run signoff/jurtex.toml` runs the logic's flow once, the lane, model and driver benches at the typical, slow and fast corners of the specification (the driver bench also at −20 °C and 105 °C and with mismatch samples), the logic bench and the reset test, and the three planted faults, and holds each figure to its limit. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and that list is printed by CI. The limits come from the locked file `signoff/jurtex.limits.toml`, which is never edited. `signoff run signoff/mux4.toml` and `signoff run signoff/pulsegen.toml` sign off the two drawn blocks alone, each with DRC, LVS and its locked rows at five corners from its own locked limits file; the mux4 configuration also holds the layout fault, a missing via on the complement summing node that LVS must catch. `signoff/predriver.limits.toml` and `signoff/sst_leg.limits.toml` are locked too, and wait for the drawn predriver and leg.
 
-`signoff run --release` (the release bars, with nothing allowed open) was run once on each configuration in the same clean clone of 48a1e1d, after its CI run, with four jobs: `signoff/jurtex.toml`, `signoff/mux4.toml` and `signoff/pulsegen.toml` each ended SIGNOFF PASS, and `signoff/pending` is empty. Nothing stops a release of this state. The caveats that no row judges stay as written above: the small FFE-off eye at slow, the fast corner's 30.28 pJ/bit, mux4's 10.21 ps of skew at typical against its own 5 ps target, and the logic's slow Liberty view at 1.60 V.
+SIGNOFF_STATE
 
 ## Layout of the repository
 
@@ -238,7 +240,7 @@ The plot is written by `python3 -m jurtex.channel plot doc/channel_loss.png` fro
 | `tb/` | the logic's testbenches and cocotb cases |
 | `xschem/` | leaf cells as xschem schematics, one block a file |
 | `layout/` | Magic scripts that draw mux4 and pulsegen, and the script that draws their pictures |
-| `spice/` | the stream and the lane, hand-written SPICE around the leaf cells |
+| `spice/` | the stream, the data path and the lane, hand-written SPICE around the leaf cells |
 | `benches/` | block testbenches (plain ngspice decks) and the command benches of the sign-off: lane, model, driver, logic, reset and flow |
 | `model/jurtex/` | the Python package: PRBS, the FFE reference, the channel, the model and its block benches, the replica model, the tap solver, raw-file reading, the measurements and the datasheet's tables and plots |
 | `flow/` | the logic's OpenROAD flow: its configuration, constraints, run script and timing report |
