@@ -9,7 +9,7 @@ lane: the logic locked on the model in 3.11 us at pu_code 7, pd_code 6
 lane: FFE 8tap: 0 errors in 127 bits, eye 210.1 mV by 0.680 UI
 bit_errors = 0
 bits_compared = 127
-cpu_s_per_bit_8tap = 2.545
+cpu_s_per_bit = 2.545
 lane: new codes from bit 122; model eye 216.5 mV by 0.720 UI, 0 errors in 127 bits
 eye_height_mv = 210.12
 energy_pj_per_bit = 27.218
@@ -17,7 +17,7 @@ eye_model_error_pct = 3.03
 lane: FFE off: 3 errors in 127 bits, eye -22.6 mV by 0.000 UI
 bit_errors = 3
 bits_compared = 127
-cpu_s_per_bit_off = 2.436
+cpu_s_per_bit = 2.436
 energy_ffe_off_pj_per_bit = 21.646
 swing_ffe_off_vppd = 1.2678
 pad_skew_ps = 13.68

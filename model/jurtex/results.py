@@ -176,9 +176,9 @@ def lane_figures(folder):
     model_eye = one_match(lines, LANE_MODEL_EYE, path)
     result["model_height_mv"] = float(model_eye.group(1))
     result["model_width_ui"] = float(model_eye.group(2))
-    for mode, wanted in (("8tap", ("energy_pj_per_bit", "eye_model_error_pct", "cpu_s_per_bit_8tap")),
+    for mode, wanted in (("8tap", ("energy_pj_per_bit", "eye_model_error_pct", "cpu_s_per_bit")),
                          ("off", ("energy_ffe_off_pj_per_bit", "swing_ffe_off_vppd", "pad_skew_ps",
-                                  "cpu_s_per_bit_off"))):
+                                  "cpu_s_per_bit"))):
         missing = [name for name in wanted if name not in result["modes"][mode]]
         if missing:
             raise ResultsError(f"{path} prints no {', '.join(missing)} for FFE {mode}")
@@ -350,8 +350,8 @@ def lane_section(run):
         row("FFE off: energy per bit without the replica",
             lambda lane: f"{number(lane['modes']['off']['energy_ffe_off_pj_per_bit'])} pJ/bit"),
         row("ngspice CPU time per simulated bit, 8-tap and FFE off",
-            lambda lane: f"{number(lane['modes']['8tap']['cpu_s_per_bit_8tap'])} and "
-                         f"{number(lane['modes']['off']['cpu_s_per_bit_off'])} s"),
+            lambda lane: f"{number(lane['modes']['8tap']['cpu_s_per_bit'])} and "
+                         f"{number(lane['modes']['off']['cpu_s_per_bit'])} s"),
     ]
     lines = heading("Lane at each corner")
     lines += [f"From the lane bench's log at each corner ({source_label('lane', run)}). The lane sends PRBS7 "

@@ -32,7 +32,7 @@ To change the rate, assert rst_n, switch rate3g and the phases, wait for the pha
 
 ## Results
 
-RESULTS_INTRO
+Every figure below comes from one `.ci/run` in a clean clone of commit 47dfdc4, the design as it stands, with an empty HOME. Its `signoff run signoff/jurtex.toml` met every row of the 2 Gb/s lane, the model, the driver and the logic bench, and caught the three planted faults. It ended SIGNOFF FAIL on one item of its own making: `signoff/pending` still listed the stretch row eye18_3g, which gates nothing and so fails nothing while its figure is missing, and a pending row under which nothing fails is an error. That row is removed in e66f9ea, which changes nothing else that the sign-off reads; the whole run was not repeated after it. Everything else that failed is listed in `signoff/pending`: the 3 Gb/s lane's rows, whose bench is not built yet, and the flow's setup rows flow_setup and flow_setup_cold (see "Logic implementation"). mux4 and pulsegen are drawn, and their extracted netlists (capacitance only) stand in all four streams of the lane; every other block is a schematic with junction areas and estimated wire loads. The source column says whether a figure comes from the transistors (ngspice on those netlists), from the model (whose parameters come from block benches on the same netlists at the same corner), from the logic in Icarus, or from the logic's routed layout in the OpenROAD flow.
 
 | Row | Figure | Source | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|---|---|
@@ -54,7 +54,11 @@ RESULTS_INTRO
 | eye18 (stretch) | Far-end eye height over the 18 dB channel with the solver's taps | model | 207.75 mVppd | 194.76 mVppd | 218.64 mVppd | ≥ 40 mVppd, gates nothing |
 | logic_bench, logic_cases | Failures in the cases of the logic bench, both rates | logic | 0 in 15 | | | 0 in ≥ 7 |
 | reset_unknowns | Output bits unknown after reset, at both rates | logic | 0 | | | 0 |
-FLOW_ROWS
+| flow_setup | Worst setup slack after routing, slow and fast Liberty | routed logic | −0.2312 ns, not met | | | ≥ 0 ns |
+| flow_setup_cold | Worst setup slack after routing, cold Liberty | routed logic | −0.6666 ns, not met | | | ≥ 0 ns |
+| flow_hold | Worst hold slack after routing, slow, fast and cold Liberty | routed logic | 0.0743 ns | | | ≥ 0 ns |
+| flow_derate | Derate on cells and nets, early and late | routed logic | 5 % | | | ≥ 5 % |
+| flow_route | Routing violations | routed logic | 0 | | | 0 |
 
 The lane bench first runs the model's block benches at its corner and lets the logic lock on the model. It then simulates the lane's data path on transistors (`spice/datapath.spice`: clkbuf, wclkgen, codereg, the four streams and the pads, at 2 Gb/s with rate3g low) with the codes that the logic found (7 and 7 at typical, 13 and 13 at slow, 2 and 1 at fast) and with the logic's own sym stream for PRBS7, in 8-tap and FFE-off modes. Each mode sends 208 bits and compares the 127 bits after a 64-bit pre-roll at the far end of the 14 dB channel. Both codes move by one LSB at a word boundary during the 8-tap run. A run of 208 bits is far too short to show a low error rate, and ngspice's devices carry no noise in a transient, so the zero error counts say only that these 127 bits arrived intact.
 
@@ -64,11 +68,11 @@ The energy counts every block of the data path from its own supply, with the dri
 
 The ramp runs 1 ms from −20 °C and 1.71 V to 105 °C and 1.89 V at the corner's process, with the logic tracking on the model and PRBS31 through the 8-tap FFE. Its zero error count and its bit error rate estimate rest on the model's assumed noise and jitter, given under "Model", and on edges, slot timing and comparator offset held at the corner's values. The estimate says only that the eye is far wider than that noise and jitter can close.
 
-The whole CI run took 2,204 s on 8 cores, with the sign-off capped at four jobs for memory; the logic's flow runs on four cores beside the lane. A second clean-clone `.ci/run` on e2b0d0a, which since 48a1e1d changes only the documents, the plots and the path of `make lane`'s picture, printed the same figures in every row of all three configurations, each SIGNOFF PASS, in 2,630 s.
+The CI run's wall time and where it goes are given under "Sign-off".
 
 ![Far-end eyes at the three corners](doc/eye_corners.png)
 
-The eyes are drawn by `make datasheet-eyes RUN=... RUNNAME=...` from the lane's waveforms of that sign-off run (transistors, mux4 and pulsegen extracted). `make lane` runs the lane on the schematics at typical and draws its eye into `build/lane/`.
+The eyes are drawn by `make datasheet-eyes RUN=... RUNNAME=...` from the lane's waveforms of the clean-clone CI of 47dfdc4 (transistors, mux4 and pulsegen extracted). `make lane` runs the lane on the schematics at typical and draws its eye into `build/lane/`.
 
 ## Drawn blocks
 
@@ -123,7 +127,9 @@ The SDC holds the word clock at 8 ns, the inputs 2 ns after its rising edge, and
 
 The routed wires are extracted with the kit's own OpenRCX rule sets, the maximum set for the two ss views and the minimum set for the ff view. The stock flow's sky130hd platform carries one set only, close to the kit's nominal one, so placement, the clock tree and timing repair estimate wires at typical, and the spread between views appears only in the routed report. The 5 % derate on nets therefore stands for variation between nets on one die and for the gap between the repair's estimates and the extracted wires, not for the wire corners.
 
-FLOW_FIGURES
+In the clean-clone CI of 47dfdc4 synthesis gave 18,469 cells, and the flow took 44 minutes on four cores with the core at 30 % utilisation. The routed design has no routing violation and 0.0743 ns of hold slack at fast (0.3449 at slow, 0.1906 at cold). Setup slack is +1.6604 ns at fast but −0.2312 ns at slow and −0.6666 ns at cold, and only sixteen endpoints fail, the group-2 sym bits, whose first rank samples them at 3 Gb/s 3.333 ns after the rising wclk edge that launches them. At the cold view the logic's own clock tree reaches their launch registers 2.27 ns after wclk, and the bits leave at 3.40 ns against the 2.73 ns that the SDC allows. The plan gave group 2 its 3.33 ns without the logic's clock insertion delay. Every register-to-register path meets at every view, the worst at cold with +0.47 ns on the calibration loop's shadow codes, so the pipeline stages added for the cold view hold. Rows flow_setup and flow_setup_cold stay open in `signoff/pending`; the fix is a short clock tree of their own for the 96 sym launch registers, or a wclk that leads the select windows, and neither is built.
+
+The sym clock-to-output, clock tree included, is 2.45 to 3.46 ns at slow, 0.90 to 1.26 ns at fast and 2.81 to 3.89 ns at cold over both launch edges (the latest bits have slack to spare and slow port buffers). The lane bench still launches sym 300 ps after wclk, not at these figures.
 
 ## Datasheet
 
@@ -230,7 +236,7 @@ The plot is written by `python3 -m jurtex.channel plot doc/channel_loss.png` fro
 
 `signoff run signoff/jurtex.toml` runs the logic's flow once, the lane, model and driver benches at the typical, slow and fast corners of the specification (the driver bench also at −20 °C and 105 °C and with mismatch samples), the logic bench and the reset test, and the three planted faults, and holds each figure to its limit. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and that list is printed by CI. The limits come from the locked file `signoff/jurtex.limits.toml`, which is never edited. `signoff run signoff/mux4.toml` and `signoff run signoff/pulsegen.toml` sign off the two drawn blocks alone, each with DRC, LVS and its locked rows at five corners from its own locked limits file; the mux4 configuration also holds the layout fault, a missing via on the complement summing node that LVS must catch. `signoff/predriver.limits.toml` and `signoff/sst_leg.limits.toml` are locked too, and wait for the drawn predriver and leg.
 
-SIGNOFF_STATE
+`signoff/pending` is not empty, so no release can be cut from this state. It lists the six rows of the 3 Gb/s lane and the bench itself, the flow's two setup rows, mux4's spread row at 3 Gb/s, and the drawn predriver and leg with their configurations. In the clean-clone CI of 47dfdc4 `signoff/jurtex.toml` ended SIGNOFF FAIL on the stale pending row described under "Results" and otherwise OPEN, and in a separate clean clone of the same commit `signoff run -j 2` ended SIGNOFF OPEN on `signoff/mux4.toml` (its spread row) and SIGNOFF PASS on `signoff/pulsegen.toml`. CI_BLOCKS The whole CI run took WALL on 8 cores, with the sign-off capped at four jobs for memory, above the project's own 60-minute aim. The lane's sign-off alone took 88 minutes: its corner benches took 31 minutes, the flow bench started only after them and took 44 minutes on four cores, and the three faults 12 minutes.
 
 ## Layout of the repository
 
