@@ -264,7 +264,7 @@ Results
 
 Each row's source says what was simulated. "transistors" means ngspice on the netlists of the bench, with the named blocks taken from their layout extracted by Magic (capacitance only) and every other block a schematic with junction areas and estimated wire loads. "model" means the bit-by-bit model, whose parameters come from block benches at the same corner on those netlists. The lane's short runs show that the bits compared arrived intact, and no more.
 
-Every result in this section comes from the clean-clone CI of 48a1e1d at 2 Gb/s. That commit predates the rate pin, the 24-bit word, mux24to4 and the self-starting wclkgen. Its lane took a 16-bit word through mux16to4, and its wclkgen had a reset. The results will be regenerated from a new sign-off run of the design as now built. No result is given at 3 Gb/s, because the 3 Gb/s lane with trained taps is not built yet.
+The results tables below come from the clean-clone CI of 47dfdc4 at 2 Gb/s, the design as now built, except the drawn blocks' table, which comes from ``signoff run -j 2`` of their own configurations in a separate clean clone of the same commit. That CI's lane sign-off ended SIGNOFF FAIL on one stale pending row of the stretch row eye18_3g, since removed; every other unmet row is listed as pending. No result is given at 3 Gb/s, because the 3 Gb/s lane with trained taps is not built yet.
 
 .. include:: results.rst
 
@@ -317,7 +317,7 @@ Logic implementation
 
 The logic goes through the kit's stock OpenROAD flow on sky130hd with ``flow/run.sh`` (``make flow``), from ``flow/config.mk`` and ``flow/constraint.sdc``. The constraints hold the word clock at 8 ns at both rates and the inputs 2 ns after its rising edge. Each group of sym bits is held from the wclk edge that launches it to the instants at which the serialiser samples it at either rate, and cells and nets take a 5 % derate, early and late. The flow repairs and times three Liberty views and ends at detailed routing. The views are ss, 100 °C, 1.60 V (slow), ss, −40 °C, 1.60 V (slow and cold) and ff, −40 °C, 1.95 V (fast).
 
-The logic's setup is not met yet at slow or at slow and cold. On the routed 24-bit logic of 59c39d8 every register-to-register path meets, but the sixteen group-2 sym bits miss the 3 Gb/s sampling instant, 3.333 ns after wclk's rising edge. They miss it by 0.1545 ns at ss, 100 °C and by 0.5613 ns at ss, −40 °C, because the logic's own clock tree takes about 2.2 ns at the cold view. The fix gives the sym launch registers a short clock tree of their own or takes wclk earlier from wclkgen, and it is not built.
+The logic's setup is not met yet at slow or at slow and cold. On the routed 24-bit logic of the clean-clone CI of 47dfdc4 (18,469 cells, 0 routing violations, 0.0743 ns of hold slack) every register-to-register path meets, but the sixteen group-2 sym bits miss the 3 Gb/s sampling instant, 3.333 ns after wclk's rising edge. They miss it by 0.2312 ns at ss, 100 °C and by 0.6666 ns at ss, −40 °C, because the logic's own clock tree takes about 2.3 ns at the cold view. The fix gives the sym launch registers a short clock tree of their own or takes wclk earlier from wclkgen, and it is not built.
 
 The table comes from the clean-clone CI of 48a1e1d, the 16-bit logic from before the 24-bit word, timed at the slow and fast views only.
 
@@ -346,7 +346,7 @@ The kit has no ss view at 1.71 V, so both ss views lie below your lowest supply.
 Figures
 -------
 
-Every figure names the command that draws it and what it was drawn from. RUN is the sign-off output folder of the lane (``build/signoff/jurtex`` of a run), and RUNNAME the run's name. The eyes, the bathtub and the codes below come from the clean-clone CI of 48a1e1d, at 2 Gb/s and before the rate pin and the 24-bit word were built. The channel and layout pictures are drawn from the project's own sources.
+Every figure names the command that draws it and what it was drawn from. RUN is the sign-off output folder of the lane (``build/signoff/jurtex`` of a run), and RUNNAME the run's name. The eyes and the codes below come from the clean-clone CI of 47dfdc4 at 2 Gb/s, and the bathtub from the clean-clone CI of 48a1e1d, before the rate pin and the 24-bit word were built. The channel and layout pictures are drawn from the project's own sources.
 
 .. figure:: eye_corners.png
    :alt: Far-end eyes at the three corners, 8-tap and FFE off
