@@ -126,7 +126,7 @@ The plan of the lane was reviewed before design work by reviewers who had no par
      - The pad skew row had no allocation, and the predriver aimed at each pad's own rise against its fall.
      - serious
      - mux4 gets 5 ps and the predriver with its leg 8 ps, measured as txp against txn at tt, slow and fast.
-     - Row pad_skew holds: 12.49, 12.61 and 8.50 ps at tt, slow and fast on the lane with mux4 and pulsegen extracted (clean-clone CI of 48a1e1d). The allocation does not hold everywhere. The drawn mux4 gives 10.21 ps of s to sb skew at tt against its 5 ps share (4.00 ps at slow, 3.46 ps at fast, extracted), and the predriver with its leg holds 8 ps at tt, slow and fast in ``benches/predriver_tb.sp`` but misses it by 0.07 ps at ss, 1.71 V and −20 °C (schematic). mux4's share comes back with its new restoring stage, and the predriver's with the drawn predriver, whose locked skew row holds 8 ps at five corners.
+     - Row pad_skew holds: 12.35, 12.07 and 8.63 ps at tt, slow and fast on the lane with mux4 and pulsegen extracted (clean-clone CI of 47dfdc4). The allocation does not hold everywhere. The drawn mux4 gives 10.22 ps of s to sb skew at tt against its 5 ps share (3.84 ps at slow, 3.61 ps at fast, extracted, in a clean clone of 47dfdc4), and the predriver with its leg holds 8 ps at tt, slow and fast in ``benches/predriver_tb.sp`` but misses it by 0.07 ps at ss, 1.71 V and −20 °C (schematic). mux4's share comes back with its new restoring stage, and the predriver's with the drawn predriver, whose locked skew row holds 8 ps at five corners.
    * - 24
      - The pulse width budget contradicted the overlap row, and the lane's fast run was near its time limit.
      - moderate

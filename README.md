@@ -133,7 +133,7 @@ The sym clock-to-output, clock tree included, is 2.45 to 3.46 ns at slow, 0.90 t
 
 ## Datasheet
 
-`doc/datasheet.rst` is the user guide: block diagram, pins, operating conditions, register map, bring-up, and results at every corner and both temperature ends with their sources. Its results tables (`doc/results.rst`) and its eyes, bathtub and calibration-code plots are made by `make datasheet RUN=build/signoff/jurtex RUNNAME="..."` from a sign-off run's output; the committed ones come from the clean-clone CI of 48a1e1d.
+`doc/datasheet.rst` is the user guide: block diagram, pins, operating conditions, register map, bring-up, and results at every corner and both temperature ends with their sources. Its results tables (`doc/results.rst`) and its eyes, bathtub and calibration-code plots are made by `make datasheet RUN=build/signoff/jurtex RUNNAME="..."` from a sign-off run's output; the committed results, eyes and codes come from the clean-clone CI of 47dfdc4, and the bathtub from that of 48a1e1d.
 
 ## Getting started
 
