@@ -236,7 +236,7 @@ The plot is written by `python3 -m jurtex.channel plot doc/channel_loss.png` fro
 
 `signoff run signoff/jurtex.toml` runs the logic's flow once, the lane, model and driver benches at the typical, slow and fast corners of the specification (the driver bench also at −20 °C and 105 °C and with mismatch samples), the logic bench and the reset test, and the three planted faults, and holds each figure to its limit. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and that list is printed by CI. The limits come from the locked file `signoff/jurtex.limits.toml`, which is never edited. `signoff run signoff/mux4.toml` and `signoff run signoff/pulsegen.toml` sign off the two drawn blocks alone, each with DRC, LVS and its locked rows at five corners from its own locked limits file; the mux4 configuration also holds the layout fault, a missing via on the complement summing node that LVS must catch. `signoff/predriver.limits.toml` and `signoff/sst_leg.limits.toml` are locked too, and wait for the drawn predriver and leg.
 
-`signoff/pending` is not empty, so no release can be cut from this state. It lists the six rows of the 3 Gb/s lane and the bench itself, the flow's two setup rows, mux4's spread row at 3 Gb/s, and the drawn predriver and leg with their configurations. In the clean-clone CI of 47dfdc4 `signoff/jurtex.toml` ended SIGNOFF FAIL on the stale pending row described under "Results" and otherwise OPEN, and in a separate clean clone of the same commit `signoff run -j 2` ended SIGNOFF OPEN on `signoff/mux4.toml` (its spread row) and SIGNOFF PASS on `signoff/pulsegen.toml`. CI_BLOCKS The whole CI run took WALL on 8 cores, with the sign-off capped at four jobs for memory, above the project's own 60-minute aim. The lane's sign-off alone took 88 minutes: its corner benches took 31 minutes, the flow bench started only after them and took 44 minutes on four cores, and the three faults 12 minutes.
+`signoff/pending` is not empty, so no release can be cut from this state. It lists the six rows of the 3 Gb/s lane and the bench itself, the flow's two setup rows, mux4's spread row at 3 Gb/s, and the drawn predriver and leg with their configurations. In the clean-clone CI of 47dfdc4 `signoff/jurtex.toml` ended SIGNOFF FAIL on the stale pending row described under "Results" and otherwise OPEN, and in a separate clean clone of the same commit `signoff run -j 2` ended SIGNOFF OPEN on `signoff/mux4.toml` (its spread row) and SIGNOFF PASS on `signoff/pulsegen.toml`. In the CI run itself mux4 ended SIGNOFF OPEN and pulsegen SIGNOFF PASS as well, and `.ci/run` exited 1 because of the lane's FAIL. The whole CI run took 6,577 s on 8 cores, with the lane's sign-off capped at four jobs for memory, far above the project's own 60-minute aim and close to the 120 minutes that a landing allows. Since that run the drawn blocks' sign-offs take five jobs, one for each corner, which is not yet timed. The lane's sign-off alone took 88 minutes: its corner benches took 31 minutes, the flow bench started only after them and took 44 minutes on four cores, and the three faults 12 minutes.
 
 ## Layout of the repository
 
