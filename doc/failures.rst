@@ -236,3 +236,15 @@ Serialiser bench memory (closed)
 
 mux4 spread at 3 Gb/s (open)
    mux4_skew.sp now prints spread_ps from a 3 Gb/s run of runs of one to seven equal bits. The drawn mux4 gives 29.29 ps at tt (`signoff sim signoff/mux4.toml mux4 --corner tt`, extracted) against the 15 ps of its spread row, and 32.24 ps at slow on the schematic, while its summing nodes alone spread 10.6 ps extracted and 2.38 ps on the schematic at tt. The restoring stage's memory of the last bit is the cause, as in the entries above; the row stays pending until that stage is redesigned.
+
+Comparator idle current read at a balanced latch (closed)
+   The lane's first own run of the replica and comparator took the comparator's idle current from an operating point, which leaves its latch balanced midway and read 56 µA. The idle current is now read in a quiet window after the strobes of a transient: 195 nA at tt and 985 nA at slow (`python3 benches/lane.py`, schematic).
+
+Lane CPU a bit from the wall clock (closed)
+   The lane bench first took its CPU a bit from ngspice's own analysis time, which counts wall-clock time: 1,109 s against 986 s of process CPU on a loaded machine. cpu_s_per_bit now comes from the ngspice process's own CPU time, with the accepted and rejected time points from `rusage all` beside it.
+
+Lane and block decks with a word clock that has no reset (closed)
+   The new wclkgen starts in whatever state the operating point gives, which the benches' pre-timed symbol sources can't follow. The lane deck and the block decks now set the counter's flops with .ic, and the lane bench fails when wclk does not rise within 1 ns of where word 0's window should open.
+
+mux4 skew deck's level window at 3 Gb/s (closed)
+   With its level window ending at 0.8 UI, the mux4 skew deck flagged slots 1, 6 and 57 of the extracted mux4 at tt and 3 Gb/s: sb read 0.205 V there because the next edge comes about 30 ps early, which is the spread itself, and no data was wrong. The window now runs from 150 ps after a bit's crossing to 100 ps before the next at both rates.
