@@ -70,9 +70,13 @@ logic:
 	$(PYTHON) benches/logic.py --folder $(BUILD)/logic
 
 # Logic through the kit's stock OpenROAD flow to routing, timed at its slow, cold and fast Liberty views
-.PHONY: flow
+# Both build in $(BUILD)/flow/run, once for each state of rtl/ and flow/.
+.PHONY: flow flow-build
 flow:
 	$(PYTHON) benches/flow.py --folder $(BUILD)/flow/bench
+
+flow-build:
+	bash flow/run.sh $(BUILD)/flow/run route
 
 # The routed logic of a flow run at the kit's three ss views, one process each (not a sign-off row)
 # make flow-views FLOW_RESULTS=path/to/run/results/sky130hd/jurtex_logic/base

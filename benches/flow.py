@@ -177,12 +177,12 @@ def read(path):
     return path.read_text()
 
 
-def run(work):
-    # Run the flow to routing, then the routed timing report
+def run(work, folder):
+    # Run the flow to routing where its folder lacks a finished run, then the routed timing report
     report(f"flow: running {RUN_SCRIPT.relative_to(ROOT)} in {work}")
     ran = subprocess.run(["bash", str(RUN_SCRIPT), str(work)], cwd=ROOT,
                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (work.parent / "flow.log").write_text(ran.stdout)
+    (folder / "flow.log").write_text(ran.stdout)
     for line in ran.stdout.splitlines():
         if line.startswith("flow:"):
             report(line)
@@ -211,12 +211,15 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", type=Path,
                         default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow" / "bench")))
-    folder = parser.parse_args().folder.resolve()
-    work = folder / "run"
-    work.mkdir(parents=True, exist_ok=True)
+    parser.add_argument("--work", type=Path, default=ROOT / "build" / "flow" / "run",
+                        help="the flow's run folder, built there once for its sources")
+    arguments = parser.parse_args()
+    folder = arguments.folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    work = arguments.work.resolve()
 
     try:
-        figures, derate, violations = run(work)
+        figures, derate, violations = run(work, folder)
     except (FlowBenchError, OSError) as error:
         report(f"flow: failed: {error}")
         return 1

@@ -146,7 +146,8 @@ def test_missing_report_fails(tmp_path):
 # Whole bench with a flow that can't run
 def test_failed_flow_prints_no_figure(tmp_path):
     environment = dict(os.environ, FLOW_HOME=str(tmp_path / "noflow"))
-    ran = subprocess.run([sys.executable, str(BENCH), "--folder", str(tmp_path / "bench")],
+    ran = subprocess.run([sys.executable, str(BENCH), "--folder", str(tmp_path / "bench"),
+                          "--work", str(tmp_path / "run")],
                          capture_output=True, text=True, env=environment)
     assert ran.returncode != 0
     assert " = " not in ran.stdout
