@@ -70,7 +70,7 @@ logic:
 	$(PYTHON) benches/logic.py --folder $(BUILD)/logic
 
 # Logic through the kit's stock OpenROAD flow to routing, timed at its slow, cold and fast Liberty views
-# Both build in $(BUILD)/flow/run, once for each state of rtl/ and flow/.
+# Both build in $(BUILD)/flow/run, once for each state of the RTL and the flow's configuration.
 .PHONY: flow flow-build
 flow:
 	$(PYTHON) benches/flow.py --folder $(BUILD)/flow/bench
