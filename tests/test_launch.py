@@ -1,0 +1,172 @@
+"""Launch table tests"""
+
+import pytest
+
+from jurtex import launch
+
+TABLE = """# Clock-to-output of sym from the routed logic, generated: do not edit by hand
+# Command, from the repository's root: PYTHONPATH=model python3 -m jurtex.launch /runs/a/results
+corner,view,edge,clock,earliest_ns,latest_ns
+tt,tt_025C_1v80,fall,wclk_sym,1.4000,1.9000
+tt,tt_025C_1v80,rise,wclk_sym,1.3000,1.8000
+slow,ss_100C_1v60,fall,wclk_sym,2.6000,3.4000
+slow,ss_100C_1v60,rise,wclk_sym,2.4000,3.3000
+fast,ff_n40C_1v95,fall,wclk_sym,0.9700,1.2600
+fast,ff_n40C_1v95,rise,wclk_sym,0.9000,1.2100
+"""
+
+VIEWS_OUTPUT = """OpenROAD 26Q2
+views: ss_100C_1v60 setup -0.2312 ns hold 0.3449 ns
+views: ss_100C_1v60 sym fall edge of wclk_sym earliest 2.6518 ns latest 3.4578 ns over 32 bits
+views: ss_100C_1v60 sym rise edge of wclk_sym earliest 2.4557 ns latest 3.3539 ns over 64 bits
+"""
+
+FIGURES = {("slow", "fall"): (2.6, 3.4), ("slow", "rise"): (2.4, 3.3),
+           ("fast", "fall"): (0.97, 1.26), ("fast", "rise"): (0.9, 1.21),
+           ("cold", "fall"): (2.8, 3.9), ("cold", "rise"): (2.8, 3.85)}
+
+
+def write(tmp_path, text):
+    path = tmp_path / "launch.csv"
+    path.write_text(text)
+    return path
+
+
+# Reading the table
+def test_table_known_answer():
+    table = launch.parse_table(TABLE)
+    assert table[("slow", "fall")] == (2.6, 3.4)
+    assert table[("fast", "rise")] == (0.9, 1.21)
+    assert len(table) == 6
+
+
+def test_delays_take_latest_at_tt_and_slow_and_earliest_at_fast(tmp_path):
+    path = write(tmp_path, TABLE)
+    assert launch.delays("tt", path) == pytest.approx({"fall": 1.9e-9, "rise": 1.8e-9}, abs=1e-15)
+    assert launch.delays("slow", path) == pytest.approx({"fall": 3.4e-9, "rise": 3.3e-9}, abs=1e-15)
+    assert launch.delays("fast", path) == pytest.approx({"fall": 0.97e-9, "rise": 0.9e-9}, abs=1e-15)
+
+
+def test_delays_follow_each_edge_in_both_orders(tmp_path):
+    swapped = TABLE.replace("slow,ss_100C_1v60,fall,wclk_sym,2.6000,3.4000", "slow,ss_100C_1v60,fall,wclk_sym,2.4000,3.3000")
+    swapped = swapped.replace("slow,ss_100C_1v60,rise,wclk_sym,2.4000,3.3000", "slow,ss_100C_1v60,rise,wclk_sym,2.6000,3.4000")
+    swapped = swapped.replace("fast,ff_n40C_1v95,fall,wclk_sym,0.9700,1.2600", "fast,ff_n40C_1v95,fall,wclk_sym,0.9000,1.2100")
+    swapped = swapped.replace("fast,ff_n40C_1v95,rise,wclk_sym,0.9000,1.2100", "fast,ff_n40C_1v95,rise,wclk_sym,0.9700,1.2600")
+    path = write(tmp_path, swapped)
+    assert launch.delays("slow", path) == pytest.approx({"fall": 3.3e-9, "rise": 3.4e-9}, abs=1e-15)
+    assert launch.delays("fast", path) == pytest.approx({"fall": 0.9e-9, "rise": 0.97e-9}, abs=1e-15)
+
+
+def test_missing_table(tmp_path):
+    with pytest.raises(launch.LaunchError):
+        launch.delays("slow", tmp_path / "launch.csv")
+
+
+def test_missing_corner(tmp_path):
+    with pytest.raises(launch.LaunchError):
+        launch.delays("slow_cold", write(tmp_path, TABLE))
+
+
+@pytest.mark.parametrize("row", [
+    "slow,ss_100C_1v60,fall,wclk_sym,2.6000,3.4000",
+    "fast,ff_n40C_1v95,rise,wclk_sym,0.9000,1.2100",
+    "tt,tt_025C_1v80,fall,wclk_sym,1.4000,1.9000",
+])
+def test_missing_row(tmp_path, row):
+    with pytest.raises(launch.LaunchError):
+        launch.read(write(tmp_path, TABLE.replace(row + "\n", "")))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("3.4000", "3.4OOO"),
+    ("3.4000", "nan"),
+    ("2.6000,3.4000", "3.4000,2.6000"),
+    ("2.6000,3.4000", "0.0000,3.4000"),
+    ("2.6000,3.4000", "2.6000,3.4000,1"),
+    ("slow,ss_100C_1v60,fall", "slow,ss_n40C_1v60,fall"),
+    ("slow,ss_100C_1v60,fall", "slow,ss_100C_1v60,falling"),
+    ("corner,view,edge,clock,earliest_ns,latest_ns", "corner,view,edge,earliest_ns,latest_ns"),
+    ("tt,tt_025C_1v80,rise,wclk_sym,1.3000,1.8000", "tt,tt_025C_1v80,fall,wclk_sym,1.3000,1.8000"),
+])
+def test_garbled_table(tmp_path, old, new):
+    with pytest.raises(launch.LaunchError):
+        launch.read(write(tmp_path, TABLE.replace(old, new, 1)))
+
+
+# Checking against a fresh timing report
+def test_check_passes_within_tolerance(tmp_path):
+    figures = dict(FIGURES)
+    figures[("slow", "fall")] = (2.615, 3.385)
+    figures[("fast", "rise")] = (0.885, 1.225)
+    launch.check(figures, write(tmp_path, TABLE))
+
+
+@pytest.mark.parametrize("key, value", [
+    (("slow", "fall"), (2.6, 3.43)),
+    (("slow", "fall"), (2.6, 3.37)),
+    (("slow", "rise"), (2.43, 3.3)),
+    (("fast", "fall"), (0.94, 1.26)),
+    (("fast", "rise"), (0.9, 1.24)),
+    (("fast", "rise"), (0.9, float("nan"))),
+])
+def test_check_fails_beyond_tolerance(tmp_path, key, value):
+    figures = dict(FIGURES)
+    figures[key] = value
+    with pytest.raises(launch.LaunchError, match="jurtex.launch"):
+        launch.check(figures, write(tmp_path, TABLE))
+
+
+def test_check_fails_on_a_swapped_edge(tmp_path):
+    figures = dict(FIGURES)
+    figures[("slow", "fall")], figures[("slow", "rise")] = FIGURES[("slow", "rise")], FIGURES[("slow", "fall")]
+    with pytest.raises(launch.LaunchError):
+        launch.check(figures, write(tmp_path, TABLE))
+
+
+@pytest.mark.parametrize("key", [("slow", "fall"), ("fast", "rise")])
+def test_check_fails_on_a_missing_figure(tmp_path, key):
+    figures = dict(FIGURES)
+    del figures[key]
+    with pytest.raises(launch.LaunchError):
+        launch.check(figures, write(tmp_path, TABLE))
+
+
+def test_check_fails_without_a_table(tmp_path):
+    with pytest.raises(launch.LaunchError):
+        launch.check(FIGURES, tmp_path / "launch.csv")
+
+
+# Parsing views.tcl
+def test_views_known_answer():
+    clock, found = launch.parse_views(VIEWS_OUTPUT, "ss_100C_1v60")
+    assert clock == "wclk_sym"
+    assert found == {"fall": (2.6518, 3.4578), "rise": (2.4557, 3.3539)}
+
+
+@pytest.mark.parametrize("old, new", [
+    ("views: ss_100C_1v60 sym rise edge of wclk_sym earliest 2.4557 ns latest 3.3539 ns over 64 bits\n", ""),
+    ("latest 3.4578 ns", "latest 3.45x8 ns"),
+    ("earliest 2.6518 ns latest 3.4578", "earliest 3.4578 ns latest 2.6518"),
+    ("over 64 bits", "over 0 bits"),
+    ("of wclk_sym earliest 2.4557", "of wclk earliest 2.4557"),
+    ("sym rise edge", "sym fall edge"),
+    ("views: ss_100C_1v60 sym fall", "views: ff_n40C_1v95 sym fall"),
+    ("setup -0.2312 ns hold 0.3449 ns", "setup -0.2312 ns"),
+])
+def test_views_garbled(old, new):
+    with pytest.raises(launch.LaunchError):
+        launch.parse_views(VIEWS_OUTPUT.replace(old, new), "ss_100C_1v60")
+
+
+def test_written_table_reads_back(tmp_path):
+    clock, found = launch.parse_views(VIEWS_OUTPUT, "ss_100C_1v60")
+    rows = {corner: (clock, found) for corner in launch.VIEWS}
+    text = launch.table_text(rows, tmp_path, "2026-12-21 09:00 UTC, sha256 0")
+    assert text.startswith("# Clock-to-output of sym from the routed logic, generated")
+    assert f"jurtex.launch {tmp_path}" in text
+    assert launch.parse_table(text)[("fast", "fall")] == (2.6518, 3.4578)
+
+
+def test_committed_table_reads():
+    table = launch.read()
+    assert set(table) == {(corner, edge) for corner in launch.VIEWS for edge in launch.EDGES}
