@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from jurtex import blocks, channel, farend, measure, prbs, ramp, rawfile, solver, spice, symstream  # noqa: E402
+from jurtex import blocks, channel, farend, launch, measure, prbs, ramp, rawfile, solver, spice, symstream  # noqa: E402
 
 UI = 500e-12
 PERIOD = 2e-9
@@ -26,7 +26,6 @@ MEASURED_BITS = 127
 TRAILING_WORDS = 1
 EDGE = 60e-12
 SOURCE_OHMS = 50
-LAUNCH_DELAY = 300e-12
 CHANNEL = "14"
 MAX_STEP = 20e-12
 CODE_MAX = 15
@@ -107,26 +106,30 @@ def step_source(name, node, levels, change_times, vdd):
     return f"v{name} {node} 0 {pwl(points)}"
 
 
-def sym_sources(words, vdd):
+def sym_sources(words, vdd, delays):
     """sym sources and the kit buffers that stand in for the logic's output registers
 
     words[0] is the word before word 0, held from the start. Element 16 k + i of a
-    word drives stream k's input d_i, the lane's port sym[24 k + i].
+    word drives stream k's input d_i, the lane's port sym[24 k + i]. delays holds the
+    launch delay in s after the falling and the rising edge.
     """
     start = first_window()
     lines = []
+
+    # Time each launch from the ck0 edge that opens the window, since the sources can't follow wclk
+    # wclk itself rises later by wclkgen's delay, which the analysis reports.
     for stream in range(4):
         for position in range(USED_INPUTS):
             index = USED_INPUTS * stream + position
             port = STREAM_INPUTS * stream + position
-            group = position // 4
+            edge = "fall" if position // 4 < 2 else "rise"
             levels = [words[0][index]]
             times = [0.0]
             for number, word in enumerate(words[1:]):
                 window = start + number * WORD
-                launch = window - WORD / 2 if group < 2 else window
+                launched = window - WORD / 2 if edge == "fall" else window
                 levels.append(word[index])
-                times.append(launch + LAUNCH_DELAY)
+                times.append(launched + delays[edge])
             lines.append(step_source(f"sym{port}", f"symsrc{port}", levels, times, vdd))
             lines.append(f"xsymbuf{port} symsrc{port} 0 0 vdd_bench vdd_bench sym{port} "
                          f"sky130_fd_sc_hd__buf_2")
@@ -170,7 +173,7 @@ def clock_sources(vdd):
     return lines
 
 
-def deck(mode, words, pu_codes, pd_codes, change_time, stop, header, netlists, vdd, temp):
+def deck(mode, words, delays, pu_codes, pd_codes, change_time, stop, header, netlists, vdd, temp):
     lines = [f"Jurtex lane data path, PRBS7, FFE {mode}"]
     lines += [f".include {header}"]
     if temp is not None:
@@ -192,7 +195,7 @@ def deck(mode, words, pu_codes, pd_codes, change_time, stop, header, netlists, v
               "xratebuf ratesrc 0 0 vdd_bench vdd_bench rate3g sky130_fd_sc_hd__buf_2"]
     lines += code_sources(pu_codes, pd_codes, change_time, vdd)
     lines += ["", "* logic outputs"]
-    lines += sym_sources(words, vdd)
+    lines += sym_sources(words, vdd, delays)
     lines += ["", "* the lane's data path; the replica and comparator sit idle while data flows",
               *blocks.wclkgen_start("xdatapath.xwclkgen", vdd),
               "xdatapath",
@@ -303,7 +306,7 @@ def code_change():
     return first_window() + (PREROLL_WORDS + 4) * WORD - WORD / 2
 
 
-def simulate(mode, words, codes, folder, header, netlists, vdd, temp):
+def simulate(mode, words, delays, codes, folder, header, netlists, vdd, temp):
     """Write and run one mode's deck; return the raw file's path, its CPU seconds and ngspice's accounting"""
     pu_code, pd_code = codes
 
@@ -319,7 +322,7 @@ def simulate(mode, words, codes, folder, header, netlists, vdd, temp):
     (run_folder / "bench_cells.spice").write_text(spice.stdcells(BENCH_CELLS))
     spice.fast_expansion(run_folder)
     (run_folder / "lane.sp").write_text(
-        deck(mode, words, pu_codes, pd_codes, code_change(), stop, header, netlists, vdd, temp))
+        deck(mode, words, delays, pu_codes, pd_codes, code_change(), stop, header, netlists, vdd, temp))
     report(f"lane: simulating FFE {mode}, {word_count() * WORD_BITS} bits, to {stop * 1e9:.1f} ns, "
            f"codes {pu_codes} and {pd_codes}")
     started = time.time()
@@ -343,7 +346,8 @@ def analyse(mode, raw_path, bits, vdd):
     """Far-end eye, errors, supply energy and, with FFE off, swing and pad skew of one run"""
     vectors = rawfile.read(raw_path)
     t = vectors["time"]
-    framing_delay(t, vectors["v(wclk)"], vdd)
+    framing = framing_delay(t, vectors["v(wclk)"], vdd)
+    report(f"lane: FFE {mode}: wclk rose {framing * 1e12:.0f} ps after the ck0 edge that opens word 0's window")
     far = vectors["v(rxp)"] - vectors["v(rxn)"]
     first = PREROLL_WORDS * WORD_BITS
     measured = bits[first:first + MEASURED_BITS]
@@ -522,6 +526,12 @@ def plot_eye(t, far, start, result, path, corner):
 def main():
     args, folder, header, netlists, vdd, temp = setting()
 
+    # Launch sym as the routed logic does at this corner
+    delays = launch.delays(args.corner)
+    report(f"lane: sym clock-to-output {delays['fall'] * 1e9:.4f} ns from the falling edge and "
+           f"{delays['rise'] * 1e9:.4f} ns from the rising edge, timed on the routed logic of "
+           f"{launch.origin()}")
+
     # Codes that the logic finds on the model at this corner
     model, pu_code, pd_code = model_at_corner(args.corner, folder)
     codes = (pu_code, pd_code)
@@ -541,7 +551,8 @@ def main():
     with ThreadPoolExecutor(max_workers=len(modes) + 1) as pool:
         analog_run = pool.submit(analog_supply, pu_code, pd_code, folder, header, netlists, vdd, temp)
         runs = dict(zip(modes, pool.map(
-            lambda mode: simulate(mode, words[mode], codes, folder, header, netlists, vdd, temp), modes)))
+            lambda mode: simulate(mode, words[mode], delays, codes, folder, header, netlists, vdd, temp),
+            modes)))
         analog = analog_run.result()
 
     simulated = word_count() * WORD_BITS
@@ -588,7 +599,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LaneError, measure.MeasureError, symstream.StreamError, blocks.BenchError,
+    except (LaneError, launch.LaunchError, measure.MeasureError, symstream.StreamError, blocks.BenchError,
             farend.ModelError, ramp.RampError, spice.StatisticsError, RuntimeError, OSError,
             ValueError) as error:
         report(f"lane: failed: {error}")

@@ -102,3 +102,33 @@ def test_framing_without_a_rise():
     t = np.arange(0, 20e-9, 5e-12)
     with pytest.raises(lane_bench.measure.MeasureError):
         lane_bench.framing_delay(t, np.zeros_like(t), VDD)
+
+
+# Launch of sym
+def source_changes(lines, name):
+    """Start times in s of each level change of one PWL source"""
+    line = next(line for line in lines if line.startswith(f"v{name} "))
+    values = line[line.index("PWL(") + 4:-1].split()
+    points = [(float(values[k][:-1]) * 1e-12, float(values[k + 1])) for k in range(0, len(values), 2)]
+    return [when for (when, level), (_, following) in zip(points[1:], points[2:]) if following != level]
+
+
+@pytest.mark.parametrize("fall, rise", [(3.4e-9, 3.3e-9), (0.9e-9, 1.26e-9)])
+def test_sym_launch_known_answer(fall, rise):
+    words = [[0] * 64, [1] * 64, [0] * 64]
+    lines = lane_bench.sym_sources(words, VDD, {"fall": fall, "rise": rise})
+    window = lane_bench.first_window()
+
+    # Groups 0 and 1 half a word before their window, groups 2 and 3 as it opens
+    for port in (0, 7, 24, 79):
+        assert source_changes(lines, f"sym{port}") == pytest.approx(
+            [window - 4e-9 + fall, window + 4e-9 + fall], abs=0.1e-12)
+    for port in (8, 15, 32, 87):
+        assert source_changes(lines, f"sym{port}") == pytest.approx(
+            [window + rise, window + 8e-9 + rise], abs=0.1e-12)
+
+
+def test_sym_launch_needs_both_edges():
+    words = [[0] * 64, [1] * 64]
+    with pytest.raises(KeyError):
+        lane_bench.sym_sources(words, VDD, {"fall": 1e-9})

@@ -2,7 +2,7 @@
 
 import pytest
 
-from jurtex import launch
+from jurtex import blocks, launch
 
 TABLE = """# Clock-to-output of sym from the routed logic, generated: do not edit by hand
 # Command, from the repository's root: PYTHONPATH=model python3 -m jurtex.launch /runs/a/results
@@ -170,3 +170,32 @@ def test_written_table_reads_back(tmp_path):
 def test_committed_table_reads():
     table = launch.read()
     assert set(table) == {(corner, edge) for corner in launch.VIEWS for edge in launch.EDGES}
+
+
+# The model's stream bench
+def pwl_changes(deck, node):
+    """Start times in s of each level change of the PWL source behind one data input"""
+    line = next(line for line in deck.splitlines() if line.startswith(f"v{node} {node}_source "))
+    values = line[line.index("PWL(") + 4:-1].split()
+    points = [(float(values[k][:-1]) * 1e-12, float(values[k + 1])) for k in range(0, len(values), 2)]
+    return [when for (when, level), (_, following) in zip(points[1:], points[2:]) if following != level]
+
+
+@pytest.mark.parametrize("fall, rise", [(3.4e-9, 3.3e-9), (0.9e-9, 1.26e-9)])
+def test_slot_bench_launches_at_the_table(monkeypatch, tmp_path, fall, rise):
+    monkeypatch.setattr(blocks.launch, "delays", lambda corner: {"fall": fall, "rise": rise})
+    setting = blocks.Setting("slow", tmp_path, tmp_path / "header.spice", [], 1.71, 105.0)
+    deck = blocks.slot_deck(setting, 7, 7)
+    window = blocks.first_window()
+
+    # Stream 3's bits alternate word to word, so each input moves once a word
+    for node in ("d0", "d7"):
+        assert pwl_changes(deck, node)[-1] == pytest.approx(window + 4e-9 + fall, abs=0.1e-12)
+    for node in ("d8", "d15"):
+        assert pwl_changes(deck, node)[-1] == pytest.approx(window + 8e-9 + rise, abs=0.1e-12)
+
+
+def test_slot_bench_fails_without_its_corner(tmp_path):
+    setting = blocks.Setting("slow_cold", tmp_path, tmp_path / "header.spice", [], 1.71, -20.0)
+    with pytest.raises(blocks.BenchError):
+        blocks.slot_deck(setting, 7, 7)

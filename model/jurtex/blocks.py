@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jurtex import ffe, spice
+from jurtex import ffe, launch, spice
 
 ROOT = spice.ROOT
 TEMPERATURES = (-20.0, 105.0)
@@ -24,7 +24,6 @@ PERIOD = 2e-9
 WORD = 8e-9
 CLOCK_EDGE = 60e-12
 SOURCE_OHMS = 50
-LAUNCH_DELAY = 300e-12
 CHANNEL = "14"
 PAD_FARAD = 200e-15
 RECEIVER_OHM = 50.0
@@ -540,15 +539,22 @@ def slot_deck(setting, pu_code, pd_code):
     lines += code_levels("pu", pu_code, vdd) + code_levels("pd", pd_code, vdd)
 
     # Launch groups 0 and 1 on the falling wclk edge, 2 and 3 on the rising one
+    # Each leaves at the routed logic's clock-to-output at the corner, counted from the ck0 edge
+    # that opens the window, since the sources can't follow wclk.
+    try:
+        delays = launch.delays(setting.corner)
+    except launch.LaunchError as error:
+        raise BenchError(str(error)) from None
     lines += ["", "* data of one stream, as the logic launches it"]
     words = [ffe.sym_vector(list(word))[16 * SLOT_STREAM:16 * (SLOT_STREAM + 1)] for word in SLOT_WORDS]
     for index in range(16):
+        edge = "fall" if index // 4 < 2 else "rise"
         levels, times = [0], [0.0]
         for number, word in enumerate(words):
             window = first_window() + number * WORD
-            launch = window - WORD / 2 if index // 4 < 2 else window
+            launched = window - WORD / 2 if edge == "fall" else window
             levels.append(word[index])
-            times.append(launch + LAUNCH_DELAY)
+            times.append(launched + delays[edge])
         lines += buffered(f"d{index}", levels, times, vdd, f"d{index}")
     lines += ["", "* groups 4 and 5 held low, as the logic holds them at 2 Gb/s",
               "xheld 0 0 0 vdd_bench vdd_bench held sky130_fd_sc_hd__buf_2"]

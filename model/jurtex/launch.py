@@ -18,6 +18,7 @@ VIEWS_SCRIPT = ROOT / "flow" / "views.tcl"
 COMMAND = "PYTHONPATH=model python3 -m jurtex.launch"
 EDGES = ("fall", "rise")
 COLUMNS = ["corner", "view", "edge", "clock", "earliest_ns", "latest_ns"]
+RUN_PREFIX = "# Flow run: "
 
 # Liberty view timed for each corner of the lane
 VIEWS = {"tt": "tt_025C_1v80", "slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}
@@ -116,7 +117,7 @@ def table_text(rows, results, described):
     """The table with its header: generated, by which command, from which run"""
     lines = ["# Clock-to-output of sym from the routed logic, generated: do not edit by hand",
              f"# Command, from the repository's root: {COMMAND} {results}",
-             f"# Flow run: {results}",
+             f"{RUN_PREFIX}{results}",
              f"# Routed database: 5_route.odb of {described}",
              "# Each row gives a lane corner, the Liberty view timed for it, a launch edge of the clock",
              "# that launches sym, and the earliest and latest clock-to-output in ns over the bits",
@@ -181,6 +182,17 @@ def read(path=TABLE):
     if not path.is_file():
         raise LaunchError(f"missing {path}; generate it with {COMMAND} RESULTS")
     return parse_table(path.read_text())
+
+
+def origin(path=TABLE):
+    """The flow run that the table was generated from"""
+    path = Path(path)
+    if not path.is_file():
+        raise LaunchError(f"missing {path}; generate it with {COMMAND} RESULTS")
+    for line in path.read_text().splitlines():
+        if line.startswith(RUN_PREFIX):
+            return line[len(RUN_PREFIX):].strip()
+    raise LaunchError(f"{path} names no flow run")
 
 
 def launch_delay(table, corner, edge):
