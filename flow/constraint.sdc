@@ -3,8 +3,14 @@
 # Clock the word at 125 MHz at both rates
 set period 8.0
 create_clock -name wclk -period $period [get_ports wclk]
-set_clock_uncertainty -setup 0.2 [get_clocks wclk]
-set_clock_uncertainty -hold 0.05 [get_clocks wclk]
+
+# Clock the sym launch registers through their own port
+# The top ties wclk_sym to the same wclk net from wclkgen, so the clock has wclk's period and
+# waveform and the two are timed as one synchronous pair. The port gives those registers a short
+# tree of their own: behind the core's tree, 2.2 ns at the cold view, group 2 misses rank 1.
+create_clock -name wclk_sym -period $period [get_ports wclk_sym]
+set_clock_uncertainty -setup 0.2 [get_clocks {wclk wclk_sym}]
+set_clock_uncertainty -hold 0.05 [get_clocks {wclk wclk_sym}]
 
 # Derate cells and nets 5 % early and late
 set_timing_derate -early -cell_delay 0.95
@@ -57,6 +63,7 @@ set wclk_lead 0.4
 
 # Hold each group from its launch edge to its sampling instants
 # A group must settle before its earliest sample and hold past the previous word's latest one.
+# The delays reference wclk_sym, whose registers launch sym, so each path starts at its own tree.
 for {set group 0} {$group < $groups} {incr group} {
   set ports {}
   for {set stream 0} {$stream < 4} {incr stream} {
@@ -68,11 +75,11 @@ for {set group 0} {$group < $groups} {incr group} {
   set setup_delay [expr {$period - [lindex $instants 0] + $wclk_lead}]
   set hold_delay [expr {$period - [lindex $instants end]}]
   if {$group < 2} {
-    set_output_delay -max $setup_delay -clock wclk -clock_fall $ports
-    set_output_delay -min $hold_delay -clock wclk -clock_fall $ports
+    set_output_delay -max $setup_delay -clock wclk_sym -clock_fall $ports
+    set_output_delay -min $hold_delay -clock wclk_sym -clock_fall $ports
   } else {
-    set_output_delay -max $setup_delay -clock wclk $ports
-    set_output_delay -min $hold_delay -clock wclk $ports
+    set_output_delay -max $setup_delay -clock wclk_sym $ports
+    set_output_delay -min $hold_delay -clock wclk_sym $ports
   }
 }
 

@@ -2,6 +2,7 @@
 
 module jurtex_logic (
   input  logic        wclk,
+  input  logic        wclk_sym, // wclk itself, tied at the top; clocks only the sym launch registers
   input  logic        rst_n,
   input  logic        rate3g,   // static, set with the phase source and changed only under reset
   input  logic [23:0] tx_data,  // bit 0 sent first; bits 23:16 are unused at 2 Gb/s
@@ -110,15 +111,17 @@ module jurtex_logic (
   end
 
   // Launch groups 0 and 1 on the falling edge and groups 2 and up on the next rising edge
-  // Groups 4 and 5 are idle at 2 Gb/s and held low.
-  always_ff @(negedge wclk or negedge early_reset_n)
+  // Groups 4 and 5 are idle at 2 Gb/s and held low. These registers take wclk through their own
+  // port so that clock tree synthesis gives them a short tree of their own: behind the core's
+  // tree, group 2 could not reach rank 1 in the 3.33 ns it has at 3 Gb/s.
+  always_ff @(negedge wclk_sym or negedge early_reset_n)
     if (!early_reset_n)
       early_sym <= '0;
     else
       for (int stream = 0; stream < 4; stream++)
         early_sym[8 * stream +: 8] <= sym_order[24 * stream +: 8];
 
-  always_ff @(posedge wclk or negedge reset_n)
+  always_ff @(posedge wclk_sym or negedge reset_n)
     if (!reset_n)
       late_sym <= '0;
     else

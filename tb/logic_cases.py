@@ -7,12 +7,13 @@ import os
 import random
 
 import cocotb
-from cocotb.clock import Clock
 from cocotb.handle import Force, Release
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import ClockCycles, FallingEdge, First, ReadOnly, RisingEdge, Timer
 
 from jurtex import ffe, prbs, symcheck, zq
+
+import word_clock
 
 WORD_PS = 8000
 WORD_S = 8e-9
@@ -93,7 +94,7 @@ class Bench:
         dut.reg_wdata.value = 0
         dut.cmp_out.value = 0
         self.clock_start = now_ps()
-        Clock(dut.wclk, WORD_PS, unit="ps").start(start_high=True)
+        word_clock.start(dut, WORD_PS)
         await ClockCycles(dut.wclk, 2)
         cocotb.start_soon(self.comparator())
         cocotb.start_soon(self.watch_codes())

@@ -4,11 +4,12 @@ import json
 import os
 
 import cocotb
-from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import ClockCycles, FallingEdge, First, ReadOnly, RisingEdge, Timer
 
 from jurtex import ramp
+
+import word_clock
 
 WORD_PS = 8000
 
@@ -90,7 +91,7 @@ async def lock_and_ramp(dut):
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
     dut.cmp_out.value = 0
-    Clock(dut.wclk, WORD_PS, unit="ps").start(start_high=True)
+    word_clock.start(dut, WORD_PS)
     cocotb.start_soon(loop.comparator())
     cocotb.start_soon(loop.watch_codes())
     cocotb.start_soon(loop.watch_errors())

@@ -8,6 +8,7 @@ module reset_tb;
   localparam int CHECKED_WORDS = 1000;
 
   logic wclk = 1'b0;
+  logic wclk_sym;
   logic rst_n = 1'b0;
   logic rate3g = 1'b0;
   logic [23:0] tx_data = 24'hACE1B5;
@@ -34,6 +35,9 @@ module reset_tb;
   logic [15:0] pattern = 16'h1D0F;
   int unknown_bits = 0;
   int checked_edges = 0;
+
+  // Tie the sym clock port to wclk, as the top does
+  assign wclk_sym = wclk;
 
   jurtex_logic dut (.*);
 

@@ -5,6 +5,7 @@
 module sym_tb;
 
   logic wclk = 1'b0;
+  logic wclk_sym;
   logic rst_n = 1'b0;
   logic rate3g = 1'b0;
   logic [23:0] tx_data = '0;
@@ -36,6 +37,9 @@ module sym_tb;
   int address;
   int wdata;
   int word;
+
+  // Tie the sym clock port to wclk, as the top does
+  assign wclk_sym = wclk;
 
   jurtex_logic dut (.*);
 

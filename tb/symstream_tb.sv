@@ -15,6 +15,7 @@ module symstream_tb;
   localparam int PULL_DOWN_TRIP = 15;
 
   logic wclk = 1'b0;
+  logic wclk_sym;
   logic rst_n = 1'b0;
   logic rate3g = 1'b0;
   logic [23:0] tx_data = '0;
@@ -43,6 +44,9 @@ module symstream_tb;
   int pull_up_words = 0;
   int pull_down_words = 0;
   int decisions = 0;
+
+  // Tie the sym clock port to wclk, as the top does
+  assign wclk_sym = wclk;
 
   jurtex_logic dut (.*);
 
