@@ -17,12 +17,15 @@ CORNERS = ("slow", "fast", "cold")
 CHECKS = ("setup", "hold")
 EDGES = ("fall", "rise")
 
+# sym leaves registers on their own clock port, which the top ties to wclk
+SYM_CLOCK = "wclk_sym"
+
 # The locked setup and hold rows judge the worst of slow and fast, and one row the cold view alone
 BOUNDING = ("slow", "fast")
 COLD = "cold"
 
 SLACK_LINE = re.compile(r"^corner (\S+) (\S+) worst_slack (\S+)$")
-CLOCK_OUTPUT_LINE = re.compile(r"^corner (\S+) edge (\S+) earliest (\S+) latest (\S+)$")
+CLOCK_OUTPUT_LINE = re.compile(r"^corner (\S+) clock (\S+) edge (\S+) earliest (\S+) latest (\S+)$")
 VIOLATIONS_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ROUTE_END = re.compile(r"\[INFO DRT-0198\] Complete detail routing\.")
 DERATE_FLAGS = {"-early", "-late", "-cell_delay", "-net_delay", "-cell_check", "-data", "-clock",
@@ -89,7 +92,7 @@ def worst_slacks(slacks):
 
 
 def parse_clock_outputs(text):
-    """Earliest and latest clock-to-output of sym for each corner and launch edge"""
+    """Earliest and latest clock-to-output of sym for each corner and launch edge of the sym clock"""
     times = {}
     for line in text.splitlines():
         if not line.strip():
@@ -97,9 +100,11 @@ def parse_clock_outputs(text):
         match = CLOCK_OUTPUT_LINE.match(line.strip())
         if not match:
             raise FlowBenchError(f"unparsed clock-to-output line: {line!r}")
-        corner, edge, earliest, latest = match.groups()
+        corner, clock, edge, earliest, latest = match.groups()
         if corner not in CORNERS or edge not in EDGES:
             raise FlowBenchError(f"unknown corner or edge: {line!r}")
+        if clock != SYM_CLOCK:
+            raise FlowBenchError(f"clock-to-output from {clock}, not {SYM_CLOCK}: {line!r}")
         if (corner, edge) in times:
             raise FlowBenchError(f"clock-to-output of {corner} {edge} given twice")
         earliest, latest = number(earliest, line), number(latest, line)
@@ -200,7 +205,7 @@ def run(work, folder):
     figures = worst_slacks(slacks)
     times = parse_clock_outputs(read(reports / "jurtex_sym_clock_output.rpt"))
     for (corner, edge), (earliest, latest) in sorted(times.items()):
-        report(f"flow: sym clock-to-output at {corner} from the {edge} edge "
+        report(f"flow: sym clock-to-output at {corner} from the {edge} edge of {SYM_CLOCK} "
                f"{earliest:.4f} to {latest:.4f} ns")
     derate = parse_derate(read(reports / "jurtex_applied.sdc"))
     violations = parse_route_violations(read(logs / "5_2_route.log"))

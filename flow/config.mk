@@ -47,5 +47,11 @@ export CORE_UTILIZATION = 30
 # Place at a local density just above the repaired cells' share of the core
 export PLACE_DENSITY = 0.42
 
+# Keep a site free on each side of every cell
+# Abutting cells share rows of access patterns that the router checks pair by pair: unpadded,
+# its pin access took 3.2 min on four threads (12.5 CPU min) and ran three times a flow; a site
+# of padding made every cell its own row and took it to 0.9 min (3.0 CPU min).
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # Fix the seed
 export OR_SEED = 1

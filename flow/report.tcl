@@ -51,6 +51,10 @@ proc arrivals {ports corner delay} {
   set ends [find_timing_paths -to $ports -scenes $corner -path_delay $delay \
               -group_path_count [llength $ports] -endpoint_path_count 1]
   foreach path_end $ends {
+    set clock [get_full_name [get_property $path_end startpoint_clock]]
+    if {$clock ne "wclk_sym"} {
+      error "report: a sym path at $corner starts from $clock, not wclk_sym"
+    }
     lappend times [get_property [lindex [get_property $path_end points] end] arrival]
   }
   if {[llength $times] != [llength $ports]} {
@@ -59,8 +63,9 @@ proc arrivals {ports corner delay} {
   return $times
 }
 
-# Report sym's clock-to-output from each launch edge at each corner, clock tree included
-set period [get_property [get_clocks wclk] period]
+# Report sym's clock-to-output from each launch edge of wclk_sym at each corner, its tree included
+# The top ties wclk_sym to wclk's net, so the times also count from wclk's edges there.
+set period [get_property [get_clocks wclk_sym] period]
 set edge_times [list fall [expr {$period / 2}] rise 0.0]
 set output_file $report_dir/jurtex_sym_clock_output.rpt
 set out [open $output_file w]
@@ -70,11 +75,25 @@ foreach corner $::env(CORNERS) {
     set edge_time [dict get $edge_times $edge]
     set earliest [expr {[tcl::mathfunc::min {*}[arrivals $ports $corner min]] - $edge_time}]
     set latest [expr {[tcl::mathfunc::max {*}[arrivals $ports $corner max]] - $edge_time}]
-    puts $out [format "corner %s edge %s earliest %.4f latest %.4f" $corner $edge $earliest $latest]
+    puts $out [format "corner %s clock wclk_sym edge %s earliest %.4f latest %.4f" \
+                 $corner $edge $earliest $latest]
   }
 }
 close $out
 puts "report: sym clock-to-output written to $output_file"
+
+# Report each clock tree's insertion delay at each corner
+set latency_file $report_dir/jurtex_clock_latency.rpt
+close [open $latency_file w]
+foreach corner $::env(CORNERS) {
+  foreach clock {wclk wclk_sym} {
+    set out [open $latency_file a]
+    puts $out "corner $corner clock $clock"
+    close $out
+    report_clock_latency -clock [get_clocks $clock] -scenes $corner -digits 4 >> $latency_file
+  }
+}
+puts "report: clock insertion delays written to $latency_file"
 
 # Keep the worst paths for reading
 foreach corner $::env(CORNERS) {

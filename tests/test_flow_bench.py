@@ -92,8 +92,10 @@ def test_clock_output_in_any_order():
     assert flow_bench.parse_clock_outputs(reversed_text) == flow_bench.parse_clock_outputs(text)
 
 
+# A report timed from wclk, or with no clock named, does not time the sym registers' own tree
 @pytest.mark.parametrize("name", ["clock_output_missing.rpt", "clock_output_garbled.rpt",
-                                  "clock_output_swapped.rpt", "clock_output_negative.rpt"])
+                                  "clock_output_swapped.rpt", "clock_output_negative.rpt",
+                                  "clock_output_core_clock.rpt", "clock_output_no_clock.rpt"])
 def test_bad_clock_output_fails(name):
     with pytest.raises(flow_bench.FlowBenchError):
         flow_bench.parse_clock_outputs(case(name))
