@@ -53,5 +53,23 @@ export PLACE_DENSITY = 0.42
 # of padding made every cell its own row and took it to 0.9 min (3.0 CPU min).
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+# Gather sym and wclk_sym on one edge
+# With sym's pins spread around the die, the 96 sym registers spread with them and wclk_sym's tree
+# spanned the core: 1.11 to 1.37 ns at the cold view, which left group 2 only 0.28 ns of setup.
+# Gathered, the registers take 48 by 234 um, their tree 0.63 to 0.71 ns, and group 2 has 0.57 ns.
+export IO_CONSTRAINTS = $(FLOW_CONFIG_DIR)/pins.tcl
+
+# Route more of the signals on met3 and met4
+# With 20 % off every layer, met3 and met4 carried 29,000 and 21,000 of 608,000 um of routed
+# wire, and the detailed router began with 7,034 violations, 3,103 of them met1 shorts, and took
+# 11.0 min on four threads. With 60 % off met1 and 40 % off met2, met3 carries 105,000 of
+# 558,000 um, and the router begins with 4,743 violations, 1,465 of them met1 shorts, and takes 7.2.
+export FASTROUTE_TCL = $(FLOW_CONFIG_DIR)/routing.tcl
+
+# Repair antennas with margin before detailed routing
+# Repaired to the exact ratios, 16 nets still broke them after detailed routing, and each round of
+# repair took the design through pin access and detailed routing again, 3 min a round.
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_CONFIG_DIR)/antenna.tcl
+
 # Fix the seed
 export OR_SEED = 1
