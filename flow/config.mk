@@ -66,10 +66,5 @@ export IO_CONSTRAINTS = $(FLOW_CONFIG_DIR)/pins.tcl
 # 558,000 um, and the router begins with 4,743 violations, 1,465 of them met1 shorts, and takes 7.2.
 export FASTROUTE_TCL = $(FLOW_CONFIG_DIR)/routing.tcl
 
-# Repair antennas with margin before detailed routing
-# Repaired to the exact ratios, 16 nets still broke them after detailed routing, and each round of
-# repair took the design through pin access and detailed routing again, 3 min a round.
-export POST_GLOBAL_ROUTE_TCL = $(FLOW_CONFIG_DIR)/antenna.tcl
-
 # Fix the seed
 export OR_SEED = 1
