@@ -167,6 +167,17 @@ def test_written_table_reads_back(tmp_path):
     assert launch.parse_table(text)[("fast", "fall")] == (2.6518, 3.4578)
 
 
+def test_written_table_names_its_sources(tmp_path):
+    clock, found = launch.parse_views(VIEWS_OUTPUT, "ss_100C_1v60")
+    rows = {corner: (clock, found) for corner in launch.VIEWS}
+    text = launch.table_text(rows, tmp_path, "2026-12-21 09:00 UTC, sha256 0", "the flow of commit 0123abc")
+    assert "# Sources: the flow of commit 0123abc\n" in text
+    assert '--note "the flow of commit 0123abc"' in text
+    path = write(tmp_path, text)
+    assert launch.origin(path) == str(tmp_path)
+    assert launch.delays("slow", path) == pytest.approx({"fall": 3.4578e-9, "rise": 3.3539e-9}, abs=1e-15)
+
+
 def test_committed_table_reads():
     table = launch.read()
     assert set(table) == {(corner, edge) for corner in launch.VIEWS for edge in launch.EDGES}

@@ -113,16 +113,19 @@ def source(results):
     return f"{written:%Y-%m-%d %H:%M} UTC, sha256 {digest.hexdigest()[:16]}"
 
 
-def table_text(rows, results, described):
+def table_text(rows, results, described, note=None):
     """The table with its header: generated, by which command, from which run"""
+    command = f"{COMMAND} {results}" + (f' --note "{note}"' if note else "")
     lines = ["# Clock-to-output of sym from the routed logic, generated: do not edit by hand",
-             f"# Command, from the repository's root: {COMMAND} {results}",
+             f"# Command, from the repository's root: {command}",
              f"{RUN_PREFIX}{results}",
-             f"# Routed database: 5_route.odb of {described}",
-             "# Each row gives a lane corner, the Liberty view timed for it, a launch edge of the clock",
-             "# that launches sym, and the earliest and latest clock-to-output in ns over the bits",
-             "# launched on that edge, clock tree and the flow's derate included",
-             ",".join(COLUMNS)]
+             f"# Routed database: 5_route.odb of {described}"]
+    if note:
+        lines.append(f"# Sources: {note}")
+    lines += ["# Each row gives a lane corner, the Liberty view timed for it, a launch edge of the clock",
+              "# that launches sym, and the earliest and latest clock-to-output in ns over the bits",
+              "# launched on that edge, clock tree and the flow's derate included",
+              ",".join(COLUMNS)]
     for corner in VIEWS:
         clock, found = rows[corner]
         for edge in EDGES:
@@ -131,11 +134,11 @@ def table_text(rows, results, described):
     return "\n".join(lines) + "\n"
 
 
-def generate(results, output=TABLE):
+def generate(results, output=TABLE, note=None):
     results = Path(results).resolve()
     described = source(results)
     rows = {corner: time_view(results, view) for corner, view in VIEWS.items()}
-    text = table_text(rows, results, described)
+    text = table_text(rows, results, described, note)
 
     # Read the table back, so that nothing is written that the lane can't read
     parse_table(text)
@@ -237,9 +240,10 @@ def main(argv):
     parser.add_argument("results", type=Path,
                         help="the run's results folder, results/sky130hd/jurtex_logic/base")
     parser.add_argument("--output", type=Path, default=TABLE)
+    parser.add_argument("--note", help="the sources of the run, for the table's header")
     args = parser.parse_args(argv)
     try:
-        generate(args.results, args.output)
+        generate(args.results, args.output, args.note)
     except (LaunchError, OSError) as error:
         report(f"launch: failed: {error}")
         return 1
