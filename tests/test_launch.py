@@ -131,6 +131,13 @@ def test_check_fails_on_a_missing_figure(tmp_path, key):
         launch.check(figures, write(tmp_path, TABLE))
 
 
+def test_check_fails_on_a_garbled_figure(tmp_path):
+    figures = dict(FIGURES)
+    figures[("fast", "rise")] = (0.9,)
+    with pytest.raises(launch.LaunchError):
+        launch.check(figures, write(tmp_path, TABLE))
+
+
 def test_check_fails_without_a_table(tmp_path):
     with pytest.raises(launch.LaunchError):
         launch.check(FIGURES, tmp_path / "launch.csv")

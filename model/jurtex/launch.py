@@ -20,7 +20,7 @@ EDGES = ("fall", "rise")
 COLUMNS = ["corner", "view", "edge", "clock", "earliest_ns", "latest_ns"]
 RUN_PREFIX = "# Flow run: "
 
-# Liberty view timed for each corner of the lane
+# Time each corner of the lane at one Liberty view
 VIEWS = {"tt": "tt_025C_1v80", "slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}
 
 # The flow bench's slow and fast scenes time the same views as the table's slow and fast rows
@@ -226,13 +226,16 @@ def check(figures, path=TABLE):
         for edge in EDGES:
             if (corner, edge) not in figures:
                 raise LaunchError(f"no fresh clock-to-output of sym at {corner} from the {edge} edge")
-            fresh = figures[(corner, edge)]
+            fresh = tuple(figures[(corner, edge)])
+            if len(fresh) != 2:
+                raise LaunchError(f"fresh clock-to-output at {corner} {edge} is not an earliest and a latest")
             held = table[(corner, edge)]
             for name, now, then in zip(("earliest", "latest"), fresh, held):
                 if not abs(now - then) <= TOLERANCE_NS:
                     raise LaunchError(
                         f"launch table's {corner} {edge} {name} clock-to-output is {then:.4f} ns where the "
-                        f"routed logic gives {now:.4f} ns; regenerate it with {COMMAND} RESULTS")
+                        f"routed logic gives {now:.4f} ns; regenerate it with {COMMAND} RESULTS, "
+                        f"RESULTS being the fresh run's results folder")
 
 
 def main(argv):
