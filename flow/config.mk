@@ -66,5 +66,12 @@ export IO_CONSTRAINTS = $(FLOW_CONFIG_DIR)/pins.tcl
 # 558,000 um, and the router begins with 4,743 violations, 1,465 of them met1 shorts, and takes 7.2.
 export FASTROUTE_TCL = $(FLOW_CONFIG_DIR)/routing.tcl
 
+# Skip the stock flow's reports between steps
+# Each step timed the design at all three views for reports that no bench reads: skipping them took
+# floorplanning from 1.12 to 0.38 min, resizing from 1.07 to 0.24, detailed placement from 1.04
+# to 0.33, clock tree synthesis from 1.20 to 0.62 and global routing from 3.38 to 3.00, with the
+# same routed design. The routed report still times every view.
+export SKIP_REPORT_METRICS = 1
+
 # Fix the seed
 export OR_SEED = 1
