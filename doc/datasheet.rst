@@ -113,6 +113,8 @@ The logic and the lane connect inside the slice through these signals.
 
    * - Logic port (lane pins)
      - Function
+   * - wclk, wclk_sym (wclk)
+     - Word clock. The slice ties both logic ports to wclkgen's wclk. wclk_sym clocks only the registers that launch sym, through a short clock tree of their own, and the rest of the logic runs on wclk.
    * - sym[95:0] (sym0 to sym95)
      - Symbol bits. Stream k takes sym[24k +: 24], and bit k of symbol 4g + j drives its input 4g + (j + 1) mod 4 in group g, because the serialiser's second rank rotates each group by one. Groups 0 and 1 are launched on the falling edge of wclk and groups 2 to 5 on its rising edge, at both rates. At 2 Gb/s groups 4 and 5 are held low.
    * - pu_code[3:0], pd_code[3:0] (pu_in0 to pu_in3, pd_in0 to pd_in3)
@@ -317,7 +319,7 @@ Logic implementation
 
 The logic goes through the kit's stock OpenROAD flow on sky130hd with ``flow/run.sh`` (``make flow``), from ``flow/config.mk`` and ``flow/constraint.sdc``. The constraints hold the word clock at 8 ns at both rates and the inputs 2 ns after its rising edge. Each group of sym bits is held from the wclk edge that launches it to the instants at which the serialiser samples it at either rate, and cells and nets take a 5 % derate, early and late. The flow repairs and times three Liberty views and ends at detailed routing. The views are ss, 100 °C, 1.60 V (slow), ss, −40 °C, 1.60 V (slow and cold) and ff, −40 °C, 1.95 V (fast).
 
-The logic's setup is not met yet at slow or at slow and cold. On the routed 24-bit logic of the clean-clone CI of 47dfdc4 (18,469 cells, 0 routing violations, 0.0743 ns of hold slack) every register-to-register path meets, but the sixteen group-2 sym bits miss the 3 Gb/s sampling instant, 3.333 ns after wclk's rising edge. They miss it by 0.2312 ns at ss, 100 °C and by 0.6666 ns at ss, −40 °C, because the logic's own clock tree takes about 2.3 ns at the cold view. The fix gives the sym launch registers a short clock tree of their own or takes wclk earlier from wclkgen, and it is not built.
+The sym launch registers take wclk through a logic port of their own, wclk_sym, which the slice ties to wclkgen's wclk, so the flow builds them a short clock tree of their own, and sym's pins sit with wclk_sym in the middle of one edge of the logic. Every path then meets at the three views. On the routed 24-bit logic of a development run of the flow (19,021 cells besides taps, fill and 32 antenna diodes, 0 routing violations) setup slack is 0.4433 ns at ss, 100 °C, 0.2962 ns at ss, −40 °C and 2.0280 ns at ff, and hold slack is 0.0775 ns. At ss, −40 °C wclk's tree takes 1.85 to 2.32 ns and wclk_sym's 0.63 to 0.71 ns, so the sixteen group-2 sym bits, which rank 1 samples 3.333 ns after wclk's rising edge at 3 Gb/s, are out 0.5723 ns before the 2.733 ns that the constraints allow them. sym leaves its registers 1.86 to 2.55 ns after its launch edge at ss, −40 °C and 0.61 to 0.79 ns at ff.
 
 The table comes from the clean-clone CI of 48a1e1d, the 16-bit logic from before the 24-bit word, timed at the slow and fast views only.
 
