@@ -87,6 +87,13 @@ flow-views:
 	  FLOW_RESULTS=$(abspath $(FLOW_RESULTS)) FLOW_VIEW=$$view openroad -exit -no_init flow/views.tcl | grep '^views:' || exit 1; \
 	done
 
+# The lane's launch table from a routed flow run, timed at the tt, ss and ff views
+# make launch-table FLOW_RESULTS=build/flow/run/results/sky130hd/jurtex_logic/base
+.PHONY: launch-table
+launch-table:
+	@test -n "$(FLOW_RESULTS)" || { echo "launch-table: give FLOW_RESULTS=folder"; exit 1; }
+	PYTHONPATH=model $(PYTHON) -m jurtex.launch $(abspath $(FLOW_RESULTS))
+
 # Logic sources: Verilator lint and a Yosys read, no synthesis
 RTL := $(wildcard rtl/*.sv)
 .PHONY: rtl synth-count
