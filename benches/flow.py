@@ -10,6 +10,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+from jurtex import launch  # noqa: E402
+
 RUN_SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN = "jurtex_logic"
 PLATFORM = "sky130hd"
@@ -176,6 +180,14 @@ def parse_route_violations(log):
     return int(counts[-1].group(1))
 
 
+def check_launch_table(times, table=launch.TABLE):
+    """Hold the lane's launch table to the routed logic that it stands for"""
+    try:
+        launch.check(times, table)
+    except launch.LaunchError as error:
+        raise FlowBenchError(str(error)) from None
+
+
 def read(path):
     if not path.is_file():
         raise FlowBenchError(f"missing report {path}")
@@ -207,6 +219,9 @@ def run(work, folder):
     for (corner, edge), (earliest, latest) in sorted(times.items()):
         report(f"flow: sym clock-to-output at {corner} from the {edge} edge of {SYM_CLOCK} "
                f"{earliest:.4f} to {latest:.4f} ns")
+    check_launch_table(times)
+    report(f"flow: the lane's launch table matches the routed clock-to-output within "
+           f"{launch.TOLERANCE_NS} ns")
     derate = parse_derate(read(reports / "jurtex_applied.sdc"))
     violations = parse_route_violations(read(logs / "5_2_route.log"))
     return figures, derate, violations

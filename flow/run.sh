@@ -28,9 +28,10 @@ flock 9
 
 # Start the folder again when a source of the build has changed since it was built
 # The stock flow's own make rules follow the RTL but not this folder's configuration, so the
-# stamp covers the RTL, the configuration, the constraints, this script, the kit and the flow.
-# The timing report runs again every time, so it is left out.
-stamp="$( { cd "$root" && sha256sum rtl/*.sv flow/config.mk flow/constraint.sdc flow/run.sh;
+# stamp covers the RTL, every file of flow/, the kit and the flow. The timing report runs again
+# every time and the view script reads a finished run, so those two are left out.
+stamp="$( { cd "$root" && find rtl flow -type f ! -name report.tcl ! -name views.tcl |
+            LC_ALL=C sort | xargs sha256sum;
             echo "PDK_ROOT=$PDK_ROOT FLOW_HOME=$FLOW_HOME"; } | sha256sum | cut -d ' ' -f 1)"
 if [ -d "$work" ] && [ "$(cat "$work/sources.sha256" 2>/dev/null)" != "$stamp" ]; then
   echo "flow: sources changed since $work was built, starting again"

@@ -153,3 +153,21 @@ def test_failed_flow_prints_no_figure(tmp_path):
                          capture_output=True, text=True, env=environment)
     assert ran.returncode != 0
     assert " = " not in ran.stdout
+
+
+# The lane's launch table against the routed clock-to-output
+def test_launch_table_matching_report_passes():
+    times = flow_bench.parse_clock_outputs(case("clock_output.rpt"))
+    flow_bench.check_launch_table(times, CASES / "launch_match.csv")
+
+
+def test_stale_launch_table_fails():
+    times = flow_bench.parse_clock_outputs(case("clock_output.rpt"))
+    with pytest.raises(flow_bench.FlowBenchError, match="slow rise latest"):
+        flow_bench.check_launch_table(times, CASES / "launch_stale.csv")
+
+
+def test_missing_launch_table_fails(tmp_path):
+    times = flow_bench.parse_clock_outputs(case("clock_output.rpt"))
+    with pytest.raises(flow_bench.FlowBenchError):
+        flow_bench.check_launch_table(times, tmp_path / "launch.csv")
