@@ -204,8 +204,8 @@ FFE-off errors at slow in the lane on the drawn mux4 (closed)
 Edges after long runs from the preamplifier and the summing node of mux4 (open)
    The skew bench on the schematic with the drawn block's extracted wiring added as capacitors (scratch runs at slow) timed each stage's crossing: of the 44 ps spread, 14 ps sat at xs/xsb and 20 ps more in the preamplifier. On the idle side the cross-coupled PMOS, not the diode, carries most of the bleed current, so the diode runs starved, and the loop through both cross devices lets the idle node creep over a run. A kit resistor across each diode (6 to 20 kΩ) only starved the diode further and gave 76 ps or lost bits. More bleed, a smaller cross-coupled pair, a longer input pair, a larger tail, or a resistor between da and db each cut 2 to 14 ps at slow, but each lost bits at ss, 1.71 V, −20 °C or pushed the skew over 15 ps. At xs the swing before an edge is 0.255 or 0.335 V, depending on whether the bit three slots back matches the last one: as each cascode gate recovers, the unit's discharged inner node recharges through the cascode from the summing node it drove. Two changes were kept. With diode loads of 4.5 µm in place of 3 µm (dfc7774), `signoff run -j 2 --out build/mux4spread/run signoff/mux4.toml` (extracted) gives a spread of 22.5, 34.9, 13.4, 23.8 and 28.2 ps at tt, slow, fast, slow_cold and fast_hot (it was 26.5, 45.0, 15.6, 25.0 and 39.1). With it, `signoff sim signoff/jurtex.toml lane --corner slow` gave 2 FFE-off errors in 127 bits (FFE-off eye −1.83 mV), and at tt 0 errors, a 37.8 mV FFE-off eye and 10.32 ps pad skew. A reference resistor of 8 µm in place of 11 µm (f764090) raises vcas and every current taken from it. The extracted spread is then 19.4, 28.5, 11.1, 26.4 and 23.9 ps, the skew 10.21, 4.00, 3.46, 10.72 and 6.31 ps, and mux4 draws 1.21 mA at tt. In the lane at slow (extracted mux4 and pulsegen) that gives 0 errors in both modes, a 9.92 mV FFE-off eye, 195.4 mV by 0.68 UI with 8 taps, 12.61 ps pad skew and 25.03 pJ/bit. At tt it gives 0 errors, a 41.74 mV FFE-off eye, 210.5 mV by 0.68 UI, 12.49 ps pad skew and 27.42 pJ/bit, and at fast 0 errors, a 69.58 mV FFE-off eye, 223.9 mV by 0.68 UI, 8.50 ps pad skew and 30.28 pJ/bit (the energy row is judged at tt only). The 25 ps aim is still missed at slow and slow_cold, and the spread stays open under mux4's locked spread row at 3 Gb/s.
 
-Logic flow short of the word clock at slow (open)
-   The first run of the logic through the stock flow (`flow/run.sh build/flow/run route`, 8,220 cells after synthesis) mapped the FFE's carry-save trees to the kit's full adder cells and timed slow with the ss, 1.60 V, −40 °C Liberty. After clock tree synthesis, setup missed by 1.60 ns at slow on the sum of the taps in use (ffe.staged_offsets), on the first stage of the sums and on reg_rdata, since a full adder cell takes 1.1 to 1.4 ns a level there. Global routing then stopped with GRT-0116 (congestion) after its timing repair, although its first pass had no overflow. The flow now leaves the carry-save trees to ABC (12,353 cells, 10 % more area) and times slow with the ss, 1.60 V, 100 °C Liberty, the kit's view nearest the lane's slow corner. `signoff sim signoff/jurtex.toml flow --out build/flow/sim` then routed with no GRT error and gave 0 routing violations, 0.2459 ns of setup slack (reg_rdata at slow) and 0.1075 ns of hold slack (fast). Timed with the −40 °C, 1.60 V view instead, the same routed design misses setup by 0.64 ns at slow (ffe.staged_offsets, the first stage of the sums, the calibration loop's shadow codes and reg_rdata).
+Logic flow short of the word clock at slow (closed)
+   The first run of the logic through the stock flow (`flow/run.sh build/flow/run route`, 8,220 cells after synthesis) mapped the FFE's carry-save trees to the kit's full adder cells and timed slow with the ss, 1.60 V, −40 °C Liberty. After clock tree synthesis, setup missed by 1.60 ns at slow on the sum of the taps in use (ffe.staged_offsets), on the first stage of the sums and on reg_rdata, since a full adder cell takes 1.1 to 1.4 ns a level there. Global routing then stopped with GRT-0116 (congestion) after its timing repair, although its first pass had no overflow. The flow now leaves the carry-save trees to ABC (12,353 cells, 10 % more area) and times slow with the ss, 1.60 V, 100 °C Liberty, the kit's view nearest the lane's slow corner. `signoff sim signoff/jurtex.toml flow --out build/flow/sim` then routed with no GRT error and gave 0 routing violations, 0.2459 ns of setup slack (reg_rdata at slow) and 0.1075 ns of hold slack (fast). Timed with the −40 °C, 1.60 V view instead, the same routed design misses setup by 0.64 ns at slow (ffe.staged_offsets, the first stage of the sums, the calibration loop's shadow codes and reg_rdata). The flow now times that cold view as well (CORNERS slow fast cold), the FFE is pipelined for it (next entries but one), and the routed logic meets setup at +0.2962 ns there (`benches/flow.py` on c4bb4fd).
 
 Flow on one core under sign-off (closed)
    Sign-off sets OMP_NUM_THREADS=1 for its simulators, and nproc then counts one core, so the flow bench's first run under `signoff sim` routed on one thread and had finished only the first detailed routing iteration after 29 minutes. The run script now counts cores with OMP_NUM_THREADS unset, takes at most 4, and the bench ran in 17.5 minutes.
@@ -213,8 +213,17 @@ Flow on one core under sign-off (closed)
 Cold-view paths through the tap offset and the first carry-save stage (closed)
    With the word at 24 bits, a pre-route estimate of the logic (Yosys with the flow's script, OpenROAD placement and timing repair, timed at ss, −40 °C, 1.60 V with the flow's SDC) gave −0.80 ns on the 16-sum logic and −3.43 ns before repair. The four-operand tap offset C took one word, the carry-save tree four levels plus the tap fanout in one word, reg_rdata was combinational, and the calibration loop compared a leg-indexed age in its update path. C is now the sum of the inverted taps in a carry-save tree over two words and a carry-propagate add split over two more, the taps follow it through five registers, the carry-save tree is split over two registers, the word register sits inside the FFE so that rate3g selects nothing inside the sums, reg_rdata is registered, and the loop takes the compared leg's history a word early. A first offset in three single-adder stages still missed by 0.24 ns, because ABC built the adders as ripple chains. The same estimate then gives +0.78 ns worst, on the loop's shadow codes.
 
-Group-2 sym bits late at 3 Gb/s behind the logic's clock tree (open)
-   The flow on the 24-bit logic of 59c39d8 (`flow/run.sh`, 18,806 cells, three views) routed with 0 violations but missed setup by 0.5613 ns at ss, −40 °C, 1.60 V and by 0.1545 ns at ss, 100 °C, 1.60 V, on the sixteen group-2 sym bits alone. At 3 Gb/s rank 1 samples group 2 at 3.333 ns after wclk's rising edge, which launches it, and the SDC takes 0.4 ns off for wclkgen's delay and 0.2 ns of uncertainty, so the bit must be out by 2.73 ns. The logic's clock tree takes 2.17 ns at the cold view (four levels of clkbuf_16), the flop 0.83 ns and the port buffer 0.29 ns, so the bit arrives at 3.29 ns. The plan gave group 2 its 3.33 ns without the logic's own clock insertion delay. Smaller clock-tree clusters cut the tree from 1.99 to 1.77 ns in a trial on the 16-bit design, which is not enough alone. The fix is a short clock tree of its own for the 96 sym launch registers, or a wclk that leads the select windows, and neither is built yet. Rows flow_setup and flow_setup_cold are listed as pending with these figures.
+Group-2 sym bits late at 3 Gb/s behind the logic's clock tree (closed)
+   The flow on the 24-bit logic of 59c39d8 (`flow/run.sh`, 18,806 cells, three views) routed with 0 violations but missed setup by 0.5613 ns at ss, −40 °C, 1.60 V and by 0.1545 ns at ss, 100 °C, 1.60 V, on the sixteen group-2 sym bits alone. At 3 Gb/s rank 1 samples group 2 at 3.333 ns after wclk's rising edge, which launches it, and the SDC takes 0.4 ns off for wclkgen's delay and 0.2 ns of uncertainty, so the bit must be out by 2.73 ns. The logic's clock tree takes 2.17 ns at the cold view (four levels of clkbuf_16), the flop 0.83 ns and the port buffer 0.29 ns, so the bit arrives at 3.29 ns. The plan gave group 2 its 3.33 ns without the logic's own clock insertion delay. Smaller clock-tree clusters cut the tree from 1.99 to 1.77 ns in a trial on the 16-bit design, which is not enough alone. The 96 sym launch registers now take wclk through a port of their own, wclk_sym, tied to wclk at the IP's top, so that clock tree synthesis gives them a tree of their own (0f065a7), and their pins and wclk_sym sit together on the core's right edge (next entry). The SDC times wclk_sym as wclk's synchronous twin with no exception on any register. `python3 benches/flow.py` on c4bb4fd: setup +0.4433 ns at slow, +0.2962 ns at cold and +2.0280 ns at fast, hold +0.0775 ns, 0 route violations; group 2 leaves with +0.5723 ns at cold, the wclk_sym tree takes 0.63 to 0.71 ns there against 1.85 to 2.32 ns for wclk, and the crossings from the FFE's code registers into the sym registers meet with +0.66 ns (falling edge, cold) and +0.56 ns of hold (fast).
+
+sym launch registers spread round the die on their own tree (closed)
+   The first flow with wclk_sym (run A: `python3 benches/flow.py` on 0f065a7 with one site of cell padding) met setup at every view, but by only +0.1992 ns at cold: the sym registers followed their pins, which the flow spread round all four edges, so the wclk_sym tree spanned the core and took 1.11 to 1.37 ns at cold, and sym left up to 3.16 ns after the edge. flow/pins.tcl now puts sym and wclk_sym together in the middle of the right edge, the side that faces the serialiser: the registers sit in a 48 by 234 µm patch, their tree takes 0.63 to 0.71 ns, and the latest sym leaves 2.55 ns after the edge at cold (run B, identical to the committed c4bb4fd).
+
+Flow detailed routing that took 27 minutes (closed)
+   In the clean-clone CI of 47dfdc4 the flow took 44 minutes on four cores, 27 of them in detailed routing (99 CPU minutes): pin access alone took 16 CPU minutes a pass and ran three times, iteration 0 began with 8,311 violations (4,491 shorts on met1), and met3 and met4 carried 32 and 17 of the 590 mm of wire. One site of padding beside each cell in detailed placement cut pin access from 3.2 to 0.9 minutes a pass (abutting cells' access patterns were being resolved pair by pair), and flow/routing.tcl leaves global routing 40 % of met1 and 60 % of met2, so that signals climb to met3 (105 of 558 mm) and iteration 0 begins with 4,743 violations. The stock flow's reports between steps, 3.2 minutes that no bench reads, are skipped. The flow then takes 27 to 28 minutes on four cores beside a second flow (80 CPU minutes), with the same routed design run after run. Two antenna repair rounds after detailed routing still cost about 6 minutes: repairing to a margin before routing (runs C to E) left two or three nets over their ratios afterwards and saved no round, and is not kept.
+
+Serialiser rank 1 against the logic's clock-to-output at slow (closed)
+   With each sym bit launched at the routed clock-to-output of the one-clock logic of 47dfdc4 (up to 3.354 ns after the rising edge at ss, 100 °C, 1.60 V), mux24to4's bench at slow gave 28 failures, all at 3 Gb/s: group 2 of words 1 and 2 missed rank 1 in all four streams. With the sym registers on their own tree the latest launch is 2.180 ns, and the same deck gives 0 failures with rank 1's setup at 140.03 ps (3 Gb/s) and 473.57 ps (2 Gb/s), within 0.1 ps of the fixed 350 ps launch: rank 1's margins are set by the select windows once the data is in time (benches/mux24to4_tb.sp at slow with only its data sources' times moved, one ngspice process a run).
 
 Select lines decoded straight from the counter (closed)
    The first three-flop wclkgen decoded its select lines from the counter flops through a state buffer, a three-high AND-OR-invert gate and a driver. At tt its select edges came 428 to 564 ps after ck0 against 264 to 297 ps for the landed counter, windows were 76 to 80 ps too wide, hand-overs took 72 to 85 ps, and an idle select line rose to 0.36 V at 2 Gb/s and 0.60 V at 3 Gb/s. Four stages followed a clock-to-q of about 200 ps, and the rising path through the three-high stack was slower than the falling one. Each select line now has its own flop, which stores the decode of the next window, and one inverter, so every edge comes one clock-to-q and one inverter after ck0 (289 to 307 ps at tt, 367 to 390 ps at slow, `benches/wclkgen_tb.sp`, schematic).
