@@ -113,6 +113,25 @@ def test_fewest_samples_for_the_unknowns():
         estimate.estimate(bits[:-1], samples, 2)
 
 
+def test_tail_beyond_the_last_cursor_shows_in_the_residual():
+    # A third pole of 40 UI leaves 37 % of the main cursor beyond h_40, which the fit can only see as noise
+    def long_pulse(t):
+        return pulse(t, (0.8, 0.3)) + 0.6 * HALF_SWING * (step(t, 40.0, 1e-9) - step(t - 1.0, 40.0, 1e-9))
+
+    bits = np.array(prbs.prbs7(TRAINING_BITS))
+    times = np.arange(bits.size + 4.0)
+    start = np.arange(bits.size) + 1.0
+    samples = ((2.0 * bits - 1.0)[None, :] * long_pulse(times[:, None] - start[None, :])).sum(axis=1)
+    result = estimate.estimate(bits, samples, 2)
+    cursors = long_pulse(1.0 + np.arange(-estimate.PRE, estimate.POST + 1))
+    beyond = long_pulse(1.0 + np.arange(estimate.POST + 1, 400)).sum()
+    found, known = estimate.taps(result).steps, solver.solve(cursors, 1).steps
+    report(f"tail beyond h_40 {beyond / cursors[estimate.PRE]:.2f} of the main cursor: residual "
+           f"{result.residual * 1e3:.2f} mV, cursor error {error(result, cursors) * 1e3:.2f} mV, taps {found}, known {known}")
+    assert result.residual > 1e-3
+    assert max(abs(a - b) for a, b in zip(found, known)) <= 1
+
+
 # Alignment
 
 
@@ -180,17 +199,26 @@ def test_bad_offsets_fail():
 
 def test_noise_gives_its_rms_as_the_residual():
     rms = 3e-3
-    bits = prbs.prbs7(8 * 127)
-    samples = waveform(CLOSED, bits, 1.0, samples_per_ui=1)
-    samples = samples + np.random.default_rng(11).normal(0.0, rms, samples.size)
-    result = estimate.estimate(bits, samples, 2)
+    bits = prbs.prbs7(TRAINING_BITS)
+    clean = waveform(CLOSED, bits, 1.0, samples_per_ui=1)
+    cursors = known_cursors(CLOSED, 1.0, 0, 2)
+    generator = np.random.default_rng(11)
+    results = [estimate.estimate(bits, clean + generator.normal(0.0, rms, clean.size), 2) for _ in range(16)]
 
-    # The residual's own spread is 1 / sqrt(2 x 930 degrees of freedom), 2.3 %, so 10 % is over four sigma
-    bound = 5 * rms / np.sqrt(result.rows)
-    report(f"noise {rms * 1e3:.1f} mV rms: residual {result.residual * 1e3:.3f} mV over {result.rows} samples, "
-           f"cursor error {error(result, known_cursors(CLOSED, 1.0, 0, 2)) * 1e3:.3f} mV against {bound * 1e3:.3f}")
-    assert result.residual == pytest.approx(rms, rel=0.1)
-    assert error(result, known_cursors(CLOSED, 1.0, 0, 2)) < bound
+    # Each fit's variance spreads by sqrt(2 / 130 degrees of freedom), 12 %, so the mean of 16 spreads by 3 %
+    variance = np.mean([result.residual ** 2 for result in results])
+
+    # Bound each cursor's error at 5 of its own sigma, about one chance in 2,500 over all 688
+    rows = estimate.fit_rows(len(bits), clean.size, 2, estimate.PRE, estimate.POST)
+    matrix = np.hstack([estimate.toeplitz(estimate.symbols(bits), 2, rows, estimate.PRE, estimate.POST),
+                        np.ones((rows.size, 1))])
+    sigma = rms * np.sqrt(np.diag(np.linalg.inv(matrix.T @ matrix)))[:-1]
+    worst = max(np.abs((result.cursors - cursors) / sigma).max() for result in results)
+    report(f"noise {rms * 1e3:.1f} mV rms: residual {np.sqrt(variance) * 1e3:.3f} mV rms over 16 fits of "
+           f"{results[0].rows} samples, cursor sigma {sigma.min() * 1e3:.3f} to {sigma.max() * 1e3:.3f} mV, "
+           f"worst error {worst:.2f} sigma")
+    assert variance == pytest.approx(rms ** 2, rel=0.1)
+    assert worst < 5.0
 
 
 # Taps
