@@ -285,3 +285,6 @@ def test_bad_span_and_delay_fail():
         estimate.estimate(bits, samples, 2.5)
     with pytest.raises(estimate.EstimateError, match="missing|not a list|shape"):
         estimate.estimate(bits, None, 2)
+    for search in ((5, 0), (0, 2.5), 4, None):
+        with pytest.raises(estimate.EstimateError, match="delay search"):
+            estimate.align(bits, samples, search)

@@ -150,9 +150,12 @@ def align(bits, samples, search, pre=PRE, post=POST):
     """
     levels = symbols(bits)
     values = check_samples(samples)
-    first, last = search
+    try:
+        first, last = search
+    except (TypeError, ValueError):
+        raise EstimateError(f"delay search {search!r} is not a first and a last delay") from None
     if not all(isinstance(value, (int, np.integer)) for value in search) or first > last:
-        raise EstimateError(f"delay search {search!r} is not a first and a last whole delay")
+        raise EstimateError(f"delay search {search!r} is not a first and a last delay in order")
 
     # Pick delay by correlation
     scores = [correlation(levels, values, delay) for delay in range(first, last + 1)]
