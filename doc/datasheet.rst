@@ -266,7 +266,7 @@ Results
 
 Each row's source says what was simulated. "transistors" means ngspice on the netlists of the bench, with the named blocks taken from their layout extracted by Magic (capacitance only) and every other block a schematic with junction areas and estimated wire loads. "model" means the bit-by-bit model, whose parameters come from block benches at the same corner on those netlists. The lane's short runs show that the bits compared arrived intact, and no more.
 
-The results tables below come from the clean-clone CI of 47dfdc4 at 2 Gb/s, the design as now built, except the drawn blocks' table, which comes from ``signoff run -j 2`` of their own configurations in a separate clean clone of the same commit. That CI's lane sign-off ended SIGNOFF FAIL on one stale pending row of the stretch row eye18_3g, since removed; every other unmet row is listed as pending. No result is given at 3 Gb/s, because the 3 Gb/s lane with trained taps is not built yet.
+The results tables below come from the clean-clone CI of b5fc198 at 2 Gb/s, the design as now built, its drawn blocks' table included. That CI's lane sign-off ended SIGNOFF OPEN: every row met except the 3 Gb/s lane's, which are listed as pending. No result is given at 3 Gb/s, because the 3 Gb/s lane with trained taps is not built yet.
 
 .. include:: results.rst
 
@@ -319,36 +319,59 @@ Logic implementation
 
 The logic goes through the kit's stock OpenROAD flow on sky130hd with ``flow/run.sh`` (``make flow``), from ``flow/config.mk`` and ``flow/constraint.sdc``. The constraints hold the word clock at 8 ns at both rates and the inputs 2 ns after its rising edge. Each group of sym bits is held from the wclk edge that launches it to the instants at which the serialiser samples it at either rate, and cells and nets take a 5 % derate, early and late. The flow repairs and times three Liberty views and ends at detailed routing. The views are ss, 100 °C, 1.60 V (slow), ss, −40 °C, 1.60 V (slow and cold) and ff, −40 °C, 1.95 V (fast).
 
-The sym launch registers take wclk through a logic port of their own, wclk_sym, which the slice ties to wclkgen's wclk, so the flow builds them a short clock tree of their own, and sym's pins sit with wclk_sym in the middle of one edge of the logic. Every path then meets at the three views. On the routed 24-bit logic of a development run of the flow (19,021 cells besides taps, fill and 32 antenna diodes, 0 routing violations) setup slack is 0.4433 ns at ss, 100 °C, 0.2962 ns at ss, −40 °C and 2.0280 ns at ff, and hold slack is 0.0775 ns. At ss, −40 °C wclk's tree takes 1.85 to 2.32 ns and wclk_sym's 0.63 to 0.71 ns, so the sixteen group-2 sym bits, which rank 1 samples 3.333 ns after wclk's rising edge at 3 Gb/s, are out 0.5723 ns before the 2.733 ns that the constraints allow them. sym leaves its registers 1.86 to 2.55 ns after its launch edge at ss, −40 °C and 0.61 to 0.79 ns at ff.
+The sym launch registers take wclk through a logic port of their own, wclk_sym, which the slice ties to wclkgen's wclk, so the flow builds them a short clock tree of their own, and sym's pins sit with wclk_sym in the middle of one edge of the logic. Every path then meets at the three views. At ss, −40 °C wclk's tree takes 1.85 to 2.32 ns and wclk_sym's 0.63 to 0.71 ns, so the sixteen group-2 sym bits, which rank 1 samples 3.333 ns after wclk's rising edge at 3 Gb/s, are out with time to spare before the 2.733 ns that the constraints allow them.
 
-The table comes from the clean-clone CI of 48a1e1d, the 16-bit logic from before the 24-bit word, timed at the slow and fast views only.
+The table comes from the clean-clone CI of b5fc198 (the 24-bit logic routed by ``make flow-build`` and timed by the sign-off's flow bench). The flow took 33 minutes on six cores beside the rest of the CI.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 40 20 20 20
 
    * - Figure
-     - Slow Liberty
-     - Fast Liberty
+     - ss, 100 °C, 1.60 V
+     - ss, −40 °C, 1.60 V
+     - ff, −40 °C, 1.95 V
    * - Worst setup slack after routing
-     - 0.2459 ns
-     - 2.6727 ns
+     - 0.4433 ns
+     - 0.2962 ns
+     - 2.0280 ns
    * - Worst hold slack after routing
-     - 0.3045 ns
-     - 0.1075 ns
+     - 0.3774 ns
+     - 0.2248 ns
+     - 0.0775 ns
+   * - wclk clock tree, rising edge
+     - 1.56 to 1.93 ns
+     - 1.85 to 2.32 ns
+     - 0.61 to 0.74 ns
+   * - wclk_sym clock tree, rising edge
+     - 0.57 to 0.64 ns
+     - 0.63 to 0.71 ns
+     - 0.23 to 0.26 ns
+   * - sym clock-to-output from wclk_sym, falling edge (groups 0 and 1)
+     - 1.74 to 2.23 ns
+     - 1.86 to 2.55 ns
+     - 0.61 to 0.79 ns
+   * - sym clock-to-output from wclk_sym, rising edge (groups 2 to 5)
+     - 1.68 to 2.18 ns
+     - 1.86 to 2.40 ns
+     - 0.61 to 0.76 ns
    * - Cells after synthesis
-     - 12,353
+     - 18,469
+     -
      -
    * - Routing violations
      - 0
      -
+     -
 
-The kit has no ss view at 1.71 V, so both ss views lie below your lowest supply. ``make flow-views`` times the routed 16-bit design of the clean-clone CI of e2b0d0a at the kit's other ss views: at −40 °C and 1.60 V (colder and lower than your range) setup misses by 0.6433 ns; at −40 °C and 1.76 V setup slack is 0.7580 ns and hold slack 0.1918 ns. No kit view sits at ss, 1.71 V and −20 °C, so the logic's timing there is bracketed, not measured.
+The lane bench launches each sym bit at these clock-to-output figures: the latest at ss, 100 °C for the slow corner, the earliest at ff for the fast corner, and the latest at tt, 25 °C, 1.80 V (0.91 to 1.19 ns, timed by ``make launch-table`` on the same routed design, not a sign-off row) for the typical corner. They sit in ``model/jurtex/launch.csv``, and the flow bench fails if that table drifts from the routed figures by more than 0.02 ns.
+
+The kit has no ss view at 1.71 V or −20 °C, so both ss views lie below your lowest supply and on either side of your coldest temperature: the logic's timing at ss, 1.71 V, −20 °C is bounded by the two views that the flow repairs and times, not measured.
 
 Figures
 -------
 
-Every figure names the command that draws it and what it was drawn from. RUN is the sign-off output folder of the lane (``build/signoff/jurtex`` of a run), and RUNNAME the run's name. The eyes and the codes below come from the clean-clone CI of 47dfdc4 at 2 Gb/s, and the bathtub from the clean-clone CI of 48a1e1d, before the rate pin and the 24-bit word were built. The channel and layout pictures are drawn from the project's own sources.
+Every figure names the command that draws it and what it was drawn from. RUN is the sign-off output folder of the lane (``build/signoff/jurtex`` of a run), and RUNNAME the run's name. The eyes and the codes below come from the clean-clone CI of b5fc198 at 2 Gb/s, and the bathtub from the clean-clone CI of 48a1e1d, before the rate pin and the 24-bit word were built. The channel and layout pictures are drawn from the project's own sources.
 
 .. figure:: eye_corners.png
    :alt: Far-end eyes at the three corners, 8-tap and FFE off

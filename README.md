@@ -32,18 +32,18 @@ To change the rate, assert rst_n, switch rate3g and the phases, wait for the pha
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit 47dfdc4, the design as it stands, with an empty HOME. Its `signoff run signoff/jurtex.toml` met every row of the 2 Gb/s lane, the model, the driver and the logic bench, and caught the three planted faults. It ended SIGNOFF FAIL on one item of its own making: `signoff/pending` still listed the stretch row eye18_3g, which gates nothing and so fails nothing while its figure is missing, and a pending row under which nothing fails is an error. That row is removed in e66f9ea, which changes nothing else that the sign-off reads; the whole run was not repeated after it. Everything else that failed is listed in `signoff/pending`: the 3 Gb/s lane's rows, whose bench is not built yet, and the flow's setup rows flow_setup and flow_setup_cold (see "Logic implementation"). mux4 and pulsegen are drawn, and their extracted netlists (capacitance only) stand in all four streams of the lane; every other block is a schematic with junction areas and estimated wire loads. The source column says whether a figure comes from the transistors (ngspice on those netlists), from the model (whose parameters come from block benches on the same netlists at the same corner), from the logic in Icarus, or from the logic's routed layout in the OpenROAD flow.
+Every figure below comes from one `.ci/run` in a clean clone of commit b5fc198, the design as it stands, with an empty HOME. Its `signoff run signoff/jurtex.toml` ended SIGNOFF OPEN: it met every row of the 2 Gb/s lane, the model, the driver, the logic bench and the routed logic, and caught the three planted faults. What it did not meet is listed in `signoff/pending`: the 3 Gb/s lane's rows, whose bench is not built yet. mux4 and pulsegen are drawn, and their extracted netlists (capacitance only) stand in all four streams of the lane; every other block is a schematic with junction areas and estimated wire loads. The source column says whether a figure comes from the transistors (ngspice on those netlists), from the model (whose parameters come from block benches on the same netlists at the same corner), from the logic in Icarus, or from the logic's routed layout in the OpenROAD flow.
 
 | Row | Figure | Source | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|---|---|
 | prbs, prbs_tt | Bit errors in 127 bits, 8-tap and FFE off | transistors, drawn mux4 and pulsegen | 0 and 0 | 0 and 0 | 0 and 0 | 0 |
 | prbs_bits | Bits compared in each mode | transistors, drawn mux4 and pulsegen | 127 | 127 | 127 | ≥ 127 |
-| eye_height | Far-end eye height, 8-tap | transistors, drawn mux4 and pulsegen | 211.0 mVppd | 196.8 mVppd | 224.6 mVppd | ≥ 90 mVppd |
+| eye_height | Far-end eye height, 8-tap | transistors, drawn mux4 and pulsegen | 210.9 mVppd | 196.5 mVppd | 224.6 mVppd | ≥ 90 mVppd |
 | eye_width | Far-end eye width, 8-tap | transistors, drawn mux4 and pulsegen | 0.68 UI | 0.68 UI | 0.69 UI | ≥ 0.55 UI |
-| swing_ffe_off | Far-end swing, FFE off | transistors, drawn mux4 and pulsegen | 1.248 Vppd | 1.194 Vppd | 1.313 Vppd | ≥ 0.9 Vppd |
-| pad_skew | txp against txn crossing at the pads, worst edge | transistors, drawn mux4 and pulsegen | 12.35 ps | 12.07 ps | 8.63 ps | ≤ 15 ps |
-| energy | Energy per bit, 8-tap, with the replica's and comparator's share | transistors, drawn mux4 and pulsegen | 28.02 pJ/bit | 25.60 pJ/bit | 30.95 pJ/bit | ≤ 30 pJ/bit at typical |
-| model_agreement | Eye height, model against transistors on the same bits | model and transistors | 3.02 % | 4.75 % | 2.24 % | ≤ 20 % |
+| swing_ffe_off | Far-end swing, FFE off | transistors, drawn mux4 and pulsegen | 1.248 Vppd | 1.194 Vppd | 1.311 Vppd | ≥ 0.9 Vppd |
+| pad_skew | txp against txn crossing at the pads, worst edge | transistors, drawn mux4 and pulsegen | 12.94 ps | 12.15 ps | 8.37 ps | ≤ 15 ps |
+| energy | Energy per bit, 8-tap, with the replica's and comparator's share | transistors, drawn mux4 and pulsegen | 28.02 pJ/bit | 25.59 pJ/bit | 30.95 pJ/bit | ≤ 30 pJ/bit at typical |
+| model_agreement | Eye height, model against transistors on the same bits | model and transistors | 3.09 % | 4.91 % | 2.23 % | ≤ 20 % |
 | impedance | Output resistance after calibration, both sides and directions, −20 °C and 105 °C | transistors | 48.87 to 51.40 Ω | 49.45 to 50.81 Ω | 48.97 to 50.29 Ω | 45 to 55 Ω |
 | impedance_mismatch | The same over 8 mismatch samples at each temperature | transistors | 48.86 to 51.41 Ω | | | 45 to 55 Ω |
 | inl | DAC level INL, 10 mismatch samples | transistors | | 0.0044 LSB | | ≤ 0.5 LSB |
@@ -51,20 +51,20 @@ Every figure below comes from one `.ci/run` in a clean clone of commit 47dfdc4, 
 | lock_time | Reset to locked codes | model | 3.11 µs | 3.16 µs | 3.16 µs | ≤ 16 µs |
 | ramp_impedance | Lowest and highest output resistance over the 1 ms ramp | model | 48.96 and 51.22 Ω | 49.11 and 51.00 Ω | 48.77 and 51.63 Ω | 45 to 55 Ω |
 | ramp_errors, ramp_bits | Bit errors in the bits of the ramp | model | 0 in 2,000,003 | 0 in 2,000,003 | 0 in 2,000,003 | 0 in ≥ 2,000,000 |
-| eye18 (stretch) | Far-end eye height over the 18 dB channel with the solver's taps | model | 207.75 mVppd | 194.76 mVppd | 218.64 mVppd | ≥ 40 mVppd, gates nothing |
+| eye18 (stretch) | Far-end eye height over the 18 dB channel with the solver's taps | model | 207.79 mVppd | 194.73 mVppd | 218.56 mVppd | ≥ 40 mVppd, gates nothing |
 | logic_bench, logic_cases | Failures in the cases of the logic bench, both rates | logic | 0 in 15 | | | 0 in ≥ 7 |
 | reset_unknowns | Output bits unknown after reset, at both rates | logic | 0 | | | 0 |
-| flow_setup | Worst setup slack after routing, slow and fast Liberty | routed logic | −0.2312 ns, not met | | | ≥ 0 ns |
-| flow_setup_cold | Worst setup slack after routing, cold Liberty | routed logic | −0.6666 ns, not met | | | ≥ 0 ns |
-| flow_hold | Worst hold slack after routing, slow, fast and cold Liberty | routed logic | 0.0743 ns | | | ≥ 0 ns |
+| flow_setup | Worst setup slack after routing, slow and fast Liberty | routed logic | 0.4433 ns | | | ≥ 0 ns |
+| flow_setup_cold | Worst setup slack after routing, cold Liberty | routed logic | 0.2962 ns | | | ≥ 0 ns |
+| flow_hold | Worst hold slack after routing, slow, fast and cold Liberty | routed logic | 0.0775 ns | | | ≥ 0 ns |
 | flow_derate | Derate on cells and nets, early and late | routed logic | 5 % | | | ≥ 5 % |
 | flow_route | Routing violations | routed logic | 0 | | | 0 |
 
-The lane bench first runs the model's block benches at its corner and lets the logic lock on the model. It then simulates the lane's data path on transistors (`spice/datapath.spice`: clkbuf, wclkgen, codereg, the four streams and the pads, at 2 Gb/s with rate3g low) with the codes that the logic found (7 and 7 at typical, 13 and 13 at slow, 2 and 1 at fast) and with the logic's own sym stream for PRBS7, in 8-tap and FFE-off modes. Each mode sends 208 bits and compares the 127 bits after a 64-bit pre-roll at the far end of the 14 dB channel. Both codes move by one LSB at a word boundary during the 8-tap run. A run of 208 bits is far too short to show a low error rate, and ngspice's devices carry no noise in a transient, so the zero error counts say only that these 127 bits arrived intact.
+The lane bench first runs the model's block benches at its corner and lets the logic lock on the model. It then simulates the lane's data path on transistors (`spice/datapath.spice`: clkbuf, wclkgen, codereg, the four streams and the pads, at 2 Gb/s with rate3g low) with the codes that the logic found (7 and 7 at typical, 13 and 13 at slow, 2 and 1 at fast) and with the logic's own sym stream for PRBS7, in 8-tap and FFE-off modes. Each sym bit leaves at the routed logic's clock-to-output for the corner and its launch edge, from `model/jurtex/launch.csv` (see "Logic implementation"). Each mode sends 208 bits and compares the 127 bits after a 64-bit pre-roll at the far end of the 14 dB channel. Both codes move by one LSB at a word boundary during the 8-tap run. A run of 208 bits is far too short to show a low error rate, and ngspice's devices carry no noise in a transient, so the zero error counts say only that these 127 bits arrived intact.
 
-The FFE-off eye over the unequalised 14 dB channel is small by nature: 43.9 mV by 0.21 UI at typical, 12.1 mV by 0.12 UI at slow and 72.3 mV by 0.25 UI at fast (the lane's progress lines, not a row). At slow it has little margin. The drawn mux4's s/sb crossing comes later after a long run of equal bits than after a short one, and that delay spread closed the slow FFE-off eye (3 errors in 127 bits) until mux4's preamplifier diode loads were widened from 3 to 4.5 µm and its reference resistor shortened from 11 to 8 µm; `doc/failures.rst` has the attempts.
+The FFE-off eye over the unequalised 14 dB channel is small by nature: 42.8 mV by 0.21 UI at typical, 12.4 mV by 0.12 UI at slow and 73.1 mV by 0.25 UI at fast (the lane's progress lines, not a row). At slow it has little margin. The drawn mux4's s/sb crossing comes later after a long run of equal bits than after a short one, and that delay spread closed the slow FFE-off eye (3 errors in 127 bits) until mux4's preamplifier diode loads were widened from 3 to 4.5 µm and its reference resistor shortened from 11 to 8 µm; `doc/failures.rst` has the attempts.
 
-The energy counts every block of the data path from its own supply, with the driver's current into the far-end terminations. The replica and the comparator sit idle while data flows, so `spice/lane.spice` holds them beside the data path but the lane's transient leaves them out: the bench runs them once on their own, measures their current in each calibration phase, their idle current and the comparator's energy a decision, and weights these by the logic's schedule, which adds 1.01 pJ/bit at typical. The row is judged at typical; at fast the lane takes 30.95 pJ/bit, above the typical limit. FFE off takes 22.4 pJ/bit at typical. The new serialiser and word clock cost about 0.6 pJ/bit more than mux16to4 and the old wclkgen (28.02 against 27.42 pJ/bit). Each lane run prints its ngspice CPU time a simulated bit from the process's own accounting with its accepted and rejected time points: 4.28 s a bit in the 8-tap run at typical (8,270 accepted and 695 rejected), 3.94 at slow and 4.60 at fast, against a 1.5 s aim that no step-control work has yet been done for.
+The energy counts every block of the data path from its own supply, with the driver's current into the far-end terminations. The replica and the comparator sit idle while data flows, so `spice/lane.spice` holds them beside the data path but the lane's transient leaves them out: the bench runs them once on their own, measures their current in each calibration phase, their idle current and the comparator's energy a decision, and weights these by the logic's schedule, which adds 1.01 pJ/bit at typical. The row is judged at typical; at fast the lane takes 30.95 pJ/bit, above the typical limit. FFE off takes 22.4 pJ/bit at typical. The new serialiser and word clock cost about 0.6 pJ/bit more than mux16to4 and the old wclkgen (28.02 against 27.42 pJ/bit). Each lane run prints its ngspice CPU time a simulated bit from the process's own accounting with its accepted and rejected time points: 4.02 s a bit in the 8-tap run at typical (8,275 accepted and 682 rejected), 3.70 at slow and 4.55 at fast, against a 1.5 s aim that no step-control work has yet been done for.
 
 The ramp runs 1 ms from −20 °C and 1.71 V to 105 °C and 1.89 V at the corner's process, with the logic tracking on the model and PRBS31 through the 8-tap FFE. Its zero error count and its bit error rate estimate rest on the model's assumed noise and jitter, given under "Model", and on edges, slot timing and comparator offset held at the corner's values. The estimate says only that the eye is far wider than that noise and jitter can close.
 
@@ -72,7 +72,7 @@ The CI run's wall time and where it goes are given under "Sign-off".
 
 ![Far-end eyes at the three corners](doc/eye_corners.png)
 
-The eyes are drawn by `make datasheet-eyes RUN=... RUNNAME=...` from the lane's waveforms of the clean-clone CI of 47dfdc4 (transistors, mux4 and pulsegen extracted). `make lane` runs the lane on the schematics at typical and draws its eye into `build/lane/`.
+The eyes are drawn by `make datasheet-eyes RUN=... RUNNAME=...` from the lane's waveforms of the clean-clone CI of b5fc198 (transistors, mux4 and pulsegen extracted). `make lane` runs the lane on the schematics at typical and draws its eye into `build/lane/`.
 
 ## Drawn blocks
 
@@ -80,7 +80,7 @@ mux4 and pulsegen are drawn in Magic, each by one short script that places the k
 
 mux4 is the NAND-and-cascode multiplexer of the source paper ("Parallel Configurable FFE High-Speed SerDes Transmitter Design", section 2.3), with pulsegen's slot pulses in place of its two clocks. Each half (s and sb) has four units of a pulse, a data and a cascode NMOS into one summing node, loaded by a PMOS current source and a kit resistor. A unit starts on its own pulse's rising edge; a reset inverter from the next slot's pulse pulls its cascode gate low, so the hand-over happens on one edge. A preamplifier on the two summing nodes drives crosswise current mirrors and a pair of inverters with a latch between them, so s and sb switch together. Every bias comes from a reference resistor into a replica unit inside the cell. pulsegen makes each pulse from its own phase and a local inverter of the next phase, so one rising edge of one clock net ends a pulse and starts the next. Both blocks use regular-Vt NMOS throughout.
 
-The table comes from `signoff run -j 2 signoff/mux4.toml` and `signoff run -j 2 signoff/pulsegen.toml` in a clean clone of commit 47dfdc4 (DRC in both decks, LVS, and the rows at five corners on the extracted netlist). pulsegen ended SIGNOFF PASS. mux4 ended SIGNOFF OPEN: its skew row and the layout fault, which LVS caught, passed, and its spread row at 3 Gb/s is missed at every corner and listed in `signoff/pending`. The mux4 bench runs both rates, 500 MHz phases for skew and 750 MHz phases with runs of one to seven equal bits for spread; the pulsegen bench judges the overlap at both rates.
+The table comes from `signoff run -j 1 signoff/mux4.toml` and `signoff run -j 1 signoff/pulsegen.toml` in the clean-clone CI of commit b5fc198 (DRC in both decks, LVS, and the rows at five corners on the extracted netlist). pulsegen ended SIGNOFF PASS. mux4 ended SIGNOFF OPEN: its skew row and the layout fault, which LVS caught, passed, and its spread row at 3 Gb/s is missed at every corner and listed in `signoff/pending`. The mux4 bench runs both rates, 500 MHz phases for skew and 750 MHz phases with runs of one to seven equal bits for spread; the pulsegen bench judges the overlap at both rates.
 
 | Block | Drawn size | Area | Devices | Row | tt | slow | fast | slow and cold | fast and hot | Limit |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -127,9 +127,11 @@ The SDC holds the word clock at 8 ns, the inputs 2 ns after its rising edge, and
 
 The routed wires are extracted with the kit's own OpenRCX rule sets, the maximum set for the two ss views and the minimum set for the ff view. The stock flow's sky130hd platform carries one set only, close to the kit's nominal one, so placement, the clock tree and timing repair estimate wires at typical, and the spread between views appears only in the routed report. The 5 % derate on nets therefore stands for variation between nets on one die and for the gap between the repair's estimates and the extracted wires, not for the wire corners.
 
-In the clean-clone CI of 47dfdc4 synthesis gave 18,469 cells, and the flow took 44 minutes on four cores with the core at 30 % utilisation. The routed design has no routing violation and 0.0743 ns of hold slack at fast (0.3449 at slow, 0.1906 at cold). Setup slack is +1.6604 ns at fast but −0.2312 ns at slow and −0.6666 ns at cold, and only sixteen endpoints fail, the group-2 sym bits, whose first rank samples them at 3 Gb/s 3.333 ns after the rising wclk edge that launches them. At the cold view the logic's own clock tree reaches their launch registers 2.27 ns after wclk, and the bits leave at 3.40 ns against the 2.73 ns that the SDC allows. The plan gave group 2 its 3.33 ns without the logic's clock insertion delay. Every register-to-register path meets at every view, the worst at cold with +0.47 ns on the calibration loop's shadow codes, so the pipeline stages added for the cold view hold. Rows flow_setup and flow_setup_cold stay open in `signoff/pending`; the fix is a short clock tree of their own for the 96 sym launch registers, or a wclk that leads the select windows, and neither is built.
+The 96 sym launch registers take wclk through a port of their own, wclk_sym, which the IP's top ties to wclkgen's wclk, so clock tree synthesis builds them a short tree of their own, and `flow/pins.tcl` puts sym and wclk_sym together in the middle of the core's right edge, the side that faces the serialiser. The SDC times wclk_sym as wclk's synchronous twin, with no exception on any register, and sym's output delays count from it. Without this the sixteen group-2 sym bits, which rank 1 samples at 3 Gb/s 3.333 ns after the rising edge that launches them, came out behind the logic's whole clock tree and missed setup at slow and cold (see `doc/failures.rst`). One site of padding beside each cell and `flow/routing.tcl`, which leaves global routing part of met1 and met2 so that signals climb to met3, cut detailed routing from 27 to about 15 minutes.
 
-The sym clock-to-output, clock tree included, is 2.45 to 3.46 ns at slow, 0.90 to 1.26 ns at fast and 2.81 to 3.89 ns at cold over both launch edges (the latest bits have slack to spare and slow port buffers). The lane bench still launches sym 300 ps after wclk, not at these figures.
+In the clean-clone CI of b5fc198 synthesis gave 18,469 cells, and `make flow-build` routed the logic in 33 minutes on six cores beside the rest of the CI, with no routing violation. Setup slack is 0.4433 ns at slow, 0.2962 ns at cold and 2.0280 ns at fast, and hold slack 0.3774, 0.2248 and 0.0775 ns. At cold wclk's tree takes 1.85 to 2.32 ns and wclk_sym's 0.63 to 0.71 ns; at fast 0.61 to 0.74 and 0.23 to 0.26 ns.
+
+The sym clock-to-output from wclk_sym, clock tree included, is 1.68 to 2.23 ns at slow, 1.86 to 2.55 ns at cold and 0.61 to 0.79 ns at fast over both launch edges. `make launch-table FLOW_RESULTS=...` times the same routed design at tt, 25 °C, 1.80 V (0.91 to 1.19 ns) and at the slow and fast views and writes `model/jurtex/launch.csv`, from which the lane bench and the model's stream slot bench launch each sym bit: the latest figure for the typical and slow corners, the earliest for the fast one. The flow bench fails if that table and the fresh routed figures at the slow and fast views differ by more than 0.02 ns, so a table left behind by a change to the logic or the flow is caught. The committed table comes from a development run whose routed database is identical, byte for byte, to the CI's.
 
 ## Datasheet
 
@@ -144,7 +146,7 @@ python3 -m pip install pytest matplotlib cocotb==2.1.0 && make test   # builds t
 make lane                                              # the transistor lane on the schematics at the typical corner
 ```
 
-`make layout` draws mux4 and pulsegen in Magic from their scripts in `layout/` (it is part of `make all`), `make rtl` lints the logic, `make logic` runs the logic bench, `make model` runs the model bench at one corner, `make blocks` runs every block testbench at the typical, slow and fast corners and fails on any failure it prints, `make crossings` runs them at the crossed corners of process, supply, temperature and passives, `make driver-codes` writes the driver code table, `make flow` runs the logic through the OpenROAD flow, `make lane-solver` sends the solver's taps through the transistor lane at typical, `make datasheet RUN=... RUNNAME=...` writes the datasheet's results and plots from a sign-off run, and `make signoff` runs the sign-off. `.ci/run` installs the packages, builds from source, runs the tests and then `signoff run` on each configuration in `signoff/`.
+`make layout` draws mux4 and pulsegen in Magic from their scripts in `layout/` (it is part of `make all`), `make rtl` lints the logic, `make logic` runs the logic bench, `make model` runs the model bench at one corner, `make blocks` runs every block testbench at the typical, slow and fast corners and fails on any failure it prints, `make crossings` runs them at the crossed corners of process, supply, temperature and passives, `make driver-codes` writes the driver code table, `make flow` runs the logic through the OpenROAD flow and times it (`make flow-build` builds it alone), `make launch-table FLOW_RESULTS=...` writes the lane's launch table from a routed run, `make lane-solver` sends the solver's taps through the transistor lane at typical, `make datasheet RUN=... RUNNAME=...` writes the datasheet's results and plots from a sign-off run, and `make signoff` runs the sign-off. `.ci/run` installs the packages, builds from source, and runs the tests and `signoff run` on each configuration in `signoff/` side by side (see "Sign-off").
 
 ## Driver codes
 
@@ -234,9 +236,11 @@ The plot is written by `python3 -m jurtex.channel plot doc/channel_loss.png` fro
 
 ## Sign-off
 
-`signoff run signoff/jurtex.toml` runs the logic's flow once, the lane, model and driver benches at the typical, slow and fast corners of the specification (the driver bench also at −20 °C and 105 °C and with mismatch samples), the logic bench and the reset test, and the three planted faults, and holds each figure to its limit. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and that list is printed by CI. The limits come from the locked file `signoff/jurtex.limits.toml`, which is never edited. `signoff run signoff/mux4.toml` and `signoff run signoff/pulsegen.toml` sign off the two drawn blocks alone, each with DRC, LVS and its locked rows at five corners from its own locked limits file; the mux4 configuration also holds the layout fault, a missing via on the complement summing node that LVS must catch. `signoff/predriver.limits.toml` and `signoff/sst_leg.limits.toml` are locked too, and wait for the drawn predriver and leg.
+`signoff run signoff/jurtex.toml` times the routed logic (routing it first where `build/flow/run` holds no build of the current sources), runs the lane, model and driver benches at the typical, slow and fast corners of the specification (the driver bench also at −20 °C and 105 °C and with mismatch samples), the logic bench and the reset test, and the three planted faults, and holds each figure to its limit. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and that list is printed by CI. The limits come from the locked file `signoff/jurtex.limits.toml`, which is never edited. `signoff run signoff/mux4.toml` and `signoff run signoff/pulsegen.toml` sign off the two drawn blocks alone, each with DRC, LVS and its locked rows at five corners from its own locked limits file; the mux4 configuration also holds the layout fault, a missing via on the complement summing node that LVS must catch. `signoff/predriver.limits.toml` and `signoff/sst_leg.limits.toml` are locked too, and wait for the drawn predriver and leg.
 
-`signoff/pending` is not empty, so no release can be cut from this state. It lists the six rows of the 3 Gb/s lane and the bench itself, the flow's two setup rows, mux4's spread row at 3 Gb/s, and the drawn predriver and leg with their configurations. In the clean-clone CI of 47dfdc4 `signoff/jurtex.toml` ended SIGNOFF FAIL on the stale pending row described under "Results" and otherwise OPEN, and in a separate clean clone of the same commit `signoff run -j 2` ended SIGNOFF OPEN on `signoff/mux4.toml` (its spread row) and SIGNOFF PASS on `signoff/pulsegen.toml`. In the CI run itself mux4 ended SIGNOFF OPEN and pulsegen SIGNOFF PASS as well, and `.ci/run` exited 1 because of the lane's FAIL. The whole CI run took 6,577 s on 8 cores, with the lane's sign-off capped at four jobs for memory, far above the project's own 60-minute aim and close to the 120 minutes that a landing allows. Since that run the drawn blocks' sign-offs take five jobs, one for each corner, which is not yet timed. The lane's sign-off alone took 88 minutes: its corner benches took 31 minutes, the flow bench started only after them and took 44 minutes on four cores, and the three faults 12 minutes.
+`signoff/pending` is not empty, so no release can be cut from this state. It lists the six rows of the 3 Gb/s lane and the bench itself, mux4's spread row at 3 Gb/s, and the drawn predriver and leg with their configurations. In the clean-clone CI of b5fc198 `signoff/jurtex.toml` and `signoff/mux4.toml` ended SIGNOFF OPEN and `signoff/pulsegen.toml` SIGNOFF PASS, and `.ci/run` exited 0.
+
+`.ci/run` builds every netlist and layout, then starts the routed logic's build (`make flow-build`, six threads) first, since it is the longest chain, and beside it the lane's sign-off at four jobs, the tests at low priority, and after the tests the drawn blocks' sign-offs at one job each and low priority. The sign-off's flow bench waits for the build, which `flow/run.sh` holds under a lock, and times it; the build folder is started again whenever the RTL or any build file of `flow/` changes. The jobs are capped by memory: a lane job runs two ngspice processes of about 2.5 GB each, a driver run holds 1.9 GB and a mux4 run 1.4 GB. In the clean-clone CI of b5fc198 the whole run took 3,322 s on 8 cores, with at least 4,046 MB of memory free: the tests ended after 215 s, the routed logic after 33 minutes, the lane's corner benches (26 minutes each beside the rest) and the driver bench's 35 runs after 45 minutes, and the three faults took the last 9.5 minutes. The drawn blocks' sign-offs ended within the first half hour.
 
 ## Layout of the repository
 
@@ -249,7 +253,7 @@ The plot is written by `python3 -m jurtex.channel plot doc/channel_loss.png` fro
 | `spice/` | the stream, the data path and the lane, hand-written SPICE around the leaf cells |
 | `benches/` | block testbenches (plain ngspice decks) and the command benches of the sign-off: lane, model, driver, logic, reset and flow |
 | `model/jurtex/` | the Python package: PRBS, the FFE reference, the channel, the model and its block benches, the replica model, the tap solver, raw-file reading, the measurements and the datasheet's tables and plots |
-| `flow/` | the logic's OpenROAD flow: its configuration, constraints, run script and timing report |
+| `flow/` | the logic's OpenROAD flow: its configuration, constraints, pin and routing-layer scripts, run script, timing report and view script |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, with inputs the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | design review, design failures, plots |
