@@ -146,12 +146,12 @@ The plan of the lane was reviewed before design work by reviewers who had no par
      - The logic's slow Liberty view does not bound the range. Setup slack is +0.25 ns at ss, 100 °C, 1.60 V but −0.64 ns at ss, −40 °C, 1.60 V, so ss at 1.71 V and −20 °C is bracketed, not timed, and repair never sees the cold view.
      - serious
      - The flow times and repairs at ss, −40 °C, 1.60 V as well, and the FFE gets the pipeline stage that this needs.
-     - Closed. The flow repairs and times ss, −40 °C, 1.60 V beside its slow and fast views, its bench prints cold_setup_slack_ns, and the FFE, the tap offset, the calibration loop and reg_rdata gained the pipeline stages that the cold view needs. The sixteen group-2 sym bits, whose 3 Gb/s sampling instant left no room for the logic's own clock tree, leave from registers on a clock port and tree of their own, wclk_sym, with their pins on one edge. Rows flow_setup and flow_setup_cold are met: +0.4433 ns at slow and +0.2962 ns at cold (`benches/flow.py` on c4bb4fd).
+     - Closed. The flow repairs and times ss, −40 °C, 1.60 V beside its slow and fast views, its bench prints cold_setup_slack_ns, and the FFE, the tap offset, the calibration loop and reg_rdata gained the pipeline stages that the cold view needs. The sixteen group-2 sym bits, whose 3 Gb/s sampling instant left no room for the logic's own clock tree, leave from registers on a clock port and tree of their own, wclk_sym, with their pins on one edge. Rows flow_setup and flow_setup_cold are met: +0.4433 ns at slow and +0.2962 ns at cold (clean-clone CI of b5fc198).
    * - 28
      - The SDC's sym window and the lane's launch delay are assumptions. The SDC took group 0 as sampled 6 ns after launch where the serialiser samples it 5 ns after, and the lane bench launches sym 300 ps after wclk.
      - moderate
      - Output delays per group from the sampling instants of both rates, and the lane's clock-to-output from the routed logic's timing at each view.
-     - Closed. The SDC's output delays come from each group's sampling instant at both rates, the tighter rate for setup and for hold. The lane bench and the model's stream slot bench launch each sym bit at the routed clock-to-output for their corner and its launch edge, from a launch table timed on the routed logic at the tt, ss and ff views (`make launch-table`): the latest at tt and slow, the earliest at fast. The flow bench fails when the table differs from the fresh routed figures at the slow and fast views by more than 0.02 ns. At slow the lane gave 0 errors in both modes with sym launched up to 2.79 ns after the edge (scratch run of benches/lane.py on the table of a97ab9a); the table of the committed logic launches it by 2.23 ns.
+     - Closed. The SDC's output delays come from each group's sampling instant at both rates, the tighter rate for setup and for hold. The lane bench and the model's stream slot bench launch each sym bit at the routed clock-to-output for their corner and its launch edge, from a launch table timed on the routed logic at the tt, ss and ff views (`make launch-table`): the latest at tt and slow, the earliest at fast. The flow bench fails when the table differs from the fresh routed figures at the slow and fast views by more than 0.02 ns. With those launches, up to 2.23 ns after the edge at slow, the lane gave 0 errors in both modes at every corner in the clean-clone CI of b5fc198, and a scratch run at slow with sym launched up to 2.79 ns after the edge also gave 0 errors.
    * - 29
      - The model's slot timing comes from a 1010 pattern on stream 3 alone. It holds no run-length dependence and no skew between streams, so the model's eye is 0.72 UI wide where the transistors give 0.68 UI.
      - moderate
