@@ -1,5 +1,6 @@
 """Bathtub measurement tests"""
 
+import json
 import math
 
 import numpy as np
@@ -161,3 +162,50 @@ def test_model_bathtub_centres_on_the_delay():
     expected = [tail(model.amplitude * value / noise) for value in model.shape()]
     assert rates[middle] == pytest.approx(expected, rel=1e-9, abs=1e-300)
     assert np.all(rates[:8] > 0.1)
+
+
+# Training plot
+def training_record(**changes):
+    record = {"pre": 2, "post": 40, "cursors_v": [0.01, 0.02, 0.2] + [0.05 * 0.8 ** k for k in range(40)],
+              "offset_v": 0.001, "residual_v": 0.0005, "trained_steps": [-60, 300, -100, 20, -10, 5, -3, 2],
+              "model_cursors": [0.0] * 30 + [0.01, 0.05, 0.3, 0.1] + [0.0] * 31, "model_span": 32,
+              "model_steps": [-58, 302, -98, 21, -9, 6, -3, 1]}
+    record.update(changes)
+    return record
+
+
+def write_record(folder, record):
+    path = folder / "training.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_training_record_known_answer(tmp_path):
+    record = plots.load_training(write_record(tmp_path, training_record()))
+    assert record["cursors_v"][record["pre"]] == 0.2 and record["trained_steps"][1] == 300
+
+
+@pytest.mark.parametrize("changes", [{"cursors_v": [0.1] * 42}, {"model_steps": [1] * 7},
+                                     {"cursors_v": [0.01, 0.02, -0.2] + [0.0] * 40},
+                                     {"model_cursors": [float("nan")] * 65}])
+def test_training_record_garbled(tmp_path, changes):
+    with pytest.raises(plots.PlotError):
+        plots.load_training(write_record(tmp_path, training_record(**changes)))
+
+
+def test_training_record_missing(tmp_path):
+    record = training_record()
+    del record["residual_v"]
+    with pytest.raises(plots.PlotError):
+        plots.load_training(write_record(tmp_path, record))
+    with pytest.raises(plots.PlotError):
+        plots.load_training(tmp_path / "none.json")
+    (tmp_path / "bad.json").write_text("{")
+    with pytest.raises(plots.PlotError):
+        plots.load_training(tmp_path / "bad.json")
+
+
+def test_training_plot_writes_a_png(tmp_path):
+    records = {"tt": training_record(), "slow": training_record()}
+    plots.plot_training(records, "test run", tmp_path / "training.png")
+    assert (tmp_path / "training.png").stat().st_size > 1000

@@ -314,7 +314,93 @@ def plot_codes(loops, name, path):
     save(figure, path)
 
 
+# Tap training at 3 Gb/s
+
+
+TRAINING_KEYS = ("pre", "post", "cursors_v", "offset_v", "residual_v", "trained_steps", "model_cursors",
+                 "model_span", "model_steps")
+
+
+def load_training(path):
+    """The lane3g bench's estimate, the model's pulse cursors and both sets of taps from one corner"""
+    import json
+
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise PlotError(f"{path} can't be read: {error}") from None
+    missing = [key for key in TRAINING_KEYS if key not in record]
+    if missing:
+        raise PlotError(f"{path} holds no {', '.join(missing)}")
+    cursors = np.asarray(record["cursors_v"], dtype=float)
+    model = np.asarray(record["model_cursors"], dtype=float)
+    if cursors.size != record["pre"] + record["post"] + 1 or model.size != 2 * record["model_span"] + 1:
+        raise PlotError(f"{path} holds cursor lists of the wrong length")
+    if not (np.all(np.isfinite(cursors)) and np.all(np.isfinite(model))) or cursors[record["pre"]] <= 0:
+        raise PlotError(f"{path} holds non-finite cursors or a main cursor that is not positive")
+    if len(record["trained_steps"]) != ffe.TAP_COUNT or len(record["model_steps"]) != ffe.TAP_COUNT:
+        raise PlotError(f"{path} holds no {ffe.TAP_COUNT} taps")
+    return record
+
+
+def plot_training(records, name, path):
+    """Estimated cursors against the model's AC-run pulse, each relative to its main cursor, and the taps"""
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(7.2, 3.4), dpi=80)
+    FigureCanvasAgg(figure)
+    pulse_axes, tap_axes = figure.subplots(1, 2, gridspec_kw={"width_ratios": [3, 2]})
+    width = 0.8 / max(len(records), 1)
+    for number, (corner, record) in enumerate(records.items()):
+        colour = COLOURS.get(corner, "black")
+
+        # Draw the model's pulse and the estimate
+        span = record["model_span"]
+        model = np.asarray(record["model_cursors"])
+        lags = np.arange(-span, span + 1)
+        shown = (lags >= -record["pre"]) & (lags <= record["post"])
+        pulse_axes.plot(lags[shown], model[shown] / model[span], color=colour, linewidth=1,
+                        label=f"{corner} model, AC run")
+        cursors = np.asarray(record["cursors_v"])
+        main = cursors[record["pre"]]
+        pulse_axes.plot(np.arange(-record["pre"], record["post"] + 1), cursors / main, "o", color=colour,
+                        markersize=2.5, label=f"{corner} estimate, h0 {main * 1e3:.0f} mV, "
+                                              f"residual {record['residual_v'] * 1e3:.1f} mV")
+
+        # Draw both sets of taps
+        places = np.arange(ffe.TAP_COUNT) + (number - (len(records) - 1) / 2) * width
+        tap_axes.bar(places, np.asarray(record["trained_steps"]) / 512, width, color=colour,
+                     label=f"{corner} trained")
+        tap_axes.plot(places, np.asarray(record["model_steps"]) / 512, "_", color="black", markersize=6,
+                      label="model's pulse" if number == 0 else None)
+    pulse_axes.axhline(0, color="grey", linewidth=0.5)
+    pulse_axes.set_xlabel("cursor (UI)", fontsize=8)
+    pulse_axes.set_ylabel("relative to the main cursor", fontsize=8)
+    pulse_axes.legend(fontsize=6)
+    tap_axes.axhline(0, color="grey", linewidth=0.5)
+    tap_axes.set_xticks(range(ffe.TAP_COUNT), [f"c{k}" for k in range(-1, ffe.TAP_COUNT - 1)])
+    tap_axes.set_ylabel("tap", fontsize=8)
+    tap_axes.legend(fontsize=6)
+    for axes in (pulse_axes, tap_axes):
+        axes.tick_params(labelsize=7)
+        axes.grid(True, alpha=0.3)
+    figure.suptitle(f"3 Gb/s tap training on transistors, 14 dB channel, {name}", fontsize=8)
+    figure.tight_layout()
+    save(figure, path)
+
+
 # Command line
+
+
+def training_command(args):
+    records = {}
+    for corner in CORNERS:
+        record = load_training(Path(args.run) / "spec" / "lane3g" / corner / "training.json")
+        report(f"plots: {corner}: main cursor {record['cursors_v'][record['pre']] * 1e3:.1f} mV, "
+               f"taps {' '.join(f'{step:+d}' for step in record['trained_steps'])} (/512)")
+        records[corner] = record
+    plot_training(records, args.name, args.output)
 
 
 def eyes_command(args):
@@ -355,14 +441,15 @@ def codes_command(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from a sign-off run")
-    parser.add_argument("plot", choices=["eyes", "bathtub", "codes"])
+    parser.add_argument("plot", choices=["eyes", "bathtub", "codes", "training"])
     parser.add_argument("--run", required=True, type=Path, help="sign-off output folder of the lane")
     parser.add_argument("--name", required=True, help="the run's name, as the datasheet gives it")
     parser.add_argument("--output", required=True, type=Path, help="PNG to write")
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "datasheet" / "model",
                         help="where the bathtub's block benches run")
     args = parser.parse_args(argv)
-    commands = {"eyes": eyes_command, "bathtub": bathtub_command, "codes": codes_command}
+    commands = {"eyes": eyes_command, "bathtub": bathtub_command, "codes": codes_command,
+                "training": training_command}
     try:
         commands[args.plot](args)
     except (PlotError, results.ResultsError, ramp.RampError, blocks.BenchError, farend.ModelError,
