@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from jurtex import blocks, farend, measure, prbs
+from jurtex import blocks, farend, measure, prbs, rates
 
 UI = blocks.UI
 VDD = 1.8
@@ -13,9 +13,9 @@ def report(text):
     print(text, flush=True)
 
 
-def ideal_ports(series_ohm=0.0):
+def ideal_ports(series_ohm=0.0, rate=rates.RATE_2G):
     """A channel of one series resistor, so the far end follows the source at once"""
-    freqs = blocks.model_freqs()
+    freqs = blocks.model_freqs(rate)
     one = np.ones(freqs.size, dtype=complex)
     abcd = np.array([[one, series_ohm * one], [0 * one, one]])
     return blocks.ChannelPorts(freqs, abcd)
@@ -26,13 +26,14 @@ def gaussian_edges(freqs, sigma=20e-12):
     return farend.Edges(freqs, spectrum, spectrum.copy(), 1.0, 0.0, 0.0)
 
 
-def ideal_model(slots=None, series_ohm=0.0, pad_farad=1e-18):
+def ideal_model(slots=None, series_ohm=0.0, pad_farad=1e-18, rate=rates.RATE_2G, receiver_farad=1e-18,
+                sigma=20e-12):
     side = np.full((2, 2, 16), 50.0)
     legs = blocks.LegTable(side, side.copy())
     parts = blocks.Blocks("tt", VDD, 27.0, legs, blocks.ReplicaTable.from_driver(legs), None,
-                          slots or blocks.SlotTiming.ideal(), 0.0, "none", ideal_ports(series_ohm))
-    network = farend.Network(parts.channel, pad_farad=pad_farad, receiver_farad=1e-18)
-    return farend.Model(parts, network, gaussian_edges(network.freqs))
+                          slots or blocks.SlotTiming.ideal(), 0.0, "none", ideal_ports(series_ohm, rate), rate=rate)
+    network = farend.Network(parts.channel, pad_farad=pad_farad, receiver_farad=receiver_farad)
+    return farend.Model(parts, network, gaussian_edges(network.freqs, sigma))
 
 
 def test_side_levels_of_the_sst_driver():
@@ -154,3 +155,54 @@ def test_codes_may_change_from_bit_to_bit():
     assert eye.errors == 0
     with pytest.raises(farend.ModelError):
         model.eye(bits, "off", codes[:50], 7)
+
+
+# Both rates
+
+
+def test_model_steps_on_the_rate_unit_interval():
+    for rate in (rates.RATE_2G, rates.RATE_3G):
+        model = ideal_model(rate=rate)
+        report(f"{rate.name}: UI {model.ui * 1e12:.2f} ps, {model.phases} steps of {model.step * 1e12:.4f} ps")
+        assert model.ui == pytest.approx(rate.ui)
+        assert model.phases == blocks.STEPS_PER_UI
+        assert model.step * model.phases == pytest.approx(rate.ui, rel=1e-9)
+    assert ideal_model(rate=rates.RATE_3G).ui == pytest.approx(1e-9 / 3)
+
+
+def test_model_rejects_a_channel_of_the_other_rate():
+    model = ideal_model(rate=rates.RATE_3G)
+    parts = model.parts
+    parts.channel = ideal_ports(rate=rates.RATE_2G)
+    with pytest.raises(farend.ModelError, match="not 1/64"):
+        farend.Model(parts, farend.Network(parts.channel), gaussian_edges(parts.channel.freqs))
+
+    # Source edges from the other rate's grid fail too
+    parts.channel = ideal_ports(rate=rates.RATE_3G)
+    with pytest.raises(farend.ModelError, match="another grid"):
+        farend.Model(parts, farend.Network(parts.channel), gaussian_edges(blocks.model_freqs()))
+
+
+@pytest.mark.parametrize("rate", [rates.RATE_2G, rates.RATE_3G], ids=["2g", "3g"])
+def test_waveform_crosses_on_the_rate_grid(rate):
+    model = ideal_model(rate=rate)
+    times, far = model.waveform(np.array([0] * 10 + [15] * 10 + [0] * 10), 7, 7)
+    crossings = blocks._all_crossings(times, far)
+    report(f"{rate.name}: crossings at {np.round(crossings * 1e12, 1).tolist()} ps")
+    assert crossings[:2] == pytest.approx([10 * rate.ui, 20 * rate.ui], abs=1e-12)
+
+
+@pytest.mark.parametrize("rate", [rates.RATE_2G, rates.RATE_3G], ids=["2g", "3g"])
+def test_eye_of_a_one_pole_channel_at_each_rate(rate):
+    # An 8 pF receiver against 50 ohm source and 50 ohm load is one pole of 200 ps
+    # Sharpen the edges, since a slow edge rounds the isolated bit's peak by a few percent
+    tau = 25.0 * 8e-12
+    model = ideal_model(rate=rate, receiver_farad=8e-12, sigma=4e-12)
+    eye, _, _ = model.eye(prbs.prbs7(64 + 127 + 1), "off", 7, 7)
+
+    # An isolated bit climbs from the far rail for one UI; PRBS7's longest run settles fully
+    # The sampled peak of the isolated bit falls short of the ideal corner by a few samples' slope.
+    expected = VDD * (1 - 2 * np.exp(-rate.ui / tau))
+    report(f"{rate.name}: one-pole eye {eye.height * 1e3:.1f} mV, ideal {expected * 1e3:.1f} mV")
+    assert 0.97 * expected < eye.height < 1.005 * expected
+    assert eye.errors == 0

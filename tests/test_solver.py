@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from jurtex import blocks, farend, ffe, prbs, solver, symstream
+from jurtex import blocks, farend, ffe, prbs, rates, solver, symstream
 
 PRE = 0.2
 POST = 0.5
@@ -176,17 +176,22 @@ def test_bad_samples_per_ui_fails(samples_per_ui):
 # Pulse from the far-end model
 
 
-def test_model_pulse_of_a_lossless_channel():
-    freqs = blocks.model_freqs()
+def lossless_model(rate=rates.RATE_2G, receiver_farad=1e-18, sigma=20e-12):
+    """Far-end model of a lossless channel into the receiver, with Gaussian source edges"""
+    freqs = blocks.model_freqs(rate)
     one = np.ones(freqs.size, dtype=complex)
     ports = blocks.ChannelPorts(freqs, np.array([[one, 0 * one], [0 * one, one]]))
     side = np.full((2, 2, 16), 50.0)
     legs = blocks.LegTable(side, side.copy())
     parts = blocks.Blocks("tt", 1.8, 27.0, legs, blocks.ReplicaTable.from_driver(legs), None,
-                          blocks.SlotTiming.ideal(), 0.0, "none", ports)
-    network = farend.Network(ports, pad_farad=1e-18, receiver_farad=1e-18)
-    spectrum = np.exp(-0.5 * (2 * np.pi * freqs * 20e-12) ** 2).astype(complex)
-    model = farend.Model(parts, network, farend.Edges(freqs, spectrum, spectrum.copy(), 1.0, 0.0, 0.0))
+                          blocks.SlotTiming.ideal(), 0.0, "none", ports, rate=rate)
+    network = farend.Network(ports, pad_farad=1e-18, receiver_farad=receiver_farad)
+    spectrum = np.exp(-0.5 * (2 * np.pi * freqs * sigma) ** 2).astype(complex)
+    return farend.Model(parts, network, farend.Edges(freqs, spectrum, spectrum.copy(), 1.0, 0.0, 0.0))
+
+
+def test_model_pulse_of_a_lossless_channel():
+    model = lossless_model()
 
     # Half the source swing reaches the far end, in one UI
     pulse, samples_per_ui = solver.model_pulse(model, 7, 7)
@@ -196,6 +201,23 @@ def test_model_pulse_of_a_lossless_channel():
     assert solution.cursor(0) == pytest.approx(0.5, abs=2e-3)
     assert abs(solution.cursor(-1)) < 2e-3 and abs(solution.cursor(1)) < 2e-3
     assert solution.steps[1] == 511 and sum(abs(step) for step in solution.steps) <= 512
+
+
+@pytest.mark.parametrize("rate", [rates.RATE_2G, rates.RATE_3G], ids=["2g", "3g"])
+def test_model_pulse_of_a_one_pole_channel_at_each_rate(rate):
+    # An 8 pF receiver against 50 ohm source and load is one pole of 200 ps, half the swing at DC
+    tau = 25.0 * 8e-12
+    model = lossless_model(rate, receiver_farad=8e-12, sigma=4e-12)
+    pulse, samples_per_ui = solver.model_pulse(model, 7, 7)
+    solution = solver.solve(pulse, samples_per_ui)
+    report(f"{rate.name}: {solver.describe(solution)}")
+
+    # The pulse peaks at its UI's end and decays by exp(-UI / tau) a UI after it
+    main = 0.5 * (1 - np.exp(-rate.ui / tau))
+    assert samples_per_ui == blocks.STEPS_PER_UI
+    assert 0.98 * main < solution.cursor(0) < 1.005 * main
+    assert solution.cursor(1) / solution.cursor(0) == pytest.approx(np.exp(-rate.ui / tau), rel=0.05)
+    assert abs(solution.cursor(-1)) < 0.01 * main
 
 
 # Solver taps in the logic

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jurtex import ffe, launch, spice
+from jurtex import ffe, launch, rates, spice
 
 ROOT = spice.ROOT
 TEMPERATURES = (-20.0, 105.0)
@@ -19,9 +19,9 @@ LEGS = 15
 HALVES = ("neutral", "plus", "minus")
 DIRECTIONS = ("pu", "pd")
 
-UI = 500e-12
-PERIOD = 2e-9
-WORD = 8e-9
+# The 2 Gb/s unit interval and the word, for callers that know one rate
+UI = rates.RATE_2G.ui
+WORD = rates.WORD
 CLOCK_EDGE = 60e-12
 SOURCE_OHMS = 50
 CHANNEL = "14"
@@ -88,6 +88,11 @@ class Setting:
 
 def channel_netlist(variant=CHANNEL):
     return ROOT / "build" / "channel" / f"channel{variant}.spice"
+
+
+def run_name(name, rate):
+    """Folder of a rate's bench: the name alone at 2 Gb/s, as before, else with the rate"""
+    return name if rate == rates.RATE_2G else f"{name}_{rate.name}"
 
 
 # Interpolation over temperature and supply
@@ -431,7 +436,7 @@ EDGE_START = 2e-9
 EDGE_STEP = 5e-12
 
 
-def edge_deck(setting, pu_code, pd_code):
+def edge_deck(setting, pu_code, pd_code, rate=rates.RATE_2G):
     """Both sides of the driver, each segment's predriver fed from a kit buffer, into pads and channel"""
     vdd = setting.vdd
     lines = ["Driver edges at the pad", *setting.includes(), ".include bench_cells.spice",
@@ -440,7 +445,7 @@ def edge_deck(setting, pu_code, pd_code):
              "", "* impedance codes"]
     lines += code_levels("pu", pu_code, vdd) + code_levels("pd", pd_code, vdd)
     codes = "pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3"
-    times = [0.0] + [EDGE_START + n * UI for n in range(len(EDGE_BITS))]
+    times = [0.0] + [EDGE_START + n * rate.ui for n in range(len(EDGE_BITS))]
     for k in range(4):
         segment = 1 << k
         lines += ["", f"* segment {k}, {segment} legs a side, its input from a kit buffer as from mux4"]
@@ -452,7 +457,7 @@ def edge_deck(setting, pu_code, pd_code):
                              ["gf"] + [f"gpu{j}" for j in range(4)] + [f"gpd{j}" for j in range(4)])
             lines.append(f"xpredriver_{side}{k} {data} {codes} {gates} vdd 0 predriver m={segment}")
             lines.append(f"xleg_{side}{k} {gates} tx{side} vdd 0 sst_leg m={segment}")
-    stop = EDGE_START + len(EDGE_BITS) * UI + 2e-9
+    stop = EDGE_START + len(EDGE_BITS) * rate.ui + 2e-9
     lines += ["", "* pads, channel and receiver",
               f"cpadp txp 0 {PAD_FARAD}", f"cpadn txn 0 {PAD_FARAD}",
               f"xchannel txp txn rxp rxn channel{CHANNEL}",
@@ -467,7 +472,7 @@ def edge_deck(setting, pu_code, pd_code):
 
 @dataclass
 class EdgeRecord:
-    """Differential pad voltage of the edge bench and the times its data inputs change"""
+    """Differential pad voltage of the edge bench; bit n's data inputs change at start + n ui"""
 
     times: np.ndarray
     pad: np.ndarray
@@ -475,70 +480,68 @@ class EdgeRecord:
     start: float
     pu_code: int
     pd_code: int
+    ui: float = UI
 
 
-def measure_edges(setting, legs):
+def measure_edges(setting, legs, rate=rates.RATE_2G):
     pu_code = legs.nearest_code("pu", setting.temp, setting.vdd)
     pd_code = legs.nearest_code("pd", setting.temp, setting.vdd)
-    _, seconds = run_deck(setting, "edges", edge_deck(setting, pu_code, pd_code))
-    table = _load_table(setting.folder / "edges" / "edges.txt", 3)
+    name = run_name("edges", rate)
+    _, seconds = run_deck(setting, name, edge_deck(setting, pu_code, pd_code, rate))
+    table = _load_table(setting.folder / name / "edges.txt", 3)
     record = EdgeRecord(table[:, 0], table[:, 1] - table[:, 2], np.array(EDGE_BITS), EDGE_START,
-                        pu_code, pd_code)
+                        pu_code, pd_code, rate.ui)
     return record, seconds
 
 
 # Slot timing of the serialiser
 
 
-SLOT_WORDS = ([15, 0] * 8, [0, 15] * 8)
 SLOT_STREAM = 3
 SLOT_LEGS = 1 << SLOT_STREAM
 
 
-# wclkgen's flops at the start, each by its slave node, which holds while ck0 is low and
-# is the complement of q: rate synchronised low, and the counter (A, B, C) in 011
-WCLKGEN_SLAVES = {"xsync1": 1, "xsync2": 1, "xflopa": 1, "xflopb": 0, "xflopc": 0}
+def slot_words(rate=rates.RATE_2G):
+    """Two words of full-swing symbols that alternate, the second starting where the first ended"""
+    half = rate.word_bits // 2
+    return ([15, 0] * half, [0, 15] * half)
 
 
 def wclkgen_start(instance, vdd):
-    """Initial condition of wclkgen's flops: select window 0 opens on ck0 edges 1, 5, 9 and so on
-
-    wclkgen has no reset and starts from whatever state the operating point gives, which
-    the counter leaves within a word. The logic follows wclk wherever it starts; the bench's
-    sources are timed in advance, so they need a known start.
-    """
-    nodes = " ".join(f"v({instance}.{flop}.slave)={level * vdd:g}" for flop, level in WCLKGEN_SLAVES.items())
-    return [f".ic {nodes}"]
+    """.ic line that starts wclkgen at 2 Gb/s, select window 0 opening on ck0 edges 1, 5, 9 and so on"""
+    return rates.RATE_2G.wclkgen_start(instance, vdd)
 
 
 def first_window():
-    """Opening of word 0's select window: the fifth ck0 edge, the first being at one period"""
-    return 5 * PERIOD
+    """Opening of word 0's select window at 2 Gb/s"""
+    return rates.RATE_2G.first_window()
 
 
-def slot_deck(setting, pu_code, pd_code):
-    """One stream of the lane, the DAC's most significant bit, from the clock cells to its pads"""
+def slot_deck(setting, pu_code, pd_code, rate=rates.RATE_2G):
+    """One stream of the lane at a rate, the DAC's most significant bit, from the clock cells to its pads"""
     vdd = setting.vdd
-    lines = ["Stream slot timing", *setting.includes(), ".include bench_cells.spice",
-             f".include {ROOT / 'spice' / 'stream.spice'}", "",
+    width = rate.word_bits
+    lines = [f"Stream slot timing at {rate.bit_rate / 1e9:g} Gb/s", *setting.includes(),
+             ".include bench_cells.spice", f".include {ROOT / 'spice' / 'stream.spice'}", "",
              "* supplies", f"vlane vdd 0 {vdd}", f"vbench vdd_bench 0 {vdd}", f"vcm pad_cm 0 {vdd / 2}",
              "", "* clock phases through the bench's 50 ohm source"]
     for phase in range(4):
-        delay = phase * UI - CLOCK_EDGE / 2 + PERIOD
-        width = PERIOD / 2 - CLOCK_EDGE
+        delay = phase * rate.ui - CLOCK_EDGE / 2 + rate.period
+        high = rate.period / 2 - CLOCK_EDGE
         lines.append(f"vck{phase} ck{phase}_source 0 PULSE(0 {vdd} {delay * 1e12:.1f}p "
-                     f"{CLOCK_EDGE * 1e12:.0f}p {CLOCK_EDGE * 1e12:.0f}p {width * 1e12:.1f}p "
-                     f"{PERIOD * 1e12:.0f}p)")
+                     f"{CLOCK_EDGE * 1e12:.0f}p {CLOCK_EDGE * 1e12:.0f}p {high * 1e12:.1f}p "
+                     f"{rate.period * 1e12:.1f}p)")
         lines.append(f"rck{phase} ck{phase}_source ck{phase} {SOURCE_OHMS}")
+    level = "high" if rate.rate3g else "low"
     lines += ["xclkbuf ck0 ck1 ck2 ck3 ckp0 ckp90 ckp180 ckp270 ckr0 ckr90 ckr180 ckr270 vdd 0 clkbuf", "",
-              "* word clock at 2 Gb/s, rate3g tied low as by the host's pin"]
-    lines += buffered("rate", [0], [0.0], vdd, "rate3g")
-    lines += [*wclkgen_start("xwclkgen", vdd),
+              f"* word clock at {rate.bit_rate / 1e9:g} Gb/s, rate3g driven {level} from a kit buffer"]
+    lines += buffered("rate", [1 if rate.rate3g else 0], [0.0], vdd, "rate3g")
+    lines += [*rate.wclkgen_start("xwclkgen", vdd),
               "xwclkgen ckr0 rate3g wclk sel0 sel1 sel2 sel3 sel4 sel5 vdd 0 wclkgen", "cwclk wclk 0 40f",
               "", "* impedance codes"]
     lines += code_levels("pu", pu_code, vdd) + code_levels("pd", pd_code, vdd)
 
-    # Launch groups 0 and 1 on the falling wclk edge, 2 and 3 on the rising one
+    # Launch groups 0 and 1 on the falling wclk edge, the later groups on the rising one
     # Each leaves at the routed logic's clock-to-output at the corner, counted from the ck0 edge
     # that opens the window, since the sources can't follow wclk.
     try:
@@ -546,21 +549,24 @@ def slot_deck(setting, pu_code, pd_code):
     except launch.LaunchError as error:
         raise BenchError(str(error)) from None
     lines += ["", "* data of one stream, as the logic launches it"]
-    words = [ffe.sym_vector(list(word))[16 * SLOT_STREAM:16 * (SLOT_STREAM + 1)] for word in SLOT_WORDS]
-    for index in range(16):
+    words = [ffe.sym_vector(list(word))[width * SLOT_STREAM:width * (SLOT_STREAM + 1)] for word in slot_words(rate)]
+    for index in range(width):
         edge = "fall" if index // 4 < 2 else "rise"
         levels, times = [0], [0.0]
         for number, word in enumerate(words):
-            window = first_window() + number * WORD
+            window = rate.first_window() + number * WORD
             launched = window - WORD / 2 if edge == "fall" else window
             levels.append(word[index])
             times.append(launched + delays[edge])
         lines += buffered(f"d{index}", levels, times, vdd, f"d{index}")
-    lines += ["", "* groups 4 and 5 held low, as the logic holds them at 2 Gb/s",
-              "xheld 0 0 0 vdd_bench vdd_bench held sky130_fd_sc_hd__buf_2"]
-    stop = slot_stop()
+    inputs = [f"d{index}" for index in range(width)]
+    if width < 24:
+        lines += ["", "* groups 4 and 5 held low, as the logic holds them at 2 Gb/s",
+                  "xheld 0 0 0 vdd_bench vdd_bench held sky130_fd_sc_hd__buf_2"]
+        inputs += ["held"] * (24 - width)
+    stop = slot_stop(rate)
     lines += ["", "* stream and its pads, each loaded as by the channel",
-              "xstream " + " ".join([f"d{index}" for index in range(16)] + ["held"] * 8) +
+              "xstream " + " ".join(inputs) +
               " sel0 sel1 sel2 sel3 sel4 sel5 ckp0 ckp90 ckp180 ckp270 ckr0 ckr90 ckr180 ckr270"
               f" pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 txp txn vdd 0 stream seg={SLOT_LEGS}",
               f"cpadp txp 0 {PAD_FARAD}", f"cpadn txn 0 {PAD_FARAD}",
@@ -573,22 +579,22 @@ def slot_deck(setting, pu_code, pd_code):
     return "\n".join(lines) + "\n"
 
 
-def slot_stop():
+def slot_stop(rate=rates.RATE_2G):
     """End of the run: the last word's bits reach the pads about 3.5 ns after its window opens"""
-    return first_window() + len(SLOT_WORDS) * WORD + 5e-9
+    return rate.first_window() + len(slot_words(rate)) * WORD + 5e-9
 
 
-def slot_bits():
+def slot_bits(rate=rates.RATE_2G):
     """The stream's bits in the order sent"""
     bits = []
-    for word in SLOT_WORDS:
+    for word in slot_words(rate):
         bits += [1 if code else 0 for code in word]
     return bits
 
 
 @dataclass
 class SlotTiming:
-    """Crossing time errors of the four bit positions of a 2 ns group, by direction
+    """Crossing time errors of the four bit positions of a group of four UI, by direction
 
     offsets[position, 0] for rising and [position, 1] for falling differential
     crossings, each the mean error against the UI grid fitted to all crossings.
@@ -655,13 +661,15 @@ def slot_errors(times, values, bits, previous=0, ui=UI):
     return SlotTiming(offsets, int(crossings.size))
 
 
-def measure_slots(setting, legs):
+def measure_slots(setting, legs, rate=rates.RATE_2G):
     pu_code = legs.nearest_code("pu", setting.temp, setting.vdd)
     pd_code = legs.nearest_code("pd", setting.temp, setting.vdd)
-    _, seconds = run_deck(setting, "slots", slot_deck(setting, pu_code, pd_code))
-    table = _load_table(setting.folder / "slots" / "slots.txt", 3)
-    keep = table[:, 0] > first_window()
-    return slot_errors(table[keep, 0], table[keep, 1] - table[keep, 2], slot_bits()), seconds
+    name = run_name("slots", rate)
+    _, seconds = run_deck(setting, name, slot_deck(setting, pu_code, pd_code, rate))
+    table = _load_table(setting.folder / name / "slots.txt", 3)
+    keep = table[:, 0] > rate.first_window()
+    values = table[keep, 1] - table[keep, 2]
+    return slot_errors(table[keep, 0], values, slot_bits(rate), ui=rate.ui), seconds
 
 
 # Comparator offset
@@ -802,16 +810,17 @@ def ports_from_table(table):
     return ChannelPorts(freqs, (matrices[0] + matrices[1]) / 2)
 
 
-def model_freqs():
-    return np.fft.rfftfreq(STEPS_PER_UI * SPAN_UI, UI / STEPS_PER_UI)
+def model_freqs(rate=rates.RATE_2G):
+    """Frequencies of the far-end model's FFT grid, STEPS_PER_UI steps a UI over SPAN_UI UI of the rate"""
+    return np.fft.rfftfreq(STEPS_PER_UI * SPAN_UI, rate.ui / STEPS_PER_UI)
 
 
-def measure_channel(setting, variant=CHANNEL):
-    """ABCD of the channel netlist on the model's grid, from an ngspice AC run in its own folder"""
+def measure_channel(setting, variant=CHANNEL, rate=rates.RATE_2G):
+    """ABCD of the channel netlist on the rate's model grid, from an ngspice AC run in its own folder"""
     if not channel_netlist(variant).exists():
         raise BenchError(f"missing {channel_netlist(variant)}; run make first")
-    freqs = model_freqs()
-    name = "channel" if variant == CHANNEL else f"channel{variant}"
+    freqs = model_freqs(rate)
+    name = run_name("channel" if variant == CHANNEL else f"channel{variant}", rate)
     _, seconds = run_deck(setting, name, channel_deck(freqs, variant))
     table = _load_table(setting.folder / name / "ports.txt", 17)
     if table.shape[0] != freqs.size or not np.allclose(table[:, 0], freqs, rtol=1e-6, atol=1.0):
@@ -838,10 +847,11 @@ class Blocks:
     channel: ChannelPorts
     cpu_seconds: dict = field(default_factory=dict)
     interpolation_pct: float = 0.0
+    rate: rates.Rate = rates.RATE_2G
 
     def summary(self):
         """Figure lines of the block benches"""
-        lines = []
+        lines = [f"blocks: at {self.rate.bit_rate / 1e9:g} Gb/s, UI {self.rate.ui * 1e12:.1f} ps"]
         for direction in DIRECTIONS:
             for i, temp in enumerate(TEMPERATURES):
                 for j, vdd in enumerate(SUPPLIES):
@@ -857,24 +867,43 @@ class Blocks:
         return lines
 
 
-def characterise(setting):
-    """Run every block bench at the setting's corner, the long stream run beside the others"""
+def characterise(setting, rate=rates.RATE_2G):
+    """Run every block bench at the setting's corner, the slot bench, edges and channel at the rate"""
+    return characterise_rates(setting, (rate,))[rate.name]
+
+
+def characterise_rates(setting, chosen, workers=2):
+    """Blocks at each chosen rate, the benches that no rate bears on run once
+
+    The legs run first, since the other benches take their codes; the rest run
+    on workers ngspice processes at once, the long slot benches first. The edge
+    bench runs at the first rate only: its bits hold six UI, so each edge starts
+    from rest at either rate, and the record carries its own UI.
+    """
     setting.check()
-    report(f"blocks: benches at {setting.corner} in {setting.folder}")
+    names = ", ".join(f"{rate.bit_rate / 1e9:g} Gb/s" for rate in chosen)
+    report(f"blocks: benches at {setting.corner} in {setting.folder}, {names}")
     legs, legs_seconds = measure_legs(setting)
     middle_error, middle_seconds = interpolation_error(setting, legs)
     legs_seconds += middle_seconds
-    with ThreadPoolExecutor(max_workers=1) as beside:
-        slots_run = beside.submit(measure_slots, setting, legs)
-        channel_ports, channel_seconds = measure_channel(setting)
-        replica, replica_seconds = measure_replica(setting, legs)
-        edges, edge_seconds = measure_edges(setting, legs)
-        offset, offset_source, offset_seconds = measure_comparator(setting)
-        slots, slot_seconds = slots_run.result()
-    seconds = {"legs": legs_seconds, "replica": replica_seconds, "edges": edge_seconds,
-               "slots": slot_seconds, "channel": channel_seconds, "comparator": offset_seconds}
-    return Blocks(setting.corner, setting.vdd, setting.temp, legs, replica, edges, slots, offset,
-                  offset_source, channel_ports, seconds, middle_error)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        slot_runs = [pool.submit(measure_slots, setting, legs, rate) for rate in chosen]
+        channel_runs = [pool.submit(measure_channel, setting, CHANNEL, rate) for rate in chosen]
+        edge_run = pool.submit(measure_edges, setting, legs, chosen[0])
+        replica_run = pool.submit(measure_replica, setting, legs)
+        offset_run = pool.submit(measure_comparator, setting)
+        replica, replica_seconds = replica_run.result()
+        offset, offset_source, offset_seconds = offset_run.result()
+        edges, edge_seconds = edge_run.result()
+        found = {}
+        for rate, slots_run, channel_run in zip(chosen, slot_runs, channel_runs):
+            slots, slot_seconds = slots_run.result()
+            channel_ports, channel_seconds = channel_run.result()
+            seconds = {"legs": legs_seconds, "replica": replica_seconds, "edges": edge_seconds,
+                       "slots": slot_seconds, "channel": channel_seconds, "comparator": offset_seconds}
+            found[rate.name] = Blocks(setting.corner, setting.vdd, setting.temp, legs, replica, edges, slots, offset,
+                                      offset_source, channel_ports, seconds, middle_error, rate)
+    return found
 
 
 # Helpers

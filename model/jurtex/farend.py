@@ -6,7 +6,6 @@ import numpy as np
 
 from jurtex import blocks, ffe, measure
 
-UI = blocks.UI
 STEPS = blocks.STEPS_PER_UI
 LEGS = blocks.LEGS
 CODE_MAX = ffe.CODE_MAX
@@ -166,7 +165,7 @@ def source_edges(record, network, legs, temp, vdd):
     areas = []
     for change in changes:
         rising = bool(bits[change + 1])
-        moment = record.start + change * UI
+        moment = record.start + change * record.ui
         window = (times >= moment + EDGE_WINDOW[0]) & (times < moment + EDGE_WINDOW[1])
         pulse = np.where(window, source, 0.0)
         area = pulse.sum() * step
@@ -193,8 +192,8 @@ def edge_times(record):
     found = []
     for want in (1, 0):
         index = changes[bits[changes + 1] == want][1]
-        moment = record.start + index * UI
-        window = (record.times > moment - UI) & (record.times < moment + 3 * UI)
+        moment = record.start + index * record.ui
+        window = (record.times > moment - record.ui) & (record.times < moment + 3 * record.ui)
         t, v = record.times[window], record.pad[window]
         before, after = v[0], v[-1]
         if want == 0:
@@ -249,16 +248,24 @@ class Kernels:
 
 
 class Model:
-    """The lane's far end: symbols, DAC levels, edges and slot timing, channel"""
+    """The lane's far end at the parts' rate: symbols, DAC levels, edges and slot timing, channel"""
 
     def __init__(self, parts, network, edges):
         self.parts = parts
         self.network = network
         self.edges = edges
+        self.ui = parts.rate.ui
         self.freqs = network.freqs
         self.times = grid_times(self.freqs)
         self.step = self.times[1] - self.times[0]
-        self.phases = int(round(UI / self.step))
+        self.phases = int(round(self.ui / self.step))
+
+        # Check the grid against the rate, since a channel measured at another rate fits no whole UI
+        if self.phases != STEPS or abs(self.phases * self.step - self.ui) > 1e-6 * self.ui:
+            raise ModelError(f"the channel's grid steps {self.step * 1e12:.3f} ps, not 1/{STEPS} of the "
+                             f"{self.ui * 1e12:.1f} ps UI at {parts.rate.bit_rate / 1e9:g} Gb/s")
+        if edges.freqs.size != self.freqs.size or not np.allclose(edges.freqs, self.freqs):
+            raise ModelError("the source edges lie on another grid than the channel's")
         self._kernels = {}
 
     @classmethod
@@ -363,13 +370,13 @@ class Model:
         for code in (pu_code, pd_code):
             if np.ndim(code) and np.size(code) < symbols.size:
                 raise ModelError(f"{np.size(code)} codes for {symbols.size} symbols")
-        held = int(np.ceil((self.network_delay() + 5e-9) / UI))
+        held = int(np.ceil((self.network_delay() + 5e-9) / self.ui))
         symbols = np.concatenate((symbols, np.full(held, symbols[-1])))
         pu_code, pd_code = (np.concatenate((code[:symbols.size - held], np.full(held, code[symbols.size - held - 1])))
                             if np.ndim(code) else code for code in (np.asarray(pu_code), np.asarray(pd_code)))
         levels, ohms = self.levels(symbols, pu_code, pd_code, temp, vdd)
         samples = self.far_end(levels, ohms)
-        times = (np.arange(levels.size)[:, None] * UI + np.arange(self.phases)[None, :] * self.step)
+        times = (np.arange(levels.size)[:, None] * self.ui + np.arange(self.phases)[None, :] * self.step)
         return times.ravel(), samples.ravel()
 
     def eye(self, bits, mode, pu_code, pd_code, first=64, count=127, symbols=None, taps=None,
@@ -386,7 +393,7 @@ class Model:
         if symbols.size < first + count:
             raise ModelError(f"{symbols.size} symbols can't hold {first} pre-roll and {count} measured bits")
         t, v = self.waveform(symbols, pu_code, pd_code, temp, vdd)
-        return sample_eye(t, v, bits, first, count, self.network_delay()), t, v
+        return sample_eye(t, v, bits, first, count, self.network_delay(), self.ui), t, v
 
     def network_delay(self):
         """Time of the far-end step's middle after its source edge"""
@@ -396,11 +403,11 @@ class Model:
         return _first_time(self.times, step / transfer[0].real, 0.5) - LEAD
 
 
-def sample_eye(t, v, bits, first, count, delay):
+def sample_eye(t, v, bits, first, count, delay, ui):
     """Find bit 0, then the eye of the measured bits centred on its best phase"""
     bits = list(bits)
-    start = measure.find_start(t, v, bits[:first + count], UI, 0.0, delay + 4e-9)
+    start = measure.find_start(t, v, bits[:first + count], ui, 0.0, delay + 4e-9)
     measured = bits[first:first + count]
-    result = measure.eye(t, v, measured, start + first * UI, UI)
-    start += result.phase - UI / 2
-    return measure.eye(t, v, measured, start + first * UI, UI)
+    result = measure.eye(t, v, measured, start + first * ui, ui)
+    start += result.phase - ui / 2
+    return measure.eye(t, v, measured, start + first * ui, ui)
