@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from jurtex import blocks, farend, prbs, ramp, solver  # noqa: E402
+from jurtex import blocks, farend, prbs, ramp, rates, solver  # noqa: E402
 
 LOCK_LIMIT_US = ramp.LOCK_LIMIT_SECONDS * 1e6
 EYE_BITS = 64 + 127 + 1
@@ -36,17 +36,22 @@ def main():
     args = parser.parse_args()
     started = time.time()
 
-    # Block benches at this corner
+    # Block benches at this corner, the slot bench and channel at both rates
     setting = blocks.Setting.from_environment(args.corner, args.folder)
-    parts = blocks.characterise(setting)
+    found = blocks.characterise_rates(setting, (rates.RATE_2G, rates.RATE_3G))
+    parts, parts3g = found[rates.RATE_2G.name], found[rates.RATE_3G.name]
     for line in parts.summary():
         report(line)
     model = farend.Model.from_blocks(parts)
+    model3g = farend.Model.from_blocks(parts3g)
     for line in model.summary():
         report(line)
+    report(f"blocks: slot timing at 3 Gb/s spread {parts3g.slots.spread() * 1e12:.2f} ps "
+           f"over {parts3g.slots.crossings} crossings")
     report(f"leg_interpolation_error_pct = {parts.interpolation_pct:.3f}")
     report(f"edge_swing_ratio = {model.edges.swing_ratio:.4f}")
     report(f"slot_spread_ps = {parts.slots.spread() * 1e12:.3f}")
+    report(f"slot_spread_3g_ps = {parts3g.slots.spread() * 1e12:.3f}")
     report(f"comparator_offset_mv = {parts.offset_volt * 1e3:.3f}")
     block_cpu = cpu_seconds()
     report(f"blocks_cpu_s = {block_cpu:.1f}")
@@ -72,21 +77,27 @@ def main():
         report(f"model_eye_height_mv = {eye.height * 1e3:.2f}")
         report(f"model_eye_width_ui = {eye.width_ui:.4f}")
 
-        # Add the 18 dB channel behind the same source edges, which belong to the driver alone
-        channel18 = farend.Model(parts, farend.Network(blocks.measure_channel(setting, "18")[0]), model.edges)
-
-        # Solve taps on each channel's pulse at the corner, then send PRBS7 through them
+        # Solve taps on each channel's pulse at the corner and each rate, then send PRBS7 through them
         solved = {}
-        for variant, channel_model in (("14", model), ("18", channel18)):
-            pulse, samples_per_ui = solver.model_pulse(channel_model, *result.corner_codes)
-            solution = solver.solve(pulse, samples_per_ui)
-            report(f"model: solver over the {variant} dB channel, {solver.describe(solution)}")
-            solved[variant], _, _ = channel_model.eye(prbs.prbs7(EYE_BITS), "8tap", *result.corner_codes,
-                                                     taps=solution.steps)
-            report(f"model: solver taps over the {variant} dB channel, {solved[variant].bits} bits, "
-                   f"{solved[variant].errors} errors, eye {solved[variant].height * 1e3:.2f} mV "
-                   f"by {solved[variant].width_ui:.4f} UI")
-        report(f"eye18_height_mv = {solved['18'].height * 1e3:.2f}")
+        for rate_parts, rate_model in ((parts, model), (parts3g, model3g)):
+            rate = rate_parts.rate
+            at = "" if rate == rates.RATE_2G else f" at {rate.bit_rate / 1e9:g} Gb/s"
+
+            # Add the 18 dB channel behind the same source edges, which belong to the driver alone
+            ports18, _ = blocks.measure_channel(setting, "18", rate)
+            channel18 = farend.Model(rate_parts, farend.Network(ports18), rate_model.edges)
+            for variant, channel_model in (("14", rate_model), ("18", channel18)):
+                pulse, samples_per_ui = solver.model_pulse(channel_model, *result.corner_codes)
+                solution = solver.solve(pulse, samples_per_ui)
+                report(f"model: solver over the {variant} dB channel{at}, {solver.describe(solution)}")
+                eye, _, _ = channel_model.eye(prbs.prbs7(EYE_BITS), "8tap", *result.corner_codes,
+                                              taps=solution.steps)
+                report(f"model: solver taps over the {variant} dB channel{at}, {eye.bits} bits, "
+                       f"{eye.errors} errors, eye {eye.height * 1e3:.2f} mV by {eye.width_ui:.4f} UI")
+                solved[variant, rate.name] = eye
+        report(f"eye18_height_mv = {solved['18', rates.RATE_2G.name].height * 1e3:.2f}")
+        report(f"eye18_3g_height_mv = {solved['18', rates.RATE_3G.name].height * 1e3:.2f}")
+        report(f"eye14_3g_height_mv = {solved['14', rates.RATE_3G.name].height * 1e3:.2f}")
 
     # Output resistance over the ramp
     if not math.isfinite(result.ramp_start):
