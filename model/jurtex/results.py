@@ -3,6 +3,7 @@
 import argparse
 import csv
 import json
+import math
 import re
 import sys
 import tomllib
@@ -23,12 +24,26 @@ EXTRACTED_LINE = re.compile(r"^\* (\w+), extracted by Magic\s*$", re.M)
 LANE_LOCK = re.compile(r"^lane: the logic locked on the model in (\S+) us at pu_code (\d+), pd_code (\d+)\s*$")
 LANE_MODE = re.compile(r"^lane: FFE (8tap|off): (\d+) errors in (\d+) bits, eye (\S+) mV by (\S+) UI\s*$")
 LANE_MODEL_EYE = re.compile(r"^lane: new codes from bit \d+; model eye (\S+) mV by (\S+) UI, (\d+) errors in (\d+) bits")
+LANE3G_EYE = re.compile(r"^lane3g: FFE 8tap: (\d+) errors in (\d+) bits, eye (\S+) mV by (\S+) UI\s*$")
+LANE3G_MODEL_EYE = re.compile(r"^lane3g: new codes from bit \d+; model eye (\S+) mV by (\S+) UI, (\d+) errors in (\d+) bits\s*$")
 MODEL_ASSUMED = re.compile(r"^model: (assumed random noise .*)$")
 MODEL_CODES = re.compile(r"^model: locked at codes (\d+) and (\d+)\s*$")
 DRIVER_LOCK = re.compile(r"^driver: locked at (\S+) us, pu_code (\d+), pd_code (\d+)\s*$")
 DRIVER_SIDE = re.compile(r"^driver: (txp|txn)_(pull_up|pull_down) (\S+) ohm\s*$")
 
 MODE_NAMES = {"8tap": "8-tap", "off": "FFE off"}
+
+# Taps c-1 .. c6 as the 3 Gb/s lane prints them, in register steps of 1/512
+TAP_NAMES = ("pre", "main", "post1", "post2", "post3", "post4", "post5", "post6")
+TAP_LABELS = ("c−1", "c0", "c1", "c2", "c3", "c4", "c5", "c6")
+LANE3G_FIGURES = ("bit_errors", "bits_compared", "eye_height_mv", "eye_width_ui", "energy_data_path_pj_per_bit",
+                  "energy_replica_comparator_pj_per_bit", "energy_pj_per_bit", "model_eye_height_mv",
+                  "model_eye_width_ui", "eye_model_error_pct", "eye_model_width_error_pct",
+                  *(f"trained_tap_{name}" for name in TAP_NAMES), "estimate_residual_mv",
+                  "estimate_main_cursor_mv", "cpu_s_per_bit")
+
+# Printed energies each carry three decimals, so the total may differ from its parts' sum by 0.0015
+ENERGY_ROUNDING = 0.002
 EXTRACTED_NOTE = "extracted"
 
 
@@ -110,25 +125,37 @@ def read_log(path):
     return path.read_text(errors="replace").splitlines()
 
 
-def figure_value(line, match):
+def figure_value(line, match, path):
     try:
         return float(match.group(2))
     except ValueError:
-        raise ResultsError(f"figure line {line!r} holds no number") from None
+        raise ResultsError(f"{path}: figure line {line!r} holds no number") from None
 
 
-def figures(lines):
+def line_number(match, group, path):
+    """A number that a log line gives in words"""
+    try:
+        value = float(match.group(group))
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise ResultsError(f"{path}: {match.group(0).strip()!r} holds no number where it gives "
+                           f"{match.group(group)!r}")
+    return value
+
+
+def figures(lines, path):
     """Every 'name = number' line, in order"""
     found = []
     for line in lines:
         match = FIGURE_LINE.match(line)
         if match:
-            found.append((match.group(1), figure_value(line, match)))
+            found.append((match.group(1), figure_value(line, match, path)))
     return found
 
 
 def one_figure(lines, name, path):
-    values = [value for key, value in figures(lines) if key == name]
+    values = [value for key, value in figures(lines, path) if key == name]
     if len(values) != 1:
         raise ResultsError(f"{path} prints {name} {len(values)} times, not once")
     return values[0]
@@ -157,7 +184,7 @@ def lane_figures(folder):
     path = Path(folder) / "command.log"
     lines = read_log(path)
     lock = one_match(lines, LANE_LOCK, path)
-    result = {"lock_us": float(lock.group(1)), "codes": (int(lock.group(2)), int(lock.group(3))), "modes": {}}
+    result = {"lock_us": line_number(lock, 1, path), "codes": (int(lock.group(2)), int(lock.group(3))), "modes": {}}
     mode = None
     for line in lines:
         match = LANE_MODE.match(line)
@@ -166,17 +193,19 @@ def lane_figures(folder):
             if mode in result["modes"]:
                 raise ResultsError(f"{path} reports FFE {mode} twice")
             result["modes"][mode] = {"errors": int(match.group(2)), "bits": int(match.group(3)),
-                                     "height_mv": float(match.group(4)), "width_ui": float(match.group(5))}
+                                     "height_mv": line_number(match, 4, path),
+                                     "width_ui": line_number(match, 5, path)}
             continue
         figure = FIGURE_LINE.match(line)
         if figure and mode is not None:
-            result["modes"][mode][figure.group(1)] = figure_value(line, figure)
+            result["modes"][mode][figure.group(1)] = figure_value(line, figure, path)
     if set(result["modes"]) != set(MODE_NAMES):
         raise ResultsError(f"{path} reports the modes {sorted(result['modes'])}, not 8tap and off")
     model_eye = one_match(lines, LANE_MODEL_EYE, path)
-    result["model_height_mv"] = float(model_eye.group(1))
-    result["model_width_ui"] = float(model_eye.group(2))
-    for mode, wanted in (("8tap", ("energy_pj_per_bit", "eye_model_error_pct", "cpu_s_per_bit")),
+    result["model_height_mv"] = line_number(model_eye, 1, path)
+    result["model_width_ui"] = line_number(model_eye, 2, path)
+    for mode, wanted in (("8tap", ("energy_pj_per_bit", "model_eye_width_ui", "eye_model_error_pct",
+                                   "eye_model_width_error_pct", "cpu_s_per_bit")),
                          ("off", ("energy_ffe_off_pj_per_bit", "swing_ffe_off_vppd", "pad_skew_ps",
                                   "cpu_s_per_bit"))):
         missing = [name for name in wanted if name not in result["modes"][mode]]
@@ -185,12 +214,48 @@ def lane_figures(folder):
     return result
 
 
+def whole(value, name, path):
+    if not float(value).is_integer():
+        raise ResultsError(f"{path} prints {name} = {value!r}, not a whole number")
+    return int(value)
+
+
+def lane3g_figures(folder):
+    """Codes, the 8-tap run's errors, eye, energy and model eye, and the trained taps from one 3 Gb/s lane log"""
+    path = Path(folder) / "command.log"
+    lines = read_log(path)
+    lock = one_match(lines, LANE_LOCK, path)
+    eye = one_match(lines, LANE3G_EYE, path)
+    model_eye = one_match(lines, LANE3G_MODEL_EYE, path)
+    result = {"lock_us": line_number(lock, 1, path), "codes": (int(lock.group(2)), int(lock.group(3))),
+              "errors": int(eye.group(1)), "bits": int(eye.group(2)), "height_mv": line_number(eye, 3, path),
+              "width_ui": line_number(eye, 4, path), "model_errors": int(model_eye.group(3)),
+              "model_bits": int(model_eye.group(4))}
+    for name in LANE3G_FIGURES:
+        result[name] = one_figure(lines, name, path)
+    result["taps"] = [whole(result[f"trained_tap_{name}"], f"trained_tap_{name}", path) for name in TAP_NAMES]
+
+    # Hold the figures to the progress lines, which a garbled log breaks
+    if (whole(result["bit_errors"], "bit_errors", path), whole(result["bits_compared"], "bits_compared", path)) \
+            != (result["errors"], result["bits"]):
+        raise ResultsError(f"{path} prints {result['bit_errors']:.0f} errors in {result['bits_compared']:.0f} bits, "
+                           f"where its eye line gives {result['errors']} in {result['bits']}")
+    if result["bits"] < 1 or result["model_bits"] != result["bits"]:
+        raise ResultsError(f"{path} compares {result['bits']} bits on transistors and {result['model_bits']} "
+                           "on the model, not one positive count")
+    parts = result["energy_data_path_pj_per_bit"] + result["energy_replica_comparator_pj_per_bit"]
+    if abs(parts - result["energy_pj_per_bit"]) > ENERGY_ROUNDING:
+        raise ResultsError(f"{path} prints energy_pj_per_bit = {result['energy_pj_per_bit']}, not the sum "
+                           f"{parts:.3f} of the data path and the replica")
+    return result
+
+
 def model_figures(folder):
     """Lock, codes, ramp and eye figures and the stated assumptions of one model log"""
     path = Path(folder) / "command.log"
     lines = read_log(path)
     codes = one_match(lines, MODEL_CODES, path)
-    ramp_ohms = [value for key, value in figures(lines) if key == "ramp_r_out_ohm"]
+    ramp_ohms = [value for key, value in figures(lines, path) if key == "ramp_r_out_ohm"]
     if len(ramp_ohms) != 2:
         raise ResultsError(f"{path} prints ramp_r_out_ohm {len(ramp_ohms)} times, not twice")
     result = {"codes": (int(codes.group(1)), int(codes.group(2))), "ramp_ohms": sorted(ramp_ohms),
@@ -341,6 +406,9 @@ def lane_section(run):
     rows += [
         row("8-tap: model's eye on the same bits and codes",
             lambda lane: f"{number(lane['model_height_mv'], 1)} mV, {number(lane['model_width_ui'])} UI"),
+        row("8-tap: model against transistors, eye height and width",
+            lambda lane: f"{number(lane['modes']['8tap']['eye_model_error_pct'])} and "
+                         f"{number(lane['modes']['8tap']['eye_model_width_error_pct'])} %"),
         row("FFE off: far-end swing at the end of the seven-bit run",
             lambda lane: f"{number(lane['modes']['off']['swing_ffe_off_vppd'], 3)} Vppd"),
         row("FFE off: txp against txn crossing at the pads, worst edge",
@@ -359,6 +427,52 @@ def lane_section(run):
               "14 dB channel. The 8-tap run moves both codes by one LSB at a word boundary. A run this short "
               "shows no low error rate, and ngspice's devices carry no noise in a transient.", ""]
     return lines + list_table(header, rows, [46, 18, 18, 18])
+
+
+def lane3g_section(run):
+    lanes = {}
+    for corner in CORNERS:
+        lanes[corner] = lane3g_figures(run / "spec" / "lane3g" / corner)
+        report(f"results: 3 Gb/s lane at {corner}: {lanes[corner]['errors']} errors in {lanes[corner]['bits']} bits, "
+               f"eye {lanes[corner]['eye_height_mv']:.2f} mV by {lanes[corner]['eye_width_ui']:.4f} UI")
+    header = ["Figure", *CORNERS]
+
+    def row(label, pick):
+        return [label, *(pick(lanes[corner]) for corner in CORNERS)]
+
+    rows = [
+        row("Codes that the logic locked on in the model (pull-up, pull-down)",
+            lambda lane: f"{lane['codes'][0]}, {lane['codes'][1]}"),
+        row("Lock time on the model", lambda lane: f"{number(lane['lock_us'])} µs"),
+        row("8-tap on the trained taps: bit errors in the bits compared",
+            lambda lane: f"{lane['errors']} in {lane['bits']}"),
+        row("8-tap: far-end eye height", lambda lane: f"{number(lane['eye_height_mv'], 1)} mV"),
+        row("8-tap: far-end eye width", lambda lane: f"{number(lane['eye_width_ui'])} UI"),
+        row("8-tap: model's eye on the same bits, taps and codes",
+            lambda lane: f"{number(lane['model_eye_height_mv'], 1)} mV, {number(lane['model_eye_width_ui'])} UI, "
+                         f"{lane['model_errors']} errors"),
+        row("8-tap: model against transistors, eye height and width",
+            lambda lane: f"{number(lane['eye_model_error_pct'])} and {number(lane['eye_model_width_error_pct'])} %"),
+        row("8-tap: energy per bit with the replica's share, and that share",
+            lambda lane: f"{number(lane['energy_pj_per_bit'])} pJ/bit, the replica's "
+                         f"{number(lane['energy_replica_comparator_pj_per_bit'])}"),
+        row("ngspice CPU time per simulated bit, training and 8-tap runs",
+            lambda lane: f"{number(lane['cpu_s_per_bit'])} s"),
+    ]
+    lines = heading("Lane at 3 Gb/s at each corner")
+    lines += [f"From the 3 Gb/s lane bench's log at each corner ({source_label('lane3g', run)}). The bench first "
+              "sends PRBS7 with the FFE off and estimates the pulse's cursors h−2 to h40 by least squares from "
+              "the far end, then solves the taps, writes them through the logic's register port and sends PRBS7 "
+              "in 8-tap mode on them. The 8-tap run compares 127 bits after a pre-roll at the far end of the "
+              "14 dB channel and moves both codes by one LSB at a word boundary. The model's eye runs on the "
+              "same bits, taps and codes.", ""]
+    lines += list_table(header, rows, [46, 18, 18, 18])
+    tap_rows = [[corner, *(number(step, 0) for step in lanes[corner]["taps"]), f"{number(lanes[corner]['estimate_main_cursor_mv'], 1)} mV",
+                 f"{number(lanes[corner]['estimate_residual_mv'], 2)} mV"] for corner in CORNERS]
+    lines += heading("Trained taps at 3 Gb/s")
+    lines += ["The taps that the 3 Gb/s lane bench trained at each corner, in register steps of 1/512, with "
+              "the estimate's main cursor and the rms residual of its least-squares fit.", ""]
+    return lines + list_table(["Corner", *TAP_LABELS, "Main cursor", "RMS residual"], tap_rows)
 
 
 def driver_section(run, values):
@@ -491,14 +605,17 @@ def write(run, name, output, drawn):
     statuses = [table[spec["about"]]["status"] for spec in specs
                 if spec["about"] in table and not spec.get("stretch")]
     met = sum(status.startswith("met") for status in statuses)
+    stretch = sum(bool(spec.get("stretch")) for spec in specs)
+    gates = {0: "", 1: " The stretch row gates nothing."}.get(stretch, f" The {stretch} stretch rows gate nothing.")
 
     lines = [f".. Generated by `make datasheet` (python3 -m jurtex.results) from the sign-off output of the "
              f"{name}. Do not edit it by hand.", "",
              f"This section is generated by ``make datasheet`` from the sign-off output of the {name}. Its "
              f"``signoff run`` ended SIGNOFF {verdict}, with {met} of the {len(statuses)} binding rows of the "
-             "locked limits met. The stretch row gates nothing.", ""]
+             f"locked limits met.{gates}", ""]
     lines += rows_section(run, specs, table, values)
     lines += lane_section(run)
+    lines += lane3g_section(run)
     lines += driver_section(run, values)
     lines += model_section(run)
     if drawn:

@@ -1,0 +1,3 @@
+* The cells of bench driver
+.subckt replica a
+.ends

@@ -1,0 +1,4 @@
+* The cells of bench model
+* pulsegen, extracted by Magic
+.subckt pulsegen a b
+.ends
