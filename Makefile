@@ -159,8 +159,8 @@ doc/channel_loss.png: model/jurtex/channel.py
 # make datasheet RUN=path/to/build/signoff/jurtex RUNNAME="clean-clone CI of d89d3b3"
 DRAWN ?= $(dir $(RUN:%/=%))mux4 $(dir $(RUN:%/=%))pulsegen
 DATASHEET_ARGS = --run "$(RUN)" --name "$(RUNNAME)"
-.PHONY: datasheet datasheet-results datasheet-eyes datasheet-bathtub datasheet-codes datasheet-run
-datasheet: datasheet-results datasheet-eyes datasheet-bathtub datasheet-codes
+.PHONY: datasheet datasheet-results datasheet-eyes datasheet-eyes3g datasheet-training datasheet-bathtub datasheet-codes datasheet-run
+datasheet: datasheet-results datasheet-eyes datasheet-eyes3g datasheet-training datasheet-bathtub datasheet-codes
 
 datasheet-run:
 	@test -n "$(RUN)" -a -n "$(RUNNAME)" || { echo "datasheet: give RUN=folder and RUNNAME=name"; exit 1; }
@@ -170,6 +170,13 @@ datasheet-results: datasheet-run
 
 datasheet-eyes: datasheet-run
 	$(PYTHON) -m jurtex.plots eyes $(DATASHEET_ARGS) --output doc/eye_corners.png
+
+# The 3 Gb/s eyes fold the lane3g bench's raw files as the bench measured them
+datasheet-eyes3g: datasheet-run
+	$(PYTHON) -m jurtex.plots eyes3g $(DATASHEET_ARGS) --output doc/eye_corners_3g.png
+
+datasheet-training: datasheet-run
+	$(PYTHON) -m jurtex.plots training $(DATASHEET_ARGS) --output doc/training_3g.png
 
 # The bathtub reruns the model's block benches on the run's own netlists
 datasheet-bathtub: datasheet-run channel

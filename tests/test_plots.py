@@ -1,12 +1,14 @@
-"""Bathtub measurement tests"""
+"""Datasheet plot tests"""
 
 import json
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from jurtex import plots
+from jurtex import channel, plots, prbs, spice
 
 
 def report(text):
@@ -209,3 +211,142 @@ def test_training_plot_writes_a_png(tmp_path):
     records = {"tt": training_record(), "slow": training_record()}
     plots.plot_training(records, "test run", tmp_path / "training.png")
     assert (tmp_path / "training.png").stat().st_size > 1000
+
+
+# 3 Gb/s eyes from a sign-off run
+CASE = Path(__file__).resolve().parent / "cases" / "results"
+
+# Far-end amplitude and the lateness of each rising and earliness of each falling zero crossing, per corner
+FAR_ENDS = {"tt": (0.100, 50e-12), "slow": (0.080, 60e-12), "fast": (0.120, 40e-12)}
+
+# Flat top of the far end, in the eye scan's steps of 1/100 UI
+FLAT_STEPS = 4
+
+
+def ramps(bits, start, ui, half, late, low, high):
+    """Breakpoints of NRZ bits from start, each transition a linear ramp centred late after rising edges"""
+    times, values = [0.0], [high if bits[0] else low]
+    for k in np.flatnonzero(np.diff(bits)) + 1:
+        centre = start + k * ui + (late if bits[k] else -late)
+        times += [centre - half, centre + half]
+        values += [high if bits[k - 1] else low, high if bits[k] else low]
+    return np.array(times), np.array(values)
+
+
+def write_raw(path, vectors):
+    """A binary ngspice raw file of one real transient plot"""
+    names = list(vectors)
+    table = np.column_stack([vectors[name] for name in names])
+    lines = ["Title: synthetic 3 Gb/s lane", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    Path(path).write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
+
+
+def write_lane3g_raw(path, corner, invert=(), sign=1.0):
+    """The 8-tap run's far end, pads and word clock, its eye 2 amplitude high and 1 - 2 late / UI wide
+
+    Every far-end transition is a linear ramp that leaves a flat top of FLAT_STEPS scan steps
+    in the middle of the UI, so that the bench's scan centres on it. Bits in invert are sent
+    wrong at the far end only.
+    """
+    amplitude, late = FAR_ENDS[corner]
+    vdd = spice.corners()[corner]["vdd"]
+    bench = plots.lane3g_bench()
+    plan = bench.EQUALISED
+    ui = plan.ui
+    window = plan.first_window()
+    bits = np.array(prbs.prbs7(plan.words * plan.rate.word_bits + 1))
+    stop = plan.stop_time() + 2e-9
+
+    # Draw the far end 3 ns into its search span, and the pads 4 ns after word 0's window opens
+    sent = bits.copy()
+    sent[list(invert)] ^= 1
+    half = (ui - 2 * late - FLAT_STEPS * ui / 100) / 2
+    far_start = window + 3e-9 + channel.phase_delay(bench.lane.CHANNEL)
+    far_times, far_values = ramps(sent, far_start, ui, half, late, -amplitude, amplitude)
+    pad_times, pad_values = ramps(bits, window + 4e-9, ui, 30e-12, 0.0, -0.2, 0.2)
+
+    # Raise wclk 300 ps after each window opens
+    rises = window + 300e-12 + 8e-9 * np.arange(-2, int(stop / 8e-9) + 2)
+    clock_times = np.sort(np.concatenate([rises - 25e-12, rises + 25e-12, rises + 3975e-12, rises + 4025e-12]))
+    clock_values = np.tile([0.0, vdd, vdd, 0.0], len(rises))
+
+    # Sample every waveform at every breakpoint, which keeps each one exact
+    t = np.unique(np.concatenate([far_times, pad_times, clock_times, [0.0, stop]]))
+    t = t[(t >= 0) & (t <= stop)]
+    far = sign * np.interp(t, far_times, far_values)
+    pads = np.interp(t, pad_times, pad_values)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    write_raw(path, {"time": t, "v(wclk)": np.interp(t, clock_times, clock_values), "v(rxp)": vdd / 2 + far / 2,
+                     "v(rxn)": vdd / 2 - far / 2, "v(txp)": vdd / 2 + pads / 2, "v(txn)": vdd / 2 - pads / 2,
+                     "vlane#branch": np.full(t.shape, -0.01)})
+
+
+@pytest.fixture
+def run(tmp_path):
+    """A copy of the synthetic sign-off run with the 8-tap raw file of each 3 Gb/s corner"""
+    folder = tmp_path / "run"
+    shutil.copytree(CASE, folder)
+    for corner in plots.CORNERS:
+        write_lane3g_raw(folder / "spec" / "lane3g" / corner / "8tap" / "lane.raw", corner)
+    return folder
+
+
+def test_eyes3g_known_answer(run):
+    eyes, ui = plots.lane3g_eyes(run)
+    assert ui == pytest.approx(8e-9 / 24, rel=1e-12)
+    for corner, (amplitude, late) in FAR_ENDS.items():
+        t, far, start, eye = eyes[corner, "8tap"]
+        report(f"{corner}: {eye.height * 1e3:.3f} mV by {eye.width_ui:.2f} UI, "
+               f"expected {2 * amplitude * 1e3:.0f} mV by about {1 - 2 * late / ui:.2f} UI")
+        assert (eye.errors, eye.bits) == (0, 127)
+        assert eye.height == pytest.approx(2 * amplitude, rel=1e-9)
+        assert eye.width_ui == pytest.approx(1 - 2 * late / ui, abs=0.015)
+
+        # Fold on the bench's own start: bit 0 of the measured bits sampled at the eye's phase
+        samples = np.interp(start + eye.phase + ui * np.arange(3), t, far)
+        assert np.all(np.abs(samples) == pytest.approx(amplitude, rel=1e-9))
+
+
+def test_eyes3g_plot_writes_a_png(run, tmp_path):
+    output = tmp_path / "eye_corners_3g.png"
+    assert plots.main(["eyes3g", "--run", str(run), "--name", "test run", "--output", str(output)]) == 0
+    assert output.stat().st_size > 1000
+
+
+@pytest.mark.parametrize("change", ["height", "width", "errors", "inverted", "missing_raw", "missing_corner"])
+def test_eyes3g_refuse_a_run_that_is_not_the_log(run, tmp_path, change):
+    folder = run / "spec" / "lane3g" / "slow"
+    log = folder / "command.log"
+    raw = folder / "8tap" / "lane.raw"
+    if change == "height":
+        log.write_text(log.read_text().replace("eye_height_mv = 160.00", "eye_height_mv = 160.01"))
+    elif change == "width":
+        log.write_text(log.read_text().replace("eye_width_ui = 0.6300", "eye_width_ui = 0.6400"))
+    elif change == "errors":
+        write_lane3g_raw(raw, "slow", invert=[4 * 24 + 60])
+    elif change == "inverted":
+        write_lane3g_raw(raw, "slow", sign=-1.0)
+    elif change == "missing_raw":
+        raw.unlink()
+    else:
+        shutil.rmtree(folder)
+    with pytest.raises((plots.PlotError, plots.results.ResultsError), match="lane3g/slow"):
+        plots.lane3g_eyes(run)
+    output = tmp_path / "eye_corners_3g.png"
+    assert plots.main(["eyes3g", "--run", str(run), "--name", "test run", "--output", str(output)]) == 1
+    assert not output.exists()
+
+
+def test_training_plot_from_the_run(tmp_path):
+    output = tmp_path / "training_3g.png"
+    assert plots.main(["training", "--run", str(CASE), "--name", "test run", "--output", str(output)]) == 0
+    assert output.stat().st_size > 1000
+
+
+def test_training_plot_refuses_a_missing_corner(run, tmp_path):
+    (run / "spec" / "lane3g" / "fast" / "training.json").unlink()
+    output = tmp_path / "training_3g.png"
+    assert plots.main(["training", "--run", str(run), "--name", "test run", "--output", str(output)]) == 1
+    assert not output.exists()

@@ -26,6 +26,10 @@ RATE_FLOOR = 1e-40
 HEIGHT_TOLERANCE_MV = 0.051
 WIDTH_TOLERANCE_UI = 0.0006
 
+# The 3 Gb/s eye is held to its figure lines, printed to two and four decimals
+HEIGHT_FIGURE_TOLERANCE_MV = 0.0051
+WIDTH_FIGURE_TOLERANCE_UI = 0.00006
+
 # The rebuilt model's PRBS7 eye, as the model bench prints it, must match the run's
 MODEL_EYE_BITS = 64 + 127 + 1
 MODEL_TOLERANCE_MV = 0.011
@@ -118,12 +122,21 @@ def save(figure, path):
 # Lane eyes from a sign-off run
 
 
-def lane_bench():
-    """The lane bench's own analysis, so that the plot folds exactly what the bench measured"""
-    specification = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")
+def load_bench(name, path):
+    """A bench's own module, so that a plot folds exactly what the bench measured"""
+    specification = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(specification)
     specification.loader.exec_module(module)
     return module
+
+
+def lane_bench():
+    return load_bench("lane_bench", ROOT / "benches" / "lane.py")
+
+
+def lane3g_bench():
+    """The 3 Gb/s lane bench, whose module carries its plan and the lane bench's analysis as lane"""
+    return load_bench("lane3g_bench", ROOT / "benches" / "lane3g.py")
 
 
 def lane_eyes(run):
@@ -139,7 +152,10 @@ def lane_eyes(run):
             raw = folder / mode / "lane.raw"
             if not raw.is_file():
                 raise PlotError(f"{raw} is missing")
-            t, far, start, eye, *_ = lane.analyse(mode, raw, bits, vdd)
+            try:
+                t, far, start, eye, *_ = lane.analyse(mode, raw, bits, vdd)
+            except lane.LaneError as error:
+                raise PlotError(f"{raw}: {error}") from None
             expected = logged["modes"][mode]
             if (eye.errors != expected["errors"] or eye.bits != expected["bits"]
                     or abs(eye.height * 1e3 - expected["height_mv"]) > HEIGHT_TOLERANCE_MV
@@ -150,6 +166,42 @@ def lane_eyes(run):
                    f"eye {eye.height * 1e3:.1f} mV by {eye.width_ui:.2f} UI")
             eyes[corner, mode] = (t, far, start, eye)
     return eyes
+
+
+def lane3g_eye(bench, folder, corner):
+    """Far end, bit 0's start and 8-tap eye of one 3 Gb/s corner, checked against its log"""
+    folder = Path(folder)
+    logged = results.lane3g_figures(folder)
+    raw = folder / "8tap" / "lane.raw"
+    if not raw.is_file():
+        raise PlotError(f"{raw} is missing")
+
+    # Fold the bits and plan of the bench's 8-tap run
+    plan = bench.EQUALISED
+    bits = prbs.prbs7(plan.words * plan.rate.word_bits + 1)
+    vdd = spice.corners()[corner]["vdd"]
+    try:
+        t, far, start, eye, *_ = bench.lane.analyse("8tap", raw, bits, vdd, plan)
+    except bench.lane.LaneError as error:
+        raise PlotError(f"{raw}: {error}") from None
+    if (eye.errors != logged["bit_errors"] or eye.bits != logged["bits_compared"]
+            or abs(eye.height * 1e3 - logged["eye_height_mv"]) > HEIGHT_FIGURE_TOLERANCE_MV
+            or abs(eye.width_ui - logged["eye_width_ui"]) > WIDTH_FIGURE_TOLERANCE_UI):
+        raise PlotError(f"{raw} gives {eye.errors} errors in {eye.bits} bits and {eye.height * 1e3:.2f} mV by "
+                        f"{eye.width_ui:.4f} UI, where its log printed {logged['bit_errors']:.0f} in "
+                        f"{logged['bits_compared']:.0f} and {logged['eye_height_mv']:.2f} mV by "
+                        f"{logged['eye_width_ui']:.4f} UI")
+    report(f"plots: 3 Gb/s {corner}: {eye.errors} errors in {eye.bits} bits, "
+           f"eye {eye.height * 1e3:.2f} mV by {eye.width_ui:.4f} UI")
+    return t, far, start, eye
+
+
+def lane3g_eyes(run):
+    """The 8-tap eye of the 3 Gb/s lane at each corner, and its unit interval"""
+    bench = lane3g_bench()
+    eyes = {(corner, "8tap"): lane3g_eye(bench, Path(run) / "spec" / "lane3g" / corner, corner)
+            for corner in CORNERS}
+    return eyes, bench.EQUALISED.ui
 
 
 def fold(t, v, t0, ui, bits):
@@ -163,22 +215,24 @@ def fold(t, v, t0, ui, bits):
     return traces
 
 
-def plot_eyes(eyes, source, name, path):
+def plot_eyes(eyes, source, name, path, ui=UI, rate=""):
+    """Eyes at each corner, a row for each mode that eyes holds"""
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.collections import LineCollection
     from matplotlib.figure import Figure
 
-    figure = Figure(figsize=(9.0, 5.2), dpi=80)
+    modes = {mode: label for mode, label in MODES.items() if any(key[1] == mode for key in eyes)}
+    figure = Figure(figsize=(9.0, 0.6 + 2.3 * len(modes)), dpi=80)
     FigureCanvasAgg(figure)
-    axes = figure.subplots(len(MODES), len(CORNERS), sharex=True)
+    axes = figure.subplots(len(modes), len(CORNERS), sharex=True, squeeze=False)
     folded = {}
     for (corner, mode), (t, far, start, eye) in eyes.items():
-        folded[corner, mode] = fold(t, far, start + eye.phase - UI, UI, eye.bits)
+        folded[corner, mode] = fold(t, far, start + eye.phase - ui, ui, eye.bits)
     limits = {}
-    for mode in MODES:
+    for mode in modes:
         peak = max(np.abs(trace[:, 1]).max() for corner in CORNERS for trace in folded[corner, mode])
         limits[mode] = (-1.1 * peak, 1.1 * peak)
-    for row, (mode, label) in enumerate(MODES.items()):
+    for row, (mode, label) in enumerate(modes.items()):
         for column, corner in enumerate(CORNERS):
             eye = eyes[corner, mode][3]
             traces = folded[corner, mode]
@@ -191,11 +245,11 @@ def plot_eyes(eyes, source, name, path):
             panel.set_title(f"{corner}, {label}: {eye.height * 1e3:.1f} mV, {eye.width_ui:.2f} UI, "
                             f"{eye.errors} errors", fontsize=8)
             panel.tick_params(labelsize=7)
-            if row == len(MODES) - 1:
+            if row == len(modes) - 1:
                 panel.set_xlabel("time (UI)", fontsize=8)
             if column == 0:
                 panel.set_ylabel("far end (mVppd)", fontsize=8)
-    figure.suptitle(f"Far-end eyes, {eyes['tt', '8tap'][3].bits} bits of PRBS7 each, {source}, {name}",
+    figure.suptitle(f"Far-end eyes{rate}, {eyes['tt', '8tap'][3].bits} bits of PRBS7 each, {source}, {name}",
                     fontsize=9)
     figure.tight_layout()
     save(figure, path)
@@ -408,6 +462,12 @@ def eyes_command(args):
     plot_eyes(eyes, results.source_label("lane", Path(args.run)), args.name, args.output)
 
 
+def eyes3g_command(args):
+    eyes, ui = lane3g_eyes(args.run)
+    plot_eyes(eyes, results.source_label("lane3g", Path(args.run)), args.name, args.output, ui,
+              " at 3 Gb/s, 8-tap on the trained taps")
+
+
 def bathtub_command(args):
     curves = {}
     for corner in CORNERS:
@@ -441,15 +501,15 @@ def codes_command(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from a sign-off run")
-    parser.add_argument("plot", choices=["eyes", "bathtub", "codes", "training"])
+    parser.add_argument("plot", choices=["eyes", "eyes3g", "bathtub", "codes", "training"])
     parser.add_argument("--run", required=True, type=Path, help="sign-off output folder of the lane")
     parser.add_argument("--name", required=True, help="the run's name, as the datasheet gives it")
     parser.add_argument("--output", required=True, type=Path, help="PNG to write")
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "datasheet" / "model",
                         help="where the bathtub's block benches run")
     args = parser.parse_args(argv)
-    commands = {"eyes": eyes_command, "bathtub": bathtub_command, "codes": codes_command,
-                "training": training_command}
+    commands = {"eyes": eyes_command, "eyes3g": eyes3g_command, "bathtub": bathtub_command,
+                "codes": codes_command, "training": training_command}
     try:
         commands[args.plot](args)
     except (PlotError, results.ResultsError, ramp.RampError, blocks.BenchError, farend.ModelError,
