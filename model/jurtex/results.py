@@ -25,7 +25,8 @@ LANE_LOCK = re.compile(r"^lane: the logic locked on the model in (\S+) us at pu_
 LANE_MODE = re.compile(r"^lane: FFE (8tap|off): (\d+) errors in (\d+) bits, eye (\S+) mV by (\S+) UI\s*$")
 LANE_MODEL_EYE = re.compile(r"^lane: new codes from bit \d+; model eye (\S+) mV by (\S+) UI, (\d+) errors in (\d+) bits")
 LANE3G_EYE = re.compile(r"^lane3g: FFE 8tap: (\d+) errors in (\d+) bits, eye (\S+) mV by (\S+) UI\s*$")
-LANE3G_MODEL_EYE = re.compile(r"^lane3g: new codes from bit \d+; model eye (\S+) mV by (\S+) UI, (\d+) errors in (\d+) bits\s*$")
+LANE3G_MODEL_EYE = re.compile(r"^lane3g: new codes from bit \d+; model eye (\S+) mV by (\S+) UI, "
+                              r"(\d+) errors in (\d+) bits\s*$")
 MODEL_ASSUMED = re.compile(r"^model: (assumed random noise .*)$")
 MODEL_CODES = re.compile(r"^model: locked at codes (\d+) and (\d+)\s*$")
 DRIVER_LOCK = re.compile(r"^driver: locked at (\S+) us, pu_code (\d+), pd_code (\d+)\s*$")
@@ -467,8 +468,11 @@ def lane3g_section(run):
               "14 dB channel and moves both codes by one LSB at a word boundary. The model's eye runs on the "
               "same bits, taps and codes.", ""]
     lines += list_table(header, rows, [46, 18, 18, 18])
-    tap_rows = [[corner, *(number(step, 0) for step in lanes[corner]["taps"]), f"{number(lanes[corner]['estimate_main_cursor_mv'], 1)} mV",
-                 f"{number(lanes[corner]['estimate_residual_mv'], 2)} mV"] for corner in CORNERS]
+    tap_rows = []
+    for corner, lane in lanes.items():
+        tap_rows.append([corner, *(number(step, 0) for step in lane["taps"]),
+                         f"{number(lane['estimate_main_cursor_mv'], 1)} mV",
+                         f"{number(lane['estimate_residual_mv'], 2)} mV"])
     lines += heading("Trained taps at 3 Gb/s")
     lines += ["The taps that the 3 Gb/s lane bench trained at each corner, in register steps of 1/512, with "
               "the estimate's main cursor and the rms residual of its least-squares fit.", ""]
