@@ -6,7 +6,7 @@ import random
 import numpy as np
 import pytest
 
-from jurtex import blocks, ffe, prbs, ramp
+from jurtex import blocks, farend, ffe, prbs, ramp, symstream
 
 
 def report(text):
@@ -115,3 +115,145 @@ def test_replica_takes_leg_b_from_its_own_table():
         assert np.sign(round(sense - 0.9, 6)) == direction
     zq_sense = zq.Replica(pull_up=table, pull_down=table).sense(7, 7, 1, 0)
     assert ramp.Replica(leg_b=lambda when: weak, pull_up=table, pull_down=table).sense(7, 7, 1, 0) == zq_sense
+
+
+# The logic's sym words over the ramp
+
+
+def port_word(codes):
+    """sym port value of one 2 Gb/s word, stream k's input d_i on bit 24 k + i"""
+    vector = ffe.sym_vector([int(code) for code in codes])
+    return sum(vector[ffe.WORD_SYMBOLS * stream + index] << (ffe.WORD_SYMBOLS_3G * stream + index)
+               for stream in range(ffe.STREAMS) for index in range(ffe.WORD_SYMBOLS))
+
+
+def test_words_decode_as_the_stream_reference_does():
+    generator = random.Random(11)
+    rows = [[generator.randint(0, 15) for _ in range(16)] for _ in range(50)] + [[0] * 16, [15] * 16,
+                                                                                 list(range(16))]
+    words = [port_word(row) for row in rows]
+    decoded = ramp.codes_of_words(words)
+    for word, row, codes in zip(words, rows, decoded):
+        assert codes.tolist() == row
+        assert symstream.codes_from_vector(symstream.to_vector(f"{word:024x}")) == row
+    report(f"{len(rows)} sym words decode to the codes that built them")
+    with pytest.raises(ramp.RampError, match="idle inputs"):
+        ramp.codes_of_words(words[:3] + [words[3] | 1 << (24 * 2 + 17)])
+
+
+def prbs31_stream(offset, words):
+    """Codes of words of the Python FFE over PRBS31 from bit offset, and those bits"""
+    count = words * ramp.WORD_CODES
+    bits = np.array(prbs.prbs31(offset + count + 1), dtype=np.int64)
+    codes = ramp.symbols(bits, ffe.quantise(ffe.TEST_TAPS), "8tap")[offset:offset + count]
+    return codes.reshape(words, ramp.WORD_CODES), bits[offset:offset + count]
+
+
+@pytest.mark.parametrize("offset", [4003, 37, 0])
+def test_alignment_finds_a_known_offset(offset):
+    codes, bits = prbs31_stream(offset, 40)
+    found, aligned = ramp.align(codes)
+    report(f"words from bit {offset}: aligned at bit {found}")
+    assert found == offset
+    assert aligned.tolist() == bits.tolist()
+
+
+@pytest.mark.parametrize("word", [0, 17, 39])
+def test_a_corrupted_word_fails_the_alignment(word):
+    codes, _ = prbs31_stream(4003, 40)
+    codes[word, 5] = (codes[word, 5] + 1) % 16
+    with pytest.raises(ramp.RampError) as failure:
+        ramp.align(codes)
+    report(f"word {word} corrupted: {failure.value}")
+    assert str(failure.value).startswith(("1 of 40 recorded words", "0 offsets"))
+    assert word == 0 or f"first word {word}:" in str(failure.value)
+
+
+def test_alignment_fails_beyond_its_search():
+    codes, _ = prbs31_stream(5000, 8)
+    with pytest.raises(ramp.RampError, match="0 offsets within 4096 bits"):
+        ramp.align(codes, search=4096)
+
+
+START_PS = 20_000_000
+
+
+def recorded(path, offset, words):
+    """A words file of the Python stream from bit offset, the word times from START_PS"""
+    codes, bits = prbs31_stream(offset, words)
+    times_ps = START_PS + ramp.WORD_PS * np.arange(words, dtype=np.int64)
+    ramp.RampWords(codes.astype(np.uint8), times_ps).save(path)
+    return codes, bits
+
+
+def short_result(path, words, codes=None):
+    start = START_PS * 1e-12
+    stop = start + (words - ramp.EXTRA_WORDS) * ramp.WORD
+    return ramp.LoopResult(3e-6, [7, 7], True, start, stop, codes or [[1e-6, 7, 7]], [], str(path))
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "gap", "shape", "unnamed"])
+def test_a_missing_or_damaged_words_file_fails(tmp_path, damage):
+    path = tmp_path / "words.npz"
+    if damage != "missing":
+        recorded(path, 100, 8)
+    stored = dict(np.load(path)) if path.exists() else {}
+    if damage == "garbled":
+        path.write_bytes(path.read_bytes()[:40])
+    elif damage == "gap":
+        stored["times_ps"][5:] += ramp.WORD_PS
+        np.savez(path, **stored)
+    elif damage == "shape":
+        np.savez(path, codes=stored["codes"][:, :12], times_ps=stored["times_ps"])
+    elif damage == "unnamed":
+        np.savez(path, stored["codes"], stored["times_ps"])
+    with pytest.raises(ramp.RampError) as failure:
+        ramp.RampWords.load(path)
+    report(f"{damage}: {failure.value}")
+    with pytest.raises(ramp.RampError):
+        ramp.RampWords.load("")
+
+
+def test_a_short_words_file_fails(tmp_path):
+    model = ideal_model()
+    path = tmp_path / "words.npz"
+    recorded(path, 100, 300)
+
+    # A ramp longer than the words recorded
+    long_ramp = short_result(path, 300)
+    long_ramp.ramp_stop += (ramp.EXTRA_WORDS + 10) * ramp.WORD
+    with pytest.raises(ramp.RampError, match="short of the ramp") as failure:
+        ramp.ramp_bits(model, long_ramp, minimum=1000)
+    report(f"ramp past the words: {failure.value}")
+
+    # Words that leave fewer bits than the minimum
+    with pytest.raises(ramp.RampError, match="fewer than 4800") as failure:
+        ramp.ramp_bits(model, short_result(path, 300), minimum=4800)
+    report(f"too few bits: {failure.value}")
+
+
+def ideal_model():
+    """A flat channel behind a 10 ohm series resistor, from the far end's own tests"""
+    import test_farend
+
+    return test_farend.ideal_model(series_ohm=10.0)
+
+
+def test_recorded_words_give_the_errors_of_their_python_stream(tmp_path, monkeypatch):
+    # Raise the noise until some bits fail, so that equal counts mean the same bits were judged
+    monkeypatch.setattr(farend, "NOISE_VOLT_RMS", 0.12)
+    model = ideal_model()
+    path = tmp_path / "words.npz"
+    words, offset = 400, 4003
+    codes, bits = recorded(path, offset, words)
+    result = short_result(path, words, [[1e-6, 7, 7], [START_PS * 1e-12 + 1e-6, 8, 6]])
+
+    # The Python stream, each bit one UI after the last from the first word's time
+    times = START_PS * 1e-12 + np.arange(bits.size) * ramp.UI
+    python = ramp.send(model, result, bits, codes.ravel(), times, minimum=6000)
+    logic = ramp.ramp_bits(model, result, minimum=6000)
+    report(f"Python stream: {python.errors} errors in {python.bits} bits; recorded words: {logic.errors} errors "
+           f"in {logic.bits} bits")
+    assert python.errors > 20
+    assert logic == python
+    assert logic.bits >= bits.size - ramp.PRE_ROLL - 4
