@@ -171,8 +171,9 @@ def test_a_corrupted_word_fails_the_alignment(word):
 
 def test_alignment_fails_beyond_its_search():
     codes, _ = prbs31_stream(5000, 8)
-    with pytest.raises(ramp.RampError, match="0 offsets within 4096 bits"):
+    with pytest.raises(ramp.RampError, match="0 offsets within 4096 bits") as failure:
         ramp.align(codes, search=4096)
+    report(f"words from bit 5000, search of 4096 bits: {failure.value}")
 
 
 START_PS = 20_000_000
