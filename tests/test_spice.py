@@ -81,3 +81,51 @@ def test_statistics_duplicated_line():
                               "Rejected timepoints = 217\nRejected timepoints = 12\n")
     with pytest.raises(StatisticsError):
         spice.run_statistics(text)
+
+
+# Deck reuse between benches
+def test_deck_key_follows_included_content(tmp_path):
+    (tmp_path / "cells.spice").write_text("* one\n")
+    text = "title\n.include cells.spice\n.end\n"
+    first = spice.deck_key(text, tmp_path)
+    (tmp_path / "cells.spice").write_text("* two\n")
+    assert spice.deck_key(text, tmp_path) != first
+    assert spice.deck_key(text.replace("title", "other"), tmp_path) != spice.deck_key(text, tmp_path)
+
+
+def test_deck_key_missing_include(tmp_path):
+    with pytest.raises(OSError):
+        spice.deck_key("title\n.include none.spice\n", tmp_path)
+
+
+def test_reuse_runs_once_then_copies(tmp_path):
+    cache = tmp_path / "cache"
+    runs = []
+
+    def run(folder):
+        def inner():
+            runs.append(folder)
+            (folder / "table.txt").write_text("1 2\n")
+            return "output text", 12.5
+        return inner
+
+    first, second = tmp_path / "first", tmp_path / "second"
+    first.mkdir()
+    second.mkdir()
+    assert spice.reuse_or_run("k", first, run(first), cache) == ("output text", 12.5, None)
+    assert spice.reuse_or_run("k", second, run(second), cache) == ("output text", 0.0, str(first))
+    assert runs == [first]
+    assert (second / "table.txt").read_text() == "1 2\n"
+
+
+def test_reuse_keeps_no_failed_run(tmp_path):
+    cache = tmp_path / "cache"
+    folder = tmp_path / "run"
+    folder.mkdir()
+
+    def failing():
+        raise RuntimeError("ngspice failed")
+
+    with pytest.raises(RuntimeError):
+        spice.reuse_or_run("k", folder, failing, cache)
+    assert spice.reuse_or_run("k", folder, lambda: ("again", 3.0), cache) == ("again", 3.0, None)

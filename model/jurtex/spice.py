@@ -1,8 +1,12 @@
 """Corner headers and ngspice runs"""
 
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -182,6 +186,69 @@ def run(deck, folder):
         tail = "\n".join(text.splitlines()[-30:])
         raise RuntimeError(f"ngspice failed on {deck} (exit {proc.returncode}):\n{tail}")
     return text, usage.ru_utime + usage.ru_stime
+
+
+# Block decks shared between benches
+
+
+DECK_CACHE = ROOT / "build" / "decks"
+INCLUDE_LINE = re.compile(r"^\.include\s+(\S+)", re.M | re.I)
+
+
+def deck_key(text, folder):
+    """Digest of a deck's text and of the content of each file that it includes
+
+    Relative includes and the folder's .spiceinit are read from folder. A missing
+    include raises, since the run would fail on it too.
+    """
+    folder = Path(folder)
+    digest = hashlib.sha256(text.encode())
+    for name in INCLUDE_LINE.findall(text):
+        path = Path(name) if Path(name).is_absolute() else folder / name
+        digest.update(f"\n{name}\n".encode())
+        digest.update(path.read_bytes())
+    init = folder / ".spiceinit"
+    if init.exists():
+        digest.update(b"\n.spiceinit\n" + init.read_bytes())
+    return digest.hexdigest()
+
+
+def reuse_or_run(key, folder, run, cache=None):
+    """Copy an identical deck's earlier outputs into folder, or call run() and keep its outputs
+
+    run() returns the deck's output text and CPU seconds, and raises on a failed run,
+    which is then not kept. Benches at one corner run the same block decks, so the
+    first to reach a deck runs it under a lock and the others wait and reuse it.
+    Returns the output, the CPU seconds spent here, and the folder reused or None.
+    """
+    cache = Path(cache or DECK_CACHE)
+    cache.mkdir(parents=True, exist_ok=True)
+    stored = cache / key
+    folder = Path(folder)
+    with open(cache / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+
+        # Reuse a finished run
+        record = stored / "run.json"
+        if record.exists():
+            entry = json.loads(record.read_text())
+            for path in stored.iterdir():
+                if path.name != "run.json":
+                    shutil.copy2(path, folder / path.name)
+            return entry["output"], 0.0, entry["folder"]
+
+        # Run and keep the outputs
+        output, seconds = run()
+        partial = cache / f"{key}.partial"
+        shutil.rmtree(partial, ignore_errors=True)
+        partial.mkdir()
+        for path in folder.iterdir():
+            if path.is_file():
+                shutil.copy2(path, partial / path.name)
+        (partial / "run.json").write_text(json.dumps({"output": output, "seconds": seconds,
+                                                      "folder": str(folder)}))
+        partial.rename(stored)
+        return output, seconds, None
 
 
 def main(argv):
