@@ -54,6 +54,11 @@ test: all
 lane: all
 	$(PYTHON) benches/lane.py --corner tt --plot $(BUILD)/lane/eye_tt.png
 
+# The 3 Gb/s lane at tt: training on transistors, then PRBS7 on the trained taps
+.PHONY: lane3g
+lane3g: all
+	$(PYTHON) benches/lane3g.py --corner tt --plot $(BUILD)/lane3g/eye_tt.png
+
 # The solver's taps for the model's 14 dB pulse, once through the transistor lane at tt in 8-tap mode
 .PHONY: lane-solver
 lane-solver: all

@@ -14,13 +14,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from jurtex import blocks, channel, farend, launch, measure, prbs, ramp, rawfile, solver, spice, symstream  # noqa: E402
+from jurtex import blocks, channel, farend, launch, measure, prbs, ramp, rates, rawfile, solver, spice, symstream  # noqa: E402
 
-UI = 500e-12
-PERIOD = 2e-9
-WORD = 8e-9
-WORD_BITS = 16
-BIT_RATE = 1 / UI
+RATE = rates.RATE_2G
+UI = RATE.ui
+PERIOD = RATE.period
+WORD = rates.WORD
+WORD_BITS = RATE.word_bits
 PREROLL_WORDS = 4
 MEASURED_BITS = 127
 TRAILING_WORDS = 1
@@ -45,9 +45,8 @@ BENCH_CELLS = ["sky130_fd_sc_hd__buf_2"]
 LEAF_CELLS = ["clkbuf", "wclkgen", "codereg", "pulsegen", "dff", "mux24to4", "mux4",
               "predriver", "sst_leg", "replica", "comparator"]
 
-# Serialiser inputs a stream, those used at 2 Gb/s, and sym ports of the lane
+# Serialiser inputs a stream and sym ports of the lane
 STREAM_INPUTS = 24
-USED_INPUTS = WORD_BITS
 SYM_PORTS = 4 * STREAM_INPUTS
 
 ANALOG_LINE = re.compile(r"^analog_(pull_up|pull_down|idle|decision_charge)\s*=\s*(\S+)\s*$", re.M)
@@ -70,24 +69,73 @@ def report(line):
     sys.stdout.flush()
 
 
+class Plan:
+    """Words of one run: pre-roll, the measured bits and a trailing word, at a rate"""
+
+    def __init__(self, rate=RATE, measured_bits=MEASURED_BITS, preroll_words=PREROLL_WORDS,
+                 trailing_words=TRAILING_WORDS):
+        self.rate = rate
+        self.measured_bits = measured_bits
+        self.preroll_words = preroll_words
+        self.trailing_words = trailing_words
+
+    @property
+    def ui(self):
+        return self.rate.ui
+
+    @property
+    def measured_words(self):
+        return -(-self.measured_bits // self.rate.word_bits)
+
+    @property
+    def words(self):
+        return self.preroll_words + self.measured_words + self.trailing_words
+
+    @property
+    def first_bit(self):
+        """Bit index of the first measured bit"""
+        return self.preroll_words * self.rate.word_bits
+
+    def head_bits(self):
+        return self.first_bit + self.measured_bits
+
+    def first_window(self):
+        """Opening of word 0's select window s0"""
+        return self.rate.first_window()
+
+    def stop_time(self):
+        """End of the run: the last measured bit at the far end, with room to centre the eye scan"""
+        latest_start = self.first_window() + FAR_SEARCH[1] + channel.phase_delay(CHANNEL)
+        return latest_start + (self.head_bits() + 1.5) * self.ui
+
+    def code_change(self):
+        """Time the code inputs move, half a word before a word boundary"""
+        return self.first_window() + (self.preroll_words + 4) * WORD - WORD / 2
+
+    def energy_window(self):
+        """Start and stop of the measured words at the sources, and their bits"""
+        start = self.first_window() + self.preroll_words * WORD
+        return start, start + self.measured_words * WORD, self.measured_words * self.rate.word_bits
+
+
+PLAN = Plan()
+
+
 def first_window():
     """Opening of word 0's select window s0, as in the model's stream bench"""
-    return blocks.first_window()
+    return PLAN.first_window()
 
 
 def word_count():
-    measured_words = -(-MEASURED_BITS // WORD_BITS)
-    return PREROLL_WORDS + measured_words + TRAILING_WORDS
+    return PLAN.words
 
 
 def head_bits():
-    return PREROLL_WORDS * WORD_BITS + MEASURED_BITS
+    return PLAN.head_bits()
 
 
 def stop_time():
-    """End of the run: the last measured bit at the far end, with room to centre the eye scan"""
-    latest_start = first_window() + FAR_SEARCH[1] + channel.phase_delay(CHANNEL)
-    return latest_start + (head_bits() + 1.5) * UI
+    return PLAN.stop_time()
 
 
 def pwl(times_values):
@@ -106,21 +154,22 @@ def step_source(name, node, levels, change_times, vdd):
     return f"v{name} {node} 0 {pwl(points)}"
 
 
-def sym_sources(words, vdd, delays):
+def sym_sources(words, vdd, delays, rate=RATE):
     """sym sources and the kit buffers that stand in for the logic's output registers
 
-    words[0] is the word before word 0, held from the start. Element 16 k + i of a
-    word drives stream k's input d_i, the lane's port sym[24 k + i]. delays holds the
-    launch delay in s after the falling and the rising edge.
+    words[0] is the word before word 0, held from the start. Element W k + i of a
+    word of W symbols drives stream k's input d_i, the lane's port sym[24 k + i].
+    delays holds the launch delay in s after the falling and the rising edge.
     """
-    start = first_window()
+    start = rate.first_window()
+    used = rate.word_bits
     lines = []
 
     # Time each launch from the ck0 edge that opens the window, since the sources can't follow wclk
     # wclk itself rises later by wclkgen's delay, which the analysis reports.
     for stream in range(4):
-        for position in range(USED_INPUTS):
-            index = USED_INPUTS * stream + position
+        for position in range(used):
+            index = used * stream + position
             port = STREAM_INPUTS * stream + position
             edge = "fall" if position // 4 < 2 else "rise"
             levels = [words[0][index]]
@@ -135,16 +184,17 @@ def sym_sources(words, vdd, delays):
                          f"sky130_fd_sc_hd__buf_2")
 
         # Hold groups 4 and 5 low from one buffer a stream, since they never switch at 2 Gb/s
-        lines.append(f"xheldbuf{stream} 0 0 0 vdd_bench vdd_bench held{stream} sky130_fd_sc_hd__buf_2")
+        if used < STREAM_INPUTS:
+            lines.append(f"xheldbuf{stream} 0 0 0 vdd_bench vdd_bench held{stream} sky130_fd_sc_hd__buf_2")
     return lines
 
 
-def sym_nodes():
-    """The lane's sym ports in order, groups 4 and 5 of stream k on its held node"""
+def sym_nodes(rate=RATE):
+    """The lane's sym ports in order, at 2 Gb/s groups 4 and 5 of stream k on its held node"""
     nodes = []
     for stream in range(4):
-        nodes += [f"sym{STREAM_INPUTS * stream + position}" for position in range(USED_INPUTS)]
-        nodes += [f"held{stream}"] * (STREAM_INPUTS - USED_INPUTS)
+        nodes += [f"sym{STREAM_INPUTS * stream + position}" for position in range(rate.word_bits)]
+        nodes += [f"held{stream}"] * (STREAM_INPUTS - rate.word_bits)
     return nodes
 
 
@@ -161,20 +211,21 @@ def code_sources(pu_codes, pd_codes, change_time, vdd):
     return lines
 
 
-def clock_sources(vdd):
+def clock_sources(vdd, rate=RATE):
     lines = []
     for phase in range(4):
-        delay = phase * UI - EDGE / 2 + PERIOD
-        width = PERIOD / 2 - EDGE
+        delay = phase * rate.ui - EDGE / 2 + rate.period
+        width = rate.period / 2 - EDGE
         lines.append(f"vck{phase * 90} cksrc{phase * 90} 0 PULSE(0 {vdd} {delay * 1e12:.1f}p "
                      f"{EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p {width * 1e12:.1f}p "
-                     f"{PERIOD * 1e12:.0f}p)")
+                     f"{rate.period * 1e12:.3f}p)")
         lines.append(f"rck{phase * 90} cksrc{phase * 90} ck{phase * 90}_in {SOURCE_OHMS}")
     return lines
 
 
-def deck(mode, words, delays, pu_codes, pd_codes, change_time, stop, header, netlists, vdd, temp):
-    lines = [f"Jurtex lane data path, PRBS7, FFE {mode}"]
+def deck(mode, words, delays, pu_codes, pd_codes, change_time, stop, header, netlists, vdd, temp, rate=RATE):
+    title = f"Jurtex lane data path, PRBS7, FFE {mode}"
+    lines = [title if rate == rates.RATE_2G else f"{title}, {rate.bit_rate / 1e9:g} Gb/s"]
     lines += [f".include {header}"]
     if temp is not None:
         lines += [f".temp {temp}"]
@@ -189,17 +240,17 @@ def deck(mode, words, delays, pu_codes, pd_codes, change_time, stop, header, net
               f"vbench vdd_bench 0 {vdd}",
               f"vcm rx_cm 0 {vdd / 2}",
               "",
-              "* clocks, the rate pin held low as by the host, and codes"]
-    lines += clock_sources(vdd)
-    lines += ["vrate ratesrc 0 0",
+              f"* clocks, the rate pin held {'high' if rate.rate3g else 'low'} as by the host, and codes"]
+    lines += clock_sources(vdd, rate)
+    lines += [f"vrate ratesrc 0 {vdd if rate.rate3g else 0}",
               "xratebuf ratesrc 0 0 vdd_bench vdd_bench rate3g sky130_fd_sc_hd__buf_2"]
     lines += code_sources(pu_codes, pd_codes, change_time, vdd)
     lines += ["", "* logic outputs"]
-    lines += sym_sources(words, vdd, delays)
+    lines += sym_sources(words, vdd, delays, rate)
     lines += ["", "* the lane's data path; the replica and comparator sit idle while data flows",
-              *blocks.wclkgen_start("xdatapath.xwclkgen", vdd),
+              *rate.wclkgen_start("xdatapath.xwclkgen", vdd),
               "xdatapath",
-              *("+ " + " ".join(sym_nodes()[start:start + 12]) for start in range(0, SYM_PORTS, 12)),
+              *("+ " + " ".join(sym_nodes(rate)[start:start + 12]) for start in range(0, SYM_PORTS, 12)),
               "+ ck0_in ck90_in ck180_in ck270_in rate3g",
               "+ pu_in0 pu_in1 pu_in2 pu_in3 pd_in0 pd_in1 pd_in2 pd_in3",
               "+ wclk txp txn vdd_lane 0 datapath",
@@ -241,7 +292,11 @@ def setting():
     parser.add_argument("--solver-taps", action="store_true",
                         help="write the solver's taps for the model's pulse at the corner and run 8-tap mode only")
     parser.add_argument("--folder", type=Path, help="run folder when run by hand (default build/lane/CORNER)")
-    args = parser.parse_args()
+    return run_setting(parser.parse_args(), "lane")
+
+
+def run_setting(args, bench):
+    """Folder, header, netlists, supply and temperature for args.corner, or signoff's"""
     if "SIGNOFF_DIR" in os.environ:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -249,7 +304,7 @@ def setting():
         vdd = float(os.environ["SIGNOFF_VDD"])
         temp = float(os.environ["SIGNOFF_TEMP"])
     else:
-        folder = args.folder or ROOT / "build" / "lane" / args.corner
+        folder = args.folder or ROOT / "build" / bench / args.corner
         header = ROOT / "build" / "corners" / f"{args.corner}.spice"
         netlists = [ROOT / "build" / "xschem" / f"{cell}.spice" for cell in LEAF_CELLS]
         vdd = spice.corners()[args.corner]["vdd"]
@@ -262,10 +317,10 @@ def setting():
     return args, folder, header, netlists, vdd, temp
 
 
-def model_at_corner(corner, folder):
-    """Block benches at the corner, the logic locking on the model, and the far-end model"""
+def model_at_corner(corner, folder, rate=RATE):
+    """Block benches at the corner and rate, the logic locking on the model, and the far-end model"""
     model_setting = blocks.Setting.from_environment(corner, folder / "model")
-    parts = blocks.characterise(model_setting)
+    parts = blocks.characterise(model_setting, rate=rate)
     for line in parts.summary():
         report(line)
     loop = ramp.run_loop(parts, model_setting.folder / "loop", with_ramp=False)
@@ -302,29 +357,38 @@ def neighbour(code):
 
 
 def code_change():
-    """Time the code inputs move, half a word before a word boundary"""
-    return first_window() + (PREROLL_WORDS + 4) * WORD - WORD / 2
+    return PLAN.code_change()
 
 
-def simulate(mode, words, delays, codes, folder, header, netlists, vdd, temp):
-    """Write and run one mode's deck; return the raw file's path, its CPU seconds and ngspice's accounting"""
+def simulate(mode, words, delays, codes, folder, header, netlists, vdd, temp, plan=PLAN, name=None,
+             change_codes=None):
+    """Write and run one deck; return the raw file's path, its CPU seconds and ngspice's accounting
+
+    The run's folder is named after the mode unless name is given. Both codes move one
+    LSB at a word boundary where change_codes holds, by default in the 8-tap run.
+    """
     pu_code, pd_code = codes
-
-    # Move both codes one LSB at a word boundary in the 8-tap run
-    if mode == "8tap":
+    name = name or mode
+    if change_codes is None:
+        change_codes = mode == "8tap"
+    if change_codes:
         pu_codes, pd_codes = [pu_code, neighbour(pu_code)], [pd_code, neighbour(pd_code)]
     else:
         pu_codes, pd_codes = [pu_code, pu_code], [pd_code, pd_code]
 
-    stop = stop_time()
-    run_folder = folder / mode
+    # Write the deck
+    stop = plan.stop_time()
+    run_folder = folder / name
     run_folder.mkdir(parents=True, exist_ok=True)
     (run_folder / "bench_cells.spice").write_text(spice.stdcells(BENCH_CELLS))
     spice.fast_expansion(run_folder)
     (run_folder / "lane.sp").write_text(
-        deck(mode, words, delays, pu_codes, pd_codes, code_change(), stop, header, netlists, vdd, temp))
-    report(f"lane: simulating FFE {mode}, {word_count() * WORD_BITS} bits, to {stop * 1e9:.1f} ns, "
+        deck(mode, words, delays, pu_codes, pd_codes, plan.code_change(), stop, header, netlists, vdd, temp,
+             plan.rate))
+    report(f"lane: simulating FFE {mode}, {plan.words * plan.rate.word_bits} bits, to {stop * 1e9:.1f} ns, "
            f"codes {pu_codes} and {pd_codes}")
+
+    # Run it
     started = time.time()
     log, cpu_seconds = spice.run(run_folder / "lane.sp", run_folder)
     statistics = spice.run_statistics(log)
@@ -333,51 +397,58 @@ def simulate(mode, words, delays, codes, folder, header, netlists, vdd, temp):
     return run_folder / "lane.raw", cpu_seconds, statistics
 
 
-def framing_delay(t, wclk, vdd):
+def framing_delay(t, wclk, vdd, plan=PLAN):
     """wclk's rise after the ck0 edge that opens word 0's window, which the sources assume"""
-    delay = measure.first_rising(t, wclk, vdd / 2, first_window() - PERIOD / 2) - first_window()
+    window = plan.first_window()
+    delay = measure.first_rising(t, wclk, vdd / 2, window - plan.rate.period / 2) - window
     if not 0 < delay < WCLK_LATENCY:
         raise LaneError(f"wclk rose {delay * 1e12:.0f} ps after word 0's window should open, "
                         f"not within {WCLK_LATENCY * 1e12:.0f} ps")
     return delay
 
 
-def analyse(mode, raw_path, bits, vdd):
+def pad_start(t, vectors, bits, plan=PLAN):
+    """Start of bit 0 at the pads, found on the pads' own differential eye"""
+    pads = vectors["v(txp)"] - vectors["v(txn)"]
+    window = plan.first_window()
+    return measure.find_start(t, pads, bits[:plan.head_bits()], plan.ui,
+                              window + PAD_SEARCH[0], window + PAD_SEARCH[1])
+
+
+def analyse(mode, raw_path, bits, vdd, plan=PLAN):
     """Far-end eye, errors, supply energy and, with FFE off, swing and pad skew of one run"""
     vectors = rawfile.read(raw_path)
     t = vectors["time"]
-    framing = framing_delay(t, vectors["v(wclk)"], vdd)
+    ui = plan.ui
+    framing = framing_delay(t, vectors["v(wclk)"], vdd, plan)
     report(f"lane: FFE {mode}: wclk rose {framing * 1e12:.0f} ps after the ck0 edge that opens word 0's window")
     far = vectors["v(rxp)"] - vectors["v(rxn)"]
-    first = PREROLL_WORDS * WORD_BITS
-    measured = bits[first:first + MEASURED_BITS]
+    first = plan.first_bit
+    measured = bits[first:first + plan.measured_bits]
     delay = channel.phase_delay(CHANNEL)
-    start = measure.find_start(t, far, bits[:head_bits()], UI, first_window() + FAR_SEARCH[0] + delay,
-                               first_window() + FAR_SEARCH[1] + delay)
-    result = measure.eye(t, far, measured, start + first * UI, UI)
+    window = plan.first_window()
+    start = measure.find_start(t, far, bits[:plan.head_bits()], ui, window + FAR_SEARCH[0] + delay,
+                               window + FAR_SEARCH[1] + delay)
+    result = measure.eye(t, far, measured, start + first * ui, ui)
 
     # Centre the scan on the best phase, so that the open run is not cut at the UI's edge
-    start += result.phase - UI / 2
-    result = measure.eye(t, far, measured, start + first * UI, UI)
-    window_start = first_window() + PREROLL_WORDS * WORD
-    window_stop = window_start + 8 * WORD
-    energy = measure.energy_per_bit(t, vectors["i(vlane)"], vdd, window_start, window_stop,
-                                    8 * WORD_BITS)
+    start += result.phase - ui / 2
+    result = measure.eye(t, far, measured, start + first * ui, ui)
+    window_start, window_stop, window_bits = plan.energy_window()
+    energy = measure.energy_per_bit(t, vectors["i(vlane)"], vdd, window_start, window_stop, window_bits)
 
     # Time the pads from their own bit 0
-    pads = vectors["v(txp)"] - vectors["v(txn)"]
-    pad_start = measure.find_start(t, pads, bits[:head_bits()], UI,
-                                   first_window() + PAD_SEARCH[0], first_window() + PAD_SEARCH[1])
+    pads_start = pad_start(t, vectors, bits, plan)
     swing = skew = code_bit = None
     if mode == "off":
-        swing = measure.swing_ffe_off(t, far, measured, start + first * UI, result.phase, UI)
+        swing = measure.swing_ffe_off(t, far, measured, start + first * ui, result.phase, ui)
         skew = measure.pad_skew(t, vectors["v(txp)"], vectors["v(txn)"], measured,
-                                pad_start + first * UI, UI)
+                                pads_start + first * ui, ui)
     else:
         # Find the first bit sent after the wclk edge that registers the new codes
-        edge = measure.first_rising(t, vectors["v(wclk)"], vdd / 2, code_change())
-        code_bit = int(np.ceil((edge - pad_start) / UI))
-    return t, far, start + first * UI, result, energy, swing, skew, code_bit
+        edge = measure.first_rising(t, vectors["v(wclk)"], vdd / 2, plan.code_change())
+        code_bit = int(np.ceil((edge - pads_start) / ui))
+    return t, far, start + first * ui, result, energy, swing, skew, code_bit
 
 
 def board_parts():
@@ -493,34 +564,35 @@ def analog_figures(log, vdd):
     return figures
 
 
-def analog_share(figures, schedule, vdd):
+def analog_share(figures, schedule, vdd, rate=RATE):
     """The replica's and comparator's energy per bit in pJ, idle between rounds and on in them"""
     off_duty = 1 - schedule.pull_up_duty - schedule.pull_down_duty
     power = vdd * (figures["pull_up"] * schedule.pull_up_duty + figures["pull_down"] * schedule.pull_down_duty
                    + figures["idle"] * off_duty)
-    decisions_per_bit = schedule.decisions / (schedule.words * WORD_BITS)
-    return (power / BIT_RATE + figures["decision"] * decisions_per_bit) * 1e12
+    decisions_per_bit = schedule.decisions / (schedule.words * rate.word_bits)
+    return (power / rate.bit_rate + figures["decision"] * decisions_per_bit) * 1e12
 
 
-def model_eye(model, bits, words, codes, code_bit):
+def model_eye(model, bits, words, codes, code_bit, plan=PLAN):
     """The model's 8-tap far-end eye on the lane's bits, symbols and codes, new codes from code_bit on"""
     symbols = [code for word in words[1:] for code in symstream.codes_from_vector(word)]
     pu_code, pd_code = codes
     pu_codes = np.where(np.arange(len(symbols)) < code_bit, pu_code, neighbour(pu_code))
     pd_codes = np.where(np.arange(len(symbols)) < code_bit, pd_code, neighbour(pd_code))
     eye, _, _ = model.eye(bits[:len(symbols)], "8tap", pu_codes, pd_codes,
-                          first=PREROLL_WORDS * WORD_BITS, count=MEASURED_BITS, symbols=symbols)
+                          first=plan.first_bit, count=plan.measured_bits, symbols=symbols)
     return eye
 
 
-def plot_eye(t, far, start, result, path, corner):
+def plot_eye(t, far, start, result, path, corner, rate=RATE):
     """Fold the measured bits only, with the sampling phase in the middle of the plot"""
-    first = start + result.phase - UI
-    last = start + result.bits * UI
+    first = start + result.phase - rate.ui
+    last = start + result.bits * rate.ui
     low = max(int(np.searchsorted(t, first)) - 1, 0)
     high = int(np.searchsorted(t, last)) + 1
-    measure.plot_eye(t[low:high], far[low:high], first, UI, path,
-                     f"Far-end eye, 8-tap FFE, {corner}, {result.bits} bits, transistors")
+    measure.plot_eye(t[low:high], far[low:high], first, rate.ui, path,
+                     f"Far-end eye, 8-tap FFE, {corner}, {rate.bit_rate / 1e9:g} Gb/s, {result.bits} bits, "
+                     "transistors")
 
 
 def main():
@@ -583,7 +655,9 @@ def main():
             print(f"energy_replica_comparator_pj_per_bit = {share:.3f}")
             print(f"energy_pj_per_bit = {energy + share:.3f}")
             print(f"model_eye_height_mv = {reference.height * 1e3:.2f}")
+            print(f"model_eye_width_ui = {reference.width_ui:.4f}")
             print(f"eye_model_error_pct = {measure.model_error_pct(reference.height, result.height):.2f}")
+            print(f"eye_model_width_error_pct = {measure.model_error_pct(reference.width_ui, result.width_ui):.2f}")
             if args.plot:
                 plot_eye(t, far, start, result, args.plot, args.corner)
         else:
