@@ -226,7 +226,7 @@ def fit(times, pads, bits, rate, after=0.0, previous=0):
     pads[:, k] is stream k's differential pad voltage at times, and bits[k] its
     bits in the order sent, bit n in position n % 4 and due at n UI on a grid whose
     start is fitted to every crossing of the four streams, so skew between streams
-    stays in the tables. Crossings before after are left out.
+    stays in the tables. Crossings before the time after are left out.
     """
     times = np.asarray(times, dtype=float)
     pads = np.asarray(pads, dtype=float)
