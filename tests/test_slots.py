@@ -5,17 +5,20 @@ import json
 import numpy as np
 import pytest
 
-from jurtex import rates, slots
+from jurtex import prbs, rates, slots
 
 RATE = rates.RATE_3G
 START = 9.6e-9
 EDGE = 40e-12
 STEP = 1e-12
 
-# Planted terms in ps: position [position, direction], run [run - 1, direction], one stream's skew
+# Planted terms in ps: position [position, direction], run class [class - 1, direction], one stream's skew
 POSITION_PS = np.array([[3.0, -2.0], [-6.5, 4.0], [1.5, 9.0], [0.0, -3.5]])
-RUN_PS = np.array([[0.0, 0.0], [2.0, 1.0], [3.5, 1.5], [4.5, 2.5], [5.5, 3.0], [6.0, 3.5], [6.5, 4.5]])
+CLASS_PS = np.array([[0.0, 0.0], [2.0, 1.0], [3.5, 1.5], [4.5, 2.5], [6.0, 3.0]])
 SKEW_PS = np.array([0.0, 4.0, -3.0, 8.0])
+
+# The same run term a run, runs 5 to 7 pooled
+RUN_PS = CLASS_PS[[0, 1, 2, 3, 4, 4, 4]]
 
 
 def planted_errors(bits):
@@ -54,21 +57,30 @@ def case():
     return bits, planted, times, pads
 
 
-def test_patterns_hold_every_run_class_twice():
-    for rate in rates.RATES.values():
-        print(f"checking the run classes at {rate.name}")
+def test_patterns_hold_one_period_in_whole_words():
+    sequence = np.array(prbs.prbs7(127))
+    for rate, count in [(rates.RATE_2G, 128), (rates.RATE_3G, 144)]:
+        print(f"checking the streams' bits at {rate.name}")
         bits = slots.stream_bits(rate)
-        assert bits.shape[1] % rate.word_bits == 0
+        assert bits.shape == (slots.STREAMS, count)
         slots.check_bits(bits)
+        for row, start in zip(bits, slots.STARTS):
+            assert np.array_equal(row[-127:], np.roll(sequence, -start))
+            assert np.array_equal(row[:-127], np.roll(sequence, count - 127 - start)[:count - 127])
         assert len({tuple(row[:32]) for row in bits}) == slots.STREAMS
 
 
-def test_plain_prbs7_misses_runs():
-    print("checking that plain PRBS7 lacks rising runs of seven")
-    missing = slots.class_shortfall(slots.stream_pattern(0, 127))
-    assert "run 7 rising (1)" in missing and "run 6 falling (0)" in missing
-    with pytest.raises(slots.SlotError, match="too few transitions of run 6 falling"):
-        slots.check_bits(np.array([np.resize(slots.stream_pattern(start, 127), 254) for start in slots.STARTS]))
+def test_plain_prbs7_holds_every_pooled_class():
+    print("counting the pooled run classes of one PRBS7 period")
+    _, columns, runs = slots.transitions(slots.stream_pattern(0, 127))
+    classes = slots.run_class(runs)
+    counts = [[np.count_nonzero((classes == run) & (columns == column)) for column in (0, 1)]
+              for run in range(1, 6)]
+
+    # Count PRBS7's 16, 8, 4, 2 and 2 edges a direction, less the rise after the period's last
+    # single zero, which the sent bits hold low, and with bit 0's rise out of the held low level
+    assert counts == [[15, 16], [8, 8], [4, 4], [2, 2], [3, 2]]
+    assert slots.class_shortfall(slots.stream_pattern(0, 127)) == []
 
 
 def test_planted_errors_are_recovered(case):
@@ -143,6 +155,27 @@ def test_too_few_transitions_fail(case):
     short = np.tile([0, 1, 1], (4, 130))
     with pytest.raises(slots.SlotError, match="too few transitions of run 1 falling"):
         slots.fit(times, pads, short, RATE, after=START / 2)
+
+
+def test_missing_pooled_class_fails(case):
+    print("fitting bits whose longest falling run is four")
+    bits, _, times, pads = case
+
+    # Stream 2 keeps its edges but its runs of ones stop at four, so runs of five or more never fall
+    runs = [1, 1, 1, 1, 0, 0, 0, 0, 0, 1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1, 0, 1, 0, 0, 0, 0]
+    capped = bits.copy()
+    capped[2] = np.resize(runs, bits.shape[1])
+    with pytest.raises(slots.SlotError, match=r"stream 2's bits .* of run 5 or more falling \(0\)"):
+        slots.fit(times, pads, capped, RATE, after=START / 2)
+    assert slots.class_shortfall(capped[2]) == ["run 5 or more falling (0)"]
+
+
+def test_start_that_cuts_a_class_fails():
+    print("checking a start whose held low level cuts a run of four")
+    missing = slots.class_shortfall(slots.stream_pattern(35, 128))
+    assert missing == ["run 4 falling (1)"]
+    with pytest.raises(slots.SlotError, match="stream 1's bits hold too few transitions of run 4 falling"):
+        slots.check_bits(np.array([slots.stream_pattern(start, 128) for start in (0, 35, 21, 70)]))
 
 
 def hand_timing():

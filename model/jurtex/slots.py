@@ -17,12 +17,18 @@ POSITIONS = ffe.GROUP_SYMBOLS
 MAX_RUN = 7
 DIRECTIONS = ("rising", "falling")
 MIN_CLASS = 2
+PERIOD = 127
 
-# PRBS7's longest run of zeros is six and it holds no run of exactly six ones, so each
-# stream sends PRBS7 and its complement in turn; these starts give every run class twice
-# within about 400 bits.
-STARTS = (0, 21, 35, 70)
-MAX_WORDS = 64
+# Pool runs of five bits or more into one class. One PRBS7 period holds one rising edge after
+# six zeros and none after seven, and no falling edge after exactly six ones, while the term
+# fitted on longer runs at tt is flat from run three or four on at both rates.
+POOLED_RUN = 5
+
+# Each stream sends one period of PRBS7 from its start, after a pre-roll of the bits before
+# it that fills the last word. The serialiser needs no more: it sends the held low level
+# through word 0's window, and the first edges out of it fit as well as the rest. These
+# starts give every run class and position twice at both rates.
+STARTS = (0, 21, 36, 70)
 
 # Pad bus wire of each side, from the data path's floorplan
 PAD_BUS_FARAD = 30e-15
@@ -45,10 +51,11 @@ class SlotError(Exception):
 
 
 def stream_pattern(start, count):
-    """PRBS7 from start, then its complement, in turn, for count bits"""
-    sequence = np.roll(np.array(prbs.prbs7(127)), -start)
-    turns = np.concatenate([sequence, 1 - sequence])
-    return np.resize(turns, count).astype(int)
+    """count bits of PRBS7 that end with its period from start, the bits before it leading"""
+    if count < PERIOD:
+        raise SlotError(f"a stream needs at least the {PERIOD} bits of one PRBS7 period, not {count}")
+    sequence = np.array(prbs.prbs7(PERIOD), dtype=int)
+    return np.take(sequence, np.arange(count) + start - (count - PERIOD), mode="wrap")
 
 
 def transitions(bits, previous=0):
@@ -73,26 +80,32 @@ def transitions(bits, previous=0):
     return np.array(indices, dtype=int), np.array(columns, dtype=int), np.array(runs, dtype=int)
 
 
+def run_class(runs):
+    """Run class of each run length: 1 to POOLED_RUN - 1 as they are, longer runs pooled"""
+    return np.minimum(runs, POOLED_RUN)
+
+
+def class_name(run):
+    return f"run {run}" if run < POOLED_RUN else f"run {POOLED_RUN} or more"
+
+
 def class_shortfall(bits, previous=0):
     """Run classes (run, direction) that occur fewer than MIN_CLASS times"""
     _, columns, runs = transitions(bits, previous)
+    classes = run_class(runs)
     missing = []
-    for run in range(1, MAX_RUN + 1):
+    for run in range(1, POOLED_RUN + 1):
         for column, direction in enumerate(DIRECTIONS):
-            count = int(np.count_nonzero((runs == run) & (columns == column)))
+            count = int(np.count_nonzero((classes == run) & (columns == column)))
             if count < MIN_CLASS:
-                missing.append(f"run {run} {direction} ({count})")
+                missing.append(f"{class_name(run)} {direction} ({count})")
     return missing
 
 
 def stream_bits(rate):
-    """Bits of the four streams, [stream, symbol], in the fewest whole words that hold every run class twice"""
-    for words in range(1, MAX_WORDS + 1):
-        count = words * rate.word_bits
-        bits = np.array([stream_pattern(start, count) for start in STARTS])
-        if not any(class_shortfall(row) for row in bits):
-            return bits
-    raise SlotError(f"the streams' patterns miss a run class within {MAX_WORDS} words")
+    """Bits of the four streams, [stream, symbol]: one PRBS7 period each in the fewest whole words"""
+    count = -(-PERIOD // rate.word_bits) * rate.word_bits
+    return np.array([stream_pattern(start, count) for start in STARTS])
 
 
 def check_bits(bits):
@@ -211,12 +224,13 @@ def pad_crossings(times, values):
 
 
 def design(positions, columns, runs):
-    """Least-squares matrix: p[position, direction], then r[run, direction] for runs 2 to MAX_RUN"""
-    matrix = np.zeros((positions.size, POSITIONS * 2 + (MAX_RUN - 1) * 2))
+    """Least-squares matrix: p[position, direction], then r[class, direction] for classes 2 to POOLED_RUN"""
+    matrix = np.zeros((positions.size, POSITIONS * 2 + (POOLED_RUN - 1) * 2))
     rows = np.arange(positions.size)
     matrix[rows, positions * 2 + columns] = 1
-    long = runs > 1
-    matrix[rows[long], POSITIONS * 2 + (runs[long] - 2) * 2 + columns[long]] = 1
+    classes = run_class(runs)
+    long = classes > 1
+    matrix[rows[long], POSITIONS * 2 + (classes[long] - 2) * 2 + columns[long]] = 1
     return matrix
 
 
@@ -278,7 +292,11 @@ def fit(times, pads, bits, rate, after=0.0, previous=0):
         if rank < matrix.shape[1]:
             raise SlotError(f"stream {k}'s transitions do not separate position from run length")
         position_table[k] = solution[:POSITIONS * 2].reshape(POSITIONS, 2)
-        run_table[k, 1:] = solution[POSITIONS * 2:].reshape(MAX_RUN - 1, 2)
+
+        # Fill runs POOLED_RUN to MAX_RUN with the pooled term, so that the table keeps a row a run
+        pooled = solution[POSITIONS * 2:].reshape(POOLED_RUN - 1, 2)
+        run_table[k, 1:POOLED_RUN] = pooled
+        run_table[k, POOLED_RUN:] = pooled[-1]
         residual[k] = math.sqrt(np.mean((errors - matrix @ solution) ** 2))
         counts[k] = crossed.size
     return StreamTiming(rate.name, rate.ui, position_table, run_table, residual, counts)
@@ -291,7 +309,8 @@ class StreamTiming:
     position[stream, position, direction] and run[stream, run - 1, direction] in s,
     direction 0 rising and 1 falling; a transition after a run of r bits at the old
     level in position p is late by position[k, p, d] + run[k, min(r, 7) - 1, d], run 1
-    being 0. residual[stream] is the fit's rms error and crossings[stream] its count.
+    being 0. The fit pools runs of POOLED_RUN or more, so it gives runs 5 to 7 one value.
+    residual[stream] is the fit's rms error and crossings[stream] its count.
     """
 
     rate: str
@@ -352,7 +371,7 @@ class StreamTiming:
             span = self.position[k].max(axis=0) - self.position[k].min(axis=0)
             long = self.run[k, MAX_RUN - 1]
             lines.append(f"slots: stream {k} at {self.rate}: positions span {span[0] * 1e12:.2f} ps rising, "
-                         f"{span[1] * 1e12:.2f} ps falling; run 7 against run 1 {long[0] * 1e12:+.2f} ps rising, "
+                         f"{span[1] * 1e12:.2f} ps falling; longest run against run 1 {long[0] * 1e12:+.2f} ps rising, "
                          f"{long[1] * 1e12:+.2f} ps falling; residual {self.residual[k] * 1e12:.2f} ps rms "
                          f"over {self.crossings[k]} crossings")
         lines.append(f"slots: spread {self.spread() * 1e12:.2f} ps over streams, positions, runs and "
