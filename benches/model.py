@@ -36,7 +36,7 @@ def main():
     args = parser.parse_args()
     started = time.time()
 
-    # Block benches at this corner, the slot bench and channel at both rates
+    # Block benches at this corner, the four streams' timing and the channel at both rates
     setting = blocks.Setting.from_environment(args.corner, args.folder)
     found = blocks.characterise_rates(setting, (rates.RATE_2G, rates.RATE_3G))
     parts, parts3g = found[rates.RATE_2G.name], found[rates.RATE_3G.name]
@@ -46,8 +46,8 @@ def main():
     model3g = farend.Model.from_blocks(parts3g)
     for line in model.summary():
         report(line)
-    report(f"blocks: slot timing at 3 Gb/s spread {parts3g.slots.spread() * 1e12:.2f} ps "
-           f"over {parts3g.slots.crossings} crossings")
+    for line in parts3g.slots.summary():
+        report(line)
     report(f"leg_interpolation_error_pct = {parts.interpolation_pct:.3f}")
     report(f"edge_swing_ratio = {model.edges.swing_ratio:.4f}")
     report(f"slot_spread_ps = {parts.slots.spread() * 1e12:.3f}")

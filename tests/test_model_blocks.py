@@ -5,7 +5,6 @@ import pytest
 
 from jurtex import blocks, rates
 
-UI = blocks.UI
 
 
 def report(text):
@@ -79,57 +78,6 @@ def test_nearest_code_picks_fifty_ohm():
     legs = blocks.LegTable(pull_up, pull_up[:, :, ::-1].copy())
     assert legs.nearest_code("pu", 27, 1.8) == int(np.argmin(np.abs(np.linspace(64, 40, 16) - 50)))
     assert legs.nearest_code("pd", 27, 1.8) == 15 - legs.nearest_code("pu", 27, 1.8)
-
-
-def synthetic_stream(bits, offsets, ui=UI, step=1e-12, edge=40e-12):
-    """Differential waveform whose crossing of bit n's transition is late by offsets[n % 4, direction]"""
-    times = np.arange(-ui, (len(bits) + 2) * ui, step)
-    values = np.full(times.shape, -1.0)
-    previous = 0
-    for n, bit in enumerate(bits):
-        if bit != previous:
-            moment = n * ui + offsets[n % 4, 0 if bit else 1]
-            ramp = np.clip((times - moment) / edge + 0.5, 0.0, 1.0)
-            values += (2.0 if bit else -2.0) * ramp
-        previous = bit
-    return times, values
-
-
-def test_slot_errors_recover_known_offsets():
-    bits = blocks.slot_bits()
-    offsets = np.array([[0.0, 2e-12], [5e-12, -1e-12], [-3e-12, 0.0], [1e-12, -4e-12]])
-    times, values = synthetic_stream(bits, offsets)
-    found = blocks.slot_errors(times + 7e-9, values, bits).offsets
-    report(f"slot offsets found {np.round(found * 1e12, 2).tolist()} ps")
-
-    # Offsets are relative to the grid fitted to all crossings, so compare differences
-    assert np.allclose(found - found[0, 0], offsets - offsets[0, 0], atol=0.05e-12)
-    assert found[1, 0] - found[3, 1] == pytest.approx(9e-12, abs=0.1e-12)
-
-
-def test_slot_errors_tell_the_directions_apart():
-    bits = blocks.slot_bits()
-    for late_rise in (6e-12, -6e-12):
-        offsets = np.zeros((4, 2))
-        offsets[:, 0] = late_rise
-        found = blocks.slot_errors(*synthetic_stream(bits, offsets), bits).offsets
-        report(f"rising edges {late_rise * 1e12:+.0f} ps: rise minus fall {np.mean(found[:, 0] - found[:, 1]) * 1e12:+.2f} ps")
-        assert np.mean(found[:, 0] - found[:, 1]) == pytest.approx(late_rise, abs=0.1e-12)
-
-
-@pytest.mark.parametrize("damage", ["inverted", "missing_edge", "not_finite"])
-def test_slot_errors_fail_on_a_bad_waveform(damage):
-    bits = blocks.slot_bits()
-    times, values = synthetic_stream(bits, np.zeros((4, 2)))
-    if damage == "inverted":
-        values = -values
-    elif damage == "missing_edge":
-        bits = list(bits)
-        bits[9] = bits[8]
-    else:
-        values[100] = np.nan
-    with pytest.raises(blocks.BenchError):
-        blocks.slot_errors(times, values, bits)
 
 
 def staircase(trip, steps=24, span=0.06, vdd=1.8):
@@ -222,64 +170,5 @@ def test_model_grid_steps_a_sixty_fourth_of_each_rate_ui():
 
 
 def test_run_names_keep_the_two_gigabit_folders():
-    assert blocks.run_name("slots", rates.RATE_2G) == "slots"
+    assert blocks.run_name("edges", rates.RATE_2G) == "edges"
     assert blocks.run_name("channel18", rates.RATE_3G) == "channel18_3g"
-
-
-def test_slot_bits_fill_a_word_at_each_rate():
-    for rate in (rates.RATE_2G, rates.RATE_3G):
-        bits = blocks.slot_bits(rate)
-        assert len(bits) == 2 * rate.word_bits
-        assert bits[:4] == [1, 0, 1, 0] and bits[rate.word_bits:rate.word_bits + 4] == [0, 1, 0, 1]
-
-
-def pwl_points(deck, node):
-    """Level changes of the PWL source behind one input, as (start time, new level)"""
-    line = next(line for line in deck.splitlines() if line.startswith(f"v{node} {node}_source "))
-    values = line[line.index("PWL(") + 4:-1].split()
-    points = [(float(values[k][:-1]) * 1e-12, float(values[k + 1])) for k in range(0, len(values), 2)]
-    return [(when, following) for (when, level), (_, following) in zip(points[1:], points[2:]) if following != level]
-
-
-def test_slot_bench_at_three_gigabit(monkeypatch, tmp_path):
-    monkeypatch.setattr(blocks.launch, "delays", lambda corner: {"fall": 1.2e-9, "rise": 0.9e-9})
-    setting = blocks.Setting("tt", tmp_path, tmp_path / "header.spice", [], 1.8, 27.0)
-    deck = blocks.slot_deck(setting, 7, 7, rates.RATE_3G)
-    window = rates.RATE_3G.first_window()
-
-    # Phases at 750 MHz, rate3g high from a buffer, and every one of the 24 inputs driven
-    assert "PULSE(0 1.8 1303.3p 60p 60p 606.7p 1333.3p)" in deck
-    assert "vrate rate3g_source 0 PWL(0.0p 1.8)" in deck
-    assert "v(xwclkgen.xsync1.slave)=0" in deck
-    assert "held" not in deck and "xstream d0 d1" in deck and " d23 sel0 " in deck
-
-    # Groups 0 and 1 launch on wclk's falling edge, groups 2 to 5 on its rising edge
-    for node, edge in (("d0", 1.2e-9 - 4e-9), ("d7", 1.2e-9 - 4e-9), ("d8", 0.9e-9), ("d23", 0.9e-9)):
-        when = [moment for moment, _ in pwl_points(deck, node)]
-        report(f"{node}: changes at {np.round(np.array(when) * 1e9, 4).tolist()} ns")
-        assert when[-1] == pytest.approx(window + rates.WORD + edge, abs=0.1e-12)
-
-
-def test_slot_bench_at_two_gigabit_holds_groups_four_and_five(monkeypatch, tmp_path):
-    monkeypatch.setattr(blocks.launch, "delays", lambda corner: {"fall": 1.2e-9, "rise": 0.9e-9})
-    setting = blocks.Setting("tt", tmp_path, tmp_path / "header.spice", [], 1.8, 27.0)
-    deck = blocks.slot_deck(setting, 7, 7)
-    assert "PULSE(0 1.8 1970.0p 60p 60p 940.0p 2000.0p)" in deck
-    assert "vrate rate3g_source 0 PWL(0.0p 0)" in deck
-    assert " d15 held held held held held held held held sel0 " in deck
-    assert "vd16 " not in deck
-
-
-def test_slot_errors_on_the_three_gigabit_grid():
-    rate = rates.RATE_3G
-    bits = blocks.slot_bits(rate)
-    offsets = np.array([[0.0, 2e-12], [5e-12, -1e-12], [-3e-12, 0.0], [1e-12, -4e-12]])
-    times, values = synthetic_stream(bits, offsets, ui=rate.ui)
-    found = blocks.slot_errors(times + 7e-9, values, bits, ui=rate.ui).offsets
-    report(f"3 Gb/s slot offsets found {np.round(found * 1e12, 2).tolist()} ps")
-    assert np.allclose(found - found[0, 0], offsets - offsets[0, 0], atol=0.05e-12)
-
-    # The 2 Gb/s grid fits the same crossings a sixth of a UI apart, transition after transition
-    wrong = blocks.slot_errors(times + 7e-9, values, bits).offsets
-    report(f"on the 2 Gb/s grid they spread {np.ptp(wrong) * 1e12:.0f} ps")
-    assert np.ptp(wrong) > 100e-12

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from jurtex import blocks, farend, ffe, prbs, rates, solver, symstream
+from jurtex import blocks, farend, ffe, prbs, rates, slots, solver, symstream
 
 PRE = 0.2
 POST = 0.5
@@ -183,8 +183,9 @@ def lossless_model(rate=rates.RATE_2G, receiver_farad=1e-18, sigma=20e-12):
     ports = blocks.ChannelPorts(freqs, np.array([[one, 0 * one], [0 * one, one]]))
     side = np.full((2, 2, 16), 50.0)
     legs = blocks.LegTable(side, side.copy())
+    timing = slots.StreamTiming(rate.name, rate.ui, np.zeros((4, 4, 2)), np.zeros((4, 7, 2)), np.zeros(4), np.zeros(4))
     parts = blocks.Blocks("tt", 1.8, 27.0, legs, blocks.ReplicaTable.from_driver(legs), None,
-                          blocks.SlotTiming.ideal(), 0.0, "none", ports, rate=rate)
+                          timing, 0.0, "none", ports, rate=rate)
     network = farend.Network(ports, pad_farad=1e-18, receiver_farad=receiver_farad)
     spectrum = np.exp(-0.5 * (2 * np.pi * freqs * sigma) ** 2).astype(complex)
     return farend.Model(parts, network, farend.Edges(freqs, spectrum, spectrum.copy(), 1.0, 0.0, 0.0))

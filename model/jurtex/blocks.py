@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jurtex import ffe, launch, rates, spice
+from jurtex import rates, spice
 
 ROOT = spice.ROOT
 TEMPERATURES = (-20.0, 105.0)
@@ -22,6 +22,7 @@ DIRECTIONS = ("pu", "pd")
 # The 2 Gb/s unit interval and the word, for callers that know one rate
 UI = rates.RATE_2G.ui
 WORD = rates.WORD
+
 CLOCK_EDGE = 60e-12
 SOURCE_OHMS = 50
 CHANNEL = "14"
@@ -494,17 +495,19 @@ def measure_edges(setting, legs, rate=rates.RATE_2G):
     return record, seconds
 
 
-# Slot timing of the serialiser
+# Stream timing and the word clock's start
 
 
-SLOT_STREAM = 3
-SLOT_LEGS = 1 << SLOT_STREAM
+def measure_timing(setting, rate, pu_code, pd_code):
+    """The four streams' timing at a rate from slots.measure, its failure as a bench's"""
 
+    # Import slots here, since slots imports this module
+    from jurtex import slots
 
-def slot_words(rate=rates.RATE_2G):
-    """Two words of full-swing symbols that alternate, the second starting where the first ended"""
-    half = rate.word_bits // 2
-    return ([15, 0] * half, [0, 15] * half)
+    try:
+        return slots.measure(setting, rate, pu_code, pd_code)
+    except slots.SlotError as error:
+        raise BenchError(f"slot timing at {rate.name}: {error}") from None
 
 
 def wclkgen_start(instance, vdd):
@@ -515,161 +518,6 @@ def wclkgen_start(instance, vdd):
 def first_window():
     """Opening of word 0's select window at 2 Gb/s"""
     return rates.RATE_2G.first_window()
-
-
-def slot_deck(setting, pu_code, pd_code, rate=rates.RATE_2G):
-    """One stream of the lane at a rate, the DAC's most significant bit, from the clock cells to its pads"""
-    vdd = setting.vdd
-    width = rate.word_bits
-    lines = [f"Stream slot timing at {rate.bit_rate / 1e9:g} Gb/s", *setting.includes(),
-             ".include bench_cells.spice", f".include {ROOT / 'spice' / 'stream.spice'}", "",
-             "* supplies", f"vlane vdd 0 {vdd}", f"vbench vdd_bench 0 {vdd}", f"vcm pad_cm 0 {vdd / 2}",
-             "", "* clock phases through the bench's 50 ohm source"]
-    for phase in range(4):
-        delay = phase * rate.ui - CLOCK_EDGE / 2 + rate.period
-        high = rate.period / 2 - CLOCK_EDGE
-        lines.append(f"vck{phase} ck{phase}_source 0 PULSE(0 {vdd} {delay * 1e12:.1f}p "
-                     f"{CLOCK_EDGE * 1e12:.0f}p {CLOCK_EDGE * 1e12:.0f}p {high * 1e12:.1f}p "
-                     f"{rate.period * 1e12:.1f}p)")
-        lines.append(f"rck{phase} ck{phase}_source ck{phase} {SOURCE_OHMS}")
-    level = "high" if rate.rate3g else "low"
-    lines += ["xclkbuf ck0 ck1 ck2 ck3 ckp0 ckp90 ckp180 ckp270 ckr0 ckr90 ckr180 ckr270 vdd 0 clkbuf", "",
-              f"* word clock at {rate.bit_rate / 1e9:g} Gb/s, rate3g driven {level} from a kit buffer"]
-    lines += buffered("rate", [1 if rate.rate3g else 0], [0.0], vdd, "rate3g")
-    lines += [*rate.wclkgen_start("xwclkgen", vdd),
-              "xwclkgen ckr0 rate3g wclk sel0 sel1 sel2 sel3 sel4 sel5 vdd 0 wclkgen", "cwclk wclk 0 40f",
-              "", "* impedance codes"]
-    lines += code_levels("pu", pu_code, vdd) + code_levels("pd", pd_code, vdd)
-
-    # Launch groups 0 and 1 on the falling wclk edge, the later groups on the rising one
-    # Each leaves at the routed logic's clock-to-output at the corner, counted from the ck0 edge
-    # that opens the window, since the sources can't follow wclk.
-    try:
-        delays = launch.delays(setting.corner)
-    except launch.LaunchError as error:
-        raise BenchError(str(error)) from None
-    lines += ["", "* data of one stream, as the logic launches it"]
-    words = [ffe.sym_vector(list(word))[width * SLOT_STREAM:width * (SLOT_STREAM + 1)] for word in slot_words(rate)]
-    for index in range(width):
-        edge = "fall" if index // 4 < 2 else "rise"
-        levels, times = [0], [0.0]
-        for number, word in enumerate(words):
-            window = rate.first_window() + number * WORD
-            launched = window - WORD / 2 if edge == "fall" else window
-            levels.append(word[index])
-            times.append(launched + delays[edge])
-        lines += buffered(f"d{index}", levels, times, vdd, f"d{index}")
-    inputs = [f"d{index}" for index in range(width)]
-    if width < 24:
-        lines += ["", "* groups 4 and 5 held low, as the logic holds them at 2 Gb/s",
-                  "xheld 0 0 0 vdd_bench vdd_bench held sky130_fd_sc_hd__buf_2"]
-        inputs += ["held"] * (24 - width)
-    stop = slot_stop(rate)
-    lines += ["", "* stream and its pads, each loaded as by the channel",
-              "xstream " + " ".join(inputs) +
-              " sel0 sel1 sel2 sel3 sel4 sel5 ckp0 ckp90 ckp180 ckp270 ckr0 ckr90 ckr180 ckr270"
-              f" pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 txp txn vdd 0 stream seg={SLOT_LEGS}",
-              f"cpadp txp 0 {PAD_FARAD}", f"cpadn txn 0 {PAD_FARAD}",
-              f"rpadp txp pad_cm {RECEIVER_OHM * LEGS / SLOT_LEGS:.4g}",
-              f"rpadn txn pad_cm {RECEIVER_OHM * LEGS / SLOT_LEGS:.4g}",
-              "", ".save v(txp) v(txn)", ".option klu",
-              f".tran 5p {stop * 1e9:.3f}n 0 20p",
-              ".control", "set num_threads=1", "run", "set wr_singlescale", "linearize",
-              "wrdata slots.txt v(txp) v(txn)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def slot_stop(rate=rates.RATE_2G):
-    """End of the run: the last word's bits reach the pads about 3.5 ns after its window opens"""
-    return rate.first_window() + len(slot_words(rate)) * WORD + 5e-9
-
-
-def slot_bits(rate=rates.RATE_2G):
-    """The stream's bits in the order sent"""
-    bits = []
-    for word in slot_words(rate):
-        bits += [1 if code else 0 for code in word]
-    return bits
-
-
-@dataclass
-class SlotTiming:
-    """Crossing time errors of the four bit positions of a group of four UI, by direction
-
-    offsets[position, 0] for rising and [position, 1] for falling differential
-    crossings, each the mean error against the UI grid fitted to all crossings.
-    """
-
-    offsets: np.ndarray
-    crossings: int
-
-    def __post_init__(self):
-        self.offsets = np.asarray(self.offsets, dtype=float)
-        if self.offsets.shape != (4, 2) or not np.all(np.isfinite(self.offsets)):
-            raise BenchError("slot timing needs a finite error for each position and direction")
-
-    @classmethod
-    def ideal(cls):
-        return cls(np.zeros((4, 2)), 0)
-
-    def spread(self):
-        return float(self.offsets.max() - self.offsets.min())
-
-
-def slot_errors(times, values, bits, previous=0, ui=UI):
-    """Per position and direction, the mean crossing error against a UI grid fitted to all crossings
-
-    Bit n of bits is sent in position n % 4, after a run of previous. The crossings
-    of values are matched in order to the transitions of the bits, from the first
-    one on; crossings after the last transition's UI are left out.
-    """
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    bits = np.asarray(bits)
-    if times.ndim != 1 or times.shape != values.shape or times.size < 2:
-        raise BenchError("slot timing needs matching time and value vectors")
-    if not np.all(np.isfinite(values)) or np.any(np.diff(times) <= 0):
-        raise BenchError("slot timing waveform is not finite or its time does not increase")
-    if not np.all((bits == 0) | (bits == 1)):
-        raise BenchError("slot timing bits must be 0 or 1")
-    changes = np.nonzero(np.diff(np.concatenate(([previous], bits))))[0]
-    if changes.size < 8:
-        raise BenchError(f"slot timing needs at least 8 transitions, the bits hold {changes.size}")
-    crossings = _all_crossings(times, values)
-    if crossings.size == 0:
-        raise BenchError("the waveform never crosses zero")
-    first = crossings[0]
-    span = (changes[-1] - changes[0] + 0.5) * ui
-    crossings = crossings[crossings < first + span]
-    if crossings.size != changes.size:
-        raise BenchError(f"the waveform crossed {crossings.size} times for {changes.size} transitions")
-    rising = bits[changes] == 1
-    after = np.interp(np.minimum(crossings + ui / 4, times[-1]), times, values)
-    if np.any((after > 0) != rising):
-        raise BenchError("a crossing goes the other way from its bit")
-
-    # Fit the grid start to all crossings
-    start = np.mean(crossings - changes * ui)
-    errors = crossings - changes * ui - start
-    offsets = np.zeros((4, 2))
-    for position in range(4):
-        for column, direction in enumerate((True, False)):
-            chosen = (changes % 4 == position) & (rising == direction)
-            if not chosen.any():
-                raise BenchError(f"no {'rising' if direction else 'falling'} crossing in position {position}")
-            offsets[position, column] = errors[chosen].mean()
-    return SlotTiming(offsets, int(crossings.size))
-
-
-def measure_slots(setting, legs, rate=rates.RATE_2G):
-    pu_code = legs.nearest_code("pu", setting.temp, setting.vdd)
-    pd_code = legs.nearest_code("pd", setting.temp, setting.vdd)
-    name = run_name("slots", rate)
-    _, seconds = run_deck(setting, name, slot_deck(setting, pu_code, pd_code, rate))
-    table = _load_table(setting.folder / name / "slots.txt", 3)
-    keep = table[:, 0] > rate.first_window()
-    values = table[keep, 1] - table[keep, 2]
-    return slot_errors(table[keep, 0], values, slot_bits(rate), ui=rate.ui), seconds
 
 
 # Comparator offset
@@ -841,7 +689,7 @@ class Blocks:
     legs: LegTable
     replica: ReplicaTable
     edges: EdgeRecord
-    slots: SlotTiming
+    slots: "slots.StreamTiming"
     offset_volt: float
     offset_source: str
     channel: ChannelPorts
@@ -859,8 +707,7 @@ class Blocks:
                     lines.append(f"blocks: {direction} side at {temp:g} C, {vdd:g} V: code 0 {ohms[0]:.2f} ohm, "
                                  f"code 15 {ohms[-1]:.2f} ohm")
         lines.append(f"blocks: replica from {self.replica.source}")
-        late = self.slots.offsets.max() - self.slots.offsets.min()
-        lines.append(f"blocks: slot timing spread {late * 1e12:.2f} ps over {self.slots.crossings} crossings")
+        lines += self.slots.summary()
         lines.append(f"blocks: comparator offset {self.offset_volt * 1e3:.2f} mV ({self.offset_source})")
         lines.append(f"blocks: CPU {sum(self.cpu_seconds.values()):.1f} s "
                      + ", ".join(f"{name} {seconds:.1f}" for name, seconds in self.cpu_seconds.items()))
@@ -876,7 +723,7 @@ def characterise_rates(setting, chosen, workers=2):
     """Blocks at each chosen rate, the benches that no rate bears on run once
 
     The legs run first, since the other benches take their codes; the rest run
-    on workers ngspice processes at once, the long slot benches first. The edge
+    on workers ngspice processes at once, the long slot runs first. The edge
     bench runs at the first rate only: its bits hold six UI, so each edge starts
     from rest at either rate, and the record carries its own UI.
     """
@@ -886,8 +733,10 @@ def characterise_rates(setting, chosen, workers=2):
     legs, legs_seconds = measure_legs(setting)
     middle_error, middle_seconds = interpolation_error(setting, legs)
     legs_seconds += middle_seconds
+    pu_code = legs.nearest_code("pu", setting.temp, setting.vdd)
+    pd_code = legs.nearest_code("pd", setting.temp, setting.vdd)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        slot_runs = [pool.submit(measure_slots, setting, legs, rate) for rate in chosen]
+        slot_runs = [pool.submit(measure_timing, setting, rate, pu_code, pd_code) for rate in chosen]
         channel_runs = [pool.submit(measure_channel, setting, CHANNEL, rate) for rate in chosen]
         edge_run = pool.submit(measure_edges, setting, legs, chosen[0])
         replica_run = pool.submit(measure_replica, setting, legs)
@@ -897,11 +746,11 @@ def characterise_rates(setting, chosen, workers=2):
         edges, edge_seconds = edge_run.result()
         found = {}
         for rate, slots_run, channel_run in zip(chosen, slot_runs, channel_runs):
-            slots, slot_seconds = slots_run.result()
+            timing, slot_seconds = slots_run.result()
             channel_ports, channel_seconds = channel_run.result()
             seconds = {"legs": legs_seconds, "replica": replica_seconds, "edges": edge_seconds,
                        "slots": slot_seconds, "channel": channel_seconds, "comparator": offset_seconds}
-            found[rate.name] = Blocks(setting.corner, setting.vdd, setting.temp, legs, replica, edges, slots, offset,
+            found[rate.name] = Blocks(setting.corner, setting.vdd, setting.temp, legs, replica, edges, timing, offset,
                                       offset_source, channel_ports, seconds, middle_error, rate)
     return found
 
@@ -920,10 +769,3 @@ def _load_table(path, columns):
         raise BenchError(f"{path} holds {table.shape} values, not rows of {columns} finite numbers")
     return table
 
-
-def _all_crossings(times, values):
-    signs = np.sign(values)
-    signs[signs == 0] = 1
-    index = np.nonzero(np.diff(signs))[0]
-    t0, t1, v0, v1 = times[index], times[index + 1], values[index], values[index + 1]
-    return t0 - v0 * (t1 - t0) / (v1 - v0)

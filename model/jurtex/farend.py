@@ -9,6 +9,7 @@ from jurtex import blocks, ffe, measure
 STEPS = blocks.STEPS_PER_UI
 LEGS = blocks.LEGS
 CODE_MAX = ffe.CODE_MAX
+STREAMS = ffe.STREAMS
 
 # Random noise and jitter, assumed rather than simulated, since ngspice's devices are silent in a transient
 NOISE_VOLT_RMS = 2.0e-3
@@ -233,13 +234,17 @@ def blend_weights(ohms):
     return weights
 
 
-@dataclass
-class Kernels:
-    """Far-end step responses of each position and direction, sampled once per UI at each phase
+# Kernels are cached by their delay on this grid, so that offsets a fraction of it apart share one
+DELAY_QUANTUM = 0.25e-12
 
-    step[c, j, k] is the response of class c = 2 position + (0 rising, 1 falling)
-    at j - EARLY_UI UI plus phase k after its bit starts, less the final value
-    from the bit's start on; slope holds the time derivative. final is the DC gain.
+
+@dataclass
+class Kernel:
+    """Far-end step response of one edge direction and delay, sampled once per UI at each phase
+
+    step[j, k] is the response at j - EARLY_UI UI plus phase k after its bit starts,
+    less the final value from the bit's start on; slope holds the time derivative.
+    final is the DC gain.
     """
 
     step: np.ndarray
@@ -247,8 +252,31 @@ class Kernels:
     final: float
 
 
+def stream_shares(changes, codes, previous_code):
+    """Each symbol's level change split over the streams, [n, k], and what no code change carries
+
+    Stream k drives 2**k legs, so its share of a change from code a to b is
+    change 2**k (b_k - a_k) / (b - a); the shares sum to the change. A level that
+    moves while the code holds, as the supply or the impedance codes move, is
+    returned apart as the rest.
+    """
+    changes = np.asarray(changes, dtype=float)
+    codes = np.asarray(codes)
+    if codes.shape != changes.shape or not np.issubdtype(codes.dtype, np.integer):
+        raise ModelError(f"{codes.size} integer codes needed for {changes.size} level changes")
+    if np.any((codes < 0) | (codes > CODE_MAX)) or not 0 <= previous_code <= CODE_MAX:
+        raise ModelError(f"a code is outside 0..{CODE_MAX}")
+    before = np.concatenate(([previous_code], codes[:-1]))
+    weights = (1 << np.arange(STREAMS)) * (((codes[:, None] >> np.arange(STREAMS)) & 1)
+                                           - ((before[:, None] >> np.arange(STREAMS)) & 1))
+    moved = codes != before
+    shares = np.zeros((changes.size, STREAMS))
+    shares[moved] = changes[moved, None] * weights[moved] / (codes - before)[moved, None]
+    return shares, np.where(moved, 0.0, changes)
+
+
 class Model:
-    """The lane's far end at the parts' rate: symbols, DAC levels, edges and slot timing, channel"""
+    """The lane's far end at the parts' rate: symbols, DAC levels, edges and stream timing, channel"""
 
     def __init__(self, parts, network, edges):
         self.parts = parts
@@ -266,6 +294,8 @@ class Model:
                              f"{self.ui * 1e12:.1f} ps UI at {parts.rate.bit_rate / 1e9:g} Gb/s")
         if edges.freqs.size != self.freqs.size or not np.allclose(edges.freqs, self.freqs):
             raise ModelError("the source edges lie on another grid than the channel's")
+        if parts.slots.rate != parts.rate.name:
+            raise ModelError(f"the stream timing is of {parts.slots.rate}, the parts of {parts.rate.name}")
         self._kernels = {}
 
     @classmethod
@@ -279,10 +309,14 @@ class Model:
                 f"pad 20-80 % {self.edges.pad_rise_2080 * 1e12:.1f} ps rising, "
                 f"{self.edges.pad_fall_2080 * 1e12:.1f} ps falling"]
 
-    def kernels(self, source_ohm, phases=None):
-        """Step responses through the network at one source resistance"""
+    def kernel(self, source_ohm, phases, rising, delay):
+        """Step response through the network at one source resistance, edge direction and delay
+
+        The delay is rounded to DELAY_QUANTUM, and each rounded delay is computed once.
+        """
         phases = tuple(range(self.phases)) if phases is None else tuple(phases)
-        key = (round(float(source_ohm), 9), phases)
+        quanta = int(round(delay / DELAY_QUANTUM))
+        key = (round(float(source_ohm), 9), phases, bool(rising), quanta)
         if key in self._kernels:
             return self._kernels[key]
         transfer = self.network.far_transfer(source_ohm)
@@ -292,19 +326,13 @@ class Model:
         lead = int(round(LEAD / self.step))
         if offsets.max() + lead >= self.times.size or offsets.min() + lead < 0:
             raise ModelError("the kernel does not fit the model's time span")
-        after = bits >= 0
-        steps, slopes = [], []
-        for position in range(4):
-            for column, rising in enumerate((True, False)):
-                delay = self.parts.slots.offsets[position, column] + LEAD
-                spectrum = transfer * self.edges.spectrum(rising) * np.exp(-2j * np.pi * self.freqs * delay)
-                slope = np.fft.irfft(spectrum, self.times.size) / self.step
-                step = integrate(slope) * self.step
-                steps.append(step[offsets + lead] - final * after)
-                slopes.append(slope[offsets + lead])
-        kernels = Kernels(np.array(steps), np.array(slopes), final)
-        self._kernels[key] = kernels
-        return kernels
+        shift = quanta * DELAY_QUANTUM + LEAD
+        spectrum = transfer * self.edges.spectrum(rising) * np.exp(-2j * np.pi * self.freqs * shift)
+        slope = np.fft.irfft(spectrum, self.times.size) / self.step
+        step = integrate(slope) * self.step
+        kernel = Kernel(step[offsets + lead] - final * (bits >= 0), slope[offsets + lead], final)
+        self._kernels[key] = kernel
+        return kernel
 
     def levels(self, symbols, pu_code, pd_code, temp=None, vdd=None):
         """Differential source level and source resistance of each symbol"""
@@ -314,51 +342,86 @@ class Model:
         pull_down = self.parts.legs.ohms("pd", pd_code, temp, vdd)
         return differential_levels(symbols, pull_up, pull_down, vdd)
 
-    def far_end(self, levels, ohms, phases=None, jitter=None):
+    def edges_of(self, changes, symbols=None):
+        """Each change as edges, shares[n, m] of it at delays[n, m] after bit n's start
+
+        With the symbols, each change splits over the streams whose bits change,
+        each at its stream's offset for the symbols sent; a level that moves while
+        the code holds stays on the grid. Without them, a change takes the legs'
+        mean of the streams' position terms for its position and direction, as a
+        full-swing change after a one-bit run has.
+        """
+        timing = self.parts.slots
+        if symbols is None:
+            weights = (1 << np.arange(STREAMS)) / CODE_MAX
+            table = np.tensordot(weights, timing.position, axes=1)
+            column = np.where(changes > 0, 0, 1)
+            return changes[:, None], table[np.arange(changes.size) % 4, column][:, None]
+        symbols = np.asarray(symbols)
+        if symbols.shape != changes.shape:
+            raise ModelError(f"{symbols.size} symbols for {changes.size} levels")
+        shares, rest = stream_shares(changes, symbols, int(symbols[0]))
+        delays = timing.offsets(symbols, previous_code=int(symbols[0]))
+        return np.column_stack((shares, rest)), np.column_stack((delays, np.zeros(changes.size)))
+
+    def far_end(self, levels, ohms, phases=None, jitter=None, symbols=None):
         """Far-end samples far[n, k] at n UI plus phase k after bit 0's start
 
         levels and ohms hold each bit's differential source level and source
-        resistance; the line sits at level 0 before bit 0. jitter, if given, holds
-        each bit's edge time error, and the result then carries it to first order.
+        resistance; the line sits at level 0 before bit 0. symbols, if given, are
+        the codes behind the levels, and each change then splits over its streams
+        as edges_of gives. jitter, if given, holds each bit's edge time error, and
+        the result then carries it to first order.
         """
         levels = np.asarray(levels, dtype=float)
         ohms = np.broadcast_to(np.asarray(ohms, dtype=float), levels.shape)
         if levels.ndim != 1 or levels.size < 2 or not np.all(np.isfinite(levels)):
             raise ModelError("far_end needs a finite level for each of at least two bits")
         changes = np.diff(np.concatenate(([levels[0]], levels)))
-        positions = np.arange(levels.size) % 4
-        rising = changes > 0
-        classes = 2 * positions + np.where(rising, 0, 1)
+        shares, delays = self.edges_of(changes, symbols)
+        classes = edge_classes(shares, delays)
+        moved = None if jitter is None else shares * np.asarray(jitter, dtype=float)[:, None]
         result = None
-        for ohm, share in zip(BLEND_OHMS, blend_weights(ohms)):
-            kernels = self.kernels(ohm, phases)
-            total = kernels.final * levels[:, None] + self._convolve(changes, classes, kernels.step)
+        for ohm, weight in zip(BLEND_OHMS, blend_weights(ohms)):
+            kernels = [self.kernel(ohm, phases, rising, delay) for rising, delay, _ in classes]
+            columns = [class_sum(shares, chosen) for _, _, chosen in classes]
+            total = kernels[0].final * levels[:, None] + self._convolve(columns, [k.step for k in kernels])
             if jitter is not None:
-                total -= self._convolve(changes * np.asarray(jitter, dtype=float), classes, kernels.slope)
-            part = share[:, None] * total
+                columns = [class_sum(moved, chosen) for _, _, chosen in classes]
+                total -= self._convolve(columns, [k.slope for k in kernels])
+            part = weight[:, None] * total
             result = part if result is None else result + part
         return result
 
-    def jitter_variance(self, levels, ohms, sigma, phases):
-        """Variance of each sample from independent edge jitter of rms sigma, to first order"""
+    def jitter_variance(self, levels, ohms, sigma, phases, symbols=None):
+        """Variance of each sample from independent edge jitter of rms sigma, to first order
+
+        A symbol's streams jitter together, so each change counts once, on the
+        kernel of its largest share.
+        """
         levels = np.asarray(levels, dtype=float)
         changes = np.diff(np.concatenate(([levels[0]], levels)))
-        classes = 2 * (np.arange(levels.size) % 4) + np.where(changes > 0, 0, 1)
-        kernels = self.kernels(float(np.mean(ohms)), phases)
-        return sigma ** 2 * self._convolve(changes ** 2, classes, kernels.slope ** 2)
+        shares, delays = self.edges_of(changes, symbols)
+        largest = np.argmax(np.abs(shares), axis=1)
+        rows = np.arange(changes.size)
+        whole = np.zeros_like(shares)
+        whole[rows, largest] = changes
+        spread = np.zeros_like(shares)
+        spread[rows, largest] = changes ** 2
+        classes = edge_classes(whole, delays)
+        kernels = [self.kernel(float(np.mean(ohms)), phases, rising, delay) for rising, delay, _ in classes]
+        columns = [class_sum(spread, chosen) for _, _, chosen in classes]
+        return sigma ** 2 * self._convolve(columns, [kernel.slope ** 2 for kernel in kernels])
 
     @staticmethod
-    def _convolve(changes, classes, kernel):
-        """Sum over classes of the class's changes convolved with its kernel, for each phase"""
-        count = changes.size
-        length = kernel.shape[1]
+    def _convolve(columns, kernels):
+        """Sum over classes of each class's column convolved with its kernel, for each phase"""
+        count = columns[0].size
+        length, phases = kernels[0].shape
         size = 1 << int(np.ceil(np.log2(count + length + EARLY_UI)))
-        total = np.zeros((size // 2 + 1, kernel.shape[2]), dtype=complex)
-        for index in range(kernel.shape[0]):
-            chosen = np.where(classes == index, changes, 0.0)
-            if not chosen.any():
-                continue
-            total += np.fft.rfft(chosen, size)[:, None] * np.fft.rfft(kernel[index], size, axis=0)
+        total = np.zeros((size // 2 + 1, phases), dtype=complex)
+        for column, kernel in zip(columns, kernels):
+            total += np.fft.rfft(column, size)[:, None] * np.fft.rfft(kernel, size, axis=0)
         return np.fft.irfft(total, size, axis=0)[EARLY_UI:EARLY_UI + count]
 
     def waveform(self, symbols, pu_code, pd_code, temp=None, vdd=None):
@@ -375,7 +438,7 @@ class Model:
         pu_code, pd_code = (np.concatenate((code[:symbols.size - held], np.full(held, code[symbols.size - held - 1])))
                             if np.ndim(code) else code for code in (np.asarray(pu_code), np.asarray(pd_code)))
         levels, ohms = self.levels(symbols, pu_code, pd_code, temp, vdd)
-        samples = self.far_end(levels, ohms)
+        samples = self.far_end(levels, ohms, symbols=symbols)
         times = (np.arange(levels.size)[:, None] * self.ui + np.arange(self.phases)[None, :] * self.step)
         return times.ravel(), samples.ravel()
 
@@ -401,6 +464,24 @@ class Model:
         spectrum = transfer * self.edges.spectrum(True) * np.exp(-2j * np.pi * self.freqs * LEAD)
         step = integrate(np.fft.irfft(spectrum, self.times.size))
         return _first_time(self.times, step / transfer[0].real, 0.5) - LEAD
+
+
+def edge_classes(shares, delays):
+    """Edge classes of the nonzero shares: (rising, delay, mask of the shares in the class)
+
+    Delays within one DELAY_QUANTUM share a class, as they share a kernel; a
+    class always exists, so that a run without changes still has a kernel.
+    """
+    live = shares != 0
+    keys = 2 * np.round(delays / DELAY_QUANTUM).astype(int) + (shares > 0)
+    classes = [(bool(key % 2), int(key // 2) * DELAY_QUANTUM, live & (keys == key))
+               for key in np.unique(keys[live])]
+    return classes or [(True, 0.0, live)]
+
+
+def class_sum(values, chosen):
+    """Each bit's sum of the values in one class"""
+    return np.where(chosen, values, 0.0).sum(axis=1)
 
 
 def sample_eye(t, v, bits, first, count, delay, ui):

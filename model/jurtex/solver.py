@@ -181,7 +181,7 @@ def solve(pulse, samples_per_ui=1, forced=FORCED):
 
 
 def model_pulse(model, pu_code, pd_code):
-    """Far-end pulse of one full-swing symbol among zero symbols, at every phase of the model
+    """Far-end pulse of one full-swing symbol among zero symbols, at every phase of the model's rate
 
     The pulse is averaged over the four slot positions, since each carries its
     own timing error, and divided by the symbol's differential source swing.
@@ -189,13 +189,13 @@ def model_pulse(model, pu_code, pd_code):
     """
     length = PULSE_LEAD_UI + PULSE_SPAN_UI + 4
     quiet = np.zeros(length, dtype=int)
-    baseline = model.far_end(*model.levels(quiet, pu_code, pd_code))
+    baseline = model.far_end(*model.levels(quiet, pu_code, pd_code), symbols=quiet)
     swing = np.ptp(model.levels(np.array([0, ffe.CODE_MAX]), pu_code, pd_code)[0])
     pulses = []
     for position in range(4):
         symbols = quiet.copy()
         symbols[PULSE_LEAD_UI + position] = ffe.CODE_MAX
-        far = model.far_end(*model.levels(symbols, pu_code, pd_code)) - baseline
+        far = model.far_end(*model.levels(symbols, pu_code, pd_code), symbols=symbols) - baseline
         pulses.append(far[position:position + PULSE_LEAD_UI + PULSE_SPAN_UI])
     return np.mean(pulses, axis=0).ravel() / swing, model.phases
 
