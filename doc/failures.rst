@@ -257,3 +257,6 @@ Lane and block decks with a word clock that has no reset (closed)
 
 mux4 skew deck's level window at 3 Gb/s (closed)
    With its level window ending at 0.8 UI, the mux4 skew deck flagged slots 1, 6 and 57 of the extracted mux4 at tt and 3 Gb/s: sb read 0.205 V there because the next edge comes about 30 ps early, which is the spread itself, and no data was wrong. The window now runs from 150 ps after a bit's crossing to 100 ps before the next at both rates.
+
+DAC bit streams skewed by their segment size (open)
+   The four-stream slot bench (`model/jurtex/slots.py`, PRBS7 on every stream at tt, schematic with mux4 and pulsegen as schematics, development run) shows stream 3, which drives eight legs a side, crossing about 34 ps after stream 0, which drives one: the streams' mean errors were −16.7, −11.7, −1.9 and +17.4 ps at 2 Gb/s and −18.9, −13.2, −2.3 and +17.5 ps at 3 Gb/s. Each stream's mux4 drives its 2^k predrivers, whose input load grows with the segment, while mux4 is the same cell in every stream. The old slot bench ran stream 3 alone and could not see it. The model now carries each stream's timing, so its eye sees the skew as the transistors do. The fix belongs to mux4's output and the predriver's input stage, scaled with the segment or buffered, and is left for mux4's redesign.
