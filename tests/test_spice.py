@@ -85,10 +85,12 @@ def test_statistics_duplicated_line():
 
 # Deck reuse between benches
 def test_deck_key_follows_included_content(tmp_path):
-    (tmp_path / "cells.spice").write_text("* one\n")
+    (tmp_path / "cells.spice").write_text("rload out 0 50\n")
     text = "title\n.include cells.spice\n.end\n"
     first = spice.deck_key(text, tmp_path)
-    (tmp_path / "cells.spice").write_text("* two\n")
+    (tmp_path / "cells.spice").write_text("* a comment alone keeps the key\nrload out 0 50\n")
+    assert spice.deck_key(text, tmp_path) == first
+    (tmp_path / "cells.spice").write_text("rload out 0 51\n")
     assert spice.deck_key(text, tmp_path) != first
     assert spice.deck_key(text.replace("title", "other"), tmp_path) != spice.deck_key(text, tmp_path)
 
@@ -129,3 +131,26 @@ def test_reuse_keeps_no_failed_run(tmp_path):
     with pytest.raises(RuntimeError):
         spice.reuse_or_run("k", folder, failing, cache)
     assert spice.reuse_or_run("k", folder, lambda: ("again", 3.0), cache) == ("again", 3.0, None)
+
+
+def test_deck_key_ignores_cells_the_deck_never_reaches(tmp_path):
+    cells = (".subckt inv a y vdd vss\nxn y a vss vss nfet w=1\n.ends\n"
+             ".subckt buf a y vdd vss\nx1 a m vdd vss inv\nx2 m y vdd vss inv\n.ends\n"
+             ".subckt replica a b\nr1 a b 50\n.ends\n")
+    (tmp_path / "cells.spice").write_text(cells)
+    text = "title\n.include cells.spice\nxtop in out vdd 0 buf\n.end\n"
+    first = spice.deck_key(text, tmp_path)
+
+    # Change a cell that no instance reaches, then one reached through buf
+    (tmp_path / "cells.spice").write_text(cells.replace("r1 a b 50", "r1 a b 40"))
+    assert spice.deck_key(text, tmp_path) == first
+    (tmp_path / "cells.spice").write_text(cells.replace("nfet w=1", "nfet w=2"))
+    assert spice.deck_key(text, tmp_path) != first
+
+
+def test_deck_key_follows_continuation_lines(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt inv a y\nr1 a y 1\n.ends\n.subckt other a y\nr1 a y 2\n.ends\n")
+    text = "title\n.include cells.spice\nxtop in\n+ out inv\n.end\n"
+    first = spice.deck_key(text, tmp_path)
+    (tmp_path / "cells.spice").write_text(".subckt inv a y\nr1 a y 3\n.ends\n.subckt other a y\nr1 a y 2\n.ends\n")
+    assert spice.deck_key(text, tmp_path) != first

@@ -195,18 +195,82 @@ DECK_CACHE = ROOT / "build" / "decks"
 INCLUDE_LINE = re.compile(r"^\.include\s+(\S+)", re.M | re.I)
 
 
-def deck_key(text, folder):
-    """Digest of a deck's text and of the content of each file that it includes
+def logical_lines(text):
+    """Lines with their continuations joined, comments dropped"""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
 
-    Relative includes and the folder's .spiceinit are read from folder. A missing
-    include raises, since the run would fail on it too.
+
+def split_subcircuits(text):
+    """Top-level lines and each subcircuit's lines by lower-case name"""
+    top, subcircuits, current = [], {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            subcircuits[current] = [line]
+        elif keyword == ".ends":
+            if current is not None:
+                subcircuits[current].append(line)
+            current = None
+        elif current is not None:
+            subcircuits[current].append(line)
+        else:
+            top.append(line)
+    return top, subcircuits
+
+
+def instantiated(lines):
+    """Lower-case subcircuit names of the X lines among lines"""
+    names = set()
+    for line in lines:
+        if line[0] in "xX":
+            words = [word for word in line.split()[1:] if "=" not in word]
+            if words:
+                names.add(words[-1].lower())
+    return names
+
+
+def deck_key(text, folder):
+    """Digest of what a deck simulates: its text, its included files' own lines and the subcircuits it uses
+
+    Included files are read from folder where relative, together with the folder's
+    .spiceinit. A subcircuit defined in an included file counts only if the deck
+    reaches it, so a change to a cell that the deck never instantiates keeps the key.
+    A missing include raises, since the run would fail on it too.
     """
     folder = Path(folder)
     digest = hashlib.sha256(text.encode())
+    deck_top, deck_subcircuits = split_subcircuits(text)
+    library = dict(deck_subcircuits)
+    tops = list(deck_top)
     for name in INCLUDE_LINE.findall(text):
         path = Path(name) if Path(name).is_absolute() else folder / name
-        digest.update(f"\n{name}\n".encode())
-        digest.update(path.read_bytes())
+        top, subcircuits = split_subcircuits(path.read_text(errors="replace"))
+        digest.update(f"\n{name}\n".encode() + "\n".join(top).encode())
+        tops += top
+        for subcircuit, body in subcircuits.items():
+            library.setdefault(subcircuit, body)
+
+    # Follow instances from the top level through the subcircuits
+    reached, pending = set(), instantiated(tops)
+    while pending:
+        name = pending.pop()
+        if name in reached or name not in library:
+            continue
+        reached.add(name)
+        pending |= instantiated(library[name][1:])
+    for name in sorted(reached):
+        digest.update(f"\n{name}\n".encode() + "\n".join(library[name]).encode())
     init = folder / ".spiceinit"
     if init.exists():
         digest.update(b"\n.spiceinit\n" + init.read_bytes())
