@@ -154,3 +154,15 @@ def test_deck_key_follows_continuation_lines(tmp_path):
     first = spice.deck_key(text, tmp_path)
     (tmp_path / "cells.spice").write_text(".subckt inv a y\nr1 a y 3\n.ends\n.subckt other a y\nr1 a y 2\n.ends\n")
     assert spice.deck_key(text, tmp_path) != first
+
+
+def test_deck_key_counts_includes_by_content_not_path(tmp_path):
+    for name in ("a", "b"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "header.spice").write_text(".temp 27\n")
+    text = "title\n.include {}\nr1 a 0 1\n.end\n"
+    assert spice.deck_key(text.format(tmp_path / "a" / "header.spice"), tmp_path) == \
+        spice.deck_key(text.format(tmp_path / "b" / "header.spice"), tmp_path)
+    (tmp_path / "b" / "header.spice").write_text(".temp 105\n")
+    assert spice.deck_key(text.format(tmp_path / "a" / "header.spice"), tmp_path) != \
+        spice.deck_key(text.format(tmp_path / "b" / "header.spice"), tmp_path)

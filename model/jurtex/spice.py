@@ -244,19 +244,21 @@ def deck_key(text, folder):
     """Digest of what a deck simulates: its text, its included files' own lines and the subcircuits it uses
 
     Included files are read from folder where relative, together with the folder's
-    .spiceinit. A subcircuit defined in an included file counts only if the deck
+    .spiceinit, and count by content, not by path. A subcircuit defined in an included file counts only if the deck
     reaches it, so a change to a cell that the deck never instantiates keeps the key.
     A missing include raises, since the run would fail on it too.
     """
     folder = Path(folder)
-    digest = hashlib.sha256(text.encode())
+
+    # Hash the deck without its include paths, which differ from bench to bench
+    digest = hashlib.sha256(INCLUDE_LINE.sub(".include", text).encode())
     deck_top, deck_subcircuits = split_subcircuits(text)
     library = dict(deck_subcircuits)
-    tops = list(deck_top)
+    tops = [line for line in deck_top if not INCLUDE_LINE.match(line)]
     for name in INCLUDE_LINE.findall(text):
         path = Path(name) if Path(name).is_absolute() else folder / name
         top, subcircuits = split_subcircuits(path.read_text(errors="replace"))
-        digest.update(f"\n{name}\n".encode() + "\n".join(top).encode())
+        digest.update(b"\n.include\n" + "\n".join(top).encode())
         tops += top
         for subcircuit, body in subcircuits.items():
             library.setdefault(subcircuit, body)
