@@ -245,8 +245,8 @@ def parse_tables(text, names, halves=1):
 def run_deck(setting, name, text):
     """Write and run one deck in its own folder; return its output and CPU seconds
 
-    The output and the messages go to separate files, since ngspice's warnings
-    otherwise land in the middle of an echoed line.
+    A deck that another bench has already run on the same circuits is not run again:
+    its outputs are copied in and its CPU seconds here are 0.
     """
     folder = setting.folder / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -255,6 +255,23 @@ def run_deck(setting, name, text):
     deck = folder / f"{name}.sp"
     title, rest = text.split("\n", 1)
     deck.write_text(f"{title}\n.option num_threads=1\n{rest}")
+    try:
+        key = spice.deck_key(deck.read_text(), folder)
+    except OSError as error:
+        raise BenchError(f"{deck} includes a file that can't be read: {error}") from None
+    output, seconds, source = spice.reuse_or_run(key, folder, lambda: _ngspice(deck, folder, name))
+    if source:
+        report(f"blocks: {name} reused from the identical deck in {source}")
+    else:
+        report(f"blocks: {name} done, {seconds:.1f} CPU s")
+    return output, seconds
+
+
+def _ngspice(deck, folder, name):
+    """Run one deck; the output and the messages go to separate files
+
+    ngspice's warnings otherwise land in the middle of an echoed line.
+    """
     log, messages = folder / f"{name}.log", folder / f"{name}.messages"
     with open(log, "w") as out, open(messages, "w") as err:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
@@ -267,9 +284,7 @@ def run_deck(setting, name, text):
     if code != 0 or "simulation(s) aborted" in both or "Error:" in both:
         tail = "\n".join(both.splitlines()[-20:])
         raise BenchError(f"ngspice failed on {deck} (exit {code}):\n{tail}")
-    seconds = usage.ru_utime + usage.ru_stime
-    report(f"blocks: {name} done, {seconds:.1f} CPU s")
-    return output, seconds
+    return output, usage.ru_utime + usage.ru_stime
 
 
 def measure_legs(setting):

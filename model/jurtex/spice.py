@@ -192,6 +192,8 @@ def run(deck, folder):
 
 
 DECK_CACHE = ROOT / "build" / "decks"
+# Each bench writes its own deck and includes, so only the outputs are stored
+INPUT_SUFFIXES = (".sp", ".spice")
 INCLUDE_LINE = re.compile(r"^\.include\s+(\S+)", re.M | re.I)
 
 
@@ -309,7 +311,7 @@ def reuse_or_run(key, folder, run, cache=None):
         shutil.rmtree(partial, ignore_errors=True)
         partial.mkdir()
         for path in folder.iterdir():
-            if path.is_file():
+            if path.is_file() and path.suffix not in INPUT_SUFFIXES and path.name != ".spiceinit":
                 shutil.copy2(path, partial / path.name)
         (partial / "run.json").write_text(json.dumps({"output": output, "seconds": seconds,
                                                       "folder": str(folder)}))
