@@ -260,3 +260,12 @@ mux4 skew deck's level window at 3 Gb/s (closed)
 
 DAC bit streams skewed by their segment size (open)
    The four-stream slot bench (`model/jurtex/slots.py`, PRBS7 on every stream at tt, schematic with mux4 and pulsegen as schematics, development run) shows stream 3, which drives eight legs a side, crossing about 34 ps after stream 0, which drives one: the streams' mean errors were −16.7, −11.7, −1.9 and +17.4 ps at 2 Gb/s and −18.9, −13.2, −2.3 and +17.5 ps at 3 Gb/s. Each stream's mux4 drives its 2^k predrivers, whose input load grows with the segment, while mux4 is the same cell in every stream. The old slot bench ran stream 3 alone and could not see it. The model now carries each stream's timing, so its eye sees the skew as the transistors do. The fix belongs to mux4's output and the predriver's input stage, scaled with the segment or buffered, and is left for mux4's redesign.
+
+Lane CPU a bit above its 1.5 s aim (open)
+   The transistor lane takes 4.6 CPU s a simulated bit at 2 Gb/s and 5.9 at 3 Gb/s at tt on a machine loaded to 7 to 10 on 8 cores, and about 2.2 s a bit at 2 Gb/s on a quiet one. The 2 Gb/s 8-tap run's own counts show where it goes: 8,327 accepted and 645 rejected time points, 34 a UI with 43 % of them at the 20 ps maximum step, 4.5 Newton iterations a point, and 71 % of the transient in device evaluation. Three step-control settings were run in full on both decks of the same run at tt, against a baseline of 211.69 mV, 0.680 UI, an FFE-off eye of 55.58 mV, a swing of 1.2343 Vppd and 9.64 ps of pad skew:
+
+   * A 50 ps maximum step with chgtol = 1e-13 and reltol = 2e-3 cut the CPU by 46 % (2.49 s a bit), but moved the pad edges by 23 ps on average and the FFE-off eye to 29.09 mV.
+   * chgtol = 1e-13 and reltol = 2e-3 at 20 ps cut it by 13 %, and moved the width to 0.690 UI and the swing to 1.2544 Vppd.
+   * chgtol = 1e-13 alone cut it by 7.5 % and moved the swing as much.
+
+   No setting keeps every figure within 1 mV and 0.01 UI, so the deck keeps klu, bypass and a 20 ps maximum step. The same runs show that the FFE-off figures themselves move by more than 1 mV with the charge tolerance: the FFE-off eye reads 56.5, 55.6 and 60.4 mV at chgtol = 1e-13, 1e-14 (the default) and 1e-15, and the swing follows the eye's best phase, which jumps between settings. The runs are in the development folder of the CPU study; they were not repeated at slow or fast.
