@@ -1,8 +1,9 @@
 """Launch table tests"""
 
+import numpy as np
 import pytest
 
-from jurtex import blocks, launch
+from jurtex import blocks, launch, rates, slots
 
 TABLE = """# Clock-to-output of sym from the routed logic, generated: do not edit by hand
 # Command, from the repository's root: PYTHONPATH=model python3 -m jurtex.launch /runs/a/results
@@ -199,21 +200,26 @@ def pwl_changes(deck, node):
     return [when for (when, level), (_, following) in zip(points[1:], points[2:]) if following != level]
 
 
+@pytest.mark.parametrize("rate", [rates.RATE_2G, rates.RATE_3G])
 @pytest.mark.parametrize("fall, rise", [(3.4e-9, 3.3e-9), (0.9e-9, 1.26e-9)])
-def test_slot_bench_launches_at_the_table(monkeypatch, tmp_path, fall, rise):
-    monkeypatch.setattr(blocks.launch, "delays", lambda corner: {"fall": fall, "rise": rise})
+def test_slot_bench_launches_at_the_table(monkeypatch, tmp_path, fall, rise, rate):
+    monkeypatch.setattr(slots.launch, "delays", lambda corner: {"fall": fall, "rise": rise})
     setting = blocks.Setting("slow", tmp_path, tmp_path / "header.spice", [], 1.71, 105.0)
-    deck = blocks.slot_deck(setting, 7, 7)
-    window = blocks.first_window()
+    deck = slots.slot_deck(setting, rate, 7, 7, slots.stream_bits(rate))
+    window = rate.first_window()
 
-    # Stream 3's bits alternate word to word, so each input moves once a word
-    for node in ("d0", "d7"):
-        assert pwl_changes(deck, node)[-1] == pytest.approx(window + 4e-9 + fall, abs=0.1e-12)
-    for node in ("d8", "d15"):
-        assert pwl_changes(deck, node)[-1] == pytest.approx(window + 8e-9 + rise, abs=0.1e-12)
+    # Groups 0 and 1 leave half a word before their window, the rest as it opens
+    counted = 0
+    for stream in range(4):
+        for index, late in ((0, -4e-9 + fall), (7, -4e-9 + fall), (8, rise), (rate.word_bits - 1, rise)):
+            changes = np.array(pwl_changes(deck, f"d{stream}_{index}"))
+            words = (changes - window - late) / 8e-9
+            assert words == pytest.approx(np.round(words), abs=1e-4)
+            counted += changes.size
+    assert counted > 16
 
 
 def test_slot_bench_fails_without_its_corner(tmp_path):
     setting = blocks.Setting("slow_cold", tmp_path, tmp_path / "header.spice", [], 1.71, -20.0)
-    with pytest.raises(blocks.BenchError):
-        blocks.slot_deck(setting, 7, 7)
+    with pytest.raises(slots.SlotError):
+        slots.slot_deck(setting, rates.RATE_2G, 7, 7, slots.stream_bits(rates.RATE_2G))
