@@ -4,14 +4,14 @@ import json
 import os
 
 import cocotb
-import numpy as np
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import ClockCycles, FallingEdge, First, ReadOnly, RisingEdge, Timer
 
-from jurtex import ffe, ramp
+from jurtex import ramp
 
-import logic_cases
 import word_clock
+
+WORD_PS = 8000
 
 
 def now_s():
@@ -32,8 +32,6 @@ class Loop:
                                     offset_volt=setup.offset_volt, noise_volt=setup.noise_volt, seed=setup.seed)
         self.codes = []
         self.errors = []
-        self.words = []
-        self.word_times = []
         self.cached = (None, None)
 
     def legs(self, when):
@@ -65,39 +63,6 @@ class Loop:
             await RisingEdge(self.dut.cal_error)
             self.errors.append(now_s())
 
-    async def select_stream(self):
-        """Write the test taps, 8-tap mode and PRBS31 through the register port, then read them back"""
-        dut = self.dut
-        taps = ffe.quantise(ffe.TEST_TAPS)
-        writes = [(logic_cases.TAP_ADDRESS + index, ffe.to_register(tap)) for index, tap in enumerate(taps)]
-        writes += [(logic_cases.MODE_ADDRESS, logic_cases.MODES["8tap"]),
-                   (logic_cases.SOURCE_ADDRESS, logic_cases.SOURCES["prbs31"])]
-        for address, value in writes:
-            await FallingEdge(dut.wclk)
-            dut.reg_write.value = 1
-            dut.reg_addr.value = address
-            dut.reg_wdata.value = value
-        await FallingEdge(dut.wclk)
-        dut.reg_write.value = 0
-
-        # Read each register one edge after addressing it; taps read back sign-extended
-        expected = [(address, (tap & 0xFFFF)) for address, tap in zip(range(8), taps)] + writes[8:]
-        for address, value in expected:
-            dut.reg_addr.value = address
-            await FallingEdge(dut.wclk)
-            read = int(dut.reg_rdata.value)
-            assert read == value, f"register {address} reads {read:#06x} after writing {value:#06x}"
-
-    async def record(self, count):
-        """sym once a word, after the rising edge that completes the word's launch"""
-        dut = self.dut
-        for index in range(count):
-            if index:
-                await RisingEdge(dut.wclk)
-            await ReadOnly()
-            self.words.append(dut.sym.value.to_unsigned())
-            self.word_times.append(get_sim_time("ps"))
-
     async def lock(self):
         """Reset, then the time from reset release to locked"""
         dut = self.dut
@@ -126,7 +91,7 @@ async def lock_and_ramp(dut):
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
     dut.cmp_out.value = 0
-    word_clock.start(dut, ramp.WORD_PS)
+    word_clock.start(dut, WORD_PS)
     cocotb.start_soon(loop.comparator())
     cocotb.start_soon(loop.watch_codes())
     cocotb.start_soon(loop.watch_errors())
@@ -148,22 +113,14 @@ async def lock_and_ramp(dut):
     loop.codes.clear()
     loop.errors.clear()
     ramp_lock = await loop.lock()
-    await loop.select_stream()
     await Timer(int(ramp.SETTLE_AFTER_LOCK * 1e12), unit="ps")
-
-    # Start the ramp on a rising wclk edge and record sym from it until words past its end
-    await RisingEdge(dut.wclk)
     start = now_s()
     loop.conditions = ramp.Conditions(ramp.RAMP_TEMPERATURES[0], ramp.RAMP_SUPPLIES[0], start=start)
-    cocotb.log.info("ramp from %.3f us after locking in %s, PRBS31 and 8-tap selected", start * 1e6, ramp_lock)
-    words = int(round(ramp.RAMP_SECONDS * 1e12)) // ramp.WORD_PS + ramp.EXTRA_WORDS
-    await loop.record(words)
-    stop = start + ramp.RAMP_SECONDS
-    ramp.RampWords(ramp.codes_of_words(loop.words), np.array(loop.word_times, dtype=np.int64)).save(
-        os.environ["MODEL_LOOP_WORDS"])
-    cocotb.log.info("recorded %d sym words to %.3f us", len(loop.words), now_s() * 1e6)
+    cocotb.log.info("ramp from %.3f us after locking in %s", start * 1e6, ramp_lock)
+    await Timer(int(ramp.RAMP_SECONDS * 1e12), unit="ps")
+    stop = now_s()
 
     results.update({"ramp_locked": ramp_lock is not None, "ramp_start": start, "ramp_stop": stop,
-                    "codes": loop.codes, "errors": loop.errors, "words_file": os.environ["MODEL_LOOP_WORDS"]})
+                    "codes": loop.codes, "errors": loop.errors})
     with open(os.environ["MODEL_LOOP_RESULTS"], "w") as output:
         json.dump(results, output)

@@ -6,7 +6,6 @@ import os
 import resource
 import sys
 import time
-import zipfile
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -25,17 +24,6 @@ RAMP_BITS = 2_000_000
 LOCK_LIMIT_SECONDS = 100e-6
 SETTLE_AFTER_LOCK = 2e-6
 SEED = 31
-
-# Words of the logic's sym port recorded over the ramp, 16 codes each at 2 Gb/s
-WORD_CODES = ffe.WORD_SYMBOLS
-WORD_PS = int(round(WORD * 1e12))
-WORDS_FILE = "ramp_words.npz"
-
-# Record past the ramp's end so that the pre-roll and the far end's delay still leave RAMP_BITS judged
-EXTRA_WORDS = 64
-
-# Search this far from PRBS31's seed for the first recorded word; the source is selected words before the ramp
-SEARCH_BITS = 1 << 16
 
 # Comparator input noise, assumed, since the comparator bench is a noiseless transient
 COMPARATOR_NOISE_VOLT_RMS = 0.5e-3
@@ -143,12 +131,11 @@ class LoopResult:
     ramp_stop: float
     codes: list = field(default_factory=list)
     errors: list = field(default_factory=list)
-    words_file: str = ""
 
     @classmethod
     def load(cls, path):
         if not Path(path).exists():
-            raise RampError(f"the loop simulation wrote no results to {path}; see loop.log beside it")
+            raise RampError(f"the loop simulation wrote no results to {path}")
         return cls(**json.loads(Path(path).read_text()))
 
     def code_at(self, when):
@@ -176,9 +163,7 @@ def run_loop(parts, folder, with_ramp=True):
     folder.mkdir(parents=True, exist_ok=True)
     setup_path = folder / "loop_setup.json"
     results_path = folder / "loop_results.json"
-    words_path = folder / WORDS_FILE
     results_path.unlink(missing_ok=True)
-    words_path.unlink(missing_ok=True)
     LoopSetup.from_blocks(parts).save(setup_path)
 
     report(f"ramp: building {TOPLEVEL} with Icarus")
@@ -194,7 +179,6 @@ def run_loop(parts, folder, with_ramp=True):
     runner.test(test_module=TEST_MODULE, hdl_toplevel=TOPLEVEL, build_dir=folder / "sim", test_dir=folder,
                 seed=SEED, log_file=folder / "loop.log",
                 extra_env={"MODEL_LOOP_SETUP": str(setup_path), "MODEL_LOOP_RESULTS": str(results_path),
-                           "MODEL_LOOP_WORDS": str(words_path),
                            "MODEL_LOOP_RAMP": "1" if with_ramp else "0",
                            "PYTHONPATH": os.pathsep.join([str(ROOT / "tb"), str(ROOT / "model"),
                                                           os.environ.get("PYTHONPATH", "")])})
@@ -257,108 +241,6 @@ def symbols(bits, taps, mode):
     return np.clip(((y + 512) * ffe.CODE_MAX + 512) // 1024, 0, ffe.CODE_MAX)
 
 
-# The logic's sym words over the ramp
-
-
-def codes_of_words(words):
-    """Codes of 2 Gb/s sym port words, one row of 16 a word, in symstream.codes_from_vector's order"""
-    values = [int(word) for word in words]
-    if not values:
-        raise RampError("no sym words to decode")
-    if any(not 0 <= value < 1 << 96 for value in values):
-        raise RampError("a sym word does not fit the port's 96 bits")
-    chunks = np.array([[(value >> (32 * part)) & 0xFFFFFFFF for part in range(3)] for value in values],
-                      dtype=np.uint64)
-    bits = ((chunks[:, :, None] >> np.arange(32, dtype=np.uint64)) & 1).reshape(len(values), 96)
-
-    # Check stream k's idle inputs d16 .. d23, held low at 2 Gb/s
-    width = ffe.WORD_SYMBOLS_3G
-    idle = np.concatenate([np.arange(width * stream + WORD_CODES, width * (stream + 1))
-                           for stream in range(ffe.STREAMS)])
-    driven = np.flatnonzero(bits[:, idle].any(axis=1))
-    if driven.size:
-        raise RampError(f"sym word {driven[0]} drives idle inputs d16 .. d23 at 2 Gb/s")
-
-    # Gather code bit k of symbol 4 g + j from stream k, input 4 g + (j + 1) % 4
-    codes = np.zeros((len(values), WORD_CODES), dtype=np.uint8)
-    for symbol in range(WORD_CODES):
-        group, slot = divmod(symbol, ffe.GROUP_SYMBOLS)
-        place = ffe.GROUP_SYMBOLS * group + (slot + 1) % ffe.GROUP_SYMBOLS
-        for stream in range(ffe.STREAMS):
-            codes[:, symbol] |= (bits[:, width * stream + place] << stream).astype(np.uint8)
-    return codes
-
-
-@dataclass
-class RampWords:
-    """Codes of each recorded word and the time in ps of the rising wclk edge that completes its launch"""
-
-    codes: np.ndarray
-    times_ps: np.ndarray
-
-    def save(self, path):
-        np.savez(path, codes=self.codes, times_ps=self.times_ps)
-
-    @classmethod
-    def load(cls, path):
-        if not path or not Path(path).is_file():
-            raise RampError(f"the loop recorded no sym words file {path or ''}".rstrip())
-        try:
-            with np.load(path) as stored:
-                codes, times_ps = stored["codes"], stored["times_ps"]
-        except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
-            raise RampError(f"the sym words file {path} is unreadable: {error}") from error
-        if codes.ndim != 2 or codes.shape[1] != WORD_CODES or codes.shape[0] < 2 \
-                or times_ps.shape != codes.shape[:1]:
-            raise RampError(f"the sym words file {path} holds codes of shape {codes.shape} and times of shape "
-                            f"{times_ps.shape}, not two or more words of {WORD_CODES} codes with a time each")
-        if codes.min() < 0 or codes.max() > ffe.CODE_MAX:
-            raise RampError(f"the sym words file {path} holds codes outside 0 to {ffe.CODE_MAX}")
-        gaps = np.flatnonzero(np.diff(times_ps) != WORD_PS)
-        if gaps.size:
-            raise RampError(f"the sym words file {path} misses words after word {gaps[0]}: the words are not "
-                            f"{WORD_PS} ps apart")
-        return cls(codes.astype(np.int64), times_ps.astype(np.int64))
-
-
-def align(codes, search=SEARCH_BITS):
-    """Offset from PRBS31's seed of the first recorded code, and PRBS31's bit for every recorded code
-
-    The Python FFE of the aligned bits with the test taps must give every recorded word's codes.
-    """
-    codes = np.asarray(codes, dtype=np.int64)
-    words = codes.shape[0]
-    flat = codes.ravel()
-    bits = np.array(prbs.prbs31(search + flat.size + 1), dtype=np.int64)
-    reference = symbols(bits, ffe.quantise(ffe.TEST_TAPS), "8tap")
-
-    # Narrow the offsets on the first words' codes until one is left
-    offsets = np.arange(search)
-    for index in range(min(flat.size, 4 * WORD_CODES)):
-        offsets = offsets[reference[offsets + index] == flat[index]]
-        if offsets.size <= 1 and index >= WORD_CODES - 1:
-            break
-    if offsets.size != 1:
-        raise RampError(f"{offsets.size} offsets within {search} bits of PRBS31's seed give the first recorded "
-                        "words' codes, not one")
-    offset = int(offsets[0])
-
-    # Check every word against the Python FFE of the aligned bits
-    expected = reference[offset:offset + flat.size].reshape(words, WORD_CODES)
-    wrong = np.flatnonzero((expected != codes).any(axis=1))
-    if wrong.size:
-        first = int(wrong[0])
-        raise RampError(f"{wrong.size} of {words} recorded words differ from the Python FFE of PRBS31 from bit "
-                        f"{offset}; first word {first}: logic {codes[first].tolist()}, "
-                        f"Python {expected[first].tolist()}")
-    report(f"ramp: {words} words of the logic's PRBS31 start {offset} bits after its seed and match the "
-           "Python FFE word for word")
-    return offset, bits[offset:offset + flat.size]
-
-
-# Bits over the ramp
-
-
 @dataclass
 class RampBits:
     bits: int
@@ -370,50 +252,36 @@ class RampBits:
 
 
 PHASE_BITS = 20000
-PRE_ROLL = 64
 
 
-def ramp_bits(model, result, minimum=RAMP_BITS, seed=SEED):
-    """The logic's recorded PRBS31 symbols over the ramp, far end with the assumed noise and jitter
+def ramp_bits(model, result, judged=RAMP_BITS, seed=SEED):
+    """PRBS31 through the 8-tap FFE over the ramp, far end with the assumed noise and jitter
 
-    Symbol i of a word goes out i UI after the wclk edge that completes the word's launch. The bits
-    judged follow a pre-roll and the far end's delay, and at least minimum of them must be left.
+    The bits judged follow a pre-roll and the far end's delay, which are simulated too.
     """
     if not (math.isfinite(result.ramp_start) and result.codes):
         raise RampError("the loop ran no ramp, so there are no bits to send over it")
-    words = RampWords.load(result.words_file)
-    first, last = words.times_ps[0] * 1e-12, words.times_ps[-1] * 1e-12
-    if first > result.ramp_start + WORD or last + WORD < result.ramp_stop:
-        raise RampError(f"the recorded words span {first * 1e6:.3f} to {last * 1e6:.3f} us, short of the ramp "
-                        f"from {result.ramp_start * 1e6:.3f} to {result.ramp_stop * 1e6:.3f} us")
-    _, bits = align(words.codes)
-    times = (words.times_ps[:, None] * 1e-12 + np.arange(WORD_CODES)[None, :] * UI).ravel()
-    return send(model, result, bits, words.codes.ravel(), times, minimum, seed)
-
-
-def send(model, result, bits, sent, when, minimum=RAMP_BITS, seed=SEED):
-    """Far end of the symbols sent for bits, each at its time's codes, temperature and supply"""
     started = time.process_time()
-    count = len(sent)
+    first = 64
     delay = int(round(model.network_delay() / UI))
-    judged = count - PRE_ROLL - delay - 1
-    if judged < minimum:
-        raise RampError(f"{count} symbols leave as few as {judged} bits after the {PRE_ROLL}-bit pre-roll and the "
-                        f"far end's {delay} UI delay, fewer than {minimum}")
+    count = judged + first + delay + 2
+    bits = np.array(prbs.prbs31(count + 1), dtype=np.int64)
+    sent = symbols(bits, ffe.quantise(ffe.TEST_TAPS), "8tap")[:count]
+    bits = bits[:count]
 
     # Each bit's codes, temperature and supply
+    when = result.ramp_start + np.arange(count) * UI
     pu_code, pd_code = result.code_at(when)
     temp, vdd = Conditions(RAMP_TEMPERATURES[0], RAMP_SUPPLIES[0], start=result.ramp_start).at(when)
     levels, ohms = model.levels(sent, pu_code, pd_code, temp, vdd)
 
     # Pick the sampling instant on the noiseless start of the ramp
-    head_bits = min(PHASE_BITS, count)
-    head = model.far_end(levels[:head_bits], ohms[:head_bits])
-    span = head_bits - PRE_ROLL - delay - 4
+    head = model.far_end(levels[:PHASE_BITS], ohms[:PHASE_BITS])
+    span = PHASE_BITS - first - delay - 4
     best = None
     for shift in (delay - 1, delay, delay + 1):
-        samples = head[PRE_ROLL + shift:PRE_ROLL + shift + span]
-        chosen = bits[PRE_ROLL:PRE_ROLL + span]
+        samples = head[first + shift:first + shift + span]
+        chosen = bits[first:first + span]
         heights = samples[chosen == 1].min(axis=0) - samples[chosen == 0].max(axis=0)
         phase = int(np.argmax(heights))
         if best is None or heights[phase] > best[0]:
@@ -427,17 +295,17 @@ def send(model, result, bits, sent, when, minimum=RAMP_BITS, seed=SEED):
     clean = model.far_end(levels, ohms, phases=[phase])[:, 0]
     jittered = model.far_end(levels, ohms, phases=[phase], jitter=jitter)[:, 0]
     noise = generator.normal(0.0, farend.NOISE_VOLT_RMS, count)
-    received = (jittered + noise)[PRE_ROLL + shift:count]
-    sent_bits = bits[PRE_ROLL:count - shift]
+    received = (jittered + noise)[first + shift:count]
+    sent_bits = bits[first:count - shift]
     errors = int(np.count_nonzero((received > 0) != (sent_bits == 1)))
 
     # Estimate the rate from each bit's margin and its noise and jitter sigma
     variance = model.jitter_variance(levels, ohms, farend.JITTER_SECOND_RMS, [phase])[:, 0]
-    margin = np.where(sent_bits == 1, 1.0, -1.0) * clean[PRE_ROLL + shift:count]
-    sigma = np.sqrt(farend.NOISE_VOLT_RMS ** 2 + variance[PRE_ROLL + shift:count])
+    margin = np.where(sent_bits == 1, 1.0, -1.0) * clean[first + shift:count]
+    sigma = np.sqrt(farend.NOISE_VOLT_RMS ** 2 + variance[first + shift:count])
     ber = ber_estimate(margin, sigma)
-    ones = clean[PRE_ROLL + shift:count][sent_bits == 1]
-    zeros = clean[PRE_ROLL + shift:count][sent_bits == 0]
+    ones = clean[first + shift:count][sent_bits == 1]
+    zeros = clean[first + shift:count][sent_bits == 0]
     report(f"ramp: far end of {count} bits in {time.process_time() - started:.0f} CPU s")
     return RampBits(int(sent_bits.size), errors, ber, float(ones.min() - zeros.max()),
                     phase * model.step, float(margin.min()))
