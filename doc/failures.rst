@@ -269,3 +269,6 @@ Lane CPU a bit above its 1.5 s aim (open)
    * chgtol = 1e-13 alone cut it by 7.5 % and moved the swing as much.
 
    No setting keeps every figure within 1 mV and 0.01 UI, so the deck keeps klu, bypass and a 20 ps maximum step. The same runs show that the FFE-off figures themselves move by more than 1 mV with the charge tolerance: the FFE-off eye reads 56.5, 55.6 and 60.4 mV at chgtol = 1e-13, 1e-14 (the default) and 1e-15, and the swing follows the eye's best phase, which jumps between settings. The runs are in the development folder of the CPU study; they were not repeated at slow or fast.
+
+The ramp on the logic's own bits too slow in Icarus (open)
+   The 1 ms ramp was made to send the RTL's own sym words: the loop selected PRBS31 and 8-tap mode with the test taps through the register port, read the sym port once a word over the ramp, and the far end sent those 125,064 words, each checked against the Python FFE of the aligned PRBS31 bits. At tt it gave 0 errors in 2,000,935 bits and a noiseless eye of 175.30 mV, but the loop took about 81 CPU minutes in Icarus against about one minute with the data path idle, too long for a model bench at three corners and the fault that reruns it. The PRBS generator's chain of packed slice assignments costs about 30 ms a word in Icarus; a function-based form gave the same words at both rates in 0.2 ms a word (200 words each of PRBS7 and PRBS31), and the FFE costs a further 3 to 5 ms a word. The ramp sends the Python reference's bits again until the loop runs the logic fast enough, by that change to the generator and the FFE's arrays or in Verilator.
