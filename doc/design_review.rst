@@ -151,7 +151,7 @@ The plan of the lane was reviewed before design work by reviewers who had no par
      - The SDC's sym window and the lane's launch delay are assumptions. The SDC took group 0 as sampled 6 ns after launch where the serialiser samples it 5 ns after, and the lane bench launches sym 300 ps after wclk.
      - moderate
      - Output delays per group from the sampling instants of both rates, and the lane's clock-to-output from the routed logic's timing at each view.
-     - Closed. The SDC's output delays come from each group's sampling instant at both rates, the tighter rate for setup and for hold. The lane bench and the model's stream slot bench launch each sym bit at the routed clock-to-output for their corner and its launch edge, from a launch table timed on the routed logic at the tt, ss and ff views (`make launch-table`): the latest at tt and slow, the earliest at fast. The flow bench fails when the table differs from the fresh routed figures at the slow and fast views by more than 0.02 ns. With those launches, up to 2.23 ns after the edge at slow, the lane gave 0 errors in both modes at every corner in the clean-clone CI of b5fc198, and a scratch run at slow with sym launched up to 2.79 ns after the edge also gave 0 errors. One gap stays: the bench counts each launch from the ck0 edge that opens the window, not from its own simulated wclk, so it leaves out wclkgen's delay (wclk rises 422 ps after that edge at tt and 531 ps at slow in the lane's runs) and adds the delay of the kit buffer that drives each sym node; at slow the scratch run's later launch covers the first.
+     - Closed. The SDC's output delays come from each group's sampling instant at both rates, the tighter rate for setup and for hold. The lane benches and the model's four-stream slot bench launch each sym bit at the routed clock-to-output for their corner and its launch edge, from a launch table timed on the routed logic at the tt, ss and ff views (`make launch-table`): the latest at tt and slow, the earliest at fast. The flow bench fails when the table differs from the fresh routed figures at the slow and fast views by more than 0.02 ns. With those launches, up to 2.23 ns after the edge at slow, the lane gave 0 errors in both modes at every corner in the clean-clone CI of b5fc198, and a scratch run at slow with sym launched up to 2.79 ns after the edge also gave 0 errors. One gap stays: the bench counts each launch from the ck0 edge that opens the window, not from its own simulated wclk, so it leaves out wclkgen's delay (wclk rises 422 ps after that edge at tt and 531 ps at slow in the lane's runs) and adds the delay of the kit buffer that drives each sym node; at slow the scratch run's later launch covers the first.
    * - 29
      - The model's slot timing comes from a 1010 pattern on stream 3 alone. It holds no run-length dependence and no skew between streams, so the model's eye is 0.72 UI wide where the transistors give 0.68 UI.
      - moderate

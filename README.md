@@ -1,6 +1,6 @@
 # Jurtex
 
-Jurtex is an NRZ transmitter lane in SKY130 at 1.8 V for the host-facing side of a pluggable optical module's retimer. At 2 Gb/s the retimer core hands it a 16-bit word at 125 MHz, and at 3 Gb/s a 24-bit word on the same word clock. A parallel 8-tap FFE turns each word into sixteen or twenty-four 4-bit symbols, and four quarter-rate streams, one for each DAC bit, serialise them into a segmented source-series-terminated driver of 15 unit legs a side. The driver's impedance is trimmed by a 4-bit pull-up code and a 4-bit pull-down code. The logic, the word clock generator and the serialiser of the 3 Gb/s mode are built and run at both rates; the lane is signed off at 2 Gb/s, and its 3 Gb/s bench is not built yet.
+Jurtex is an NRZ transmitter lane in SKY130 at 1.8 V for the host-facing side of a pluggable optical module's retimer. At 2 Gb/s the retimer core hands it a 16-bit word at 125 MHz, and at 3 Gb/s a 24-bit word on the same word clock. A parallel 8-tap FFE turns each word into sixteen or twenty-four 4-bit symbols, and four quarter-rate streams, one for each DAC bit, serialise them into a segmented source-series-terminated driver of 15 unit legs a side. The driver's impedance is trimmed by a 4-bit pull-up code and a 4-bit pull-down code. The logic, the word clock generator and the serialiser run at both rates, and at 3 Gb/s the lane trains its own taps: it sends PRBS7 with the FFE off, estimates the channel's pulse response from the far end, and writes the zero-forcing taps through its register port.
 
 ```
  sym[95:0] (logic, wclk 125 MHz)                       pu_code, pd_code ─► codereg (on wclk)
@@ -131,7 +131,7 @@ The 96 sym launch registers take wclk through a port of their own, wclk_sym, whi
 
 In the clean-clone CI of b5fc198 synthesis gave 18,469 cells, and `make flow-build` routed the logic in 33 minutes on six cores beside the rest of the CI, with no routing violation. Setup slack is 0.4433 ns at slow, 0.2962 ns at cold and 2.0280 ns at fast, and hold slack 0.3774, 0.2248 and 0.0775 ns. At cold wclk's tree takes 1.85 to 2.32 ns and wclk_sym's 0.63 to 0.71 ns; at fast 0.61 to 0.74 and 0.23 to 0.26 ns.
 
-The sym clock-to-output from wclk_sym, clock tree included, is 1.68 to 2.23 ns at slow, 1.86 to 2.55 ns at cold and 0.61 to 0.79 ns at fast over both launch edges. `make launch-table FLOW_RESULTS=...` times the same routed design at tt, 25 °C, 1.80 V (0.91 to 1.19 ns) and at the slow and fast views and writes `model/jurtex/launch.csv`, from which the lane bench and the model's stream slot bench launch each sym bit: the latest figure for the typical and slow corners, the earliest for the fast one. The flow bench fails if that table and the fresh routed figures at the slow and fast views differ by more than 0.02 ns, so a table left behind by a change to the logic or the flow is caught. The committed table comes from a development run whose routed database is identical, byte for byte, to the CI's.
+The sym clock-to-output from wclk_sym, clock tree included, is 1.68 to 2.23 ns at slow, 1.86 to 2.55 ns at cold and 0.61 to 0.79 ns at fast over both launch edges. `make launch-table FLOW_RESULTS=...` times the same routed design at tt, 25 °C, 1.80 V (0.91 to 1.19 ns) and at the slow and fast views and writes `model/jurtex/launch.csv`, from which both lane benches and the model's four-stream slot bench launch each sym bit: the latest figure for the typical and slow corners, the earliest for the fast one. The flow bench fails if that table and the fresh routed figures at the slow and fast views differ by more than 0.02 ns, so a table left behind by a change to the logic or the flow is caught. The committed table comes from a development run whose routed database is identical, byte for byte, to the CI's.
 
 ## Datasheet
 
@@ -146,7 +146,7 @@ python3 -m pip install pytest matplotlib cocotb==2.1.0 && make test   # builds t
 make lane                                              # the transistor lane on the schematics at the typical corner
 ```
 
-`make layout` draws mux4 and pulsegen in Magic from their scripts in `layout/` (it is part of `make all`), `make rtl` lints the logic, `make logic` runs the logic bench, `make model` runs the model bench at one corner, `make blocks` runs every block testbench at the typical, slow and fast corners and fails on any failure it prints, `make crossings` runs them at the crossed corners of process, supply, temperature and passives, `make driver-codes` writes the driver code table, `make flow` runs the logic through the OpenROAD flow and times it (`make flow-build` builds it alone), `make launch-table FLOW_RESULTS=...` writes the lane's launch table from a routed run, `make lane-solver` sends the solver's taps through the transistor lane at typical, `make datasheet RUN=... RUNNAME=...` writes the datasheet's results and plots from a sign-off run, and `make signoff` runs the sign-off. `.ci/run` installs the packages, builds from source, and runs the tests and `signoff run` on each configuration in `signoff/` side by side (see "Sign-off").
+`make layout` draws mux4 and pulsegen in Magic from their scripts in `layout/` (it is part of `make all`), `make rtl` lints the logic, `make logic` runs the logic bench, `make model` runs the model bench at one corner, `make blocks` runs every block testbench at the typical, slow and fast corners and fails on any failure it prints, `make crossings` runs them at the crossed corners of process, supply, temperature and passives, `make driver-codes` writes the driver code table, `make flow` runs the logic through the OpenROAD flow and times it (`make flow-build` builds it alone), `make launch-table FLOW_RESULTS=...` writes the lane's launch table from a routed run, `make lane3g` trains the 3 Gb/s lane on the schematics at typical and draws its eye into `build/lane3g/`, `make lane-solver` sends the solver's taps through the transistor lane at typical, `make datasheet RUN=... RUNNAME=...` writes the datasheet's results and plots from a sign-off run, and `make signoff` runs the sign-off. `.ci/run` installs the packages, builds from source, and runs the tests and `signoff run` on each configuration in `signoff/` side by side (see "Sign-off").
 
 ## Driver codes
 
@@ -185,7 +185,11 @@ The logic bench (`make logic`, cocotb on Icarus) closes the loop around the repl
 
 ## Model
 
-The bit-by-bit model in `model/jurtex/` takes its parameters from block benches at the corner under test, on the same netlists that the sign-off simulates (`blocks.py`). These are the resistance of 15 legs and of the replica legs against code at both temperature ends and both supply ends, the driver edges at the pads, the slot timing of the four slots, the comparator offset, and the channel from an ngspice AC run of its netlist. The far end (`farend.py`) turns symbols into DAC levels with those edges and slot errors, and passes them through the pads, the channel and the receiver. The calibration loop (`ramp.py`) runs the RTL in cocotb on Icarus, with the comparator's decisions from the model.
+The bit-by-bit model in `model/jurtex/` takes its parameters from block benches at the corner under test, on the same netlists that the sign-off simulates (`blocks.py`), at 2 or 3 Gb/s. These are the resistance of 15 legs and of the replica legs against code at both temperature ends and both supply ends, the driver edges at the pads, the timing of the four streams, the comparator offset, and the channel from an ngspice AC run of its netlist on a grid of the rate's UI. The far end (`farend.py`) turns symbols into DAC levels with those edges and stream timings, and passes them through the pads, the channel and the receiver. The calibration loop (`ramp.py`) runs the RTL in cocotb on Icarus, with the comparator's decisions from the model.
+
+The stream timing comes from a PRBS7 run of all four streams side by side at the corner and rate (`slots.py`), each stream with its own share of the pads so that it sees the lane's pad time constant. Each stream's crossings are fitted against a UI grid common to all four as a term for each slot position and direction plus a term for the run of equal bits before the edge: one, two, three, four, and five or more, since PRBS7 holds one rising edge after six zeros and none after seven, and the term is flat from four on. The far end splits each symbol change into one share a stream, weighted by the stream's legs, and delays each share by its stream's term for the bits sent. At tt on the schematics the fit leaves about 1 ps rms at 2 Gb/s and 2.3 ps at 3 Gb/s, and shows stream 3, with eight legs, crossing about 34 ps after stream 0 (see `doc/failures.rst`). Both lane benches print the model's eye width and its error beside the height error.
+
+The block benches of the lane, the 3 Gb/s lane and the model bench at one corner are mostly the same decks. A block deck is run once: its key is its text, the content of what it includes and the subcircuits it reaches, and a bench that finds the key run or running waits for it under a lock and copies its outputs from `build/decks/`.
 
 ngspice's devices carry no noise in a transient, so random noise and jitter are assumptions: 2 mV rms of white Gaussian noise at the far-end sampler and 2 ps rms of Gaussian jitter on every edge, each independent from one to the next. Every figure that rests on them prints them. Over the 1 ms ramp the edges, slot timing and comparator offset stay at the corner's values, while the levels follow temperature, supply and codes.
 
@@ -251,8 +255,8 @@ The plot is written by `python3 -m jurtex.channel plot doc/channel_loss.png` fro
 | `xschem/` | leaf cells as xschem schematics, one block a file |
 | `layout/` | Magic scripts that draw mux4 and pulsegen, and the script that draws their pictures |
 | `spice/` | the stream, the data path and the lane, hand-written SPICE around the leaf cells |
-| `benches/` | block testbenches (plain ngspice decks) and the command benches of the sign-off: lane, model, driver, logic, reset and flow |
-| `model/jurtex/` | the Python package: PRBS, the FFE reference, the channel, the model and its block benches, the replica model, the tap solver, raw-file reading, the measurements and the datasheet's tables and plots |
+| `benches/` | block testbenches (plain ngspice decks) and the command benches of the sign-off: lane, lane3g, model, driver, logic, reset and flow |
+| `model/jurtex/` | the Python package: PRBS, the FFE reference, the channel, the two rates, the model and its block benches, the four streams' timing, the replica model, the tap solver, the pulse estimate, raw-file reading, the measurements and the datasheet's tables and plots |
 | `flow/` | the logic's OpenROAD flow: its configuration, constraints, pin and routing-layer scripts, run script, timing report and view script |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, with inputs the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
