@@ -166,7 +166,7 @@ The plan of the lane was reviewed before design work by reviewers who had no par
      - The 1 ms ramp's bits do not pass through the RTL. The RTL runs the calibration, but the 2,000,003 bits come from a Python PRBS31 and FFE.
      - moderate
      - The ramp reads the RTL's own sym words while the calibration tracks.
-     - Open. The ramp still sends the Python reference's bits, which the logic bench compares with the RTL in all three modes at both rates.
+     - Open. The ramp was built to read the logic's sym port once a word while it tracks, and at tt it sent those 125,064 words with 0 errors in 2,000,935 bits, each word checked against the Python FFE of the aligned PRBS31 bits. The logic's PRBS31 and FFE then took about 81 CPU minutes a ramp in Icarus, too long for the model bench at three corners, so the ramp sends the Python reference's bits again, which the logic bench compares with the RTL in all three modes at both rates (see ``doc/failures.rst``).
    * - 32
      - The floorplan behind the wire loads does not fit the drawn blocks. lane.spice assumes 50 µm stream rows with pulsegen beside mux4 in 40 µm, where the drawn mux4 alone is 84.7 × 60.1 µm.
      - moderate
@@ -206,7 +206,7 @@ The plan of the lane was reviewed before design work by reviewers who had no par
      - The mux4 spread budget took the summing nodes' 2 ps from the 2 Gb/s slot. A node with τ = 120 ps moves its crossing by 7.7 ps in a 333 ps slot, and a 20 % cut of the unit current gives τ = 150 ps and 17.2 ps, past the 15 ps row from the summing nodes alone.
      - serious
      - The summing nodes are budgeted at τ ≤ 100 ps at slow, the current cut comes from the restoring stage, the mux4 bench prints the summing nodes' own spread, and the model's slot timing is taken at each rate.
-     - Open. The mux4 bench prints the summing nodes' own spread at both rates (10.6 ps at 3 Gb/s at tt, extracted); the current cut and the model's timing at each rate come with the restoring stage and the 3 Gb/s lane.
+     - Open. The mux4 bench prints the summing nodes' own spread at both rates (10.6 ps at 3 Gb/s at tt, extracted), and the model takes the four streams' timing at each rate (row 29); the current cut comes with the restoring stage.
    * - 40
      - CI with both rates was undercounted. The 3 Gb/s lane needs about 480 bits a corner in series, and dropping the idle blocks saves at most 23 %.
      - moderate

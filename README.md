@@ -43,7 +43,7 @@ Every figure below comes from one `.ci/run` in a clean clone of commit b5fc198, 
 | swing_ffe_off | Far-end swing, FFE off | transistors, drawn mux4 and pulsegen | 1.248 Vppd | 1.194 Vppd | 1.311 Vppd | ≥ 0.9 Vppd |
 | pad_skew | txp against txn crossing at the pads, worst edge | transistors, drawn mux4 and pulsegen | 12.94 ps | 12.15 ps | 8.37 ps | ≤ 15 ps |
 | energy | Energy per bit, 8-tap, with the replica's and comparator's share | transistors, drawn mux4 and pulsegen | 28.02 pJ/bit | 25.59 pJ/bit | 30.95 pJ/bit | ≤ 30 pJ/bit at typical |
-| model_agreement | Eye height, model against transistors on the same bits | model and transistors | 3.09 % | 4.91 % | 2.23 % | ≤ 20 % |
+| model_agreement | Eye height, model against transistors on the same bits | model and transistors | 1.20 % | 3.40 % | 0.71 % | ≤ 20 % |
 | impedance | Output resistance after calibration, both sides and directions, −20 °C and 105 °C | transistors | 48.87 to 51.40 Ω | 49.45 to 50.81 Ω | 48.97 to 50.29 Ω | 45 to 55 Ω |
 | impedance_mismatch | The same over 8 mismatch samples at each temperature | transistors | 48.86 to 51.41 Ω | | | 45 to 55 Ω |
 | inl | DAC level INL, 10 mismatch samples | transistors | | 0.0044 LSB | | ≤ 0.5 LSB |
@@ -52,6 +52,13 @@ Every figure below comes from one `.ci/run` in a clean clone of commit b5fc198, 
 | ramp_impedance | Lowest and highest output resistance over the 1 ms ramp | model | 48.96 and 51.22 Ω | 49.11 and 51.00 Ω | 48.77 and 51.63 Ω | 45 to 55 Ω |
 | ramp_errors, ramp_bits | Bit errors in the bits of the ramp | model | 0 in 2,000,003 | 0 in 2,000,003 | 0 in 2,000,003 | 0 in ≥ 2,000,000 |
 | eye18 (stretch) | Far-end eye height over the 18 dB channel with the solver's taps | model | 207.79 mVppd | 194.73 mVppd | 218.56 mVppd | ≥ 40 mVppd, gates nothing |
+| prbs3g | Bit errors in 127 bits, 8-tap on trained taps | transistors, drawn mux4 and pulsegen | 0 | not finished | not finished | 0 |
+| prbs3g_bits | Bits compared | transistors, drawn mux4 and pulsegen | 127 | not finished | not finished | ≥ 127 |
+| eye3g_height | Far-end eye height, 8-tap on trained taps | transistors, drawn mux4 and pulsegen | 155.7 mVppd | not finished | not finished | ≥ 90 mVppd |
+| eye3g_width | Far-end eye width, 8-tap on trained taps | transistors, drawn mux4 and pulsegen | 0.69 UI | not finished | not finished | ≥ 0.55 UI |
+| energy3g | Energy per bit, 8-tap, with the replica's and comparator's share | transistors, drawn mux4 and pulsegen | 22.02 pJ/bit | not finished | not finished | ≤ 25 pJ/bit at typical |
+| model_agreement3g | Eye height, model against transistors on the same bits and trained taps | transistors, drawn mux4 and pulsegen | 1.30 % | not finished | not finished | ≤ 20 % |
+| eye18_3g (stretch) | Far-end eye height at 3 Gb/s over the 18 dB channel with the solver's taps | model | not finished | not finished | not finished | ≥ 40 mVppd, gates nothing |
 | logic_bench, logic_cases | Failures in the cases of the logic bench, both rates | logic | 0 in 15 | | | 0 in ≥ 7 |
 | reset_unknowns | Output bits unknown after reset, at both rates | logic | 0 | | | 0 |
 | flow_setup | Worst setup slack after routing, slow and fast Liberty | routed logic | 0.4433 ns | | | ≥ 0 ns |
@@ -64,7 +71,9 @@ The lane bench first runs the model's block benches at its corner and lets the l
 
 The FFE-off eye over the unequalised 14 dB channel is small by nature: 42.8 mV by 0.21 UI at typical, 12.4 mV by 0.12 UI at slow and 73.1 mV by 0.25 UI at fast (the lane's progress lines, not a row). At slow it has little margin. The drawn mux4's s/sb crossing comes later after a long run of equal bits than after a short one, and that delay spread closed the slow FFE-off eye (3 errors in 127 bits) until mux4's preamplifier diode loads were widened from 3 to 4.5 µm and its reference resistor shortened from 11 to 8 µm; `doc/failures.rst` has the attempts.
 
-The energy counts every block of the data path from its own supply, with the driver's current into the far-end terminations. The replica and the comparator sit idle while data flows, so `spice/lane.spice` holds them beside the data path but the lane's transient leaves them out: the bench runs them once on their own, measures their current in each calibration phase, their idle current and the comparator's energy a decision, and weights these by the logic's schedule, which adds 1.01 pJ/bit at typical. The row is judged at typical; at fast the lane takes 30.95 pJ/bit, above the typical limit. FFE off takes 22.4 pJ/bit at typical. The new serialiser and word clock cost about 0.6 pJ/bit more than mux16to4 and the old wclkgen (28.02 against 27.42 pJ/bit). Each lane run prints its ngspice CPU time a simulated bit from the process's own accounting with its accepted and rejected time points: 4.02 s a bit in the 8-tap run at typical (8,275 accepted and 682 rejected), 3.70 at slow and 4.55 at fast, against a 1.5 s aim that no step-control work has yet been done for.
+The energy counts every block of the data path from its own supply, with the driver's current into the far-end terminations. The replica and the comparator sit idle while data flows, so `spice/lane.spice` holds them beside the data path but the lane's transient leaves them out: the bench runs them once on their own, measures their current in each calibration phase, their idle current and the comparator's energy a decision, and weights these by the logic's schedule, which adds 1.01 pJ/bit at typical. The row is judged at typical; at fast the lane takes 30.95 pJ/bit, above the typical limit. FFE off takes 22.4 pJ/bit at typical. The new serialiser and word clock cost about 0.6 pJ/bit more than mux16to4 and the old wclkgen (28.02 against 27.42 pJ/bit). Each lane run prints its ngspice CPU time a simulated bit from the process's own accounting with its accepted and rejected time points: 4.60 s a bit in the 8-tap run at typical (8,275 accepted and 682 rejected), 4.25 at slow and 5.18 at fast, on a machine loaded beyond its cores, against a 1.5 s aim. Three step-control settings were tried and each moved a figure by more than 1 mV or 0.01 UI, so the deck keeps its 20 ps maximum step (see `doc/failures.rst`).
+
+The model's eye on the same bits, symbols and codes is 1.20 % lower than the transistors' at typical, 3.40 % at slow and 0.71 % at fast, and its width is 0.68, 0.65 and 0.67 UI against the transistors' 0.68, 0.68 and 0.69 UI (width errors 0.00, 4.41 and 2.90 %), now that the model carries each stream's timing against run length. With the old timing from a 1010 pattern on stream 3 alone it gave 0.72 UI at every corner.
 
 The ramp runs 1 ms from −20 °C and 1.71 V to 105 °C and 1.89 V at the corner's process, with the logic tracking on the model and PRBS31 through the 8-tap FFE. Its zero error count and its bit error rate estimate rest on the model's assumed noise and jitter, given under "Model", and on edges, slot timing and comparator offset held at the corner's values. The estimate says only that the eye is far wider than that noise and jitter can close.
 
@@ -118,6 +127,14 @@ The wclkgen bench also runs both illegal states at both rates and one rate chang
 ## Tap solver
 
 `model/jurtex/solver.py` finds the eight taps c−1 to c6 by zero forcing from the model's pulse response at a corner: it samples the pulse once per UI at its peak, forces the equalised pulse to 1 at the main cursor and to 0 at the seven cursors around it, scales the taps to a sum of magnitudes of 1 and rounds them to the tap registers' steps of 1/512. The model bench prints its taps and the 18 dB eye (the stretch row above); over the 14 dB channel the solver's taps give 384.96 mV by 0.84 UI at typical on the model, against 213.82 mV with the specification's test taps (clean-clone CI of 48a1e1d). `make lane-solver` sends the solver's 14 dB taps once through the transistor lane at typical on the schematics, through the tap registers in Icarus: on a clean clone of b79f286 (the same circuits as 48a1e1d) it gave 0 errors in 127 bits, an eye of 384.6 mV by 0.870 UI and 25.94 pJ/bit. The datasheet has the taps at each corner.
+
+## Tap training at 3 Gb/s
+
+At 3 Gb/s the 14 dB channel loses about 19 dB at the 1.5 GHz Nyquist frequency, so the specification's test taps leave too little eye, and the lane trains its own. The 3 Gb/s lane bench (`benches/lane3g.py`) does what a link's receiver does through a back channel, with a bench receiver in the receiver's place. It first sends PRBS7 from the logic with the FFE off, 9 words of 24 bits: 4 words of pre-roll, 4 words whose samples the estimate needs, and a trailing word. It resamples the far end on a grid of 16 points a UI, and at each of the 16 sampling offsets it finds the delay and the pulse response cursors h−2 to h40, with a DC term, by least squares from the bits sent and the voltages received (`model/jurtex/estimate.py`). It keeps the offset whose main cursor is largest. The zero-forcing solver turns those cursors into eight taps, scaled to a sum of magnitudes of 1 and rounded to the registers' steps of 1/512, which the bench writes through the logic's register port in Icarus. The lane then sends PRBS7 in 8-tap mode on those taps, 11 words: 4 of pre-roll, 127 compared bits in 6 words, and a trailing word, with both codes moved by one LSB at a word boundary as at 2 Gb/s. The estimate does not need an open eye, so the closed FFE-off eye at 3 Gb/s is no obstacle.
+
+The bench prints the trained taps, the estimate's main cursor and its rms residual, which is the part of the far end that a linear pulse response does not explain: mostly the driver's level-dependent edges and the streams' run-length timing.
+
+In the clean-clone CI of ed61b72 at typical the estimate took 161 samples for its 44 unknowns at the fifth of 16 offsets, and found a main cursor of 263.1 mV with h−1 at 54.3 mV and h1 at 156.8 mV, leaving 7.26 mV rms unexplained. The trained taps were −59 +282 −151 +10 −7 +0 −2 −1 (/512), within 5 steps of every tap that the solver finds on the model's own 14 dB pulse at 3 Gb/s at typical (−54 +280 −151 +15 −7 −2 −2 −1, `benches/model.py --corner tt` on commit 46f0923, development run). On them the transistor lane sent 127 bits with no error through an eye of 155.7 mV by 0.69 UI at 22.02 pJ/bit, and the model on the same bits, symbols and codes gave 157.7 mV by 0.62 UI (1.30 % and 10.1 % apart). The training run took 1,253 CPU s for 216 bits and the 8-tap run 1,440 CPU s for 264 bits, 5.61 s a simulated bit.
 
 ## Logic implementation
 
@@ -240,7 +257,7 @@ The plot is written by `python3 -m jurtex.channel plot doc/channel_loss.png` fro
 
 ## Sign-off
 
-`signoff run signoff/jurtex.toml` times the routed logic (routing it first where `build/flow/run` holds no build of the current sources), runs the lane, model and driver benches at the typical, slow and fast corners of the specification (the driver bench also at −20 °C and 105 °C and with mismatch samples), the logic bench and the reset test, and the three planted faults, and holds each figure to its limit. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and that list is printed by CI. The limits come from the locked file `signoff/jurtex.limits.toml`, which is never edited. `signoff run signoff/mux4.toml` and `signoff run signoff/pulsegen.toml` sign off the two drawn blocks alone, each with DRC, LVS and its locked rows at five corners from its own locked limits file; the mux4 configuration also holds the layout fault, a missing via on the complement summing node that LVS must catch. `signoff/predriver.limits.toml` and `signoff/sst_leg.limits.toml` are locked too, and wait for the drawn predriver and leg.
+`signoff run signoff/jurtex.toml` times the routed logic (routing it first where `build/flow/run` holds no build of the current sources), runs the 3 Gb/s lane, the 2 Gb/s lane, the model and the driver benches at the typical, slow and fast corners of the specification (the driver bench also at −20 °C and 105 °C and with mismatch samples), the logic bench and the reset test, and the three planted faults, and holds each figure to its limit. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and that list is printed by CI. The limits come from the locked file `signoff/jurtex.limits.toml`, which is never edited. `signoff run signoff/mux4.toml` and `signoff run signoff/pulsegen.toml` sign off the two drawn blocks alone, each with DRC, LVS and its locked rows at five corners from its own locked limits file; the mux4 configuration also holds the layout fault, a missing via on the complement summing node that LVS must catch. `signoff/predriver.limits.toml` and `signoff/sst_leg.limits.toml` are locked too, and wait for the drawn predriver and leg.
 
 `signoff/pending` is not empty, so no release can be cut from this state. It lists the six rows of the 3 Gb/s lane and the bench itself, mux4's spread row at 3 Gb/s, and the drawn predriver and leg with their configurations. In the clean-clone CI of b5fc198 `signoff/jurtex.toml` and `signoff/mux4.toml` ended SIGNOFF OPEN and `signoff/pulsegen.toml` SIGNOFF PASS, and `.ci/run` exited 0.
 
