@@ -156,7 +156,7 @@ The plan of the lane was reviewed before design work by reviewers who had no par
      - The model's slot timing comes from a 1010 pattern on stream 3 alone. It holds no run-length dependence and no skew between streams, so the model's eye is 0.72 UI wide where the transistors give 0.68 UI.
      - moderate
      - Edge times against run length and direction for all four streams from a PRBS run at the corner and rate, and the model's width error printed beside its height error.
-     - Open. It comes with the 3 Gb/s lane, whose model needs the timing at each rate.
+     - Closed. ``model/jurtex/slots.py`` runs the four streams side by side, one PRBS7 period each, at the corner and each rate, and fits each stream's crossings as a term for each position and direction plus one for the run before the edge (one to four, and five or more, since PRBS7 holds no rising edge after seven zeros); the far end delays each stream's share of a symbol change by its own term. Stream 3 crosses about 34 ps after stream 0, which the 1010 bench on stream 3 could not see (``doc/failures.rst``). In the clean-clone CI of ed61b72 the model's 2 Gb/s eye is 0.68, 0.65 and 0.67 UI wide against the transistors' 0.68, 0.68 and 0.69 UI, and both lane benches print the width error beside the height error: 0.00, 4.41 and 2.90 % at 2 Gb/s, and 10.1 % at 3 Gb/s at typical.
    * - 30
      - Random jitter is a typed constant of 2 ps rms, not a bench result.
      - moderate
@@ -211,4 +211,4 @@ The plan of the lane was reviewed before design work by reviewers who had no par
      - CI with both rates was undercounted. The 3 Gb/s lane needs about 480 bits a corner in series, and dropping the idle blocks saves at most 23 %.
      - moderate
      - The bits and the serial chain are budgeted, step control is measured by each run's time-step count, and the project's own limit is 60 minutes of CI with both rates.
-     - Partly built. ``.ci/run`` prints its wall time and each lane run its CPU a bit; the flow starts first in the sign-off. The 60 minutes with both rates is not yet reached (see the README).
+     - Partly built. Both lanes run in the sign-off, the 3 Gb/s lane first, and the block decks that the lane, the 3 Gb/s lane and the model bench share at a corner run once. Three step-control settings each moved a lane figure by more than 1 mV or 0.01 UI (``doc/failures.rst``), so the lane still takes 4.3 to 5.2 CPU s a bit at 2 Gb/s and 5.6 at 3 Gb/s in CI, and ``.ci/run`` with both rates runs well past 60 minutes on 8 cores (see the README).
