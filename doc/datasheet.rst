@@ -266,14 +266,14 @@ Results
 
 Each row's source says what was simulated. "transistors" means ngspice on the netlists of the bench, with the named blocks taken from their layout extracted by Magic (capacitance only) and every other block a schematic with junction areas and estimated wire loads. "model" means the bit-by-bit model, whose parameters come from block benches at the same corner on those netlists. The lane's short runs show that the bits compared arrived intact, and no more.
 
-The results tables below come from the clean-clone CI of ed61b72, the design as now built, at both rates, its drawn blocks' table included.
+The results tables below come from the clean-clone CI of b5fc198 at 2 Gb/s, whose circuits, logic and routed layout are those now built; its model figures rest on the older slot timing from a 1010 pattern on stream 3. The generator writes the 3 Gb/s lane's section and its trained taps from a complete sign-off run, and the first clean-clone CI with the 3 Gb/s lane (ed61b72) had finished its typical corner only when this was written: 0 errors in 127 bits, an eye of 155.7 mV by 0.69 UI and 22.02 pJ/bit on the trained taps −59 +282 −151 +10 −7 +0 −2 −1, with the model 1.30 % from the transistors' height.
 
 .. include:: results.rst
 
 Tap training at 3 Gb/s
 ~~~~~~~~~~~~~~~~~~~~~~
 
-To train the taps, select PRBS7 with the FFE off (mode 0, data source 1) and let your receiver sample the far end once per UI at the phase of its largest main cursor. From at least 88 samples after 40 bits of history and the bits sent, a least-squares fit gives the pulse response cursors h−2 to h40 and a DC term, whether the eye is open or not. The zero-forcing solver (``model/jurtex/solver.py``) turns the cursors into the eight taps c−1 to c6, scaled to a sum of magnitudes of 1 and rounded to steps of 1/512. Write them to registers 0 to 7, then select 8-tap mode (mode 2). ``model/jurtex/estimate.py`` holds the fit that the 3 Gb/s lane bench uses in your receiver's place; the table of trained taps above gives what it found at each corner on the transistor lane, with the estimate's main cursor and the rms of what the fit leaves unexplained.
+To train the taps, select PRBS7 with the FFE off (mode 0, data source 1) and let your receiver sample the far end once per UI at the phase of its largest main cursor. From at least 88 samples after 40 bits of history and the bits sent, a least-squares fit gives the pulse response cursors h−2 to h40 and a DC term, whether the eye is open or not. The zero-forcing solver (``model/jurtex/solver.py``) turns the cursors into the eight taps c−1 to c6, scaled to a sum of magnitudes of 1 and rounded to steps of 1/512. Write them to registers 0 to 7, then select 8-tap mode (mode 2). ``model/jurtex/estimate.py`` holds the fit that the 3 Gb/s lane bench uses in your receiver's place; the results give what it found on the transistor lane, with the estimate's main cursor and the rms of what the fit leaves unexplained (263.1 mV and 7.26 mV at typical).
 
 Taps from the tap solver
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -376,22 +376,12 @@ The kit has no ss view at 1.71 V or −20 °C, so both ss views lie below your l
 Figures
 -------
 
-Every figure names the command that draws it and what it was drawn from. RUN is the sign-off output folder of the lane (``build/signoff/jurtex`` of a run), and RUNNAME the run's name. The eyes, the training trace and the codes below come from the clean-clone CI of ed61b72, and the bathtub from the clean-clone CI of 48a1e1d, before the rate pin, the 24-bit word and the four streams' timing were built. The channel and layout pictures are drawn from the project's own sources.
+Every figure names the command that draws it and what it was drawn from. RUN is the sign-off output folder of the lane (``build/signoff/jurtex`` of a run), and RUNNAME the run's name. The eyes and the codes below come from the clean-clone CI of b5fc198 at 2 Gb/s, and the bathtub from the clean-clone CI of 48a1e1d, before the rate pin, the 24-bit word and the four streams' timing were built. The 3 Gb/s eyes and the training trace are drawn from a complete sign-off run by ``make datasheet-eyes3g`` and ``make datasheet-training`` (``doc/eye_corners_3g.png`` and ``doc/training_3g.png``), and none is committed yet. The channel and layout pictures are drawn from the project's own sources.
 
 .. figure:: eye_corners.png
    :alt: Far-end eyes at the three corners, 8-tap and FFE off
 
    Far-end eyes at tt, slow and fast, 8-tap (top) and FFE off (bottom), 127 bits of PRBS7 each. Extracted: transistors with mux4 and pulsegen extracted, from the lane's ``lane.raw`` files of the run, folded at the phase that the lane bench found. ``make datasheet-eyes RUN=... RUNNAME=...``
-
-.. figure:: eye_corners_3g.png
-   :alt: Far-end eyes at 3 Gb/s at the three corners, 8-tap on trained taps
-
-   Far-end eyes at 3 Gb/s at tt, slow and fast, 8-tap on the taps that the lane trained at each corner, 127 bits of PRBS7 each. Extracted: transistors with mux4 and pulsegen extracted, from the 3 Gb/s lane's ``lane.raw`` files of the run, folded at the phase that the bench found. ``make datasheet-eyes3g RUN=... RUNNAME=...``
-
-.. figure:: training_3g.png
-   :alt: Estimated pulse cursors against the model's pulse, and the trained taps
-
-   Tap training at 3 Gb/s. Left: the cursors that the 3 Gb/s lane estimated from its FFE-off run on transistors at each corner (dots), against the model's pulse from an ngspice AC run of the channel with the corner's DAC levels, edges and stream timing (lines), each relative to its main cursor. Right: the trained taps at each corner (bars) and the taps that the solver finds on the model's pulse (marks). ``make datasheet-training RUN=... RUNNAME=...``
 
 .. figure:: bathtub.png
    :alt: Bathtub of the model at the three corners

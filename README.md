@@ -32,7 +32,7 @@ To change the rate, assert rst_n, switch rate3g and the phases, wait for the pha
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit b5fc198, the design as it stands, with an empty HOME. Its `signoff run signoff/jurtex.toml` ended SIGNOFF OPEN: it met every row of the 2 Gb/s lane, the model, the driver, the logic bench and the routed logic, and caught the three planted faults. What it did not meet is listed in `signoff/pending`: the 3 Gb/s lane's rows, whose bench is not built yet. mux4 and pulsegen are drawn, and their extracted netlists (capacitance only) stand in all four streams of the lane; every other block is a schematic with junction areas and estimated wire loads. The source column says whether a figure comes from the transistors (ngspice on those netlists), from the model (whose parameters come from block benches on the same netlists at the same corner), from the logic in Icarus, or from the logic's routed layout in the OpenROAD flow.
+The lane rows at both rates below come from one `.ci/run` in a clean clone of commit ed61b72, the design as it stands, with an empty HOME, which was still running its 3 Gb/s lane at the slow and fast corners, its model, driver, logic and flow benches and its faults when these lines were written; a cell that says "not finished" had no figure yet. The other rows come from the clean-clone CI of b5fc198, whose circuits, logic and routed layout are the same; its model rows rest on the older slot timing from a 1010 pattern on stream 3, and eye18_3g was not printed then. That CI's `signoff run signoff/jurtex.toml` ended SIGNOFF OPEN with only the 3 Gb/s lane's rows unmet, as its bench was not built yet. mux4 and pulsegen are drawn, and their extracted netlists (capacitance only) stand in all four streams of both lanes; every other block is a schematic with junction areas and estimated wire loads. The source column says whether a figure comes from the transistors (ngspice on those netlists), from the model (whose parameters come from block benches on the same netlists at the same corner), from the logic in Icarus, or from the logic's routed layout in the OpenROAD flow.
 
 | Row | Figure | Source | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|---|---|
