@@ -3,7 +3,7 @@ Jurtex transmitter lane
 
 Jurtex is an NRZ transmitter lane in SKY130 at 1.8 V for the host-facing side of a pluggable optical module's retimer. It runs at 2 Gb/s or at 3 Gb/s, as you select on its rate3g pin. You hand it a word on each rising edge of its 125 MHz word clock, 16 bits at 2 Gb/s and 24 bits at 3 Gb/s. A parallel 8-tap FFE turns each word into sixteen or twenty-four 4-bit symbols, and four quarter-rate streams, one for each DAC bit, serialise them into a segmented source-series-terminated driver of 15 unit legs a side. The driver's impedance is calibrated against a 50 Ω resistor on your board and held there in the background while data flows.
 
-At 3 Gb/s the lane's taps are trained on your channel: the lane sends PRBS7 with the FFE off, your receiver (a bench receiver in the results below) estimates the channel's pulse response, and the zero-forcing taps go back through the register port. Results are given at both rates.
+At 3 Gb/s the lane's taps are trained on your channel: the lane sends PRBS7 with the FFE off, your receiver (a bench receiver in the results below) estimates the channel's pulse response, and the zero-forcing taps go back through the register port. Results are given at 2 Gb/s at every corner and, for now, at 3 Gb/s at typical.
 
 The slice has two parts: the logic (synthesisable SystemVerilog, ``jurtex_logic``) and the analog lane (``lane`` in SPICE). mux4 and pulsegen are drawn in Magic. Every other analog block is a schematic.
 
