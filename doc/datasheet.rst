@@ -3,7 +3,7 @@ Jurtex transmitter lane
 
 Jurtex is an NRZ transmitter lane in SKY130 at 1.8 V for the host-facing side of a pluggable optical module's retimer. It runs at 2 Gb/s or at 3 Gb/s, as you select on its rate3g pin. You hand it a word on each rising edge of its 125 MHz word clock, 16 bits at 2 Gb/s and 24 bits at 3 Gb/s. A parallel 8-tap FFE turns each word into sixteen or twenty-four 4-bit symbols, and four quarter-rate streams, one for each DAC bit, serialise them into a segmented source-series-terminated driver of 15 unit legs a side. The driver's impedance is calibrated against a 50 Ω resistor on your board and held there in the background while data flows.
 
-At 3 Gb/s the lane's taps are trained on your channel: the lane sends PRBS7 with the FFE off, your receiver (a bench receiver in the results below) estimates the channel's pulse response, and the zero-forcing taps go back through the register port. Results are given at 2 Gb/s at every corner and, for now, at 3 Gb/s at the typical and slow corners.
+At 3 Gb/s the lane's taps are trained on your channel: the lane sends PRBS7 with the FFE off, your receiver (a bench receiver in the results below) estimates the channel's pulse response, and the zero-forcing taps go back through the register port. Results are given at both rates.
 
 The slice has two parts: the logic (synthesisable SystemVerilog, ``jurtex_logic``) and the analog lane (``lane`` in SPICE). mux4 and pulsegen are drawn in Magic. Every other analog block is a schematic.
 
@@ -266,7 +266,7 @@ Results
 
 Each row's source says what was simulated. "transistors" means ngspice on the netlists of the bench, with the named blocks taken from their layout extracted by Magic (capacitance only) and every other block a schematic with junction areas and estimated wire loads. "model" means the bit-by-bit model, whose parameters come from block benches at the same corner on those netlists. The lane's short runs show that the bits compared arrived intact, and no more.
 
-The results tables below come from the clean-clone CI of b5fc198 at 2 Gb/s, whose circuits, logic and routed layout are those now built; its model figures rest on the older slot timing from a 1010 pattern on stream 3. The generator writes the 3 Gb/s lane's section and its trained taps from a complete sign-off run, and the first clean-clone CI with the 3 Gb/s lane (ed61b72) had finished its typical and slow corners when this was written: 0 errors in 127 bits at both, an eye of 155.7 mV by 0.69 UI and 22.02 pJ/bit at typical on the trained taps −59 +282 −151 +10 −7 +0 −2 −1, and 129.7 mV by 0.62 UI at slow, with the model 1.30 % and 6.47 % from the transistors' height.
+The results tables below come from the clean-clone CI of b5fc198 at 2 Gb/s, whose circuits, logic and routed layout are those now built; its model figures rest on the older slot timing from a 1010 pattern on stream 3. The generator writes the 3 Gb/s lane's section and its trained taps from a complete sign-off run, and the first clean-clone CI with the 3 Gb/s lane (ed61b72) had run its benches but not its planted faults when this was written: 0 errors in 127 bits at every corner, an eye of 155.7, 129.7 and 174.6 mV by 0.69, 0.62 and 0.74 UI at typical, slow and fast, 22.02 pJ/bit at typical on the trained taps −59 +282 −151 +10 −7 +0 −2 −1, and the model 1.30, 6.47 and 4.28 % from the transistors' height.
 
 .. include:: results.rst
 

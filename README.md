@@ -32,7 +32,7 @@ To change the rate, assert rst_n, switch rate3g and the phases, wait for the pha
 
 ## Results
 
-The lane rows at both rates and the model's rows below come from one `.ci/run` in a clean clone of commit ed61b72, the design as it stands, with an empty HOME, which was still running its 3 Gb/s lane at the fast corner and its faults when these lines were written; a cell that says "not finished" had no figure yet. The model's lock time and ramp figures came out as in the clean-clone CI of b5fc198, and its 18 dB eyes moved with the four streams' timing. The driver, logic and routed-logic rows come from the clean-clone CI of b5fc198, whose circuits, logic and routed layout are the same; that CI's `signoff run signoff/jurtex.toml` ended SIGNOFF OPEN with only the 3 Gb/s lane's rows unmet, as its bench was not built yet. mux4 and pulsegen are drawn, and their extracted netlists (capacitance only) stand in all four streams of both lanes; every other block is a schematic with junction areas and estimated wire loads. The source column says whether a figure comes from the transistors (ngspice on those netlists), from the model (whose parameters come from block benches on the same netlists at the same corner), from the logic in Icarus, or from the logic's routed layout in the OpenROAD flow.
+The lane rows at both rates and the model's rows below come from one `.ci/run` in a clean clone of commit ed61b72, the design as it stands, with an empty HOME, which had run every bench and was still running its planted faults when these lines were written, so its verdict and wall time are not given here. The model's lock time and ramp figures came out as in the clean-clone CI of b5fc198, and its 18 dB eyes moved with the four streams' timing. The driver, logic and routed-logic rows come from the clean-clone CI of b5fc198, whose circuits, logic and routed layout are the same; that CI's `signoff run signoff/jurtex.toml` ended SIGNOFF OPEN with only the 3 Gb/s lane's rows unmet, as its bench was not built yet. mux4 and pulsegen are drawn, and their extracted netlists (capacitance only) stand in all four streams of both lanes; every other block is a schematic with junction areas and estimated wire loads. The source column says whether a figure comes from the transistors (ngspice on those netlists), from the model (whose parameters come from block benches on the same netlists at the same corner), from the logic in Icarus, or from the logic's routed layout in the OpenROAD flow.
 
 | Row | Figure | Source | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|---|---|
@@ -52,12 +52,12 @@ The lane rows at both rates and the model's rows below come from one `.ci/run` i
 | ramp_impedance | Lowest and highest output resistance over the 1 ms ramp | model | 48.96 and 51.22 Ω | 49.11 and 51.00 Ω | 48.77 and 51.63 Ω | 45 to 55 Ω |
 | ramp_errors, ramp_bits | Bit errors in the bits of the ramp | model | 0 in 2,000,003 | 0 in 2,000,003 | 0 in 2,000,003 | 0 in ≥ 2,000,000 |
 | eye18 (stretch) | Far-end eye height over the 18 dB channel with the solver's taps | model | 197.95 mVppd | 180.68 mVppd | 215.90 mVppd | ≥ 40 mVppd, gates nothing |
-| prbs3g | Bit errors in 127 bits, 8-tap on trained taps | transistors, drawn mux4 and pulsegen | 0 | 0 | not finished | 0 |
-| prbs3g_bits | Bits compared | transistors, drawn mux4 and pulsegen | 127 | 127 | not finished | ≥ 127 |
-| eye3g_height | Far-end eye height, 8-tap on trained taps | transistors, drawn mux4 and pulsegen | 155.7 mVppd | 129.7 mVppd | not finished | ≥ 90 mVppd |
-| eye3g_width | Far-end eye width, 8-tap on trained taps | transistors, drawn mux4 and pulsegen | 0.69 UI | 0.62 UI | not finished | ≥ 0.55 UI |
-| energy3g | Energy per bit, 8-tap, with the replica's and comparator's share | transistors, drawn mux4 and pulsegen | 22.02 pJ/bit | 20.21 pJ/bit | not finished | ≤ 25 pJ/bit at typical |
-| model_agreement3g | Eye height, model against transistors on the same bits and trained taps | transistors, drawn mux4 and pulsegen | 1.30 % | 6.47 % | not finished | ≤ 20 % |
+| prbs3g | Bit errors in 127 bits, 8-tap on trained taps | transistors, drawn mux4 and pulsegen | 0 | 0 | 0 | 0 |
+| prbs3g_bits | Bits compared | transistors, drawn mux4 and pulsegen | 127 | 127 | 127 | ≥ 127 |
+| eye3g_height | Far-end eye height, 8-tap on trained taps | transistors, drawn mux4 and pulsegen | 155.7 mVppd | 129.7 mVppd | 174.6 mVppd | ≥ 90 mVppd |
+| eye3g_width | Far-end eye width, 8-tap on trained taps | transistors, drawn mux4 and pulsegen | 0.69 UI | 0.62 UI | 0.74 UI | ≥ 0.55 UI |
+| energy3g | Energy per bit, 8-tap, with the replica's and comparator's share | transistors, drawn mux4 and pulsegen | 22.02 pJ/bit | 20.21 pJ/bit | 24.02 pJ/bit | ≤ 25 pJ/bit at typical |
+| model_agreement3g | Eye height, model against transistors on the same bits and trained taps | transistors, drawn mux4 and pulsegen | 1.30 % | 6.47 % | 4.28 % | ≤ 20 % |
 | eye18_3g (stretch) | Far-end eye height at 3 Gb/s over the 18 dB channel with the solver's taps | model | 39.87 mVppd | 23.51 mVppd | 48.81 mVppd | ≥ 40 mVppd, gates nothing |
 | logic_bench, logic_cases | Failures in the cases of the logic bench, both rates | logic | 0 in 15 | | | 0 in ≥ 7 |
 | reset_unknowns | Output bits unknown after reset, at both rates | logic | 0 | | | 0 |
@@ -134,7 +134,7 @@ At 3 Gb/s the 14 dB channel loses about 19 dB at the 1.5 GHz Nyquist frequency, 
 
 The bench prints the trained taps, the estimate's main cursor and its rms residual, which is the part of the far end that a linear pulse response does not explain: mostly the driver's level-dependent edges and the streams' run-length timing.
 
-In the clean-clone CI of ed61b72 at typical the estimate took 161 samples for its 44 unknowns at the fifth of 16 offsets, and found a main cursor of 263.1 mV with h−1 at 54.3 mV and h1 at 156.8 mV, leaving 7.26 mV rms unexplained. The trained taps were −59 +282 −151 +10 −7 +0 −2 −1 (/512), within 8 steps of every tap that the solver finds on the model's own 14 dB pulse at 3 Gb/s at typical in the same CI (−51 +281 −152 +15 −7 −2 −2 −1). On them the transistor lane sent 127 bits with no error through an eye of 155.7 mV by 0.69 UI at 22.02 pJ/bit, and the model on the same bits, symbols and codes gave 157.7 mV by 0.62 UI (1.30 % and 10.1 % apart). The training run took 1,253 CPU s for 216 bits and the 8-tap run 1,440 CPU s for 264 bits, 5.61 s a simulated bit. At slow the estimate left 9.02 mV rms, the taps were −61 +281 −151 +7 −8 +1 −2 −1, and the lane gave 0 errors through 129.7 mV by 0.62 UI at 20.21 pJ/bit, the model 6.47 % from the transistors' height.
+In the clean-clone CI of ed61b72 at typical the estimate took 161 samples for its 44 unknowns at the fifth of 16 offsets, and found a main cursor of 263.1 mV with h−1 at 54.3 mV and h1 at 156.8 mV, leaving 7.26 mV rms unexplained. The trained taps were −59 +282 −151 +10 −7 +0 −2 −1 (/512), within 8 steps of every tap that the solver finds on the model's own 14 dB pulse at 3 Gb/s at typical in the same CI (−51 +281 −152 +15 −7 −2 −2 −1). On them the transistor lane sent 127 bits with no error through an eye of 155.7 mV by 0.69 UI at 22.02 pJ/bit, and the model on the same bits, symbols and codes gave 157.7 mV by 0.62 UI (1.30 % and 10.1 % apart). The training run took 1,253 CPU s for 216 bits and the 8-tap run 1,440 CPU s for 264 bits, 5.61 s a simulated bit. At slow the estimate left 9.02 mV rms, the taps were −61 +281 −151 +7 −8 +1 −2 −1, and the lane gave 0 errors through 129.7 mV by 0.62 UI at 20.21 pJ/bit, the model 6.47 % from the transistors' height. At fast the estimate left 5.79 mV rms, the taps were −57 +282 −150 +12 −7 −1 −2 −1, and the lane gave 0 errors through 174.6 mV by 0.74 UI at 24.02 pJ/bit, the model 4.28 % from the transistors' height. The model's eye is narrower than the transistors' at 3 Gb/s by 8 to 11 %.
 
 ## Logic implementation
 
