@@ -259,7 +259,7 @@ The plot is written by `python3 -m jurtex.channel plot doc/channel_loss.png` fro
 
 `signoff run signoff/jurtex.toml` times the routed logic (routing it first where `build/flow/run` holds no build of the current sources), runs the 3 Gb/s lane, the 2 Gb/s lane, the model and the driver benches at the typical, slow and fast corners of the specification (the driver bench also at −20 °C and 105 °C and with mismatch samples), the logic bench and the reset test, and the three planted faults, and holds each figure to its limit. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and that list is printed by CI. The limits come from the locked file `signoff/jurtex.limits.toml`, which is never edited. `signoff run signoff/mux4.toml` and `signoff run signoff/pulsegen.toml` sign off the two drawn blocks alone, each with DRC, LVS and its locked rows at five corners from its own locked limits file; the mux4 configuration also holds the layout fault, a missing via on the complement summing node that LVS must catch. `signoff/predriver.limits.toml` and `signoff/sst_leg.limits.toml` are locked too, and wait for the drawn predriver and leg.
 
-`signoff/pending` is not empty, so no release can be cut from this state. It lists the six rows of the 3 Gb/s lane until a clean-clone sign-off has met them, mux4's spread row at 3 Gb/s, and the drawn predriver and leg with their configurations. In the clean-clone CI of b5fc198 `signoff/jurtex.toml` and `signoff/mux4.toml` ended SIGNOFF OPEN and `signoff/pulsegen.toml` SIGNOFF PASS, and `.ci/run` exited 0.
+`signoff/pending` is not empty, so no release can be cut from this state. It lists mux4's spread row at 3 Gb/s and the drawn predriver and leg with their configurations. The 3 Gb/s lane's six rows left it when the clean-clone CI of ed61b72 met them at every corner. In the clean-clone CI of b5fc198 `signoff/jurtex.toml` and `signoff/mux4.toml` ended SIGNOFF OPEN and `signoff/pulsegen.toml` SIGNOFF PASS, and `.ci/run` exited 0.
 
 `.ci/run` builds every netlist and layout, then starts the routed logic's build (`make flow-build`, six threads) first, and beside it the lane's sign-off at four jobs, in which the 3 Gb/s lane, whose training and 8-tap runs go in series, starts before the 2 Gb/s lane, the tests at low priority, and after the tests the drawn blocks' sign-offs at one job each and low priority. The sign-off's flow bench waits for the build, which `flow/run.sh` holds under a lock, and times it; the build folder is started again whenever the RTL or any build file of `flow/` changes. The jobs are capped by memory: a 2 Gb/s lane job runs two ngspice processes of about 2.5 GB each, a 3 Gb/s lane job one, and a four-stream slot bench 2.4 GB, a driver run holds 1.9 GB and a mux4 run 1.4 GB; five lane jobs in their transistor runs would exhaust the 24 GB. With both rates the CI runs well past an hour on 8 cores: in the clean-clone CI of ed61b72 the 2 Gb/s lanes took about 50 minutes and the 3 Gb/s lane at typical about 80, its slot bench, training run and 8-tap run in series, and the 3 Gb/s lanes at slow and fast started only when the 2 Gb/s lanes ended. In the clean-clone CI of b5fc198 the whole run took 3,322 s on 8 cores, with at least 4,046 MB of memory free: the tests ended after 215 s, the routed logic after 33 minutes, the lane's corner benches (26 minutes each beside the rest) and the driver bench's 35 runs after 45 minutes, and the three faults took the last 9.5 minutes. The drawn blocks' sign-offs ended within the first half hour.
 
