@@ -213,11 +213,16 @@ def test_training_plot_writes_a_png(tmp_path):
     assert (tmp_path / "training.png").stat().st_size > 1000
 
 
-# 3 Gb/s eyes from a sign-off run
+# Lane eyes from a sign-off run
 CASE = Path(__file__).resolve().parent / "cases" / "results"
 
 # Far-end amplitude and the lateness of each rising and earliness of each falling zero crossing, per corner
 FAR_ENDS = {"tt": (0.100, 50e-12), "slow": (0.080, 60e-12), "fast": (0.120, 40e-12)}
+
+# The same at 2 Gb/s for each mode, as the case's lane logs print them
+LANE_FAR_ENDS = {("tt", "8tap"): (0.10505, 77e-12), ("slow", "8tap"): (0.09545, 87e-12),
+                 ("fast", "8tap"): (0.11155, 72e-12), ("tt", "off"): (0.0200, 192e-12),
+                 ("slow", "off"): (0.0060, 217e-12), ("fast", "off"): (0.0350, 177e-12)}
 
 # Flat top of the far end, in the eye scan's steps of 1/100 UI
 FLAT_STEPS = 4
@@ -244,16 +249,19 @@ def write_raw(path, vectors):
 
 
 def write_lane3g_raw(path, corner, invert=(), sign=1.0):
-    """The 8-tap run's far end, pads and word clock, its eye 2 amplitude high and 1 - 2 late / UI wide
+    """The 3 Gb/s 8-tap run of the corner, as FAR_ENDS gives it"""
+    amplitude, late = FAR_ENDS[corner]
+    write_lane_raw(path, plots.lane3g_bench().EQUALISED, corner, amplitude, late, invert, sign)
+
+
+def write_lane_raw(path, plan, corner, amplitude, late, invert=(), sign=1.0):
+    """A run's far end, pads and word clock, its eye 2 amplitude high and 1 - 2 late / UI wide
 
     Every far-end transition is a linear ramp that leaves a flat top of FLAT_STEPS scan steps
     in the middle of the UI, so that the bench's scan centres on it. Bits in invert are sent
     wrong at the far end only.
     """
-    amplitude, late = FAR_ENDS[corner]
     vdd = spice.corners()[corner]["vdd"]
-    bench = plots.lane3g_bench()
-    plan = bench.EQUALISED
     ui = plan.ui
     window = plan.first_window()
     bits = np.array(prbs.prbs7(plan.words * plan.rate.word_bits + 1))
@@ -263,7 +271,7 @@ def write_lane3g_raw(path, corner, invert=(), sign=1.0):
     sent = bits.copy()
     sent[list(invert)] ^= 1
     half = (ui - 2 * late - FLAT_STEPS * ui / 100) / 2
-    far_start = window + 3e-9 + channel.phase_delay(bench.lane.CHANNEL)
+    far_start = window + 3e-9 + channel.phase_delay(plots.lane_bench().CHANNEL)
     far_times, far_values = ramps(sent, far_start, ui, half, late, -amplitude, amplitude)
     pad_times, pad_values = ramps(bits, window + 4e-9, ui, 30e-12, 0.0, -0.2, 0.2)
 
@@ -283,18 +291,139 @@ def write_lane3g_raw(path, corner, invert=(), sign=1.0):
                      "vlane#branch": np.full(t.shape, -0.01)})
 
 
+# The case's lanes print figures at these corners and stop at slow_cold
+MEASURED = ("tt", "slow", "fast")
+STOPS = {"lane": "lane: failed: launch table has no slow_cold fall row",
+         "lane3g": "lane3g: failed: launch table has no slow_cold fall row"}
+
+
+def write_lane_raws(folder, corner):
+    """Both 2 Gb/s runs of a corner, as LANE_FAR_ENDS gives them"""
+    plan = plots.lane_bench().PLAN
+    for mode in plots.MODES:
+        amplitude, late = LANE_FAR_ENDS[corner, mode]
+        write_lane_raw(folder / "spec" / "lane" / corner / mode / "lane.raw", plan, corner, amplitude, late)
+
+
 @pytest.fixture
 def run(tmp_path):
-    """A copy of the synthetic sign-off run with the 8-tap raw file of each 3 Gb/s corner"""
+    """A copy of the synthetic sign-off run with the raw files of each lane corner that has figures"""
     folder = tmp_path / "run"
     shutil.copytree(CASE, folder)
-    for corner in plots.CORNERS:
+    for corner in MEASURED:
         write_lane3g_raw(folder / "spec" / "lane3g" / corner / "8tap" / "lane.raw", corner)
+        write_lane_raws(folder, corner)
     return folder
 
 
+def with_slow_cold(run):
+    """Give slow_cold the slow corner's logs and raw files, as a later run with full figures there would"""
+    for bench in ("lane", "lane3g"):
+        slow = run / "spec" / bench / "slow"
+        cold = run / "spec" / bench / "slow_cold"
+        shutil.rmtree(cold)
+        shutil.copytree(slow, cold)
+        log = cold / "command.log"
+        log.write_text(log.read_text().replace("benches at slow in", "benches at slow_cold in"))
+
+
+def test_eyes_known_answer(run, capsys):
+    eyes, stopped = plots.lane_eyes(run)
+    printed = capsys.readouterr().out
+    report(printed)
+    assert stopped == {"slow_cold": STOPS["lane"]}
+    assert f"plots: lane at slow_cold: nothing to draw, the bench stopped before it printed a figure: " \
+           f"{STOPS['lane']}" in printed
+    assert sorted(eyes) == sorted((corner, mode) for corner in MEASURED for mode in plots.MODES)
+    ui = plots.lane_bench().UI
+    for (corner, mode), (amplitude, late) in LANE_FAR_ENDS.items():
+        t, far, start, eye = eyes[corner, mode]
+        report(f"{corner} {mode}: {eye.height * 1e3:.3f} mV by {eye.width_ui:.2f} UI, "
+               f"expected {2 * amplitude * 1e3:.1f} mV by about {1 - 2 * late / ui:.2f} UI")
+        assert (eye.errors, eye.bits) == (0, 127)
+        assert eye.height == pytest.approx(2 * amplitude, rel=1e-9)
+        assert eye.width_ui == pytest.approx(1 - 2 * late / ui, abs=0.025)
+
+
+def test_eyes_plot_leaves_out_the_stopped_corner(run, tmp_path, capsys):
+    output = tmp_path / "eye_corners.png"
+    assert plots.main(["eyes", "--run", str(run), "--name", "test run", "--output", str(output)]) == 0
+    printed = capsys.readouterr().out
+    report(printed)
+    assert "plots: lane at slow_cold: nothing to draw" in printed
+    assert "plots: slow_cold" not in printed
+    assert 1000 < output.stat().st_size < 200_000
+
+
+def test_eyes_plot_draws_slow_cold_with_figures(run, tmp_path, capsys):
+    with_slow_cold(run)
+    eyes, stopped = plots.lane_eyes(run)
+    assert stopped == {}
+    assert [corner for corner, mode in eyes if mode == "8tap"] == ["tt", "slow", "fast", "slow_cold"]
+    assert eyes["slow_cold", "8tap"][3] == eyes["slow", "8tap"][3]
+    output = tmp_path / "eye_corners.png"
+    assert plots.main(["eyes", "--run", str(run), "--name", "test run", "--output", str(output)]) == 0
+    assert "nothing to draw" not in capsys.readouterr().out
+    assert 1000 < output.stat().st_size < 200_000
+
+
+@pytest.mark.parametrize("text", ["", "blocks: benches at slow_cold in /run/spec/lane/slow_cold/model\n",
+                                  "lane: launch table has no slow_cold fall row\n",
+                                  "lane: failed: launch table has no slow_cold fall row\nTraceback\n",
+                                  "lane: FFE 8tap: 0 errors in 127 bits, eye 190.9 mV by 0.650 UI\n"
+                                  "bit_errors = 0\nlane: failed: ngspice stopped\n"])
+def test_eyes_refuse_a_garbled_slow_cold_log(run, tmp_path, text):
+    (run / "spec" / "lane" / "slow_cold" / "command.log").write_text(text)
+    with pytest.raises((plots.PlotError, plots.results.ResultsError), match="lane/slow_cold/command.log"):
+        plots.lane_eyes(run)
+    output = tmp_path / "eye_corners.png"
+    assert plots.main(["eyes", "--run", str(run), "--name", "test run", "--output", str(output)]) == 1
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("bench, plot", [("lane", "eyes"), ("lane3g", "eyes3g"), ("lane3g", "training")])
+def test_plots_refuse_a_missing_slow_cold_folder(run, tmp_path, bench, plot):
+    shutil.rmtree(run / "spec" / bench / "slow_cold")
+    output = tmp_path / "plot.png"
+    assert plots.main([plot, "--run", str(run), "--name", "test run", "--output", str(output)]) == 1
+    assert not output.exists()
+
+
+def test_plots_refuse_a_run_without_figures(run):
+    for corner in MEASURED:
+        (run / "spec" / "lane3g" / corner / "command.log").write_text(
+            f"lane3g: failed: launch table has no {corner} fall row\n")
+    with pytest.raises(plots.PlotError, match="at none of its corners"):
+        plots.lane3g_eyes(run)
+
+
+def test_plots_refuse_a_missing_report(run, tmp_path):
+    (run / "report.json").unlink()
+    output = tmp_path / "eye_corners_3g.png"
+    assert plots.main(["eyes3g", "--run", str(run), "--name", "test run", "--output", str(output)]) == 1
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_eye_scale_takes_the_largest_magnitude_of_any_corner(order):
+    small = np.array([[0.0, -40.0], [1.0, 35.0]])
+    large = np.array([[0.0, 20.0], [1.0, -250.0]])
+    traces = [small, large][::order]
+    assert plots.eye_scale(traces) == pytest.approx((-275.0, 275.0))
+    with pytest.raises(plots.PlotError):
+        plots.eye_scale([np.array([[0.0, np.nan]]), small][::order])
+
+
+def test_plots_refuse_a_corner_without_a_colour():
+    assert plots.colour("slow_cold") != plots.colour("slow")
+    with pytest.raises(plots.PlotError, match="fast_hot"):
+        plots.colour("fast_hot")
+
+
 def test_eyes3g_known_answer(run):
-    eyes, ui = plots.lane3g_eyes(run)
+    eyes, ui, stopped = plots.lane3g_eyes(run)
+    assert stopped == {"slow_cold": STOPS["lane3g"]}
+    assert sorted(eyes) == sorted((corner, "8tap") for corner in MEASURED)
     assert ui == pytest.approx(8e-9 / 24, rel=1e-12)
     for corner, (amplitude, late) in FAR_ENDS.items():
         t, far, start, eye = eyes[corner, "8tap"]
@@ -309,10 +438,22 @@ def test_eyes3g_known_answer(run):
         assert np.all(np.abs(samples) == pytest.approx(amplitude, rel=1e-9))
 
 
-def test_eyes3g_plot_writes_a_png(run, tmp_path):
+def test_eyes3g_plot_writes_a_png(run, tmp_path, capsys):
     output = tmp_path / "eye_corners_3g.png"
     assert plots.main(["eyes3g", "--run", str(run), "--name", "test run", "--output", str(output)]) == 0
-    assert output.stat().st_size > 1000
+    printed = capsys.readouterr().out
+    report(printed)
+    assert f"plots: lane3g at slow_cold: nothing to draw, the bench stopped before it printed a figure: " \
+           f"{STOPS['lane3g']}" in printed
+    assert 1000 < output.stat().st_size < 200_000
+
+
+def test_eyes3g_draw_slow_cold_with_figures(run):
+    with_slow_cold(run)
+    eyes, ui, stopped = plots.lane3g_eyes(run)
+    assert stopped == {}
+    assert list(eyes) == [(corner, "8tap") for corner in ("tt", "slow", "fast", "slow_cold")]
+    assert eyes["slow_cold", "8tap"][3].height == pytest.approx(2 * FAR_ENDS["slow"][0], rel=1e-9)
 
 
 @pytest.mark.parametrize("change", ["height", "width", "errors", "inverted", "missing_raw", "missing_corner"])
@@ -339,10 +480,49 @@ def test_eyes3g_refuse_a_run_that_is_not_the_log(run, tmp_path, change):
     assert not output.exists()
 
 
-def test_training_plot_from_the_run(tmp_path):
+def test_training_plot_from_the_run(tmp_path, capsys):
     output = tmp_path / "training_3g.png"
     assert plots.main(["training", "--run", str(CASE), "--name", "test run", "--output", str(output)]) == 0
-    assert output.stat().st_size > 1000
+    printed = capsys.readouterr().out
+    report(printed)
+    assert [line.split(":")[1].strip() for line in printed.splitlines() if "main cursor" in line] == list(MEASURED)
+    assert f"plots: lane3g at slow_cold: nothing to draw, the bench stopped before it printed a figure: " \
+           f"{STOPS['lane3g']}" in printed
+    assert 1000 < output.stat().st_size < 200_000
+
+
+def test_training_plot_draws_slow_cold_with_figures(run, tmp_path, capsys):
+    with_slow_cold(run)
+    output = tmp_path / "training_3g.png"
+    assert plots.main(["training", "--run", str(run), "--name", "test run", "--output", str(output)]) == 0
+    printed = capsys.readouterr().out
+    assert "plots: slow_cold: main cursor 118.5 mV" in printed and "nothing to draw" not in printed
+
+
+def test_training_plot_refuses_a_garbled_slow_cold_log(run, tmp_path):
+    (run / "spec" / "lane3g" / "slow_cold" / "command.log").write_text("lane3g: trained taps c-1 .. c6\n")
+    output = tmp_path / "training_3g.png"
+    assert plots.main(["training", "--run", str(run), "--name", "test run", "--output", str(output)]) == 1
+    assert not output.exists()
+
+
+# Codes over the ramp, at the corners that the model's rows name
+def test_codes_plot_at_the_model_corners(tmp_path, capsys):
+    output = tmp_path / "ramp_codes.png"
+    assert plots.main(["codes", "--run", str(CASE), "--name", "test run", "--output", str(output)]) == 0
+    printed = capsys.readouterr().out
+    report(printed)
+    assert "plots: tt: codes 8 and 7 at the ramp's start, 6 and 6 at its end" in printed
+    assert "plots: fast: codes 6 and 6 at the ramp's start, 5 and 5 at its end" in printed
+    assert "slow_cold" not in printed
+    assert 1000 < output.stat().st_size < 200_000
+
+
+def test_codes_plot_refuses_a_missing_loop(run, tmp_path):
+    (run / "spec" / "model" / "slow" / "loop" / "loop_results.json").unlink()
+    output = tmp_path / "ramp_codes.png"
+    assert plots.main(["codes", "--run", str(run), "--name", "test run", "--output", str(output)]) == 1
+    assert not output.exists()
 
 
 def test_training_plot_refuses_a_missing_corner(run, tmp_path):
@@ -350,3 +530,20 @@ def test_training_plot_refuses_a_missing_corner(run, tmp_path):
     output = tmp_path / "training_3g.png"
     assert plots.main(["training", "--run", str(run), "--name", "test run", "--output", str(output)]) == 1
     assert not output.exists()
+
+
+# Bathtub at the corners that the model's rows name, on the ideal far end in place of the run's block benches
+def test_bathtub_at_the_model_corners(monkeypatch, tmp_path, capsys):
+    characterised = []
+    monkeypatch.setattr(plots, "model_setting", lambda run, corner, folder: corner)
+    monkeypatch.setattr(plots.blocks, "characterise", lambda setting: characterised.append(setting) or setting)
+    monkeypatch.setattr(plots.farend.Model, "from_blocks", lambda parts: IdealModel())
+    monkeypatch.setattr(plots, "check_model", lambda model, codes, run, corner: None)
+    output = tmp_path / "bathtub.png"
+    assert plots.main(["bathtub", "--run", str(CASE), "--name", "test run", "--folder", str(tmp_path / "model"),
+                       "--output", str(output)]) == 0
+    printed = capsys.readouterr().out
+    report(printed)
+    assert characterised == ["tt", "slow", "fast"]
+    assert "plots: slow at codes 9 and 8:" in printed and "slow_cold" not in printed
+    assert 1000 < output.stat().st_size < 200_000

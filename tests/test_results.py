@@ -181,7 +181,7 @@ def test_results_give_both_rates(tmp_path):
 
     # The 2 Gb/s section gains the model's width error
     assert "   * - 8-tap: model against transistors, eye height and width" in lines[:section]
-    assert "- 4.87 and 9.38 %" in [line.strip() for line in lines[:section]]
+    assert "- 4.87 and 7.69 %" in [line.strip() for line in lines[:section]]
     assert "The 2 stretch rows gate nothing." in text
 
 
@@ -212,3 +212,173 @@ def test_results_refuse_a_garbled_lane3g_log(run, tmp_path, old, new):
     path.write_text(text.replace(old, new))
     with pytest.raises(results.ResultsError, match="lane3g/slow/command.log"):
         results.write(run, "test run", tmp_path / "results.rst", [])
+
+
+# The lane's fourth corner
+STOPS = {"lane": "lane: failed: launch table has no slow_cold fall row",
+         "lane3g": "lane3g: failed: launch table has no slow_cold fall row"}
+
+
+def table_rows(lines, title):
+    """Cells of each row of the first list-table under a heading, keyed by the row's first cell"""
+    start = lines.index(title)
+    rows, row = {}, None
+    for line in lines[start + 2:]:
+        if line.startswith("   * - "):
+            row = [line[len("   * - "):]]
+            rows[row[0]] = row
+        elif line.startswith("     -") and row is not None:
+            row.append(line[len("     - "):])
+        elif row is not None and not line.startswith("   "):
+            break
+    return rows
+
+
+def section(lines, title):
+    """Lines from a heading to the next one"""
+    start = lines.index(title)
+    ends = [index for index in range(start + 2, len(lines)) if set(lines[index]) == {"~"}]
+    return lines[start:ends[0] - 1] if ends else lines[start:]
+
+
+def write_results(run, tmp_path):
+    output = tmp_path / "results.rst"
+    assert results.main(["--run", str(run), "--name", "test run", "--output", str(output)]) == 0
+    text = output.read_text()
+    return text, text.splitlines()
+
+
+def test_bench_corners_follow_the_lock():
+    specs, corners = results.read_limits("jurtex")
+    names = [corner["name"] for corner in corners]
+    print(f"locked corners {names}", flush=True)
+    assert results.bench_corners(specs, corners, "lane") == names
+    assert results.bench_corners(specs, corners, "lane3g") == names
+    assert results.bench_corners(specs, corners, "model") == ["tt", "slow", "fast"]
+    assert results.bench_corners(specs, corners, "driver") == ["tt", "slow", "fast"]
+    assert results.row_corners({"name": "x", "samples": 8}, names) == ["tt"]
+    assert results.row_corners({"name": "x", "corners": ["slow_cold", "tt"]}, names) == ["tt", "slow_cold"]
+    with pytest.raises(results.ResultsError, match="fast_hot"):
+        results.row_corners({"name": "x", "corners": ["fast_hot"]}, names)
+    with pytest.raises(results.ResultsError, match="serdes"):
+        results.bench_corners(specs, corners, "serdes")
+
+
+def test_stop_line_of_each_lane():
+    for bench, line in STOPS.items():
+        assert results.stop_line(CASE / "spec" / bench / "slow_cold", bench) == line
+        assert results.stop_line(CASE / "spec" / bench / "slow", bench) is None
+
+
+def test_results_read_slow_cold_as_stopped(tmp_path, capsys):
+    text, lines = write_results(CASE, tmp_path)
+    printed = capsys.readouterr().out
+    print(printed, flush=True)
+    assert f"results: lane at slow_cold: stopped: {STOPS['lane']}" in printed
+    assert f"results: lane3g at slow_cold: stopped: {STOPS['lane3g']}" in printed
+
+    # Each lane table has a slow_cold column that reads stopped, and quotes the bench's line once below
+    for title, bench in (("Lane at each corner", "lane"), ("Lane at 3 Gb/s at each corner", "lane3g")):
+        rows = table_rows(lines, title)
+        assert rows["Figure"] == ["Figure", "tt", "slow", "fast", "slow_cold"]
+        figures = [row for label, row in rows.items() if label != "Figure"]
+        assert figures and all(row[4] == "stopped" for row in figures)
+        assert all("stopped" not in row[1:4] and all(row[1:4]) for row in figures)
+        quoted = [line for line in section(lines, title) if STOPS[bench] in line]
+        assert quoted == [f"At slow_cold the {'lane bench' if bench == 'lane' else '3 Gb/s lane bench'} stopped "
+                          f"before it printed a figure, and its log ends with ``{STOPS[bench]}``."]
+    assert text.count(STOPS["lane"]) == 1 and text.count(STOPS["lane3g"]) == 1
+    taps = table_rows(lines, "Trained taps at 3 Gb/s")
+    assert taps["slow_cold"][1:] == ["stopped"] * 10
+
+    # Rows that name slow_cold read stopped there, rows that name fewer corners keep their own
+    rows = table_rows(lines, "Rows of the specification")
+    assert rows["Row"][3:7] == ["tt", "slow", "fast", "slow_cold"]
+    assert rows["eye_height"][3:7] == ["210.10", "190.90", "223.10", "stopped"]
+    assert rows["prbs"][3:7] == ["0", "0", "0", "stopped"]
+    assert rows["eye3g_width"][3:7] == ["0.69", "0.63", "0.75", "stopped"]
+    assert rows["prbs_tt"][3:7] == ["0", "", "", ""]
+    assert rows["energy"][6] == "" and rows["impedance"][6] == "" and rows["lock_time"][6] == ""
+    assert rows["serialiser_failures"][3:7] == ["", "", "", ""]
+
+    # The model and the driver stay at their own three corners
+    assert table_rows(lines, "Model at each corner")["Figure"] == ["Figure", "tt", "slow", "fast"]
+    driver = table_rows(lines, "Output resistance at both temperature ends")
+    assert list(driver) == ["Corner", "tt", "slow", "fast"]
+
+
+def give_slow_cold_figures(run, eye_mv):
+    """Replace the stopped slow_cold logs with the slow corner's, the 2 Gb/s 8-tap eye at eye_mv"""
+    for bench in ("lane", "lane3g"):
+        shutil.copy(run / "spec" / bench / "slow" / "command.log", run / "spec" / bench / "slow_cold" / "command.log")
+    log = run / "spec" / "lane" / "slow_cold" / "command.log"
+    log.write_text(log.read_text().replace("eye 190.9 mV by", f"eye {eye_mv:.1f} mV by")
+                   .replace("eye_height_mv = 190.9", f"eye_height_mv = {eye_mv:.1f}"))
+    with open(run / "spec" / "values.csv", "a") as handle:
+        handle.write(f"eye_height,slow_cold,{eye_mv},mV,schematic\n")
+
+
+@pytest.mark.parametrize("eye_mv", [150.0, 230.0])
+def test_results_read_slow_cold_with_figures(run, tmp_path, eye_mv):
+    give_slow_cold_figures(run, eye_mv)
+    text, lines = write_results(run, tmp_path)
+    assert "- stopped" not in text and "log ends with" not in text
+
+    # Keep each corner's figure in its own column, whether slow_cold's is the lowest or the highest
+    rows = table_rows(lines, "Rows of the specification")
+    assert rows["eye_height"][3:7] == ["210.10", "190.90", "223.10", f"{eye_mv:.2f}"]
+    lane = table_rows(lines, "Lane at each corner")
+    assert lane["8-tap: far-end eye height"][1:] == ["210.1 mV", "190.9 mV", "223.1 mV", f"{eye_mv:.1f} mV"]
+    assert lane["FFE off: far-end eye height"][4] == lane["FFE off: far-end eye height"][2] == "12.0 mV"
+    lane3g = table_rows(lines, "Lane at 3 Gb/s at each corner")
+    assert lane3g["8-tap: far-end eye height"][1:] == ["200.0 mV", "160.0 mV", "240.0 mV", "160.0 mV"]
+    assert table_rows(lines, "Trained taps at 3 Gb/s")["slow_cold"][1:3] == ["−58", "310"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_results_give_a_range_at_slow_cold_in_either_order(run, tmp_path, order):
+    give_slow_cold_figures(run, 150.0)
+    samples = [101.5, 99.25, 100.0][::order]
+    with open(run / "spec" / "values.csv", "a") as handle:
+        for sample in samples:
+            handle.write(f"eye_width,slow_cold,{sample},UI,schematic\n")
+    text, lines = write_results(run, tmp_path)
+    assert table_rows(lines, "Rows of the specification")["eye_width"][6] == "99.25 to 101.50"
+
+
+@pytest.mark.parametrize("bench", ["lane", "lane3g"])
+def test_results_refuse_a_missing_slow_cold_folder(run, tmp_path, bench):
+    shutil.rmtree(run / "spec" / bench / "slow_cold")
+    with pytest.raises(results.ResultsError, match=f"{bench}/slow_cold/command.log is missing"):
+        results.write(run, "test run", tmp_path / "results.rst", [])
+    assert results.main(["--run", str(run), "--name", "test run", "--output", str(tmp_path / "results.rst")]) == 1
+    assert not (tmp_path / "results.rst").exists()
+
+
+@pytest.mark.parametrize("bench", ["lane", "lane3g"])
+@pytest.mark.parametrize("text", [
+    "",
+    "\n\n",
+    "blocks: benches at slow_cold in /run/spec/{bench}/slow_cold/model\n",
+    "{bench}: launch table has no slow_cold fall row\n",
+    "{bench}: failed: launch table has no slow_cold fall row\nTraceback (most recent call last):\n",
+    "lane: the logic locked on the model in 3.74 us at pu_code 9, pd_code 8\nbit_errors = 0\n"
+    "{bench}: failed: ngspice stopped\n",
+    "bit_errors = O\n",
+])
+def test_results_refuse_a_garbled_slow_cold_log(run, tmp_path, bench, text):
+    (run / "spec" / bench / "slow_cold" / "command.log").write_text(text.format(bench=bench))
+    with pytest.raises(results.ResultsError, match=f"{bench}/slow_cold/command.log"):
+        results.write(run, "test run", tmp_path / "results.rst", [])
+
+
+@pytest.mark.parametrize("text", [None, "{", '{"name": "jurtex"}', "[]"])
+def test_results_refuse_a_missing_or_garbled_report(run, tmp_path, text):
+    if text is None:
+        (run / "report.json").unlink()
+    else:
+        (run / "report.json").write_text(text)
+    with pytest.raises(results.ResultsError, match="report.json"):
+        results.write(run, "test run", tmp_path / "results.rst", [])
+    assert results.main(["--run", str(run), "--name", "test run", "--output", str(tmp_path / "results.rst")]) == 1
+    assert not (tmp_path / "results.rst").exists()

@@ -12,9 +12,8 @@ from jurtex import blocks, farend, ffe, measure, prbs, ramp, rawfile, results, s
 
 ROOT = spice.ROOT
 UI = blocks.UI
-CORNERS = results.CORNERS
 MODES = {"8tap": "8-tap", "off": "FFE off"}
-COLOURS = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
+COLOURS = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green", "slow_cold": "tab:purple"}
 
 # Bathtub: PRBS31 through the 8-tap FFE at the corner's codes
 BATHTUB_BITS = 16384
@@ -119,6 +118,44 @@ def save(figure, path):
     picture.save(path, format="PNG", optimize=True)
 
 
+# Corners of a sign-off run
+
+
+def bench_corners(run, bench):
+    """Corners that the locked rows of a bench name, in the lock's order"""
+    specs, corners = results.run_limits(run)
+    return results.bench_corners(specs, corners, bench)
+
+
+def corners_with_figures(run, bench):
+    """Corners at which the bench printed figures, and those at which it stopped, with its error line"""
+    drawn, stopped = [], {}
+    for corner in bench_corners(run, bench):
+        line = results.stop_line(Path(run) / "spec" / bench / corner, bench)
+        if line:
+            report(f"plots: {bench} at {corner}: nothing to draw, the bench stopped before it printed a figure: "
+                   f"{line}")
+            stopped[corner] = line
+        else:
+            drawn.append(corner)
+    if not drawn:
+        raise PlotError(f"the {bench} bench printed figures at none of its corners")
+    return drawn, stopped
+
+
+def colour(corner):
+    if corner not in COLOURS:
+        raise PlotError(f"the plots have no colour for the corner {corner}")
+    return COLOURS[corner]
+
+
+def stopped_note(stopped):
+    """A line for a plot's title on the corners left out"""
+    if not stopped:
+        return ""
+    return f"\nnot drawn at {' and '.join(stopped)}, where the bench stopped before it measured"
+
+
 # Lane eyes from a sign-off run
 
 
@@ -140,11 +177,15 @@ def lane3g_bench():
 
 
 def lane_eyes(run):
-    """Far end, bit 0's start and eye of both modes at each corner, checked against the lane's log"""
+    """Far end, bit 0's start and eye of both modes at each corner with figures, checked against the lane's log
+
+    Also gives the corners at which the bench stopped, with its error line.
+    """
     lane = lane_bench()
     bits = prbs.prbs7(lane.word_count() * lane.WORD_BITS + 1)
+    corners, stopped = corners_with_figures(run, "lane")
     eyes = {}
-    for corner in CORNERS:
+    for corner in corners:
         folder = Path(run) / "spec" / "lane" / corner
         logged = results.lane_figures(folder)
         vdd = spice.corners()[corner]["vdd"]
@@ -165,7 +206,7 @@ def lane_eyes(run):
             report(f"plots: {corner} {mode}: {eye.errors} errors in {eye.bits} bits, "
                    f"eye {eye.height * 1e3:.1f} mV by {eye.width_ui:.2f} UI")
             eyes[corner, mode] = (t, far, start, eye)
-    return eyes
+    return eyes, stopped
 
 
 def lane3g_eye(bench, folder, corner):
@@ -197,11 +238,12 @@ def lane3g_eye(bench, folder, corner):
 
 
 def lane3g_eyes(run):
-    """The 8-tap eye of the 3 Gb/s lane at each corner, and its unit interval"""
+    """The 8-tap eye of the 3 Gb/s lane at each corner with figures, its unit interval and the corners that stopped"""
     bench = lane3g_bench()
+    corners, stopped = corners_with_figures(run, "lane3g")
     eyes = {(corner, "8tap"): lane3g_eye(bench, Path(run) / "spec" / "lane3g" / corner, corner)
-            for corner in CORNERS}
-    return eyes, bench.EQUALISED.ui
+            for corner in corners}
+    return eyes, bench.EQUALISED.ui, stopped
 
 
 def fold(t, v, t0, ui, bits):
@@ -215,29 +257,41 @@ def fold(t, v, t0, ui, bits):
     return traces
 
 
-def plot_eyes(eyes, source, name, path, ui=UI, rate=""):
-    """Eyes at each corner, a row for each mode that eyes holds"""
+def eye_scale(traces):
+    """One vertical scale for a mode at every corner, 1.1 times the largest magnitude of any trace"""
+    peaks = np.array([np.abs(trace[:, 1]).max() for trace in traces if len(trace)])
+    if not peaks.size or not np.all(np.isfinite(peaks)) or peaks.max() <= 0:
+        raise PlotError("the eye traces are empty, not finite or all zero")
+    return -1.1 * peaks.max(), 1.1 * peaks.max()
+
+
+def plot_eyes(eyes, source, name, path, ui=UI, rate="", stopped=None):
+    """Eyes at each corner that eyes holds, a row for each mode, on one scale for each mode
+
+    stopped names the corners left out, for the title.
+    """
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.collections import LineCollection
     from matplotlib.figure import Figure
 
     modes = {mode: label for mode, label in MODES.items() if any(key[1] == mode for key in eyes)}
-    figure = Figure(figsize=(9.0, 0.6 + 2.3 * len(modes)), dpi=80)
+    corners = list(dict.fromkeys(corner for corner, _ in eyes))
+    missing = [(corner, mode) for corner in corners for mode in modes if (corner, mode) not in eyes]
+    if not eyes or missing:
+        raise PlotError(f"no eye to draw at {missing}" if missing else "no eye to draw")
+    figure = Figure(figsize=(3.0 * max(len(corners), 3), 0.6 + 2.3 * len(modes)), dpi=80)
     FigureCanvasAgg(figure)
-    axes = figure.subplots(len(modes), len(CORNERS), sharex=True, squeeze=False)
+    axes = figure.subplots(len(modes), len(corners), sharex=True, squeeze=False)
     folded = {}
     for (corner, mode), (t, far, start, eye) in eyes.items():
         folded[corner, mode] = fold(t, far, start + eye.phase - ui, ui, eye.bits)
-    limits = {}
-    for mode in modes:
-        peak = max(np.abs(trace[:, 1]).max() for corner in CORNERS for trace in folded[corner, mode])
-        limits[mode] = (-1.1 * peak, 1.1 * peak)
+    limits = {mode: eye_scale([trace for corner in corners for trace in folded[corner, mode]]) for mode in modes}
     for row, (mode, label) in enumerate(modes.items()):
-        for column, corner in enumerate(CORNERS):
+        for column, corner in enumerate(corners):
             eye = eyes[corner, mode][3]
             traces = folded[corner, mode]
             panel = axes[row, column]
-            panel.add_collection(LineCollection(traces, linewidths=0.4, colors=COLOURS[corner]))
+            panel.add_collection(LineCollection(traces, linewidths=0.4, colors=colour(corner)))
             panel.axvline(1.0, color="gray", linewidth=0.5, linestyle=":")
             panel.axhline(0.0, color="gray", linewidth=0.5)
             panel.set_xlim(0, 2)
@@ -249,8 +303,9 @@ def plot_eyes(eyes, source, name, path, ui=UI, rate=""):
                 panel.set_xlabel("time (UI)", fontsize=8)
             if column == 0:
                 panel.set_ylabel("far end (mVppd)", fontsize=8)
-    figure.suptitle(f"Far-end eyes{rate}, {eyes['tt', '8tap'][3].bits} bits of PRBS7 each, {source}, {name}",
-                    fontsize=9)
+    bits = next(iter(eyes.values()))[3].bits
+    note = stopped_note(stopped)
+    figure.suptitle(f"Far-end eyes{rate}, {bits} bits of PRBS7 each, {source}, {name}{note}", fontsize=9)
     figure.tight_layout()
     save(figure, path)
 
@@ -319,7 +374,7 @@ def plot_bathtub(curves, source, name, path):
     axes = figure.add_subplot()
     for corner, (positions, rates, heights, width) in curves.items():
         centre = positions[int(np.argmax(heights))]
-        axes.semilogy(positions - centre, np.maximum(rates, RATE_FLOOR), color=COLOURS[corner],
+        axes.semilogy(positions - centre, np.maximum(rates, RATE_FLOOR), color=colour(corner),
                       label=f"{corner}: {width:.2f} UI at {TARGET_RATE:g}")
     axes.axhline(TARGET_RATE, color="gray", linewidth=0.6, linestyle=":")
     axes.set_xlim(-1.0, 1.0)
@@ -350,8 +405,8 @@ def plot_codes(loops, name, path):
         times = np.linspace(loop.ramp_start, loop.ramp_stop, 4001)
         pull_up, pull_down = loop.code_at(times)
         micro = (times - loop.ramp_start) * 1e6
-        axes.step(micro, pull_up, where="post", color=COLOURS[corner], label=f"{corner} pull-up")
-        axes.step(micro, pull_down, where="post", color=COLOURS[corner], linestyle="--",
+        axes.step(micro, pull_up, where="post", color=colour(corner), label=f"{corner} pull-up")
+        axes.step(micro, pull_down, where="post", color=colour(corner), linestyle="--",
                   label=f"{corner} pull-down")
     axes.set_xlim(0, ramp.RAMP_SECONDS * 1e6)
     axes.set_ylim(-0.5, 15.5)
@@ -397,7 +452,7 @@ def load_training(path):
     return record
 
 
-def plot_training(records, name, path):
+def plot_training(records, name, path, stopped=None):
     """Estimated cursors against the model's AC-run pulse, each relative to its main cursor, and the taps"""
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.figure import Figure
@@ -407,24 +462,24 @@ def plot_training(records, name, path):
     pulse_axes, tap_axes = figure.subplots(1, 2, gridspec_kw={"width_ratios": [3, 2]})
     width = 0.8 / max(len(records), 1)
     for number, (corner, record) in enumerate(records.items()):
-        colour = COLOURS.get(corner, "black")
+        shade = colour(corner)
 
         # Draw the model's pulse and the estimate
         span = record["model_span"]
         model = np.asarray(record["model_cursors"])
         lags = np.arange(-span, span + 1)
         shown = (lags >= -record["pre"]) & (lags <= record["post"])
-        pulse_axes.plot(lags[shown], model[shown] / model[span], color=colour, linewidth=1,
+        pulse_axes.plot(lags[shown], model[shown] / model[span], color=shade, linewidth=1,
                         label=f"{corner} model, AC run")
         cursors = np.asarray(record["cursors_v"])
         main = cursors[record["pre"]]
-        pulse_axes.plot(np.arange(-record["pre"], record["post"] + 1), cursors / main, "o", color=colour,
+        pulse_axes.plot(np.arange(-record["pre"], record["post"] + 1), cursors / main, "o", color=shade,
                         markersize=2.5, label=f"{corner} estimate, h0 {main * 1e3:.0f} mV, "
                                               f"residual {record['residual_v'] * 1e3:.1f} mV")
 
         # Draw both sets of taps
         places = np.arange(ffe.TAP_COUNT) + (number - (len(records) - 1) / 2) * width
-        tap_axes.bar(places, np.asarray(record["trained_steps"]) / 512, width, color=colour,
+        tap_axes.bar(places, np.asarray(record["trained_steps"]) / 512, width, color=shade,
                      label=f"{corner} trained")
         tap_axes.plot(places, np.asarray(record["model_steps"]) / 512, "_", color="black", markersize=6,
                       label="model's pulse" if number == 0 else None)
@@ -439,7 +494,8 @@ def plot_training(records, name, path):
     for axes in (pulse_axes, tap_axes):
         axes.tick_params(labelsize=7)
         axes.grid(True, alpha=0.3)
-    figure.suptitle(f"3 Gb/s tap training on transistors, 14 dB channel, {name}", fontsize=8)
+    note = stopped_note(stopped)
+    figure.suptitle(f"3 Gb/s tap training on transistors, 14 dB channel, {name}{note}", fontsize=8)
     figure.tight_layout()
     save(figure, path)
 
@@ -448,29 +504,30 @@ def plot_training(records, name, path):
 
 
 def training_command(args):
+    corners, stopped = corners_with_figures(args.run, "lane3g")
     records = {}
-    for corner in CORNERS:
+    for corner in corners:
         record = load_training(Path(args.run) / "spec" / "lane3g" / corner / "training.json")
         report(f"plots: {corner}: main cursor {record['cursors_v'][record['pre']] * 1e3:.1f} mV, "
                f"taps {' '.join(f'{step:+d}' for step in record['trained_steps'])} (/512)")
         records[corner] = record
-    plot_training(records, args.name, args.output)
+    plot_training(records, args.name, args.output, stopped)
 
 
 def eyes_command(args):
-    eyes = lane_eyes(args.run)
-    plot_eyes(eyes, results.source_label("lane", Path(args.run)), args.name, args.output)
+    eyes, stopped = lane_eyes(args.run)
+    plot_eyes(eyes, results.source_label("lane", Path(args.run)), args.name, args.output, stopped=stopped)
 
 
 def eyes3g_command(args):
-    eyes, ui = lane3g_eyes(args.run)
+    eyes, ui, stopped = lane3g_eyes(args.run)
     plot_eyes(eyes, results.source_label("lane3g", Path(args.run)), args.name, args.output, ui,
-              " at 3 Gb/s, 8-tap on the trained taps")
+              " at 3 Gb/s, 8-tap on the trained taps", stopped)
 
 
 def bathtub_command(args):
     curves = {}
-    for corner in CORNERS:
+    for corner in bench_corners(args.run, "model"):
         codes = corner_codes(args.run, corner)
         parts = blocks.characterise(model_setting(args.run, corner, args.folder))
         model = farend.Model.from_blocks(parts)
@@ -487,7 +544,7 @@ def bathtub_command(args):
 
 def codes_command(args):
     loops = {}
-    for corner in CORNERS:
+    for corner in bench_corners(args.run, "model"):
         loop = ramp.LoopResult.load(Path(args.run) / "spec" / "model" / corner / "loop" / "loop_results.json")
         if not (math.isfinite(loop.ramp_start) and loop.codes):
             raise PlotError(f"the run's model bench at {corner} ran no ramp")

@@ -14,7 +14,7 @@ from pathlib import Path
 from jurtex import spice
 
 ROOT = spice.ROOT
-CORNERS = ("tt", "slow", "fast")
+TYPICAL = "tt"
 TEMPERATURE_ENDS = ("-20", "105")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -46,6 +46,9 @@ LANE3G_FIGURES = ("bit_errors", "bits_compared", "eye_height_mv", "eye_width_ui"
 # Printed energies each carry three decimals, so the total may differ from its parts' sum by 0.0015
 ENERGY_ROUNDING = 0.002
 EXTRACTED_NOTE = "extracted"
+
+# A corner whose bench ended on its own error line before it printed a figure
+STOPPED = "stopped"
 
 
 class ResultsError(Exception):
@@ -113,9 +116,49 @@ def read_limits(name):
     path = ROOT / "signoff" / f"{name}.limits.toml"
     if not path.is_file():
         raise ResultsError(f"{path} is missing")
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise ResultsError(f"{path} can't be read: {error}") from None
     return table["spec"], table["corner"]
+
+
+def run_limits(run):
+    """Rows and corners of the locked limits that the run's report names"""
+    path = Path(run) / "report.json"
+    if not path.is_file():
+        raise ResultsError(f"{path} is missing")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ResultsError(f"{path} can't be read: {error}") from None
+    if not isinstance(record, dict) or record.get("verdict") is None:
+        raise ResultsError(f"{path} holds no verdict")
+    return read_limits(record.get("name", "jurtex"))
+
+
+def row_corners(spec, names):
+    """Corners that a row names, in the lock's order
+
+    A row without its own list holds at every corner, or at the typical corner alone where
+    it takes mismatch samples.
+    """
+    named = spec.get("corners", [TYPICAL] if "samples" in spec else names)
+    unknown = [corner for corner in named if corner not in names]
+    if unknown:
+        raise ResultsError(f"row {spec['name']} names the corners {unknown}, which the lock does not hold")
+    return [corner for corner in names if corner in named]
+
+
+def bench_corners(specs, corners, bench):
+    """Corners that any row of a bench names, in the lock's order"""
+    names = [corner["name"] for corner in corners]
+    named = {corner for spec in specs if spec["figure"].split(".")[0] == bench
+             for corner in row_corners(spec, names)}
+    if not named:
+        raise ResultsError(f"no row of the locked limits takes a figure of the {bench} bench")
+    return [corner for corner in names if corner in named]
 
 
 def read_log(path):
@@ -124,6 +167,23 @@ def read_log(path):
     if not path.is_file():
         raise ResultsError(f"{path} is missing")
     return path.read_text(errors="replace").splitlines()
+
+
+def stop_line(folder, bench):
+    """The bench's error line where its log ends without figures, or None where it prints them
+
+    A log without figures that does not end on the bench's own error line is not a stop
+    but a garbled or cut log, and fails.
+    """
+    path = Path(folder) / "command.log"
+    lines = [line.strip() for line in read_log(path) if line.strip()]
+    if any(FIGURE_LINE.match(line) for line in lines):
+        return None
+    if not lines or not lines[-1].startswith(f"{bench}: failed: "):
+        last = repr(lines[-1]) if lines else "nothing"
+        raise ResultsError(f"{path} prints no figures and ends with {last}, not the {bench} bench's "
+                           f"error line '{bench}: failed: ...'")
+    return lines[-1]
 
 
 def figure_value(line, match, path):
@@ -359,9 +419,21 @@ def source_label(bench, run):
     return f"{kind}, schematic"
 
 
-def rows_section(run, specs, table, values):
+def row_cell(run, spec, bench, corner, chosen, names):
+    """Figures of a row at one corner, or "stopped" where the row names the corner and its bench stopped there"""
+    unit = spec.get("unit", "")
+    if chosen:
+        return span(chosen, digits_of(unit, chosen))
+    folder = run / "spec" / bench / corner
+    if corner in row_corners(spec, names) and folder.is_dir() and stop_line(folder, bench):
+        return STOPPED
+    return ""
+
+
+def rows_section(run, specs, table, values, corners):
     """Every row of the locked limits with its figures at each corner and the sign-off's status"""
-    header = ["Row", "Figure", "Source", *CORNERS, "Limit", "Status"]
+    names = [corner["name"] for corner in corners]
+    header = ["Row", "Figure", "Source", *names, "Limit", "Status"]
     rows = []
     for spec in specs:
         about = spec["about"]
@@ -371,9 +443,9 @@ def rows_section(run, specs, table, values):
         unit = spec.get("unit", "")
         bench = spec["figure"].split(".")[0]
         cells = []
-        for corner in CORNERS:
+        for corner in names:
             chosen = [value.value for value in found if value.where.split()[0] == corner]
-            cells.append(span(chosen, digits_of(unit, chosen)))
+            cells.append(row_cell(run, spec, bench, corner, chosen, names))
         status = table[about]["status"].replace(" on the schematic", "").replace(" on the layout", "")
         limit = table[about]["limit"].replace("at least ", "≥ ").replace("at most ", "≤ ")
         limit = f"{limit} {unit_text(unit)}".strip()
@@ -381,16 +453,40 @@ def rows_section(run, specs, table, values):
     lines = heading("Rows of the specification")
     lines += ["Each row of the locked limits, with its figures at each corner as the sign-off recorded them "
               "and the status that it printed. Two figures at one corner are given in the order of the run, "
-              "and more are given as a range.", ""]
-    return lines + list_table(header, rows, [10, 30, 14, 9, 9, 9, 9, 10])
+              "and more are given as a range. A row's corner reads stopped where its bench stopped there "
+              "before it printed a figure.", ""]
+    return lines + list_table(header, rows, [10, 30, 14, *[9] * len(names), 9, 10])
 
 
-def lane_section(run):
-    lanes = {corner: lane_figures(run / "spec" / "lane" / corner) for corner in CORNERS}
-    header = ["Figure", *CORNERS]
+def read_corners(run, bench, corners, read):
+    """Figures of a bench at each corner that has them, and the error line of each corner that stopped"""
+    found, stops = {}, {}
+    for corner in corners:
+        folder = run / "spec" / bench / corner
+        line = stop_line(folder, bench)
+        if line:
+            stops[corner] = line
+            report(f"results: {bench} at {corner}: {STOPPED}: {line}")
+        else:
+            found[corner] = read(folder)
+    return found, stops
+
+
+def stop_notes(bench_name, stops):
+    """One sentence for each corner where the bench stopped, quoting its error line"""
+    lines = []
+    for corner, line in stops.items():
+        lines += [f"At {corner} the {bench_name} stopped before it printed a figure, and its log ends with "
+                  f"``{line}``.", ""]
+    return lines
+
+
+def lane_section(run, corners):
+    lanes, stops = read_corners(run, "lane", corners, lane_figures)
+    header = ["Figure", *corners]
 
     def row(label, pick):
-        return [label, *(pick(lanes[corner]) for corner in CORNERS)]
+        return [label, *(pick(lanes[corner]) if corner in lanes else STOPPED for corner in corners)]
 
     rows = [
         row("Codes that the logic locked on in the model (pull-up, pull-down)",
@@ -427,19 +523,18 @@ def lane_section(run):
               "from the logic's own symbol stream and compares the bits after a pre-roll at the far end of the "
               "14 dB channel. The 8-tap run moves both codes by one LSB at a word boundary. A run this short "
               "shows no low error rate, and ngspice's devices carry no noise in a transient.", ""]
-    return lines + list_table(header, rows, [46, 18, 18, 18])
+    return lines + list_table(header, rows, [46, *[18] * len(corners)]) + stop_notes("lane bench", stops)
 
 
-def lane3g_section(run):
-    lanes = {}
-    for corner in CORNERS:
-        lanes[corner] = lane3g_figures(run / "spec" / "lane3g" / corner)
-        report(f"results: 3 Gb/s lane at {corner}: {lanes[corner]['errors']} errors in {lanes[corner]['bits']} bits, "
-               f"eye {lanes[corner]['eye_height_mv']:.2f} mV by {lanes[corner]['eye_width_ui']:.4f} UI")
-    header = ["Figure", *CORNERS]
+def lane3g_section(run, corners):
+    lanes, stops = read_corners(run, "lane3g", corners, lane3g_figures)
+    for corner, lane in lanes.items():
+        report(f"results: 3 Gb/s lane at {corner}: {lane['errors']} errors in {lane['bits']} bits, "
+               f"eye {lane['eye_height_mv']:.2f} mV by {lane['eye_width_ui']:.4f} UI")
+    header = ["Figure", *corners]
 
     def row(label, pick):
-        return [label, *(pick(lanes[corner]) for corner in CORNERS)]
+        return [label, *(pick(lanes[corner]) if corner in lanes else STOPPED for corner in corners)]
 
     rows = [
         row("Codes that the logic locked on in the model (pull-up, pull-down)",
@@ -467,9 +562,14 @@ def lane3g_section(run):
               "in 8-tap mode on them. The 8-tap run compares 127 bits after a pre-roll at the far end of the "
               "14 dB channel and moves both codes by one LSB at a word boundary. The model's eye runs on the "
               "same bits, taps and codes.", ""]
-    lines += list_table(header, rows, [46, 18, 18, 18])
+    lines += list_table(header, rows, [46, *[18] * len(corners)])
+    lines += stop_notes("3 Gb/s lane bench", stops)
     tap_rows = []
-    for corner, lane in lanes.items():
+    for corner in corners:
+        if corner not in lanes:
+            tap_rows.append([corner, *[STOPPED] * (len(TAP_LABELS) + 2)])
+            continue
+        lane = lanes[corner]
         tap_rows.append([corner, *(number(step, 0) for step in lane["taps"]),
                          f"{number(lane['estimate_main_cursor_mv'], 1)} mV",
                          f"{number(lane['estimate_residual_mv'], 2)} mV"])
@@ -479,11 +579,11 @@ def lane3g_section(run):
     return lines + list_table(["Corner", *TAP_LABELS, "Main cursor", "RMS residual"], tap_rows)
 
 
-def driver_section(run, values):
+def driver_section(run, values, corners):
     header = ["Corner", "Temperature", "Codes (pull-up, pull-down)", "R_pu txp, txn", "R_pd txp, txn",
               "INL at this point"]
     rows = []
-    for corner in CORNERS:
+    for corner in corners:
         for end in TEMPERATURE_ENDS:
             driver = driver_figures(run / "spec" / "driver" / f"{corner}_temp_{end}")
             sides = driver["sides"]
@@ -516,15 +616,15 @@ def driver_section(run, values):
     return lines
 
 
-def model_section(run):
-    models = {corner: model_figures(run / "spec" / "model" / corner) for corner in CORNERS}
+def model_section(run, corners):
+    models = {corner: model_figures(run / "spec" / "model" / corner) for corner in corners}
     assumed = {model["assumed"] for model in models.values()}
     if len(assumed) != 1:
         raise ResultsError("the model's corners state different noise and jitter")
-    header = ["Figure", *CORNERS]
+    header = ["Figure", *corners]
 
     def row(label, pick):
-        return [label, *(pick(models[corner]) for corner in CORNERS)]
+        return [label, *(pick(models[corner]) for corner in corners)]
 
     rows = [
         row("Reset to locked codes", lambda model: f"{number(model['lock_time_us'])} µs"),
@@ -545,7 +645,7 @@ def model_section(run):
               f"comparator offset stay at the corner's values. The model bench states what it assumes: "
               f"{assumed.pop()}. The error rate is an "
               "estimate from each bit's noiseless margin against that noise and jitter, not a count.", ""]
-    return lines + list_table(header, rows, [46, 18, 18, 18])
+    return lines + list_table(header, rows, [46, *[18] * len(corners)])
 
 
 def drawn_section(folders):
@@ -598,12 +698,11 @@ def not_measured(specs, table):
 def write(run, name, output, drawn):
     run = Path(run).resolve()
     report(f"results: reading {run}")
-    verdict = json.loads((run / "report.json").read_text()).get("verdict") if (run / "report.json").is_file() else None
-    if verdict is None:
-        raise ResultsError(f"{run / 'report.json'} is missing or holds no verdict")
-    specs, corners = read_limits(json.loads((run / "report.json").read_text()).get("name", "jurtex"))
-    if tuple(corner["name"] for corner in corners) != CORNERS:
-        raise ResultsError(f"the locked corners are {[corner['name'] for corner in corners]}, not {list(CORNERS)}")
+    specs, corners = run_limits(run)
+    verdict = json.loads((run / "report.json").read_text())["verdict"]
+    if TYPICAL not in [corner["name"] for corner in corners]:
+        raise ResultsError(f"the locked corners {[corner['name'] for corner in corners]} hold no {TYPICAL}")
+    report(f"results: locked corners {', '.join(corner['name'] for corner in corners)}")
     table = read_table(run / "spec" / "table.md")
     values = read_values(run / "spec" / "values.csv")
     statuses = [table[spec["about"]]["status"] for spec in specs
@@ -617,11 +716,11 @@ def write(run, name, output, drawn):
              f"This section is generated by ``make datasheet`` from the sign-off output of the {name}. Its "
              f"``signoff run`` ended SIGNOFF {verdict}, with {met} of the {len(statuses)} binding rows of the "
              f"locked limits met.{gates}", ""]
-    lines += rows_section(run, specs, table, values)
-    lines += lane_section(run)
-    lines += lane3g_section(run)
-    lines += driver_section(run, values)
-    lines += model_section(run)
+    lines += rows_section(run, specs, table, values, corners)
+    lines += lane_section(run, bench_corners(specs, corners, "lane"))
+    lines += lane3g_section(run, bench_corners(specs, corners, "lane3g"))
+    lines += driver_section(run, values, bench_corners(specs, corners, "driver"))
+    lines += model_section(run, bench_corners(specs, corners, "model"))
     if drawn:
         lines += drawn_section(drawn)
     lines += not_measured(specs, table)

@@ -1,0 +1,3 @@
+* The cells of bench lane
+.subckt clkbuf a
+.ends

@@ -1,0 +1,3 @@
+* The cells of bench lane3g
+.subckt clkbuf a
+.ends
