@@ -11,6 +11,8 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CORNERS := tt slow fast
 HEADERS := $(CORNERS:%=$(BUILD)/corners/%.spice)
 CHANNELS := $(BUILD)/channel/channel14.spice $(BUILD)/channel/channel18.spice
+RAMP_WORDS := $(BUILD)/rampwords/rampwords_tb
+RAMP_WORDS_SOURCES := tb/rampwords_tb.sv $(sort $(wildcard rtl/*.sv))
 
 # xschem runs that start in the same second can pick the same scratch folder, so run serially
 .NOTPARALLEL:
@@ -20,8 +22,8 @@ XHOME := $(CURDIR)/$(BUILD)/xhome
 XSCHEM := HOME=$(XHOME) xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists corners channel test lane blocks crossings driver-codes signoff clean
-all: netlists corners channel layout
+.PHONY: all netlists corners channel rampwords test lane blocks crossings driver-codes signoff clean
+all: netlists corners channel layout rampwords
 
 netlists: $(NETLISTS)
 
@@ -47,6 +49,21 @@ channel: $(CHANNELS)
 $(BUILD)/channel/channel%.spice: model/jurtex/channel.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m jurtex.channel netlist $* > $@
+
+# The logic's symbol stream for the model's ramp, in Verilator
+# The digests of its sources let the model bench refuse a binary built from other sources. The
+# object folder holds 150 MB of precompiled headers, which every sign-off fault would copy, so
+# only the binary is kept.
+rampwords: $(RAMP_WORDS)
+
+$(RAMP_WORDS): $(RAMP_WORDS_SOURCES)
+	@command -v verilator > /dev/null || { echo "rampwords: verilator is not on PATH"; exit 1; }
+	@rm -rf $(@D)
+	@mkdir -p $(@D)
+	verilator --binary --timing -Wno-fatal --top-module rampwords_tb -Mdir $(@D)/objects -o $(@F) $^
+	mv $(@D)/objects/$(@F) $@
+	@rm -rf $(@D)/objects
+	sha256sum $^ > $(@D)/sources.sha256
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from jurtex import blocks, farend, prbs, ramp, rates, solver  # noqa: E402
+from jurtex import blocks, farend, prbs, ramp, rampwords, rates, solver  # noqa: E402
 
 LOCK_LIMIT_US = ramp.LOCK_LIMIT_SECONDS * 1e6
 EYE_BITS = 64 + 127 + 1
@@ -117,13 +117,25 @@ def main():
     report(f"ramp_r_out_ohm = {resistance.high:.3f}")
     report(f"ramp_cal_errors = {len(result.errors)}")
 
+    # The logic's own PRBS31 through its 8-tap FFE, from Verilator, checked against the Python reference
+    words = ramp.words_needed(model)
+    codes = rampwords.run(setting.folder, words)
+    started_check = time.process_time()
+    offset, stream = rampwords.align(codes)
+    compared = rampwords.check(codes, offset, stream)
+    report(f"model: the logic's words start {offset} bits after PRBS31's seed, and all {compared} words equal "
+           f"the Python FFE of those bits with the test taps ({time.process_time() - started_check:.1f} CPU s)")
+    report(f"ramp_logic_words = {codes.shape[0]}")
+    report(f"ramp_compared_words = {compared}")
+
     # Bits over the ramp with the assumed noise and jitter
-    outcome = ramp.ramp_bits(model, result)
+    outcome = ramp.ramp_bits(model, result, codes, stream[offset:offset + codes.size])
     report("model: over the ramp the DAC levels and source resistance follow the leg tables at each bit's "
            "temperature, supply and codes; edges, slot timing and the comparator offset stay those of the corner")
     report(f"model: {ramp.assumptions()}")
-    report(f"model: {outcome.errors} errors in {outcome.bits} bits of PRBS31 through the 8-tap FFE over the ramp; "
-           f"noiseless eye height {outcome.height * 1e3:.1f} mV, worst bit margin {outcome.worst_margin * 1e3:.1f} mV")
+    report(f"model: {outcome.errors} errors in {outcome.bits} bits of the logic's PRBS31 through its 8-tap FFE "
+           f"over the ramp; noiseless eye height {outcome.height * 1e3:.1f} mV, worst bit margin "
+           f"{outcome.worst_margin * 1e3:.1f} mV")
     report(f"ramp_bit_errors = {outcome.errors}")
     report(f"ramp_bits = {outcome.bits}")
     report(f"ramp_eye_height_mv = {outcome.height * 1e3:.2f}")
@@ -139,6 +151,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (blocks.BenchError, farend.ModelError, ramp.RampError, RuntimeError) as error:
+    except (blocks.BenchError, farend.ModelError, ramp.RampError, rampwords.WordsError, RuntimeError) as error:
         report(f"model: {error}")
         sys.exit(1)

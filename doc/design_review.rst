@@ -166,7 +166,7 @@ The plan of the lane was reviewed before design work by reviewers who had no par
      - The 1 ms ramp's bits do not pass through the RTL. The RTL runs the calibration, but the 2,000,003 bits come from a Python PRBS31 and FFE.
      - moderate
      - The ramp reads the RTL's own sym words while the calibration tracks.
-     - Open. The ramp was built to read the logic's sym port once a word while it tracks, and at tt it sent those 125,064 words with 0 errors in 2,000,935 bits, each word checked against the Python FFE of the aligned PRBS31 bits. The logic's PRBS31 and FFE then took about 81 CPU minutes a ramp in Icarus, too long for the model bench at three corners, so the ramp sends the Python reference's bits again, which the logic bench compares with the RTL in all three modes at both rates (see ``doc/failures.rst``).
+     - Closed. The model bench runs the logic's own PRBS31 and 8-tap FFE in Verilator (``tb/rampwords_tb.sv``, built by ``make all``) for the words that the ramp needs, compares every word with the Python FFE of the aligned PRBS31 bits, and sends the logic's codes over the ramp while the loop in Icarus gives each bit its codes, temperature and supply. Icarus took about 81 CPU minutes for those words, and Verilator takes under a second (see ``doc/failures.rst``). In the development run of this change at tt all 125,006 words equalled the reference, and the ramp gave 0 errors in 2,000,007 bits with a noiseless eye of 173.97 mV. Rows ramp_errors and ramp_bits judge the ramp at every corner, and ``tests/test_rampwords.py`` tests the reader, the alignment and the reference check, and runs the Verilator bench on 200 words against the reference.
    * - 32
      - The floorplan behind the wire loads does not fit the drawn blocks. lane.spice assumes 50 µm stream rows with pulsegen beside mux4 in 40 µm, where the drawn mux4 alone is 84.7 × 60.1 µm.
      - moderate

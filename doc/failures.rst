@@ -270,5 +270,7 @@ Lane CPU a bit above its 1.5 s aim (open)
 
    No setting keeps every figure within 1 mV and 0.01 UI, so the deck keeps klu, bypass and a 20 ps maximum step. The same runs show that the FFE-off figures themselves move by more than 1 mV with the charge tolerance: the FFE-off eye reads 56.5, 55.6 and 60.4 mV at chgtol = 1e-13, 1e-14 (the default) and 1e-15, and the swing follows the eye's best phase, which jumps between settings. The runs are in the development folder of the CPU study; they were not repeated at slow or fast.
 
-The ramp on the logic's own bits too slow in Icarus (open)
-   The 1 ms ramp was made to send the RTL's own sym words: the loop selected PRBS31 and 8-tap mode with the test taps through the register port, read the sym port once a word over the ramp, and the far end sent those 125,064 words, each checked against the Python FFE of the aligned PRBS31 bits. At tt it gave 0 errors in 2,000,935 bits and a noiseless eye of 175.30 mV, but the loop took about 81 CPU minutes in Icarus against about one minute with the data path idle, too long for a model bench at three corners and the fault that reruns it. The PRBS generator's chain of packed slice assignments costs about 30 ms a word in Icarus; a function-based form gave the same words at both rates in 0.2 ms a word (200 words each of PRBS7 and PRBS31), and the FFE costs a further 3 to 5 ms a word. The ramp sends the Python reference's bits again until the loop runs the logic fast enough, by that change to the generator and the FFE's arrays or in Verilator.
+The ramp on the logic's own bits too slow in Icarus (closed)
+   The 1 ms ramp was made to send the RTL's own sym words: the loop selected PRBS31 and 8-tap mode with the test taps through the register port, read the sym port once a word over the ramp, and the far end sent those 125,064 words, each checked against the Python FFE of the aligned PRBS31 bits. At tt it gave 0 errors in 2,000,935 bits and a noiseless eye of 175.30 mV, but the loop took about 81 CPU minutes in Icarus against about one minute with the data path idle, too long for a model bench at three corners and the fault that reruns it. The PRBS generator's chain of packed slice assignments costs about 30 ms a word in Icarus; a function-based form gave the same words at both rates in 0.2 ms a word (200 words each of PRBS7 and PRBS31), and the FFE costs a further 3 to 5 ms a word. The ramp sent the Python reference's bits again until the logic could run fast enough.
+
+   The logic's symbol stream now runs in Verilator, apart from the loop. `make all` builds `tb/rampwords_tb.sv` with the logic (`verilator --binary --timing`) into `build/rampwords/`. The model bench runs it in its own run folder for the words that the ramp needs, after the testbench has written the test taps, 8-tap mode and PRBS31 through the register port and read them back. The bench aligns the words to PRBS31 within 65,536 bits of its seed, compares every word with the Python FFE of the aligned bits, and sends the logic's codes over the ramp against those bits. The calibration loop stays in cocotb on Icarus and gives each bit its codes, temperature and supply. In the development run of this change at tt (`benches/model.py --corner tt` with FARM_NGSPICE=1) the build took 28.2 CPU s and the run of 125,006 words 0.5 CPU s, reading them 1.4 CPU s, and aligning and comparing them 1.1 CPU s. All 125,006 words equalled the Python FFE of PRBS31 from bit 368, and the ramp gave 0 errors in 2,000,007 bits with a noiseless eye of 173.97 mV and a worst bit margin of 85.2 mV. The Python reference's bits from PRBS31's seed gave 0 errors in 2,000,003 bits and 178.12 mV on the same loop result, since the two runs judge different stretches of PRBS31.

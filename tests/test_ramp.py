@@ -115,3 +115,56 @@ def test_replica_takes_leg_b_from_its_own_table():
         assert np.sign(round(sense - 0.9, 6)) == direction
     zq_sense = zq.Replica(pull_up=table, pull_down=table).sense(7, 7, 1, 0)
     assert ramp.Replica(leg_b=lambda when: weak, pull_up=table, pull_down=table).sense(7, 7, 1, 0) == zq_sense
+
+
+# Bits over the ramp
+
+
+def ideal_model():
+    """A flat channel behind a 10 ohm series resistor, from the far end's own tests"""
+    import test_farend
+
+    return test_farend.ideal_model(series_ohm=10.0)
+
+
+def python_stream(count, offset=368):
+    """The Python FFE's codes over PRBS31 from bit offset, and those bits"""
+    bits = np.array(prbs.prbs31(offset + count + 1), dtype=np.int64)
+    codes = ramp.symbols(bits, ffe.quantise(ffe.TEST_TAPS), "8tap")[offset:offset + count]
+    return codes, bits[offset:offset + count]
+
+
+@pytest.mark.parametrize("lead", [-1, 0, 1])
+def test_ramp_bits_find_symbols_a_bit_early_or_late(lead):
+    model = ideal_model()
+    delay = int(round(model.network_delay() / ramp.UI))
+    count = 6000
+    codes, bits = python_stream(count + 2)
+
+    # Send the symbol of bit i + 1 at i, against the bits moved by lead
+    sent = codes[1:count + 1]
+    judged_bits = bits[1 + lead:count + 1 + lead]
+    outcome = ramp.ramp_bits(model, loop_result([[1e-6, 7, 7]]), sent, judged_bits, minimum=5000)
+    report(f"symbols {lead:+d} UI against their bits: {outcome.errors} errors in {outcome.bits} bits, "
+           f"eye {outcome.height * 1e3:.1f} mV")
+    assert outcome.errors == 0
+    assert outcome.bits == count - ramp.PRE_ROLL - max(delay + lead, 0)
+    assert outcome.height > 0.1
+
+
+def test_ramp_bits_fail_on_too_few_or_unmatched_symbols():
+    model = ideal_model()
+    result = loop_result([[1e-6, 7, 7]])
+    words = ramp.words_needed(model, judged=4000)
+    delay = int(round(model.network_delay() / ramp.UI))
+    report(f"{words} words leave 4000 bits behind a {delay} UI delay")
+    assert words == -(-(4000 + ramp.PRE_ROLL + delay + 2) // 16)
+    codes, bits = python_stream(words * 16)
+    assert ramp.ramp_bits(model, result, codes, bits, minimum=4000).bits >= 4000
+    with pytest.raises(ramp.RampError, match="fewer than 4000") as failure:
+        ramp.ramp_bits(model, result, codes[:-16], bits[:-16], minimum=4000)
+    report(f"one word short: {failure.value}")
+    with pytest.raises(ramp.RampError, match="do not match"):
+        ramp.ramp_bits(model, result, codes, bits[:-1], minimum=4000)
+    with pytest.raises(ramp.RampError, match="no ramp"):
+        ramp.ramp_bits(model, ramp.LoopResult(3e-6, [7, 7], False, math.nan, math.nan), codes, bits)

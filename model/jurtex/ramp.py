@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jurtex import blocks, farend, ffe, prbs, zq
+from jurtex import blocks, farend, ffe, zq
 
 ROOT = blocks.ROOT
 UI = blocks.UI
@@ -252,22 +252,33 @@ class RampBits:
 
 
 PHASE_BITS = 20000
+PRE_ROLL = 64
 
 
-def ramp_bits(model, result, judged=RAMP_BITS, seed=SEED):
-    """PRBS31 through the 8-tap FFE over the ramp, far end with the assumed noise and jitter
+def words_needed(model, judged=RAMP_BITS):
+    """Words of 16 symbols that leave judged bits after the pre-roll and the far end's delay"""
+    delay = int(round(model.network_delay() / UI))
+    return -(-(judged + PRE_ROLL + delay + 2) // ffe.WORD_SYMBOLS)
 
-    The bits judged follow a pre-roll and the far end's delay, which are simulated too.
+
+def ramp_bits(model, result, sent, bits, minimum=RAMP_BITS, seed=SEED):
+    """Symbols sent over the ramp for their bits, far end with the assumed noise and jitter
+
+    Symbol i leaves i UI after the ramp's start. The bits judged follow a pre-roll and the far
+    end's delay, which are simulated too, and at least minimum of them must be left.
     """
     if not (math.isfinite(result.ramp_start) and result.codes):
         raise RampError("the loop ran no ramp, so there are no bits to send over it")
+    sent = np.asarray(sent, dtype=np.int64).ravel()
+    bits = np.asarray(bits, dtype=np.int64).ravel()
+    if sent.shape != bits.shape:
+        raise RampError(f"{sent.size} symbols do not match {bits.size} bits")
     started = time.process_time()
-    first = 64
+    count = sent.size
     delay = int(round(model.network_delay() / UI))
-    count = judged + first + delay + 2
-    bits = np.array(prbs.prbs31(count + 1), dtype=np.int64)
-    sent = symbols(bits, ffe.quantise(ffe.TEST_TAPS), "8tap")[:count]
-    bits = bits[:count]
+    if count - PRE_ROLL - delay - 1 < minimum:
+        raise RampError(f"{count} symbols leave as few as {count - PRE_ROLL - delay - 1} bits after the "
+                        f"{PRE_ROLL}-bit pre-roll and the far end's {delay} UI delay, fewer than {minimum}")
 
     # Each bit's codes, temperature and supply
     when = result.ramp_start + np.arange(count) * UI
@@ -276,12 +287,13 @@ def ramp_bits(model, result, judged=RAMP_BITS, seed=SEED):
     levels, ohms = model.levels(sent, pu_code, pd_code, temp, vdd)
 
     # Pick the sampling instant on the noiseless start of the ramp
-    head = model.far_end(levels[:PHASE_BITS], ohms[:PHASE_BITS])
-    span = PHASE_BITS - first - delay - 4
+    head_bits = min(PHASE_BITS, count)
+    head = model.far_end(levels[:head_bits], ohms[:head_bits])
+    span = head_bits - PRE_ROLL - delay - 4
     best = None
     for shift in (delay - 1, delay, delay + 1):
-        samples = head[first + shift:first + shift + span]
-        chosen = bits[first:first + span]
+        samples = head[PRE_ROLL + shift:PRE_ROLL + shift + span]
+        chosen = bits[PRE_ROLL:PRE_ROLL + span]
         heights = samples[chosen == 1].min(axis=0) - samples[chosen == 0].max(axis=0)
         phase = int(np.argmax(heights))
         if best is None or heights[phase] > best[0]:
@@ -295,17 +307,18 @@ def ramp_bits(model, result, judged=RAMP_BITS, seed=SEED):
     clean = model.far_end(levels, ohms, phases=[phase])[:, 0]
     jittered = model.far_end(levels, ohms, phases=[phase], jitter=jitter)[:, 0]
     noise = generator.normal(0.0, farend.NOISE_VOLT_RMS, count)
-    received = (jittered + noise)[first + shift:count]
-    sent_bits = bits[first:count - shift]
+    judged = slice(PRE_ROLL + shift, count + min(shift, 0))
+    received = (jittered + noise)[judged]
+    sent_bits = bits[PRE_ROLL:PRE_ROLL + received.size]
     errors = int(np.count_nonzero((received > 0) != (sent_bits == 1)))
 
     # Estimate the rate from each bit's margin and its noise and jitter sigma
     variance = model.jitter_variance(levels, ohms, farend.JITTER_SECOND_RMS, [phase])[:, 0]
-    margin = np.where(sent_bits == 1, 1.0, -1.0) * clean[first + shift:count]
-    sigma = np.sqrt(farend.NOISE_VOLT_RMS ** 2 + variance[first + shift:count])
+    margin = np.where(sent_bits == 1, 1.0, -1.0) * clean[judged]
+    sigma = np.sqrt(farend.NOISE_VOLT_RMS ** 2 + variance[judged])
     ber = ber_estimate(margin, sigma)
-    ones = clean[first + shift:count][sent_bits == 1]
-    zeros = clean[first + shift:count][sent_bits == 0]
+    ones = clean[judged][sent_bits == 1]
+    zeros = clean[judged][sent_bits == 0]
     report(f"ramp: far end of {count} bits in {time.process_time() - started:.0f} CPU s")
     return RampBits(int(sent_bits.size), errors, ber, float(ones.min() - zeros.max()),
                     phase * model.step, float(margin.min()))
