@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the lane was reviewed before design work by reviewers who had no part in it and got only the requirements and the plan. Each finding below has a case that fails, and the plan was fixed for every one. A second review of the plan added cases 9 and 10. The lane that landed first was then reviewed as a designer would at a design review (cases 11 to 19), and the plan's changes after it were read once more (cases 20 to 24). The built specification was reviewed again in the same way (cases 25 to 36), and the plan for the 3 Gb/s mode once more (cases 37 to 40). The last column says which test or run covers the finding and whether it exists. Where it doesn't, the part is listed in ``signoff/pending``.
+The plan of the lane was reviewed before design work by reviewers who had no part in it and got only the requirements and the plan. Each finding below has a case that fails, and the plan was fixed for every one. A second review of the plan added cases 9 and 10. The lane that landed first was then reviewed as a designer would at a design review (cases 11 to 19), and the plan's changes after it were read once more (cases 20 to 24). The built specification was reviewed again in the same way (cases 25 to 36), and the plan for the 3 Gb/s mode once more (cases 37 to 40). After the 3 Gb/s lane landed, it was reviewed again in the same way from the clean-clone CI of e188940 and runs on that CI's netlists (cases 41 to 53), and the plan's changes after that review once more (cases 54 to 57). The last column says which test or run covers the finding and whether it exists. Where it doesn't, the part is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,88 @@ The plan of the lane was reviewed before design work by reviewers who had no par
      - moderate
      - The bits and the serial chain are budgeted, step control is measured by each run's time-step count, and the project's own limit is 60 minutes of CI with both rates.
      - Partly built. Both lanes run in the sign-off, the 3 Gb/s lane first, and the block decks that the lane, the 3 Gb/s lane and the model bench share at a corner run once. Three step-control settings each moved a lane figure by more than 1 mV or 0.01 UI (``doc/failures.rst``), so the lane still takes 4.3 to 5.2 CPU s a bit at 2 Gb/s and 5.6 at 3 Gb/s in CI, and ``.ci/run`` with both rates runs well past 60 minutes on 8 cores (see the README).
+   * - 41
+     - The lane's corners do not bound its range. At ss, 1.71 V and −20 °C, single ones at 3 Gb/s leave mux4 as runts, and no row judges them. On the extracted mux4 with the real clkbuf, wclkgen and mux24to4, s reaches only 1.165 to 1.26 V in slots 1 and 57 against a 1.539 V check, sb stays at 0.36 to 0.49 V, and the mux4 bench prints failures = 3, which no row reads. The summing nodes cross 67 to 98 ps after the pulse but s and sb cross 471 to 547 ps after it, so the restoring stage alone takes 400 to 450 ps of a 333 ps slot. The sign-off did not run the lane at that corner. A single run on the CI's netlists with a launch table from the cold view carried both rates with 0 errors (200.0 mV by 0.68 UI at 2 Gb/s and 140.5 mV by 0.62 UI at 3 Gb/s, with the model within 0.65 and 0.89 %), because the predriver regenerates the runts. The margin that is lost is mux4's.
+     - serious
+     - The lane's rows also run at slow_cold (ss, 1.71 V, −20 °C), and mux4's failures become a row at five corners. The new restoring stage settles within one 3 Gb/s slot after the summing node at slow_cold, and single bits reach 90 % of the rails.
+     - Partly built. The lane and lane3g rows run at slow_cold in the sign-off, and the launch table gains slow_cold rows from the cold view (ss_n40C_1v60). mux4's failures are a locked row that the mux4 bench prints (3 at slow_cold on the extracted mux4, from ``signoff sim signoff/mux4.toml mux4 --corner slow_cold``), and the row is listed in ``signoff/pending`` until the restoring stage is redesigned. The redesign is open.
+   * - 42
+     - The lane launches sym earlier than the logic does. ``benches/lane.py`` counts each launch from the ck0 edge, while the simulated wclk rises 422, 531 and 341 ps after that edge at tt, slow and fast, and the kit buffer that stands in for the output cell adds 110 to 160 ps of its own. Group 2 at 3 Gb/s therefore leaves at 2.18 ns in the bench, where the routed logic sends it at about 2.71 ns at slow. A reduced deck at slow and slow_cold still captured it at 2.71 and at 3.10 ns (about 0.56 ns of data slack against 0.93 ns in the lane), and a launch at 3.354 ns fails with 28 failures.
+     - moderate
+     - Each sym bit leaves at its own simulated wclk edge plus the routed clock-to-output for that edge, less the kit buffer's delay. The bench fails when the framing that it measures differs from the assumed one by more than 20 ps.
+     - Open. The lanes still count each launch from the ck0 edge plus the routed clock-to-output, the gap left in case 28. Rows prbs3g, eye3g_height and eye3g_width at every lane corner are to cover it.
+   * - 43
+     - The routed logic's ports are buffered with clock delay cells. The flow put sky130_fd_sc_hd__clkdlybuf4s15_1 on all 137 outputs and 42 inputs. At the cold view these cells take 0.68 ns of group 2's 2.16 ns path and 1.00 ns of the path that sets flow_setup_cold (+0.296 ns), while the lane stands in for the output cell with buf_2.
+     - moderate
+     - The ports are buffered with sky130_fd_sc_hd__buf_2 (the flow's buffer_ports with -buffer_cell), repair leaves the delay cells out, and the launch table is generated again.
+     - Open. Rows flow_setup_cold and flow_hold and the launch table's check are to cover it.
+   * - 44
+     - Hold is judged at two of the logic's views. ``benches/flow.py`` builds hold_slack_ns from the slow and fast views. The cold view's +0.2248 ns is printed but judged by nothing, and a test requires that a bad cold hold stays out of the figure. The hot view (ff, 100 °C, 1.95 V) is never timed, although 470 of 2,646 arcs are more than 10 % faster there than at −40 °C and the FFE's register-to-register hold paths sit at +0.10 ns at ff and −40 °C.
+     - moderate
+     - The hold figure is the worst over all views, and the flow times ff, 100 °C, 1.95 V as a fourth view.
+     - Open. The figure behind row flow_hold covers the slow, cold and fast views only, and the hot view is listed in ``signoff/pending`` under flow_hold_hot. Row flow_hold and a test that a bad cold or hot hold fails are to cover it.
+   * - 45
+     - The serialiser's margins are taken against a setup time that the flop does not have. Before ckb falls, dff's 0.5 µm master input gate must pull about 10 fF through the master inverter's threshold, so a falling input is lost 56 to 61 ps before the clock pin at slow and 49 to 69 ps before it at slow_cold. The README states about 20 ps and the bench takes its 50 ps target at the pin, so rank 1's 140 ps at slow is 80 to 90 ps of real slack.
+     - moderate
+     - The master input gate is widened (1.5 µm gave 25 to 31 ps at slow, with clock-to-q 10 to 13 ps longer). The mux24to4 bench takes each margin net of the flop's setup for that polarity at the corner and requires 50 ps beyond it.
+     - Open, and listed in ``signoff/pending`` as serialiser_margin. The locked row serialiser_margin at every lane corner and both rates is to cover it.
+   * - 46
+     - No row judges the serialiser or the word clock. ``benches/mux24to4_tb.sp`` and ``benches/wclkgen_tb.sp`` run only under ``make blocks``, and the README's margin table comes from two development runs at tt, slow and fast. wclkgen's bench counts select lines only from the second cycle, which hides several lines high together in the first window after an illegal state.
+     - moderate
+     - Both benches run in the sign-off at every lane corner, with their failures and margins as rows. The first window after an illegal state is expected and stated.
+     - Open, and listed in ``signoff/pending`` as serialiser_failures, serialiser_margin and wclkgen_failures. Those locked rows are to cover it.
+   * - 47
+     - The model's far end and the transistors start from different histories. The transistor deck starts at 0 V and holds the idle word from t = 0. Model.far_end holds the first PRBS symbol's level for all time before bit 0 (code 13 against an idle 6 or 7 at 3 Gb/s), and the 14 dB tail beyond 40 UI still holds 15 % of the main cursor. On the same history the model gives 154.2 mV by 0.68 UI at tt and 134.1 mV by 0.63 UI at slow, against the transistors' 155.7 mV by 0.69 UI and 129.7 mV by 0.62 UI. The printed width gap of 8 to 11 % is the bench's, not the model's.
+     - moderate
+     - The model starts from the deck's history, with the idle word from 0 V for the same lead.
+     - Open. Rows model_agreement and model_agreement3g, with the width error printed beside them, are to cover it.
+   * - 48
+     - Training reads the transmitter's pads and the channel's known delay, and a receiver has neither. ``benches/lane3g.py`` starts the far-end record at the first edge found on v(txp) − v(txn) plus the channel's phase delay. Started instead at the bench's first window with a delay search over 0 to 64 UI, the estimate on the 2 Gb/s FFE-off record gave the same main cursor (358.8 against 358.7 mV) and taps within the 1/16 UI phase grid.
+     - moderate
+     - The record starts at the bench's own first window, and the delay is found from the far end alone.
+     - Open. Rows prbs3g, eye3g_height and eye3g_width are to cover it.
+   * - 49
+     - The ramp's bits still bypass the logic, and its far end drops the slot timing. ``model/jurtex/ramp.py`` sends prbs.prbs31 through the Python FFE. Verilator builds the symbol-stream bench in 22 CPU s and runs 125,064 words in 0.6 s, equal to Icarus on the first 2,000 words, where Icarus takes 81 CPU min. The ramp calls far_end without the symbols, so the run-length terms (+14 to +17 ps at 2 Gb/s) are lost. On 20,000 bits of PRBS31 at tt its eye is 187.8 mV by 0.656 UI, where the lane's model gives 178.2 mV by 0.594 UI. The assumed 2 ps rms of jitter is below the slot fit's own residual (2.2 to 2.5 ps at 2 Gb/s and 4.5 to 5.0 ps at 3 Gb/s).
+     - moderate
+     - The ramp takes its sym words from the RTL in Verilator, at first planned as one dump a rate for all corners (changed by case 57), checked against the Python reference on a sample. The ramp's far end takes the symbols, and the slot fit's residual is printed beside the assumed jitter until jitter comes from the blocks.
+     - Partly built. ``make all`` builds the logic's PRBS31 and 8-tap FFE in Verilator (``build/rampwords``), and each model bench runs it in its own folder for the ramp's words and compares them word for word with the Python reference (``tests/test_rampwords.py``, ``tests/test_ramp.py``). Rows ramp_errors, ramp_bits and ramp_impedance judge the ramp. Open are the ramp's far end, which still leaves out the symbols' run-length timing, and the slot fit's residual beside the assumed jitter.
+   * - 50
+     - Benches share results through a cache, which the project's rules forbid. reuse_or_run in ``model/jurtex/spice.py`` copies one bench's deck outputs into another bench's folder by a content key and reports 0 CPU s. In the CI the lane at tt reused lane3g's leg deck, lane and lane3g at tt and fast reused the slow corner's channel, and ``build/decks`` outlives a sign-off run. A key that misses an input, such as the d_cosim RTL or a Python parameter, would let a planted fault reuse an unpatched result.
+     - serious
+     - No cache. Each bench runs its own decks in its own folder, and time is won by the structure of the benches, not by copying.
+     - Open. ``model/jurtex/spice.py`` still reuses block decks between benches through ``build/decks``. The wall time that ``.ci/run`` prints and a reading of the code are to cover it.
+   * - 51
+     - A missing block is replaced by an ideal one. ``model/jurtex/blocks.py`` takes the replica as 15 driver legs when the netlists hold no replica cell, and the comparator's offset as 0 when they hold no comparator cell. The tt row of the launch table is never checked against the routed logic, and the table names a machine-local run of an uncommitted flow variant.
+     - moderate
+     - A missing cell or table row fails the bench. The table is generated by a committed command from the flow's own build and checked at every corner.
+     - Open. Tests of a missing cell and the flow bench's check of the table are to cover it.
+   * - 52
+     - Documents mix runs and read as progress notes. The README's lane rows come from a CI that had not finished, beside rows of an earlier one, and model_agreement and eye18 differ between the README and ``doc/results.rst``. The datasheet says that the lane is not signed off at 3 Gb/s, and the crossing table lists mux16to4. CPU seconds a bit moved from 4.60 to 2.16 between two runs of the same deck with the same 8,275 accepted time points. ``make signoff`` runs only the lane's configuration, PDK_ROOT falls back to a fixed path, and ``signoff/pending`` lacks the unmet CPU aim, the ramp's bits and the uncommitted plots.
+     - minor
+     - One named, complete CI run stands behind every table, and history goes in ``doc/failures.rst``. CPU is given as time points a bit, with CPU s on a stated load. ``make signoff`` runs every configuration, PDK_ROOT is required outside CI, and every unmet figure is in ``signoff/pending``.
+     - Open. A reading of the documents is to cover it.
+   * - 53
+     - The 127-bit eye sees each PRBS7 pattern in one slot only. 127 is 3 modulo 4, so each pattern meets one stream once. On the model over 508 bits the 3 Gb/s eye is 149.8 mV by 0.66 UI at tt and 128.9 mV by 0.58 UI at slow, so the width margin at slow is about 0.03 UI, not 0.07 UI.
+     - minor
+     - The rows stay defined on 127 bits. The model prints its eye over four PRBS7 periods beside each 127-bit row at both rates.
+     - Open. The printed figures are to cover it.
+   * - 54
+     - The fourth corner can exhaust the CI machine's memory. Four 2 Gb/s lane jobs each run two stock-build ngspice processes of about 2.6 GB (21 GB in all), beside the flow (2 to 3 GB), the driver (1.9 GB) and mux4's sign-off (1.4 GB), on 23 GB. The CI of e188940 left only 2,794 MB free with three corners.
+     - serious
+     - At most six lane-sized processes run at once. A 2 Gb/s lane runs its second mode beside the first only where the memory allows, and says which it did.
+     - Built. The 2 Gb/s lane bench runs its two modes in series in the sign-off (``benches/lane.py --series``), so each lane job holds one ngspice process. ``.ci/run`` caps the lane's sign-off at five jobs and logs the least available memory.
+   * - 55
+     - The plan undercounted the CI's time. The CI of e188940 used 250 CPU min in 54 min with about 4.7 cores busy, as memory holds the lane at four jobs. slow_cold adds lane chains of about 1,000 and 1,600 s, the model benches lose the cached slot decks (260 to 556 CPU s each), the serialiser and wclkgen add eight runs, and the replica fault reruns the whole model bench at three corners. That comes to about 75 to 95 min.
+     - serious
+     - The ramp's impedance and the lock time come from a model bench without slot decks, lane3g runs its slot and edge decks beside its training run, the longest chains start first, and each bit takes fewer time points. That gives about 50 to 60 min.
+     - Open. ``.ci/run`` prints the CI's wall time, which is listed in ``signoff/pending`` under ci_wall_time.
+   * - 56
+     - The CPU comparison set two ngspice builds side by side. The 0.47 to 0.61 CPU s a bit came from the faster build that an interactive shell runs, and 2.2 to 2.7 from the CI's stock build. The stock build alone took 2.10 s a bit on the same 3 Gb/s deck, so the machine's load explains little of the gap.
+     - moderate
+     - Every CPU figure names its build and load, and budgets use the stock build.
+     - Open. ``.ci/run`` prints the CI's wall time, which is listed in ``signoff/pending`` under ci_wall_time. Printed time points a bit are to cover the comparison.
+   * - 57
+     - One Verilator run for all corners would share results. The sign-off runs the model bench once a corner in its own folder, and the 3 Gb/s words depend on the taps trained at each corner, so a shared run needs the cache that case 50 removes.
+     - moderate
+     - ``make all`` builds the Verilator bench, and each model bench runs it with its own taps.
+     - Built. ``make all`` builds the Verilator bench, and each model bench runs it itself. Rows ramp_errors and ramp_bits judge the ramp.
