@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)/model
 BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
-CORNERS := tt slow fast
+CORNERS := tt slow fast slow_cold
 HEADERS := $(CORNERS:%=$(BUILD)/corners/%.spice)
 CHANNELS := $(BUILD)/channel/channel14.spice $(BUILD)/channel/channel18.spice
 RAMP_WORDS := $(BUILD)/rampwords/rampwords_tb

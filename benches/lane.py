@@ -292,6 +292,8 @@ def setting():
     parser.add_argument("--solver-taps", action="store_true",
                         help="write the solver's taps for the model's pulse at the corner and run 8-tap mode only")
     parser.add_argument("--folder", type=Path, help="run folder when run by hand (default build/lane/CORNER)")
+    parser.add_argument("--series", action="store_true",
+                        help="run the modes one after the other, so the lane holds one ngspice process")
     return run_setting(parser.parse_args(), "lane")
 
 
@@ -619,12 +621,21 @@ def main():
     words, schedule = logic_streams(folder, taps)
     bits = prbs.prbs7(word_count() * WORD_BITS + 1)
 
-    # The modes side by side, and the replica and comparator beside them
-    with ThreadPoolExecutor(max_workers=len(modes) + 1) as pool:
+    # The modes side by side, or one after the other, and the replica and comparator beside them
+    # A lane process holds about 2.6 GB, so a sign-off that runs several lanes at once runs each
+    # lane's modes in series.
+    report(f"lane: {len(modes)} mode{'s' * (len(modes) > 1)} "
+           f"{'in series' if args.series or len(modes) == 1 else 'side by side'}")
+
+    def run_mode(mode):
+        return simulate(mode, words[mode], delays, codes, folder, header, netlists, vdd, temp)
+
+    with ThreadPoolExecutor(max_workers=1 + (1 if args.series else len(modes))) as pool:
         analog_run = pool.submit(analog_supply, pu_code, pd_code, folder, header, netlists, vdd, temp)
-        runs = dict(zip(modes, pool.map(
-            lambda mode: simulate(mode, words[mode], delays, codes, folder, header, netlists, vdd, temp),
-            modes)))
+        if args.series:
+            runs = {mode: run_mode(mode) for mode in modes}
+        else:
+            runs = dict(zip(modes, pool.map(run_mode, modes)))
         analog = analog_run.result()
 
     simulated = word_count() * WORD_BITS

@@ -14,6 +14,8 @@ slow,ss_100C_1v60,fall,wclk_sym,2.6000,3.4000
 slow,ss_100C_1v60,rise,wclk_sym,2.4000,3.3000
 fast,ff_n40C_1v95,fall,wclk_sym,0.9700,1.2600
 fast,ff_n40C_1v95,rise,wclk_sym,0.9000,1.2100
+slow_cold,ss_n40C_1v60,fall,wclk_sym,2.8000,3.9000
+slow_cold,ss_n40C_1v60,rise,wclk_sym,2.8000,3.8500
 """
 
 VIEWS_OUTPUT = """OpenROAD 26Q2
@@ -38,13 +40,15 @@ def test_table_known_answer():
     table = launch.parse_table(TABLE)
     assert table[("slow", "fall")] == (2.6, 3.4)
     assert table[("fast", "rise")] == (0.9, 1.21)
-    assert len(table) == 6
+    assert table[("slow_cold", "rise")] == (2.8, 3.85)
+    assert len(table) == 8
 
 
 def test_delays_take_latest_at_tt_and_slow_and_earliest_at_fast(tmp_path):
     path = write(tmp_path, TABLE)
     assert launch.delays("tt", path) == pytest.approx({"fall": 1.9e-9, "rise": 1.8e-9}, abs=1e-15)
     assert launch.delays("slow", path) == pytest.approx({"fall": 3.4e-9, "rise": 3.3e-9}, abs=1e-15)
+    assert launch.delays("slow_cold", path) == pytest.approx({"fall": 3.9e-9, "rise": 3.85e-9}, abs=1e-15)
     assert launch.delays("fast", path) == pytest.approx({"fall": 0.97e-9, "rise": 0.9e-9}, abs=1e-15)
 
 
@@ -64,8 +68,11 @@ def test_missing_table(tmp_path):
 
 
 def test_missing_corner(tmp_path):
+    without = "".join(line + "\n" for line in TABLE.splitlines() if not line.startswith("slow_cold,"))
+    with pytest.raises(launch.LaunchError, match="no slow_cold"):
+        launch.delays("slow_cold", write(tmp_path, without))
     with pytest.raises(launch.LaunchError):
-        launch.delays("slow_cold", write(tmp_path, TABLE))
+        launch.delays("fast_hot", write(tmp_path, TABLE))
 
 
 @pytest.mark.parametrize("row", [

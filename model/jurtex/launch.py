@@ -21,7 +21,8 @@ COLUMNS = ["corner", "view", "edge", "clock", "earliest_ns", "latest_ns"]
 RUN_PREFIX = "# Flow run: "
 
 # Time each corner of the lane at one Liberty view
-VIEWS = {"tt": "tt_025C_1v80", "slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}
+# The kit has no ss view at 1.71 V or -20 C, so slow_cold takes the cold view, ss at -40 C and 1.60 V.
+VIEWS = {"tt": "tt_025C_1v80", "slow": "ss_100C_1v60", "fast": "ff_n40C_1v95", "slow_cold": "ss_n40C_1v60"}
 
 # The flow bench's slow and fast scenes time the same views as the table's slow and fast rows
 CHECKED = ("slow", "fast")
