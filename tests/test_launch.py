@@ -227,6 +227,6 @@ def test_slot_bench_launches_at_the_table(monkeypatch, tmp_path, fall, rise, rat
 
 
 def test_slot_bench_fails_without_its_corner(tmp_path):
-    setting = blocks.Setting("slow_cold", tmp_path, tmp_path / "header.spice", [], 1.71, -20.0)
+    setting = blocks.Setting("fast_hot", tmp_path, tmp_path / "header.spice", [], 1.71, 105.0)
     with pytest.raises(slots.SlotError):
         slots.slot_deck(setting, rates.RATE_2G, 7, 7, slots.stream_bits(rates.RATE_2G))
