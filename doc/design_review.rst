@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the lane was reviewed before design work by reviewers who had no part in it and got only the requirements and the plan. Each finding below has a case that fails, and the plan was fixed for every one. A second review of the plan added cases 9 and 10. The lane that landed first was then reviewed as a designer would at a design review (cases 11 to 19), and the plan's changes after it were read once more (cases 20 to 24). The built specification was reviewed again in the same way (cases 25 to 36), and the plan for the 3 Gb/s mode once more (cases 37 to 40). After the 3 Gb/s lane landed, it was reviewed again in the same way from the clean-clone CI of e188940 and runs on that CI's netlists (cases 41 to 53), and the plan's changes after that review once more (cases 54 to 57). The last column says which test or run covers the finding and whether it exists. Where it doesn't, the part is listed in ``signoff/pending``.
+The plan of the lane was reviewed before design work by reviewers who had no part in it and got only the requirements and the plan. Each finding below has a case that fails, and the plan was fixed for every one. A second review of the plan added cases 9 and 10. The lane that landed first was then reviewed as a designer would at a design review (cases 11 to 19), and the plan's changes after it were read once more (cases 20 to 24). The built specification was reviewed again in the same way (cases 25 to 36), and the plan for the 3 Gb/s mode once more (cases 37 to 40). After the 3 Gb/s lane landed, it was reviewed again in the same way on the landed netlists (cases 41 to 53), and the plan's changes after that review once more (cases 54 to 57). The last column says which test or run covers the finding and whether it exists yet. A finding whose fix has not landed says open there, and where it leaves a row or part of the specification unmet, that item is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
