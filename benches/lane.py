@@ -667,8 +667,12 @@ def main():
             print(f"energy_pj_per_bit = {energy + share:.3f}")
             print(f"model_eye_height_mv = {reference.height * 1e3:.2f}")
             print(f"model_eye_width_ui = {reference.width_ui:.4f}")
-            print(f"eye_model_error_pct = {measure.model_error_pct(reference.height, result.height):.2f}")
-            print(f"eye_model_width_error_pct = {measure.model_error_pct(reference.width_ui, result.width_ui):.2f}")
+            # A closed eye has no height or width to hold the model to, so its rows go unmeasured
+            if result.height > 0 and result.width_ui > 0:
+                print(f"eye_model_error_pct = {measure.model_error_pct(reference.height, result.height):.2f}")
+                print(f"eye_model_width_error_pct = {measure.model_error_pct(reference.width_ui, result.width_ui):.2f}")
+            else:
+                report("lane: the transistors' eye is closed, so the model's height and width errors have no figure")
             if args.plot:
                 plot_eye(t, far, start, result, args.plot, args.corner)
         else:

@@ -274,3 +274,6 @@ The ramp on the logic's own bits too slow in Icarus (closed)
    The 1 ms ramp was made to send the RTL's own sym words: the loop selected PRBS31 and 8-tap mode with the test taps through the register port, read the sym port once a word over the ramp, and the far end sent those 125,064 words, each checked against the Python FFE of the aligned PRBS31 bits. At tt it gave 0 errors in 2,000,935 bits and a noiseless eye of 175.30 mV, but the loop took about 81 CPU minutes in Icarus against about one minute with the data path idle, too long for a model bench at three corners and the fault that reruns it. The PRBS generator's chain of packed slice assignments costs about 30 ms a word in Icarus; a function-based form gave the same words at both rates in 0.2 ms a word (200 words each of PRBS7 and PRBS31), and the FFE costs a further 3 to 5 ms a word. The ramp sent the Python reference's bits again until the logic could run fast enough.
 
    The logic's symbol stream now runs in Verilator, apart from the loop. `make all` builds `tb/rampwords_tb.sv` with the logic (`verilator --binary --timing`) into `build/rampwords/`. The model bench runs it in its own run folder for the words that the ramp needs, after the testbench has written the test taps, 8-tap mode and PRBS31 through the register port and read them back. The bench aligns the words to PRBS31 within 65,536 bits of its seed, compares every word with the Python FFE of the aligned bits, and sends the logic's codes over the ramp against those bits. The calibration loop stays in cocotb on Icarus and gives each bit its codes, temperature and supply. In the development run of this change at tt (`benches/model.py --corner tt` with FARM_NGSPICE=1) the build took 28.2 CPU s and the run of 125,006 words 0.5 CPU s, reading them 1.4 CPU s, and aligning and comparing them 1.1 CPU s. All 125,006 words equalled the Python FFE of PRBS31 from bit 368, and the ramp gave 0 errors in 2,000,007 bits with a noiseless eye of 173.97 mV and a worst bit margin of 85.2 mV. The Python reference's bits from PRBS31's seed gave 0 errors in 2,000,003 bits and 178.12 mV on the same loop result, since the two runs judge different stretches of PRBS31.
+
+The 3 Gb/s lane closed at slow_cold (open)
+   With the launch table's cold-view rows, `signoff sim signoff/jurtex.toml lane3g --corner slow_cold` (extracted mux4 and pulsegen, development run) trained the taps −64 +275 −142 +12 −13 +0 −3 +3, and the 8-tap run gave 3 errors in 127 bits with a closed eye of −89.1 mV. The training estimate left 34.0 mV rms unexplained against 7 to 9 mV at tt and slow, and the four-stream slot bench at 3 Gb/s spread 128 ps over streams, positions and runs, with residuals of 9 to 20 ps rms, so the data path no longer behaves as a linear pulse response there. mux4's own bench at slow_cold counts 3 failures at 3 Gb/s, where single ones leave its restoring stage at 1.16 V, and the stream with eight legs a side crosses 30 ps late after long runs. The same run at 2 Gb/s met every row (199.8 mV by 0.68 UI, 14.75 ps of pad skew against 15 ps). The fix belongs to mux4's restoring stage, which must settle within one 3 Gb/s slot at slow_cold; until then the 3 Gb/s rows at slow_cold stay in ``signoff/pending``. The lane bench now prints every figure of a closed eye and leaves the model's errors unprinted, since a closed eye gives them no reference, where it stopped with an error before.

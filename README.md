@@ -75,7 +75,7 @@ The energy counts every block of the data path from its own supply, with the dri
 
 The model's eye on the same bits, symbols and codes is 1.20 % lower than the transistors' at typical, 3.40 % at slow and 0.71 % at fast, and its width is 0.68, 0.65 and 0.67 UI against the transistors' 0.68, 0.68 and 0.69 UI (width errors 0.00, 4.41 and 2.90 %), now that the model carries each stream's timing against run length. With the old timing from a 1010 pattern on stream 3 alone it gave 0.72 UI at every corner.
 
-The ramp runs 1 ms from −20 °C and 1.71 V to 105 °C and 1.89 V at the corner's process, with the logic tracking on the model and PRBS31 through the 8-tap FFE. Its zero error count and its bit error rate estimate rest on the model's assumed noise and jitter, given under "Model", and on edges, slot timing and comparator offset held at the corner's values. The estimate says only that the eye is far wider than that noise and jitter can close.
+The ramp runs 1 ms from −20 °C and 1.71 V to 105 °C and 1.89 V at the corner's process, with the logic tracking on the model and the logic's own PRBS31 words through its 8-tap FFE, from Verilator. Its zero error count and its bit error rate estimate rest on the model's assumed noise and jitter, given under "Model", and on edges, slot timing and comparator offset held at the corner's values. The estimate says only that the eye is far wider than that noise and jitter can close.
 
 The CI run's wall time and where it goes are given under "Sign-off".
 
@@ -202,7 +202,7 @@ The logic bench (`make logic`, cocotb on Icarus) closes the loop around the repl
 
 ## Model
 
-The bit-by-bit model in `model/jurtex/` takes its parameters from block benches at the corner under test, on the same netlists that the sign-off simulates (`blocks.py`), at 2 or 3 Gb/s. These are the resistance of 15 legs and of the replica legs against code at both temperature ends and both supply ends, the driver edges at the pads, the timing of the four streams, the comparator offset, and the channel from an ngspice AC run of its netlist on a grid of the rate's UI. The far end (`farend.py`) turns symbols into DAC levels with those edges and stream timings, and passes them through the pads, the channel and the receiver. The calibration loop (`ramp.py`) runs the RTL in cocotb on Icarus, with the comparator's decisions from the model.
+The bit-by-bit model in `model/jurtex/` takes its parameters from block benches at the corner under test, on the same netlists that the sign-off simulates (`blocks.py`), at 2 or 3 Gb/s. These are the resistance of 15 legs and of the replica legs against code at both temperature ends and both supply ends, the driver edges at the pads, the timing of the four streams, the comparator offset, and the channel from an ngspice AC run of its netlist on a grid of the rate's UI. The far end (`farend.py`) turns symbols into DAC levels with those edges and stream timings, and passes them through the pads, the channel and the receiver. The calibration loop (`ramp.py`) runs the RTL in cocotb on Icarus, with the comparator's decisions from the model. The ramp's bits come from the logic itself: `make all` builds the logic with a small testbench (`tb/rampwords_tb.sv`) in Verilator, which writes the specification's test taps, 8-tap mode and PRBS31 through the register port and prints the sym port once a word. Each model bench runs it in its own folder for the 125,006 words that the ramp needs (about half a second), aligns the words to PRBS31 and compares every word with the Python FFE of those bits before it sends them (`rampwords.py`). A binary built from other sources than the checkout's is refused.
 
 The stream timing comes from a PRBS7 run of all four streams side by side at the corner and rate (`slots.py`), each stream with its own share of the pads so that it sees the lane's pad time constant. Each stream's crossings are fitted against a UI grid common to all four as a term for each slot position and direction plus a term for the run of equal bits before the edge: one, two, three, four, and five or more, since PRBS7 holds one rising edge after six zeros and none after seven, and the term is flat from four on. The far end splits each symbol change into one share a stream, weighted by the stream's legs, and delays each share by its stream's term for the bits sent. At tt on the schematics the fit leaves about 1 ps rms at 2 Gb/s and 2.3 ps at 3 Gb/s, and shows stream 3, with eight legs, crossing about 34 ps after stream 0 (see `doc/failures.rst`). Both lane benches print the model's eye width and its error beside the height error.
 
