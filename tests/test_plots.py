@@ -547,3 +547,75 @@ def test_bathtub_at_the_model_corners(monkeypatch, tmp_path, capsys):
     assert characterised == ["tt", "slow", "fast"]
     assert "plots: slow at codes 9 and 8:" in printed and "slow_cold" not in printed
     assert 1000 < output.stat().st_size < 200_000
+
+
+# A 3 Gb/s corner whose eye closed, from the closed case's slow_cold log
+CLOSED_CASE = Path(__file__).resolve().parent / "cases" / "results_closed"
+
+# Ones 100 and 101 go out as zeros inside a run of zeros and zero 107 as a one inside a run of ones, which holds
+# the far end at the wrong level through whole UIs, so no phase opens and every phase gives -2 amplitude
+CLOSED_FAR_END = (0.044525, 60e-12)
+CLOSED_BITS = (100, 101, 107)
+
+
+@pytest.fixture
+def closed_run(run):
+    """The run with the closed case's 3 Gb/s slow_cold log and a raw file that gives its figures"""
+    shutil.copytree(CLOSED_CASE / "spec", run / "spec", dirs_exist_ok=True)
+    write_lane_raw(run / "spec" / "lane3g" / "slow_cold" / "8tap" / "lane.raw", plots.lane3g_bench().EQUALISED,
+                   "slow_cold", *CLOSED_FAR_END, invert=CLOSED_BITS)
+    return run
+
+
+def test_eyes3g_draw_a_closed_slow_cold(closed_run, tmp_path, capsys):
+    eyes, ui, stopped = plots.lane3g_eyes(closed_run)
+    assert stopped == {}
+    assert list(eyes) == [(corner, "8tap") for corner in ("tt", "slow", "fast", "slow_cold")]
+    eye = eyes["slow_cold", "8tap"][3]
+    report(f"slow_cold: {eye.height * 1e3:.3f} mV by {eye.width_ui:.2f} UI, {eye.errors} errors")
+    assert eye.height == pytest.approx(-2 * CLOSED_FAR_END[0], rel=1e-9)
+    assert (eye.width_ui, eye.errors, eye.bits) == (0.0, 63, 127)
+    assert eyes["slow", "8tap"][3].height == pytest.approx(2 * FAR_ENDS["slow"][0], rel=1e-9)
+
+    output = tmp_path / "eye_corners_3g.png"
+    assert plots.main(["eyes3g", "--run", str(closed_run), "--name", "test run", "--output", str(output)]) == 0
+    printed = capsys.readouterr().out
+    report(printed)
+    assert "plots: 3 Gb/s slow_cold: 63 errors in 127 bits, eye -89.05 mV by 0.0000 UI" in printed
+    assert "nothing to draw" not in printed
+    assert 1000 < output.stat().st_size < 200_000
+
+
+def test_eyes3g_refuse_a_closed_log_on_an_open_run(closed_run, tmp_path):
+    write_lane_raw(closed_run / "spec" / "lane3g" / "slow_cold" / "8tap" / "lane.raw",
+                   plots.lane3g_bench().EQUALISED, "slow_cold", *FAR_ENDS["slow"])
+    with pytest.raises(plots.PlotError, match="lane3g/slow_cold"):
+        plots.lane3g_eyes(closed_run)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("lane3g: the transistors' eye is closed, so the model's height and width errors have no figure\n", ""),
+    ("model_eye_width_ui = 0.5400\n", "model_eye_width_ui = 0.5400\neye_model_error_pct = 26.63\n"
+                                      "eye_model_width_error_pct = 0.00\n"),
+    ("eye_height_mv = -89.05\neye_width_ui = 0.0000", "eye_height_mv = 89.05\neye_width_ui = 0.1200"),
+])
+def test_eyes3g_refuse_a_closed_log_that_does_not_add_up(closed_run, tmp_path, old, new):
+    log = closed_run / "spec" / "lane3g" / "slow_cold" / "command.log"
+    text = log.read_text()
+    assert old in text
+    log.write_text(text.replace(old, new))
+    with pytest.raises(plots.results.ResultsError, match="lane3g/slow_cold/command.log"):
+        plots.lane3g_eyes(closed_run)
+    output = tmp_path / "eye_corners_3g.png"
+    assert plots.main(["eyes3g", "--run", str(closed_run), "--name", "test run", "--output", str(output)]) == 1
+    assert not output.exists()
+
+
+def test_training_plot_draws_a_closed_slow_cold(closed_run, tmp_path, capsys):
+    output = tmp_path / "training_3g.png"
+    assert plots.main(["training", "--run", str(closed_run), "--name", "test run", "--output", str(output)]) == 0
+    printed = capsys.readouterr().out
+    report(printed)
+    assert "plots: slow_cold: main cursor 118.5 mV, taps -61 +281 -135 +14 -11 +1 -3 +2 (/512)" in printed
+    assert "nothing to draw" not in printed
+    assert 1000 < output.stat().st_size < 200_000

@@ -382,3 +382,189 @@ def test_results_refuse_a_missing_or_garbled_report(run, tmp_path, text):
         results.write(run, "test run", tmp_path / "results.rst", [])
     assert results.main(["--run", str(run), "--name", "test run", "--output", str(tmp_path / "results.rst")]) == 1
     assert not (tmp_path / "results.rst").exists()
+
+
+# A lane corner whose eye closed, which prints the closed-eye line in place of the model's errors
+CLOSED_CASE = Path(__file__).resolve().parent / "cases" / "results_closed"
+CLOSED_LINES = {bench: f"{bench}: the transistors' eye is closed, so the model's height and width errors have no figure"
+                for bench in ("lane", "lane3g")}
+CLOSED = "no figure, eye closed"
+
+CLOSED_LANE_LOG = f"""blocks: benches at slow_cold in /run/spec/lane/slow_cold/model
+lane: the logic locked on the model in 3.11 us at pu_code 7, pd_code 6
+lane: FFE 8tap: 5 errors in 127 bits, eye -41.3 mV by 0.000 UI
+bit_errors = 5
+bits_compared = 127
+cpu_s_per_bit = 2.545
+lane: new codes from bit 122; model eye 216.5 mV by 0.720 UI, 0 errors in 127 bits
+eye_height_mv = -41.27
+eye_width_ui = 0.0000
+energy_pj_per_bit = 27.218
+model_eye_width_ui = 0.7200
+{CLOSED_LINES['lane']}
+lane: FFE off: 3 errors in 127 bits, eye -22.6 mV by 0.000 UI
+bit_errors = 3
+bits_compared = 127
+cpu_s_per_bit = 2.436
+energy_ffe_off_pj_per_bit = 21.646
+swing_ffe_off_vppd = 1.2678
+pad_skew_ps = 13.68
+"""
+
+ERRORS_OF_LANE_LOG = "eye_model_error_pct = 3.03\neye_model_width_error_pct = 5.88\n"
+
+
+def test_lane_figures_read_a_closed_eye(tmp_path):
+    lane = results.lane_figures(write_lane(tmp_path, CLOSED_LANE_LOG))
+    print(lane, flush=True)
+    assert lane["eye_closed"] is True
+    assert lane["modes"]["8tap"]["height_mv"] == -41.3 and lane["modes"]["8tap"]["errors"] == 5
+    assert lane["modes"]["8tap"]["eye_model_error_pct"] is None
+    assert lane["modes"]["8tap"]["eye_model_width_error_pct"] is None
+    assert lane["modes"]["off"]["pad_skew_ps"] == 13.68
+
+    # An open eye keeps its errors
+    lane = results.lane_figures(write_lane(tmp_path, LANE_LOG))
+    assert lane["eye_closed"] is False and lane["modes"]["8tap"]["eye_model_error_pct"] == 3.03
+
+
+@pytest.mark.parametrize("height, width", [("0.0", "0.000"), ("-41.3", "0.120"), ("41.3", "0.000")])
+def test_lane_figures_take_an_eye_closed_in_either_measure(tmp_path, height, width):
+    text = CLOSED_LANE_LOG.replace("eye -41.3 mV by 0.000 UI", f"eye {height} mV by {width} UI")
+    text = text.replace("eye_height_mv = -41.27", f"eye_height_mv = {height}")
+    text = text.replace("eye_width_ui = 0.0000", f"eye_width_ui = {width}")
+    assert results.lane_figures(write_lane(tmp_path, text))["eye_closed"] is True
+
+
+@pytest.mark.parametrize("text, message", [
+    (LANE_LOG.replace(ERRORS_OF_LANE_LOG, ""),
+     "prints no eye_model_error_pct and eye_model_width_error_pct and no line"),
+    (CLOSED_LANE_LOG.replace(f"{CLOSED_LINES['lane']}\n", ""), "and no line"),
+    (LANE_LOG.replace(ERRORS_OF_LANE_LOG, ERRORS_OF_LANE_LOG + CLOSED_LINES["lane"] + "\n"), "and still prints"),
+    (CLOSED_LANE_LOG.replace("model_eye_width_ui = 0.7200\n",
+                             "model_eye_width_ui = 0.7200\neye_model_error_pct = 3.03\n"),
+     "and still prints eye_model_error_pct"),
+    (CLOSED_LANE_LOG.replace("eye -41.3 mV by 0.000 UI", "eye 41.3 mV by 0.120 UI"), "prints an open eye"),
+    (CLOSED_LANE_LOG.replace("eye_height_mv = -41.27\neye_width_ui = 0.0000",
+                             "eye_height_mv = 41.27\neye_width_ui = 0.1200"), "prints an open eye"),
+    (CLOSED_LANE_LOG.replace(CLOSED_LINES["lane"], CLOSED_LINES["lane"] + "\n" + CLOSED_LINES["lane"]), "2 times"),
+    (CLOSED_LANE_LOG.replace(f"{CLOSED_LINES['lane']}\n", "") + CLOSED_LINES["lane"] + "\n", "outside the 8-tap run"),
+    (CLOSED_LANE_LOG.replace(CLOSED_LINES["lane"], CLOSED_LINES["lane3g"]), "and no line"),
+])
+def test_lane_figures_refuse_a_closed_eye_that_does_not_add_up(tmp_path, text, message):
+    with pytest.raises(results.ResultsError, match=message):
+        results.lane_figures(write_lane(tmp_path, text))
+
+
+def test_lane3g_figures_read_a_closed_eye():
+    lane = results.lane3g_figures(CLOSED_CASE / "spec" / "lane3g" / "slow_cold")
+    print(lane, flush=True)
+    assert lane["eye_closed"] is True
+    assert (lane["errors"], lane["bits"], lane["model_errors"]) == (63, 127, 0)
+    assert lane["eye_height_mv"] == -89.05 and lane["eye_width_ui"] == 0.0 and lane["height_mv"] == -89.0
+    assert lane["eye_model_error_pct"] is None and lane["eye_model_width_error_pct"] is None
+    assert lane["model_eye_height_mv"] == 121.4 and lane["taps"] == [-61, 281, -135, 14, -11, 1, -3, 2]
+    assert results.lane3g_figures(CASE / "spec" / "lane3g" / "slow")["eye_closed"] is False
+
+
+def close_slow_cold(run):
+    """Give slow_cold the 2 Gb/s slow corner's log and the closed 3 Gb/s case with their values, as the next run will"""
+    shutil.copy(run / "spec" / "lane" / "slow" / "command.log", run / "spec" / "lane" / "slow_cold" / "command.log")
+    shutil.copytree(CLOSED_CASE / "spec", run / "spec", dirs_exist_ok=True)
+    with open(run / "spec" / "values.csv", "a") as handle:
+        handle.write("eye_height,slow_cold,190.9,mV,schematic\nprbs3g,slow_cold,63.0,,schematic\n"
+                     "prbs3g_bits,slow_cold,127.0,,schematic\neye3g_height,slow_cold,-89.05,mV,schematic\n"
+                     "eye3g_width,slow_cold,0.0,UI,schematic\n")
+    return run
+
+
+def test_results_read_a_closed_lane3g_corner(run, tmp_path, capsys):
+    text, lines = write_results(close_slow_cold(run), tmp_path)
+    printed = capsys.readouterr().out
+    print(printed, flush=True)
+    assert "results: 3 Gb/s lane at slow_cold: 63 errors in 127 bits, eye -89.05 mV by 0.0000 UI" in printed
+    assert f"results: lane3g at slow_cold: the transistors' eye is closed, so the model's errors read '{CLOSED}'" \
+        in printed
+    assert "- stopped" not in text and "log ends with" not in text
+
+    # Show the closed eye as printed, and the model's errors as having no figure
+    lane3g = table_rows(lines, "Lane at 3 Gb/s at each corner")
+    assert lane3g["8-tap: model against transistors, eye height and width"][1:] == [
+        "6.20 and 4.35 %", "6.19 and 4.76 %", "4.67 and 4.00 %", CLOSED]
+    assert lane3g["8-tap on the trained taps: bit errors in the bits compared"][4] == "63 in 127"
+    assert lane3g["8-tap: far-end eye height"][4] == "−89.1 mV"
+    assert lane3g["8-tap: far-end eye width"][4] == "0.00 UI"
+    assert lane3g["8-tap: model's eye on the same bits, taps and codes"][4] == "121.4 mV, 0.54 UI, 0 errors"
+    notes = [line for line in section(lines, "Lane at 3 Gb/s at each corner") if "is closed" in line]
+    assert notes == ["At slow_cold the 3 Gb/s lane's eye on transistors is closed, so the model's height and width "
+                     "errors there have no figure."]
+    taps = table_rows(lines, "Trained taps at 3 Gb/s")
+    assert taps["slow_cold"][1:] == ["−61", "281", "−135", "14", "−11", "1", "−3", "2", "118.5 mV", "31.25 mV"]
+
+    # The 2 Gb/s lane keeps its figures there
+    lane = table_rows(lines, "Lane at each corner")
+    assert lane["8-tap: model against transistors, eye height and width"][4] == "4.87 and 7.69 %"
+    assert not [line for line in section(lines, "Lane at each corner") if "is closed" in line]
+
+    # Rows of the model's errors read closed at slow_cold only, the eye's rows keep their figures
+    rows = table_rows(lines, "Rows of the specification")
+    assert rows["model_agreement3g"][3:7] == ["6.20", "6.19", "4.67", CLOSED]
+    assert rows["model_agreement"][3:7] == ["3.05", "4.87", "1.39", ""]
+    assert rows["eye3g_height"][3:7] == ["200.00", "160.00", "240.00", "−89.05"]
+    assert rows["prbs3g"][6] == "63" and rows["eye3g_width"][6] == "0.00"
+
+
+def test_results_read_a_closed_lane_corner(run, tmp_path):
+    close_slow_cold(run)
+    log = run / "spec" / "lane" / "slow_cold" / "command.log"
+    text = log.read_text()
+    for old, new in (("eye 190.9 mV by 0.650 UI", "eye -12.4 mV by 0.000 UI"),
+                     ("eye_height_mv = 190.9", "eye_height_mv = -12.4"),
+                     ("eye_width_ui = 0.650", "eye_width_ui = 0.000"),
+                     ("eye_model_error_pct = 4.87\neye_model_width_error_pct = 7.69", CLOSED_LINES["lane"])):
+        assert old in text
+        text = text.replace(old, new)
+    log.write_text(text)
+    text, lines = write_results(run, tmp_path)
+    lane = table_rows(lines, "Lane at each corner")
+    assert lane["8-tap: model against transistors, eye height and width"][1:] == [
+        "3.05 and 4.35 %", "4.87 and 7.69 %", "1.39 and 2.82 %", CLOSED]
+    assert lane["8-tap: far-end eye height"][4] == "−12.4 mV"
+    assert [line for line in section(lines, "Lane at each corner") if "is closed" in line] == [
+        "At slow_cold the 2 Gb/s lane's eye on transistors is closed, so the model's height and width errors "
+        "there have no figure."]
+    rows = table_rows(lines, "Rows of the specification")
+    assert rows["model_agreement"][3:7] == ["3.05", "4.87", "1.39", CLOSED]
+    assert rows["model_agreement3g"][6] == CLOSED
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (CLOSED_LINES["lane3g"] + "\n", "", "prints no eye_model_error_pct and eye_model_width_error_pct and no line"),
+    (CLOSED_LINES["lane3g"], CLOSED_LINES["lane"], "and no line"),
+    (CLOSED_LINES["lane3g"],
+     "eye_model_error_pct = 26.63\neye_model_width_error_pct = 0.00\n" + CLOSED_LINES["lane3g"],
+     "and still prints eye_model_error_pct and eye_model_width_error_pct"),
+    (CLOSED_LINES["lane3g"], CLOSED_LINES["lane3g"] + "\neye_model_width_error_pct = 0.00",
+     "and still prints eye_model_width_error_pct"),
+    ("eye -89.0 mV by 0.000 UI", "eye 89.0 mV by 0.120 UI", "prints an open eye"),
+    ("eye_height_mv = -89.05\neye_width_ui = 0.0000", "eye_height_mv = 89.05\neye_width_ui = 0.1200",
+     "prints an open eye"),
+    (CLOSED_LINES["lane3g"], CLOSED_LINES["lane3g"] + "\n" + CLOSED_LINES["lane3g"], "2 times"),
+])
+def test_results_refuse_a_closed_lane3g_corner_that_does_not_add_up(run, tmp_path, old, new, message):
+    path = lane3g_log(close_slow_cold(run), "slow_cold")
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(results.ResultsError, match=f"lane3g/slow_cold/command.log .*{message}"):
+        results.write(run, "test run", tmp_path / "results.rst", [])
+    assert results.main(["--run", str(run), "--name", "test run", "--output", str(tmp_path / "results.rst")]) == 1
+    assert not (tmp_path / "results.rst").exists()
+
+
+def test_results_refuse_an_open_lane3g_corner_without_errors(run, tmp_path):
+    path = lane3g_log(run, "slow")
+    text = path.read_text()
+    path.write_text(text.replace("eye_model_error_pct = 6.19\neye_model_width_error_pct = 4.76\n", ""))
+    with pytest.raises(results.ResultsError, match="lane3g/slow/command.log prints no eye_model_error_pct"):
+        results.write(run, "test run", tmp_path / "results.rst", [])

@@ -39,9 +39,12 @@ TAP_NAMES = ("pre", "main", "post1", "post2", "post3", "post4", "post5", "post6"
 TAP_LABELS = ("c−1", "c0", "c1", "c2", "c3", "c4", "c5", "c6")
 LANE3G_FIGURES = ("bit_errors", "bits_compared", "eye_height_mv", "eye_width_ui", "energy_data_path_pj_per_bit",
                   "energy_replica_comparator_pj_per_bit", "energy_pj_per_bit", "model_eye_height_mv",
-                  "model_eye_width_ui", "eye_model_error_pct", "eye_model_width_error_pct",
-                  *(f"trained_tap_{name}" for name in TAP_NAMES), "estimate_residual_mv",
+                  "model_eye_width_ui", *(f"trained_tap_{name}" for name in TAP_NAMES), "estimate_residual_mv",
                   "estimate_main_cursor_mv", "cpu_s_per_bit")
+
+# The model's errors against the transistors' eye, which a lane prints only where that eye is open
+MODEL_ERRORS = ("eye_model_error_pct", "eye_model_width_error_pct")
+CLOSED = "no figure, eye closed"
 
 # Printed energies each carry three decimals, so the total may differ from its parts' sum by 0.0015
 ENERGY_ROUNDING = 0.002
@@ -186,6 +189,45 @@ def stop_line(folder, bench):
     return lines[-1]
 
 
+def closed_line(bench):
+    """The line that a lane bench prints in place of the model's errors where the transistors' eye is closed"""
+    return f"{bench}: the transistors' eye is closed, so the model's height and width errors have no figure"
+
+
+def eye_closed(folder, bench):
+    """Whether a lane log says that the transistors' eye is closed"""
+    return closed_line(bench) in (line.strip() for line in read_log(Path(folder) / "command.log"))
+
+
+def model_errors(printed, closed, eyes, path, bench):
+    """The model's height and width errors, or None where the log says that the transistors' eye is closed
+
+    printed maps each figure name to the values that the log gives, closed counts the closed-eye
+    lines, and eyes holds the (height in mV, width in UI) pairs that the log prints for the
+    transistors' eye. The bench prints either both errors or the closed-eye line, the line only
+    where the eye's height or width is not positive, so any other mix is a garbled log.
+    """
+    given = [name for name in MODEL_ERRORS if printed.get(name)]
+    shown = " and ".join(f"{height} mV by {width} UI" for height, width in eyes)
+    if closed > 1:
+        raise ResultsError(f"{path} says {closed} times that the transistors' eye is closed, not once")
+    if closed:
+        if given:
+            raise ResultsError(f"{path} says that the transistors' eye is closed and still prints "
+                               f"{' and '.join(given)}")
+        if any(height > 0 and width > 0 for height, width in eyes):
+            raise ResultsError(f"{path} says that the transistors' eye is closed, where it prints an open eye "
+                               f"of {shown}")
+        return None
+    missing = [name for name in MODEL_ERRORS if name not in given]
+    if missing:
+        raise ResultsError(f"{path} prints no {' and '.join(missing)} and no line '{closed_line(bench)}'")
+    repeated = [name for name in MODEL_ERRORS if len(printed[name]) != 1]
+    if repeated:
+        raise ResultsError(f"{path} prints {' and '.join(repeated)} more than once")
+    return {name: printed[name][0] for name in MODEL_ERRORS}
+
+
 def figure_value(line, match, path):
     try:
         return float(match.group(2))
@@ -247,7 +289,14 @@ def lane_figures(folder):
     lock = one_match(lines, LANE_LOCK, path)
     result = {"lock_us": line_number(lock, 1, path), "codes": (int(lock.group(2)), int(lock.group(3))), "modes": {}}
     mode = None
+    closed = 0
+    printed = {}
     for line in lines:
+        if line.strip() == closed_line("lane"):
+            if mode != "8tap":
+                raise ResultsError(f"{path} says that the transistors' eye is closed outside the 8-tap run")
+            closed += 1
+            continue
         match = LANE_MODE.match(line)
         if match:
             mode = match.group(1)
@@ -256,17 +305,28 @@ def lane_figures(folder):
             result["modes"][mode] = {"errors": int(match.group(2)), "bits": int(match.group(3)),
                                      "height_mv": line_number(match, 4, path),
                                      "width_ui": line_number(match, 5, path)}
+            printed[mode] = {}
             continue
         figure = FIGURE_LINE.match(line)
         if figure and mode is not None:
-            result["modes"][mode][figure.group(1)] = figure_value(line, figure, path)
+            value = figure_value(line, figure, path)
+            result["modes"][mode][figure.group(1)] = value
+            printed[mode].setdefault(figure.group(1), []).append(value)
     if set(result["modes"]) != set(MODE_NAMES):
         raise ResultsError(f"{path} reports the modes {sorted(result['modes'])}, not 8tap and off")
     model_eye = one_match(lines, LANE_MODEL_EYE, path)
     result["model_height_mv"] = line_number(model_eye, 1, path)
     result["model_width_ui"] = line_number(model_eye, 2, path)
-    for mode, wanted in (("8tap", ("energy_pj_per_bit", "model_eye_width_ui", "eye_model_error_pct",
-                                   "eye_model_width_error_pct", "cpu_s_per_bit")),
+
+    # Take the model's errors, or none where the transistors' eye closed
+    equalised = result["modes"]["8tap"]
+    eyes = [(equalised["height_mv"], equalised["width_ui"])]
+    if "eye_height_mv" in equalised and "eye_width_ui" in equalised:
+        eyes.append((equalised["eye_height_mv"], equalised["eye_width_ui"]))
+    errors = model_errors(printed["8tap"], closed, eyes, path, "lane")
+    result["eye_closed"] = errors is None
+    equalised.update(errors or dict.fromkeys(MODEL_ERRORS))
+    for mode, wanted in (("8tap", ("energy_pj_per_bit", "model_eye_width_ui", "cpu_s_per_bit")),
                          ("off", ("energy_ffe_off_pj_per_bit", "swing_ffe_off_vppd", "pad_skew_ps",
                                   "cpu_s_per_bit"))):
         missing = [name for name in wanted if name not in result["modes"][mode]]
@@ -294,6 +354,16 @@ def lane3g_figures(folder):
               "model_bits": int(model_eye.group(4))}
     for name in LANE3G_FIGURES:
         result[name] = one_figure(lines, name, path)
+
+    # Take the model's errors, or none where the transistors' eye closed
+    printed = {}
+    for name, value in figures(lines, path):
+        printed.setdefault(name, []).append(value)
+    closed = sum(line.strip() == closed_line("lane3g") for line in lines)
+    eyes = [(result["height_mv"], result["width_ui"]), (result["eye_height_mv"], result["eye_width_ui"])]
+    errors = model_errors(printed, closed, eyes, path, "lane3g")
+    result["eye_closed"] = errors is None
+    result.update(errors or dict.fromkeys(MODEL_ERRORS))
     result["taps"] = [whole(result[f"trained_tap_{name}"], f"trained_tap_{name}", path) for name in TAP_NAMES]
 
     # Hold the figures to the progress lines, which a garbled log breaks
@@ -420,13 +490,21 @@ def source_label(bench, run):
 
 
 def row_cell(run, spec, bench, corner, chosen, names):
-    """Figures of a row at one corner, or "stopped" where the row names the corner and its bench stopped there"""
+    """Figures of a row at one corner, or why the row has none at a corner that it names
+
+    A row reads "stopped" where its bench stopped there, and a row of the model's errors reads
+    that the eye closed where the lane's log says that the transistors' eye is closed.
+    """
     unit = spec.get("unit", "")
     if chosen:
         return span(chosen, digits_of(unit, chosen))
     folder = run / "spec" / bench / corner
-    if corner in row_corners(spec, names) and folder.is_dir() and stop_line(folder, bench):
+    if corner not in row_corners(spec, names) or not folder.is_dir():
+        return ""
+    if stop_line(folder, bench):
         return STOPPED
+    if spec["figure"].split(".")[-1] in MODEL_ERRORS and eye_closed(folder, bench):
+        return CLOSED
     return ""
 
 
@@ -454,7 +532,9 @@ def rows_section(run, specs, table, values, corners):
     lines += ["Each row of the locked limits, with its figures at each corner as the sign-off recorded them "
               "and the status that it printed. Two figures at one corner are given in the order of the run, "
               "and more are given as a range. A row's corner reads stopped where its bench stopped there "
-              "before it printed a figure.", ""]
+              "before it printed a figure. A row of the model against the transistors reads "
+              f"\"{CLOSED}\" where the transistors' eye is closed, since the model's error then has no "
+              "reference.", ""]
     return lines + list_table(header, rows, [10, 30, 14, *[9] * len(names), 9, 10])
 
 
@@ -481,6 +561,18 @@ def stop_notes(bench_name, stops):
     return lines
 
 
+def closed_notes(bench, bench_name, lanes):
+    """One sentence for each corner where the transistors' eye closed and the model's errors have no figure"""
+    lines = []
+    for corner, lane in lanes.items():
+        if lane["eye_closed"]:
+            report(f"results: {bench} at {corner}: the transistors' eye is closed, so the model's errors read "
+                   f"'{CLOSED}'")
+            lines += [f"At {corner} the {bench_name}'s eye on transistors is closed, so the model's height and "
+                      "width errors there have no figure.", ""]
+    return lines
+
+
 def lane_section(run, corners):
     lanes, stops = read_corners(run, "lane", corners, lane_figures)
     header = ["Figure", *corners]
@@ -504,8 +596,9 @@ def lane_section(run, corners):
         row("8-tap: model's eye on the same bits and codes",
             lambda lane: f"{number(lane['model_height_mv'], 1)} mV, {number(lane['model_width_ui'])} UI"),
         row("8-tap: model against transistors, eye height and width",
-            lambda lane: f"{number(lane['modes']['8tap']['eye_model_error_pct'])} and "
-                         f"{number(lane['modes']['8tap']['eye_model_width_error_pct'])} %"),
+            lambda lane: CLOSED if lane["eye_closed"] else
+            f"{number(lane['modes']['8tap']['eye_model_error_pct'])} and "
+            f"{number(lane['modes']['8tap']['eye_model_width_error_pct'])} %"),
         row("FFE off: far-end swing at the end of the seven-bit run",
             lambda lane: f"{number(lane['modes']['off']['swing_ffe_off_vppd'], 3)} Vppd"),
         row("FFE off: txp against txn crossing at the pads, worst edge",
@@ -523,7 +616,8 @@ def lane_section(run, corners):
               "from the logic's own symbol stream and compares the bits after a pre-roll at the far end of the "
               "14 dB channel. The 8-tap run moves both codes by one LSB at a word boundary. A run this short "
               "shows no low error rate, and ngspice's devices carry no noise in a transient.", ""]
-    return lines + list_table(header, rows, [46, *[18] * len(corners)]) + stop_notes("lane bench", stops)
+    lines += list_table(header, rows, [46, *[18] * len(corners)])
+    return lines + stop_notes("lane bench", stops) + closed_notes("lane", "2 Gb/s lane", lanes)
 
 
 def lane3g_section(run, corners):
@@ -548,7 +642,8 @@ def lane3g_section(run, corners):
             lambda lane: f"{number(lane['model_eye_height_mv'], 1)} mV, {number(lane['model_eye_width_ui'])} UI, "
                          f"{lane['model_errors']} errors"),
         row("8-tap: model against transistors, eye height and width",
-            lambda lane: f"{number(lane['eye_model_error_pct'])} and {number(lane['eye_model_width_error_pct'])} %"),
+            lambda lane: CLOSED if lane["eye_closed"] else
+            f"{number(lane['eye_model_error_pct'])} and {number(lane['eye_model_width_error_pct'])} %"),
         row("8-tap: energy per bit with the replica's share, and that share",
             lambda lane: f"{number(lane['energy_pj_per_bit'])} pJ/bit, the replica's "
                          f"{number(lane['energy_replica_comparator_pj_per_bit'])}"),
@@ -564,6 +659,7 @@ def lane3g_section(run, corners):
               "same bits, taps and codes.", ""]
     lines += list_table(header, rows, [46, *[18] * len(corners)])
     lines += stop_notes("3 Gb/s lane bench", stops)
+    lines += closed_notes("lane3g", "3 Gb/s lane", lanes)
     tap_rows = []
     for corner in corners:
         if corner not in lanes:
