@@ -257,7 +257,7 @@ The plot is written by `python3 -m jurtex.channel plot doc/channel_loss.png` fro
 
 ## Sign-off
 
-`signoff run signoff/jurtex.toml` times the routed logic (routing it first where `build/flow/run` holds no build of the current sources), runs the 3 Gb/s lane, the 2 Gb/s lane, the model and the driver benches at the typical, slow and fast corners of the specification (the driver bench also at −20 °C and 105 °C and with mismatch samples), the logic bench and the reset test, and the three planted faults, and holds each figure to its limit. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and that list is printed by CI. The limits come from the locked file `signoff/jurtex.limits.toml`, which is never edited. `signoff run signoff/mux4.toml` and `signoff run signoff/pulsegen.toml` sign off the two drawn blocks alone, each with DRC, LVS and its locked rows at five corners from its own locked limits file; the mux4 configuration also holds the layout fault, a missing via on the complement summing node that LVS must catch. `signoff/predriver.limits.toml` and `signoff/sst_leg.limits.toml` are locked too, and wait for the drawn predriver and leg.
+`signoff run signoff/jurtex.toml` times the routed logic (routing it first where `build/flow/run` holds no build of the current sources), runs the 2 Gb/s lane and the 3 Gb/s lane at the four corners of the locked limits (typical, slow, fast, and slow and cold: ss, 1.71 V, −20 °C with high passives, where the data path is slowest), the model and the driver benches at the typical, slow and fast corners that their rows name (the driver bench also at −20 °C and 105 °C and with mismatch samples), the logic bench and the reset test, and the three planted faults, and holds each figure to its limit. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and that list is printed by CI. The limits come from the locked file `signoff/jurtex.limits.toml`, which is never edited. `signoff run signoff/mux4.toml` and `signoff run signoff/pulsegen.toml` sign off the two drawn blocks alone, each with DRC, LVS and its locked rows at five corners from its own locked limits file; the mux4 configuration also holds the layout fault, a missing via on the complement summing node that LVS must catch. `signoff/predriver.limits.toml` and `signoff/sst_leg.limits.toml` are locked too, and wait for the drawn predriver and leg.
 
 `signoff/pending` is not empty, so no release can be cut from this state. It lists mux4's spread row at 3 Gb/s and the drawn predriver and leg with their configurations. The 3 Gb/s lane's six rows left it when the clean-clone CI of ed61b72 met them at every corner. In the clean-clone CI of b5fc198 `signoff/jurtex.toml` and `signoff/mux4.toml` ended SIGNOFF OPEN and `signoff/pulsegen.toml` SIGNOFF PASS, and `.ci/run` exited 0.
 
