@@ -277,3 +277,12 @@ The ramp on the logic's own bits too slow in Icarus (closed)
 
 The 3 Gb/s lane closed at slow_cold (open)
    With the launch table's cold-view rows, `signoff sim signoff/jurtex.toml lane3g --corner slow_cold` (extracted mux4 and pulsegen, development run) trained the taps −64 +275 −142 +12 −13 +0 −3 +3, and the 8-tap run gave 3 errors in 127 bits with a closed eye of −89.1 mV. The training estimate left 34.0 mV rms unexplained against 7 to 9 mV at tt and slow, and the four-stream slot bench at 3 Gb/s spread 128 ps over streams, positions and runs, with residuals of 9 to 20 ps rms, so the data path no longer behaves as a linear pulse response there. mux4's own bench at slow_cold counts 3 failures at 3 Gb/s, where single ones leave its restoring stage at 1.16 V, and the stream with eight legs a side crosses 30 ps late after long runs. The same run at 2 Gb/s met every row (199.8 mV by 0.68 UI, 14.75 ps of pad skew against 15 ps). The fix belongs to mux4's restoring stage, which must settle within one 3 Gb/s slot at slow_cold; until then the 3 Gb/s rows at slow_cold stay in ``signoff/pending``. The lane bench now prints every figure of a closed eye and leaves the model's errors unprinted, since a closed eye gives them no reference, where it stopped with an error before.
+
+CI wall time over the project's hour (open)
+   With both rates on transistors the CI takes about two hours on 8 cores, against the project's 60 minutes. Three changes have been made and measured, each in a clean-clone CI on the stock ngspice build:
+
+   * The routed logic's detailed routing went from 27 to about 15 minutes (one site of cell padding and the met1 and met2 adjustments), and the flow's build moved beside the lane's sign-off. The CI of b5fc198, with the 2 Gb/s lane alone, took 3,322 s.
+   * With the 3 Gb/s lane, four lane jobs at once (a 2 Gb/s lane ran its modes side by side in two processes of about 2.6 GB) kept the least available memory at 2.8 GB, and the 3 Gb/s lanes at slow and fast waited for the 2 Gb/s lanes: the landing CI of the 3 Gb/s lane took 7,055 s.
+   * With slow_cold added to the lock, the 2 Gb/s lane runs its modes in series under the sign-off, so each lane job holds one process, and the lane's sign-off runs five jobs. The clean-clone CI of 83cb122 ran eight lane chains, four more than before it, in 6,720 s with at least 7,039 MB free. The four 2 Gb/s lanes and the 3 Gb/s lane at tt started together and took 44 to 60 minutes each, the other three 3 Gb/s lanes followed in 47 to 56 minutes, and the three planted faults took the last 8.6 minutes. The load stayed near 5 on 8 cores while both waves ran.
+
+   Each lane chain spends 15 to 20 minutes on its model's block and four-stream slot decks before its first transient, and the 2 Gb/s lane's two modes then take about 17 minutes each at 3.2 to 4.3 CPU s a bit. A sixth and seventh job would fit the free memory only with little margin and still leave two waves. The hour needs shorter chains: the slot decks run beside the training run and the lock, and fewer time points a bit (see "Lane CPU a bit above its 1.5 s aim").
