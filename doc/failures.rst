@@ -283,6 +283,6 @@ CI wall time over the project's hour (open)
 
    * The routed logic's detailed routing went from 27 to about 15 minutes (one site of cell padding and the met1 and met2 adjustments), and the flow's build moved beside the lane's sign-off. The CI of b5fc198, with the 2 Gb/s lane alone, took 3,322 s.
    * With the 3 Gb/s lane, four lane jobs at once (a 2 Gb/s lane ran its modes side by side in two processes of about 2.6 GB) kept the least available memory at 2.8 GB, and the 3 Gb/s lanes at slow and fast waited for the 2 Gb/s lanes: the landing CI of the 3 Gb/s lane took 7,055 s.
-   * With slow_cold added to the lock, the 2 Gb/s lane runs its modes in series under the sign-off, so each lane job holds one process, and the lane's sign-off runs five jobs. The clean-clone CI of 83cb122 ran eight lane chains, four more than before it, in 6,720 s with at least 7,039 MB free. The four 2 Gb/s lanes and the 3 Gb/s lane at tt started together and took 44 to 60 minutes each, the other three 3 Gb/s lanes followed in 47 to 56 minutes, and the three planted faults took the last 8.6 minutes. The load stayed near 5 on 8 cores while both waves ran.
+   * With slow_cold added to the lock, the 2 Gb/s lane runs its modes in series under the sign-off, so each lane job holds one process, and the lane's sign-off runs five jobs. The clean-clone CI of 83cb122 ran eight lane chains, four more than before it, in 6,720 s with at least 7,039 MB free. The four 2 Gb/s lanes and the 3 Gb/s lane at tt started together and took 44 to 60 minutes each, the other three 3 Gb/s lanes followed in 47 to 56 minutes, and the three planted faults took the last 8.6 minutes. Once the flow's build and the tests had ended, the load stayed near 5 on 8 cores.
 
-   Each lane chain spends 15 to 20 minutes on its model's block and four-stream slot decks before its first transient, and the 2 Gb/s lane's two modes then take about 17 minutes each at 3.2 to 4.3 CPU s a bit. A sixth and seventh job would fit the free memory only with little margin and still leave two waves. The hour needs shorter chains: the slot decks run beside the training run and the lock, and fewer time points a bit (see "Lane CPU a bit above its 1.5 s aim").
+   Each lane chain of the first wave spent about 25 minutes on its model's block and four-stream slot decks before its first transient, and the 2 Gb/s lane's two modes then take about 17 minutes each at 3.2 to 4.3 CPU s a bit. A sixth and seventh job would fit the free memory only with little margin and still leave two waves. The hour needs shorter chains: the slot decks run beside the training run and the lock, and fewer time points a bit (see "Lane CPU a bit above its 1.5 s aim").
