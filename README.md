@@ -32,56 +32,60 @@ To change the rate, assert rst_n, switch rate3g and the phases, wait for the pha
 
 ## Results
 
-The lane rows at both rates and the model's rows below come from one `.ci/run` in a clean clone of commit ed61b72, the design as it stands, with an empty HOME, which had run every bench and was still running its planted faults when these lines were written, so its verdict and wall time are not given here. The model's lock time and ramp figures came out as in the clean-clone CI of b5fc198, and its 18 dB eyes moved with the four streams' timing. The driver, logic and routed-logic rows come from the clean-clone CI of b5fc198, whose circuits, logic and routed layout are the same; that CI's `signoff run signoff/jurtex.toml` ended SIGNOFF OPEN with only the 3 Gb/s lane's rows unmet, as its bench was not built yet. mux4 and pulsegen are drawn, and their extracted netlists (capacitance only) stand in all four streams of both lanes; every other block is a schematic with junction areas and estimated wire loads. The source column says whether a figure comes from the transistors (ngspice on those netlists), from the model (whose parameters come from block benches on the same netlists at the same corner), from the logic in Icarus, or from the logic's routed layout in the OpenROAD flow.
+Every figure in the table below comes from the clean-clone CI of 83cb122, one `.ci/run` in a clean clone of that commit with an empty HOME, which ran `signoff run signoff/jurtex.toml` at five jobs and ended SIGNOFF OPEN (see "Sign-off"). mux4 and pulsegen are drawn, and their extracted netlists (capacitance only) stand in all four streams of both lanes; every other block is a schematic with junction areas and estimated wire loads. The source column says whether a figure comes from the transistors (ngspice on those netlists), from the model (whose parameters come from block benches on the same netlists at the same corner), from the logic in Icarus, or from the logic's routed layout in the OpenROAD flow. Slow and cold is ss, 1.71 V and −20 °C with high passives. Only the two lanes run there, so the other rows have no figure in that column.
 
-| Row | Figure | Source | Typical | Slow | Fast | Limit |
-|---|---|---|---|---|---|---|
-| prbs, prbs_tt | Bit errors in 127 bits, 8-tap and FFE off | transistors, drawn mux4 and pulsegen | 0 and 0 | 0 and 0 | 0 and 0 | 0 |
-| prbs_bits | Bits compared in each mode | transistors, drawn mux4 and pulsegen | 127 | 127 | 127 | ≥ 127 |
-| eye_height | Far-end eye height, 8-tap | transistors, drawn mux4 and pulsegen | 210.9 mVppd | 196.5 mVppd | 224.6 mVppd | ≥ 90 mVppd |
-| eye_width | Far-end eye width, 8-tap | transistors, drawn mux4 and pulsegen | 0.68 UI | 0.68 UI | 0.69 UI | ≥ 0.55 UI |
-| swing_ffe_off | Far-end swing, FFE off | transistors, drawn mux4 and pulsegen | 1.248 Vppd | 1.194 Vppd | 1.311 Vppd | ≥ 0.9 Vppd |
-| pad_skew | txp against txn crossing at the pads, worst edge | transistors, drawn mux4 and pulsegen | 12.94 ps | 12.15 ps | 8.37 ps | ≤ 15 ps |
-| energy | Energy per bit, 8-tap, with the replica's and comparator's share | transistors, drawn mux4 and pulsegen | 28.02 pJ/bit | 25.59 pJ/bit | 30.95 pJ/bit | ≤ 30 pJ/bit at typical |
-| model_agreement | Eye height, model against transistors on the same bits | model and transistors | 1.20 % | 3.40 % | 0.71 % | ≤ 20 % |
-| impedance | Output resistance after calibration, both sides and directions, −20 °C and 105 °C | transistors | 48.87 to 51.40 Ω | 49.45 to 50.81 Ω | 48.97 to 50.29 Ω | 45 to 55 Ω |
-| impedance_mismatch | The same over 8 mismatch samples at each temperature | transistors | 48.86 to 51.41 Ω | | | 45 to 55 Ω |
-| inl | DAC level INL, 10 mismatch samples | transistors | | 0.0044 LSB | | ≤ 0.5 LSB |
-| inl_corners | DAC level INL, nominal devices | transistors | 0.0019 LSB | 0.0020 LSB | 0.0015 LSB | ≤ 0.5 LSB |
-| lock_time | Reset to locked codes | model | 3.11 µs | 3.16 µs | 3.16 µs | ≤ 16 µs |
-| ramp_impedance | Lowest and highest output resistance over the 1 ms ramp | model | 48.96 and 51.22 Ω | 49.11 and 51.00 Ω | 48.77 and 51.63 Ω | 45 to 55 Ω |
-| ramp_errors, ramp_bits | Bit errors in the bits of the ramp | model | 0 in 2,000,003 | 0 in 2,000,003 | 0 in 2,000,003 | 0 in ≥ 2,000,000 |
-| eye18 (stretch) | Far-end eye height over the 18 dB channel with the solver's taps | model | 197.95 mVppd | 180.68 mVppd | 215.90 mVppd | ≥ 40 mVppd, gates nothing |
-| prbs3g | Bit errors in 127 bits, 8-tap on trained taps | transistors, drawn mux4 and pulsegen | 0 | 0 | 0 | 0 |
-| prbs3g_bits | Bits compared | transistors, drawn mux4 and pulsegen | 127 | 127 | 127 | ≥ 127 |
-| eye3g_height | Far-end eye height, 8-tap on trained taps | transistors, drawn mux4 and pulsegen | 155.7 mVppd | 129.7 mVppd | 174.6 mVppd | ≥ 90 mVppd |
-| eye3g_width | Far-end eye width, 8-tap on trained taps | transistors, drawn mux4 and pulsegen | 0.69 UI | 0.62 UI | 0.74 UI | ≥ 0.55 UI |
-| energy3g | Energy per bit, 8-tap, with the replica's and comparator's share | transistors, drawn mux4 and pulsegen | 22.02 pJ/bit | 20.21 pJ/bit | 24.02 pJ/bit | ≤ 25 pJ/bit at typical |
-| model_agreement3g | Eye height, model against transistors on the same bits and trained taps | transistors, drawn mux4 and pulsegen | 1.30 % | 6.47 % | 4.28 % | ≤ 20 % |
-| eye18_3g (stretch) | Far-end eye height at 3 Gb/s over the 18 dB channel with the solver's taps | model | 39.87 mVppd | 23.51 mVppd | 48.81 mVppd | ≥ 40 mVppd, gates nothing |
-| logic_bench, logic_cases | Failures in the cases of the logic bench, both rates | logic | 0 in 15 | | | 0 in ≥ 7 |
-| reset_unknowns | Output bits unknown after reset, at both rates | logic | 0 | | | 0 |
-| flow_setup | Worst setup slack after routing, slow and fast Liberty | routed logic | 0.4433 ns | | | ≥ 0 ns |
-| flow_setup_cold | Worst setup slack after routing, cold Liberty | routed logic | 0.2962 ns | | | ≥ 0 ns |
-| flow_hold | Worst hold slack after routing, slow, fast and cold Liberty | routed logic | 0.0775 ns | | | ≥ 0 ns |
-| flow_derate | Derate on cells and nets, early and late | routed logic | 5 % | | | ≥ 5 % |
-| flow_route | Routing violations | routed logic | 0 | | | 0 |
+| Row | Figure | Source | Typical | Slow | Fast | Slow and cold | Limit |
+|---|---|---|---|---|---|---|---|
+| prbs, prbs_tt | Bit errors in 127 bits, 8-tap and FFE off | transistors, drawn mux4 and pulsegen | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | 0 |
+| prbs_bits | Bits compared in each mode | transistors, drawn mux4 and pulsegen | 127 | 127 | 127 | 127 | ≥ 127 |
+| eye_height | Far-end eye height, 8-tap | transistors, drawn mux4 and pulsegen | 210.9 mVppd | 196.5 mVppd | 224.6 mVppd | 199.8 mVppd | ≥ 90 mVppd |
+| eye_width | Far-end eye width, 8-tap | transistors, drawn mux4 and pulsegen | 0.68 UI | 0.68 UI | 0.69 UI | 0.68 UI | ≥ 0.55 UI |
+| swing_ffe_off | Far-end swing, FFE off | transistors, drawn mux4 and pulsegen | 1.248 Vppd | 1.194 Vppd | 1.311 Vppd | 1.197 Vppd | ≥ 0.9 Vppd |
+| pad_skew | txp against txn crossing at the pads, worst edge | transistors, drawn mux4 and pulsegen | 12.94 ps | 12.15 ps | 8.37 ps | 14.75 ps | ≤ 15 ps |
+| energy | Energy per bit, 8-tap, with the replica's and comparator's share | transistors, drawn mux4 and pulsegen | 28.02 pJ/bit | 25.59 pJ/bit | 30.95 pJ/bit | 24.59 pJ/bit | ≤ 30 pJ/bit at typical |
+| model_agreement | Eye height, model against transistors on the same bits | model and transistors | 1.20 % | 3.40 % | 0.71 % | 2.67 % | ≤ 20 % |
+| impedance | Output resistance after calibration, both sides and directions, −20 °C and 105 °C | transistors | 48.87 to 51.40 Ω | 49.45 to 50.81 Ω | 48.97 to 50.29 Ω | | 45 to 55 Ω |
+| impedance_mismatch | The same over 8 mismatch samples at each temperature | transistors | 48.86 to 51.41 Ω | | | | 45 to 55 Ω |
+| inl | DAC level INL, 10 mismatch samples | transistors | | 0.0044 LSB | | | ≤ 0.5 LSB |
+| inl_corners | DAC level INL, nominal devices | transistors | 0.0019 LSB | 0.0020 LSB | 0.0015 LSB | | ≤ 0.5 LSB |
+| lock_time | Reset to locked codes | model | 3.11 µs | 3.16 µs | 3.16 µs | | ≤ 16 µs |
+| ramp_impedance | Lowest and highest output resistance over the 1 ms ramp | model | 48.96 and 51.22 Ω | 49.11 and 51.00 Ω | 48.77 and 51.63 Ω | | 45 to 55 Ω |
+| ramp_errors, ramp_bits | Bit errors in the bits of the ramp | model | 0 in 2,000,007 | 0 in 2,000,007 | 0 in 2,000,007 | | 0 in ≥ 2,000,000 |
+| eye18 (stretch) | Far-end eye height over the 18 dB channel with the solver's taps | model | 197.95 mVppd | 180.68 mVppd | 215.90 mVppd | | ≥ 40 mVppd, gates nothing |
+| prbs3g | Bit errors in 127 bits, 8-tap on trained taps | transistors, drawn mux4 and pulsegen | 0 | 0 | 0 | 3, not met | 0 |
+| prbs3g_bits | Bits compared | transistors, drawn mux4 and pulsegen | 127 | 127 | 127 | 127 | ≥ 127 |
+| eye3g_height | Far-end eye height, 8-tap on trained taps | transistors, drawn mux4 and pulsegen | 155.7 mVppd | 129.7 mVppd | 174.6 mVppd | −89.1 mVppd, eye closed, not met | ≥ 90 mVppd |
+| eye3g_width | Far-end eye width, 8-tap on trained taps | transistors, drawn mux4 and pulsegen | 0.69 UI | 0.62 UI | 0.74 UI | 0.00 UI, not met | ≥ 0.55 UI |
+| energy3g | Energy per bit, 8-tap, with the replica's and comparator's share | transistors, drawn mux4 and pulsegen | 22.02 pJ/bit | 20.21 pJ/bit | 24.02 pJ/bit | 19.22 pJ/bit | ≤ 25 pJ/bit at typical |
+| model_agreement3g | Eye height, model against transistors on the same bits and trained taps | model and transistors | 1.30 % | 6.47 % | 4.28 % | no figure, eye closed, not met | ≤ 20 % |
+| eye18_3g (stretch) | Far-end eye height at 3 Gb/s over the 18 dB channel with the solver's taps | model | 39.87 mVppd | 23.51 mVppd | 48.81 mVppd | | ≥ 40 mVppd, gates nothing |
+| logic_bench, logic_cases | Failures in the cases of the logic bench, both rates | logic | 0 in 15 | | | | 0 in ≥ 7 |
+| reset_unknowns | Output bits unknown after reset, at both rates | logic | 0 | | | | 0 |
+| flow_setup | Worst setup slack after routing, slow and fast Liberty | routed logic | 0.4433 ns | | | | ≥ 0 ns |
+| flow_setup_cold | Worst setup slack after routing, cold Liberty | routed logic | 0.2962 ns | | | | ≥ 0 ns |
+| flow_hold | Worst hold slack after routing, slow, fast and cold Liberty | routed logic | 0.0775 ns | | | | ≥ 0 ns |
+| flow_derate | Derate on cells and nets, early and late | routed logic | 5 % | | | | ≥ 5 % |
+| flow_route | Routing violations | routed logic | 0 | | | | 0 |
 
-The lane bench first runs the model's block benches at its corner and lets the logic lock on the model. It then simulates the lane's data path on transistors (`spice/datapath.spice`: clkbuf, wclkgen, codereg, the four streams and the pads, at 2 Gb/s with rate3g low) with the codes that the logic found (7 and 7 at typical, 13 and 13 at slow, 2 and 1 at fast) and with the logic's own sym stream for PRBS7, in 8-tap and FFE-off modes. Each sym bit leaves at the routed logic's clock-to-output for the corner and its launch edge, from `model/jurtex/launch.csv` (see "Logic implementation"). Each mode sends 208 bits and compares the 127 bits after a 64-bit pre-roll at the far end of the 14 dB channel. Both codes move by one LSB at a word boundary during the 8-tap run. A run of 208 bits is far too short to show a low error rate, and ngspice's devices carry no noise in a transient, so the zero error counts say only that these 127 bits arrived intact.
+The 3 Gb/s lane does not meet its rows at slow and cold: on taps trained there it sent 3 errors in 127 bits through a closed eye, so prbs3g, eye3g_height, eye3g_width and model_agreement3g stay in `signoff/pending`, and `doc/failures.rst` ("The 3 Gb/s lane closed at slow_cold") gives the cause. Its training estimate there left 34.0 mV rms unexplained, against 5.8 to 9.0 mV at the other three corners.
 
-The FFE-off eye over the unequalised 14 dB channel is small by nature: 42.8 mV by 0.21 UI at typical, 12.4 mV by 0.12 UI at slow and 73.1 mV by 0.25 UI at fast (the lane's progress lines, not a row). At slow it has little margin. The drawn mux4's s/sb crossing comes later after a long run of equal bits than after a short one, and that delay spread closed the slow FFE-off eye (3 errors in 127 bits) until mux4's preamplifier diode loads were widened from 3 to 4.5 µm and its reference resistor shortened from 11 to 8 µm; `doc/failures.rst` has the attempts.
+The lane bench first runs the model's block benches at its corner and lets the logic lock on the model. It then simulates the lane's data path on transistors (`spice/datapath.spice`: clkbuf, wclkgen, codereg, the four streams and the pads, at 2 Gb/s with rate3g low) with the codes that the logic found (7 and 7 at typical, 13 and 13 at slow, 2 and 1 at fast, 11 and 11 at slow and cold) and with the logic's own sym stream for PRBS7, in 8-tap and FFE-off modes, one mode after the other. Each sym bit leaves at the routed logic's clock-to-output for the corner and its launch edge, from `model/jurtex/launch.csv` (see "Logic implementation"). Each mode sends 208 bits and compares the 127 bits after a 64-bit pre-roll at the far end of the 14 dB channel. Both codes move by one LSB at a word boundary during the 8-tap run. A run of 208 bits is far too short to show a low error rate, and ngspice's devices carry no noise in a transient, so the zero error counts say only that these 127 bits arrived intact.
 
-The energy counts every block of the data path from its own supply, with the driver's current into the far-end terminations. The replica and the comparator sit idle while data flows, so `spice/lane.spice` holds them beside the data path but the lane's transient leaves them out: the bench runs them once on their own, measures their current in each calibration phase, their idle current and the comparator's energy a decision, and weights these by the logic's schedule, which adds 1.01 pJ/bit at typical. The row is judged at typical; at fast the lane takes 30.95 pJ/bit, above the typical limit. FFE off takes 22.4 pJ/bit at typical. The new serialiser and word clock cost about 0.6 pJ/bit more than mux16to4 and the old wclkgen (28.02 against 27.42 pJ/bit). Each lane run prints its ngspice CPU time a simulated bit from the process's own accounting with its accepted and rejected time points: 4.60 s a bit in the 8-tap run at typical (8,275 accepted and 682 rejected), 4.25 at slow and 5.18 at fast, on a machine loaded beyond its cores, against a 1.5 s aim. Three step-control settings were tried and each moved a figure by more than 1 mV or 0.01 UI, so the deck keeps its 20 ps maximum step (see `doc/failures.rst`).
+The FFE-off eye over the unequalised 14 dB channel is small by nature. In the clean-clone CI of 83cb122 it was 42.8 mV by 0.21 UI at typical, 12.4 mV by 0.12 UI at slow, 73.1 mV by 0.25 UI at fast and 19.5 mV by 0.15 UI at slow and cold (the lane's progress lines, not a row). At slow it has little margin. The drawn mux4's s/sb crossing comes later after a long run of equal bits than after a short one, and that delay spread closed the slow FFE-off eye (3 errors in 127 bits) until mux4's preamplifier diode loads were widened from 3 to 4.5 µm and its reference resistor shortened from 11 to 8 µm; `doc/failures.rst` has the attempts.
 
-The model's eye on the same bits, symbols and codes is 1.20 % lower than the transistors' at typical, 3.40 % at slow and 0.71 % at fast, and its width is 0.68, 0.65 and 0.67 UI against the transistors' 0.68, 0.68 and 0.69 UI (width errors 0.00, 4.41 and 2.90 %), now that the model carries each stream's timing against run length. With the old timing from a 1010 pattern on stream 3 alone it gave 0.72 UI at every corner.
+The energy counts every block of the data path from its own supply, with the driver's current into the far-end terminations. The replica and the comparator sit idle while data flows, so `spice/lane.spice` holds them beside the data path but the lane's transient leaves them out: the bench runs them once on their own, measures their current in each calibration phase, their idle current and the comparator's energy a decision, and weights these by the logic's schedule, which adds 1.01 pJ/bit at typical. The row is judged at typical; at fast the lane takes 30.95 pJ/bit, above the typical limit. FFE off takes 22.4 pJ/bit at typical. The new serialiser and word clock cost about 0.6 pJ/bit more than mux16to4 and the old wclkgen (28.02 against 27.42 pJ/bit). Each lane run prints its ngspice CPU time a simulated bit from the process's own accounting with its accepted and rejected time points. In the clean-clone CI of 83cb122, on the stock ngspice build beside the rest of the CI on 8 cores, the 8-tap run took 3.73 s a bit at typical (8,275 accepted and 682 rejected), 3.48 at slow, 4.31 at fast and 3.76 at slow and cold, and the FFE-off run 3.18 to 4.08 s a bit, against a 1.5 s aim. Three step-control settings were tried and each moved a figure by more than 1 mV or 0.01 UI, so the deck keeps its 20 ps maximum step (see `doc/failures.rst`).
+
+The model's eye on the same bits, symbols and codes is 1.20 % lower than the transistors' at typical, 3.40 % at slow, 0.71 % at fast and 2.67 % at slow and cold, and its width is 0.68, 0.65, 0.67 and 0.65 UI against the transistors' 0.68, 0.68, 0.69 and 0.68 UI (width errors 0.00, 4.41, 2.90 and 4.41 %), now that the model carries each stream's timing against run length. With the old timing from a 1010 pattern on stream 3 alone it gave 0.72 UI at every corner. At 3 Gb/s the model's height is 1.30, 6.47 and 4.28 % from the transistors' at typical, slow and fast. At slow and cold the transistors' eye is closed, so the 3 Gb/s lane prints the model's eye (101.7 mV by 0.34 UI) but no error against it.
 
 The ramp runs 1 ms from −20 °C and 1.71 V to 105 °C and 1.89 V at the corner's process, with the logic tracking on the model and the logic's own PRBS31 words through its 8-tap FFE, from Verilator. Its zero error count and its bit error rate estimate rest on the model's assumed noise and jitter, given under "Model", and on edges, slot timing and comparator offset held at the corner's values. The estimate says only that the eye is far wider than that noise and jitter can close.
 
 The CI run's wall time and where it goes are given under "Sign-off".
 
-![Far-end eyes at the three corners](doc/eye_corners.png)
+![Far-end eyes at 2 Gb/s at the four corners](doc/eye_corners.png)
 
-The eyes are drawn by `make datasheet-eyes RUN=... RUNNAME=...` from the lane's waveforms of the clean-clone CI of b5fc198 (transistors, mux4 and pulsegen extracted). `make lane` runs the lane on the schematics at typical and draws its eye into `build/lane/`.
+![Far-end eyes at 3 Gb/s at the four corners](doc/eye_corners_3g.png)
+
+The eyes at both rates are drawn by `make datasheet-eyes RUN=... RUNNAME=...` and `make datasheet-eyes3g RUN=... RUNNAME=...` from the lanes' waveforms of the clean-clone CI of 83cb122 at typical, slow, fast and slow and cold (transistors, mux4 and pulsegen extracted). `make lane` runs the lane on the schematics at typical and draws its eye into `build/lane/`.
 
 ## Drawn blocks
 
@@ -134,7 +138,7 @@ At 3 Gb/s the 14 dB channel loses about 19 dB at the 1.5 GHz Nyquist frequency, 
 
 The bench prints the trained taps, the estimate's main cursor and its rms residual, which is the part of the far end that a linear pulse response does not explain: mostly the driver's level-dependent edges and the streams' run-length timing.
 
-In the clean-clone CI of ed61b72 at typical the estimate took 161 samples for its 44 unknowns at the fifth of 16 offsets, and found a main cursor of 263.1 mV with h−1 at 54.3 mV and h1 at 156.8 mV, leaving 7.26 mV rms unexplained. The trained taps were −59 +282 −151 +10 −7 +0 −2 −1 (/512), within 8 steps of every tap that the solver finds on the model's own 14 dB pulse at 3 Gb/s at typical in the same CI (−51 +281 −152 +15 −7 −2 −2 −1). On them the transistor lane sent 127 bits with no error through an eye of 155.7 mV by 0.69 UI at 22.02 pJ/bit, and the model on the same bits, symbols and codes gave 157.7 mV by 0.62 UI (1.30 % and 10.1 % apart). The training run took 1,253 CPU s for 216 bits and the 8-tap run 1,440 CPU s for 264 bits, 5.61 s a simulated bit. At slow the estimate left 9.02 mV rms, the taps were −61 +281 −151 +7 −8 +1 −2 −1, and the lane gave 0 errors through 129.7 mV by 0.62 UI at 20.21 pJ/bit, the model 6.47 % from the transistors' height. At fast the estimate left 5.79 mV rms, the taps were −57 +282 −150 +12 −7 −1 −2 −1, and the lane gave 0 errors through 174.6 mV by 0.74 UI at 24.02 pJ/bit, the model 4.28 % from the transistors' height. The model's eye is narrower than the transistors' at 3 Gb/s by 8 to 11 %.
+In the clean-clone CI of 83cb122 at typical the estimate took 161 samples for its 44 unknowns at the fifth of 16 offsets, and found a main cursor of 263.1 mV with h−1 at 54.3 mV and h1 at 156.8 mV, leaving 7.26 mV rms unexplained. The trained taps were −59 +282 −151 +10 −7 +0 −2 −1 (/512), within 8 steps of every tap that the solver finds on the model's own 14 dB pulse at 3 Gb/s at typical in the same CI (−51 +281 −152 +15 −7 −2 −2 −1). On them the transistor lane sent 127 bits with no error through an eye of 155.7 mV by 0.69 UI at 22.02 pJ/bit, and the model on the same bits, symbols and codes gave 157.7 mV by 0.62 UI (1.30 % and 10.1 % apart). The training run took 1,030 CPU s for 216 bits and the 8-tap run 1,095 CPU s for 264 bits, 4.43 s a simulated bit. At slow the estimate left 9.02 mV rms, the taps were −61 +281 −151 +7 −8 +1 −2 −1, and the lane gave 0 errors through 129.7 mV by 0.62 UI at 20.21 pJ/bit, the model 6.47 % from the transistors' height. At fast the estimate left 5.79 mV rms, the taps were −57 +282 −150 +12 −7 −1 −2 −1, and the lane gave 0 errors through 174.6 mV by 0.74 UI at 24.02 pJ/bit, the model 4.28 % from the transistors' height. At slow and cold the estimate left 34.00 mV rms, the taps were −64 +275 −142 +12 −13 +0 −3 +3, and the lane gave 3 errors in 127 bits through a closed eye (−89.1 mV by 0 UI) at 19.22 pJ/bit, where the model gave 101.7 mV by 0.34 UI on the same bits. The model's eye is narrower than the transistors' at 3 Gb/s by 8 to 11 % at typical, slow and fast.
 
 ## Logic implementation
 
@@ -152,7 +156,7 @@ The sym clock-to-output from wclk_sym, clock tree included, is 1.68 to 2.23 ns a
 
 ## Datasheet
 
-`doc/datasheet.rst` is the user guide: block diagram, pins, operating conditions, register map, bring-up, and results at every corner and both temperature ends with their sources. Its results tables (`doc/results.rst`) and its eyes at both rates, training trace, bathtub and calibration-code plots are made by `make datasheet RUN=build/signoff/jurtex RUNNAME="..."` from a finished sign-off run's output; the committed results, eyes and codes come from the clean-clone CI of b5fc198 at 2 Gb/s, and the bathtub from that of 48a1e1d. The 3 Gb/s eyes and the training trace wait for a finished run with the 3 Gb/s lane.
+`doc/datasheet.rst` is the user guide: block diagram, pins, operating conditions, register map, bring-up, and results at every corner and both temperature ends with their sources. Its results tables (`doc/results.rst`) and its eyes at both rates, training trace, bathtub and calibration-code plots are made by `make datasheet RUN=build/signoff/jurtex RUNNAME="..."` from a finished sign-off run's output; the committed results, the eyes at both rates, the training trace and the codes come from the clean-clone CI of 83cb122, and the bathtub from that of 48a1e1d.
 
 ## Getting started
 
@@ -259,9 +263,34 @@ The plot is written by `python3 -m jurtex.channel plot doc/channel_loss.png` fro
 
 `signoff run signoff/jurtex.toml` times the routed logic (routing it first where `build/flow/run` holds no build of the current sources), runs the 2 Gb/s lane and the 3 Gb/s lane at the four corners of the locked limits (typical, slow, fast, and slow and cold: ss, 1.71 V, −20 °C with high passives, where the data path is slowest), the model and the driver benches at the typical, slow and fast corners that their rows name (the driver bench also at −20 °C and 105 °C and with mismatch samples), the logic bench and the reset test, and the three planted faults, and holds each figure to its limit. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and that list is printed by CI. The limits come from the locked file `signoff/jurtex.limits.toml`, which is never edited. `signoff run signoff/mux4.toml` and `signoff run signoff/pulsegen.toml` sign off the two drawn blocks alone, each with DRC, LVS and its locked rows at five corners from its own locked limits file; the mux4 configuration also holds the layout fault, a missing via on the complement summing node that LVS must catch. `signoff/predriver.limits.toml` and `signoff/sst_leg.limits.toml` are locked too, and wait for the drawn predriver and leg.
 
-`signoff/pending` is not empty, so no release can be cut from this state. It lists mux4's spread row at 3 Gb/s and the drawn predriver and leg with their configurations. The 3 Gb/s lane's six rows left it when the clean-clone CI of ed61b72 met them at every corner. In the clean-clone CI of b5fc198 `signoff/jurtex.toml` and `signoff/mux4.toml` ended SIGNOFF OPEN and `signoff/pulsegen.toml` SIGNOFF PASS, and `.ci/run` exited 0.
+`signoff/pending` is not empty, so no release can be cut from this state. It lists the 3 Gb/s lane's rows at slow and cold (prbs3g, eye3g_height, eye3g_width, and model_agreement3g, which has no figure where the eye is closed), the serialiser and wclkgen rows, whose benches are not built into the sign-off yet, mux4's spread row at 3 Gb/s and its failures row at slow and cold, the drawn predriver and leg with their configurations, the hot Liberty view that the flow's hold slack does not cover, the CI's wall time against its 60 minutes, and the lane's CPU time a simulated bit against its 1.5 s aim. In the clean-clone CI of 83cb122 the three sign-offs ended with these verdict lines, and `.ci/run` exited 0.
 
-`.ci/run` builds every netlist and layout, then starts the routed logic's build (`make flow-build`, six threads) first, and beside it the lane's sign-off at four jobs, in which the 3 Gb/s lane, whose training and 8-tap runs go in series, starts before the 2 Gb/s lane, the tests at low priority, and after the tests the drawn blocks' sign-offs at one job each and low priority. The sign-off's flow bench waits for the build, which `flow/run.sh` holds under a lock, and times it; the build folder is started again whenever the RTL or any build file of `flow/` changes. The jobs are capped by memory: a 2 Gb/s lane job runs two ngspice processes of about 2.5 GB each, a 3 Gb/s lane job one, and a four-stream slot bench 2.4 GB, a driver run holds 1.9 GB and a mux4 run 1.4 GB; five lane jobs in their transistor runs would exhaust the 24 GB. With both rates the CI runs well past an hour on 8 cores: in the clean-clone CI of ed61b72 the 2 Gb/s lanes took about 50 minutes and the 3 Gb/s lane at typical about 80, its slot bench, training run and 8-tap run in series, and the 3 Gb/s lanes at slow and fast started only when the 2 Gb/s lanes ended. In the clean-clone CI of b5fc198 the whole run took 3,322 s on 8 cores, with at least 4,046 MB of memory free: the tests ended after 215 s, the routed logic after 33 minutes, the lane's corner benches (26 minutes each beside the rest) and the driver bench's 35 runs after 45 minutes, and the three faults took the last 9.5 minutes. The drawn blocks' sign-offs ended within the first half hour.
+| Configuration | Verdict line |
+|---|---|
+| `signoff/jurtex.toml` | SIGNOFF OPEN jurtex (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals |
+| `signoff/mux4.toml` | SIGNOFF OPEN mux4 (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals |
+| `signoff/pulsegen.toml` | SIGNOFF PASS pulsegen: 5 passed; not applicable: lef, rebuilt, goals, faults |
+
+In the lane's sign-off 27 of its 34 spec items passed, and its faults check passed 3 of 3. The seven that did not pass are the four 3 Gb/s rows at slow and cold and the three rows whose benches are not built.
+
+`.ci/run` builds every netlist and layout, then starts the routed logic's build (`make flow-build`, six threads) first, and beside it the lane's sign-off at five jobs, the tests at low priority, and after the tests the drawn blocks' sign-offs at one job each and low priority. The sign-off's flow bench waits for the build, which `flow/run.sh` holds under a lock, and times it; the build folder is started again whenever the RTL or any build file of `flow/` changes. The jobs are capped by memory: a lane job of either rate runs one ngspice process of about 2.5 GB, since the 2 Gb/s lane runs its two modes in series and the 3 Gb/s lane its training and 8-tap runs, a four-stream slot bench takes 2.4 GB, a driver run holds 1.9 GB and a mux4 run 1.4 GB.
+
+The clean-clone CI of 83cb122 took 6,720 s of wall time on 8 cores, by the line that `ci.log` prints at its end, and the least available memory it logged was 7,039 MB. The table gives where the time went. The times count from the CI's start, which is the last write of `ci.log` less that wall time. A bench's start is the creation of its `command.log` in `build/signoff/jurtex/spec/` and its end that file's last write; a job's start and end are those of its log in `build/`.
+
+| Step | Start | End |
+|---|---|---|
+| Packages and build | 0 s | 24 s |
+| Tests (`make test`) | 24 s | 269 s |
+| Drawn blocks' sign-offs, at one job each | 274 s | 1,358 s (pulsegen) and 1,947 s (mux4) |
+| Routed logic's build (`make flow-build`) | 24 s | 2,003 s |
+| 2 Gb/s lanes at slow, slow and cold, typical and fast, and the 3 Gb/s lane at typical, the first five jobs | 28 s | 2,671, 2,848, 2,852, 3,362 and 3,652 s |
+| 3 Gb/s lanes at slow, fast and slow and cold, each started as a 2 Gb/s lane ended | 2,671 to 2,852 s | 5,462, 6,203 and 5,726 s |
+| Driver bench, 35 runs | 3,362 s | 5,104 s |
+| Model bench at typical, slow and fast | 5,015 s | 5,178 s |
+| Logic bench, reset test and flow bench | 5,170 s | 5,304 s |
+| Three planted faults | 6,203 s | 6,720 s |
+
+Each lane chain took 44 to 60 minutes, its model's block and slot decks and then its transient runs in series, and the eight chains ran in two waves of five jobs. The last of them, the 3 Gb/s lane at fast, ended at 6,203 s, and the three planted faults took the last 516 s.
 
 ## Layout of the repository
 
