@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jurtex import ffe, prbs, ramp, spice
+from jurtex import ffe, prbs, ramp, spice, symcheck
 
 ROOT = spice.ROOT
 TESTBENCH = "tb/rampwords_tb.sv"
@@ -165,11 +165,10 @@ def codes_of_words(digits):
     if driven.size:
         raise WordsError(f"sym word {driven[0]} drives idle inputs d16 .. d23 at 2 Gb/s")
 
-    # Gather code bit k of symbol 4 g + j from stream k, input 4 g + (j + 1) % 4
+    # Gather code bit k of each symbol from stream k's input for it
     codes = np.zeros((len(digits), WORD_CODES), dtype=np.int64)
     for symbol in range(WORD_CODES):
-        group, slot = divmod(symbol, ffe.GROUP_SYMBOLS)
-        place = ffe.GROUP_SYMBOLS * group + (slot + 1) % ffe.GROUP_SYMBOLS
+        place = symcheck.port_input(symbol)
         for stream in range(ffe.STREAMS):
             codes[:, symbol] |= bits[:, PORT_INPUTS * stream + place].astype(np.int64) << stream
     return codes

@@ -18,6 +18,12 @@ def sym_word(codes):
                for index, bit in enumerate(vector))
 
 
+def port_input(symbol):
+    """The mux24to4 input of its stream that carries symbol i of a word, as ffe.sym_vector places it"""
+    group, slot = divmod(symbol, ffe.GROUP_SYMBOLS)
+    return ffe.GROUP_SYMBOLS * group + (slot + 1) % ffe.GROUP_SYMBOLS
+
+
 def codes_of(sym, rate3g=False):
     """The 16 or 24 codes of one sym word, undoing the stream order of ffe.sym_vector
 
@@ -32,8 +38,7 @@ def codes_of(sym, rate3g=False):
             raise ValueError(f"stream {stream} has idle inputs set: {idle:#x}")
     codes = []
     for symbol in range(width):
-        group, slot = divmod(symbol, ffe.GROUP_SYMBOLS)
-        index = ffe.GROUP_SYMBOLS * group + (slot + 1) % ffe.GROUP_SYMBOLS
+        index = port_input(symbol)
         codes.append(sum(((sym >> (PORT_INPUTS * stream + index)) & 1) << stream
                          for stream in range(ffe.STREAMS)))
     return codes
