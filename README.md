@@ -73,9 +73,9 @@ The lane bench first runs the model's block benches at its corner and lets the l
 
 The FFE-off eye over the unequalised 14 dB channel is small by nature. In the clean-clone CI of 83cb122 it was 42.8 mV by 0.21 UI at typical, 12.4 mV by 0.12 UI at slow, 73.1 mV by 0.25 UI at fast and 19.5 mV by 0.15 UI at slow and cold (the lane's progress lines, not a row). At slow it has little margin. The drawn mux4's s/sb crossing comes later after a long run of equal bits than after a short one, and that delay spread closed the slow FFE-off eye (3 errors in 127 bits) until mux4's preamplifier diode loads were widened from 3 to 4.5 µm and its reference resistor shortened from 11 to 8 µm; `doc/failures.rst` has the attempts.
 
-The energy counts every block of the data path from its own supply, with the driver's current into the far-end terminations. The replica and the comparator sit idle while data flows, so `spice/lane.spice` holds them beside the data path but the lane's transient leaves them out: the bench runs them once on their own, measures their current in each calibration phase, their idle current and the comparator's energy a decision, and weights these by the logic's schedule, which adds 1.01 pJ/bit at typical. The row is judged at typical; at fast the lane takes 30.95 pJ/bit, above the typical limit. FFE off takes 22.4 pJ/bit at typical. The new serialiser and word clock cost about 0.6 pJ/bit more than mux16to4 and the old wclkgen (28.02 against 27.42 pJ/bit). Each lane run prints its ngspice CPU time a simulated bit from the process's own accounting with its accepted and rejected time points. In the clean-clone CI of 83cb122, on the stock ngspice build beside the rest of the CI on 8 cores, the 8-tap run took 3.73 s a bit at typical (8,275 accepted and 682 rejected), 3.48 at slow, 4.31 at fast and 3.76 at slow and cold, and the FFE-off run 3.18 to 4.08 s a bit, against a 1.5 s aim. Three step-control settings were tried and each moved a figure by more than 1 mV or 0.01 UI, so the deck keeps its 20 ps maximum step (see `doc/failures.rst`).
+The energy counts every block of the data path from its own supply, with the driver's current into the far-end terminations. The replica and the comparator sit idle while data flows, so `spice/lane.spice` holds them beside the data path but the lane's transient leaves them out: the bench runs them once on their own, measures their current in each calibration phase, their idle current and the comparator's energy a decision, and weights these by the logic's schedule, which adds 1.01 pJ/bit at typical. The row is judged at typical; at fast the lane takes 30.95 pJ/bit, above the typical limit. FFE off takes 22.4 pJ/bit at typical. The new serialiser and word clock cost about 0.6 pJ/bit more than mux16to4 and the old wclkgen (28.02 pJ/bit here against 27.42 pJ/bit in a development run of the lane at tt on f764090, before the 24-bit word, with mux4 and pulsegen extracted). Each lane run prints its ngspice CPU time a simulated bit from the process's own accounting with its accepted and rejected time points. In the clean-clone CI of 83cb122, on the stock ngspice build beside the rest of the CI on 8 cores, the 8-tap run took 3.73 s a bit at typical (8,275 accepted and 682 rejected), 3.48 at slow, 4.31 at fast and 3.76 at slow and cold, and the FFE-off run 3.18 to 4.08 s a bit, against a 1.5 s aim. Three step-control settings were tried and each moved a figure by more than 1 mV or 0.01 UI, so the deck keeps its 20 ps maximum step (see `doc/failures.rst`).
 
-The model's eye on the same bits, symbols and codes is 1.20 % lower than the transistors' at typical, 3.40 % at slow, 0.71 % at fast and 2.67 % at slow and cold, and its width is 0.68, 0.65, 0.67 and 0.65 UI against the transistors' 0.68, 0.68, 0.69 and 0.68 UI (width errors 0.00, 4.41, 2.90 and 4.41 %), now that the model carries each stream's timing against run length. With the old timing from a 1010 pattern on stream 3 alone it gave 0.72 UI at every corner. At 3 Gb/s the model's height is 1.30, 6.47 and 4.28 % from the transistors' at typical, slow and fast. At slow and cold the transistors' eye is closed, so the 3 Gb/s lane prints the model's eye (101.7 mV by 0.34 UI) but no error against it.
+The model's eye on the same bits, symbols and codes is 1.20 % lower than the transistors' at typical, 3.40 % at slow, 0.71 % at fast and 2.67 % at slow and cold, and its width is 0.68, 0.65, 0.67 and 0.65 UI against the transistors' 0.68, 0.68, 0.69 and 0.68 UI (width errors 0.00, 4.41, 2.90 and 4.41 %), now that the model carries each stream's timing against run length. At 3 Gb/s the model's height is 1.30, 6.47 and 4.28 % from the transistors' at typical, slow and fast. At slow and cold the transistors' eye is closed, so the 3 Gb/s lane prints the model's eye (101.7 mV by 0.34 UI) but no error against it.
 
 The ramp runs 1 ms from −20 °C and 1.71 V to 105 °C and 1.89 V at the corner's process, with the logic tracking on the model and the logic's own PRBS31 words through its 8-tap FFE, from Verilator. Its zero error count and its bit error rate estimate rest on the model's assumed noise and jitter, given under "Model", and on edges, slot timing and comparator offset held at the corner's values. The estimate says only that the eye is far wider than that noise and jitter can close.
 
