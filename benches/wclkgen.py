@@ -212,6 +212,7 @@ def plan(wait=HOST_WAIT):
 
 
 def deck(run, setting):
+    """Deck of one run: clkbuf and wclkgen on the lane's phase sources and loads"""
     vdd = setting.vdd
     lines = [f"Word clock generator, {run.title}", f".include {setting.header}", f".temp {setting.temp:g}"]
     lines += [f".include {path}" for path in setting.netlists]
@@ -254,7 +255,9 @@ def deck(run, setting):
               "+ pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 vdd 0 codereg",
               "cwclk_logic wclk 0 40f",
               "",
-              "* wire loads of the data path's floorplan"]
+              "* wire loads of the data path's floorplan",
+              "* The clock trunks and select lines carry their wire loads only. mux24to4 and pulsegen,",
+              "* whose timing the serialiser and pulsegen benches judge, are left out."]
     for phase in (0, 90, 180, 270):
         lines.append(f"cwire_ckp{phase} ckp{phase} 0 42f")
     for phase in (0, 90, 180, 270):
