@@ -103,7 +103,7 @@ C {devices/iopin.sym} -200 800 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -200 840 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -60 1 0 {name=MNTM
 L=0.15
-W=0.5
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -117,7 +117,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 0 60 3 0 {name=MPTM
 L=0.15
-W=0.5
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 0 -15 0 0 {name=l1 lab=vss}
 C {devices/lab_pin.sym} 0 15 0 0 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 0 -80 0 0 {name=l3 lab=ckb}
 C {devices/lab_pin.sym} 0 80 0 0 {name=l4 lab=ckd}
-T {W 0.5u each: drives only the master node} 40 -100 0 0 0.15 0.15 {}
+T {W 1.5u each: pulls the master node (about 10 fF) through its inverter's threshold before ckb falls, so a falling d sets up in about 30 ps at slow} 40 -100 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 -40 0 0 {name=MPMB
 L=0.15
 W=3
@@ -445,7 +445,7 @@ T {W 0.42u each: keeper gate, minimum} 880 380 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 940 480 0 0 {name=l46 lab=slavef}
 C {sky130_fd_pr/pfet_01v8.sym} 0 560 0 0 {name=MPCKB
 L=0.15
-W=1.5
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -459,7 +459,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MNCKB
 L=0.15
-W=0.75
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -475,11 +475,11 @@ C {devices/lab_pin.sym} 20 530 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 20 560 0 1 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l49 lab=vss}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l50 lab=vss}
-T {W 1.5u: ckb reaches four gates in time} 30 505 0 0 0.15 0.15 {}
-T {W 0.75u: half the pfet} 30 680 0 0 0.15 0.15 {}
+T {W 2u: ckb drives the wider master gate with its old edge, which keeps clock to q} 30 505 0 0 0.15 0.15 {}
+T {W 1u: half the pfet} 30 680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 560 0 0 {name=MPCKD
 L=0.15
-W=1.5
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -493,7 +493,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 240 640 0 0 {name=MNCKD
 L=0.15
-W=0.75
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -509,8 +509,8 @@ C {devices/lab_pin.sym} 260 530 0 1 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 260 560 0 1 {name=l52 lab=vdd}
 C {devices/lab_pin.sym} 260 670 0 1 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 260 640 0 1 {name=l54 lab=vss}
-T {W 1.5u: ckd reaches four gates in time} 270 505 0 0 0.15 0.15 {}
-T {W 0.75u: half the pfet} 270 680 0 0 0.15 0.15 {}
+T {W 2u: ckd follows ckb as closely as before, which sets the hold of a rising d} 270 505 0 0 0.15 0.15 {}
+T {W 1u: half the pfet} 270 680 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 120 600 0 0 {name=l55 lab=ckb}
 C {devices/lab_pin.sym} 380 600 0 1 {name=l56 lab=ckd}
 C {devices/capa.sym} 520 590 0 0 {name=Cw1 m=1 value=1f}
