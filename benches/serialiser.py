@@ -236,15 +236,21 @@ def saved_nodes(rate):
         nodes += [f"{block}.{clock}_buffered" for clock in ("ck0", "ck90", "ck180", "ck270")]
         for j in range(GROUP):
             nodes += [f"{block}.r{j}", f"{block}.m{j}", f"xstream{k}.q{j}", f"xstream{k}.qb{j}", f"xstream{k}.p{j}"]
+    nodes += [f"d{k}_{i}" for k in range(STREAMS) for i in range(rate.word_bits)]
     nodes += [f"xprobe.r{j}" for j in range(GROUP)]
     nodes += [f"probe_d{i}" for i in range(rate.word_bits)]
     return nodes
 
 
-def deck(setting, rate, words, starts, stop):
+def input_levels(words, rate, k, i):
+    """Stream k's input i: the idle level held from the start, then its bit of each word"""
+    return [0] + [int(word[rate.word_bits * k + i]) for word in words]
+
+
+def deck(setting, rate, sources, stop):
     """clkbuf, wclkgen, the code register and the four streams up to the predrivers, with the lane's loads
 
-    starts[n, i] is when the source of input i starts its edge for word n.
+    sources[k] holds the lines of stream k's sym inputs, each a PWL source behind a kit buffer.
     """
     vdd = setting.vdd
     width = rate.word_bits
@@ -267,12 +273,8 @@ def deck(setting, rate, words, starts, stop):
              **{f"{side}{bit}": CODE_TRUNK for side in ("pu", "pd") for bit in range(4)}}
     lines += [f"cwire_{node} {node} 0 {farad}" for node, farad in wires.items()]
 
-    # Start each source early by the kit buffer's delay, so the port leaves as the logic's does
     for k in range(STREAMS):
-        lines += ["", f"* sym inputs of stream {k}"]
-        for i in range(width):
-            levels = [0] + [int(word[width * k + i]) for word in words]
-            lines += blocks.buffered(f"d{k}_{i}", levels, [0.0] + list(starts[:, i]), vdd, f"d{k}_{i}")
+        lines += ["", f"* sym inputs of stream {k}", *sources[k]]
         if width < INPUTS:
             lines.append(f"xheld{k} 0 0 0 vdd_bench vdd_bench held{k} {BUFFER}")
 
@@ -566,9 +568,16 @@ def simulate(setting, rate, delays):
     if gaps:
         raise SerialiserError(f"the words miss {len(gaps)} pairs, first {gaps[0]}")
     stop = stop_time(rate, len(words))
+    width = rate.word_bits
+
+    # Start each source early by the kit buffer's delay in its direction, so the port crosses at its launch
     try:
         found = framing.measure(setting, rate, stop)
-        starts = framing.launch_times(found, delays, rate, len(words))
+        ports = framing.launch_times(found, delays, rate, len(words))
+        sources = {k: [line for i in range(width)
+                       for line in framing.buffered(f"d{k}_{i}", f"d{k}_{i}", input_levels(words, rate, k, i),
+                                                    list(ports[:, i]), found, setting.vdd)]
+                   for k in range(STREAMS)}
     except framing.FramingError as error:
         raise SerialiserError(f"framing at {rate.name}: {error}") from None
     report(f"serialiser: {rate.name}: wclk rises {found.latency() * 1e12:.0f} ps after word 0's ck0 edge, "
@@ -580,7 +589,7 @@ def simulate(setting, rate, delays):
     spice.fast_expansion(folder)
     (folder / "bench_cells.spice").write_text(spice.stdcells(BENCH_CELLS))
     (folder / "serialiser_stream.spice").write_text(stream_subcircuit((ROOT / "spice" / "stream.spice").read_text()))
-    (folder / "serialiser.sp").write_text(deck(setting, rate, words, starts, stop))
+    (folder / "serialiser.sp").write_text(deck(setting, rate, sources, stop))
     report(f"serialiser: {rate.name}: {len(words)} words of {rate.word_bits} bits a stream to {stop * 1e9:.1f} ns "
            f"in {folder}")
     try:
@@ -593,9 +602,13 @@ def simulate(setting, rate, delays):
     t, vectors = read_run(folder / "serialiser.raw", rate)
     try:
         offset = framing.check(found, t, vectors["wclk"], setting.vdd, len(words))
+        late = max(framing.check_port(t, vectors[f"d{k}_{i}"], setting.vdd, input_levels(words, rate, k, i),
+                                      list(ports[:, i]), f"stream {k}'s sym input d{i}")
+                   for k in range(STREAMS) for i in range(width))
     except framing.FramingError as error:
         raise SerialiserError(f"framing at {rate.name}: {error}") from None
-    report(f"serialiser: {rate.name}: the run's wclk edges stand within {offset * 1e12:.1f} ps of the framing's")
+    report(f"serialiser: {rate.name}: the run's wclk edges stand within {offset * 1e12:.1f} ps of the framing's "
+           f"and its sym ports within {late * 1e12:.1f} ps of their launches")
     return t, vectors, words, seconds
 
 
