@@ -14,7 +14,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from jurtex import blocks, channel, farend, launch, measure, prbs, ramp, rates, rawfile, solver, spice, symstream  # noqa: E402
+from jurtex import (blocks, channel, farend, framing, launch, measure, prbs, ramp, rates, rawfile, solver,  # noqa: E402
+                    spice, symstream)
 
 RATE = rates.RATE_2G
 UI = RATE.ui
@@ -31,8 +32,9 @@ MAX_STEP = 20e-12
 CODE_MAX = 15
 MODES = ("8tap", "off")
 
-# Latest wclk rise after its ck0 edge at the bench's pins, through clkbuf and wclkgen
-WCLK_LATENCY = 1e-9
+# sym ports whose crossings each run checks against the framing: stream 0's bit 0, launched on
+# wclk's falling edge, and its bit 8, launched on the rising edge
+CHECKED_PORTS = (0, 8)
 
 # Search spans for bit 0's start, after the first select window opens
 PAD_SEARCH = (2.5e-9, 6e-9)
@@ -154,34 +156,23 @@ def step_source(name, node, levels, change_times, vdd):
     return f"v{name} {node} 0 {pwl(points)}"
 
 
-def sym_sources(words, vdd, delays, rate=RATE):
+def sym_sources(words, vdd, found, delays, rate=RATE):
     """sym sources and the kit buffers that stand in for the logic's output registers
 
     words[0] is the word before word 0, held from the start. Element W k + i of a
-    word of W symbols drives stream k's input d_i, the lane's port sym[24 k + i].
-    delays holds the launch delay in s after the falling and the rising edge.
+    word of W symbols drives stream k's input d_i, the lane's port sym[24 k + i]. Each
+    bit leaves at its own wclk edge of the framing run plus the routed clock-to-output
+    in delays, falling edge for groups 0 and 1 and rising for the rest.
     """
-    start = rate.first_window()
     used = rate.word_bits
+    ports = framing.launch_times(found, delays, rate, len(words) - 1)
     lines = []
-
-    # Time each launch from the ck0 edge that opens the window, since the sources can't follow wclk
-    # wclk itself rises later by wclkgen's delay, which the analysis reports.
     for stream in range(4):
         for position in range(used):
             index = used * stream + position
             port = STREAM_INPUTS * stream + position
-            edge = "fall" if position // 4 < 2 else "rise"
-            levels = [words[0][index]]
-            times = [0.0]
-            for number, word in enumerate(words[1:]):
-                window = start + number * WORD
-                launched = window - WORD / 2 if edge == "fall" else window
-                levels.append(word[index])
-                times.append(launched + delays[edge])
-            lines.append(step_source(f"sym{port}", f"symsrc{port}", levels, times, vdd))
-            lines.append(f"xsymbuf{port} symsrc{port} 0 0 vdd_bench vdd_bench sym{port} "
-                         f"sky130_fd_sc_hd__buf_2")
+            levels = [word[index] for word in words]
+            lines += framing.buffered(f"sym{port}", f"sym{port}", levels, ports[:, position], found, vdd)
 
         # Hold groups 4 and 5 low from one buffer a stream, since they never switch at 2 Gb/s
         if used < STREAM_INPUTS:
@@ -223,7 +214,7 @@ def clock_sources(vdd, rate=RATE):
     return lines
 
 
-def deck(mode, words, delays, pu_codes, pd_codes, change_time, stop, header, netlists, vdd, temp, rate=RATE):
+def deck(mode, words, found, delays, pu_codes, pd_codes, change_time, stop, header, netlists, vdd, temp, rate=RATE):
     title = f"Jurtex lane data path, PRBS7, FFE {mode}"
     lines = [title if rate == rates.RATE_2G else f"{title}, {rate.bit_rate / 1e9:g} Gb/s"]
     lines += [f".include {header}"]
@@ -246,7 +237,7 @@ def deck(mode, words, delays, pu_codes, pd_codes, change_time, stop, header, net
               "xratebuf ratesrc 0 0 vdd_bench vdd_bench rate3g sky130_fd_sc_hd__buf_2"]
     lines += code_sources(pu_codes, pd_codes, change_time, vdd)
     lines += ["", "* logic outputs"]
-    lines += sym_sources(words, vdd, delays, rate)
+    lines += sym_sources(words, vdd, found, delays, rate)
     lines += ["", "* the lane's data path; the replica and comparator sit idle while data flows",
               *rate.wclkgen_start("xdatapath.xwclkgen", vdd),
               "xdatapath",
@@ -263,7 +254,8 @@ def deck(mode, words, delays, pu_codes, pd_codes, change_time, stop, header, net
               "crxp rxp 0 200f",
               "crxn rxn 0 200f",
               "",
-              ".save v(rxp) v(rxn) v(txp) v(txn) v(wclk) i(vlane)",
+              ".save v(rxp) v(rxn) v(txp) v(txn) v(wclk) i(vlane) "
+              + " ".join(f"v(sym{port})" for port in CHECKED_PORTS),
               "* KLU factors this matrix in half the time of the default solver. Bypass skips",
               "* devices whose terminals hold still, and cut the CPU time by a fifth at the",
               "* typical corner while the far end moved by less than 0.3 mV.",
@@ -319,10 +311,10 @@ def run_setting(args, bench):
     return args, folder, header, netlists, vdd, temp
 
 
-def model_at_corner(corner, folder, rate=RATE):
-    """Block benches at the corner and rate, the logic locking on the model, and the far-end model"""
+def codes_at_corner(corner, folder, rate=RATE):
+    """Block benches at the corner and rate but the slot runs, and the codes that the logic locks to on them"""
     model_setting = blocks.Setting.from_environment(corner, folder / "model")
-    parts = blocks.characterise(model_setting, rate=rate)
+    parts = blocks.characterise(model_setting, rate=rate, timing=False)
     for line in parts.summary():
         report(line)
     loop = ramp.run_loop(parts, model_setting.folder / "loop", with_ramp=False)
@@ -331,7 +323,24 @@ def model_at_corner(corner, folder, rate=RATE):
     pu_code, pd_code = (int(code) for code in loop.corner_codes)
     report(f"lane: the logic locked on the model in {loop.lock_time * 1e6:.2f} us "
            f"at pu_code {pu_code}, pd_code {pd_code}")
-    return farend.Model.from_blocks(parts), pu_code, pd_code
+    return model_setting, parts, pu_code, pd_code
+
+
+def model_with_timing(model_setting, parts, found):
+    """The far-end model once the four streams' slot run has timed them on the same framing"""
+    parts = blocks.with_timing(model_setting, parts, found)
+    for line in parts.slots.summary():
+        report(line)
+    return farend.Model.from_blocks(parts)
+
+
+def framing_at_corner(corner, folder, rate, stop):
+    """wclk's edges and the kit buffer's delay from the clock-only run at the corner"""
+    found = framing.measure(blocks.Setting.from_environment(corner, folder), rate, stop)
+    report(f"lane: framing at {rate.bit_rate / 1e9:g} Gb/s: wclk rises {found.latency() * 1e12:.0f} ps after the "
+           f"ck0 edge that opens word 0's window; the kit buffer takes {found.buffer_delay['rise'] * 1e12:.0f} ps "
+           f"rising and {found.buffer_delay['fall'] * 1e12:.0f} ps falling into a serialiser input")
+    return found
 
 
 def logic_streams(folder, taps=None):
@@ -362,9 +371,9 @@ def code_change():
     return PLAN.code_change()
 
 
-def simulate(mode, words, delays, codes, folder, header, netlists, vdd, temp, plan=PLAN, name=None,
+def simulate(mode, words, found, delays, codes, folder, header, netlists, vdd, temp, plan=PLAN, name=None,
              change_codes=None):
-    """Write and run one deck; return the raw file's path, its CPU seconds and ngspice's accounting
+    """Write and run one deck and check its framing; return its raw file, CPU seconds and ngspice's accounting
 
     The run's folder is named after the mode unless name is given. Both codes move one
     LSB at a word boundary where change_codes holds, by default in the 8-tap run.
@@ -385,7 +394,7 @@ def simulate(mode, words, delays, codes, folder, header, netlists, vdd, temp, pl
     (run_folder / "bench_cells.spice").write_text(spice.stdcells(BENCH_CELLS))
     spice.fast_expansion(run_folder)
     (run_folder / "lane.sp").write_text(
-        deck(mode, words, delays, pu_codes, pd_codes, plan.code_change(), stop, header, netlists, vdd, temp,
+        deck(mode, words, found, delays, pu_codes, pd_codes, plan.code_change(), stop, header, netlists, vdd, temp,
              plan.rate))
     report(f"lane: simulating FFE {mode}, {plan.words * plan.rate.word_bits} bits, to {stop * 1e9:.1f} ns, "
            f"codes {pu_codes} and {pd_codes}")
@@ -396,17 +405,32 @@ def simulate(mode, words, delays, codes, folder, header, netlists, vdd, temp, pl
     statistics = spice.run_statistics(log)
     report(f"lane: FFE {mode} done in {time.time() - started:.0f} s, {cpu_seconds:.0f} CPU s, "
            f"{statistics.analysis_seconds:.0f} s of analysis by ngspice's clock")
+    wclk_offset, port_offset = check_framing(run_folder / "lane.raw", words, found, delays, vdd, plan)
+    report(f"lane: FFE {mode}: the run's wclk edges stand within {wclk_offset * 1e12:.1f} ps and sym ports "
+           f"{', '.join(str(port) for port in CHECKED_PORTS)} within {port_offset * 1e12:.1f} ps of the framing's")
     return run_folder / "lane.raw", cpu_seconds, statistics
 
 
-def framing_delay(t, wclk, vdd, plan=PLAN):
-    """wclk's rise after the ck0 edge that opens word 0's window, which the sources assume"""
-    window = plan.first_window()
-    delay = measure.first_rising(t, wclk, vdd / 2, window - plan.rate.period / 2) - window
-    if not 0 < delay < WCLK_LATENCY:
-        raise LaneError(f"wclk rose {delay * 1e12:.0f} ps after word 0's window should open, "
-                        f"not within {WCLK_LATENCY * 1e12:.0f} ps")
-    return delay
+def check_framing(raw_path, words, found, delays, vdd, plan=PLAN):
+    """The run's own wclk edges and checked sym ports against the framing; largest distances in s
+
+    Every word whose launch edges fall within the run is checked, and the run fails on any edge or
+    port more than the framing's tolerance from where the sources assumed it.
+    """
+    vectors = rawfile.read(raw_path)
+    t = vectors["time"]
+    launched = [n for n in range(len(words) - 1)
+                if plan.first_window() + n * WORD + WORD / 3 < t[-1]]
+    try:
+        wclk_offset = framing.check(found, t, vectors["v(wclk)"], vdd, len(launched))
+        ports = framing.launch_times(found, delays, plan.rate, len(launched))
+        port_offset = max(framing.check_port(t, vectors[f"v(sym{port})"], vdd,
+                                             [word[port] for word in words[:len(launched) + 1]],
+                                             ports[:, port], f"sym{port}")
+                          for port in CHECKED_PORTS)
+    except framing.FramingError as error:
+        raise LaneError(f"framing: {error}") from None
+    return wclk_offset, port_offset
 
 
 def pad_start(t, vectors, bits, plan=PLAN):
@@ -422,8 +446,6 @@ def analyse(mode, raw_path, bits, vdd, plan=PLAN):
     vectors = rawfile.read(raw_path)
     t = vectors["time"]
     ui = plan.ui
-    framing = framing_delay(t, vectors["v(wclk)"], vdd, plan)
-    report(f"lane: FFE {mode}: wclk rose {framing * 1e12:.0f} ps after the ck0 edge that opens word 0's window")
     far = vectors["v(rxp)"] - vectors["v(rxn)"]
     first = plan.first_bit
     measured = bits[first:first + plan.measured_bits]
@@ -606,37 +628,42 @@ def main():
            f"{delays['rise'] * 1e9:.4f} ns from the rising edge, timed on the routed logic of "
            f"{launch.origin()}")
 
-    # Codes that the logic finds on the model at this corner
-    model, pu_code, pd_code = model_at_corner(args.corner, folder)
+    # Codes that the logic finds on the model's blocks at this corner, and the framing of the launch
+    model_setting, parts, pu_code, pd_code = codes_at_corner(args.corner, folder)
     codes = (pu_code, pd_code)
-
-    # Solve taps on the model's pulse; FFE off uses none, so only 8-tap mode runs
-    taps, modes = None, MODES
-    if args.solver_taps:
-        solution = solver.solve(*solver.model_pulse(model, pu_code, pd_code))
-        taps, modes = solution.steps, ("8tap",)
-        report(f"lane: solver over the {CHANNEL} dB channel, {solver.describe(solution)}")
+    found = framing_at_corner(args.corner, folder, RATE, PLAN.stop_time())
 
     # The logic's own symbol stream
-    words, schedule = logic_streams(folder, taps)
+    words, schedule = logic_streams(folder)
     bits = prbs.prbs7(word_count() * WORD_BITS + 1)
 
-    # The modes side by side, or one after the other, and the replica and comparator beside them
+    # The four streams' slot run beside the first mode, then the model and, if asked, its solver taps
     # A lane process holds about 2.6 GB, so a sign-off that runs several lanes at once runs each
-    # lane's modes in series.
+    # lane's modes in series; the slot run and the replica's supply run share the second process.
+    modes = ("8tap",) if args.solver_taps else MODES
     report(f"lane: {len(modes)} mode{'s' * (len(modes) > 1)} "
-           f"{'in series' if args.series or len(modes) == 1 else 'side by side'}")
+           f"{'in series' if args.series or len(modes) == 1 else 'side by side'}, the slot run beside them")
 
     def run_mode(mode):
-        return simulate(mode, words[mode], delays, codes, folder, header, netlists, vdd, temp)
+        return simulate(mode, words[mode], found, delays, codes, folder, header, netlists, vdd, temp)
+
+    def side_runs():
+        analog = analog_supply(pu_code, pd_code, folder, header, netlists, vdd, temp)
+        return analog, model_with_timing(model_setting, parts, found)
 
     with ThreadPoolExecutor(max_workers=1 + (1 if args.series else len(modes))) as pool:
-        analog_run = pool.submit(analog_supply, pu_code, pd_code, folder, header, netlists, vdd, temp)
-        if args.series:
+        side = pool.submit(side_runs)
+        if args.solver_taps:
+            analog, model = side.result()
+            solution = solver.solve(*solver.model_pulse(model, pu_code, pd_code))
+            report(f"lane: solver over the {CHANNEL} dB channel, {solver.describe(solution)}")
+            words, schedule = logic_streams(folder, solution.steps)
+            runs = {"8tap": run_mode("8tap")}
+        elif args.series:
             runs = {mode: run_mode(mode) for mode in modes}
         else:
             runs = dict(zip(modes, pool.map(run_mode, modes)))
-        analog = analog_run.result()
+        analog, model = side.result()
 
     simulated = word_count() * WORD_BITS
     for mode, (raw_path, cpu_seconds, statistics) in runs.items():
@@ -688,7 +715,8 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LaneError, launch.LaunchError, measure.MeasureError, symstream.StreamError, blocks.BenchError,
+    except (LaneError, framing.FramingError, launch.LaunchError, measure.MeasureError, symstream.StreamError,
+            blocks.BenchError,
             farend.ModelError, ramp.RampError, spice.StatisticsError, RuntimeError, OSError,
             ValueError) as error:
         report(f"lane: failed: {error}")

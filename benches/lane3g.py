@@ -61,9 +61,6 @@ def far_record(raw_path, bits, vdd):
     """The training run's far end on an even grid from a few UI before bit 0 arrives"""
     vectors = rawfile.read(raw_path)
     t = vectors["time"]
-    framing = lane.framing_delay(t, vectors["v(wclk)"], vdd, TRAINING)
-    report(f"lane3g: training: wclk rose {framing * 1e12:.0f} ps after the ck0 edge that opens word 0's window")
-
     # Start the record before bit 0's far-end edge, found from the pads' own eye
     start = lane.pad_start(t, vectors, bits, TRAINING) + channel.phase_delay(lane.CHANNEL) - RECORD_LEAD_UI * RATE.ui
     step = RATE.ui / SAMPLES_PER_UI
@@ -115,9 +112,10 @@ def main():
            f"{delays['rise'] * 1e9:.4f} ns from the rising edge, timed on the routed logic of "
            f"{launch.origin()}")
 
-    # Codes and the 3 Gb/s model at this corner
-    model, pu_code, pd_code = lane.model_at_corner(args.corner, folder, RATE)
+    # Codes on the model's blocks at this corner, and the framing of the launch
+    model_setting, parts, pu_code, pd_code = lane.codes_at_corner(args.corner, folder, RATE)
     codes = (pu_code, pd_code)
+    found = lane.framing_at_corner(args.corner, folder, RATE, EQUALISED.stop_time())
 
     # The logic's FFE-off stream at 3 Gb/s
     image = symstream.build(folder / "logic")
@@ -128,13 +126,17 @@ def main():
     simulated = 0
     cpu_total = 0.0
 
-    # Train on transistors with the FFE off, the replica and comparator beside it
+    # Train on transistors with the FFE off; the replica's supply run and the four streams' slot run beside it
+    def side_runs():
+        analog = lane.analog_supply(pu_code, pd_code, folder, header, netlists, vdd, temp)
+        return analog, lane.model_with_timing(model_setting, parts, found)
+
     with ThreadPoolExecutor(max_workers=2) as pool:
-        analog_run = pool.submit(lane.analog_supply, pu_code, pd_code, folder, header, netlists, vdd, temp)
+        side = pool.submit(side_runs)
         raw_path, cpu_seconds, statistics = lane.simulate(
-            "off", stream_words(off, first, TRAINING, "off"), delays, codes, folder, header, netlists, vdd, temp,
-            plan=TRAINING, name="training")
-        analog = analog_run.result()
+            "off", stream_words(off, first, TRAINING, "off"), found, delays, codes, folder, header, netlists, vdd,
+            temp, plan=TRAINING, name="training")
+        analog, model = side.result()
     simulated += TRAINING.words * RATE.word_bits
     cpu_total += cpu_seconds
     report(f"lane3g: training: {cpu_seconds:.1f} CPU s of ngspice for {TRAINING.words * RATE.word_bits} bits, "
@@ -152,7 +154,7 @@ def main():
     report(f"lane3g: the replica is on for {schedule.pull_up_words} pull-up and {schedule.pull_down_words} "
            f"pull-down words and {schedule.decisions} decisions in {schedule.words} locked words")
     words = stream_words(equalised, first, EQUALISED, "8tap")
-    raw_path, cpu_seconds, statistics = lane.simulate("8tap", words, delays, codes, folder, header, netlists,
+    raw_path, cpu_seconds, statistics = lane.simulate("8tap", words, found, delays, codes, folder, header, netlists,
                                                       vdd, temp, plan=EQUALISED)
     simulated += EQUALISED.words * RATE.word_bits
     cpu_total += cpu_seconds
@@ -195,7 +197,8 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (lane.LaneError, launch.LaunchError, measure.MeasureError, symstream.StreamError, blocks.BenchError,
+    except (lane.LaneError, lane.framing.FramingError, launch.LaunchError, measure.MeasureError,
+            symstream.StreamError, blocks.BenchError,
             farend.ModelError, ramp.RampError, estimate.EstimateError, spice.StatisticsError, RuntimeError,
             OSError, ValueError) as error:
         report(f"lane3g: failed: {error}")

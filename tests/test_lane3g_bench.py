@@ -4,6 +4,7 @@ import importlib.util
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from jurtex import rates, symstream
@@ -48,10 +49,13 @@ def test_clock_phases_at_750_mhz():
 def test_sym_launch_at_3g_known_answer():
     words = [[0] * 96, [1] * 96, [0] * 96]
     fall, rise = 1.2e-9, 1.1e-9
-    lines = lane.sym_sources(words, VDD, {"fall": fall, "rise": rise}, RATE)
-    window = RATE.first_window()
+    latency = 0.42e-9
+    windows = RATE.first_window() + 8e-9 * np.arange(-1, 4)
+    found = lane.framing.Framing(RATE, windows + latency, windows - 4e-9 + latency, {"rise": 0.1e-9, "fall": 0.1e-9})
+    lines = lane.sym_sources(words, VDD, found, {"fall": fall, "rise": rise}, RATE)
+    window = RATE.first_window() + latency - 0.1e-9
 
-    # Groups 0 and 1 half a word before their window, groups 2 to 5 as it opens
+    # Groups 0 and 1 on wclk's fall half a word before their window, groups 2 to 5 on its rise
     for port in (0, 7, 24, 79):
         assert changes(lines, f"sym{port}") == pytest.approx([window - 4e-9 + fall, window + 4e-9 + fall], abs=0.1e-12)
     for port in (8, 23, 32, 95):
@@ -65,7 +69,9 @@ def test_sym_launch_at_3g_known_answer():
 
 def test_deck_drives_the_rate_pin_high():
     words = [[0] * 96] * 3
-    text = lane.deck("off", words, {"fall": 1e-9, "rise": 1e-9}, [8, 8], [8, 8], 1e-8, 2e-8, "h.spice", [],
+    windows = RATE.first_window() + 8e-9 * np.arange(-1, 4)
+    found = lane.framing.Framing(RATE, windows + 0.4e-9, windows - 3.6e-9, {"rise": 0.1e-9, "fall": 0.1e-9})
+    text = lane.deck("off", words, found, {"fall": 1e-9, "rise": 1e-9}, [8, 8], [8, 8], 1e-8, 2e-8, "h.spice", [],
                      VDD, None, RATE)
     assert "vrate ratesrc 0 1.8" in text
     assert "v(xdatapath.xwclkgen.xsync1.slave)=0" in text

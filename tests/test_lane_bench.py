@@ -73,37 +73,6 @@ def test_analog_figures_garbled(old, new):
         lane_bench.analog_figures(LOG.replace(old, new), VDD)
 
 
-# Word framing
-def word_clock(rise, stop=20e-9, edge=80e-12):
-    """wclk low until rise, then high for 4 ns of every 8 ns"""
-    t = np.arange(0, stop, 5e-12)
-    phase = np.mod(t - rise, 8e-9)
-    level = np.clip(phase / edge, 0, 1) * (phase < 4e-9) + np.clip((4e-9 + edge - phase) / edge, 0, 1) * (phase >= 4e-9)
-    level[t < rise] = 0
-    return t, VDD * level
-
-
-def test_framing_known_answer():
-    window = lane_bench.first_window()
-    t, wclk = word_clock(window + 400e-12)
-
-    # The rise crosses mid-supply half an edge after it starts
-    assert lane_bench.framing_delay(t, wclk, VDD) == pytest.approx(440e-12, abs=2e-12)
-
-
-@pytest.mark.parametrize("offset", [-300e-12, 1.5e-9, 4e-9])
-def test_framing_off_the_window(offset):
-    t, wclk = word_clock(lane_bench.first_window() + offset)
-    with pytest.raises(lane_bench.LaneError):
-        lane_bench.framing_delay(t, wclk, VDD)
-
-
-def test_framing_without_a_rise():
-    t = np.arange(0, 20e-9, 5e-12)
-    with pytest.raises(lane_bench.measure.MeasureError):
-        lane_bench.framing_delay(t, np.zeros_like(t), VDD)
-
-
 # Launch of sym
 def source_changes(lines, name):
     """Start times in s of each level change of one PWL source"""
@@ -113,22 +82,38 @@ def source_changes(lines, name):
     return [when for (when, level), (_, following) in zip(points[1:], points[2:]) if following != level]
 
 
+def framing_of(rate, latency=0.53e-9, words=6):
+    """wclk rising latency after each window's ck0 edge and falling half a word earlier"""
+    windows = rate.first_window() + 8e-9 * np.arange(-1, words)
+    return lane_bench.framing.Framing(rate, windows + latency, windows - 4e-9 + latency,
+                                      {"rise": 130e-12, "fall": 160e-12})
+
+
 @pytest.mark.parametrize("fall, rise", [(3.4e-9, 3.3e-9), (0.9e-9, 1.26e-9)])
 def test_sym_launch_known_answer(fall, rise):
     words = [[0] * 64, [1] * 64, [0] * 64]
-    lines = lane_bench.sym_sources(words, VDD, {"fall": fall, "rise": rise})
-    window = lane_bench.first_window()
+    latency = 0.53e-9
+    lines = lane_bench.sym_sources(words, VDD, framing_of(lane_bench.RATE, latency), {"fall": fall, "rise": rise})
+    window = lane_bench.first_window() + latency
 
-    # Groups 0 and 1 half a word before their window, groups 2 and 3 as it opens
+    # Groups 0 and 1 on wclk's fall half a word before their window, groups 2 and 3 on its rise,
+    # each source early by the buffer's delay for its direction
     for port in (0, 7, 24, 79):
         assert source_changes(lines, f"sym{port}") == pytest.approx(
-            [window - 4e-9 + fall, window + 4e-9 + fall], abs=0.1e-12)
+            [window - 4e-9 + fall - 130e-12, window + 4e-9 + fall - 160e-12], abs=0.1e-12)
     for port in (8, 15, 32, 87):
         assert source_changes(lines, f"sym{port}") == pytest.approx(
-            [window + rise, window + 8e-9 + rise], abs=0.1e-12)
+            [window + rise - 130e-12, window + 8e-9 + rise - 160e-12], abs=0.1e-12)
 
 
 def test_sym_launch_needs_both_edges():
     words = [[0] * 64, [1] * 64]
     with pytest.raises(KeyError):
-        lane_bench.sym_sources(words, VDD, {"fall": 1e-9})
+        lane_bench.sym_sources(words, VDD, framing_of(lane_bench.RATE), {"fall": 1e-9})
+
+
+def test_sym_launch_needs_wclk_edges():
+    words = [[0] * 64, [1] * 64, [0] * 64]
+    found = framing_of(lane_bench.RATE, words=1)
+    with pytest.raises(lane_bench.framing.FramingError):
+        lane_bench.sym_sources(words, VDD, found, {"fall": 1e-9, "rise": 1e-9})

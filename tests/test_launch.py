@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from jurtex import blocks, launch, rates, slots
+from jurtex import blocks, framing, launch, rates, slots
 
 TABLE = """# Clock-to-output of sym from the routed logic, generated: do not edit by hand
 # Command, from the repository's root: PYTHONPATH=model python3 -m jurtex.launch /runs/a/results
@@ -200,11 +200,18 @@ def test_committed_table_reads():
 
 # The model's stream bench
 def pwl_changes(deck, node):
-    """Start times in s of each level change of the PWL source behind one data input"""
+    """Start times in s of each level change of the PWL source behind one data input, and whether it rises"""
     line = next(line for line in deck.splitlines() if line.startswith(f"v{node} {node}_source "))
     values = line[line.index("PWL(") + 4:-1].split()
     points = [(float(values[k][:-1]) * 1e-12, float(values[k + 1])) for k in range(0, len(values), 2)]
-    return [when for (when, level), (_, following) in zip(points[1:], points[2:]) if following != level]
+    return [(when, following > level) for (when, level), (_, following) in zip(points[1:], points[2:])
+            if following != level]
+
+
+def framing_of(rate, rise_latency, fall_latency, words=12):
+    windows = rate.first_window() + 8e-9 * np.arange(-1, words)
+    return framing.Framing(rate, windows + rise_latency, windows - 4e-9 + fall_latency,
+                           {"rise": 130e-12, "fall": 160e-12})
 
 
 @pytest.mark.parametrize("rate", [rates.RATE_2G, rates.RATE_3G])
@@ -212,21 +219,26 @@ def pwl_changes(deck, node):
 def test_slot_bench_launches_at_the_table(monkeypatch, tmp_path, fall, rise, rate):
     monkeypatch.setattr(slots.launch, "delays", lambda corner: {"fall": fall, "rise": rise})
     setting = blocks.Setting("slow", tmp_path, tmp_path / "header.spice", [], 1.71, 105.0)
-    deck = slots.slot_deck(setting, rate, 7, 7, slots.stream_bits(rate))
+    found = framing_of(rate, 0.53e-9, 0.51e-9)
+    deck = slots.slot_deck(setting, rate, 7, 7, slots.stream_bits(rate), found)
     window = rate.first_window()
 
-    # Groups 0 and 1 leave half a word before their window, the rest as it opens
+    # Groups 0 and 1 leave on wclk's fall half a word before their window, the rest on its rise,
+    # each source early by the buffer's delay in its own direction
     counted = 0
     for stream in range(4):
-        for index, late in ((0, -4e-9 + fall), (7, -4e-9 + fall), (8, rise), (rate.word_bits - 1, rise)):
-            changes = np.array(pwl_changes(deck, f"d{stream}_{index}"))
-            words = (changes - window - late) / 8e-9
-            assert words == pytest.approx(np.round(words), abs=1e-4)
-            counted += changes.size
+        for index, late in ((0, -4e-9 + 0.51e-9 + fall), (7, -4e-9 + 0.51e-9 + fall), (8, 0.53e-9 + rise),
+                            (rate.word_bits - 1, 0.53e-9 + rise)):
+            for when, rising in pwl_changes(deck, f"d{stream}_{index}"):
+                port = when + (130e-12 if rising else 160e-12)
+                words = (port - window - late) / 8e-9
+                assert words == pytest.approx(round(words), abs=1e-4)
+                counted += 1
     assert counted > 16
 
 
 def test_slot_bench_fails_without_its_corner(tmp_path):
     setting = blocks.Setting("fast_hot", tmp_path, tmp_path / "header.spice", [], 1.71, 105.0)
     with pytest.raises(slots.SlotError):
-        slots.slot_deck(setting, rates.RATE_2G, 7, 7, slots.stream_bits(rates.RATE_2G))
+        slots.slot_deck(setting, rates.RATE_2G, 7, 7, slots.stream_bits(rates.RATE_2G),
+                        framing_of(rates.RATE_2G, 0.42e-9, 0.41e-9))

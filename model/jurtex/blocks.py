@@ -4,7 +4,7 @@ import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -243,11 +243,7 @@ def parse_tables(text, names, halves=1):
 
 
 def run_deck(setting, name, text):
-    """Write and run one deck in its own folder; return its output and CPU seconds
-
-    A deck that another bench has already run on the same circuits is not run again:
-    its outputs are copied in and its CPU seconds here are 0.
-    """
+    """Write and run one deck in its own folder; return its output and CPU seconds"""
     folder = setting.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     spice.fast_expansion(folder)
@@ -255,15 +251,8 @@ def run_deck(setting, name, text):
     deck = folder / f"{name}.sp"
     title, rest = text.split("\n", 1)
     deck.write_text(f"{title}\n.option num_threads=1\n{rest}")
-    try:
-        key = spice.deck_key(deck.read_text(), folder)
-    except OSError as error:
-        raise BenchError(f"{deck} includes a file that can't be read: {error}") from None
-    output, seconds, source = spice.reuse_or_run(key, folder, lambda: _ngspice(deck, folder, name))
-    if source:
-        report(f"blocks: {name} reused from the identical deck in {source}")
-    else:
-        report(f"blocks: {name} done, {seconds:.1f} CPU s")
+    output, seconds = _ngspice(deck, folder, name)
+    report(f"blocks: {name} done, {seconds:.1f} CPU s")
     return output, seconds
 
 
@@ -513,14 +502,14 @@ def measure_edges(setting, legs, rate=rates.RATE_2G):
 # Stream timing and the word clock's start
 
 
-def measure_timing(setting, rate, pu_code, pd_code):
+def measure_timing(setting, rate, pu_code, pd_code, found=None):
     """The four streams' timing at a rate from slots.measure, its failure as a bench's"""
 
     # Import slots here, since slots imports this module
     from jurtex import slots
 
     try:
-        return slots.measure(setting, rate, pu_code, pd_code)
+        return slots.measure(setting, rate, pu_code, pd_code, found)
     except slots.SlotError as error:
         raise BenchError(f"slot timing at {rate.name}: {error}") from None
 
@@ -722,25 +711,26 @@ class Blocks:
                     lines.append(f"blocks: {direction} side at {temp:g} C, {vdd:g} V: code 0 {ohms[0]:.2f} ohm, "
                                  f"code 15 {ohms[-1]:.2f} ohm")
         lines.append(f"blocks: replica from {self.replica.source}")
-        lines += self.slots.summary()
+        lines += self.slots.summary() if self.slots else ["blocks: slot timing not yet run"]
         lines.append(f"blocks: comparator offset {self.offset_volt * 1e3:.2f} mV ({self.offset_source})")
         lines.append(f"blocks: CPU {sum(self.cpu_seconds.values()):.1f} s "
                      + ", ".join(f"{name} {seconds:.1f}" for name, seconds in self.cpu_seconds.items()))
         return lines
 
 
-def characterise(setting, rate=rates.RATE_2G):
+def characterise(setting, rate=rates.RATE_2G, timing=True):
     """Run every block bench at the setting's corner, the slot bench, edges and channel at the rate"""
-    return characterise_rates(setting, (rate,))[rate.name]
+    return characterise_rates(setting, (rate,), timing=timing)[rate.name]
 
 
-def characterise_rates(setting, chosen, workers=2):
+def characterise_rates(setting, chosen, workers=2, timing=True):
     """Blocks at each chosen rate, the benches that no rate bears on run once
 
     The legs run first, since the other benches take their codes; the rest run
     on workers ngspice processes at once, the long slot runs first. The edge
     bench runs at the first rate only: its bits hold six UI, so each edge starts
-    from rest at either rate, and the record carries its own UI.
+    from rest at either rate, and the record carries its own UI. Without timing the
+    four-stream slot runs are left for with_timing, so a bench can run them beside its own.
     """
     setting.check()
     names = ", ".join(f"{rate.bit_rate / 1e9:g} Gb/s" for rate in chosen)
@@ -751,7 +741,8 @@ def characterise_rates(setting, chosen, workers=2):
     pu_code = legs.nearest_code("pu", setting.temp, setting.vdd)
     pd_code = legs.nearest_code("pd", setting.temp, setting.vdd)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        slot_runs = [pool.submit(measure_timing, setting, rate, pu_code, pd_code) for rate in chosen]
+        slot_runs = [pool.submit(measure_timing, setting, rate, pu_code, pd_code) if timing else None
+                     for rate in chosen]
         channel_runs = [pool.submit(measure_channel, setting, CHANNEL, rate) for rate in chosen]
         edge_run = pool.submit(measure_edges, setting, legs, chosen[0])
         replica_run = pool.submit(measure_replica, setting, legs)
@@ -761,13 +752,24 @@ def characterise_rates(setting, chosen, workers=2):
         edges, edge_seconds = edge_run.result()
         found = {}
         for rate, slots_run, channel_run in zip(chosen, slot_runs, channel_runs):
-            timing, slot_seconds = slots_run.result()
+            stream_timing, slot_seconds = slots_run.result() if timing else (None, 0.0)
             channel_ports, channel_seconds = channel_run.result()
             seconds = {"legs": legs_seconds, "replica": replica_seconds, "edges": edge_seconds,
                        "slots": slot_seconds, "channel": channel_seconds, "comparator": offset_seconds}
-            found[rate.name] = Blocks(setting.corner, setting.vdd, setting.temp, legs, replica, edges, timing, offset,
-                                      offset_source, channel_ports, seconds, middle_error, rate)
+            found[rate.name] = Blocks(setting.corner, setting.vdd, setting.temp, legs, replica, edges,
+                                      stream_timing, offset, offset_source, channel_ports, seconds, middle_error, rate)
     return found
+
+
+def with_timing(setting, parts, found=None):
+    """The parts with the four streams' slot timing at their rate, from the slot run on the parts' own codes
+
+    found is the bench's framing at the rate, or None to run the framing deck with the slots.
+    """
+    pu_code = parts.legs.nearest_code("pu", setting.temp, setting.vdd)
+    pd_code = parts.legs.nearest_code("pd", setting.temp, setting.vdd)
+    stream_timing, seconds = measure_timing(setting, parts.rate, pu_code, pd_code, found)
+    return replace(parts, slots=stream_timing, cpu_seconds={**parts.cpu_seconds, "slots": seconds})
 
 
 # Helpers

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jurtex import blocks, ffe, launch, prbs, rates, spice
+from jurtex import blocks, ffe, framing, launch, prbs, rates, spice
 
 STREAMS = ffe.STREAMS
 POSITIONS = ffe.GROUP_SYMBOLS
@@ -126,7 +126,7 @@ def codes_of(bits):
 # Deck
 
 
-def slot_deck(setting, rate, pu_code, pd_code, bits):
+def slot_deck(setting, rate, pu_code, pd_code, bits, found):
     """The four streams of the lane on one clkbuf and wclkgen, each into its own share of the pads"""
     vdd = setting.vdd
     bits = np.asarray(bits, dtype=int)
@@ -156,10 +156,8 @@ def slot_deck(setting, rate, pu_code, pd_code, bits):
     lines += ["", "* impedance codes"]
     lines += blocks.code_levels("pu", pu_code, vdd) + blocks.code_levels("pd", pd_code, vdd)
 
-    # Launch groups 0 and 1 on the falling wclk edge, the rest on the rising one
-    # Each leaves at the routed logic's clock-to-output at the corner, counted from the ck0 edge
-    # that opens the window, since the sources can't follow wclk. A last word repeats the last
-    # code, so that the pads hold after the measured bits.
+    # Launch each bit at its own wclk edge of the framing run plus the routed clock-to-output
+    # A last word repeats the last code, so that the pads hold after the measured bits.
     try:
         delays = launch.delays(setting.corner)
     except launch.LaunchError as error:
@@ -168,17 +166,12 @@ def slot_deck(setting, rate, pu_code, pd_code, bits):
     codes += [codes[-1]] * rate.word_bits
     words = [ffe.sym_vector(codes[start:start + rate.word_bits])
              for start in range(0, len(codes), rate.word_bits)]
+    ports = framing.launch_times(found, delays, rate, len(words))
     for k in range(STREAMS):
         lines += ["", f"* data of stream {k}, as the logic launches it"]
         for index in range(rate.word_bits):
-            edge = "fall" if index // POSITIONS < 2 else "rise"
-            levels, times = [0], [0.0]
-            for number, word in enumerate(words):
-                window = rate.first_window() + number * rates.WORD
-                launched = window - rates.WORD / 2 if edge == "fall" else window
-                levels.append(word[rate.word_bits * k + index])
-                times.append(launched + delays[edge])
-            lines += blocks.buffered(f"d{k}_{index}", levels, times, vdd, f"d{k}_{index}")
+            levels = [0] + [word[rate.word_bits * k + index] for word in words]
+            lines += framing.buffered(f"d{k}_{index}", f"d{k}_{index}", levels, ports[:, index], found, vdd)
     if rate.word_bits < 24:
         lines += ["", "* groups 4 and 5 held low, as the logic holds them at 2 Gb/s",
                   "xheld 0 0 0 vdd_bench vdd_bench held sky130_fd_sc_hd__buf_2"]
@@ -199,10 +192,10 @@ def slot_deck(setting, rate, pu_code, pd_code, bits):
                   f"rpadn{k} txn{k} pad_cm {blocks.RECEIVER_OHM / share:.4g}"]
     pads = " ".join(f"v(txp{k}) v(txn{k})" for k in range(STREAMS))
     stop = deck_stop(rate, bits.shape[1])
-    lines += ["", f".save {pads}", ".option klu",
+    lines += ["", f".save {pads} v(wclk)", ".option klu",
               f".tran {STEP * 1e12:g}p {stop * 1e9:.3f}n 0 {MAX_STEP * 1e12:g}p",
               ".control", "set num_threads=1", "run", "set wr_singlescale", "linearize",
-              f"wrdata slots.txt {pads}", ".endc", ".end"]
+              f"wrdata slots.txt {pads} v(wclk)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -409,20 +402,37 @@ def read_pads(path):
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise SlotError(f"{path} can't be read: {error}") from None
-    if table.shape[1] != 1 + 2 * STREAMS or table.shape[0] < 2 or not np.all(np.isfinite(table)):
-        raise SlotError(f"{path} holds {table.shape} values, not rows of {1 + 2 * STREAMS} finite numbers")
-    return table[:, 0], table[:, 1::2] - table[:, 2::2]
+    columns = 2 + 2 * STREAMS
+    if table.shape[1] != columns or table.shape[0] < 2 or not np.all(np.isfinite(table)):
+        raise SlotError(f"{path} holds {table.shape} values, not rows of {columns} finite numbers")
+    pairs = table[:, 1:1 + 2 * STREAMS]
+    return table[:, 0], pairs[:, 0::2] - pairs[:, 1::2], table[:, -1]
 
 
-def measure(setting, rate, pu_code, pd_code):
-    """Run the four streams at the setting's corner and rate; return their timing and CPU seconds"""
+def measure(setting, rate, pu_code, pd_code, found=None):
+    """Run the four streams at the setting's corner and rate; return their timing and CPU seconds
+
+    found is the bench's framing at the rate, or None to run the framing deck here.
+    """
     setting.check()
     bits = stream_bits(rate)
     check_bits(bits)
     name = f"slots_{rate.name}"
-    blocks.report(f"slots: {bits.shape[1]} bits a stream at {rate.name}, codes {pu_code} and {pd_code}")
-    _, seconds = blocks.run_deck(setting, name, slot_deck(setting, rate, pu_code, pd_code, bits))
-    times, pads = read_pads(setting.folder / name / "slots.txt")
+    stop = deck_stop(rate, bits.shape[1])
+    try:
+        found = found or framing.measure(setting, rate, stop)
+    except framing.FramingError as error:
+        raise SlotError(f"framing: {error}") from None
+    blocks.report(f"slots: {bits.shape[1]} bits a stream at {rate.name}, codes {pu_code} and {pd_code}, "
+                  f"wclk {found.latency() * 1e12:.0f} ps after the ck0 edge")
+    _, seconds = blocks.run_deck(setting, name, slot_deck(setting, rate, pu_code, pd_code, bits, found))
+    times, pads, wclk = read_pads(setting.folder / name / "slots.txt")
+    words = -(-bits.shape[1] // rate.word_bits) + 1
+    try:
+        offset = framing.check(found, times, wclk, setting.vdd, words)
+    except framing.FramingError as error:
+        raise SlotError(f"framing: {error}") from None
+    blocks.report(f"slots: {rate.name}: the run's wclk edges stand within {offset * 1e12:.1f} ps of the framing's")
     return fit(times, pads, bits, rate, after=rate.first_window()), seconds
 
 

@@ -1,12 +1,8 @@
 """Corner headers and ngspice runs"""
 
-import fcntl
-import hashlib
-import json
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -188,13 +184,7 @@ def run(deck, folder):
     return text, usage.ru_utime + usage.ru_stime
 
 
-# Block decks shared between benches
-
-
-DECK_CACHE = ROOT / "build" / "decks"
-# Each bench writes its own deck and includes, so only the outputs are stored
-INPUT_SUFFIXES = (".sp", ".spice")
-INCLUDE_LINE = re.compile(r"^\.include\s+(\S+)", re.M | re.I)
+# Netlist text
 
 
 def logical_lines(text):
@@ -209,114 +199,6 @@ def logical_lines(text):
         else:
             lines.append(stripped)
     return lines
-
-
-def split_subcircuits(text):
-    """Top-level lines and each subcircuit's lines by lower-case name"""
-    top, subcircuits, current = [], {}, None
-    for line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            current = words[1].lower()
-            subcircuits[current] = [line]
-        elif keyword == ".ends":
-            if current is not None:
-                subcircuits[current].append(line)
-            current = None
-        elif current is not None:
-            subcircuits[current].append(line)
-        else:
-            top.append(line)
-    return top, subcircuits
-
-
-def instantiated(lines):
-    """Lower-case subcircuit names of the X lines among lines"""
-    names = set()
-    for line in lines:
-        if line[0] in "xX":
-            words = [word for word in line.split()[1:] if "=" not in word]
-            if words:
-                names.add(words[-1].lower())
-    return names
-
-
-def deck_key(text, folder):
-    """Digest of what a deck simulates: its text, its included files' own lines and the subcircuits it uses
-
-    Included files are read from folder where relative, together with the folder's
-    .spiceinit, and count by content, not by path. A subcircuit defined in an included file counts only if the deck
-    reaches it, so a change to a cell that the deck never instantiates keeps the key.
-    A missing include raises, since the run would fail on it too.
-    """
-    folder = Path(folder)
-
-    # Hash the deck without its include paths, which differ from bench to bench
-    digest = hashlib.sha256(INCLUDE_LINE.sub(".include", text).encode())
-    deck_top, deck_subcircuits = split_subcircuits(text)
-    library = dict(deck_subcircuits)
-    tops = [line for line in deck_top if not INCLUDE_LINE.match(line)]
-    for name in INCLUDE_LINE.findall(text):
-        path = Path(name) if Path(name).is_absolute() else folder / name
-        top, subcircuits = split_subcircuits(path.read_text(errors="replace"))
-        digest.update(b"\n.include\n" + "\n".join(top).encode())
-        tops += top
-        for subcircuit, body in subcircuits.items():
-            library.setdefault(subcircuit, body)
-
-    # Follow instances from the top level through the subcircuits
-    reached, pending = set(), instantiated(tops)
-    while pending:
-        name = pending.pop()
-        if name in reached or name not in library:
-            continue
-        reached.add(name)
-        pending |= instantiated(library[name][1:])
-    for name in sorted(reached):
-        digest.update(f"\n{name}\n".encode() + "\n".join(library[name]).encode())
-    init = folder / ".spiceinit"
-    if init.exists():
-        digest.update(b"\n.spiceinit\n" + init.read_bytes())
-    return digest.hexdigest()
-
-
-def reuse_or_run(key, folder, run, cache=None):
-    """Copy an identical deck's earlier outputs into folder, or call run() and keep its outputs
-
-    run() returns the deck's output text and CPU seconds, and raises on a failed run,
-    which is then not kept. Benches at one corner run the same block decks, so the
-    first to reach a deck runs it under a lock and the others wait and reuse it.
-    Returns the output, the CPU seconds spent here, and the folder reused or None.
-    """
-    cache = Path(cache or DECK_CACHE)
-    cache.mkdir(parents=True, exist_ok=True)
-    stored = cache / key
-    folder = Path(folder)
-    with open(cache / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-
-        # Reuse a finished run
-        record = stored / "run.json"
-        if record.exists():
-            entry = json.loads(record.read_text())
-            for path in stored.iterdir():
-                if path.name != "run.json":
-                    shutil.copy2(path, folder / path.name)
-            return entry["output"], 0.0, entry["folder"]
-
-        # Run and keep the outputs
-        output, seconds = run()
-        partial = cache / f"{key}.partial"
-        shutil.rmtree(partial, ignore_errors=True)
-        partial.mkdir()
-        for path in folder.iterdir():
-            if path.is_file() and path.suffix not in INPUT_SUFFIXES and path.name != ".spiceinit":
-                shutil.copy2(path, partial / path.name)
-        (partial / "run.json").write_text(json.dumps({"output": output, "seconds": seconds,
-                                                      "folder": str(folder)}))
-        partial.rename(stored)
-        return output, seconds, None
 
 
 def main(argv):
