@@ -286,3 +286,6 @@ CI wall time over the project's hour (open)
    * With slow_cold added to the lock, the 2 Gb/s lane runs its modes in series under the sign-off, so each lane job holds one process, and the lane's sign-off runs five jobs. The clean-clone CI of 83cb122 ran eight lane chains, four more than before it, in 6,720 s with at least 7,039 MB free. The four 2 Gb/s lanes and the 3 Gb/s lane at tt started together and took 44 to 60 minutes each, the other three 3 Gb/s lanes followed in 47 to 56 minutes, and the three planted faults took the last 8.6 minutes. Once the flow's build and the tests had ended, the load stayed near 5 on 8 cores.
 
    Each lane chain of the first wave spent about 25 minutes on its model's block and four-stream slot decks before its first transient, and the 2 Gb/s lane's two modes then take about 17 minutes each at 3.2 to 4.3 CPU s a bit. A sixth and seventh job would fit the free memory only with little margin and still leave two waves. The hour needs shorter chains: the slot decks run beside the training run and the lock, and fewer time points a bit (see "Lane CPU a bit above its 1.5 s aim").
+
+Slot run's wclk off the lane's framing (open)
+   With sym launched at the framing run's wclk edges, the 2 Gb/s lane at tt (development run, FARM_NGSPICE=1) kept its own wclk within 1.0 ps of the framing, but the four-stream slot run beside it stopped: its wclk rose 23.2 ps earlier than the framing assumed, beyond the 20 ps that a bench allows. The slot deck loads wclk with 40 fF alone, without the code register and its wire, so its word clock is lighter than the lane's. The slot deck needs the lane's wclk load.
