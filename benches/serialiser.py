@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from jurtex import blocks, launch, rates, rawfile, slots, spice  # noqa: E402
+from jurtex import blocks, framing, launch, rates, rawfile, slots, spice  # noqa: E402
 
 STREAMS = 4
 INPUTS = 24
@@ -34,7 +34,7 @@ RETIME_CLOCKS = ("ck180", "ck270", "ck0", "ck90")
 # Impedance codes held in the code register, which loads wclk as in the lane
 CODE = 8
 
-# Loads beside slots.TRUNK_WIRES, from the data path's floorplan and the lane deck
+# Loads beside framing.TRUNK_WIRES, from the data path's floorplan and the lane deck
 WCLK_WIRE = "26f"
 WCLK_LOGIC = "40f"
 CODE_TRUNK = "20f"
@@ -269,7 +269,7 @@ def deck(setting, rate, sources, stop):
     lines += blocks.code_levels("pu_in", CODE, vdd) + blocks.code_levels("pd_in", CODE, vdd)
     lines += ["xcodereg wclk pu_in0 pu_in1 pu_in2 pu_in3 pd_in0 pd_in1 pd_in2 pd_in3",
               "+ pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 vdd 0 codereg", "", "* trunk wire loads"]
-    wires = {**slots.TRUNK_WIRES, "wclk": WCLK_WIRE,
+    wires = {**framing.TRUNK_WIRES, "wclk": WCLK_WIRE,
              **{f"{side}{bit}": CODE_TRUNK for side in ("pu", "pd") for bit in range(4)}}
     lines += [f"cwire_{node} {node} 0 {farad}" for node, farad in wires.items()]
 
@@ -559,9 +559,6 @@ def read_run(path, rate):
 
 def simulate(setting, rate, delays):
     """Frame the launch on a clock-only run, then run the rate's deck; return its waveform, words and CPU s"""
-
-    # Import the framing here, so the measurement above loads on its own in the tests
-    from jurtex import framing
 
     words = bench_words(rate)
     gaps = coverage_gaps(words, rate)

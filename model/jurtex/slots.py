@@ -33,12 +33,6 @@ STARTS = (0, 21, 36, 70)
 # Pad bus wire of each side, from the data path's floorplan
 PAD_BUS_FARAD = 30e-15
 
-# Clock and select trunk loads, from the data path's floorplan
-TRUNK_WIRES = {**{f"ckp{phase}": "42f" for phase in (0, 90, 180, 270)},
-               **{f"ckr{phase}": "46f" for phase in (0, 90, 180, 270)},
-               **{f"sel{index}": "46f" for index in range(6)},
-               "rate3g": "22f"}
-
 STEP = 5e-12
 MAX_STEP = 20e-12
 
@@ -150,9 +144,12 @@ def slot_deck(setting, rate, pu_code, pd_code, bits, found):
               f"* word clock, rate3g {'high' if rate.rate3g else 'low'} from a logic buffer as by the host's pin"]
     lines += blocks.buffered("rate", [1 if rate.rate3g else 0], [0.0], vdd, "rate3g")
     lines += [*rate.wclkgen_start("xwclkgen", vdd),
-              "xwclkgen ckr0 rate3g wclk sel0 sel1 sel2 sel3 sel4 sel5 vdd 0 wclkgen", "cwclk wclk 0 40f",
-              "", "* trunk wire loads"]
-    lines += [f"cwire_{node} {node} 0 {farad}" for node, farad in TRUNK_WIRES.items()]
+              "xwclkgen ckr0 rate3g wclk sel0 sel1 sel2 sel3 sel4 sel5 vdd 0 wclkgen",
+              "", "* wclk loaded as in the lane and the framing run: the code register's gates and the logic's input",
+              "xcodereg wclk vdd 0 codereg_gates", f"cwclk_logic wclk 0 {framing.WCLK_LOAD}",
+              "", "* trunk wire loads, the lane's and the framing run's"]
+    lines += [f"cwire_{node} {node} 0 {farad}" for node, farad in framing.TRUNK_WIRES.items()]
+    lines += framing.gate_load(setting, "codereg", framing.CODEREG_PORTS)
     lines += ["", "* impedance codes"]
     lines += blocks.code_levels("pu", pu_code, vdd) + blocks.code_levels("pd", pd_code, vdd)
 
