@@ -48,6 +48,10 @@ DRIVER_SECOND = 0.7e-9
 DRIVER_DATA = (0.4e-9, 0.9e-9)
 DRIVER_HIGH = 250e-12
 
+# Time step, which also caps ngspice's own step: on 50 ps, 7 of 12 trials near the
+# boundary at slow_cold took q otherwise than on 5 ps, and 5 ps and 2 ps differed in 1
+TIME_STEP = 5e-12
+
 # Rank 2's q load, the serialiser bench's 8 fF wire and about 2 fF of mux4's input
 Q_LOAD = 10e-15
 
@@ -435,7 +439,7 @@ def deck(setting, block, trials):
         elements, measures = trial_lines(block, search, lead, index, setting.vdd, timed)
         lines += elements + [""]
         control += measures
-    lines += [f".tran 50p {STOP:g}", "", ".control", "set num_threads=1", "run", *control, ".endc", ".end", ""]
+    lines += [f".tran {TIME_STEP:g} {STOP:g}", "", ".control", "set num_threads=1", "run", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
