@@ -36,6 +36,9 @@ MODES = ("8tap", "off")
 # wclk's falling edge, and its bit 8, launched on the rising edge
 CHECKED_PORTS = (0, 8)
 
+# Start and end of each mode's ngspice run
+SPANS = {}
+
 # Search spans for bit 0's start, after the first select window opens
 PAD_SEARCH = (2.5e-9, 6e-9)
 FAR_SEARCH = (1.5e-9, 5e-9)
@@ -284,8 +287,6 @@ def setting():
     parser.add_argument("--solver-taps", action="store_true",
                         help="write the solver's taps for the model's pulse at the corner and run 8-tap mode only")
     parser.add_argument("--folder", type=Path, help="run folder when run by hand (default build/lane/CORNER)")
-    parser.add_argument("--series", action="store_true",
-                        help="run the modes one after the other, so the lane holds one ngspice process")
     return run_setting(parser.parse_args(), "lane")
 
 
@@ -372,7 +373,7 @@ def code_change():
 
 
 def simulate(mode, words, found, delays, codes, folder, header, netlists, vdd, temp, plan=PLAN, name=None,
-             change_codes=None):
+             change_codes=None, priority=spice.LANE):
     """Write and run one deck and check its framing; return its raw file, CPU seconds and ngspice's accounting
 
     The run's folder is named after the mode unless name is given. Both codes move one
@@ -400,15 +401,29 @@ def simulate(mode, words, found, delays, codes, folder, header, netlists, vdd, t
            f"codes {pu_codes} and {pd_codes}")
 
     # Run it
-    started = time.time()
-    log, cpu_seconds = spice.run(run_folder / "lane.sp", run_folder)
+    with spice.large_run(priority):
+        started = time.time()
+        log, cpu_seconds = spice.run(run_folder / "lane.sp", run_folder)
+        finished = time.time()
     statistics = spice.run_statistics(log)
-    report(f"lane: FFE {mode} done in {time.time() - started:.0f} s, {cpu_seconds:.0f} CPU s, "
+    report(f"lane: FFE {mode} done in {finished - started:.0f} s, {cpu_seconds:.0f} CPU s, "
            f"{statistics.analysis_seconds:.0f} s of analysis by ngspice's clock")
+    SPANS[name] = (started, finished)
     wclk_offset, port_offset = check_framing(run_folder / "lane.raw", words, found, delays, vdd, plan)
     report(f"lane: FFE {mode}: the run's wclk edges stand within {wclk_offset * 1e12:.1f} ps and sym ports "
            f"{', '.join(str(port) for port in CHECKED_PORTS)} within {port_offset * 1e12:.1f} ps of the framing's")
     return run_folder / "lane.raw", cpu_seconds, statistics
+
+
+def describe_spans(modes):
+    """Whether the modes' ngspice runs overlapped, from their start and end times"""
+    spans = [SPANS[mode] for mode in modes]
+    if len(spans) < 2:
+        return f"one mode, {modes[0]}"
+    overlap = min(end for _, end in spans) - max(start for start, _ in spans)
+    if overlap > 0:
+        return f"the modes ran side by side for {overlap:.0f} s"
+    return "the modes ran in series, as the machine's turns for lane-sized runs allowed"
 
 
 def check_framing(raw_path, words, found, delays, vdd, plan=PLAN):
@@ -637,12 +652,8 @@ def main():
     words, schedule = logic_streams(folder)
     bits = prbs.prbs7(word_count() * WORD_BITS + 1)
 
-    # The four streams' slot run beside the first mode, then the model and, if asked, its solver taps
-    # A lane process holds about 2.6 GB, so a sign-off that runs several lanes at once runs each
-    # lane's modes in series; the slot run and the replica's supply run share the second process.
+    # Both modes and the slot run side by side, as the machine's turns for lane-sized runs allow
     modes = ("8tap",) if args.solver_taps else MODES
-    report(f"lane: {len(modes)} mode{'s' * (len(modes) > 1)} "
-           f"{'in series' if args.series or len(modes) == 1 else 'side by side'}, the slot run beside them")
 
     def run_mode(mode):
         return simulate(mode, words[mode], found, delays, codes, folder, header, netlists, vdd, temp)
@@ -651,7 +662,7 @@ def main():
         analog = analog_supply(pu_code, pd_code, folder, header, netlists, vdd, temp)
         return analog, model_with_timing(model_setting, parts, found)
 
-    with ThreadPoolExecutor(max_workers=1 + (1 if args.series else len(modes))) as pool:
+    with ThreadPoolExecutor(max_workers=1 + len(modes)) as pool:
         side = pool.submit(side_runs)
         if args.solver_taps:
             analog, model = side.result()
@@ -659,11 +670,10 @@ def main():
             report(f"lane: solver over the {CHANNEL} dB channel, {solver.describe(solution)}")
             words, schedule = logic_streams(folder, solution.steps)
             runs = {"8tap": run_mode("8tap")}
-        elif args.series:
-            runs = {mode: run_mode(mode) for mode in modes}
         else:
             runs = dict(zip(modes, pool.map(run_mode, modes)))
         analog, model = side.result()
+    report(f"lane: {describe_spans(modes)}")
 
     simulated = word_count() * WORD_BITS
     for mode, (raw_path, cpu_seconds, statistics) in runs.items():

@@ -135,7 +135,7 @@ def main():
         side = pool.submit(side_runs)
         raw_path, cpu_seconds, statistics = lane.simulate(
             "off", stream_words(off, first, TRAINING, "off"), found, delays, codes, folder, header, netlists, vdd,
-            temp, plan=TRAINING, name="training")
+            temp, plan=TRAINING, name="training", priority=spice.CRITICAL)
         analog, model = side.result()
     simulated += TRAINING.words * RATE.word_bits
     cpu_total += cpu_seconds
@@ -155,7 +155,7 @@ def main():
            f"pull-down words and {schedule.decisions} decisions in {schedule.words} locked words")
     words = stream_words(equalised, first, EQUALISED, "8tap")
     raw_path, cpu_seconds, statistics = lane.simulate("8tap", words, found, delays, codes, folder, header, netlists,
-                                                      vdd, temp, plan=EQUALISED)
+                                                      vdd, temp, plan=EQUALISED, priority=spice.CRITICAL)
     simulated += EQUALISED.words * RATE.word_bits
     cpu_total += cpu_seconds
     report(f"lane3g: 8-tap: {cpu_seconds:.1f} CPU s of ngspice for {EQUALISED.words * RATE.word_bits} bits, "

@@ -117,3 +117,26 @@ def test_sym_launch_needs_wclk_edges():
     found = framing_of(lane_bench.RATE, words=1)
     with pytest.raises(lane_bench.framing.FramingError):
         lane_bench.sym_sources(words, VDD, found, {"fall": 1e-9, "rise": 1e-9})
+
+
+# Modes side by side or in series
+
+
+def test_spans_side_by_side(monkeypatch):
+    monkeypatch.setattr(lane_bench, "SPANS", {"8tap": (0.0, 100.0), "off": (40.0, 150.0)})
+    assert "side by side for 60 s" in lane_bench.describe_spans(("8tap", "off"))
+    monkeypatch.setattr(lane_bench, "SPANS", {"8tap": (40.0, 150.0), "off": (0.0, 100.0)})
+    assert "side by side for 60 s" in lane_bench.describe_spans(("8tap", "off"))
+
+
+def test_spans_in_series(monkeypatch):
+    monkeypatch.setattr(lane_bench, "SPANS", {"8tap": (0.0, 100.0), "off": (100.0, 190.0)})
+    assert "in series" in lane_bench.describe_spans(("8tap", "off"))
+    monkeypatch.setattr(lane_bench, "SPANS", {"8tap": (100.0, 190.0), "off": (0.0, 100.0)})
+    assert "in series" in lane_bench.describe_spans(("8tap", "off"))
+
+
+def test_spans_missing_mode(monkeypatch):
+    monkeypatch.setattr(lane_bench, "SPANS", {"8tap": (0.0, 100.0)})
+    with pytest.raises(KeyError):
+        lane_bench.describe_spans(("8tap", "off"))

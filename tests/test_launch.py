@@ -214,11 +214,20 @@ def framing_of(rate, rise_latency, fall_latency, words=12):
                            {"rise": 130e-12, "fall": 160e-12})
 
 
+def codereg_netlist(folder):
+    """A code register of one flop's clock gate, the wclk load that the slot deck copies"""
+    path = folder / "codereg.spice"
+    path.write_text(".subckt codereg wclk pu_in0 vdd vss\n"
+                    "XM1 q wclk vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15\n"
+                    "XM2 q wclk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15\n.ends\n")
+    return path
+
+
 @pytest.mark.parametrize("rate", [rates.RATE_2G, rates.RATE_3G])
 @pytest.mark.parametrize("fall, rise", [(3.4e-9, 3.3e-9), (0.9e-9, 1.26e-9)])
 def test_slot_bench_launches_at_the_table(monkeypatch, tmp_path, fall, rise, rate):
     monkeypatch.setattr(slots.launch, "delays", lambda corner: {"fall": fall, "rise": rise})
-    setting = blocks.Setting("slow", tmp_path, tmp_path / "header.spice", [], 1.71, 105.0)
+    setting = blocks.Setting("slow", tmp_path, tmp_path / "header.spice", [codereg_netlist(tmp_path)], 1.71, 105.0)
     found = framing_of(rate, 0.53e-9, 0.51e-9)
     deck = slots.slot_deck(setting, rate, 7, 7, slots.stream_bits(rate), found)
     window = rate.first_window()
@@ -238,7 +247,24 @@ def test_slot_bench_launches_at_the_table(monkeypatch, tmp_path, fall, rise, rat
 
 
 def test_slot_bench_fails_without_its_corner(tmp_path):
-    setting = blocks.Setting("fast_hot", tmp_path, tmp_path / "header.spice", [], 1.71, 105.0)
+    setting = blocks.Setting("fast_hot", tmp_path, tmp_path / "header.spice", [codereg_netlist(tmp_path)], 1.71, 105.0)
     with pytest.raises(slots.SlotError):
+        slots.slot_deck(setting, rates.RATE_2G, 7, 7, slots.stream_bits(rates.RATE_2G),
+                        framing_of(rates.RATE_2G, 0.42e-9, 0.41e-9))
+
+
+def test_slot_bench_loads_wclk_as_the_lane(tmp_path):
+    setting = blocks.Setting("slow", tmp_path, tmp_path / "header.spice", [codereg_netlist(tmp_path)], 1.71, 105.0)
+    deck = slots.slot_deck(setting, rates.RATE_2G, 7, 7, slots.stream_bits(rates.RATE_2G),
+                           framing_of(rates.RATE_2G, 0.42e-9, 0.41e-9))
+    assert "xcodereg wclk vdd 0 codereg_gates" in deck
+    assert "cwire_wclk wclk 0 26f" in deck
+    assert "cwclk_logic wclk 0 40f" in deck
+    assert "XM1 vss wclk vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15" in deck
+
+
+def test_slot_bench_needs_the_code_register(tmp_path):
+    setting = blocks.Setting("slow", tmp_path, tmp_path / "header.spice", [], 1.71, 105.0)
+    with pytest.raises(slots.SlotError, match="codereg"):
         slots.slot_deck(setting, rates.RATE_2G, 7, 7, slots.stream_bits(rates.RATE_2G),
                         framing_of(rates.RATE_2G, 0.42e-9, 0.41e-9))

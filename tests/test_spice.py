@@ -1,5 +1,9 @@
 """ngspice run accounting tests"""
 
+import os
+import subprocess
+import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -82,3 +86,82 @@ def test_statistics_duplicated_line():
     with pytest.raises(StatisticsError):
         spice.run_statistics(text)
 
+
+
+# Turns for lane-sized runs
+
+
+def test_a_second_run_waits_for_the_only_turn(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "POLL_SECONDS", 0.01)
+    order = []
+    held = threading.Event()
+
+    def first():
+        with spice.large_run(spice.LANE, tmp_path, runs=1):
+            order.append("first in")
+            held.set()
+            time.sleep(0.2)
+            order.append("first out")
+
+    def second():
+        held.wait()
+        with spice.large_run(spice.LANE, tmp_path, runs=1):
+            order.append("second in")
+
+    threads = [threading.Thread(target=first), threading.Thread(target=second)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join(5)
+    assert order == ["first in", "first out", "second in"]
+
+
+def test_two_turns_run_side_by_side(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "POLL_SECONDS", 0.01)
+    with spice.large_run(spice.LANE, tmp_path, runs=2) as one:
+        with spice.large_run(spice.SIDE, tmp_path, runs=2) as two:
+            assert {one, two} == {0, 1}
+
+
+def test_a_higher_priority_waiter_goes_first(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "POLL_SECONDS", 0.01)
+    (tmp_path / f"waiting-{spice.CRITICAL}-{os.getpid()}-1").touch()
+    entered = threading.Event()
+
+    def side():
+        with spice.large_run(spice.SIDE, tmp_path, runs=1):
+            entered.set()
+
+    thread = threading.Thread(target=side)
+    thread.start()
+    assert not entered.wait(0.2)
+    (tmp_path / f"waiting-{spice.CRITICAL}-{os.getpid()}-1").unlink()
+    assert entered.wait(5)
+    thread.join(5)
+
+
+def test_a_lower_priority_waiter_does_not_hold_back(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "POLL_SECONDS", 0.01)
+    (tmp_path / f"waiting-{spice.SIDE}-{os.getpid()}-1").touch()
+    with spice.large_run(spice.CRITICAL, tmp_path, runs=1) as turn:
+        assert turn == 0
+
+
+def test_a_dead_waiter_is_cleared(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "POLL_SECONDS", 0.01)
+    dead = subprocess.Popen(["true"])
+    dead.wait()
+    marker = tmp_path / f"waiting-{spice.CRITICAL}-{dead.pid}-1"
+    marker.touch()
+    with spice.large_run(spice.SIDE, tmp_path, runs=1):
+        assert not marker.exists()
+
+
+def test_a_turn_is_freed_when_its_holder_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "POLL_SECONDS", 0.01)
+    with pytest.raises(RuntimeError):
+        with spice.large_run(spice.LANE, tmp_path, runs=1):
+            raise RuntimeError("deck failed")
+    with spice.large_run(spice.LANE, tmp_path, runs=1) as turn:
+        assert turn == 0
+    assert not list(tmp_path.glob("waiting-*"))

@@ -1,5 +1,6 @@
 """Block benches of the model"""
 
+import contextlib
 import os
 import re
 import subprocess
@@ -242,8 +243,11 @@ def parse_tables(text, names, halves=1):
     return tables
 
 
-def run_deck(setting, name, text):
-    """Write and run one deck in its own folder; return its output and CPU seconds"""
+def run_deck(setting, name, text, priority=None):
+    """Write and run one deck in its own folder; return its output and CPU seconds
+
+    A lane-sized deck gives its priority, and waits for one of the machine's turns.
+    """
     folder = setting.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     spice.fast_expansion(folder)
@@ -251,7 +255,8 @@ def run_deck(setting, name, text):
     deck = folder / f"{name}.sp"
     title, rest = text.split("\n", 1)
     deck.write_text(f"{title}\n.option num_threads=1\n{rest}")
-    output, seconds = _ngspice(deck, folder, name)
+    with spice.large_run(priority) if priority is not None else contextlib.nullcontext():
+        output, seconds = _ngspice(deck, folder, name)
     report(f"blocks: {name} done, {seconds:.1f} CPU s")
     return output, seconds
 

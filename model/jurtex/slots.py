@@ -149,7 +149,10 @@ def slot_deck(setting, rate, pu_code, pd_code, bits, found):
               "xcodereg wclk vdd 0 codereg_gates", f"cwclk_logic wclk 0 {framing.WCLK_LOAD}",
               "", "* trunk wire loads, the lane's and the framing run's"]
     lines += [f"cwire_{node} {node} 0 {farad}" for node, farad in framing.TRUNK_WIRES.items()]
-    lines += framing.gate_load(setting, "codereg", framing.CODEREG_PORTS)
+    try:
+        lines += framing.gate_load(setting, "codereg", framing.CODEREG_PORTS)
+    except framing.FramingError as error:
+        raise SlotError(str(error)) from None
     lines += ["", "* impedance codes"]
     lines += blocks.code_levels("pu", pu_code, vdd) + blocks.code_levels("pd", pd_code, vdd)
 
@@ -422,7 +425,8 @@ def measure(setting, rate, pu_code, pd_code, found=None):
         raise SlotError(f"framing: {error}") from None
     blocks.report(f"slots: {bits.shape[1]} bits a stream at {rate.name}, codes {pu_code} and {pd_code}, "
                   f"wclk {found.latency() * 1e12:.0f} ps after the ck0 edge")
-    _, seconds = blocks.run_deck(setting, name, slot_deck(setting, rate, pu_code, pd_code, bits, found))
+    _, seconds = blocks.run_deck(setting, name, slot_deck(setting, rate, pu_code, pd_code, bits, found),
+                                 priority=spice.SIDE)
     times, pads, wclk = read_pads(setting.folder / name / "slots.txt")
     words = -(-bits.shape[1] // rate.word_bits) + 1
     try:

@@ -1,10 +1,13 @@
 """Corner headers and ngspice runs"""
 
+import contextlib
+import fcntl
 import math
 import os
 import re
 import subprocess
 import sys
+import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -24,6 +27,18 @@ MODEL_FILES = [
 
 RESISTOR_FILE = {"typ": "nom", "high": "high", "low": "low"}
 RESCAP_FILE = {"typ": "typical", "high": "high", "low": "low"}
+
+
+# Lane-sized ngspice processes at once on this machine
+# A lane or slot deck holds 2 to 2.6 GB, so six of them fit a 24 GB machine beside the flow's
+# build, the driver bench and a drawn block's sign-off. Every bench on the machine, in every
+# sign-off and copy, takes its turn through the same lock folder.
+LARGE_RUNS = 6
+LARGE_RUN_FOLDER = Path("/tmp/jurtex-large-runs")
+POLL_SECONDS = 2.0
+
+# Turn order of lane-sized runs: the 3 Gb/s lane's chain is the longest, the slot runs wait longest
+CRITICAL, LANE, SIDE = 2, 1, 0
 
 
 def pdk_root():
@@ -165,8 +180,65 @@ def run_statistics(log):
     return RunStatistics(**values)
 
 
-def run(deck, folder):
-    """Run one ngspice deck in batch mode; return its log and the CPU seconds it used"""
+def _waiting_above(folder, priority):
+    """Whether a live process waits for a turn at a higher priority than this one"""
+    for path in folder.glob("waiting-*"):
+        try:
+            level, pid = (int(part) for part in path.name.split("-")[1:3])
+            os.kill(pid, 0)
+        except ProcessLookupError:
+            path.unlink(missing_ok=True)
+            continue
+        except (ValueError, PermissionError):
+            continue
+        if level > priority:
+            return True
+    return False
+
+
+@contextlib.contextmanager
+def large_run(priority, folder=None, runs=None):
+    """Hold one of the machine's turns for a lane-sized run; a turn goes first to the highest priority waiting
+
+    Each turn is an exclusive lock on its own file, which the kernel frees if the process dies.
+    """
+    folder = Path(folder or LARGE_RUN_FOLDER)
+    runs = runs or LARGE_RUNS
+    folder.mkdir(parents=True, exist_ok=True)
+    marker = folder / f"waiting-{priority}-{os.getpid()}-{id(object())}"
+    marker.touch()
+    try:
+        while True:
+            if not _waiting_above(folder, priority):
+                for index in range(runs):
+                    handle = open(folder / f"turn{index}", "a")
+                    try:
+                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        handle.close()
+                        continue
+                    marker.unlink(missing_ok=True)
+                    try:
+                        yield index
+                    finally:
+                        fcntl.flock(handle, fcntl.LOCK_UN)
+                        handle.close()
+                    return
+            time.sleep(POLL_SECONDS)
+    finally:
+        marker.unlink(missing_ok=True)
+
+
+def run(deck, folder, priority=None):
+    """Run one ngspice deck in batch mode; return its log and the CPU seconds it used
+
+    A lane-sized deck gives its priority, and waits for one of the machine's turns.
+    """
+    with large_run(priority) if priority is not None else contextlib.nullcontext():
+        return _run(deck, folder)
+
+
+def _run(deck, folder):
     folder = Path(folder)
     log = folder / (Path(deck).stem + ".log")
     with open(log, "w") as out:
