@@ -687,6 +687,8 @@ def main():
         print(f"cpu_s_per_bit = {spice.per_bit(cpu_seconds, simulated):.3f}")
         print(f"timepoints_accepted = {statistics.accepted}")
         print(f"timepoints_rejected = {statistics.rejected}")
+        print(f"timepoints_accepted_per_bit = {statistics.accepted / simulated:.2f}")
+        print(f"timepoints_rejected_per_bit = {statistics.rejected / simulated:.2f}")
         if mode == "8tap":
             share = analog_share(analog, schedule, vdd)
             reference = model_eye(model, bits, words[mode], codes, code_bit)

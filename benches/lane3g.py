@@ -141,6 +141,7 @@ def main():
     cpu_total += cpu_seconds
     report(f"lane3g: training: {cpu_seconds:.1f} CPU s of ngspice for {TRAINING.words * RATE.word_bits} bits, "
            f"{statistics.accepted} accepted and {statistics.rejected} rejected time points")
+    accepted, rejected = statistics.accepted, statistics.rejected
     phase, solution, _ = train(raw_path, bits, vdd)
 
     # Compare with the model's own training on its pulse
@@ -160,6 +161,7 @@ def main():
     cpu_total += cpu_seconds
     report(f"lane3g: 8-tap: {cpu_seconds:.1f} CPU s of ngspice for {EQUALISED.words * RATE.word_bits} bits, "
            f"{statistics.accepted} accepted and {statistics.rejected} rejected time points")
+    accepted, rejected = accepted + statistics.accepted, rejected + statistics.rejected
 
     # Far-end eye, energy and the model's eye on the same bits, symbols and codes
     t, far, start, result, energy, _, _, code_bit = lane.analyse("8tap", raw_path, bits, vdd, EQUALISED)
@@ -189,6 +191,8 @@ def main():
     print(f"estimate_residual_mv = {phase.estimate.residual * 1e3:.3f}")
     print(f"estimate_main_cursor_mv = {phase.estimate.main() * 1e3:.3f}")
     print(f"cpu_s_per_bit = {spice.per_bit(cpu_total, simulated):.3f}")
+    print(f"timepoints_accepted_per_bit = {accepted / simulated:.2f}")
+    print(f"timepoints_rejected_per_bit = {rejected / simulated:.2f}")
     if args.plot:
         lane.plot_eye(t, far, start, result, args.plot, args.corner, RATE)
     return 0

@@ -6,6 +6,7 @@ import math
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -36,10 +37,43 @@ def main():
     args = parser.parse_args()
     started = time.time()
 
-    # Block benches at this corner, the four streams' timing and the channel at both rates
+    # Block benches at this corner and both rates, the four streams' slot runs left for later
     setting = blocks.Setting.from_environment(args.corner, args.folder)
-    found = blocks.characterise_rates(setting, (rates.RATE_2G, rates.RATE_3G))
-    parts, parts3g = found[rates.RATE_2G.name], found[rates.RATE_3G.name]
+    bare = blocks.characterise_rates(setting, (rates.RATE_2G, rates.RATE_3G), timing=False)
+
+    # The slot runs beside the logic, since the lock and the ramp's resistance need no slot timing
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        timed = {name: pool.submit(blocks.with_timing, setting, parts) for name, parts in bare.items()}
+
+        # The logic on the model: lock at the corner, then the ramp
+        result = ramp.run_loop(bare[rates.RATE_2G.name], setting.folder / "loop")
+        if math.isfinite(result.lock_time):
+            report(f"model: locked at codes {result.corner_codes[0]} and {result.corner_codes[1]}")
+            report(f"lock_time_us = {result.lock_time * 1e6:.3f}")
+        else:
+            report(f"model: no lock within {LOCK_LIMIT_US:g} us, so the limit is printed")
+            report(f"lock_time_us = {LOCK_LIMIT_US:g}")
+
+        # Output resistance over the ramp
+        if not math.isfinite(result.ramp_start):
+            report("model: the loop ran no ramp")
+            return 1
+        if not result.ramp_locked:
+            report(f"model: no lock within {LOCK_LIMIT_US:g} us at the ramp's start, so the ramp runs on the codes "
+                   "that the logic applied")
+        if result.errors:
+            report(f"model: cal_error over the ramp at {', '.join(f'{t * 1e6:.1f}' for t in result.errors)} us")
+        resistance = ramp.ramp_resistance(result, bare[rates.RATE_2G.name].legs)
+        report("model: txp and txn are the same legs on the same codes, so one side's pull-up and pull-down "
+               "stand for both sides")
+        report(f"model: lowest {resistance.low:.2f} ohm, {resistance.where_low}")
+        report(f"model: highest {resistance.high:.2f} ohm, {resistance.where_high}")
+        report(f"ramp_r_out_ohm = {resistance.low:.3f}")
+        report(f"ramp_r_out_ohm = {resistance.high:.3f}")
+        report(f"ramp_cal_errors = {len(result.errors)}")
+        parts, parts3g = (timed[rate.name].result() for rate in (rates.RATE_2G, rates.RATE_3G))
+
+    # The model at both rates on the slot timing
     for line in parts.summary():
         report(line)
     model = farend.Model.from_blocks(parts)
@@ -53,17 +87,9 @@ def main():
     report(f"slot_spread_ps = {parts.slots.spread() * 1e12:.3f}")
     report(f"slot_spread_3g_ps = {parts3g.slots.spread() * 1e12:.3f}")
     report(f"comparator_offset_mv = {parts.offset_volt * 1e3:.3f}")
-    block_cpu = cpu_seconds()
-    report(f"blocks_cpu_s = {block_cpu:.1f}")
-
-    # The logic on the model: lock at the corner, then the ramp
-    result = ramp.run_loop(parts, setting.folder / "loop")
-    if math.isfinite(result.lock_time):
-        report(f"model: locked at codes {result.corner_codes[0]} and {result.corner_codes[1]}")
-        report(f"lock_time_us = {result.lock_time * 1e6:.3f}")
-    else:
-        report(f"model: no lock within {LOCK_LIMIT_US:g} us, so the limit is printed")
-        report(f"lock_time_us = {LOCK_LIMIT_US:g}")
+    decks = {**parts.cpu_seconds, "slots_3g": parts3g.cpu_seconds["slots"],
+             "channel_3g": parts3g.cpu_seconds["channel"]}
+    report(f"blocks_cpu_s = {sum(decks.values()):.1f}")
 
     # DAC levels into the far end's 100 ohm at the codes found
     levels, ohms = model.levels(np.arange(16), *result.corner_codes)
@@ -98,24 +124,6 @@ def main():
         report(f"eye18_height_mv = {solved['18', rates.RATE_2G.name].height * 1e3:.2f}")
         report(f"eye18_3g_height_mv = {solved['18', rates.RATE_3G.name].height * 1e3:.2f}")
         report(f"eye14_3g_height_mv = {solved['14', rates.RATE_3G.name].height * 1e3:.2f}")
-
-    # Output resistance over the ramp
-    if not math.isfinite(result.ramp_start):
-        report("model: the loop ran no ramp")
-        return 1
-    if not result.ramp_locked:
-        report(f"model: no lock within {LOCK_LIMIT_US:g} us at the ramp's start, so the ramp runs on the codes "
-               "that the logic applied")
-    if result.errors:
-        report(f"model: cal_error over the ramp at {', '.join(f'{t * 1e6:.1f}' for t in result.errors)} us")
-    resistance = ramp.ramp_resistance(result, parts.legs)
-    report("model: txp and txn are the same legs on the same codes, so one side's pull-up and pull-down "
-           "stand for both sides")
-    report(f"model: lowest {resistance.low:.2f} ohm, {resistance.where_low}")
-    report(f"model: highest {resistance.high:.2f} ohm, {resistance.where_high}")
-    report(f"ramp_r_out_ohm = {resistance.low:.3f}")
-    report(f"ramp_r_out_ohm = {resistance.high:.3f}")
-    report(f"ramp_cal_errors = {len(result.errors)}")
 
     # The logic's own PRBS31 through its 8-tap FFE, from Verilator, checked against the Python reference
     words = ramp.words_needed(model)

@@ -287,5 +287,8 @@ CI wall time over the project's hour (open)
 
    Each lane chain of the first wave spent about 25 minutes on its model's block and four-stream slot decks before its first transient, and the 2 Gb/s lane's two modes then take about 17 minutes each at 3.2 to 4.3 CPU s a bit. A sixth and seventh job would fit the free memory only with little margin and still leave two waves. The hour needs shorter chains: the slot decks run beside the training run and the lock, and fewer time points a bit (see "Lane CPU a bit above its 1.5 s aim").
 
-Slot run's wclk off the lane's framing (open)
-   With sym launched at the framing run's wclk edges, the 2 Gb/s lane at tt (development run, FARM_NGSPICE=1) kept its own wclk within 1.0 ps of the framing, but the four-stream slot run beside it stopped: its wclk rose 23.2 ps earlier than the framing assumed, beyond the 20 ps that a bench allows. The slot deck loads wclk with 40 fF alone, without the code register and its wire, so its word clock is lighter than the lane's. The slot deck needs the lane's wclk load.
+Flop setup of a falling input longer than stated (closed)
+   The README gave dff a setup time of about 20 ps. With D driven by its real driver in mux24to4 (the NAND3, or rank 1's output) and the clock through the block's own buffer, a falling input was lost 56 to 61 ps before the clock pin at slow and 49 to 69 ps at slow_cold. The 0.5 µm master input gate had to pull the master node, about 10 fF, through its inverter's threshold before ckb fell, and a sharp bench edge hid this. The master input gate is now 1.5 µm on each side and the two clock inverters 2 and 1 µm, so that ckb keeps its edge on the wider gate. `benches/flop.py` finds setup and hold for each data polarity by bisection with a fixed count of steps. On 8515e06 it gave a falling input's setup in rank 1 as 30 ps at slow and 36 ps at slow_cold (65 ps before), with clock to q within 9 ps of before, and `benches/mux24to4_tb.sp` and `benches/wclkgen_tb.sp` at slow gave 0 failures. The serialiser bench now takes each margin net of these requirements.
+
+Slot run's wclk off the lane's framing (closed)
+   With sym launched at the framing run's wclk edges, the 2 Gb/s lane at tt (development run, FARM_NGSPICE=1) kept its own wclk within 1.0 ps of the framing, but the four-stream slot run beside it stopped: its wclk rose 23.2 ps earlier than the framing assumed, beyond the 20 ps that a bench allows. The slot deck loads wclk with 40 fF alone, without the code register and its wire, so its word clock is lighter than the lane's. The slot deck needs the lane's wclk load. Closed: the slot deck now loads wclk as the lane and the framing run do, with the code register's gates, the logic's 40 fF and the 26 fF wire. In a development run of the 2 Gb/s lane at tt on 7bec7d4 (`python3 benches/lane.py --series --corner tt`, stock ngspice) the slot run's wclk stood within 0.7 ps of the framing, and so did the 8-tap run's, with sym ports 0 and 8 within 0.6 ps.
