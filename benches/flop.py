@@ -439,7 +439,8 @@ def deck(setting, block, trials):
         elements, measures = trial_lines(block, search, lead, index, setting.vdd, timed)
         lines += elements + [""]
         control += measures
-    lines += [f".tran {TIME_STEP:g} {STOP:g}", "", ".control", "set num_threads=1", "run", *control, ".endc", ".end", ""]
+    lines += [f".tran {TIME_STEP:g} {STOP:g}", "", ".control", "set num_threads=1", "run", *control,
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 

@@ -53,6 +53,11 @@ PROBE_RISE = 0.3
 PROBE_FALL = 0.6
 PROBE_SELECT_END = 0.9
 
+# Largest spacing error of the clock-only run's wclk edges. Framing allows 1 ps, less than
+# the crossing error of that run's 20 ps step: at 3g and slow_cold one rising spacing came
+# out 1.017 ps off a word (0.023 ps on a 5 ps step). This run's own wclk is checked edge by edge.
+WCLK_SPACING = 2e-12
+
 BENCH_CELLS = ["sky130_fd_sc_hd__buf_2"]
 BUFFER = "sky130_fd_sc_hd__buf_2"
 
@@ -506,6 +511,15 @@ def analyse(t, vectors, rate, words, vdd, requirements, paths):
     return RateResult(rate, failures, wrong, margins, np.array(instants), paths)
 
 
+def settle_by(result, requirements):
+    """Latest time after the window's ck0 edge at which a sym port may settle, the tighter polarity
+
+    Rank 1's earliest sampling less the latest AND-OR path and rank 1's setup for that polarity.
+    """
+    return min(result.sampling.min() - result.paths[polarity][0] - requirements[("rank1", polarity)].setup_s
+               for polarity in ("rise", "fall"))
+
+
 def and_or_paths(t, vectors, rate, vdd):
     """Latest delay from a probe port's crossing to rank 1's d pin, each polarity, with the port"""
     latest = {}
@@ -566,6 +580,9 @@ def simulate(setting, rate, delays):
         raise SerialiserError(f"the words miss {len(gaps)} pairs, first {gaps[0]}")
     stop = stop_time(rate, len(words))
     width = rate.word_bits
+
+    # Allow for the clock-only run's step
+    framing.PERIOD_TOLERANCE = max(framing.PERIOD_TOLERANCE, WCLK_SPACING)
 
     # Start each source early by the kit buffer's delay in its direction, so the port crosses at its launch
     try:
@@ -660,8 +677,7 @@ def main(argv):
             result = analyse(t, vectors, rate, words, setting.vdd, requirements, paths)
             for line in result.summary():
                 report(line)
-            settled = min(result.sampling.min() - result.paths[polarity][0]
-                          - requirements[("rank1", polarity)].setup_s for polarity in ("rise", "fall"))
+            settled = settle_by(result, requirements)
             report(f"serialiser: {name}: a sym port must settle by {settled * 1e12:.1f} ps after the ck0 edge "
                    "that opens its group's window (earliest sampling less the latest AND-OR path and "
                    "rank 1's setup)")

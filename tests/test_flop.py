@@ -219,3 +219,53 @@ def test_runner_fails_on_a_missing_file(setting):
     setting.netlists = [*setting.netlists, setting.folder / "missing.spice"]
     with pytest.raises(flop.FlopError, match="missing"):
         flop.Runner(setting)
+
+
+def clock_to_q_runner(delays):
+    """A stand-in for Runner: capture as Threshold, q crossing delays[variant, polarity] after the clock, else never
+
+    q is 100 ps later at any lead short of the window's end, as near the boundary.
+    """
+
+    class Runner:
+        def __init__(self, setting):
+            self.threshold = Threshold(THRESHOLDS)
+
+        def __call__(self, trials):
+            results = []
+            for (item, lead), (passed, found) in zip(trials, self.threshold(trials)):
+                delay = delays.get((item.variant, item.polarity))
+                slow = 0.0 if lead >= flop.WINDOW[1] else 100e-12
+                q_cross = -1.0 if delay is None else found.clock + delay + slow
+                results.append((passed, flop.Measured(found.clock, found.data, q_cross, found.q_min, found.q_max)))
+            return results
+
+    return Runner
+
+
+@pytest.mark.parametrize("top, bottom", [(190e-12, 230e-12), (230e-12, 190e-12)])
+def test_measure_takes_the_later_clock_to_q_in_either_order(monkeypatch, top, bottom):
+    delays = {("top", "rise"): top, ("bottom", "rise"): bottom, ("top", "fall"): top + 7e-12,
+              ("bottom", "fall"): bottom + 7e-12, ("ck270", "rise"): 150e-12, ("ck270", "fall"): 160e-12}
+    monkeypatch.setattr(flop, "Runner", clock_to_q_runner(delays))
+    figures = flop.measure(None)
+    assert figures.clock_to_q[("rank1", "rise")] == pytest.approx(230e-12, abs=1e-18)
+    assert figures.clock_to_q[("rank1", "fall")] == pytest.approx(237e-12, abs=1e-18)
+    assert figures.clock_to_q[("rank2", "rise")] == pytest.approx(150e-12, abs=1e-18)
+    assert figures.clock_to_q[("rank2", "fall")] == pytest.approx(160e-12, abs=1e-18)
+
+    # Each requirement is its threshold, rounded up to the bisection's resolution
+    for item, value in figures.found.items():
+        assert 0 <= value - THRESHOLDS[item] < flop.RESOLUTION
+
+
+@pytest.mark.parametrize("bottom", [None, -10e-12])
+def test_measure_fails_where_q_does_not_cross(monkeypatch, bottom):
+    # q never crosses, or crosses before the clock, in one variant
+    delays = {(variant, polarity): 200e-12 for variant in ("top", "ck270") for polarity in flop.POLARITIES}
+    delays[("bottom", "fall")] = 200e-12
+    if bottom is not None:
+        delays[("bottom", "rise")] = bottom
+    monkeypatch.setattr(flop, "Runner", clock_to_q_runner(delays))
+    with pytest.raises(flop.FlopError, match="rank1 bottom rise setup: q did not cross"):
+        flop.measure(None)
