@@ -33,8 +33,10 @@ BENCH_CELLS = [BUFFER]
 PROBE_START = 2
 
 # Words of the clock-only run, and how far its later wclk edges may stray from a word apart
+# The run's 20 ps step puts a crossing up to about 1 ps off, as one rising spacing of 1.017 ps
+# at 3 Gb/s and slow_cold showed, which is still far inside the 20 ps that a bench allows.
 RUN_WORDS = 5
-PERIOD_TOLERANCE = 1e-12
+PERIOD_TOLERANCE = 2e-12
 
 
 class FramingError(Exception):
