@@ -31,12 +31,12 @@ NEXT = {"2g": {"011": "001", "001": "100", "100": "110", "110": "011"},
         "3g": {"000": "100", "100": "110", "110": "111", "111": "011", "011": "001", "001": "000"}}
 
 # ck0 periods that the host waits after raising rate3g before it speeds the phases up
-HOST_WAIT = 4
+HOST_WAIT = 6
 LONGEST_WAIT = 8
 
 # The host raises or lowers rate3g this long after a ck0 edge at the sources. It reaches the
-# synchroniser after that edge has passed clkbuf at every corner, so the counter sees it only
-# on the third edge after it, the longest latency. The bench checks that it missed the edge.
+# synchroniser after that edge has passed clkbuf at every corner, so the first rank takes it
+# only on the next edge, the longest latency. The bench checks that it missed the edge.
 RATE_LAG = 300e-12
 
 # A ck0 edge reaches wclkgen's pin within this time of its source edge, or the run is broken
@@ -48,10 +48,11 @@ WCLK_PERIOD = WORD
 PERIOD_TOLERANCE = 20e-12
 LENGTH_TOLERANCE = 50e-12
 
-# The synchroniser's first flop takes rate3g on the first ck0 edge after it, and the counter
-# and the select flops use the new rate from the third edge on. The window that the third edge
-# opens is the rate handover, decoded at the new rate from a state that the old rate left.
-SYNCHRONISER_EDGES = 3
+# The synchroniser's first rank takes rate3g on the first ck0 edge after it. The second rank
+# takes the first only on an edge that opens sel0, from the second edge after the pin on, so
+# the first word at the new rate opens on that edge or up to a word of the old rate later.
+# Every window up to that sel0 window follows the old rate, and every later one the new rate.
+HANDOVER_EDGES = 2
 
 # Legal successor of each select line at each rate; at 2 Gb/s sel4 and sel5 never open
 SUCCESSOR = {"2g": {0: 1, 1: 2, 2: 3, 3: 0}, "3g": {0: 1, 1: 2, 2: 3, 3: 4, 4: 5, 5: 0}}
@@ -161,12 +162,12 @@ def start_run(rate, name):
 def up_run(wait, state):
     """2 to 3 Gb/s: rate3g raised, the phases at 750 MHz wait periods later
 
-    The counter starts in state, and rate3g follows ck0 edge 1 by RATE_LAG, so the counter
-    holds state again when the synchroniser hands it the new rate on edge 4. The first
-    750 MHz period starts on edge 1 + wait, so the host has waited RATE_LAG less than wait
-    periods. The 750 MHz part holds the synchroniser's three edges and a word and a half.
+    rate3g follows ck0 edge 1 by RATE_LAG, and the counter enters state on edge 3, the
+    first that can open a word at the new rate. The first 750 MHz period starts on edge
+    1 + wait, so the host has waited RATE_LAG less than wait periods. The 750 MHz part holds
+    the handover's edges, a 2 Gb/s word and a word and a half at 3 Gb/s.
     """
-    fast = SYNCHRONISER_EDGES + FAST.edges_per_word * 3 // 2 + 2
+    fast = HANDOVER_EDGES + SLOW.edges_per_word + FAST.edges_per_word * 3 // 2 + 2
     schedule = Schedule.of(SLOW.period, [(SLOW, 1 + wait), (FAST, fast)])
     return Run(f"up_wait{wait}_{state}", f"2 to 3 Gb/s in state {state}, phases {wait} periods after rate3g",
                schedule, "2g", starting(state, "2g", 1), rate_edge=1, counted=(wait == HOST_WAIT),
@@ -176,24 +177,24 @@ def up_run(wait, state):
 def down_run(state):
     """3 to 2 Gb/s: the phases to 500 MHz on edge 2, then rate3g lowered after that edge
 
-    Slowing the phases first keeps wclk at or below 125 MHz: until the counter sees rate3g
-    low it divides the 500 MHz phases by six. The counter holds state when the synchroniser
-    hands it the new rate on edge 5. The 500 MHz part holds the synchroniser's three edges
-    and a word and a half.
+    Slowing the phases first keeps wclk at or below 125 MHz: until the counter takes rate3g
+    low at a word boundary it divides the 500 MHz phases by six. The counter enters state on
+    edge 4, the first that can open a word at the new rate. The 500 MHz part holds the
+    handover's edges, a 3 Gb/s word and a word and a half at 2 Gb/s.
     """
-    slow = 1 + SYNCHRONISER_EDGES + SLOW.edges_per_word * 3 // 2 + 2
+    slow = HANDOVER_EDGES + FAST.edges_per_word + SLOW.edges_per_word * 3 // 2 + 2
     schedule = Schedule.of(FAST.period, [(FAST, 2), (SLOW, slow)])
     return Run(f"down_{state}", f"3 to 2 Gb/s in state {state}, phases first, rate3g on the next edge",
                schedule, "3g", starting(state, "3g", 2), rate_edge=2)
 
 
 def starting(state, rate, rate_edge):
-    """Start that leaves the counter in state on the edge before the new rate reaches it
+    """Start that brings the counter to state on the first edge that can open a new rate's word
 
-    rate3g follows ck0 edge rate_edge, and the counter takes the new rate on the third edge
-    after it, from the state that the edge before left.
+    rate3g follows ck0 edge rate_edge, and the second rank can first take it on the second
+    edge after it. In state 001 that edge opens a word, which is the first at the new rate.
     """
-    steps = rate_edge + SYNCHRONISER_EDGES
+    steps = rate_edge + HANDOVER_EDGES + 1
     cycle = NEXT[rate]
     for _ in range((len(cycle) - steps % len(cycle)) % len(cycle)):
         state = cycle[state]
@@ -314,6 +315,7 @@ class Window:
     rate: str
     high: tuple
     length: float = None
+    handover: bool = False
     problems: list = field(default_factory=list)
 
     def describe(self):
@@ -328,18 +330,36 @@ class Result:
     periods: np.ndarray
     wclk_problems: list
     rate_gap: float = None
+    edges: np.ndarray = None
+    rate_pin: float = None
 
     def wrong(self):
         return [window for window in self.windows[self.run.exempt:] if window.problems]
 
     @property
     def failures(self):
-        return len(self.wrong()) + len(self.wclk_problems)
+        return len(self.wrong()) + len(self.wclk_problems) + self.missing_word
+
+    @property
+    def missing_word(self):
+        """1 if a rate change run holds no word at the new rate"""
+        return int(self.run.rate_edge is not None and self.first_word() is None)
 
     @property
     def handover_failures(self):
-        """Wrong windows among those that the synchroniser's edges open, which no wait changes"""
-        return sum(window.rate == "either" for window in self.wrong())
+        """Wrong windows from the second rank's first chance to the new rate's first word
+
+        Which windows these are depends on the counter's state when rate3g arrives, not on
+        the wait. A run with no word at the new rate counts one more.
+        """
+        return sum(window.handover for window in self.wrong()) + self.missing_word
+
+    def first_word(self):
+        """Window that opens the first word at the new rate, or None"""
+        ends = [window for window in self.windows if window.handover]
+        if ends and ends[-1].high == (0,):
+            return ends[-1]
+        return None
 
     def shortest_period(self):
         return float(self.periods.min()) if self.periods.size else float("nan")
@@ -383,17 +403,18 @@ def clock_edges(t, ck, level, sources):
 
 
 def window_rates(edges, start_rate, end_rate, rate_pin=None):
-    """Rate of each window: the old one up to the handover, either one there, then the new one"""
+    """Rate of each window: the old one before the handover, then a change at the next word
+
+    From the second edge after the rate pin on, a window is labelled "old>new": it follows
+    the old rate up to and with the first window that holds sel0, and the new rate after it.
+    """
     if rate_pin is None:
         return [start_rate] * len(edges)
     result = []
     after = 0
     for edge in edges:
         after += edge > rate_pin
-        if after < SYNCHRONISER_EDGES:
-            result.append(start_rate)
-        else:
-            result.append("either" if after == SYNCHRONISER_EDGES else end_rate)
+        result.append(start_rate if after < HANDOVER_EDGES else f"{start_rate}>{end_rate}")
     return result
 
 
@@ -431,10 +452,17 @@ def select_windows(t, lines, level, edges, rates_of_windows, exempt=0):
                 glitches.setdefault(max(opened, 0), []).append((line, when))
 
     windows = []
+    switched = False
     for index in range(len(edges) - 1):
         read = edges[index] + 0.75 * periods[index]
         high = tuple(line for line, wave in enumerate(waves) if np.interp(read, t, wave) > level)
-        window = Window(index, float(edges[index]), float(edges[index + 1]), rates_of_windows[index], high)
+
+        # Resolve a rate change: the old rate through the first sel0 window, then the new one
+        old, _, new = rates_of_windows[index].partition(">")
+        changing = bool(new) and not switched
+        rate = new if new and switched else old
+        switched = switched or (changing and high == (0,))
+        window = Window(index, float(edges[index]), float(edges[index + 1]), rate, high, handover=changing)
         for line, when in glitches.get(index, []):
             window.problems.append(f"sel{line} moves {(when - edges[index]) * 1e12:.0f} ps after its ck0 "
                                    f"edge, outside the handover")
@@ -458,9 +486,7 @@ def select_windows(t, lines, level, edges, rates_of_windows, exempt=0):
                                            f"{periods[index] * 1e9:.3f} ns period")
             previous = windows[-1] if windows else None
             if previous is not None and previous.index >= exempt and len(previous.high) == 1:
-                allowed = {SUCCESSOR[rate].get(previous.high[0]) for rate in ("2g", "3g")
-                           if window.rate in (rate, "either")}
-                if line not in allowed:
+                if line != SUCCESSOR[window.rate].get(previous.high[0]):
                     window.problems.append(f"sel{line} follows sel{previous.high[0]}")
         windows.append(window)
 
@@ -522,7 +548,7 @@ def measure(run, t, vectors, vdd):
     lines = [vectors[f"sel{line}"] for line in range(LINES)]
     windows = select_windows(t, lines, level, edges, rates_of_windows, run.exempt)
     periods, problems = wclk_periods(t, vectors["wclk"], level)
-    return Result(run, windows, periods, problems, gap)
+    return Result(run, windows, periods, problems, gap, edges, rate_pin)
 
 
 def read(path, run):
@@ -561,6 +587,12 @@ def summary(result):
         text += f", {len(result.wclk_problems)} short or stopped"
     if result.rate_gap is not None:
         text += f"; rate3g {result.rate_gap * 1e12:.0f} ps after its ck0 edge at the pin"
+        first = result.first_word()
+        if first is None:
+            text += ", no word at the new rate"
+        else:
+            after = int(np.count_nonzero(result.edges[:first.index + 1] > result.rate_pin))
+            text += f", first word at the new rate on edge {after} after it"
     text += f"; {result.failures} failures" + ("" if run.counted else ", not counted")
     return text
 
@@ -643,7 +675,8 @@ def main():
         report("wclkgen: exempt is only the first window after an illegal state: the select flops take "
                "it from the illegal state itself, and the counter is legal one ck0 edge later")
         report(f"wclkgen: rate3g moves {RATE_LAG * 1e12:.0f} ps after a ck0 edge at the sources and must "
-               f"miss that edge at the synchroniser; the counter takes the new rate on the third edge")
+               f"miss that edge at the synchroniser; the new rate starts with the first word that an edge "
+               f"opens from the second edge after it on")
         results = run_all(plan(), setting, args.jobs)
         results = search(results, setting, args.jobs)
     except (WclkgenError, blocks.BenchError, OSError) as error:

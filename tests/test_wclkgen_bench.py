@@ -81,9 +81,13 @@ class Synthetic:
         self.lines = selects(self.t, self.edges, [set(window) for window in windows] + [set()])
         self.wclk = word_clock(self.t, self.edges, cycles)
 
-    def windows(self, rate, exempt=0):
+    def windows(self, rate, exempt=0, changing=None):
+        """Windows at rate, or labelled with a change of rate from window changing on"""
         edges = wclkgen_bench.clock_edges(self.t, self.ck0, LEVEL, self.sources)
         rates = [rate] * len(edges)
+        if changing is not None:
+            old, new = rate.split(">")
+            rates = [old] * changing + [rate] * (len(edges) - changing)
         return wclkgen_bench.select_windows(self.t, self.lines, LEVEL, edges, rates, exempt)
 
 
@@ -121,11 +125,50 @@ def test_three_gigabit_order_fails_at_two_gigabit():
     assert "sel0 follows sel3" in Synthetic([[line] for line in sequence(8, 4)]).windows("3g")[4].problems
 
 
-def test_either_rate_accepts_both_successors():
-    windows = Synthetic([[line] for line in sequence(8, 4)]).windows("either")
+# Rate changes at a word boundary
+def test_change_at_the_next_word_passes():
+    order = sequence(6, 4) + sequence(9, 6, first=2)
+    windows = Synthetic([[line] for line in order]).windows("2g>3g", changing=2)
     assert bad(windows) == []
-    windows = Synthetic([[line] for line in sequence(8, 6)]).windows("either")
-    assert bad(windows) == []
+
+    # Windows 2 to 4 wait for the next word, which opens in window 4 and runs at 3 Gb/s
+    assert [window.handover for window in windows[:8]] == [False] * 2 + [True] * 3 + [False] * 3
+    assert [window.rate for window in windows[:8]] == ["2g"] * 5 + ["3g"] * 3
+
+    order = sequence(9, 6) + sequence(6, 4, first=3)
+    assert bad(Synthetic([[line] for line in order]).windows("3g>2g", changing=3)) == []
+
+
+def test_change_inside_a_word_fails():
+    # 2 to 3 Gb/s in the second window of a word skips sel2
+    order = sequence(6, 4) + sequence(9, 6, first=3)
+    windows = Synthetic([[line] for line in order]).windows("2g>3g", changing=2)
+    assert bad(windows) == [6]
+    assert "sel3 follows sel1" in windows[6].problems
+
+    # 3 to 2 Gb/s in the third window of a word repeats sel2
+    order = sequence(9, 6) + sequence(6, 4, first=2)
+    windows = Synthetic([[line] for line in order]).windows("3g>2g", changing=3)
+    assert "sel2 follows sel2" in windows[9].problems
+
+
+def test_change_a_word_late_fails():
+    order = sequence(12, 4) + sequence(4, 6, first=4)
+    windows = Synthetic([[line] for line in order]).windows("2g>3g", changing=2)
+    assert bad(windows) == [8]
+    assert "sel0 follows sel3" in windows[8].problems
+
+
+def test_no_word_at_the_new_rate_fails():
+    # sel0 never opens after the handover starts, so every window stays at the old rate
+    order = sequence(7, 4) + [3, 1, 2, 3, 1]
+    windows = Synthetic([[line] for line in order]).windows("2g>3g", changing=5)
+    assert all(window.handover for window in windows[5:])
+    run = wclkgen_bench.up_run(4, "011")
+    result = wclkgen_bench.Result(run, windows, np.array([8e-9]), [])
+    assert result.first_word() is None
+    assert result.missing_word == 1 and result.failures == len(result.wrong()) + 1
+    assert result.handover_failures == result.failures
 
 
 def test_two_lines_high_fail_unless_exempt():
@@ -299,7 +342,7 @@ def test_rate_pin_in_the_wrong_direction_fails():
 def test_window_rates_around_the_rate_pin():
     edges = np.arange(10) * 2e-9
     rates = wclkgen_bench.window_rates(edges, "2g", "3g", rate_pin=7e-9)
-    assert rates == ["2g"] * 6 + ["either"] + ["3g"] * 3
+    assert rates == ["2g"] * 5 + ["2g>3g"] * 5
     assert wclkgen_bench.window_rates(edges, "3g", "3g") == ["3g"] * 10
 
 
@@ -307,8 +350,9 @@ def test_window_rates_around_the_rate_pin():
 def result_of(wait, state, steady, handover=0):
     """A change up with steady failures outside the handover and handover ones in it"""
     windows = [wclkgen_bench.Window(0, 0.0, 1.0, "2g", (0,))]
-    windows += [wclkgen_bench.Window(1, 0.0, 1.0, "either", (0,), problems=["x"])] * handover
-    windows += [wclkgen_bench.Window(2, 0.0, 1.0, "3g", (0,), problems=["x"])] * steady
+    windows += [wclkgen_bench.Window(1, 0.0, 1.0, "2g", (1,), problems=["x"], handover=True)] * handover
+    windows += [wclkgen_bench.Window(2, 0.0, 1.0, "2g", (0,), handover=True)]
+    windows += [wclkgen_bench.Window(3, 0.0, 1.0, "3g", (0,), problems=["x"])] * steady
     return wclkgen_bench.Result(wclkgen_bench.up_run(wait, state), windows, np.array([8e-9]), [])
 
 
@@ -334,7 +378,7 @@ def test_least_wait_takes_the_worst_state_and_leaves_the_handover_apart():
 
 
 def test_only_the_host_wait_counts():
-    assert [wclkgen_bench.up_run(wait, "011").counted for wait in range(6)] == [False] * 4 + [True, False]
+    assert [wclkgen_bench.up_run(wait, "011").counted for wait in range(8)] == [False] * 6 + [True, False]
     runs = wclkgen_bench.plan()
     assert all(run.counted for run in runs)
     assert len(runs) == 4 + 4 + 6
@@ -351,7 +395,7 @@ def test_up_run_schedule(state):
     assert periods[4] == pytest.approx(SLOW_PERIOD) and periods[5] == pytest.approx(FAST_PERIOD)
     assert starts[5] - run.rate_time() == pytest.approx(4 * SLOW_PERIOD - wclkgen_bench.RATE_LAG)
 
-    # The counter holds the named state on edge 3, before it takes the new rate on edge 4
+    # The counter enters the named state on edge 3, the first that can open a 3 Gb/s word
     assert "".join(map(str, run.state)) == state
 
 
