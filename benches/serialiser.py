@@ -606,8 +606,10 @@ def simulate(setting, rate, delays):
     (folder / "serialiser.sp").write_text(deck(setting, rate, sources, stop))
     report(f"serialiser: {rate.name}: {len(words)} words of {rate.word_bits} bits a stream to {stop * 1e9:.1f} ns "
            f"in {folder}")
+
+    # Take a turn among the machine's lane-sized runs, as the slot run does
     try:
-        log, seconds = spice.run(folder / "serialiser.sp", folder)
+        log, seconds = spice.run(folder / "serialiser.sp", folder, priority=spice.SIDE)
         statistics = spice.run_statistics(log)
     except (RuntimeError, spice.StatisticsError) as error:
         raise SerialiserError(f"{rate.name} run: {error}") from None
