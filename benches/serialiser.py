@@ -53,11 +53,6 @@ PROBE_RISE = 0.3
 PROBE_FALL = 0.6
 PROBE_SELECT_END = 0.9
 
-# Largest spacing error of the clock-only run's wclk edges. Framing allows 1 ps, less than
-# the crossing error of that run's 20 ps step: at 3g and slow_cold one rising spacing came
-# out 1.017 ps off a word (0.023 ps on a 5 ps step). This run's own wclk is checked edge by edge.
-WCLK_SPACING = 2e-12
-
 BENCH_CELLS = ["sky130_fd_sc_hd__buf_2"]
 BUFFER = "sky130_fd_sc_hd__buf_2"
 
@@ -580,9 +575,6 @@ def simulate(setting, rate, delays):
         raise SerialiserError(f"the words miss {len(gaps)} pairs, first {gaps[0]}")
     stop = stop_time(rate, len(words))
     width = rate.word_bits
-
-    # Allow for the clock-only run's step
-    framing.PERIOD_TOLERANCE = max(framing.PERIOD_TOLERANCE, WCLK_SPACING)
 
     # Start each source early by the kit buffer's delay in its direction, so the port crosses at its launch
     try:
