@@ -135,8 +135,9 @@ let handover_tolerance = 60p
 let delay_limit = 450p
 
 * Run the rate change: 500 MHz at 2 Gb/s, rate3g raised, phases to 750 MHz, phases back to
-* 500 MHz, rate3g lowered. The host raises rate3g before it speeds the phases up and slows
-* them before it lowers rate3g, so wclk is never faster than 125 MHz.
+* 500 MHz, rate3g lowered. The phases speed up about three ck0 periods after rate3g rises,
+* less than the host's six, which holds here only because the counter's start puts a word
+* boundary between the two. The wclkgen sign-off bench runs the host's order in every state.
 echo "wclkgen: rate change, 2 Gb/s to 3 Gb/s and back"
 tran 5p 86n 0 20p
 let half = vecmax(v(vdd)) / 2

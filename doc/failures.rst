@@ -290,5 +290,8 @@ CI wall time over the project's hour (open)
 Flop setup of a falling input longer than stated (closed)
    The README gave dff a setup time of about 20 ps. With D driven by its real driver in mux24to4 (the NAND3, or rank 1's output) and the clock through the block's own buffer, a falling input was lost 56 to 61 ps before the clock pin at slow and 49 to 69 ps at slow_cold. The 0.5 µm master input gate had to pull the master node, about 10 fF, through its inverter's threshold before ckb fell, and a sharp bench edge hid this. The master input gate is now 1.5 µm on each side and the two clock inverters 2 and 1 µm, so that ckb keeps its edge on the wider gate. `benches/flop.py` finds setup and hold for each data polarity by bisection with a fixed count of steps. On 8515e06 it gave a falling input's setup in rank 1 as 30 ps at slow and 36 ps at slow_cold (65 ps before), with clock to q within 9 ps of before, and `benches/mux24to4_tb.sp` and `benches/wclkgen_tb.sp` at slow gave 0 failures. The serialiser bench now takes each margin net of these requirements.
 
+wclkgen select windows at a rate change (closed)
+   The wclkgen bench changed the rate each way in every counter state and found six wrong select windows at tt and at slow and cold. The synchronised rate reached the counter's next-state logic and the select decode on any ck0 edge. The decode of states 100 and 110 differs between the rates, and 000 and 111 decode to no window at 2 Gb/s, so a change in the middle of a word skipped, repeated or emptied one window. The second synchroniser flop now takes the first only on the edge that leaves state 011 and opens sel0, and holds the rate on every other edge. Every word runs whole at one rate and the new rate starts with the next word. On 0b942db the wclkgen bench gave failures = 0 at tt and slow_cold (`python3 benches/wclkgen.py --corner tt` and `--corner slow_cold`), with 5 ck0 periods the least wait between rate3g rising and the faster phases. The select edges stayed within about 1 % of before (`benches/wclkgen_tb.sp` at tt and slow).
+
 Slot run's wclk off the lane's framing (closed)
    With sym launched at the framing run's wclk edges, the 2 Gb/s lane at tt (development run, FARM_NGSPICE=1) kept its own wclk within 1.0 ps of the framing, but the four-stream slot run beside it stopped: its wclk rose 23.2 ps earlier than the framing assumed, beyond the 20 ps that a bench allows. The slot deck loads wclk with 40 fF alone, without the code register and its wire, so its word clock is lighter than the lane's. The slot deck needs the lane's wclk load. Closed: the slot deck now loads wclk as the lane and the framing run do, with the code register's gates, the logic's 40 fF and the 26 fF wire. In a development run of the 2 Gb/s lane at tt on 7bec7d4 (`python3 benches/lane.py --series --corner tt`, stock ngspice) the slot run's wclk stood within 0.7 ps of the framing, and so did the 8-tap run's, with sym ports 0 and 8 within 0.6 ps.

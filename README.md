@@ -18,9 +18,14 @@ Each stream takes bit k of every symbol of a word. wclkgen divides ck0 by four a
 
 ## Two rates
 
-The rate is the static input pin rate3g, which you set together with the phase source: low with 500 MHz phases for 2 Gb/s, high with 750 MHz phases for 3 Gb/s. wclkgen synchronises rate3g to ck0 inside itself and has no reset, so wclk runs from the first ck0 edges and never stops. Its three-flop Johnson counter returns to its sequence from either illegal state within one ck0 period. The logic reads rate3g on every wclk edge while its reset is held, and the register port reads it back at address 12.
+The rate is the static input pin rate3g, which you set together with the phase source: low with 500 MHz phases for 2 Gb/s, high with 750 MHz phases for 3 Gb/s. wclkgen synchronises rate3g to ck0 inside itself and takes the new rate only at a word boundary, on the ck0 edge that opens sel0, so every word runs whole at one rate. It has no reset, so wclk runs from the first ck0 edges and never stops. Its three-flop Johnson counter returns to its sequence from either illegal state within one ck0 period. The logic reads rate3g on every wclk edge while its reset is held, and the register port reads it back at address 12.
 
-To change the rate, assert rst_n, switch rate3g and the phases, wait for the phases to settle and release rst_n. Raise rate3g before you speed the phases up, and slow the phases before you lower rate3g, because phases at 750 MHz with rate3g low would run wclk at 187.5 MHz, for which the logic is not timed. After the reset the word framing starts from group 0, the FFE's history is clear, and calibration locks again in about 3 µs.
+To change the rate, assert rst_n, change rate3g and the phases in the order below, wait for the phases to settle and release rst_n.
+
+1. To go up, raise rate3g first, and speed the phases to 750 MHz no sooner than 6 ck0 periods later.
+2. To go down, slow the phases to 500 MHz first, and lower rate3g after the next ck0 edge.
+
+wclkgen takes the new rate 2 to 5 ck0 edges after rate3g changes at 2 Gb/s and 2 to 7 at 3 Gb/s. Phases at 750 MHz while wclkgen still counts by four would run wclk at 187.5 MHz, for which the logic is not timed. The wclkgen bench changes the rate each way in every counter state and finds 5 ck0 periods the least wait going up at tt and at slow and cold, so the 6 above keep one period in hand. After the reset the word framing starts from group 0, the FFE's history is clear, and calibration locks again in about 3 µs.
 
 | | 2 Gb/s | 3 Gb/s |
 |---|---|---|
@@ -69,7 +74,7 @@ Every figure in the table below comes from the clean-clone CI of 83cb122, one `.
 
 The 3 Gb/s lane does not meet its rows at slow and cold: on taps trained there it sent 3 errors in 127 bits through a closed eye, so prbs3g, eye3g_height, eye3g_width and model_agreement3g stay in `signoff/pending`, and `doc/failures.rst` ("The 3 Gb/s lane closed at slow_cold") gives the cause. Its training estimate there left 34.0 mV rms unexplained, against 5.8 to 9.0 mV at the other three corners.
 
-The lane bench first runs the model's block benches at its corner and lets the logic lock on the model. It then simulates the lane's data path on transistors (`spice/datapath.spice`: clkbuf, wclkgen, codereg, the four streams and the pads, at 2 Gb/s with rate3g low) with the codes that the logic found (7 and 7 at typical, 13 and 13 at slow, 2 and 1 at fast, 11 and 11 at slow and cold) and with the logic's own sym stream for PRBS7, in 8-tap and FFE-off modes, one mode after the other. Each sym bit leaves at the routed logic's clock-to-output for the corner and its launch edge, from `model/jurtex/launch.csv` (see "Logic implementation"). Each mode sends 208 bits and compares the 127 bits after a 64-bit pre-roll at the far end of the 14 dB channel. Both codes move by one LSB at a word boundary during the 8-tap run. A run of 208 bits is far too short to show a low error rate, and ngspice's devices carry no noise in a transient, so the zero error counts say only that these 127 bits arrived intact.
+The lane bench first runs the model's block benches at its corner and lets the logic lock on the model. It then simulates the lane's data path on transistors (`spice/datapath.spice`: clkbuf, wclkgen, codereg, the four streams and the pads, at 2 Gb/s with rate3g low) with the codes that the logic found (7 and 7 at typical, 13 and 13 at slow, 2 and 1 at fast, 11 and 11 at slow and cold) and with the logic's own sym stream for PRBS7, in 8-tap and FFE-off modes. Each sym bit leaves as the logic launches it. A short clock-only run at the corner (clkbuf, wclkgen and the gates that load the clock trunks and wclk) gives wclk's own edges, and each bit leaves at its launch edge (falling for groups 0 and 1, rising for groups 2 and up) plus the routed logic's clock-to-output for the corner and that edge, from `model/jurtex/launch.csv` (see "Logic implementation"). A kit buffer (sky130_fd_sc_hd__buf_2) stands for the logic's output cell, and each source starts early by the buffer's delay into a serialiser input in its own direction, which the same run measures (134 ps rising and 161 ps falling at typical). The bench fails if its own run's wclk edges or its sym ports 0 and 8 stand more than 20 ps from that framing. Each mode sends 208 bits and compares the 127 bits after a 64-bit pre-roll at the far end of the 14 dB channel. Both codes move by one LSB at a word boundary during the 8-tap run. A run of 208 bits is far too short to show a low error rate, and ngspice's devices carry no noise in a transient, so the zero error counts say only that these 127 bits arrived intact.
 
 The FFE-off eye over the unequalised 14 dB channel is small by nature. In the clean-clone CI of 83cb122 it was 42.8 mV by 0.21 UI at typical, 12.4 mV by 0.12 UI at slow, 73.1 mV by 0.25 UI at fast and 19.5 mV by 0.15 UI at slow and cold (the lane's progress lines, not a row). At slow it has little margin. The drawn mux4's s/sb crossing comes later after a long run of equal bits than after a short one, and that delay spread closed the slow FFE-off eye (3 errors in 127 bits) until mux4's preamplifier diode loads were widened from 3 to 4.5 µm and its reference resistor shortened from 11 to 8 µm; `doc/failures.rst` has the attempts.
 
@@ -111,7 +116,7 @@ The pictures are drawn by `make doc/mux4_layout.png doc/pulsegen_layout.png` wit
 
 ## Word clock and serialiser
 
-wclkgen is one three-flop Johnson counter on ck0 (A, B, C), with rate3g synchronised by two flops. At 2 Gb/s the counter steps 001, 100, 110, 011 and at 3 Gb/s 001, 000, 100, 110, 111, 011, one state a select window; the illegal states 010 and 101 rejoin the sequence after one ck0 period at either rate. Each select line and wclk come from a flop of their own and one inverter, so every edge is one clock-to-q and one inverter after ck0 and no decode glitch reaches them. wclk is high for the first half of the word, sel0 and sel1 at 2 Gb/s and sel0 to sel2 at 3 Gb/s.
+wclkgen is one three-flop Johnson counter on ck0 (A, B, C), with rate3g synchronised by two flops. The second of them takes the first only on the edge that leaves state 011 and opens sel0, and holds the word's rate on every other edge, because the decode of states 100 and 110 differs between the rates and a change inside a word would skip, repeat or empty a window. At 2 Gb/s the counter steps 001, 100, 110, 011 and at 3 Gb/s 001, 000, 100, 110, 111, 011, one state a select window; the illegal states 010 and 101 rejoin the sequence after one ck0 period at either rate. Each select line and wclk come from a flop of their own and one inverter, so every edge is one clock-to-q and one inverter after ck0 and no decode glitch reaches them. wclk is high for the first half of the word, sel0 and sel1 at 2 Gb/s and sel0 to sel2 at 3 Gb/s.
 
 mux24to4 makes each stream's four serial bits from three AOI22 gates and a NAND3 a bit, samples them in rank 1 on ck180, and retimes bit i in rank 2 on ck(90i + 180). Each of its clocks passes a two-inverter buffer inside the block, which moves rank 1's edge later while rank 2 keeps its spacing. Both blocks place the flop cell dff, a transmission-gate master-slave flop drawn once; every schematic netlist holds its own subcircuit only, so the sign-off includes each leaf once.
 
