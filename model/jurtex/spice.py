@@ -30,10 +30,11 @@ RESCAP_FILE = {"typ": "typical", "high": "high", "low": "low"}
 
 
 # Lane-sized ngspice processes at once on this machine
-# A lane or slot deck holds 2 to 2.6 GB, so six of them fit a 24 GB machine beside the flow's
-# build, the driver bench and a drawn block's sign-off. Every bench on the machine, in every
-# sign-off and copy, takes its turn through the same lock folder.
-LARGE_RUNS = 6
+# A lane, slot or serialiser deck holds 2 to 2.9 GB, so five of them fit a 24 GB machine beside
+# the flow's build, the driver bench, a drawn block's sign-off, the flop decks and the benches'
+# own Python. Every bench on the machine, in every sign-off and copy, takes its turn through the
+# same lock folder.
+LARGE_RUNS = 5
 LARGE_RUN_FOLDER = Path("/tmp/jurtex-large-runs")
 POLL_SECONDS = 2.0
 
