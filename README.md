@@ -278,7 +278,9 @@ The plot is written by `python3 -m jurtex.channel plot doc/channel_loss.png` fro
 
 In the lane's sign-off 27 of its 34 spec items passed, and its faults check passed 3 of 3. The seven that did not pass are the four 3 Gb/s rows at slow and cold and the three rows whose benches are not built.
 
-`.ci/run` builds every netlist and layout, then starts the routed logic's build (`make flow-build`, six threads) first, and beside it the lane's sign-off at five jobs, the tests at low priority, and after the tests the drawn blocks' sign-offs at one job each and low priority. The sign-off's flow bench waits for the build, which `flow/run.sh` holds under a lock, and times it; the build folder is started again whenever the RTL or any build file of `flow/` changes. The jobs are capped by memory: a lane job of either rate runs one ngspice process of about 2.5 GB, since the 2 Gb/s lane runs its two modes in series and the 3 Gb/s lane its training and 8-tap runs, a four-stream slot bench takes 2.4 GB, a driver run holds 1.9 GB and a mux4 run 1.4 GB.
+`.ci/run` builds every netlist and layout, then starts the routed logic's build (`make flow-build`, six threads) first, and beside it the lane's sign-off at one job a core, the tests at low priority, and after the tests the drawn blocks' sign-offs at one job each and low priority. The sign-off's flow bench waits for the build, which `flow/run.sh` holds under a lock, and times it; the build folder is started again whenever the RTL or any build file of `flow/` changes.
+
+Memory is held by the benches themselves. A lane, slot or serialiser deck holds 2 to 2.9 GB in one stock-build ngspice process, so each such run waits for one of five turns on the machine (`model/jurtex/spice.py`, a lock file a turn under `/tmp/jurtex-large-runs`), whichever sign-off or copy starts it. A turn goes first to the 3 Gb/s lane's training and 8-tap runs, which make the longest chain, then to the 2 Gb/s lane's modes, and last to the slot and serialiser runs. The 2 Gb/s lane starts both modes and its slot run side by side, and prints whether its modes ran side by side or in series. Beside the five turns, the flow's build takes 2 to 3 GB, a driver run 1.5 GB, a flop deck 1.6 GB and a mux4 run 1.4 GB of a 24 GB machine. The planted replica fault is judged on the driver bench's impedance row, which calibrates on the transistor replica in under a minute a corner, and `.ci/run` prints its CPU minutes beside its wall time.
 
 The clean-clone CI of 83cb122 took 6,720 s of wall time on 8 cores, by the line that `ci.log` prints at its end, and the least available memory it logged was 7,039 MB. The table gives where the time went. The times count from the CI's start, which is the last write of `ci.log` less that wall time. A bench's start is the creation of its `command.log` in `build/signoff/jurtex/spec/` and its end that file's last write; a job's start and end are those of its log in `build/`.
 
