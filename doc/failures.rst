@@ -276,7 +276,7 @@ The ramp on the logic's own bits too slow in Icarus (closed)
    The logic's symbol stream now runs in Verilator, apart from the loop. `make all` builds `tb/rampwords_tb.sv` with the logic (`verilator --binary --timing`) into `build/rampwords/`. The model bench runs it in its own run folder for the words that the ramp needs, after the testbench has written the test taps, 8-tap mode and PRBS31 through the register port and read them back. The bench aligns the words to PRBS31 within 65,536 bits of its seed, compares every word with the Python FFE of the aligned bits, and sends the logic's codes over the ramp against those bits. The calibration loop stays in cocotb on Icarus and gives each bit its codes, temperature and supply. In the development run of this change at tt (`benches/model.py --corner tt` with FARM_NGSPICE=1) the build took 28.2 CPU s and the run of 125,006 words 0.5 CPU s, reading them 1.4 CPU s, and aligning and comparing them 1.1 CPU s. All 125,006 words equalled the Python FFE of PRBS31 from bit 368, and the ramp gave 0 errors in 2,000,007 bits with a noiseless eye of 173.97 mV and a worst bit margin of 85.2 mV. The Python reference's bits from PRBS31's seed gave 0 errors in 2,000,003 bits and 178.12 mV on the same loop result, since the two runs judge different stretches of PRBS31.
 
 The 3 Gb/s lane closed at slow_cold (open)
-   With the launch table's cold-view rows, `signoff sim signoff/jurtex.toml lane3g --corner slow_cold` (extracted mux4 and pulsegen, development run) trained the taps −64 +275 −142 +12 −13 +0 −3 +3, and the 8-tap run gave 3 errors in 127 bits with a closed eye of −89.1 mV. The training estimate left 34.0 mV rms unexplained against 7 to 9 mV at tt and slow, and the four-stream slot bench at 3 Gb/s spread 128 ps over streams, positions and runs, with residuals of 9 to 20 ps rms, so the data path no longer behaves as a linear pulse response there. mux4's own bench at slow_cold counts 3 failures at 3 Gb/s, where single ones leave its restoring stage at 1.16 V, and the stream with eight legs a side crosses 30 ps late after long runs. The same run at 2 Gb/s met every row (199.8 mV by 0.68 UI, 14.75 ps of pad skew against 15 ps). The fix belongs to mux4's restoring stage, which must settle within one 3 Gb/s slot at slow_cold; until then the 3 Gb/s rows at slow_cold stay in ``signoff/pending``. The lane bench now prints every figure of a closed eye and leaves the model's errors unprinted, since a closed eye gives them no reference, where it stopped with an error before. On 0b942db the same lane at slow_cold on the schematic mux4 and pulsegen (`python3 benches/lane3g.py --corner slow_cold`, development run) trained on an estimate with 6.3 mV rms residual and gave 0 errors in 127 bits with an eye of 137.5 mV by 0.64 UI, while `signoff sim signoff/jurtex.toml lane3g --corner slow_cold` on the extracted blocks of the same commit again left 33.3 mV rms in the estimate, trained the same taps and spread the slot timing over 128.45 ps. The drawn mux4's wiring is what the 3 Gb/s lane loses there.
+   With the launch table's cold-view rows, `signoff sim signoff/jurtex.toml lane3g --corner slow_cold` (extracted mux4 and pulsegen, development run) trained the taps −64 +275 −142 +12 −13 +0 −3 +3, and the 8-tap run gave 3 errors in 127 bits with a closed eye of −89.1 mV. The training estimate left 34.0 mV rms unexplained against 7 to 9 mV at tt and slow, and the four-stream slot bench at 3 Gb/s spread 128 ps over streams, positions and runs, with residuals of 9 to 20 ps rms, so the data path no longer behaves as a linear pulse response there. mux4's own bench at slow_cold counts 3 failures at 3 Gb/s, where single ones leave its restoring stage at 1.16 V, and the stream with eight legs a side crosses 30 ps late after long runs. The same run at 2 Gb/s met every row (199.8 mV by 0.68 UI, 14.75 ps of pad skew against 15 ps). The fix belongs to mux4's restoring stage, which must settle within one 3 Gb/s slot at slow_cold; until then the 3 Gb/s rows at slow_cold stay in ``signoff/pending``. The lane bench now prints every figure of a closed eye and leaves the model's errors unprinted, since a closed eye gives them no reference, where it stopped with an error before. On 0b942db the same lane at slow_cold on the schematic mux4 and pulsegen (`python3 benches/lane3g.py --corner slow_cold`, development run) trained on an estimate with 6.3 mV rms residual and gave 0 errors in 127 bits with an eye of 137.5 mV by 0.64 UI, while `signoff sim signoff/jurtex.toml lane3g --corner slow_cold` on the extracted blocks of the same commit again left 33.3 mV rms in the estimate, trained the same taps and spread the slot timing over 128.45 ps. The extracted wiring of mux4 and pulsegen is the only difference between the two runs.
 
 CI wall time over the project's hour (open)
    With both rates on transistors the CI takes about two hours on 8 cores, against the project's 60 minutes. Three changes have been made and measured, each in a clean-clone CI on the stock ngspice build:
