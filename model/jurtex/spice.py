@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 import tomllib
 from dataclasses import dataclass
@@ -206,7 +207,7 @@ def large_run(priority, folder=None, runs=None):
     folder = Path(folder or LARGE_RUN_FOLDER)
     runs = runs or LARGE_RUNS
     folder.mkdir(parents=True, exist_ok=True)
-    marker = folder / f"waiting-{priority}-{os.getpid()}-{id(object())}"
+    marker = folder / f"waiting-{priority}-{os.getpid()}-{threading.get_ident()}"
     marker.touch()
     try:
         while True:
