@@ -76,7 +76,7 @@ These are the pins of the slice, the logic and the lane together.
      - Four clock phases a quarter period apart, 500 MHz at 2 Gb/s and 750 MHz at 3 Gb/s (lane pins ck0_in to ck270_in)
    * - rate3g
      - input
-     - Rate, static. Hold it low for 2 Gb/s with 500 MHz phases and high for 3 Gb/s with 750 MHz phases, and change it only while rst_n is low. wclkgen synchronises it to ck0, and the logic takes it while its reset is held and shows it in register 12.
+     - Rate, static. Hold it low for 2 Gb/s with 500 MHz phases and high for 3 Gb/s with 750 MHz phases, and change it only while rst_n is low, in the order that the rate change below gives. wclkgen synchronises it to ck0 and takes the new rate at the next word boundary, and the logic takes it while its reset is held and shows it in register 12.
    * - rst_n
      - input
      - Reset of the logic, active low. wclkgen has no reset, so wclk keeps running while rst_n is low.
@@ -257,7 +257,7 @@ Bring-up
 Changing the rate
 ~~~~~~~~~~~~~~~~~
 
-The rate is changed under reset, because the phase source changes frequency with it. Assert rst_n, switch rate3g and the phases, wait for the phases to settle, and release rst_n. Raise rate3g before you speed the phases up to 750 MHz, and slow the phases to 500 MHz before you lower rate3g, because phases at 750 MHz with rate3g low would run wclk at 187.5 MHz, for which the logic is not timed. wclk keeps running throughout.
+The rate is changed under reset, because the phase source changes frequency with it. Assert rst_n, change rate3g and the phases as below, wait for the phases to settle, and release rst_n. To go up, raise rate3g and speed the phases to 750 MHz no sooner than 6 ck0 periods later. To go down, slow the phases to 500 MHz and lower rate3g after the next ck0 edge. wclkgen takes the new rate only at a word boundary, 2 to 7 ck0 edges after rate3g changes, and phases at 750 MHz while it still divides by four would run wclk at 187.5 MHz, for which the logic is not timed. wclk keeps running throughout.
 
 After the reset the word framing starts at group 0, the FFE's history is clear, and calibration locks again in about 3 µs. Every register returns to its reset value, so write your taps, FFE mode and data source again.
 
