@@ -126,42 +126,45 @@ def main():
     simulated = 0
     cpu_total = 0.0
 
-    # Train on transistors with the FFE off; the replica's supply run and the four streams' slot run beside it
+    # Train on transistors with the FFE off, then run 8-tap mode on the trained taps
+    # The replica's supply run and the four streams' slot run go beside both, since only the
+    # model's comparisons after them need their results.
     def side_runs():
         analog = lane.analog_supply(pu_code, pd_code, folder, header, netlists, vdd, temp)
         return analog, lane.model_with_timing(model_setting, parts, found)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=1) as pool:
         side = pool.submit(side_runs)
         raw_path, cpu_seconds, statistics = lane.simulate(
             "off", stream_words(off, first, TRAINING, "off"), found, delays, codes, folder, header, netlists, vdd,
             temp, plan=TRAINING, name="training", priority=spice.CRITICAL)
+        simulated += TRAINING.words * RATE.word_bits
+        cpu_total += cpu_seconds
+        report(f"lane3g: training: {cpu_seconds:.1f} CPU s of ngspice for {TRAINING.words * RATE.word_bits} bits, "
+               f"{statistics.accepted} accepted and {statistics.rejected} rejected time points")
+        accepted, rejected = statistics.accepted, statistics.rejected
+        phase, solution, _ = train(raw_path, bits, vdd)
+
+        # Write the trained taps through the logic's register port, then run 8-tap mode on them
+        equalised = symstream.run(image, "8tap", STREAM_WORDS, schedule=True, taps=solution.steps, rate3g=True)
+        schedule = equalised.schedule
+        report(f"lane3g: the replica is on for {schedule.pull_up_words} pull-up and {schedule.pull_down_words} "
+               f"pull-down words and {schedule.decisions} decisions in {schedule.words} locked words")
+        words = stream_words(equalised, first, EQUALISED, "8tap")
+        raw_path, cpu_seconds, statistics = lane.simulate("8tap", words, found, delays, codes, folder, header,
+                                                          netlists, vdd, temp, plan=EQUALISED,
+                                                          priority=spice.CRITICAL)
+        simulated += EQUALISED.words * RATE.word_bits
+        cpu_total += cpu_seconds
+        report(f"lane3g: 8-tap: {cpu_seconds:.1f} CPU s of ngspice for {EQUALISED.words * RATE.word_bits} bits, "
+               f"{statistics.accepted} accepted and {statistics.rejected} rejected time points")
+        accepted, rejected = accepted + statistics.accepted, rejected + statistics.rejected
         analog, model = side.result()
-    simulated += TRAINING.words * RATE.word_bits
-    cpu_total += cpu_seconds
-    report(f"lane3g: training: {cpu_seconds:.1f} CPU s of ngspice for {TRAINING.words * RATE.word_bits} bits, "
-           f"{statistics.accepted} accepted and {statistics.rejected} rejected time points")
-    accepted, rejected = statistics.accepted, statistics.rejected
-    phase, solution, _ = train(raw_path, bits, vdd)
 
     # Compare with the model's own training on its pulse
     model_solution = solver.solve(*solver.model_pulse(model, pu_code, pd_code))
     report(f"lane3g: the model's pulse gives {solver.describe(model_solution)}")
     save_training(folder / "training.json", phase, solution, model_solution, args.corner)
-
-    # Write the trained taps through the logic's register port, then run 8-tap mode on them
-    equalised = symstream.run(image, "8tap", STREAM_WORDS, schedule=True, taps=solution.steps, rate3g=True)
-    schedule = equalised.schedule
-    report(f"lane3g: the replica is on for {schedule.pull_up_words} pull-up and {schedule.pull_down_words} "
-           f"pull-down words and {schedule.decisions} decisions in {schedule.words} locked words")
-    words = stream_words(equalised, first, EQUALISED, "8tap")
-    raw_path, cpu_seconds, statistics = lane.simulate("8tap", words, found, delays, codes, folder, header, netlists,
-                                                      vdd, temp, plan=EQUALISED, priority=spice.CRITICAL)
-    simulated += EQUALISED.words * RATE.word_bits
-    cpu_total += cpu_seconds
-    report(f"lane3g: 8-tap: {cpu_seconds:.1f} CPU s of ngspice for {EQUALISED.words * RATE.word_bits} bits, "
-           f"{statistics.accepted} accepted and {statistics.rejected} rejected time points")
-    accepted, rejected = accepted + statistics.accepted, rejected + statistics.rejected
 
     # Far-end eye, energy and the model's eye on the same bits, symbols and codes
     t, far, start, result, energy, _, _, code_bit = lane.analyse("8tap", raw_path, bits, vdd, EQUALISED)
