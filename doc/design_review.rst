@@ -216,7 +216,7 @@ The plan of the lane was reviewed before design work by reviewers who had no par
      - The lane's corners do not bound its range. At ss, 1.71 V and −20 °C, single ones at 3 Gb/s leave mux4 as runts, and no row judges them. On the extracted mux4 with the real clkbuf, wclkgen and mux24to4, s reaches only 1.165 to 1.26 V in slots 1 and 57 against a 1.539 V check, sb stays at 0.36 to 0.49 V, and the mux4 bench prints failures = 3, which no row reads. The summing nodes cross 67 to 98 ps after the pulse but s and sb cross 471 to 547 ps after it, so the restoring stage alone takes 400 to 450 ps of a 333 ps slot. The sign-off did not run the lane at that corner. A single run on the CI's netlists with a launch table from the cold view carried both rates with 0 errors (200.0 mV by 0.68 UI at 2 Gb/s and 140.5 mV by 0.62 UI at 3 Gb/s, with the model within 0.65 and 0.89 %), because the predriver regenerates the runts. The margin that is lost is mux4's.
      - serious
      - The lane's rows also run at slow_cold (ss, 1.71 V, −20 °C), and mux4's failures become a row at five corners. The new restoring stage settles within one 3 Gb/s slot after the summing node at slow_cold, and single bits reach 90 % of the rails.
-     - Partly built. The lane and lane3g rows run at slow_cold in the sign-off, and the launch table gains slow_cold rows from the cold view (ss_n40C_1v60). mux4's failures are a locked row that the mux4 bench prints (3 at slow_cold on the extracted mux4, from ``signoff sim signoff/mux4.toml mux4 --corner slow_cold``), and the row is listed in ``signoff/pending`` until the restoring stage is redesigned. In the clean-clone CI of 83cb122 the 2 Gb/s lane met every row at slow_cold, while the 3 Gb/s lane there gave 3 errors in 127 bits and a closed eye on taps trained at that corner, so its rows at slow_cold are listed in ``signoff/pending`` too. The redesign is open.
+     - Closed as a finding, with the redesign open. Every lane and lane3g row runs at slow_cold in the sign-off, on a launch table with slow_cold rows from the cold view (ss_n40C_1v60), and mux4's failures are a locked row at five corners that the mux4 bench prints. In the clean-clone CI of 4ed9a55 the 2 Gb/s lane met every row at slow_cold (199.4 mV by 0.68 UI, pad skew 14.73 ps), while the 3 Gb/s lane there gave 2 errors in 127 bits and a closed eye on taps trained at that corner, and mux4's bench gave failures = 3. On the schematic mux4 the same 3 Gb/s lane carried its bits there (0 errors, 137.5 mV by 0.64 UI, a development run on 0b942db), so its rows at slow_cold and mux4's failures stay in ``signoff/pending`` until the restoring stage is redesigned.
    * - 42
      - The lane launches sym earlier than the logic does. ``benches/lane.py`` counts each launch from the ck0 edge, while the simulated wclk rises 422, 531 and 341 ps after that edge at tt, slow and fast, and the kit buffer that stands in for the output cell adds 110 to 160 ps of its own. Group 2 at 3 Gb/s therefore leaves at 2.18 ns in the bench, where the routed logic sends it at about 2.71 ns at slow. A reduced deck at slow and slow_cold still captured it at 2.71 and at 3.10 ns (about 0.56 ns of data slack against 0.93 ns in the lane), and a launch at 3.354 ns fails with 28 failures.
      - moderate

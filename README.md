@@ -37,7 +37,7 @@ wclkgen takes the new rate 2 to 5 ck0 edges after rate3g changes at 2 Gb/s and 2
 
 ## Results
 
-Every figure in the table below comes from the clean-clone CI of 83cb122, one `.ci/run` in a clean clone of that commit with an empty HOME, which ran `signoff run signoff/jurtex.toml` at five jobs and ended SIGNOFF OPEN (see "Sign-off"). mux4 and pulsegen are drawn, and their extracted netlists (capacitance only) stand in all four streams of both lanes; every other block is a schematic with junction areas and estimated wire loads. The source column says whether a figure comes from the transistors (ngspice on those netlists), from the model (whose parameters come from block benches on the same netlists at the same corner), from the logic in Icarus, or from the logic's routed layout in the OpenROAD flow. Slow and cold is ss, 1.71 V and −20 °C with high passives. Only the two lanes run there, so the other rows have no figure in that column.
+Every figure in the table below comes from the clean-clone CI of 4ed9a55, one `.ci/run` in a clean clone of that commit with an empty HOME, which ran `signoff run signoff/jurtex.toml` at eight jobs and ended SIGNOFF OPEN (see "Sign-off"). mux4 and pulsegen are drawn, and their extracted netlists (capacitance only) stand in all four streams of both lanes; every other block is a schematic with junction areas and estimated wire loads. The source column says whether a figure comes from the transistors (ngspice on those netlists), from the model (whose parameters come from block benches on the same netlists at the same corner), from the logic in Icarus, or from the logic's routed layout in the OpenROAD flow. Slow and cold is ss, 1.71 V and −20 °C with high passives. Only the two lanes, the serialiser and wclkgen run there, so the other rows have no figure in that column.
 
 | Row | Figure | Source | Typical | Slow | Fast | Slow and cold | Limit |
 |---|---|---|---|---|---|---|---|
@@ -72,15 +72,15 @@ Every figure in the table below comes from the clean-clone CI of 83cb122, one `.
 | flow_derate | Derate on cells and nets, early and late | routed logic | 5 % | | | | ≥ 5 % |
 | flow_route | Routing violations | routed logic | 0 | | | | 0 |
 
-The 3 Gb/s lane does not meet its rows at slow and cold: on taps trained there it sent 3 errors in 127 bits through a closed eye, so prbs3g, eye3g_height, eye3g_width and model_agreement3g stay in `signoff/pending`, and `doc/failures.rst` ("The 3 Gb/s lane closed at slow_cold") gives the cause. Its training estimate there left 34.0 mV rms unexplained, against 5.8 to 9.0 mV at the other three corners.
+The 3 Gb/s lane does not meet its rows at slow and cold: on taps trained there it sent 2 errors in 127 bits through a closed eye, so prbs3g, eye3g_height, eye3g_width and model_agreement3g stay in `signoff/pending`, and `doc/failures.rst` ("The 3 Gb/s lane closed at slow_cold") gives the cause. Its training estimate there left 33.3 mV rms unexplained, against 5.7 to 9.0 mV at the other three corners. On the schematic mux4 and pulsegen the same lane at slow and cold trained and carried its bits (a development run in that entry), so the loss is the drawn mux4's.
 
-The lane bench first runs the model's block benches at its corner and lets the logic lock on the model. It then simulates the lane's data path on transistors (`spice/datapath.spice`: clkbuf, wclkgen, codereg, the four streams and the pads, at 2 Gb/s with rate3g low) with the codes that the logic found (7 and 7 at typical, 13 and 13 at slow, 2 and 1 at fast, 11 and 11 at slow and cold) and with the logic's own sym stream for PRBS7, in 8-tap and FFE-off modes. Each sym bit leaves as the logic launches it. A short clock-only run at the corner (clkbuf, wclkgen and the gates that load the clock trunks and wclk) gives wclk's own edges, and each bit leaves at its launch edge (falling for groups 0 and 1, rising for groups 2 and up) plus the routed logic's clock-to-output for the corner and that edge, from `model/jurtex/launch.csv` (see "Logic implementation"). A kit buffer (sky130_fd_sc_hd__buf_2) stands for the logic's output cell, and each source starts early by the buffer's delay into a serialiser input in its own direction, which the same run measures (134 ps rising and 161 ps falling at typical). The bench fails if its own run's wclk edges or its sym ports 0 and 8 stand more than 20 ps from that framing. Each mode sends 208 bits and compares the 127 bits after a 64-bit pre-roll at the far end of the 14 dB channel. Both codes move by one LSB at a word boundary during the 8-tap run. A run of 208 bits is far too short to show a low error rate, and ngspice's devices carry no noise in a transient, so the zero error counts say only that these 127 bits arrived intact.
+The lane bench first runs the model's block benches at its corner and lets the logic lock on the model. It then simulates the lane's data path on transistors (`spice/datapath.spice`: clkbuf, wclkgen, codereg, the four streams and the pads, at 2 Gb/s with rate3g low) with the codes that the logic found (7 and 7 at typical, 13 and 13 at slow, 2 and 1 at fast, 11 and 11 at slow and cold) and with the logic's own sym stream for PRBS7, in 8-tap and FFE-off modes, side by side where the machine's turns for lane-sized runs allow (see "Sign-off"). Each sym bit leaves as the logic launches it. A short clock-only run at the corner (clkbuf, wclkgen and the gates that load the clock trunks and wclk) gives wclk's own edges, and each bit leaves at its launch edge (falling for groups 0 and 1, rising for groups 2 and up) plus the routed logic's clock-to-output for the corner and that edge, from `model/jurtex/launch.csv` (see "Logic implementation"). A kit buffer (sky130_fd_sc_hd__buf_2) stands for the logic's output cell, and each source starts early by the buffer's delay into a serialiser input in its own direction, which the same run measures (134 ps rising and 161 ps falling at typical). The bench fails if its own run's wclk edges or its sym ports 0 and 8 stand more than 20 ps from that framing. Each mode sends 208 bits and compares the 127 bits after a 64-bit pre-roll at the far end of the 14 dB channel. Both codes move by one LSB at a word boundary during the 8-tap run. A run of 208 bits is far too short to show a low error rate, and ngspice's devices carry no noise in a transient, so the zero error counts say only that these 127 bits arrived intact.
 
-The FFE-off eye over the unequalised 14 dB channel is small by nature. In the clean-clone CI of 83cb122 it was 42.8 mV by 0.21 UI at typical, 12.4 mV by 0.12 UI at slow, 73.1 mV by 0.25 UI at fast and 19.5 mV by 0.15 UI at slow and cold (the lane's progress lines, not a row). At slow it has little margin. The drawn mux4's s/sb crossing comes later after a long run of equal bits than after a short one, and that delay spread closed the slow FFE-off eye (3 errors in 127 bits) until mux4's preamplifier diode loads were widened from 3 to 4.5 µm and its reference resistor shortened from 11 to 8 µm; `doc/failures.rst` has the attempts.
+The FFE-off eye over the unequalised 14 dB channel is small by nature. In the clean-clone CI of 4ed9a55 it was 45.2 mV by 0.21 UI at typical, 12.7 mV by 0.12 UI at slow, 73.0 mV by 0.26 UI at fast and 19.5 mV by 0.15 UI at slow and cold (the lane's progress lines, not a row). At slow it has little margin. The drawn mux4's s/sb crossing comes later after a long run of equal bits than after a short one, and that delay spread closed the slow FFE-off eye (3 errors in 127 bits) until mux4's preamplifier diode loads were widened from 3 to 4.5 µm and its reference resistor shortened from 11 to 8 µm; `doc/failures.rst` has the attempts.
 
-The energy counts every block of the data path from its own supply, with the driver's current into the far-end terminations. The replica and the comparator sit idle while data flows, so `spice/lane.spice` holds them beside the data path but the lane's transient leaves them out: the bench runs them once on their own, measures their current in each calibration phase, their idle current and the comparator's energy a decision, and weights these by the logic's schedule, which adds 1.01 pJ/bit at typical. The row is judged at typical; at fast the lane takes 30.95 pJ/bit, above the typical limit. FFE off takes 22.4 pJ/bit at typical. The new serialiser and word clock cost about 0.6 pJ/bit more than mux16to4 and the old wclkgen (28.02 pJ/bit here against 27.42 pJ/bit in a development run of the lane at tt on f764090, before the 24-bit word, with mux4 and pulsegen extracted). Each lane run prints its ngspice CPU time a simulated bit from the process's own accounting with its accepted and rejected time points. In the clean-clone CI of 83cb122, on the stock ngspice build beside the rest of the CI on 8 cores, the 8-tap run took 3.73 s a bit at typical (8,275 accepted and 682 rejected), 3.48 at slow, 4.31 at fast and 3.76 at slow and cold, and the FFE-off run 3.18 to 4.08 s a bit, against a 1.5 s aim. Three step-control settings were tried and each moved a figure by more than 1 mV or 0.01 UI, so the deck keeps its 20 ps maximum step (see `doc/failures.rst`).
+The energy counts every block of the data path from its own supply, with the driver's current into the far-end terminations. The replica and the comparator sit idle while data flows, so `spice/lane.spice` holds them beside the data path but the lane's transient leaves them out: the bench runs them once on their own, measures their current in each calibration phase, their idle current and the comparator's energy a decision, and weights these by the logic's schedule, which adds 1.01 pJ/bit at typical. The row is judged at typical; at fast the lane takes 31.17 pJ/bit, above the typical limit. FFE off takes 22.6 pJ/bit at typical. The serialiser and word clock of the 24-bit word cost about 0.8 pJ/bit more than mux16to4 and the old wclkgen (28.22 pJ/bit here against 27.42 pJ/bit in a development run of the lane at tt on f764090, before the 24-bit word, with mux4 and pulsegen extracted). Each lane run prints its ngspice CPU time a simulated bit from the process's own accounting with its accepted and rejected time points. In the clean-clone CI of 83cb122, on the stock ngspice build beside the rest of the CI on 8 cores, the 8-tap run took 3.73 s a bit at typical (8,275 accepted and 682 rejected), 3.48 at slow, 4.31 at fast and 3.76 at slow and cold, and the FFE-off run 3.18 to 4.08 s a bit, against a 1.5 s aim. Three step-control settings were tried and each moved a figure by more than 1 mV or 0.01 UI, so the deck keeps its 20 ps maximum step (see `doc/failures.rst`).
 
-The model's eye on the same bits, symbols and codes is 1.20 % lower than the transistors' at typical, 3.40 % at slow, 0.71 % at fast and 2.67 % at slow and cold, and its width is 0.68, 0.65, 0.67 and 0.65 UI against the transistors' 0.68, 0.68, 0.69 and 0.68 UI (width errors 0.00, 4.41, 2.90 and 4.41 %), now that the model carries each stream's timing against run length. At 3 Gb/s the model's height is 1.30, 6.47 and 4.28 % from the transistors' at typical, slow and fast. At slow and cold the transistors' eye is closed, so the 3 Gb/s lane prints the model's eye (101.7 mV by 0.34 UI) but no error against it.
+The model's eye on the same bits, symbols and codes is 1.33 % lower than the transistors' at typical, 3.62 % at slow, 0.74 % at fast and 2.54 % at slow and cold, and its width is 0.68, 0.65, 0.67 and 0.65 UI against the transistors' 0.68, 0.68, 0.69 and 0.68 UI (width errors 0.00, 4.41, 2.90 and 4.41 %), now that the model carries each stream's timing against run length. At 3 Gb/s the model's height is 1.79, 6.98 and 4.27 % from the transistors' at typical, slow and fast. At slow and cold the transistors' eye is closed, so the 3 Gb/s lane prints the model's eye (102.3 mV by 0.34 UI) but no error against it.
 
 The ramp runs 1 ms from −20 °C and 1.71 V to 105 °C and 1.89 V at the corner's process, with the logic tracking on the model and the logic's own PRBS31 words through its 8-tap FFE, from Verilator. Its zero error count and its bit error rate estimate rest on the model's assumed noise and jitter, given under "Model", and on edges, slot timing and comparator offset held at the corner's values. The estimate says only that the eye is far wider than that noise and jitter can close.
 
@@ -90,7 +90,7 @@ The CI run's wall time and where it goes are given under "Sign-off".
 
 ![Far-end eyes at 3 Gb/s at the four corners](doc/eye_corners_3g.png)
 
-The eyes at both rates are drawn by `make datasheet-eyes RUN=... RUNNAME=...` and `make datasheet-eyes3g RUN=... RUNNAME=...` from the lanes' waveforms of the clean-clone CI of 83cb122 at typical, slow, fast and slow and cold (transistors, mux4 and pulsegen extracted). `make lane` runs the lane on the schematics at typical and draws its eye into `build/lane/`.
+The eyes at both rates are drawn by `make datasheet-eyes RUN=... RUNNAME=...` and `make datasheet-eyes3g RUN=... RUNNAME=...` from the lanes' waveforms of the clean-clone CI of 4ed9a55 at typical, slow, fast and slow and cold (transistors, mux4 and pulsegen extracted). `make lane` runs the lane on the schematics at typical and draws its eye into `build/lane/`.
 
 ## Drawn blocks
 
@@ -143,7 +143,7 @@ At 3 Gb/s the 14 dB channel loses about 19 dB at the 1.5 GHz Nyquist frequency, 
 
 The bench prints the trained taps, the estimate's main cursor and its rms residual, which is the part of the far end that a linear pulse response does not explain: mostly the driver's level-dependent edges and the streams' run-length timing.
 
-In the clean-clone CI of 83cb122 at typical the estimate took 161 samples for its 44 unknowns at the fifth of 16 offsets, and found a main cursor of 263.1 mV with h−1 at 54.3 mV and h1 at 156.8 mV, leaving 7.26 mV rms unexplained. The trained taps were −59 +282 −151 +10 −7 +0 −2 −1 (/512), within 8 steps of every tap that the solver finds on the model's own 14 dB pulse at 3 Gb/s at typical in the same CI (−51 +281 −152 +15 −7 −2 −2 −1). On them the transistor lane sent 127 bits with no error through an eye of 155.7 mV by 0.69 UI at 22.02 pJ/bit, and the model on the same bits, symbols and codes gave 157.7 mV by 0.62 UI (1.30 % and 10.1 % apart). The training run took 1,030 CPU s for 216 bits and the 8-tap run 1,095 CPU s for 264 bits, 4.43 s a simulated bit. At slow the estimate left 9.02 mV rms, the taps were −61 +281 −151 +7 −8 +1 −2 −1, and the lane gave 0 errors through 129.7 mV by 0.62 UI at 20.21 pJ/bit, the model 6.47 % from the transistors' height. At fast the estimate left 5.79 mV rms, the taps were −57 +282 −150 +12 −7 −1 −2 −1, and the lane gave 0 errors through 174.6 mV by 0.74 UI at 24.02 pJ/bit, the model 4.28 % from the transistors' height. At slow and cold the estimate left 34.00 mV rms, the taps were −64 +275 −142 +12 −13 +0 −3 +3, and the lane gave 3 errors in 127 bits through a closed eye (−89.1 mV by 0 UI) at 19.22 pJ/bit, where the model gave 101.7 mV by 0.34 UI on the same bits. The model's eye is narrower than the transistors' at 3 Gb/s by 8 to 11 % at typical, slow and fast.
+In the clean-clone CI of 4ed9a55 at typical the estimate took 161 samples for its 44 unknowns at the fifth of 16 offsets, and found a main cursor of 263.1 mV with h−1 at 54.2 mV and h1 at 156.8 mV, leaving 7.09 mV rms unexplained. The trained taps were −59 +282 −151 +10 −7 +0 −2 −1 (/512), within 8 steps of every tap that the solver finds on the model's own 14 dB pulse at 3 Gb/s at typical in the same CI (−51 +282 −152 +15 −7 −2 −2 −1). On them the transistor lane sent 127 bits with no error through an eye of 154.9 mV by 0.69 UI at 22.21 pJ/bit, and the model on the same bits, symbols and codes gave 157.7 mV by 0.62 UI (1.79 % and 10.1 % apart). The training run took 567 CPU s for 216 bits and the 8-tap run 642 CPU s for 264 bits. At slow the estimate left 9.03 mV rms, the taps were −61 +281 −151 +7 −8 +1 −2 −1, and the lane gave 0 errors through 128.5 mV by 0.61 UI at 20.39 pJ/bit, the model 6.98 % from the transistors' height. At fast the estimate left 5.66 mV rms, the taps were −57 +282 −150 +12 −7 −1 −2 −1, and the lane gave 0 errors through 175.1 mV by 0.74 UI at 24.23 pJ/bit, the model 4.27 % from the transistors' height. At slow and cold the estimate left 33.27 mV rms, the taps were −64 +275 −142 +12 −13 +0 −3 +3, and the lane gave 2 errors in 127 bits through a closed eye (−51.6 mV by 0 UI) at 19.39 pJ/bit, where the model gave 102.3 mV by 0.34 UI on the same bits. The model's eye is narrower than the transistors' at 3 Gb/s by 7 to 11 % at typical, slow and fast.
 
 ## Logic implementation
 
