@@ -43,27 +43,30 @@ Every figure in the table below comes from the clean-clone CI of 4ed9a55, one `.
 |---|---|---|---|---|---|---|---|
 | prbs, prbs_tt | Bit errors in 127 bits, 8-tap and FFE off | transistors, drawn mux4 and pulsegen | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | 0 |
 | prbs_bits | Bits compared in each mode | transistors, drawn mux4 and pulsegen | 127 | 127 | 127 | 127 | ≥ 127 |
-| eye_height | Far-end eye height, 8-tap | transistors, drawn mux4 and pulsegen | 210.9 mVppd | 196.5 mVppd | 224.6 mVppd | 199.8 mVppd | ≥ 90 mVppd |
+| eye_height | Far-end eye height, 8-tap | transistors, drawn mux4 and pulsegen | 211.4 mVppd | 197.0 mVppd | 224.6 mVppd | 199.4 mVppd | ≥ 90 mVppd |
 | eye_width | Far-end eye width, 8-tap | transistors, drawn mux4 and pulsegen | 0.68 UI | 0.68 UI | 0.69 UI | 0.68 UI | ≥ 0.55 UI |
-| swing_ffe_off | Far-end swing, FFE off | transistors, drawn mux4 and pulsegen | 1.248 Vppd | 1.194 Vppd | 1.311 Vppd | 1.197 Vppd | ≥ 0.9 Vppd |
-| pad_skew | txp against txn crossing at the pads, worst edge | transistors, drawn mux4 and pulsegen | 12.94 ps | 12.15 ps | 8.37 ps | 14.75 ps | ≤ 15 ps |
-| energy | Energy per bit, 8-tap, with the replica's and comparator's share | transistors, drawn mux4 and pulsegen | 28.02 pJ/bit | 25.59 pJ/bit | 30.95 pJ/bit | 24.59 pJ/bit | ≤ 30 pJ/bit at typical |
-| model_agreement | Eye height, model against transistors on the same bits | model and transistors | 1.20 % | 3.40 % | 0.71 % | 2.67 % | ≤ 20 % |
+| swing_ffe_off | Far-end swing, FFE off | transistors, drawn mux4 and pulsegen | 1.247 Vppd | 1.194 Vppd | 1.313 Vppd | 1.197 Vppd | ≥ 0.9 Vppd |
+| pad_skew | txp against txn crossing at the pads, worst edge | transistors, drawn mux4 and pulsegen | 12.43 ps | 12.05 ps | 8.49 ps | 14.73 ps | ≤ 15 ps |
+| energy | Energy per bit, 8-tap, with the replica's and comparator's share | transistors, drawn mux4 and pulsegen | 28.22 pJ/bit | 25.78 pJ/bit | 31.17 pJ/bit | 24.77 pJ/bit | ≤ 30 pJ/bit at typical |
+| model_agreement | Eye height, model against transistors on the same bits | model and transistors | 1.33 % | 3.62 % | 0.74 % | 2.54 % | ≤ 20 % |
 | impedance | Output resistance after calibration, both sides and directions, −20 °C and 105 °C | transistors | 48.87 to 51.40 Ω | 49.45 to 50.81 Ω | 48.97 to 50.29 Ω | | 45 to 55 Ω |
 | impedance_mismatch | The same over 8 mismatch samples at each temperature | transistors | 48.86 to 51.41 Ω | | | | 45 to 55 Ω |
 | inl | DAC level INL, 10 mismatch samples | transistors | | 0.0044 LSB | | | ≤ 0.5 LSB |
 | inl_corners | DAC level INL, nominal devices | transistors | 0.0019 LSB | 0.0020 LSB | 0.0015 LSB | | ≤ 0.5 LSB |
 | lock_time | Reset to locked codes | model | 3.11 µs | 3.16 µs | 3.16 µs | | ≤ 16 µs |
-| ramp_impedance | Lowest and highest output resistance over the 1 ms ramp | model | 48.96 and 51.22 Ω | 49.11 and 51.00 Ω | 48.77 and 51.63 Ω | | 45 to 55 Ω |
+| ramp_impedance | Lowest and highest output resistance over the 1 ms ramp | model | 48.96 and 51.22 Ω | 49.11 and 51.00 Ω | 48.77 and 51.62 Ω | | 45 to 55 Ω |
 | ramp_errors, ramp_bits | Bit errors in the bits of the ramp | model | 0 in 2,000,007 | 0 in 2,000,007 | 0 in 2,000,007 | | 0 in ≥ 2,000,000 |
-| eye18 (stretch) | Far-end eye height over the 18 dB channel with the solver's taps | model | 197.95 mVppd | 180.68 mVppd | 215.90 mVppd | | ≥ 40 mVppd, gates nothing |
-| prbs3g | Bit errors in 127 bits, 8-tap on trained taps | transistors, drawn mux4 and pulsegen | 0 | 0 | 0 | 3, not met | 0 |
+| eye18 (stretch) | Far-end eye height over the 18 dB channel with the solver's taps | model | 198.56 mVppd | 180.93 mVppd | 213.29 mVppd | | ≥ 40 mVppd, gates nothing |
+| prbs3g | Bit errors in 127 bits, 8-tap on trained taps | transistors, drawn mux4 and pulsegen | 0 | 0 | 0 | 2, not met | 0 |
 | prbs3g_bits | Bits compared | transistors, drawn mux4 and pulsegen | 127 | 127 | 127 | 127 | ≥ 127 |
-| eye3g_height | Far-end eye height, 8-tap on trained taps | transistors, drawn mux4 and pulsegen | 155.7 mVppd | 129.7 mVppd | 174.6 mVppd | −89.1 mVppd, eye closed, not met | ≥ 90 mVppd |
-| eye3g_width | Far-end eye width, 8-tap on trained taps | transistors, drawn mux4 and pulsegen | 0.69 UI | 0.62 UI | 0.74 UI | 0.00 UI, not met | ≥ 0.55 UI |
-| energy3g | Energy per bit, 8-tap, with the replica's and comparator's share | transistors, drawn mux4 and pulsegen | 22.02 pJ/bit | 20.21 pJ/bit | 24.02 pJ/bit | 19.22 pJ/bit | ≤ 25 pJ/bit at typical |
-| model_agreement3g | Eye height, model against transistors on the same bits and trained taps | model and transistors | 1.30 % | 6.47 % | 4.28 % | no figure, eye closed, not met | ≤ 20 % |
-| eye18_3g (stretch) | Far-end eye height at 3 Gb/s over the 18 dB channel with the solver's taps | model | 39.87 mVppd | 23.51 mVppd | 48.81 mVppd | | ≥ 40 mVppd, gates nothing |
+| eye3g_height | Far-end eye height, 8-tap on trained taps | transistors, drawn mux4 and pulsegen | 154.9 mVppd | 128.5 mVppd | 175.1 mVppd | −51.6 mVppd, eye closed, not met | ≥ 90 mVppd |
+| eye3g_width | Far-end eye width, 8-tap on trained taps | transistors, drawn mux4 and pulsegen | 0.69 UI | 0.61 UI | 0.74 UI | 0.00 UI, not met | ≥ 0.55 UI |
+| energy3g | Energy per bit, 8-tap, with the replica's and comparator's share | transistors, drawn mux4 and pulsegen | 22.21 pJ/bit | 20.39 pJ/bit | 24.23 pJ/bit | 19.39 pJ/bit | ≤ 25 pJ/bit at typical |
+| model_agreement3g | Eye height, model against transistors on the same bits and trained taps | model and transistors | 1.79 % | 6.98 % | 4.27 % | no figure, eye closed, not met | ≤ 20 % |
+| eye18_3g (stretch) | Far-end eye height at 3 Gb/s over the 18 dB channel with the solver's taps | model | 39.93 mVppd | 23.57 mVppd | 48.67 mVppd | | ≥ 40 mVppd, gates nothing |
+| serialiser_failures | Wrong or missing bits in rank 1 and rank 2 of the four streams, both rates | transistors | 0 | 0 | 0 | 0 | 0 |
+| serialiser_margin | Least setup or hold margin of rank 1 and rank 2, net of the flop's own requirement, both rates | transistors | 120.2 ps | 81.5 ps | 95.0 ps | 82.8 ps | ≥ 50 ps |
+| wclkgen_failures | Wrong select windows and short wclk periods after illegal starts and rate changes, both rates | transistors | 0 | 0 | 0 | 0 | 0 |
 | logic_bench, logic_cases | Failures in the cases of the logic bench, both rates | logic | 0 in 15 | | | | 0 in ≥ 7 |
 | reset_unknowns | Output bits unknown after reset, at both rates | logic | 0 | | | | 0 |
 | flow_setup | Worst setup slack after routing, slow and fast Liberty | routed logic | 0.4433 ns | | | | ≥ 0 ns |
@@ -78,7 +81,7 @@ The lane bench first runs the model's block benches at its corner and lets the l
 
 The FFE-off eye over the unequalised 14 dB channel is small by nature. In the clean-clone CI of 4ed9a55 it was 45.2 mV by 0.21 UI at typical, 12.7 mV by 0.12 UI at slow, 73.0 mV by 0.26 UI at fast and 19.5 mV by 0.15 UI at slow and cold (the lane's progress lines, not a row). At slow it has little margin. The drawn mux4's s/sb crossing comes later after a long run of equal bits than after a short one, and that delay spread closed the slow FFE-off eye (3 errors in 127 bits) until mux4's preamplifier diode loads were widened from 3 to 4.5 µm and its reference resistor shortened from 11 to 8 µm; `doc/failures.rst` has the attempts.
 
-The energy counts every block of the data path from its own supply, with the driver's current into the far-end terminations. The replica and the comparator sit idle while data flows, so `spice/lane.spice` holds them beside the data path but the lane's transient leaves them out: the bench runs them once on their own, measures their current in each calibration phase, their idle current and the comparator's energy a decision, and weights these by the logic's schedule, which adds 1.01 pJ/bit at typical. The row is judged at typical; at fast the lane takes 31.17 pJ/bit, above the typical limit. FFE off takes 22.6 pJ/bit at typical. The serialiser and word clock of the 24-bit word cost about 0.8 pJ/bit more than mux16to4 and the old wclkgen (28.22 pJ/bit here against 27.42 pJ/bit in a development run of the lane at tt on f764090, before the 24-bit word, with mux4 and pulsegen extracted). Each lane run prints its ngspice CPU time a simulated bit from the process's own accounting with its accepted and rejected time points. In the clean-clone CI of 83cb122, on the stock ngspice build beside the rest of the CI on 8 cores, the 8-tap run took 3.73 s a bit at typical (8,275 accepted and 682 rejected), 3.48 at slow, 4.31 at fast and 3.76 at slow and cold, and the FFE-off run 3.18 to 4.08 s a bit, against a 1.5 s aim. Three step-control settings were tried and each moved a figure by more than 1 mV or 0.01 UI, so the deck keeps its 20 ps maximum step (see `doc/failures.rst`).
+The energy counts every block of the data path from its own supply, with the driver's current into the far-end terminations. The replica and the comparator sit idle while data flows, so `spice/lane.spice` holds them beside the data path but the lane's transient leaves them out: the bench runs them once on their own, measures their current in each calibration phase, their idle current and the comparator's energy a decision, and weights these by the logic's schedule, which adds 1.01 pJ/bit at typical. The row is judged at typical; at fast the lane takes 31.17 pJ/bit, above the typical limit. FFE off takes 22.6 pJ/bit at typical. The serialiser and word clock of the 24-bit word cost about 0.8 pJ/bit more than mux16to4 and the old wclkgen (28.22 pJ/bit here against 27.42 pJ/bit in a development run of the lane at tt on f764090, before the 24-bit word, with mux4 and pulsegen extracted). Each lane run prints its ngspice CPU time a simulated bit from the process's own accounting with its accepted and rejected time points. Every run takes about 40 accepted time points a bit at 2 Gb/s and 52 to 54 at 3 Gb/s. In the clean-clone CI of 4ed9a55, on the stock ngspice build beside the rest of the CI on 8 cores (one-minute load 6.7 on average and 16.5 at most), the 8-tap run took 1.88 CPU s a bit at typical (40.8 accepted and 3.4 rejected time points a bit), 2.13 at slow, 1.97 at fast and 2.01 at slow and cold, and the FFE-off run 1.77 to 2.07 s a bit, against a 1.5 s aim. The 3 Gb/s lane took 2.46 to 2.75 CPU s a bit over its training and 8-tap runs. The 2 Gb/s lane ran its modes side by side at typical, slow and fast, and in series at slow and cold, as the turns fell. Three step-control settings were tried and each moved a figure by more than 1 mV or 0.01 UI, so the deck keeps its 20 ps maximum step (see `doc/failures.rst`).
 
 The model's eye on the same bits, symbols and codes is 1.33 % lower than the transistors' at typical, 3.62 % at slow, 0.74 % at fast and 2.54 % at slow and cold, and its width is 0.68, 0.65, 0.67 and 0.65 UI against the transistors' 0.68, 0.68, 0.69 and 0.68 UI (width errors 0.00, 4.41, 2.90 and 4.41 %), now that the model carries each stream's timing against run length. At 3 Gb/s the model's height is 1.79, 6.98 and 4.27 % from the transistors' at typical, slow and fast. At slow and cold the transistors' eye is closed, so the 3 Gb/s lane prints the model's eye (102.3 mV by 0.34 UI) but no error against it.
 
@@ -120,18 +123,31 @@ wclkgen is one three-flop Johnson counter on ck0 (A, B, C), with rate3g synchron
 
 mux24to4 makes each stream's four serial bits from three AOI22 gates and a NAND3 a bit, samples them in rank 1 on ck180, and retimes bit i in rank 2 on ck(90i + 180). Each of its clocks passes a two-inverter buffer inside the block, which moves rank 1's edge later while rank 2 keeps its spacing. Both blocks place the flop cell dff, a transmission-gate master-slave flop drawn once; every schematic netlist holds its own subcircuit only, so the sign-off includes each leaf once.
 
-The table comes from the block benches on the schematics, `python3 benches/blocks.py --points tt slow fast -- benches/wclkgen_tb.sp` on commit 4df9af0 and the same with `benches/mux24to4_tb.sp` on commit 8426f3c, each with 0 failures. A margin is the time from the data's crossing to the flop's own buffered clock edge, with no allowance for the flop's setup time, which is about 20 ps; its design target is 50 ps.
+The serialiser bench (`benches/serialiser.py`) runs the four streams on clkbuf's phases and wclkgen's select windows at both rates, with sym launched as the logic launches it (see "Results"), and times every capture of rank 1 and rank 2. Each margin is net of the flop's own setup or hold for that data polarity at the corner, which `benches/flop.py` finds by bisection with a fixed count of steps, with D from its real driver in mux24to4 and the clock through the block's own buffer. A sharp bench edge would understate the setup of a falling input, which needs the master input gate to pull the master node through its inverter's threshold before ckb falls. A negative setup or hold means that the flop still takes data that changes that long after the clock pin, or keeps data that changes that long before it. margin_ps is the least margin over every capture of both rates and must be at least 50 ps. The table comes from the clean-clone CI of 4ed9a55, where the bench gave 0 failures at every corner.
 
-| Figure | Rate | tt | slow | fast |
-|---|---|---|---|---|
-| wclk period and duty | both | 8.000 ns, 49.86 % | 8.000 ns, 49.82 % | 8.000 ns, 49.88 % |
-| Select edges after ck0 | both | 289 to 307 ps | 367 to 390 ps | 226 to 245 ps |
-| Rank 1 setup and hold | 2 Gb/s | 588 and 1,343 ps | 473 and 1,431 ps | 679 and 1,275 ps |
-| Rank 1 setup and hold | 3 Gb/s | 255 and 1,008 ps | 140 and 1,085 ps | 344 and 940 ps |
-| Rank 2 setup and hold | 2 Gb/s | 353 and 144 ps | 317 and 185 ps | 381 and 115 ps |
-| Rank 2 setup and hold | 3 Gb/s | 186 and 144 ps | 145 and 186 ps | 215 and 114 ps |
+| Figure | Rate | Typical | Slow | Fast | Slow and cold |
+|---|---|---|---|---|---|
+| Rank 1 setup, net | 2 Gb/s | 549.8 ps | 412.8 ps | 648.9 ps | 417.4 ps |
+| Rank 1 setup, net | 3 Gb/s | 214.6 ps | 81.5 ps | 315.5 ps | 82.8 ps |
+| Rank 1 hold, net | 2 Gb/s | 1,335.5 ps | 1,422.3 ps | 1,273.0 ps | 1,439.4 ps |
+| Rank 1 hold, net | 3 Gb/s | 1,002.3 ps | 1,089.4 ps | 940.0 ps | 1,106.4 ps |
+| Rank 2 setup, net | 2 Gb/s | 333.7 ps | 286.3 ps | 369.5 ps | 294.6 ps |
+| Rank 2 setup, net | 3 Gb/s | 167.2 ps | 118.4 ps | 204.2 ps | 127.7 ps |
+| Rank 2 hold, net | 2 Gb/s | 120.9 ps | 151.1 ps | 97.4 ps | 154.9 ps |
+| Rank 2 hold, net | 3 Gb/s | 120.2 ps | 151.3 ps | 95.0 ps | 155.1 ps |
+| Flop setup and hold, rank 1, rising d | both | −6.5 and 20.8 ps | −8.9 and 30.1 ps | −4.7 and 16.1 ps | 3.5 and 25.8 ps |
+| Flop setup and hold, rank 1, falling d | both | 21.4 and −12.8 ps | 30.1 and −15.2 ps | 15.0 and −8.5 ps | 36.2 and −19.1 ps |
+| Flop setup and hold, rank 2, rising d | both | −16.6 and 26.3 ps | −21.1 and 38.2 ps | −12.9 and 20.6 ps | −12.6 and 35.5 ps |
+| Flop setup and hold, rank 2, falling d | both | 6.5 and −0.2 ps | 9.0 and 3.1 ps | 4.5 and 0.5 ps | 14.1 and 0.2 ps |
+| Rank 1 samples after the window's ck0 edge | 2 Gb/s | 1225.6 ps | 1283.7 ps | 1181.8 ps | 1277.2 ps |
+| A sym port settles by | 2 Gb/s | 1014.8 ps | 1000.7 ps | 1020.5 ps | 998.6 ps |
+| Rank 1 samples after the window's ck0 edge | 3 Gb/s | 891.5 ps | 949.6 ps | 847.5 ps | 943.4 ps |
+| A sym port settles by | 3 Gb/s | 681.4 ps | 666.7 ps | 683.8 ps | 668.1 ps |
+| margin_ps | both | 120.24 ps | 81.50 ps | 95.03 ps | 82.80 ps |
 
-The wclkgen bench also runs both illegal states at both rates and one rate change each way with the phases switched, during which wclk keeps running and never runs faster than 125 MHz. At slow and cold (ss, 1.71 V, −20 °C, high passives) its select edges come 364 to 395 ps after ck0. wclkgen holds 342 transistors, mux24to4 328.
+The least margin is rank 1's setup of a falling input at 3 Gb/s at slow and at slow and cold, and rank 2's hold of bit 0 at typical and fast, which rank 2 latches on the same ck180 edge that changes rank 1's output, so that its hold is rank 1's clock-to-q alone. A sym port settles by the time given, after the ck0 edge that opens its group's window: rank 1's earliest sampling less the latest AND-OR path and rank 1's setup.
+
+The wclkgen bench (`benches/wclkgen.py`) starts wclkgen from both illegal states at both rates and changes the rate each way in every counter state, with the phases switched as "Two rates" tells you. The first window after an illegal start is exempt and stated, since the select flops take it from the illegal state itself. In the clean-clone CI of 4ed9a55 it gave 0 failures at all four corners, and found 5 ck0 periods the least wait between rate3g rising and the faster phases at each. In `benches/wclkgen_tb.sp` the select edges come 286 to 308 ps after ck0 at typical and 364 to 391 ps at slow (a development run on 0b942db). wclkgen holds 354 transistors, mux24to4 328.
 
 ## Tap solver
 
@@ -143,7 +159,7 @@ At 3 Gb/s the 14 dB channel loses about 19 dB at the 1.5 GHz Nyquist frequency, 
 
 The bench prints the trained taps, the estimate's main cursor and its rms residual, which is the part of the far end that a linear pulse response does not explain: mostly the driver's level-dependent edges and the streams' run-length timing.
 
-In the clean-clone CI of 4ed9a55 at typical the estimate took 161 samples for its 44 unknowns at the fifth of 16 offsets, and found a main cursor of 263.1 mV with h−1 at 54.2 mV and h1 at 156.8 mV, leaving 7.09 mV rms unexplained. The trained taps were −59 +282 −151 +10 −7 +0 −2 −1 (/512), within 8 steps of every tap that the solver finds on the model's own 14 dB pulse at 3 Gb/s at typical in the same CI (−51 +282 −152 +15 −7 −2 −2 −1). On them the transistor lane sent 127 bits with no error through an eye of 154.9 mV by 0.69 UI at 22.21 pJ/bit, and the model on the same bits, symbols and codes gave 157.7 mV by 0.62 UI (1.79 % and 10.1 % apart). The training run took 567 CPU s for 216 bits and the 8-tap run 642 CPU s for 264 bits. At slow the estimate left 9.03 mV rms, the taps were −61 +281 −151 +7 −8 +1 −2 −1, and the lane gave 0 errors through 128.5 mV by 0.61 UI at 20.39 pJ/bit, the model 6.98 % from the transistors' height. At fast the estimate left 5.66 mV rms, the taps were −57 +282 −150 +12 −7 −1 −2 −1, and the lane gave 0 errors through 175.1 mV by 0.74 UI at 24.23 pJ/bit, the model 4.27 % from the transistors' height. At slow and cold the estimate left 33.27 mV rms, the taps were −64 +275 −142 +12 −13 +0 −3 +3, and the lane gave 2 errors in 127 bits through a closed eye (−51.6 mV by 0 UI) at 19.39 pJ/bit, where the model gave 102.3 mV by 0.34 UI on the same bits. The model's eye is narrower than the transistors' at 3 Gb/s by 7 to 11 % at typical, slow and fast.
+In the clean-clone CI of 4ed9a55 at typical the estimate took 161 samples for its 44 unknowns at the fifth of 16 offsets, and found a main cursor of 263.1 mV with h−1 at 54.2 mV and h1 at 156.8 mV, leaving 7.09 mV rms unexplained. The trained taps were −59 +282 −151 +10 −7 +0 −2 −1 (/512), within 8 steps of every tap that the solver finds on the model's own 14 dB pulse at 3 Gb/s at typical in the same CI (−51 +282 −152 +15 −7 −2 −2 −1). On them the transistor lane sent 127 bits with no error through an eye of 154.9 mV by 0.69 UI at 22.21 pJ/bit, and the model on the same bits, symbols and codes gave 157.7 mV by 0.62 UI (1.79 % and 10.1 % apart). The training run took 570 CPU s for 216 bits and the 8-tap run 686 CPU s for 264 bits. At slow the estimate left 9.03 mV rms, the taps were −61 +281 −151 +7 −8 +1 −2 −1, and the lane gave 0 errors through 128.5 mV by 0.61 UI at 20.39 pJ/bit, the model 6.98 % from the transistors' height. At fast the estimate left 5.66 mV rms, the taps were −57 +282 −150 +12 −7 −1 −2 −1, and the lane gave 0 errors through 175.1 mV by 0.74 UI at 24.23 pJ/bit, the model 4.27 % from the transistors' height. At slow and cold the estimate left 33.27 mV rms, the taps were −64 +275 −142 +12 −13 +0 −3 +3, and the lane gave 2 errors in 127 bits through a closed eye (−51.6 mV by 0 UI) at 19.39 pJ/bit, where the model gave 102.3 mV by 0.34 UI on the same bits. The model's eye is narrower than the transistors' at 3 Gb/s by 7 to 11 % at typical, slow and fast.
 
 ## Logic implementation
 
@@ -268,36 +284,36 @@ The plot is written by `python3 -m jurtex.channel plot doc/channel_loss.png` fro
 
 `signoff run signoff/jurtex.toml` times the routed logic (routing it first where `build/flow/run` holds no build of the current sources), runs the 2 Gb/s lane and the 3 Gb/s lane at the four corners of the locked limits (typical, slow, fast, and slow and cold: ss, 1.71 V, −20 °C with high passives, where the data path is slowest), the model and the driver benches at the typical, slow and fast corners that their rows name (the driver bench also at −20 °C and 105 °C and with mismatch samples), the logic bench and the reset test, and the three planted faults, and holds each figure to its limit. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and that list is printed by CI. The limits come from the locked file `signoff/jurtex.limits.toml`, which is never edited. `signoff run signoff/mux4.toml` and `signoff run signoff/pulsegen.toml` sign off the two drawn blocks alone, each with DRC, LVS and its locked rows at five corners from its own locked limits file; the mux4 configuration also holds the layout fault, a missing via on the complement summing node that LVS must catch. `signoff/predriver.limits.toml` and `signoff/sst_leg.limits.toml` are locked too, and wait for the drawn predriver and leg.
 
-`signoff/pending` is not empty, so no release can be cut from this state. It lists the 3 Gb/s lane's rows at slow and cold (prbs3g, eye3g_height, eye3g_width, and model_agreement3g, which has no figure where the eye is closed), the serialiser and wclkgen rows, whose benches are not built into the sign-off yet, mux4's spread row at 3 Gb/s and its failures row at slow and cold, the drawn predriver and leg with their configurations, the hot Liberty view that the flow's hold slack does not cover, the CI's wall time against its 60 minutes, and the lane's CPU time a simulated bit against its 1.5 s aim. In the clean-clone CI of 83cb122 the three sign-offs ended with these verdict lines, and `.ci/run` exited 0.
+`signoff/pending` is not empty, so no release can be cut from this state. It lists the 3 Gb/s lane's rows at slow and cold (prbs3g, eye3g_height, eye3g_width, and model_agreement3g, which has no figure where the eye is closed), mux4's spread row at 3 Gb/s and its failures row at slow and cold, the drawn predriver and leg with their configurations, the hot Liberty view that the flow's hold slack does not cover, the CI's wall time against its 60 minutes, and the lane's CPU time a simulated bit against its 1.5 s aim. In the clean-clone CI of 4ed9a55 the three sign-offs ended with these verdict lines, and `.ci/run` exited 0.
 
 | Configuration | Verdict line |
 |---|---|
-| `signoff/jurtex.toml` | SIGNOFF OPEN jurtex (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals |
-| `signoff/mux4.toml` | SIGNOFF OPEN mux4 (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals |
-| `signoff/pulsegen.toml` | SIGNOFF PASS pulsegen: 5 passed; not applicable: lef, rebuilt, goals, faults |
+| `signoff/jurtex.toml` | SIGNOFF OPEN jurtex (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals |
+| `signoff/mux4.toml` | SIGNOFF OPEN mux4 (not signed off): 4 passed; open: spec; not applicable: lock, lef, rebuilt, goals |
+| `signoff/pulsegen.toml` | SIGNOFF PASS pulsegen: 4 passed; not applicable: lock, lef, rebuilt, goals, faults |
 
-In the lane's sign-off 27 of its 34 spec items passed, and its faults check passed 3 of 3. The seven that did not pass are the four 3 Gb/s rows at slow and cold and the three rows whose benches are not built.
+In the lane's sign-off 30 of its 34 spec items passed, and its faults check passed 3 of 3. The four that did not pass are the 3 Gb/s rows at slow and cold. The lock check is not applicable inside a clean clone, which has no ../shared/lock beside it.
 
 `.ci/run` builds every netlist and layout, then starts the routed logic's build (`make flow-build`, six threads) first, and beside it the lane's sign-off at one job a core, the tests at low priority, and after the tests the drawn blocks' sign-offs at one job each and low priority. The sign-off's flow bench waits for the build, which `flow/run.sh` holds under a lock, and times it; the build folder is started again whenever the RTL or any build file of `flow/` changes.
 
 Memory is held by the benches themselves. A lane, slot or serialiser deck holds 2 to 2.9 GB in one stock-build ngspice process, so each such run waits for one of five turns on the machine (`model/jurtex/spice.py`, a lock file a turn under `/tmp/jurtex-large-runs`), whichever sign-off or copy starts it. A turn goes first to the 3 Gb/s lane's training and 8-tap runs, which make the longest chain, then to the 2 Gb/s lane's modes, and last to the slot and serialiser runs. The 2 Gb/s lane starts both modes and its slot run side by side, and prints whether its modes ran side by side or in series. Beside the five turns, the flow's build takes 2 to 3 GB, a driver run 1.5 GB, a flop deck 1.6 GB and a mux4 run 1.4 GB of a 24 GB machine. The planted replica fault is judged on the driver bench's impedance row, which calibrates on the transistor replica in under a minute a corner, and `.ci/run` prints its CPU minutes beside its wall time.
 
-The clean-clone CI of 83cb122 took 6,720 s of wall time on 8 cores, by the line that `ci.log` prints at its end, and the least available memory it logged was 7,039 MB. The table gives where the time went. The times count from the CI's start, which is the last write of `ci.log` less that wall time. A bench's start is the creation of its `command.log` in `build/signoff/jurtex/spec/` and its end that file's last write; a job's start and end are those of its log in `build/`.
+The clean-clone CI of 4ed9a55 took 4,323 s of wall time and 409 CPU minutes on 8 cores, by the lines that `ci.log` prints at its end, with a one-minute load of 6.7 on average and 16.5 at most, and the least available memory it logged was 6,620 MB. The table gives when each step ended, counted from the CI's start, which is the last write of `ci.log` less that wall time. A bench's end is the last write of its `command.log` in `build/signoff/jurtex/spec/`, and a job's end that of its log in `build/`.
 
-| Step | Start | End |
-|---|---|---|
-| Packages and build | 0 s | 24 s |
-| Tests (`make test`) | 24 s | 269 s |
-| Drawn blocks' sign-offs, at one job each | 274 s | 1,358 s (pulsegen) and 1,947 s (mux4) |
-| Routed logic's build (`make flow-build`) | 24 s | 2,003 s |
-| 2 Gb/s lanes at slow, slow and cold, typical and fast, and the 3 Gb/s lane at typical, the first five jobs | 28 s | 2,671, 2,848, 2,852, 3,362 and 3,652 s |
-| 3 Gb/s lanes at slow, fast and slow and cold, each started as a 2 Gb/s lane ended | 2,671 to 2,852 s | 5,462, 6,203 and 5,726 s |
-| Driver bench, 35 runs | 3,362 s | 5,104 s |
-| Model bench at typical, slow and fast | 5,015 s | 5,178 s |
-| Logic bench, reset test and flow bench | 5,170 s | 5,304 s |
-| Three planted faults | 6,203 s | 6,720 s |
+| Step | Ended |
+|---|---|
+| Packages, build and tests (`make test`) | 158 s |
+| Routed logic's build (`make flow-build`) | 932 s |
+| 3 Gb/s lanes, slow, slow and cold, typical and fast | 1,564, 1,870, 2,396 and 2,995 s |
+| 2 Gb/s lanes, slow, typical, slow and cold and fast | 2,418, 3,057, 3,165 and 3,399 s |
+| Serialiser bench at the four corners | 2,677 to 3,226 s |
+| wclkgen bench at the four corners | 2,926 to 3,257 s |
+| Driver bench, 35 runs | 3,391 s |
+| Reset test, flow bench and logic bench | 3,377 to 3,422 s |
+| Model bench at slow, typical and fast | 3,752, 3,755 and 4,091 s |
+| Three planted faults | 4,322 s |
 
-Each lane chain took 44 to 60 minutes, its model's block and slot decks and then its transient runs in series, and the eight chains ran in two waves of five jobs. The last of them, the 3 Gb/s lane at fast, ended at 6,203 s, and the three planted faults took the last 516 s.
+The eight lane chains start together and take the five lane-sized turns for about 57 minutes, the 3 Gb/s lanes first. The model benches start only when a job is free, and their four-stream slot runs wait behind the lanes' runs for a turn, so they end 11 minutes after the last lane, and the planted faults take the last 4 minutes.
 
 ## Layout of the repository
 
