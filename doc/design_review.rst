@@ -286,12 +286,12 @@ The plan of the lane was reviewed before design work by reviewers who had no par
      - The plan undercounted the CI's time. The CI of e188940 used 250 CPU min in 54 min with about 4.7 cores busy, as memory holds the lane at four jobs. slow_cold adds lane chains of about 1,000 and 1,600 s, the model benches lose the cached slot decks (260 to 556 CPU s each), the serialiser and wclkgen add eight runs, and the replica fault reruns the whole model bench at three corners. That comes to about 75 to 95 min.
      - serious
      - The ramp's impedance and the lock time come from a model bench without slot decks, lane3g runs its slot and edge decks beside its training run, the longest chains start first, and each bit takes fewer time points. That gives about 50 to 60 min.
-     - Open. ``.ci/run`` prints the CI's wall time, which is listed in ``signoff/pending`` under ci_wall_time.
+     - Closed for landing, with the hour open. The model bench prints the lock time and the ramp's resistance from block benches without slot timing while its slot runs go beside the logic, lane3g runs its slot run beside its training and 8-tap runs, the 3 Gb/s lane's runs take the lane-sized turns first, and each lane run prints its time points a bit. The replica fault is judged on the driver bench's impedance_mismatch row, which calibrates on the transistor replica in under a minute a run, so the three faults took 4 minutes. The clean-clone CI of 4ed9a55 took 4,323 s and 409 CPU minutes on 8 cores, against 6,720 s for 83cb122 with fewer rows; the 60 minutes are listed in ``signoff/pending`` under ci_wall_time with where the time goes.
    * - 56
      - The CPU comparison set two ngspice builds side by side. The 0.47 to 0.61 CPU s a bit came from the faster build that an interactive shell runs, and 2.2 to 2.7 from the CI's stock build. The stock build alone took 2.10 s a bit on the same 3 Gb/s deck, so the machine's load explains little of the gap.
      - moderate
      - Every CPU figure names its build and load, and budgets use the stock build.
-     - Open. ``.ci/run`` prints the CI's wall time, which is listed in ``signoff/pending`` under ci_wall_time. Printed time points a bit are to cover the comparison.
+     - Partly built. Every CPU figure in the README names the stock build and the CI's load (6.7 on average in the clean-clone CI of 4ed9a55, which ``.ci/run`` now logs), and each lane run prints accepted and rejected time points a bit (about 40 at 2 Gb/s and 52 to 54 at 3 Gb/s). The 1.5 s aim is still missed at 1.77 to 2.75 CPU s a bit and stays in ``signoff/pending`` under lane_cpu_per_bit.
    * - 57
      - One Verilator run for all corners would share results. The sign-off runs the model bench once a corner in its own folder, and the 3 Gb/s words depend on the taps trained at each corner, so a shared run needs the cache that case 50 removes.
      - moderate

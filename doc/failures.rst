@@ -281,6 +281,8 @@ The 3 Gb/s lane closed at slow_cold (open)
 CI wall time over the project's hour (open)
    With both rates on transistors the CI takes about two hours on 8 cores, against the project's 60 minutes. Three changes have been made and measured, each in a clean-clone CI on the stock ngspice build:
 
+   * With the fourth corner, the serialiser and wclkgen rows and no shared results, the first clean-clone CI of this structure ran past its two hours. A lane or slot deck now waits for one of five machine-wide turns (the 3 Gb/s lane's runs first), so the sign-off runs a bench a core and all eight lane chains start together, the 2 Gb/s lane runs its modes side by side where the turns allow, lane3g's slot run goes beside its training and 8-tap runs, the model bench runs its slot decks beside the logic, and the replica fault runs on the driver bench. The clean-clone CI of 4ed9a55 took 4,323 s and 409 CPU minutes with at least 6,620 MB free. The lanes took the turns for about 57 minutes, the model benches' slot runs, which wait behind them, ended 11 minutes later, and the faults took the last 4. The hour needs fewer time points a bit or a model bench that starts its slot runs beside the lanes.
+
    * The routed logic's detailed routing went from 27 to about 15 minutes (one site of cell padding and the met1 and met2 adjustments), and the flow's build moved beside the lane's sign-off. The CI of b5fc198, with the 2 Gb/s lane alone, took 3,322 s.
    * With the 3 Gb/s lane, four lane jobs at once (a 2 Gb/s lane ran its modes side by side in two processes of about 2.6 GB) kept the least available memory at 2.8 GB, and the 3 Gb/s lanes at slow and fast waited for the 2 Gb/s lanes: the landing CI of the 3 Gb/s lane took 7,055 s.
    * With slow_cold added to the lock, the 2 Gb/s lane runs its modes in series under the sign-off, so each lane job holds one process, and the lane's sign-off runs five jobs. The clean-clone CI of 83cb122 ran eight lane chains, four more than before it, in 6,720 s with at least 7,039 MB free. The four 2 Gb/s lanes and the 3 Gb/s lane at tt started together and took 44 to 60 minutes each, the other three 3 Gb/s lanes followed in 47 to 56 minutes, and the three planted faults took the last 8.6 minutes. Once the flow's build and the tests had ended, the load stayed near 5 on 8 cores.

@@ -262,7 +262,7 @@ def periodic(edges, stop, name):
 
 def measure(setting, rate, stop):
     """Run the clock-only deck in its own folder over its first words, and return the framing up to stop"""
-    folder = setting.folder / f"framing_{rate.name}"
+    folder = (setting.folder / f"framing_{rate.name}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spice.fast_expansion(folder)
     (folder / "bench_cells.spice").write_text(spice.stdcells(BENCH_CELLS))
