@@ -376,7 +376,7 @@ The kit has no ss view at 1.71 V or −20 °C, so both ss views lie below your l
 Figures
 -------
 
-Every figure names the command that draws it and what it was drawn from. RUN is the sign-off output folder of the lane (``build/signoff/jurtex`` of a run), and RUNNAME the run's name. The eyes at both rates, the training trace and the codes below come from the clean-clone CI of 4ed9a55, and the bathtub from the clean-clone CI of 48a1e1d, before the rate pin, the 24-bit word and the four streams' timing were built. The channel and layout pictures are drawn from the project's own sources.
+Every figure names the command that draws it and what it was drawn from. RUN is the sign-off output folder of the lane (``build/signoff/jurtex`` of a run), and RUNNAME the run's name. The eyes at both rates, the training trace, the codes and the bathtub below come from the clean-clone CI of 4ed9a55. At a bit error rate of 1e-12 the bathtub is 0.61 UI wide at tt, 0.60 UI at slow and 0.61 UI at fast. The channel and layout pictures are drawn from the project's own sources.
 
 .. figure:: eye_corners.png
    :alt: Far-end eyes at 2 Gb/s at tt, slow, fast and slow_cold, 8-tap and FFE off

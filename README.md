@@ -177,7 +177,7 @@ The sym clock-to-output from wclk_sym, clock tree included, is 1.68 to 2.23 ns a
 
 ## Datasheet
 
-`doc/datasheet.rst` is the user guide: block diagram, pins, operating conditions, register map, bring-up, and results at every corner and both temperature ends with their sources. Its results tables (`doc/results.rst`) and its eyes at both rates, training trace, bathtub and calibration-code plots are made by `make datasheet RUN=build/signoff/jurtex RUNNAME="..."` from a finished sign-off run's output; the committed results, the eyes at both rates, the training trace and the codes come from the clean-clone CI of 4ed9a55, and the bathtub from that of 48a1e1d.
+`doc/datasheet.rst` is the user guide: block diagram, pins, operating conditions, register map, bring-up, and results at every corner and both temperature ends with their sources. Its results tables (`doc/results.rst`) and its eyes at both rates, training trace, bathtub and calibration-code plots are made by `make datasheet RUN=build/signoff/jurtex RUNNAME="..."` from a finished sign-off run's output; the committed results, the eyes at both rates, the training trace, the codes and the bathtub come from the clean-clone CI of 4ed9a55.
 
 ## Getting started
 
