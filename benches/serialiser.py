@@ -34,9 +34,7 @@ RETIME_CLOCKS = ("ck180", "ck270", "ck0", "ck90")
 # Impedance codes held in the code register, which loads wclk as in the lane
 CODE = 8
 
-# Loads beside framing.TRUNK_WIRES, from the data path's floorplan and the lane deck
-WCLK_WIRE = "26f"
-WCLK_LOGIC = "40f"
+# Code trunk wires beside framing's trunk and wclk loads, from the data path's floorplan
 CODE_TRUNK = "20f"
 
 STEP = 5e-12
@@ -265,11 +263,11 @@ def deck(setting, rate, sources, stop):
     lines += blocks.buffered("rate", [1 if rate.rate3g else 0], [0.0], vdd, "rate3g")
     lines += [*rate.wclkgen_start("xwclkgen", vdd),
               "xwclkgen ckr0 rate3g wclk sel0 sel1 sel2 sel3 sel4 sel5 vdd 0 wclkgen",
-              f"cwclk_logic wclk 0 {WCLK_LOGIC}", "", "* code register on wclk"]
+              f"cwclk_logic wclk 0 {framing.WCLK_LOAD}", "", "* code register on wclk"]
     lines += blocks.code_levels("pu_in", CODE, vdd) + blocks.code_levels("pd_in", CODE, vdd)
     lines += ["xcodereg wclk pu_in0 pu_in1 pu_in2 pu_in3 pd_in0 pd_in1 pd_in2 pd_in3",
               "+ pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 vdd 0 codereg", "", "* trunk wire loads"]
-    wires = {**framing.TRUNK_WIRES, "wclk": WCLK_WIRE,
+    wires = {**framing.TRUNK_WIRES,
              **{f"{side}{bit}": CODE_TRUNK for side in ("pu", "pd") for bit in range(4)}}
     lines += [f"cwire_{node} {node} 0 {farad}" for node, farad in wires.items()]
 
