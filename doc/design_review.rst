@@ -221,7 +221,7 @@ The plan of the lane was reviewed before design work by reviewers who had no par
      - The lane launches sym earlier than the logic does. ``benches/lane.py`` counts each launch from the ck0 edge, while the simulated wclk rises 422, 531 and 341 ps after that edge at tt, slow and fast, and the kit buffer that stands in for the output cell adds 110 to 160 ps of its own. Group 2 at 3 Gb/s therefore leaves at 2.18 ns in the bench, where the routed logic sends it at about 2.71 ns at slow. A reduced deck at slow and slow_cold still captured it at 2.71 and at 3.10 ns (about 0.56 ns of data slack against 0.93 ns in the lane), and a launch at 3.354 ns fails with 28 failures.
      - moderate
      - Each sym bit leaves at its own simulated wclk edge plus the routed clock-to-output for that edge, less the kit buffer's delay. The bench fails when the framing that it measures differs from the assumed one by more than 20 ps.
-     - Closed. A short clock-only run at the corner (clkbuf, wclkgen and the gates on the clock trunks and wclk, ``model/jurtex/framing.py``) gives wclk's own edges and the kit buffer's delay into a serialiser input in each direction. Both lane benches, the four-stream slot run and the serialiser bench launch each sym bit at its own wclk edge plus the routed clock-to-output, each source early by the buffer's delay in its own direction, and fail if their own run's wclk or sym ports 0 and 8 stand more than 20 ps off (``tests/test_framing.py`` has a late wclk, a missing edge and a port off its launch). In development runs on the schematics the 2 Gb/s lane's runs stood within 0.7 ps at tt and the 3 Gb/s lane's within 2.2 ps at slow_cold.
+     - Closed. A short clock-only run at the corner (clkbuf, wclkgen and the gates on the clock trunks and wclk, ``model/jurtex/framing.py``) gives wclk's own edges and the kit buffer's delay into a serialiser input in each direction. Both lane benches, the four-stream slot run and the serialiser bench launch each sym bit at its own wclk edge plus the routed clock-to-output, each source early by the buffer's delay in its own direction, and fail if their own run's wclk or sym ports 0 and 8 stand more than 20 ps off (``tests/test_framing.py`` has a late wclk, a missing edge and a port off its launch). In the clean-clone CI of 4ed9a55 (mux4 and pulsegen extracted) every lane run's wclk and sym ports stood within 2.2 ps of its framing at all four corners.
    * - 43
      - The routed logic's ports are buffered with clock delay cells. The flow put sky130_fd_sc_hd__clkdlybuf4s15_1 on all 137 outputs and 42 inputs. At the cold view these cells take 0.68 ns of group 2's 2.16 ns path and 1.00 ns of the path that sets flow_setup_cold (+0.296 ns), while the lane stands in for the output cell with buf_2.
      - moderate
@@ -236,12 +236,12 @@ The plan of the lane was reviewed before design work by reviewers who had no par
      - The serialiser's margins are taken against a setup time that the flop does not have. Before ckb falls, dff's 0.5 µm master input gate must pull about 10 fF through the master inverter's threshold, so a falling input is lost 56 to 61 ps before the clock pin at slow and 49 to 69 ps before it at slow_cold. The README states about 20 ps and the bench takes its 50 ps target at the pin, so rank 1's 140 ps at slow is 80 to 90 ps of real slack.
      - moderate
      - The master input gate is widened (1.5 µm gave 25 to 31 ps at slow, with clock-to-q 10 to 13 ps longer). The mux24to4 bench takes each margin net of the flop's setup for that polarity at the corner and requires 50 ps beyond it.
-     - Closed. dff's master input gate is 1.5 µm on each side and its clock inverters 2 and 1 µm (8515e06). ``benches/flop.py`` bisects setup and hold for each data polarity with D from its real driver in mux24to4 and the clock through the block's buffer, and the serialiser bench takes every margin net of them. A falling input in rank 1 now needs 30 ps of setup at slow and 36 ps at slow_cold. In development runs of the serialiser bench (a568d60 to 4fb6a2c) the least net margin was 120.3, 81.2, 96.5 and 83.1 ps at tt, slow, fast and slow_cold, against the 50 ps of row serialiser_margin.
+     - Closed. dff's master input gate is 1.5 µm on each side and its clock inverters 2 and 1 µm (8515e06). ``benches/flop.py`` bisects setup and hold for each data polarity with D from its real driver in mux24to4 and the clock through the block's buffer, and the serialiser bench takes every margin net of them. A falling input in rank 1 now needs 30 ps of setup at slow and 36 ps at slow_cold. In the clean-clone CI of 4ed9a55 (mux4 and pulsegen extracted) the serialiser bench's least net margin was 120.2, 81.5, 95.0 and 82.8 ps at tt, slow, fast and slow_cold, against the 50 ps of row serialiser_margin.
    * - 46
      - No row judges the serialiser or the word clock. ``benches/mux24to4_tb.sp`` and ``benches/wclkgen_tb.sp`` run only under ``make blocks``, and the README's margin table comes from two development runs at tt, slow and fast. wclkgen's bench counts select lines only from the second cycle, which hides several lines high together in the first window after an illegal state.
      - moderate
      - Both benches run in the sign-off at every lane corner, with their failures and margins as rows. The first window after an illegal state is expected and stated.
-     - Closed. ``benches/serialiser.py`` (failures and margin_ps) and ``benches/wclkgen.py`` (failures) run in the sign-off at the four lane corners as rows serialiser_failures, serialiser_margin and wclkgen_failures. The wclkgen bench expects the first window after an illegal state, with several select lines high, and states it. It found six wrong windows at a rate change, and wclkgen now takes the new rate only at a word boundary (``doc/failures.rst``). In development runs on 0b942db both benches gave 0 failures at all four corners.
+     - Closed. ``benches/serialiser.py`` (failures and margin_ps) and ``benches/wclkgen.py`` (failures) run in the sign-off at the four lane corners as rows serialiser_failures, serialiser_margin and wclkgen_failures. The wclkgen bench expects the first window after an illegal state, with several select lines high, and states it. It found six wrong windows at a rate change, and wclkgen now takes the new rate only at a word boundary (``doc/failures.rst``). In the clean-clone CI of 4ed9a55 both benches gave 0 failures at all four corners.
    * - 47
      - The model's far end and the transistors start from different histories. The transistor deck starts at 0 V and holds the idle word from t = 0. Model.far_end holds the first PRBS symbol's level for all time before bit 0 (code 13 against an idle 6 or 7 at 3 Gb/s), and the 14 dB tail beyond 40 UI still holds 15 % of the main cursor. On the same history the model gives 154.2 mV by 0.68 UI at tt and 134.1 mV by 0.63 UI at slow, against the transistors' 155.7 mV by 0.69 UI and 129.7 mV by 0.62 UI. The printed width gap of 8 to 11 % is the bench's, not the model's.
      - moderate
@@ -281,7 +281,7 @@ The plan of the lane was reviewed before design work by reviewers who had no par
      - The fourth corner can exhaust the CI machine's memory. Four 2 Gb/s lane jobs each run two stock-build ngspice processes of about 2.6 GB (21 GB in all), beside the flow (2 to 3 GB), the driver (1.9 GB) and mux4's sign-off (1.4 GB), on 23 GB. The CI of e188940 left only 2,794 MB free with three corners.
      - serious
      - At most six lane-sized processes run at once. A 2 Gb/s lane runs its second mode beside the first only where the memory allows, and says which it did.
-     - Closed. A lane, slot or serialiser deck (2 to 2.9 GB) waits for one of five machine-wide turns (``model/jurtex/spice.py``), the 3 Gb/s lane's runs first, so no more than five run at once in any number of sign-offs. The 2 Gb/s lane starts both modes and its slot run side by side and prints whether its modes overlapped (side by side for 383 s in a development run at slow_cold). ``.ci/run`` logs the least available memory.
+     - Closed. A lane, slot or serialiser deck (2 to 2.9 GB) waits for one of five machine-wide turns (``model/jurtex/spice.py``), the 3 Gb/s lane's runs first, so no more than five run at once in any number of sign-offs. The 2 Gb/s lane starts both modes and its slot run side by side and prints whether its modes overlapped (side by side at tt, slow and fast and in series at slow_cold in the clean-clone CI of 4ed9a55, whose least available memory was 6,620 MB). ``.ci/run`` logs the least available memory.
    * - 55
      - The plan undercounted the CI's time. The CI of e188940 used 250 CPU min in 54 min with about 4.7 cores busy, as memory holds the lane at four jobs. slow_cold adds lane chains of about 1,000 and 1,600 s, the model benches lose the cached slot decks (260 to 556 CPU s each), the serialiser and wclkgen add eight runs, and the replica fault reruns the whole model bench at three corners. That comes to about 75 to 95 min.
      - serious

@@ -290,7 +290,7 @@ CI wall time over the project's hour (open)
    Each lane chain of the first wave spent about 25 minutes on its model's block and four-stream slot decks before its first transient, and the 2 Gb/s lane's two modes then take about 17 minutes each at 3.2 to 4.3 CPU s a bit. A sixth and seventh job would fit the free memory only with little margin and still leave two waves. The hour needs shorter chains: the slot decks run beside the training run and the lock, and fewer time points a bit (see "Lane CPU a bit above its 1.5 s aim").
 
 Flop setup of a falling input longer than stated (closed)
-   The README gave dff a setup time of about 20 ps. With D driven by its real driver in mux24to4 (the NAND3, or rank 1's output) and the clock through the block's own buffer, a falling input was lost 56 to 61 ps before the clock pin at slow and 49 to 69 ps at slow_cold. The 0.5 µm master input gate had to pull the master node, about 10 fF, through its inverter's threshold before ckb fell, and a sharp bench edge hid this. The master input gate is now 1.5 µm on each side and the two clock inverters 2 and 1 µm, so that ckb keeps its edge on the wider gate. `benches/flop.py` finds setup and hold for each data polarity by bisection with a fixed count of steps. On 8515e06 it gave a falling input's setup in rank 1 as 30 ps at slow and 36 ps at slow_cold (65 ps before), with clock to q within 9 ps of before, and `benches/mux24to4_tb.sp` and `benches/wclkgen_tb.sp` at slow gave 0 failures. The serialiser bench now takes each margin net of these requirements.
+   The README gave dff a setup time of about 20 ps. With D driven by its real driver in mux24to4 (the NAND3, or rank 1's output) and the clock through the block's own buffer, a falling input was lost 56 to 61 ps before the clock pin at slow and 49 to 69 ps at slow_cold. The 0.5 µm master input gate had to pull the master node, about 10 fF, through its inverter's threshold before ckb fell, and a sharp bench edge hid this. The master input gate is now 1.5 µm on each side and the two clock inverters 2 and 1 µm, so that ckb keeps its edge on the wider gate. `benches/flop.py` finds setup and hold for each data polarity by bisection with a fixed count of steps. On 8515e06, on the schematic netlists, it gave a falling input's setup in rank 1 as 30 ps at slow and 36 ps at slow_cold (65 ps before), with clock to q within 9 ps of before, and `benches/mux24to4_tb.sp` and `benches/wclkgen_tb.sp` at slow gave 0 failures. The serialiser bench now takes each margin net of these requirements.
 
 wclkgen select windows at a rate change (closed)
    The wclkgen bench changed the rate each way in every counter state and found six wrong select windows at tt and at slow and cold. The synchronised rate reached the counter's next-state logic and the select decode on any ck0 edge. The decode of states 100 and 110 differs between the rates, and 000 and 111 decode to no window at 2 Gb/s, so a change in the middle of a word skipped, repeated or emptied one window. The second synchroniser flop now takes the first only on the edge that leaves state 011 and opens sel0, and holds the rate on every other edge. Every word runs whole at one rate and the new rate starts with the next word. On 0b942db the wclkgen bench gave failures = 0 at tt and slow_cold (`python3 benches/wclkgen.py --corner tt` and `--corner slow_cold`), with 5 ck0 periods the least wait between rate3g rising and the faster phases. The select edges stayed within about 1 % of before (`benches/wclkgen_tb.sp` at tt and slow).

@@ -123,7 +123,7 @@ wclkgen is one three-flop Johnson counter on ck0 (A, B, C), with rate3g synchron
 
 mux24to4 makes each stream's four serial bits from three AOI22 gates and a NAND3 a bit, samples them in rank 1 on ck180, and retimes bit i in rank 2 on ck(90i + 180). Each of its clocks passes a two-inverter buffer inside the block, which moves rank 1's edge later while rank 2 keeps its spacing. Both blocks place the flop cell dff, a transmission-gate master-slave flop drawn once; every schematic netlist holds its own subcircuit only, so the sign-off includes each leaf once.
 
-The serialiser bench (`benches/serialiser.py`) runs the four streams on clkbuf's phases and wclkgen's select windows at both rates, with sym launched as the logic launches it (see "Results"), and times every capture of rank 1 and rank 2. Each margin is net of the flop's own setup or hold for that data polarity at the corner, which `benches/flop.py` finds by bisection with a fixed count of steps, with D from its real driver in mux24to4 and the clock through the block's own buffer. A sharp bench edge would understate the setup of a falling input, which needs the master input gate to pull the master node through its inverter's threshold before ckb falls. A negative setup or hold means that the flop still takes data that changes that long after the clock pin, or keeps data that changes that long before it. margin_ps is the least margin over every capture of both rates and must be at least 50 ps. The table comes from the clean-clone CI of 4ed9a55, where the bench gave 0 failures at every corner.
+The serialiser bench (`benches/serialiser.py`) runs the four streams on clkbuf's phases and wclkgen's select windows at both rates, with sym launched as the logic launches it (see "Results"), and times every capture of rank 1 and rank 2. Each margin is net of the flop's own setup or hold for that data polarity at the corner, which `benches/flop.py` finds by bisection with a fixed count of steps, with D from its real driver in mux24to4 and the clock through the block's own buffer. A sharp bench edge would understate the setup of a falling input, which needs the master input gate to pull the master node through its inverter's threshold before ckb falls. A negative setup or hold means that the flop still takes data that changes that long after the clock pin, or keeps data that changes that long before it. margin_ps is the least margin over every capture of both rates and must be at least 50 ps. The table comes from the clean-clone CI of 4ed9a55, on transistors with mux4 and pulsegen extracted and the other blocks as schematics, where the bench gave 0 failures at every corner.
 
 | Figure | Rate | Typical | Slow | Fast | Slow and cold |
 |---|---|---|---|---|---|
@@ -147,7 +147,7 @@ The serialiser bench (`benches/serialiser.py`) runs the four streams on clkbuf's
 
 The least margin is rank 1's setup of a falling input at 3 Gb/s at slow and at slow and cold, and rank 2's hold of bit 0 at typical and fast, which rank 2 latches on the same ck180 edge that changes rank 1's output, so that its hold is rank 1's clock-to-q alone. A sym port settles by the time given, after the ck0 edge that opens its group's window: rank 1's earliest sampling less the latest AND-OR path and rank 1's setup.
 
-The wclkgen bench (`benches/wclkgen.py`) starts wclkgen from both illegal states at both rates and changes the rate each way in every counter state, with the phases switched as "Two rates" tells you. The first window after an illegal start is exempt and stated, since the select flops take it from the illegal state itself. In the clean-clone CI of 4ed9a55 it gave 0 failures at all four corners, and found 5 ck0 periods the least wait between rate3g rising and the faster phases at each. In `benches/wclkgen_tb.sp` the select edges come 286 to 308 ps after ck0 at typical and 364 to 391 ps at slow (a development run on 0b942db). wclkgen holds 354 transistors, mux24to4 328.
+The wclkgen bench (`benches/wclkgen.py`) starts wclkgen from both illegal states at both rates and changes the rate each way in every counter state, with the phases switched as "Two rates" tells you. The first window after an illegal start is exempt and stated, since the select flops take it from the illegal state itself. In the clean-clone CI of 4ed9a55 it gave 0 failures at all four corners, and found 5 ck0 periods the least wait between rate3g rising and the faster phases at each. In `benches/wclkgen_tb.sp` the select edges come 286 to 308 ps after ck0 at typical and 364 to 391 ps at slow (a development run on 0b942db, schematics). wclkgen holds 354 transistors, mux24to4 328.
 
 ## Tap solver
 
