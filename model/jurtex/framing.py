@@ -33,10 +33,12 @@ BENCH_CELLS = [BUFFER]
 PROBE_START = 2
 
 # Words of the clock-only run, and how far its later wclk edges may stray from a word apart
-# The run's 20 ps step puts a crossing up to about 1 ps off, as one rising spacing of 1.017 ps
-# at 3 Gb/s and slow_cold showed, which is still far inside the 20 ps that a bench allows.
 RUN_WORDS = 5
-PERIOD_TOLERANCE = 2e-12
+PERIOD_TOLERANCE = 1e-12
+
+# Largest time step of the clock-only run
+# A 20 ps step put one 3 Gb/s rising spacing 1.017 ps off a word at slow_cold, and 5 ps 0.023 ps.
+MAX_STEP = 5e-12
 
 
 class FramingError(Exception):
@@ -135,7 +137,7 @@ def deck(setting, rate, stop):
         lines.append(f"xmux{stream} ckr0 ckr90 ckr180 ckr270 {'probe' if stream == 0 else 'held'} vdd 0 mux24to4_gates")
     lines += gate_load(setting, "mux24to4", SERIALISER_PORTS) + gate_load(setting, "codereg", CODEREG_PORTS)
     lines += ["", ".save v(wclk) v(probe)", ".option klu",
-              f".tran 5p {stop * 1e9:.3f}n 0 20p", ".control", "set num_threads=1", "run",
+              f".tran 5p {stop * 1e9:.3f}n 0 {MAX_STEP * 1e12:g}p", ".control", "set num_threads=1", "run",
               "rusage all", "set wr_singlescale", "wrdata framing.txt v(wclk) v(probe)", ".endc", ".end"]
     return "\n".join(lines) + "\n", times
 
